@@ -1,0 +1,64 @@
+* @title@
+* Both output edges of one arc in one transient, one point per slew and load.
+.include "@header@"
+.include "@netlist@"
+
+@dut@
+vvpwr vpwr 0 @vpwr@
+vvgnd vgnd 0 @vgnd@
+vvpb vpb 0 @vpb@
+vvnb vnb 0 @vnb@
+@side_inputs@
+vin @input@ 0 pwl(0 0 1 0)
+cload @output@ 0 1f
+
+.options method=gear
+.control
+compose slews values @slews@
+compose loads values @loads@
+compose steps values @steps@
+compose halves values @halves@
+let npoint = @points@
+let k = 0
+while k lt npoint
+  echo "jetrim point $&k"
+  let ramp = slews[k] * @ramp_factor@
+  let half = halves[k]
+  let step = steps[k]
+  let load = loads[k]
+  let tries = 0
+
+  * Extend the stop time until both edges settle
+  dowhile tries le 3
+    let t1 = @lead@
+    let t1end = t1 + ramp
+    let t2 = t1end + half
+    let t2end = t2 + ramp
+    let tstop = t2end + half
+    let tend = tstop - step
+    alter @vin[pwl] = [ 0 0 $&t1 0 $&t1end @vpwr@ $&t2 @vpwr@ $&t2end 0 ]
+    alter cload = $&load
+    tran $&step $&tstop 0 $&step
+    meas tran first_end find v(@output@) at=$&t2
+    meas tran second_end find v(@output@) at=$&tend
+    let settled = (abs(first_end - @first_rail@) lt @settle_band@) and (abs(second_end - @second_rail@) lt @settle_band@)
+    if settled
+      break
+    end
+    let half = half * 2
+    let tries = tries + 1
+    destroy all
+  end
+
+  * Measure delay and slew of both edges
+  meas tran delay_first trig v(@input@) val=@input_rise@ rise=1 targ v(@output@) val=@first_delay_level@ @first_edge@=1
+  meas tran slew_first trig v(@output@) val=@first_slew_from@ @first_edge@=1 targ v(@output@) val=@first_slew_to@ @first_edge@=1
+  meas tran delay_second trig v(@input@) val=@input_fall@ fall=1 targ v(@output@) val=@second_delay_level@ @second_edge@=1
+  meas tran slew_second trig v(@output@) val=@second_slew_from@ @second_edge@=1 targ v(@output@) val=@second_slew_to@ @second_edge@=1
+  echo "point $&k delay_first=$&delay_first slew_first=$&slew_first delay_second=$&delay_second slew_second=$&slew_second settled=$&settled tries=$&tries" >> results.txt
+  destroy all
+  let k = k + 1
+end
+quit
+.endc
+.end

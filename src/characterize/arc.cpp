@@ -1,0 +1,171 @@
+// Arc tables
+
+#include "characterize/arc.hpp"
+
+#include "characterize/refine.hpp"
+#include "kit/error.hpp"
+#include "spice/runner.hpp"
+#include "spice/template.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fmt/format.h>
+#include <future>
+
+namespace jetrim {
+
+ArcValues slowest(const ArcValues& a, const ArcValues& b) {
+    return {std::max(a.cell_rise, b.cell_rise), std::max(a.cell_fall, b.cell_fall),
+            std::max(a.rise_transition, b.rise_transition), std::max(a.fall_transition, b.fall_transition)};
+}
+
+ArcValues interpolate_all(const ArcTables& tables, double slew, double load) {
+    return {interpolate(tables.cell_rise, slew, load), interpolate(tables.cell_fall, slew, load),
+            interpolate(tables.rise_transition, slew, load), interpolate(tables.fall_transition, slew, load)};
+}
+
+std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& interpolated) {
+    return {miss_share(simulated.cell_rise, interpolated.cell_rise), miss_share(simulated.cell_fall, interpolated.cell_fall),
+            miss_share(simulated.rise_transition, interpolated.rise_transition),
+            miss_share(simulated.fall_transition, interpolated.fall_transition)};
+}
+
+double ramp_factor(const Thresholds& thresholds) {
+    // A linear ramp crosses the slew thresholds in (upper - lower) of its swing
+    return thresholds.slew_derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
+}
+
+ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds)
+    : setup_(setup), arc_(arc), thresholds_(thresholds) {}
+
+std::vector<ArcValues> ArcSimulator::run(const std::vector<ArcPoint>& points) {
+    std::vector<ArcValues> result;
+    for (std::size_t s = 0; s < arc_.states.size(); ++s) {
+        auto values = run_state(arc_.states[s], s, points);
+        if (result.empty())
+            result = values;
+        else
+            for (std::size_t k = 0; k < values.size(); ++k)
+                result[k] = slowest(result[k], values[k]);
+    }
+    return result;
+}
+
+std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size_t state_number,
+                                               const std::vector<ArcPoint>& points) {
+    double vdd = setup_.corner.vdd;
+    bool positive = state.positive;
+
+    // Fill the values shared by every chunk
+    auto values = common_values(setup_, fmt::format("arc {} to {} of {} at {}, state {}", arc_.input, arc_.output,
+                                                    setup_.cell, setup_.corner.name, state_number));
+    values["dut"] = instance_line(setup_, "xdut");
+    std::string sides;
+    for (const auto& [pin, level] : state.levels)
+        sides += fmt::format("vside_{} {} 0 {}\n", pin_node(pin), pin_node(pin), level ? spice_number(vdd) : "0");
+    values["side_inputs"] = sides;
+    values["input"] = pin_node(arc_.input);
+    values["output"] = pin_node(arc_.output);
+    values["ramp_factor"] = spice_number(ramp_factor(thresholds_));
+    values["lead"] = "10e-12";
+    values["settle_band"] = spice_number(0.01 * vdd);
+    values["input_rise"] = spice_number(thresholds_.input_rise / 100 * vdd);
+    values["input_fall"] = spice_number(thresholds_.input_fall / 100 * vdd);
+
+    // Set the edges: a positive state's output rises first
+    std::string rise_from = spice_number(thresholds_.slew_lower_rise / 100 * vdd);
+    std::string rise_to = spice_number(thresholds_.slew_upper_rise / 100 * vdd);
+    std::string fall_from = spice_number(thresholds_.slew_upper_fall / 100 * vdd);
+    std::string fall_to = spice_number(thresholds_.slew_lower_fall / 100 * vdd);
+    std::string rise_level = spice_number(thresholds_.output_rise / 100 * vdd);
+    std::string fall_level = spice_number(thresholds_.output_fall / 100 * vdd);
+    values["first_edge"] = positive ? "rise" : "fall";
+    values["second_edge"] = positive ? "fall" : "rise";
+    values["first_rail"] = positive ? spice_number(vdd) : "0";
+    values["second_rail"] = positive ? "0" : spice_number(vdd);
+    values["first_delay_level"] = positive ? rise_level : fall_level;
+    values["second_delay_level"] = positive ? fall_level : rise_level;
+    values["first_slew_from"] = positive ? rise_from : fall_from;
+    values["first_slew_to"] = positive ? rise_to : fall_to;
+    values["second_slew_from"] = positive ? fall_from : rise_from;
+    values["second_slew_to"] = positive ? fall_to : rise_to;
+
+    // Split the points over the workers
+    std::size_t workers = std::min<std::size_t>(setup_.jobs, points.size());
+    std::vector<std::vector<std::size_t>> chunks(std::max<std::size_t>(workers, 1));
+    for (std::size_t k = 0; k < points.size(); ++k)
+        chunks[k % chunks.size()].push_back(k);
+
+    int deck_number = decks_++;
+    auto run_chunk = [&](std::size_t worker) {
+        std::string slews, loads, steps, halves;
+        for (std::size_t k : chunks[worker]) {
+            slews += " " + spice_number(points[k].slew);
+            loads += " " + spice_number(points[k].load);
+            steps += " " + spice_number(points[k].step);
+            halves += " " + spice_number(points[k].half);
+        }
+        // Pad each list so that a single point is still a vector, not a scalar
+        slews += " 0";
+        loads += " 0";
+        steps += " 0";
+        halves += " 0";
+        auto chunk_values = values;
+        chunk_values["points"] = std::to_string(chunks[worker].size());
+        chunk_values["slews"] = slews;
+        chunk_values["loads"] = loads;
+        chunk_values["steps"] = steps;
+        chunk_values["halves"] = halves;
+        RunFolder folder(setup_.command, setup_.corner.name, setup_.cell, static_cast<int>(worker));
+        std::string name = fmt::format("arc_{}_{}_{}.sp", arc_.input, arc_.output, deck_number);
+        std::string deck = folder.write_deck(name, render_deck("arc.sp", chunk_values));
+        double seconds = run_ngspice(folder, name);
+        auto lines = parse_results(read_text(folder.file("results.txt")), deck,
+                                   {"delay_first", "slew_first", "delay_second", "slew_second", "settled", "tries"},
+                                   static_cast<int>(chunks[worker].size()));
+        return std::make_tuple(deck, seconds, lines);
+    };
+
+    std::vector<std::future<decltype(run_chunk(0))>> futures;
+    for (std::size_t worker = 0; worker < chunks.size(); ++worker)
+        futures.push_back(std::async(std::launch::async, run_chunk, worker));
+
+    // Collect the values, failing on an edge that never settled
+    std::vector<ArcValues> result(points.size());
+    std::string first_error;
+    for (std::size_t worker = 0; worker < chunks.size(); ++worker) {
+        try {
+            auto [deck, seconds, lines] = futures[worker].get();
+            seconds_ += seconds;
+            last_deck_ = deck;
+            for (std::size_t n = 0; n < lines.size(); ++n) {
+                const auto& line = lines[n];
+                transients_ += 1 + static_cast<int>(line.values.at("tries"));
+                if (line.values.at("settled") < 0.5)
+                    throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) did not settle within 1% after three extensions",
+                                            deck, line.point, points[chunks[worker][n]].slew * 1e12,
+                                            points[chunks[worker][n]].load * 1e15));
+                ArcValues& value = result[chunks[worker][n]];
+                double delay_first = line.values.at("delay_first");
+                double slew_first = line.values.at("slew_first") / thresholds_.slew_derate;
+                double delay_second = line.values.at("delay_second");
+                double slew_second = line.values.at("slew_second") / thresholds_.slew_derate;
+                if (positive) {
+                    value = {delay_first, delay_second, slew_first, slew_second};
+                } else {
+                    value = {delay_second, delay_first, slew_second, slew_first};
+                }
+                if (value.rise_transition <= 0 || value.fall_transition <= 0)
+                    throw Error(fmt::format("{}: point {}: a slew is not positive", deck, line.point));
+            }
+        } catch (const Error& error) {
+            if (first_error.empty())
+                first_error = error.what();
+        }
+    }
+    if (!first_error.empty())
+        throw Error(first_error);
+    return result;
+}
+
+}  // namespace jetrim

@@ -1,0 +1,91 @@
+// Arc tables
+#pragma once
+
+#include "characterize/context.hpp"
+#include "characterize/truth.hpp"
+#include "math/table.hpp"
+
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// The library's thresholds, in percent of the supply.
+struct Thresholds {
+    double input_rise = 50;
+    double input_fall = 50;
+    double output_rise = 50;
+    double output_fall = 50;
+    double slew_lower_rise = 20;
+    double slew_upper_rise = 80;
+    double slew_lower_fall = 20;
+    double slew_upper_fall = 80;
+    double slew_derate = 1.0;
+};
+
+// A point of an arc: input slew (s) and load (F), with its step and the time
+// allowed for each edge to settle.
+struct ArcPoint {
+    double slew = 0;
+    double load = 0;
+    double step = 0;
+    double half = 0;
+};
+
+// The four values of one point (seconds).
+struct ArcValues {
+    double cell_rise = 0;
+    double cell_fall = 0;
+    double rise_transition = 0;
+    double fall_transition = 0;
+};
+
+// Pick the slowest of each value.
+ArcValues slowest(const ArcValues& a, const ArcValues& b);
+
+// The four tables of an arc over one index.
+struct ArcTables {
+    std::vector<double> index_1;  // slew, s
+    std::vector<double> index_2;  // load, F
+    Table cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+// Interpolate all four tables at a point.
+ArcValues interpolate_all(const ArcTables& tables, double slew, double load);
+
+// Shares of the allowed error of each of the four values, simulated against
+// interpolated.
+std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& interpolated);
+
+// The ramp's full swing time over its 20% to 80% slew.
+double ramp_factor(const Thresholds& thresholds);
+
+// Runs the arc decks of one arc and counts the transients.
+class ArcSimulator {
+public:
+    ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds);
+    virtual ~ArcSimulator() = default;
+
+    // Simulate points in every sensitising state and keep the slowest.
+    virtual std::vector<ArcValues> run(const std::vector<ArcPoint>& points);
+
+    double ramp() const { return ramp_factor(thresholds_); }
+    int transients() const { return transients_; }
+    double seconds() const { return seconds_; }
+    std::string last_deck() const { return last_deck_; }
+
+protected:
+    int transients_ = 0;
+    double seconds_ = 0;
+
+private:
+    std::vector<ArcValues> run_state(const SideState& state, std::size_t state_number,
+                                     const std::vector<ArcPoint>& points);
+    const CellSetup& setup_;
+    ArcSpec arc_;
+    Thresholds thresholds_;
+    int decks_ = 0;
+    std::string last_deck_;
+};
+
+}  // namespace jetrim

@@ -1,0 +1,70 @@
+// Cell characterisation
+
+#include "characterize/cell.hpp"
+
+#include "kit/error.hpp"
+
+#include <fmt/format.h>
+#include <iostream>
+
+namespace jetrim {
+
+CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
+                             const std::string& command_line) {
+    CellResult result;
+    result.cell = setup.cell;
+    result.index.command = command_line;
+
+    // Find the function and arcs from the DC truth table
+    result.truth = simulate_truth_table(setup);
+    for (std::size_t o = 0; o < result.truth.outputs.size(); ++o)
+        result.functions[result.truth.outputs[o]] = liberty_function(result.truth, o);
+    auto specs = find_arcs(result.truth);
+    if (specs.empty())
+        throw Error(fmt::format("{}: no input switches an output", setup.cell));
+    for (const auto& [output, function] : result.functions)
+        std::cout << fmt::format("  {} = {}\n", output, function);
+
+    // Characterise each arc from its starting index
+    for (const auto& spec : specs) {
+        std::string key = spec.input + " " + spec.output;
+        ArcIndex index;
+        bool refine = true;
+        if (start.committed) {
+            auto found = start.committed->arcs.find(key);
+            if (found == start.committed->arcs.end())
+                throw Error(fmt::format("{}: the committed index has no arc {}", setup.cell, key));
+            index = found->second;
+            refine = false;
+        } else {
+            auto found = start.kit.find(key);
+            if (found == start.kit.end())
+                throw Error(fmt::format("{}: the kit's Liberty has no arc {}", setup.cell, key));
+            index = found->second;
+        }
+        ArcSimulator simulator(setup, spec, thresholds);
+        ArcResult arc = characterize_arc(simulator, spec, index, refine);
+        std::cout << fmt::format("  {} to {}: {} sense, index {}x{}, {} points, {} transients in {:.1f} s, worst centre {:.2f}, simulator {:.2f}{}\n",
+                                 spec.input, spec.output, spec.timing_sense, arc.index.index_1.size(),
+                                 arc.index.index_2.size(), arc.points, arc.transients, arc.seconds,
+                                 arc.worst_centre.value, arc.worst_simulator.value,
+                                 arc.left_out ? ", left out: " + arc.miss : "")
+                  << std::flush;
+        result.index.arcs[key] = arc.index;
+        result.index_changed = result.index_changed || arc.index_changed;
+        result.transients += arc.transients;
+        result.seconds += arc.seconds;
+        result.arcs.push_back(arc);
+    }
+
+    // Measure each input's capacitance in its first arc
+    for (const auto& input : setup.inputs)
+        for (const auto& spec : specs)
+            if (spec.input == input) {
+                result.capacitances[input] = measure_capacitance(setup, spec, ramp_factor(thresholds));
+                break;
+            }
+    return result;
+}
+
+}  // namespace jetrim

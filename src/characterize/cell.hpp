@@ -1,0 +1,38 @@
+// Cell characterisation
+#pragma once
+
+#include "characterize/arc.hpp"
+#include "characterize/capacitance.hpp"
+#include "characterize/index_file.hpp"
+#include "characterize/tables.hpp"
+#include "characterize/truth.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// Everything measured on one cell at one corner.
+struct CellResult {
+    std::string cell;
+    TruthTable truth;
+    std::map<std::string, std::string> functions;        // output -> Liberty function
+    std::map<std::string, PinCapacitance> capacitances;  // input -> charge over swing
+    std::vector<ArcResult> arcs;
+    IndexFile index;
+    bool index_changed = false;
+    int transients = 0;
+    double seconds = 0;
+};
+
+// Where each arc's index starts: the committed file if given, else the kit's.
+struct IndexStart {
+    const IndexFile* committed = nullptr;
+    std::map<std::string, ArcIndex> kit;  // "INPUT OUTPUT" -> the kit's own index
+};
+
+CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
+                             const std::string& command_line);
+
+}  // namespace jetrim

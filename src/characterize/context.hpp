@@ -1,0 +1,47 @@
+// Characterisation set-up
+#pragma once
+
+#include "kit/corner.hpp"
+#include "kit/kit.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// What every deck of one cell at one corner shares.
+struct CellSetup {
+    const Kit* kit = nullptr;
+    Corner corner;
+    std::string cell;           // full name
+    std::string netlist;        // absolute path
+    std::string header;         // absolute path of the model header file
+    std::vector<std::string> ports;    // subcircuit order
+    std::vector<std::string> inputs;   // LEF order
+    std::vector<std::string> outputs;
+    std::string command = "lib";
+    int jobs = 1;
+};
+
+// Read the port order of a subcircuit, failing if the netlist lacks it.
+std::vector<std::string> read_subcircuit_ports(const std::string& netlist, const std::string& cell);
+
+// Build the cell set-up: netlist ports, pins and the header file in the run tree.
+CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& cell, const std::string& netlist,
+                     const std::string& header_file, const std::string& command, int jobs);
+
+// The node a pin of the cell under test sits on.
+std::string pin_node(const std::string& pin);
+
+// An instance line with each pin on its node; rename maps pins to other nodes.
+std::string instance_line(const CellSetup& setup, const std::string& instance,
+                          const std::map<std::string, std::string>& rename = {});
+
+// Template values every deck takes: title, header, netlist and the rails.
+std::map<std::string, std::string> common_values(const CellSetup& setup, const std::string& title);
+
+// Format a number for a deck with enough digits for picosecond edges near microseconds.
+std::string spice_number(double value);
+
+}  // namespace jetrim

@@ -1,0 +1,32 @@
+// Committed index files
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// The refined index of one arc, slew in ns and load in pF as Liberty writes them.
+struct ArcIndex {
+    std::vector<double> index_1;
+    std::vector<double> index_2;
+};
+
+// An index file: one entry per arc, keyed "INPUT OUTPUT".
+struct IndexFile {
+    std::string command;
+    std::map<std::string, ArcIndex> arcs;
+};
+
+// Read an index file, failing on a garbled line or an index that does not increase.
+IndexFile read_index_file(const std::string& path);
+
+// Write an index file under a temporary name and rename it.
+void write_index_file(const std::string& path, const IndexFile& file, const std::string& cell,
+                      const std::string& corner);
+
+// Say whether two indices hold the same points.
+bool same_index(const ArcIndex& a, const ArcIndex& b);
+
+}  // namespace jetrim

@@ -1,0 +1,56 @@
+// The kit's own index
+
+#include "characterize/kit_index.hpp"
+
+#include "kit/error.hpp"
+#include "math/sweep.hpp"
+
+#include <fmt/format.h>
+
+namespace jetrim {
+
+namespace {
+
+std::vector<double> numbers(const liberty::Attribute& attribute, const std::string& where) {
+    std::vector<double> values;
+    for (const auto& text : attribute.values) {
+        std::string item;
+        for (char c : text + ",") {
+            if (c == ',') {
+                if (!item.empty())
+                    values.push_back(parse_number(item, where));
+                item.clear();
+            } else if (c != ' ') {
+                item += c;
+            }
+        }
+    }
+    return values;
+}
+
+}  // namespace
+
+std::map<std::string, ArcIndex> kit_index(const liberty::Group& library, const std::string& cell) {
+    std::map<std::string, ArcIndex> arcs;
+    for (const liberty::Group* group : library.children("cell")) {
+        if (group->names.empty() || group->names.front() != cell)
+            continue;
+        for (const liberty::Group* pin : group->children("pin"))
+            for (const liberty::Group* timing : pin->children("timing")) {
+                const liberty::Attribute* related = timing->find("related_pin");
+                auto tables = timing->children("cell_rise");
+                if (!related || related->values.empty() || tables.empty())
+                    continue;
+                const liberty::Attribute* index_1 = tables.front()->find("index_1");
+                const liberty::Attribute* index_2 = tables.front()->find("index_2");
+                if (!index_1 || !index_2)
+                    throw Error(fmt::format("kit Liberty: {} pin {} has a cell_rise without its index", cell, pin->names.front()));
+                std::string where = fmt::format("kit Liberty {} pin {}", cell, pin->names.front());
+                arcs[related->values.front() + " " + pin->names.front()] = {numbers(*index_1, where), numbers(*index_2, where)};
+            }
+        return arcs;
+    }
+    throw Error(fmt::format("kit Liberty: no cell {}", cell));
+}
+
+}  // namespace jetrim

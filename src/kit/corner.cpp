@@ -1,0 +1,178 @@
+// Corner records
+
+#include "kit/corner.hpp"
+
+#include "kit/error.hpp"
+#include "math/sweep.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fmt/format.h>
+#include <regex>
+#include <toml++/toml.hpp>
+
+namespace jetrim {
+
+namespace {
+
+bool same_value(double a, double b) { return std::fabs(a - b) < 1e-9; }
+
+std::string volts_text(double volts) {
+    long hundredths = std::lround(volts * 100);
+    return fmt::format("{}v{:02d}", hundredths / 100, hundredths % 100);
+}
+
+std::string temp_text(double temp) {
+    long whole = std::lround(temp);
+    if (whole < 0)
+        return fmt::format("n{:02d}C", -whole);
+    return fmt::format("{:03d}C", whole);
+}
+
+// The supply, temperature and bias that a name in the kit's form states.
+struct NameParts {
+    std::string process;
+    double vdd;
+    double temp;
+    double rbb;
+};
+
+std::optional<NameParts> parse_corner_name(const std::string& name) {
+    static const std::regex form(R"(^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d\d)(_vpb(\d+)v(\d\d))?$)");
+    std::smatch match;
+    if (!std::regex_match(name, match, form))
+        return std::nullopt;
+    NameParts parts;
+    parts.process = match[1];
+    parts.temp = std::stod(match[3]) * (match[2].length() ? -1 : 1);
+    parts.vdd = std::stod(match[4]) + std::stod(match[5]) / 100;
+    parts.rbb = 0;
+    if (match[6].matched)
+        parts.rbb = std::stod(match[7]) + std::stod(match[8]) / 100 - parts.vdd;
+    return parts;
+}
+
+void check_against_name(const Corner& corner) {
+    auto parts = parse_corner_name(corner.name);
+    if (!parts)
+        return;
+    if (parts->process != corner.process)
+        throw Error(fmt::format("corner {}: the name says process {}, the record {}", corner.name, parts->process, corner.process));
+    if (std::fabs(parts->vdd - corner.vdd) > 0.005)
+        throw Error(fmt::format("corner {}: the name says VDD {:.2f} V, the supply is {} V", corner.name, parts->vdd, corner.vdd));
+    if (std::fabs(parts->temp - corner.temp) > 0.5)
+        throw Error(fmt::format("corner {}: the name says {} C, the temperature is {} C", corner.name, parts->temp, corner.temp));
+    if (std::fabs(parts->rbb - corner.rbb) > 0.005)
+        throw Error(fmt::format("corner {}: the name says VPB {:.2f} V, the bias gives {:.2f} V", corner.name,
+                                parts->vdd + parts->rbb, corner.vdd + corner.rbb));
+}
+
+double environment_number(const std::map<std::string, std::string>& environment, const std::string& key) {
+    return parse_number(environment.at(key), key);
+}
+
+}  // namespace
+
+bool Corner::extrapolated() const { return temp < -40 || temp > 125; }
+
+std::string corner_name(const std::string& process, double vdd, double temp, double rbb) {
+    std::string name = fmt::format("{}_{}_{}", process, temp_text(temp), volts_text(vdd));
+    if (std::fabs(rbb) > 1e-9)
+        name += "_vpb" + volts_text(vdd + rbb);
+    return name;
+}
+
+std::vector<Corner> read_corner_table(const std::string& path) {
+    toml::table file;
+    try {
+        file = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw Error(fmt::format("corner table {}: {}", path, std::string(error.description())));
+    }
+    const toml::array* corners = file["corner"].as_array();
+    if (!corners || corners->empty())
+        throw Error(fmt::format("corner table {}: no [[corner]] entries", path));
+
+    std::vector<Corner> table;
+    for (const auto& node : *corners) {
+        const toml::table* entry = node.as_table();
+        if (!entry)
+            throw Error(fmt::format("corner table {}: a [[corner]] entry is not a table", path));
+        Corner corner;
+        auto name = (*entry)["name"].value<std::string>();
+        auto vdd = (*entry)["vdd"].value<double>();
+        auto temp = (*entry)["temp"].value<double>();
+        if (!name || !vdd || !temp)
+            throw Error(fmt::format("corner table {}: an entry lacks name, vdd or temp", path));
+        corner.name = *name;
+        corner.vdd = *vdd;
+        corner.temp = *temp;
+        corner.process = (*entry)["process"].value_or(std::string("tt"));
+        corner.rbb = (*entry)["params"]["rbb"].value_or(0.0);
+        check_against_name(corner);
+        table.push_back(corner);
+    }
+    return table;
+}
+
+Corner resolve_corner(const CornerRequest& request, const std::vector<Corner>& table,
+                      const std::map<std::string, std::string>& environment) {
+    std::optional<std::string> name = request.name;
+
+    // Take the name from signoff when the command line gives none
+    auto signoff_name = environment.find("SIGNOFF_CORNER");
+    if (signoff_name != environment.end()) {
+        if (name && *name != signoff_name->second)
+            throw Error(fmt::format("--corner {} disagrees with SIGNOFF_CORNER {}", *name, signoff_name->second));
+        name = signoff_name->second;
+    }
+
+    Corner corner;
+    if (name) {
+        auto found = std::find_if(table.begin(), table.end(), [&](const Corner& c) { return c.name == *name; });
+        if (found == table.end())
+            throw Error(fmt::format("unknown corner {}: it is not in the corner table", *name));
+        corner = *found;
+        if (request.vdd && !same_value(*request.vdd, corner.vdd))
+            throw Error(fmt::format("corner {} has VDD {} V, --vdd gives {} V", corner.name, corner.vdd, *request.vdd));
+        if (request.temp && !same_value(*request.temp, corner.temp))
+            throw Error(fmt::format("corner {} is at {} C, --temp gives {} C", corner.name, corner.temp, *request.temp));
+        if (request.process && *request.process != corner.process)
+            throw Error(fmt::format("corner {} is process {}, --process gives {}", corner.name, corner.process, *request.process));
+        if (request.rbb && !same_value(*request.rbb, corner.rbb))
+            throw Error(fmt::format("corner {} has rbb {} V, --rbb gives {} V", corner.name, corner.rbb, *request.rbb));
+    } else {
+        if (!request.vdd || !request.temp)
+            throw Error("no corner: give --corner NAME, or --vdd and --temp");
+        corner.vdd = *request.vdd;
+        corner.temp = *request.temp;
+        corner.process = request.process.value_or("tt");
+        corner.rbb = request.rbb.value_or(0.0);
+        static const std::vector<std::string> processes{"tt", "ss", "ff", "sf", "fs"};
+        if (std::find(processes.begin(), processes.end(), corner.process) == processes.end())
+            throw Error(fmt::format("--process {}: the kit has tt, ss, ff, sf and fs", corner.process));
+        corner.name = corner_name(corner.process, corner.vdd, corner.temp, corner.rbb);
+    }
+
+    if (!(corner.vdd > 0))
+        throw Error(fmt::format("corner {}: supply {} V is not above zero", corner.name, corner.vdd));
+
+    // Hold the record to what signoff set
+    if (environment.count("SIGNOFF_VDD") && !same_value(environment_number(environment, "SIGNOFF_VDD"), corner.vdd))
+        throw Error(fmt::format("SIGNOFF_VDD {} disagrees with corner {} at {} V", environment.at("SIGNOFF_VDD"), corner.name, corner.vdd));
+    if (environment.count("SIGNOFF_TEMP") && !same_value(environment_number(environment, "SIGNOFF_TEMP"), corner.temp))
+        throw Error(fmt::format("SIGNOFF_TEMP {} disagrees with corner {} at {} C", environment.at("SIGNOFF_TEMP"), corner.name, corner.temp));
+    if (environment.count("SIGNOFF_RBB") && !same_value(environment_number(environment, "SIGNOFF_RBB"), corner.rbb))
+        throw Error(fmt::format("SIGNOFF_RBB {} disagrees with corner {} at rbb {} V", environment.at("SIGNOFF_RBB"), corner.name, corner.rbb));
+    return corner;
+}
+
+std::map<std::string, std::string> signoff_environment() {
+    std::map<std::string, std::string> environment;
+    for (const char* key : {"SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RBB"})
+        if (const char* value = std::getenv(key))
+            environment[key] = value;
+    return environment;
+}
+
+}  // namespace jetrim

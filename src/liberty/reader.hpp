@@ -1,0 +1,56 @@
+// Liberty reader
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace jetrim::liberty {
+
+// A simple attribute `name : value ;` holds one value. A complex attribute
+// `name (a, b, ...) ;` holds one value per argument. Quotes are stripped.
+struct Attribute {
+    std::string name;
+    std::vector<std::string> values;
+    bool complex = false;
+};
+
+// A group `type (names) { ... }`. Attributes and subgroups each keep their
+// file order, but the order between an attribute and a subgroup is not kept.
+struct Group {
+    std::string type;
+    std::vector<std::string> names;
+    std::vector<Attribute> attributes;
+    std::vector<Group> groups;
+
+    // The first attribute of that name, or null
+    const Attribute* find(const std::string& name) const;
+
+    // The subgroups of that type in file order
+    std::vector<const Group*> children(const std::string& type) const;
+};
+
+// Parse the top `library (...) { }` group of a Liberty text. Errors name the
+// source and the line.
+Group parse(const std::string& text, const std::string& source);
+
+// Read and parse a whole Liberty file.
+Group read_file(const std::string& path);
+
+// Read only the library header. Reading stops at the first cell group, so the
+// result holds the library attributes and the groups before the first cell.
+Group read_header(const std::string& path);
+
+// Read a file's text, failing with one line when it cannot be opened.
+std::string read_text(const std::string& path);
+
+// The comment blocks before the library group, as written, or empty.
+std::string leading_comment(const std::string& text);
+
+// Split a Liberty number list "0.1, 0.2, 0.4" into numbers. The error names
+// where the list came from.
+std::vector<double> number_list(const std::string& list, const std::string& where);
+
+// Read one number, failing unless the whole text is a number.
+double number_value(const std::string& text, const std::string& where);
+
+}  // namespace jetrim::liberty

@@ -1,0 +1,343 @@
+// jetrim command line
+
+#include "characterize/cell.hpp"
+#include "characterize/kit_index.hpp"
+#include "characterize/pending.hpp"
+#include "kit/corner.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "liberty/merge.hpp"
+#include "liberty/reader.hpp"
+#include "liberty/style.hpp"
+#include "liberty/writer.hpp"
+#include "math/sweep.hpp"
+
+#include <CLI/CLI.hpp>
+#include <filesystem>
+#include <fmt/format.h>
+#include <fstream>
+#include <iostream>
+#include <nlohmann/json.hpp>
+#include <optional>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+using namespace jetrim;
+
+const char* corner_table_path = "signoff/jetrim.limits.toml";
+const char* shipped_reference = "tt_025C_1v80";
+const char* pending_path = "signoff/pending";
+
+// Options every corner-bound command takes
+struct CornerOptions {
+    std::string corner;
+    std::string vdd;
+    std::optional<double> temp;
+    std::optional<std::string> process;
+    std::optional<double> rbb;
+    std::string kit;
+    std::string header;
+
+    void add(CLI::App* command) {
+        command->add_option("--corner", corner, "corner name from the corner table");
+        command->add_option("--vdd", vdd, "supply in V, or a sweep lo:hi:step");
+        command->add_option("--temp", temp, "temperature in C");
+        command->add_option("--process", process, "process section of the kit (default tt)");
+        command->add_option("--rbb", rbb, "n-well bias above the supply in V (default 0)");
+        command->add_option("--kit", kit, "kit root (default $PDK_ROOT/sky130A)");
+        command->add_option("--header", header, "model header to include instead of the kit's section");
+    }
+
+    // Resolve one corner per supply of the sweep
+    std::vector<Corner> resolve() const {
+        std::vector<Corner> table = read_corner_table(corner_table_path);
+        std::vector<std::optional<double>> supplies;
+        if (vdd.empty())
+            supplies.push_back(std::nullopt);
+        else
+            for (double value : parse_sweep(vdd, "--vdd"))
+                supplies.push_back(value);
+        std::vector<Corner> corners;
+        for (const auto& supply : supplies) {
+            CornerRequest request;
+            if (!corner.empty())
+                request.name = corner;
+            request.vdd = supply;
+            request.temp = temp;
+            request.process = process;
+            request.rbb = rbb;
+            corners.push_back(resolve_corner(request, table, signoff_environment()));
+        }
+        return corners;
+    }
+
+    std::string kit_root() const { return kit.empty() ? Kit::default_root() : kit; }
+};
+
+std::vector<std::string> split_list(const std::string& text) {
+    std::vector<std::string> items;
+    std::string item;
+    for (char c : text + ",") {
+        if (c == ',') {
+            if (!item.empty())
+                items.push_back(item);
+            item.clear();
+        } else if (c != ' ') {
+            item += c;
+        }
+    }
+    return items;
+}
+
+Thresholds thresholds_of(const liberty::HeaderStyle& style) {
+    Thresholds thresholds;
+    thresholds.input_rise = style.input_threshold_pct_rise;
+    thresholds.input_fall = style.input_threshold_pct_fall;
+    thresholds.output_rise = style.output_threshold_pct_rise;
+    thresholds.output_fall = style.output_threshold_pct_fall;
+    thresholds.slew_lower_rise = style.slew_lower_threshold_pct_rise;
+    thresholds.slew_upper_rise = style.slew_upper_threshold_pct_rise;
+    thresholds.slew_lower_fall = style.slew_lower_threshold_pct_fall;
+    thresholds.slew_upper_fall = style.slew_upper_threshold_pct_fall;
+    thresholds.slew_derate = style.slew_derate_from_library;
+    return thresholds;
+}
+
+Table liberty_table(const Table& table) {
+    Table scaled;
+    for (double value : table.index_1)
+        scaled.index_1.push_back(value * 1e9);
+    for (double value : table.index_2)
+        scaled.index_2.push_back(value * 1e12);
+    for (const auto& row : table.values) {
+        scaled.values.emplace_back();
+        for (double value : row)
+            scaled.values.back().push_back(value * 1e9);
+    }
+    return scaled;
+}
+
+int run_corners(const CornerOptions& options) {
+    Kit kit(options.kit_root());
+    auto corners = kit.shipped_corners();
+    std::cout << fmt::format("{:<22} {:>8} {:>8} {:>8}  {}\n", "corner", "process", "VDD (V)", "temp (C)", "file");
+    for (const auto& corner : corners)
+        std::cout << fmt::format("{:<22} {:>8} {:>8.2f} {:>8.1f}  {}\n", corner.name, corner.name.substr(0, 2),
+                                 corner.voltage, corner.temperature, corner.file);
+    std::cout << fmt::format("{} shipped corners of sky130_fd_sc_hd in {}\n", corners.size(), kit.library_folder());
+    return 0;
+}
+
+int run_lib(const CornerOptions& options, const std::string& cells_text, const std::string& netlist_option,
+            const std::string& out_option, const std::string& index_folder, int jobs, const std::string& command_line) {
+    Kit kit(options.kit_root());
+    auto corners = options.resolve();
+    auto cells = split_list(cells_text);
+    if (cells.empty())
+        throw Error("--cells: no cell given");
+    if (!netlist_option.empty() && cells.size() > 1)
+        throw Error("--netlist: give one cell with a netlist of its own");
+    for (auto& cell : cells)
+        cell = kit.full_cell_name(cell);
+
+    // Read the kit's header style and its own index for each arc
+    std::string reference = kit.shipped_liberty(shipped_reference);
+    if (!fs::exists(reference))
+        throw Error(fmt::format("kit: {} not found", reference));
+    liberty::HeaderStyle style = liberty::read_style(liberty::read_header(reference));
+    liberty::Group kit_library = liberty::read_file(reference);
+    Thresholds thresholds = thresholds_of(style);
+    auto shipped = kit.shipped_corners();
+
+    bool stale = false;
+    std::vector<std::string> unlisted;
+    auto pending_keys = read_pending_keys(pending_path);
+    for (const auto& corner : corners) {
+        for (const auto& shipped_corner : shipped)
+            if (shipped_corner.name == corner.name)
+                std::cout << fmt::format("{}: the kit ships this corner, so this library serves only the comparison with its tables\n", corner.name);
+        if (corner.extrapolated())
+            std::cout << fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated\n", corner.name, corner.temp);
+        std::string out = out_option.empty() ? "build/lib/" + corner.name : out_option;
+
+        for (const auto& cell : cells) {
+            std::cout << fmt::format("{} at {}\n", cell, corner.name) << std::flush;
+            std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
+            CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
+
+            // Start from the committed index, else from the kit's
+            std::string index_path = fmt::format("{}/{}/{}.idx", index_folder, cell, corner.name);
+            std::optional<IndexFile> committed;
+            if (fs::exists(index_path))
+                committed = read_index_file(index_path);
+            IndexStart start;
+            start.committed = committed ? &*committed : nullptr;
+            start.kit = kit_index(kit_library, cell);
+
+            CellResult result = characterize_cell(setup, thresholds, start, command_line);
+            if (result.index_changed || !committed) {
+                write_index_file(index_path, result.index, cell, corner.name);
+                std::cout << fmt::format("{}: wrote the refined index {}; commit it and run again\n", cell, index_path);
+                stale = true;
+                continue;
+            }
+
+            // Build the Liberty cell from the written measurements
+            liberty::Cell liberty_cell;
+            liberty_cell.name = cell;
+            liberty_cell.area = kit.cell_area(cell);
+            for (const auto& input : setup.inputs) {
+                const PinCapacitance& capacitance = result.capacitances.at(input);
+                liberty_cell.inputs.push_back({input, (capacitance.rise + capacitance.fall) / 2 * 1e12,
+                                               capacitance.rise * 1e12, capacitance.fall * 1e12,
+                                               style.default_max_transition});
+            }
+            // Hold left-out arcs to the pending list
+            std::map<std::string, bool> arc_states;
+            for (const auto& arc : result.arcs)
+                arc_states[arc_key(cell, corner.name, arc.spec.input, arc.spec.output)] = arc.left_out;
+            for (const auto& problem : check_pending_arcs(arc_states, pending_keys))
+                unlisted.push_back(problem);
+
+            nlohmann::json report;
+            report["cell"] = cell;
+            report["corner"] = corner.name;
+            report["transients"] = result.transients;
+            report["ngspice_seconds"] = result.seconds;
+            for (const auto& output : setup.outputs) {
+                liberty::OutputPin pin;
+                pin.name = output;
+                pin.function = result.functions.at(output);
+                pin.max_transition = style.default_max_transition;
+                pin.max_capacitance = 0;
+                for (const auto& arc : result.arcs) {
+                    if (arc.spec.output != output)
+                        continue;
+                    nlohmann::json item;
+                    item["arc"] = arc.spec.input + " " + output;
+                    item["index"] = {arc.index.index_1.size(), arc.index.index_2.size()};
+                    item["points"] = arc.points;
+                    item["transients"] = arc.transients;
+                    item["seconds"] = arc.seconds;
+                    item["worst_centre_share"] = arc.worst_centre.value;
+                    item["worst_centre"] = arc.worst_centre.label;
+                    item["centres"] = arc.centres;
+                    item["worst_simulator_share"] = arc.worst_simulator.value;
+                    item["worst_simulator"] = arc.worst_simulator.label;
+                    item["left_out"] = arc.left_out;
+                    item["miss"] = arc.miss;
+                    report["arcs"].push_back(item);
+                    if (arc.left_out) {
+                        std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
+                        continue;
+                    }
+                    liberty::Arc liberty_arc;
+                    liberty_arc.related_pin = arc.spec.input;
+                    liberty_arc.timing_sense = arc.spec.timing_sense;
+                    liberty_arc.cell_rise = liberty_table(arc.tables.cell_rise);
+                    liberty_arc.cell_fall = liberty_table(arc.tables.cell_fall);
+                    liberty_arc.rise_transition = liberty_table(arc.tables.rise_transition);
+                    liberty_arc.fall_transition = liberty_table(arc.tables.fall_transition);
+                    double last_load = arc.index.index_2.back();
+                    pin.max_capacitance = pin.max_capacitance == 0 ? last_load : std::min(pin.max_capacitance, last_load);
+                    pin.arcs.push_back(liberty_arc);
+                }
+                liberty_cell.outputs.push_back(pin);
+            }
+            for (const auto& [input, capacitance] : result.capacitances)
+                report["capacitance_pf"][input] = {{"rise", capacitance.rise * 1e12}, {"fall", capacitance.fall * 1e12}};
+
+            // Write the library and its report
+            liberty::OperatingPoint point;
+            point.name = corner.name;
+            point.process_name = corner.process;
+            point.voltage = corner.vdd;
+            point.temperature = corner.temp;
+            point.vpb = supply_set(corner).vpb;
+            point.extrapolated = corner.extrapolated();
+            point.comments.push_back("command: " + command_line);
+            point.comments.push_back(fmt::format("models: .lib {} of {}", corner.process, kit.combined_library()));
+            point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
+            std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
+            fs::create_directories(out);
+            liberty::write_file(fmt::format("{}/{}.lib", out, cell), library);
+            std::string report_path = fmt::format("{}/{}.json", out, cell);
+            std::ofstream(report_path + ".tmp") << report.dump(1) << "\n";
+            fs::rename(report_path + ".tmp", report_path);
+            std::cout << fmt::format("{}: wrote {}/{}.lib ({} transients, {:.1f} s in ngspice)\n", cell, out, cell,
+                                     result.transients, result.seconds);
+        }
+    }
+    if (stale)
+        throw Error("the refined index changed; commit the index files written above and run again");
+    for (const auto& problem : unlisted)
+        std::cerr << "jetrim: " << problem << "\n";
+    if (!unlisted.empty())
+        throw Error(fmt::format("{} arcs disagree with signoff/pending", unlisted.size()));
+    return 0;
+}
+
+int run_merge(const std::vector<std::string>& files, const std::string& output) {
+    if (files.empty())
+        throw Error("merge: no Liberty file given");
+    std::string merged = liberty::merge_libraries(files);
+    liberty::write_file(output, merged);
+    std::cout << fmt::format("merged {} files into {}\n", files.size(), output);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    CLI::App app{"jetrim: characterises sky130 clock cells with ngspice and writes NLDM Liberty"};
+    app.require_subcommand(1);
+
+    std::string command_line = "jetrim";
+    for (int k = 1; k < argc; ++k)
+        command_line += std::string(" ") + argv[k];
+
+    CornerOptions corner_options;
+    auto* corners = app.add_subcommand("corners", "list the kit's shipped Liberty corners");
+    corners->add_option("--kit", corner_options.kit, "kit root (default $PDK_ROOT/sky130A)");
+
+    CornerOptions lib_options;
+    std::string cells, netlist, out, index_folder = "index";
+    int jobs = 1;
+    auto* lib = app.add_subcommand("lib", "characterise cells at a corner and write one Liberty file per cell");
+    lib->add_option("--cells", cells, "cells, short or full names, comma separated")->required();
+    lib_options.add(lib);
+    lib->add_option("--netlist", netlist, "netlist of the one cell given (default build/extracted/CELL.spice)");
+    lib->add_option("--out", out, "output folder (default build/lib/CORNER)");
+    lib->add_option("--index", index_folder, "folder of committed index files (default index)");
+    lib->add_option("--jobs", jobs, "ngspice processes per arc (default 1)")->check(CLI::Range(1, 64));
+
+    std::vector<std::string> merge_files;
+    std::string merge_output;
+    auto* merge = app.add_subcommand("merge", "merge the cell files of one corner into its library");
+    merge->add_option("files", merge_files, "Liberty files of one corner")->required();
+    merge->add_option("-o,--output", merge_output, "merged library")->required();
+
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        return app.exit(error);
+    }
+
+    try {
+        if (*corners)
+            return run_corners(corner_options);
+        if (*lib)
+            return run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
+        if (*merge)
+            return run_merge(merge_files, merge_output);
+    } catch (const Error& error) {
+        std::cerr << "jetrim: " << error.what() << "\n";
+        return 1;
+    } catch (const std::exception& error) {
+        std::cerr << "jetrim: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

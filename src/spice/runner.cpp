@@ -1,0 +1,149 @@
+// ngspice runs
+
+#include "spice/runner.hpp"
+
+#include "kit/error.hpp"
+
+#include <chrono>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fmt/format.h>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <sys/wait.h>
+
+namespace fs = std::filesystem;
+
+namespace jetrim {
+
+namespace {
+
+std::string shell_quote(const std::string& text) {
+    std::string quoted = "'";
+    for (char c : text) {
+        if (c == '\'')
+            quoted += "'\\''";
+        else
+            quoted += c;
+    }
+    return quoted + "'";
+}
+
+}  // namespace
+
+RunFolder::RunFolder(const std::string& command, const std::string& corner, const std::string& cell, int worker)
+    : RunFolder(fmt::format("build/runs/{}/{}/{}/w{}", command, corner, cell, worker)) {}
+
+RunFolder::RunFolder(std::string path) : path_(fs::absolute(path).lexically_normal().string()) {
+    fs::create_directories(path_);
+}
+
+std::string spiceinit_text() {
+    return "* jetrim run settings\n"
+           "set ngbehavior=hsa\n"
+           "set ng_nomodcheck\n"
+           "set num_threads=1\n";
+}
+
+std::string RunFolder::write_deck(const std::string& name, const std::string& text) const {
+    std::ofstream(file(".spiceinit")) << spiceinit_text();
+    std::ofstream deck(file(name));
+    deck << text;
+    if (!deck)
+        throw Error(fmt::format("cannot write {}", file(name)));
+    return file(name);
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw Error(fmt::format("cannot read {}", path));
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+void check_log(const std::string& log_text, const std::string& deck_path) {
+    static const std::regex marker(R"(jetrim point (\S+))");
+    static const std::regex failure(
+        R"((failed!|[Tt]imestep too small|[Nn]o convergence|singular matrix|[Ee]rror:|Fatal|aborted|run simulation\(s\) aborted))");
+    std::istringstream lines(log_text);
+    std::string line;
+    std::string point = "set-up";
+    std::smatch match;
+    while (std::getline(lines, line)) {
+        if (std::regex_search(line, match, marker))
+            point = "point " + match[1].str();
+        if (std::regex_search(line, match, failure))
+            throw Error(fmt::format("ngspice failed in {} at {}: {}", deck_path, point, line));
+    }
+}
+
+double run_ngspice(const RunFolder& folder, const std::string& deck_name) {
+    static bool found = std::system("command -v ngspice >/dev/null 2>&1") == 0;
+    if (!found)
+        throw Error("ngspice is not on PATH");
+
+    std::string deck = folder.file(deck_name);
+    std::string log = deck.substr(0, deck.rfind('.')) + ".log";
+    fs::remove(folder.file("results.txt"));
+
+    // Run in the folder so that ngspice reads its .spiceinit
+    std::string command = fmt::format("cd {} && ngspice -b {} > {} 2>&1", shell_quote(folder.path()),
+                                      shell_quote(deck_name), shell_quote(log));
+    auto start = std::chrono::steady_clock::now();
+    int status = std::system(command.c_str());
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    std::string log_text = fs::exists(log) ? read_text(log) : "";
+    check_log(log_text, deck);
+    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw Error(fmt::format("ngspice failed on {} (exit status {}), see {}", deck, status, log));
+    return seconds;
+}
+
+std::vector<ResultLine> parse_results(const std::string& text, const std::string& deck_path,
+                                      const std::vector<std::string>& keys, int points) {
+    std::vector<ResultLine> lines;
+    std::istringstream input(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream fields(line);
+        std::string word;
+        ResultLine result;
+        fields >> word;
+        if (word != "point" || !(fields >> result.point) || result.point < 0)
+            throw Error(fmt::format("{}: results line {} cannot be parsed: {}", deck_path, number, line));
+
+        // Read key=value pairs
+        while (fields >> word) {
+            auto equals = word.find('=');
+            if (equals == std::string::npos || equals == 0)
+                throw Error(fmt::format("{}: results line {} cannot be parsed: {}", deck_path, number, line));
+            std::string key = word.substr(0, equals);
+            std::string value = word.substr(equals + 1);
+            char* end = nullptr;
+            double number_value = std::strtod(value.c_str(), &end);
+            if (value.empty() || *end != '\0' || !std::isfinite(number_value))
+                throw Error(fmt::format("{}: point {}: measure {} failed ('{}')", deck_path, result.point, key, value));
+            result.values[key] = number_value;
+        }
+        for (const auto& key : keys)
+            if (!result.values.count(key))
+                throw Error(fmt::format("{}: point {}: measure {} is missing", deck_path, result.point, key));
+        if (result.point != static_cast<int>(lines.size()))
+            throw Error(fmt::format("{}: point {} found where point {} was expected", deck_path, result.point, lines.size()));
+        lines.push_back(result);
+    }
+    if (static_cast<int>(lines.size()) != points)
+        throw Error(fmt::format("{}: {} of {} points have results", deck_path, lines.size(), points));
+    return lines;
+}
+
+}  // namespace jetrim

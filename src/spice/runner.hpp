@@ -1,0 +1,51 @@
+// ngspice runs
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// One line of results: the point number and its measured values.
+struct ResultLine {
+    int point = -1;
+    std::map<std::string, double> values;
+};
+
+// A run folder owned by one ngspice process: build/runs/COMMAND/CORNER/CELL/wN.
+class RunFolder {
+public:
+    RunFolder(const std::string& command, const std::string& corner, const std::string& cell, int worker);
+    explicit RunFolder(std::string path);
+
+    const std::string& path() const { return path_; }
+    std::string file(const std::string& name) const { return path_ + "/" + name; }
+
+    // Write the deck and a .spiceinit with the kit's settings and one thread.
+    std::string write_deck(const std::string& name, const std::string& text) const;
+
+private:
+    std::string path_;
+};
+
+// The .spiceinit that every run folder holds.
+std::string spiceinit_text();
+
+// Run ngspice in batch mode on a deck in its folder, failing on a missing
+// ngspice, a crash, or an error in its log. Returns the seconds it took.
+double run_ngspice(const RunFolder& folder, const std::string& deck_name);
+
+// Scan an ngspice log for failures, naming the deck and the point being run
+// (from "jetrim point N" markers that the control scripts echo).
+void check_log(const std::string& log_text, const std::string& deck_path);
+
+// Parse "point N key=value ..." lines, failing on a garbled line, an empty or
+// non-numeric value (a failed measure), a missing key or a missing point.
+std::vector<ResultLine> parse_results(const std::string& text, const std::string& deck_path,
+                                      const std::vector<std::string>& keys, int points);
+
+// Read a file whole, failing if it is missing.
+std::string read_text(const std::string& path);
+
+}  // namespace jetrim

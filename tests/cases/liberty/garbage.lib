@@ -1,0 +1,3 @@
+library ("nokit") {
+    time_unit : "1ns";
+    }}} @@ garbage

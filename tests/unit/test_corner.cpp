@@ -1,0 +1,366 @@
+// Corner and kit tests
+
+#include "kit/corner.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace jetrim;
+
+namespace {
+
+std::string case_path(const std::string& name) {
+    return std::string(JETRIM_SOURCE_DIR) + "/tests/cases/corners/" + name;
+}
+
+std::string locked_table_path() { return std::string(JETRIM_SOURCE_DIR) + "/signoff/jetrim.limits.toml"; }
+
+// Expect an Error whose message is one line holding every part
+template <typename Action>
+void expect_error(Action action, const std::vector<std::string>& parts) {
+    try {
+        action();
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+        for (const auto& part : parts)
+            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
+        return;
+    }
+    ADD_FAILURE() << "no error";
+}
+
+Corner make_corner(const std::string& name, const std::string& process, double vdd, double temp, double rbb) {
+    Corner corner;
+    corner.name = name;
+    corner.process = process;
+    corner.vdd = vdd;
+    corner.temp = temp;
+    corner.rbb = rbb;
+    return corner;
+}
+
+// A small table like the locked one
+std::vector<Corner> small_table() {
+    return {make_corner("tt_025C_1v80", "tt", 1.8, 25, 0), make_corner("tt_025C_1v20", "tt", 1.2, 25, 0),
+            make_corner("ss_100C_1v20", "ss", 1.2, 100, 0), make_corner("tt_025C_1v20_vpb1v50", "tt", 1.2, 25, 0.3)};
+}
+
+CornerRequest named(const std::string& name) {
+    CornerRequest request;
+    request.name = name;
+    return request;
+}
+
+CornerRequest by_value(double vdd, double temp) {
+    CornerRequest request;
+    request.vdd = vdd;
+    request.temp = temp;
+    return request;
+}
+
+const std::map<std::string, std::string> no_signoff;
+
+}  // namespace
+
+TEST(Corner, NamedCornerResolves) {
+    Corner corner = resolve_corner(named("tt_025C_1v20"), small_table(), no_signoff);
+    EXPECT_EQ(corner.name, "tt_025C_1v20");
+    EXPECT_EQ(corner.process, "tt");
+    EXPECT_DOUBLE_EQ(corner.vdd, 1.2);
+    EXPECT_DOUBLE_EQ(corner.temp, 25);
+    EXPECT_DOUBLE_EQ(corner.rbb, 0);
+}
+
+TEST(Corner, NameDisagreeingWithSupplyFails) {
+    CornerRequest request = named("tt_025C_1v20");
+    request.vdd = 1.5;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); }, {"tt_025C_1v20", "--vdd", "1.5"});
+}
+
+TEST(Corner, NameAgreeingWithSupplyPasses) {
+    CornerRequest request = named("tt_025C_1v20");
+    request.vdd = 1.2;
+    EXPECT_EQ(resolve_corner(request, small_table(), no_signoff).name, "tt_025C_1v20");
+}
+
+TEST(Corner, NameDisagreeingWithTemperatureFails) {
+    CornerRequest request = named("tt_025C_1v20");
+    request.temp = 100;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); }, {"tt_025C_1v20", "--temp", "100"});
+}
+
+TEST(Corner, NameDisagreeingWithBiasFails) {
+    CornerRequest request = named("tt_025C_1v20");
+    request.rbb = 0.3;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); }, {"tt_025C_1v20", "--rbb"});
+}
+
+TEST(Corner, UnknownCornerFails) {
+    expect_error([] { resolve_corner(named("tt_025C_1v33"), small_table(), no_signoff); }, {"tt_025C_1v33"});
+}
+
+TEST(Corner, NoNameAndNoSupplyFails) {
+    CornerRequest request;
+    request.temp = 25;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); }, {"--vdd"});
+}
+
+TEST(Corner, SignoffVddDisagreeingFails) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_VDD", "1.5"}};
+    expect_error([&] { resolve_corner(named("tt_025C_1v20"), small_table(), signoff); },
+                 {"SIGNOFF_VDD", "1.5", "tt_025C_1v20"});
+}
+
+TEST(Corner, SignoffVddAgreeingPasses) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_VDD", "1.20"}};
+    EXPECT_EQ(resolve_corner(named("tt_025C_1v20"), small_table(), signoff).name, "tt_025C_1v20");
+}
+
+TEST(Corner, SignoffVddGarbledFails) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_VDD", "1.2V"}};
+    expect_error([&] { resolve_corner(named("tt_025C_1v20"), small_table(), signoff); }, {"SIGNOFF_VDD", "1.2V"});
+}
+
+TEST(Corner, SignoffTempDisagreeingFails) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_TEMP", "100"}};
+    expect_error([&] { resolve_corner(named("tt_025C_1v20"), small_table(), signoff); }, {"SIGNOFF_TEMP", "tt_025C_1v20"});
+}
+
+TEST(Corner, SignoffRbbDisagreeingFails) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_RBB", "0"}};
+    expect_error([&] { resolve_corner(named("tt_025C_1v20_vpb1v50"), small_table(), signoff); },
+                 {"SIGNOFF_RBB", "tt_025C_1v20_vpb1v50"});
+}
+
+TEST(Corner, SignoffCornerNamingAnotherFails) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_CORNER", "tt_025C_1v80"}};
+    expect_error([&] { resolve_corner(named("tt_025C_1v20"), small_table(), signoff); },
+                 {"tt_025C_1v20", "SIGNOFF_CORNER", "tt_025C_1v80"});
+}
+
+TEST(Corner, SignoffCornerGivesTheName) {
+    std::map<std::string, std::string> signoff{{"SIGNOFF_CORNER", "ss_100C_1v20"}};
+    Corner corner = resolve_corner(CornerRequest{}, small_table(), signoff);
+    EXPECT_EQ(corner.name, "ss_100C_1v20");
+    EXPECT_EQ(corner.process, "ss");
+    EXPECT_DOUBLE_EQ(corner.temp, 100);
+}
+
+TEST(Corner, BuiltNameAtRoomTemperature) {
+    EXPECT_EQ(corner_name("tt", 1.2, 25, 0), "tt_025C_1v20");
+    EXPECT_EQ(resolve_corner(by_value(1.2, 25), {}, no_signoff).name, "tt_025C_1v20");
+}
+
+TEST(Corner, BuiltNameBelowZero) {
+    EXPECT_EQ(corner_name("ss", 1.28, -40, 0), "ss_n40C_1v28");
+    CornerRequest request = by_value(1.28, -40);
+    request.process = "ss";
+    EXPECT_EQ(resolve_corner(request, {}, no_signoff).name, "ss_n40C_1v28");
+}
+
+TEST(Corner, BuiltNameWithBias) {
+    EXPECT_EQ(corner_name("tt", 1.2, 25, 0.3), "tt_025C_1v20_vpb1v50");
+    CornerRequest request = by_value(1.2, 25);
+    request.rbb = 0.3;
+    EXPECT_EQ(resolve_corner(request, {}, no_signoff).name, "tt_025C_1v20_vpb1v50");
+}
+
+TEST(Corner, UnknownProcessFails) {
+    CornerRequest request = by_value(1.2, 25);
+    request.process = "xx";
+    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--process", "xx"});
+}
+
+TEST(Corner, ZeroSupplyFails) {
+    expect_error([] { resolve_corner(by_value(0, 25), {}, no_signoff); }, {"supply"});
+}
+
+TEST(Corner, NegativeSupplyFails) {
+    expect_error([] { resolve_corner(by_value(-0.1, 25), {}, no_signoff); }, {"supply"});
+}
+
+TEST(Corner, SmallPositiveSupplyPasses) {
+    EXPECT_EQ(resolve_corner(by_value(0.01, 25), {}, no_signoff).name, "tt_025C_0v01");
+}
+
+TEST(Corner, ExtrapolatedOutsideKitTemperatures) {
+    EXPECT_FALSE(make_corner("a", "tt", 1.8, 125, 0).extrapolated());
+    EXPECT_TRUE(make_corner("b", "tt", 1.8, 126, 0).extrapolated());
+    EXPECT_FALSE(make_corner("c", "tt", 1.8, -40, 0).extrapolated());
+    EXPECT_TRUE(make_corner("d", "tt", 1.8, -41, 0).extrapolated());
+}
+
+TEST(Corner, LockedTableBiasesTheWell) {
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    Corner corner = resolve_corner(named("tt_025C_1v20_vpb1v50"), table, no_signoff);
+    EXPECT_DOUBLE_EQ(corner.rbb, 0.3);
+
+    // Check the rails
+    Supplies supplies = supply_set(corner);
+    EXPECT_DOUBLE_EQ(supplies.vpwr, 1.2);
+    EXPECT_DOUBLE_EQ(supplies.vgnd, 0);
+    EXPECT_DOUBLE_EQ(supplies.vpb, 1.5);
+    EXPECT_DOUBLE_EQ(supplies.vnb, 0);
+
+    // Check the template values
+    std::map<std::string, std::string> values;
+    add_supplies(values, corner);
+    EXPECT_EQ(values.at("vpwr"), "1.2");
+    EXPECT_EQ(values.at("vgnd"), "0");
+    EXPECT_EQ(values.at("vpb"), "1.5");
+    EXPECT_EQ(values.at("vnb"), "0");
+}
+
+TEST(Corner, LockedTableUnbiasedWellFollowsSupply) {
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    Supplies supplies = supply_set(resolve_corner(named("tt_025C_1v20"), table, no_signoff));
+    EXPECT_DOUBLE_EQ(supplies.vpb, 1.2);
+}
+
+TEST(Corner, GoodTableReads) {
+    std::vector<Corner> table = read_corner_table(case_path("good.toml"));
+    ASSERT_EQ(table.size(), 2u);
+    EXPECT_EQ(table[1].name, "ss_n40C_1v28_vpb1v58");
+    EXPECT_EQ(table[1].process, "ss");
+    EXPECT_DOUBLE_EQ(table[1].vdd, 1.28);
+    EXPECT_DOUBLE_EQ(table[1].temp, -40);
+    EXPECT_DOUBLE_EQ(table[1].rbb, 0.3);
+}
+
+TEST(Corner, GarbledTableFails) {
+    expect_error([] { read_corner_table(case_path("garbled.toml")); }, {"garbled.toml"});
+}
+
+TEST(Corner, TableWithoutCornersFails) {
+    expect_error([] { read_corner_table(case_path("no_corner.toml")); }, {"no_corner.toml", "[[corner]]"});
+}
+
+TEST(Corner, TableEntryWithoutSupplyFails) {
+    expect_error([] { read_corner_table(case_path("lacks_supply.toml")); }, {"lacks_supply.toml", "vdd"});
+}
+
+TEST(Corner, MissingTableFails) {
+    expect_error([] { read_corner_table(case_path("absent.toml")); }, {"absent.toml"});
+}
+
+TEST(Corner, TableNameDisagreeingWithSupplyFails) {
+    expect_error([] { read_corner_table(case_path("name_supply.toml")); }, {"tt_025C_1v20", "1.5"});
+}
+
+TEST(Corner, TableNameDisagreeingWithTemperatureFails) {
+    expect_error([] { read_corner_table(case_path("name_temperature.toml")); }, {"tt_025C_1v20", "100"});
+}
+
+// Kit tests
+
+TEST(KitRoot, WrongKitFailsNamingPath) {
+    std::string root = (std::filesystem::temp_directory_path() / "nokit").string();
+    expect_error([&] { Kit kit(root); }, {root});
+}
+
+TEST(KitRoot, EmptyKitFails) {
+    expect_error([] { Kit kit(""); }, {"PDK_ROOT"});
+}
+
+namespace {
+
+// Open the kit from PDK_ROOT, failing the test when it is unset
+class KitTest : public ::testing::Test {
+protected:
+    void SetUp() override {
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        ASSERT_TRUE(pdk_root && *pdk_root) << "PDK_ROOT is not set, so the sky130A kit cannot be found";
+        kit = std::make_unique<Kit>(Kit::default_root());
+    }
+
+    std::unique_ptr<Kit> kit;
+};
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream input(text);
+    std::string line;
+    while (std::getline(input, line))
+        lines.push_back(line);
+    return lines;
+}
+
+}  // namespace
+
+TEST_F(KitTest, ShortNameMapsToFullName) {
+    EXPECT_EQ(kit->full_cell_name("clkinv_2"), "sky130_fd_sc_hd__clkinv_2");
+    EXPECT_EQ(kit->full_cell_name("sky130_fd_sc_hd__clkinv_2"), "sky130_fd_sc_hd__clkinv_2");
+}
+
+TEST_F(KitTest, UnknownCellFails) {
+    expect_error([&] { kit->full_cell_name("nocell_1"); }, {"nocell_1"});
+}
+
+TEST_F(KitTest, UnknownCellPinsFail) {
+    expect_error([&] { kit->input_pins("sky130_fd_sc_hd__nocell_1"); }, {"sky130_fd_sc_hd__nocell_1"});
+}
+
+TEST_F(KitTest, ClockInverterPins) {
+    std::string cell = kit->full_cell_name("clkinv_2");
+    EXPECT_EQ(kit->input_pins(cell), std::vector<std::string>{"A"});
+    EXPECT_EQ(kit->output_pins(cell), std::vector<std::string>{"Y"});
+}
+
+TEST_F(KitTest, NandPins) {
+    std::string cell = kit->full_cell_name("nand2_4");
+    EXPECT_EQ(kit->input_pins(cell), (std::vector<std::string>{"A", "B"}));
+    EXPECT_EQ(kit->output_pins(cell), std::vector<std::string>{"Y"});
+}
+
+TEST_F(KitTest, LargerInverterHasLargerArea) {
+    double small = kit->cell_area("sky130_fd_sc_hd__clkinv_2");
+    double large = kit->cell_area("sky130_fd_sc_hd__clkinv_8");
+    EXPECT_GT(small, 0);
+    EXPECT_GT(large, small);
+}
+
+TEST_F(KitTest, ModelHeaderIncludesExistingFiles) {
+    Corner corner = make_corner("tt_025C_1v20", "tt", 1.2, 25, 0);
+    std::size_t includes = 0;
+    for (const auto& line : lines_of(kit->model_header(corner))) {
+        if (line.rfind(".include ", 0) != 0)
+            continue;
+        ++includes;
+        std::filesystem::path path = line.substr(9);
+        EXPECT_TRUE(path.is_absolute()) << line;
+        EXPECT_TRUE(std::filesystem::is_regular_file(path)) << line;
+    }
+    EXPECT_GT(includes, 0u);
+}
+
+TEST_F(KitTest, ModelHeaderEndsWithCornerLines) {
+    Corner corner = make_corner("tt_025C_1v20", "tt", 1.2, 25, 0);
+    std::vector<std::string> lines = lines_of(kit->model_header(corner));
+    ASSERT_GE(lines.size(), 2u);
+    EXPECT_EQ(lines[lines.size() - 2], ".temp 25");
+    EXPECT_EQ(lines.back().rfind(".param vdd=1.2 ", 0), 0u) << lines.back();
+}
+
+TEST_F(KitTest, ModelHeaderBelowZero) {
+    Corner corner = make_corner("ss_n40C_1v28", "ss", 1.28, -40, 0);
+    std::string header = kit->model_header(corner);
+    EXPECT_NE(header.find(".lib ss"), std::string::npos);
+    EXPECT_NE(header.find("\n.temp -40\n"), std::string::npos);
+    EXPECT_NE(header.find("\n.param vdd=1.28 "), std::string::npos);
+}
+
+TEST_F(KitTest, MissingProcessSectionFails) {
+    Corner corner = make_corner("xx_025C_1v20", "xx", 1.2, 25, 0);
+    expect_error([&] { kit->model_header(corner); }, {".lib xx"});
+}

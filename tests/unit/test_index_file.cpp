@@ -1,0 +1,194 @@
+// Index file tests
+
+#include "characterize/index_file.hpp"
+#include "kit/error.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+using namespace jetrim;
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string case_path(const std::string& name) {
+    return std::string(JETRIM_SOURCE_DIR) + "/tests/cases/index/" + name;
+}
+
+// A scratch folder removed at the end of a test
+class ScratchFolder {
+public:
+    ScratchFolder() {
+        static int count = 0;
+        path_ = fs::temp_directory_path() / ("jetrim_index_" + std::to_string(getpid()) + "_" + std::to_string(count++));
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+    ~ScratchFolder() {
+        std::error_code ignored;
+        fs::remove_all(path_, ignored);
+    }
+    const fs::path& path() const { return path_; }
+    std::string file(const std::string& name) const { return (path_ / name).string(); }
+
+private:
+    fs::path path_;
+};
+
+// Expect an Error whose message is one line holding every part
+template <typename Action>
+void expect_error(Action action, const std::vector<std::string>& parts) {
+    try {
+        action();
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
+        for (const auto& part : parts)
+            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
+        return;
+    } catch (const std::exception& other) {
+        ADD_FAILURE() << "not a jetrim::Error: " << other.what();
+        return;
+    }
+    ADD_FAILURE() << "no error";
+}
+
+IndexFile two_arcs() {
+    IndexFile file;
+    file.command = "jetrim lib --corner tt_025C_1v20 nand2_4";
+    file.arcs["A Y"] = {{0.01, 0.0123456789, 0.2, 1.5}, {0.0005, 0.002, 0.01, 0.08}};
+    file.arcs["B Y"] = {{0.01, 0.1, 1.5}, {0.0005, 0.005, 0.02, 0.08, 0.15}};
+    return file;
+}
+
+}  // namespace
+
+TEST(IndexFile, WriteThenReadGivesSameIndex) {
+    ScratchFolder scratch;
+    std::string path = scratch.file("nand2_4/tt_025C_1v20.idx");
+    IndexFile written = two_arcs();
+    write_index_file(path, written, "sky130_fd_sc_hd__nand2_4", "tt_025C_1v20");
+
+    IndexFile read = read_index_file(path);
+    EXPECT_EQ(read.command, written.command);
+    ASSERT_EQ(read.arcs.size(), written.arcs.size());
+    for (const auto& [name, index] : written.arcs) {
+        ASSERT_EQ(read.arcs.count(name), 1u) << name;
+        EXPECT_TRUE(same_index(read.arcs.at(name), index)) << name;
+    }
+}
+
+TEST(IndexFile, WriteLeavesNoTemporaryFile) {
+    ScratchFolder scratch;
+    write_index_file(scratch.file("clkinv_2.idx"), two_arcs(), "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v20");
+    write_index_file(scratch.file("clkinv_2.idx"), two_arcs(), "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v20");
+    std::vector<std::string> names;
+    for (const auto& entry : fs::directory_iterator(scratch.path()))
+        names.push_back(entry.path().filename().string());
+    EXPECT_EQ(names, std::vector<std::string>{"clkinv_2.idx"});
+}
+
+TEST(IndexFile, WriteToBareFileName) {
+    ScratchFolder scratch;
+    fs::path previous = fs::current_path();
+    fs::current_path(scratch.path());
+    EXPECT_NO_THROW(write_index_file("clkinv_2.idx", two_arcs(), "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v20"));
+    fs::current_path(previous);
+    EXPECT_TRUE(fs::exists(scratch.file("clkinv_2.idx")));
+}
+
+TEST(IndexFile, WriteUnderFileFails) {
+    // A regular file where the folder should be stops the write
+    ScratchFolder scratch;
+    std::ofstream(scratch.file("blocker")) << "not a folder\n";
+    std::string path = scratch.file("blocker/clkinv_2.idx");
+    expect_error([&] { write_index_file(path, two_arcs(), "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v20"); }, {path});
+}
+
+TEST(IndexFile, ReadGoodFile) {
+    IndexFile file = read_index_file(case_path("good.idx"));
+    EXPECT_EQ(file.command, "jetrim lib --corner tt_025C_1v20 nand2_4");
+    ASSERT_EQ(file.arcs.size(), 2u);
+    EXPECT_EQ(file.arcs.at("A Y").index_1, (std::vector<double>{0.01, 0.05, 0.2, 1.5}));
+    EXPECT_EQ(file.arcs.at("A Y").index_2, (std::vector<double>{0.0005, 0.002, 0.01, 0.08}));
+    EXPECT_EQ(file.arcs.at("B Y").index_1, (std::vector<double>{0.01, 0.1, 1.5}));
+    EXPECT_EQ(file.arcs.at("B Y").index_2.size(), 5u);
+}
+
+TEST(IndexFile, GarbledLineFails) {
+    expect_error([] { read_index_file(case_path("garbled.idx")); }, {"garbled.idx:4", "slews"});
+}
+
+TEST(IndexFile, GarbledNumberFails) {
+    expect_error([] { read_index_file(case_path("garbled_number.idx")); }, {"garbled_number.idx:3", "0.05x"});
+}
+
+TEST(IndexFile, GarbledArcLineFails) {
+    expect_error([] { read_index_file(case_path("garbled_arc.idx")); }, {"garbled_arc.idx:2", "arc"});
+}
+
+TEST(IndexFile, IndexBeforeArcFails) {
+    expect_error([] { read_index_file(case_path("index_before_arc.idx")); }, {"index_before_arc.idx:2", "index_1"});
+}
+
+TEST(IndexFile, RepeatedPointFails) {
+    expect_error([] { read_index_file(case_path("repeated_point.idx")); }, {"repeated_point.idx:3", "index_1"});
+}
+
+TEST(IndexFile, DecreasingIndexFails) {
+    expect_error([] { read_index_file(case_path("decreasing.idx")); }, {"decreasing.idx:4", "index_2"});
+}
+
+TEST(IndexFile, ArcWithoutIndexFails) {
+    expect_error([] { read_index_file(case_path("lacks_index.idx")); }, {"lacks_index.idx", "A Y"});
+}
+
+TEST(IndexFile, MissingFileFails) {
+    expect_error([] { read_index_file(case_path("absent.idx")); }, {"absent.idx"});
+}
+
+TEST(IndexFile, EmptyFileFails) {
+    ScratchFolder scratch;
+    std::ofstream(scratch.file("empty.idx")) << "# command: jetrim lib\n";
+    expect_error([&] { read_index_file(scratch.file("empty.idx")); }, {"empty.idx"});
+}
+
+TEST(IndexFile, SameIndexEqual) {
+    ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}};
+    ArcIndex b = a;
+    EXPECT_TRUE(same_index(a, b));
+    b.index_1[1] *= 1 + 1e-12;
+    EXPECT_TRUE(same_index(a, b));
+    EXPECT_TRUE(same_index(b, a));
+}
+
+TEST(IndexFile, SameIndexUnequalValue) {
+    ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}};
+    ArcIndex b = a;
+    b.index_1[1] = 0.11;
+    EXPECT_FALSE(same_index(a, b));
+    EXPECT_FALSE(same_index(b, a));
+}
+
+TEST(IndexFile, SameIndexUnequalSecondAxis) {
+    ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}};
+    ArcIndex b = a;
+    b.index_2[2] = 0.081;
+    EXPECT_FALSE(same_index(a, b));
+    EXPECT_FALSE(same_index(b, a));
+}
+
+TEST(IndexFile, SameIndexUnequalLength) {
+    ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}};
+    ArcIndex b = a;
+    b.index_1.push_back(3.0);
+    EXPECT_FALSE(same_index(a, b));
+    EXPECT_FALSE(same_index(b, a));
+}

@@ -1,0 +1,138 @@
+// Checks that run ngspice
+
+#include "characterize/arc.hpp"
+#include "characterize/capacitance.hpp"
+#include "characterize/context.hpp"
+#include "characterize/tables.hpp"
+#include "characterize/truth.hpp"
+#include "kit/corner.hpp"
+#include "kit/kit.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <gtest/gtest.h>
+#include <sstream>
+
+namespace fs = std::filesystem;
+using namespace jetrim;
+
+namespace {
+
+const char* cell = "sky130_fd_sc_hd__clkinv_2";
+
+Corner table_corner(const std::string& name) {
+    CornerRequest request;
+    request.name = name;
+    return resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
+}
+
+std::string netlist_of(const std::string& name) {
+    std::string path = "build/extracted/" + name + ".spice";
+    if (!fs::exists(path))
+        throw std::runtime_error(path + " is missing; run make extract");
+    return path;
+}
+
+ArcSpec inverter_arc() {
+    ArcSpec arc;
+    arc.input = "A";
+    arc.output = "Y";
+    arc.timing_sense = "negative_unate";
+    arc.states.push_back(SideState{});
+    return arc;
+}
+
+// Read a hand-written truth table: a header of pin names, then rows of levels
+TruthTable read_hand_table(const std::string& path, std::size_t inputs) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error(path + " not found");
+    TruthTable table;
+    std::string line;
+    while (std::getline(input, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string word;
+        if (table.inputs.empty() && table.outputs.empty()) {
+            std::size_t count = 0;
+            while (fields >> word)
+                (count++ < inputs ? table.inputs : table.outputs).push_back(word);
+            continue;
+        }
+        std::vector<int> row;
+        int level;
+        while (fields >> level)
+            row.push_back(level);
+        table.levels.push_back(std::vector<int>(row.begin() + inputs, row.end()));
+    }
+    return table;
+}
+
+}  // namespace
+
+TEST(Simulation, HeaderAgreesWithLibStatement) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v80");
+    std::string netlist = netlist_of(cell);
+
+    // Write the .lib statement form of the header
+    fs::create_directories("build/runs/test/header");
+    std::string lib_header = "build/runs/test/header/lib_statement.spice";
+    std::ofstream(lib_header) << ".lib " << kit.combined_library() << " " << corner.process << "\n" << corner_lines(corner);
+
+    ArcSpec arc = inverter_arc();
+    ArcValues expected{30e-12, 30e-12, 40e-12, 40e-12};
+    ArcPoint point = plan_point(50e-12, 5e-15, expected, 1 / 0.6);
+    std::vector<ArcValues> results;
+    for (const std::string& header : {std::string(""), lib_header}) {
+        CellSetup setup = make_setup(kit, corner, cell, netlist, header, header.empty() ? "test_include" : "test_lib", 1);
+        ArcSimulator simulator(setup, arc, Thresholds{});
+        results.push_back(simulator.run({point}).front());
+    }
+
+    // Compare both edges to 0.1%
+    std::cout << "direct includes: fall " << results[0].cell_fall * 1e12 << " ps, rise " << results[0].cell_rise * 1e12 << " ps\n";
+    std::cout << ".lib statement:  fall " << results[1].cell_fall * 1e12 << " ps, rise " << results[1].cell_rise * 1e12 << " ps\n";
+    EXPECT_NEAR(results[0].cell_fall, results[1].cell_fall, 1e-3 * results[1].cell_fall);
+    EXPECT_NEAR(results[0].cell_rise, results[1].cell_rise, 1e-3 * results[1].cell_rise);
+    EXPECT_NEAR(results[0].fall_transition, results[1].fall_transition, 1e-3 * results[1].fall_transition);
+    EXPECT_NEAR(results[0].rise_transition, results[1].rise_transition, 1e-3 * results[1].rise_transition);
+}
+
+TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v80");
+    CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", "test_capacitance", 1);
+    ArcSpec arc = inverter_arc();
+
+    CapacitanceCheck check = check_capacitance(setup, arc);
+    PinCapacitance edge = measure_capacitance(setup, arc, 1 / 0.6);
+    double mean = (edge.rise + edge.fall) / 2;
+    std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
+              << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
+
+    // Hold the integral to the slow ramp and to the written value, to 5%
+    EXPECT_NEAR(check.integrated_ac, check.slow_ramp, 0.05 * check.slow_ramp);
+    EXPECT_NEAR(check.integrated_ac, mean, 0.05 * mean);
+
+    // Catch a factor of two in either direction
+    EXPECT_GT(check.integrated_ac, 2e-15);
+    EXPECT_LT(check.integrated_ac, 10e-15);
+}
+
+TEST(Simulation, TruthTablesMatchHandWrittenOnes) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v20");
+    for (const std::string name : {"clkinv_2", "clkinv_8"}) {
+        std::string full = kit.full_cell_name(name);
+        CellSetup setup = make_setup(kit, corner, full, netlist_of(full), "", "test_truth", 1);
+        TruthTable simulated = simulate_truth_table(setup);
+        TruthTable hand = read_hand_table("tests/cases/truth/" + name + ".txt", 1);
+        std::cout << name << ": " << liberty_function(simulated, 0) << "\n";
+        EXPECT_EQ(simulated.inputs, hand.inputs) << name;
+        EXPECT_EQ(simulated.outputs, hand.outputs) << name;
+        EXPECT_EQ(simulated.levels, hand.levels) << name;
+    }
+}
