@@ -208,7 +208,12 @@ signoff/pending that stands for it.
        own input can set the output slew. Slow shapes trace the DC transfer
        curve with long tails unlike a heavily loaded clock-tree edge (at 0.9 V
        the next PMOS turns on only in the tail), and at 0.9 V a clkinv_2
-       cannot make the kit's 10 ps slew.
+       cannot make the kit's 10 ps slew. The case holds. A probe run of one
+       extracted clkinv_2 driven by a 1 ps input step and loaded by one
+       extracted clkinv_2 input (tt models, 0.02 ps maximum step) gave
+       output slews of 164 ps falling and 732 ps rising at 0.9 V, and 25 ps
+       and 28 ps at 1.8 V, so the kit's 10 ps row cannot be made at either
+       supply.
      - ``jetrim ring`` must drive the stage with an ordinary clkinv_2 output
        edge and set each slew by the stage's load. Slews faster than the stage
        can make must use the fastest shape compressed in time, and each corner
@@ -220,7 +225,12 @@ signoff/pending that stands for it.
      - pfet_01v8_hvt at 0.9 V has alpha near 12 against the 2.5 limit, so it
        is never written there and the four-region law has no near-threshold
        current. jitter.solver_ratio at tt_025C_0v90 then has no value for
-       clkinv_8, and no release can be cut.
+       clkinv_8, and no release can be cut. The case holds. A probe DC sweep
+       of pfet_01v8_hvt (W 1 um, L 0.15 um, tt, 25 C, source and well at
+       0.9 V, drain at 0 V) gave I_D0 of 2.2 uA and a constant-current
+       threshold (667 nA) at 0.81 V, while the window of currents above 10%
+       of I_D0 starts at 0.74 V. The whole window lies below the
+       constant-current threshold, where no alpha-power fit can hold.
      - The model must carry a near-threshold current term that the fit, the
        playback subcircuit and the numeric solver all use. It must be built
        with ``jetrim fit`` and held to the same bounds as the other fit rows.
@@ -237,10 +247,12 @@ signoff/pending that stands for it.
      - A centre that misses by more than 0.6 now splits both the slew and the
        load interval of its cell while the axis holds fewer than 12 points,
        and the new index is written. At the cap the arc is left out of the
-       library and listed by name with its measured error instead of failing
-       the run.
-     - ctest ``Refine.*``, ``Tables.CentreMissSplitsBothIntervals`` and
-       ``Tables.CentreMissAtCapLeavesArcOut``.
+       library instead of looping. The run then fails until the arc stands in
+       signoff/pending under ``arc:CELL/CORNER/INPUT-OUTPUT`` with its
+       measured error, and fails again if that row stays after the arc passes.
+     - ctest ``Refine.*``, ``Tables.CentreMissSplitsBothIntervals``,
+       ``Tables.CentreMissAtCapLeavesArcOut``,
+       ``Tables.CentreJustPastLimitSplits`` and ``Pending.*``.
 
 Results of this slice
 ---------------------

@@ -221,6 +221,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                     item["points"] = arc.points;
                     item["transients"] = arc.transients;
                     item["seconds"] = arc.seconds;
+                    item["reference_seconds"] = arc.reference_seconds;
                     item["worst_centre_share"] = arc.worst_centre.value;
                     item["worst_centre"] = arc.worst_centre.label;
                     item["centres"] = arc.centres;

@@ -231,6 +231,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
     }
 
     // Check the simulator's share at the smallest and largest points
+    double seconds_before = simulator.seconds();
     std::vector<Share> simulator_shares;
     for (const Key& key : {Key{index_1.front(), index_2.front()}, Key{index_1.back(), index_2.back()}}) {
         ArcPoint point = plan_point(key.first, key.second, store.at(key), factor);
@@ -242,6 +243,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
                                     share});
     }
     result.worst_simulator = worst_share(simulator_shares);
+    result.reference_seconds = simulator.seconds() - seconds_before;
     if (result.worst_simulator.value > simulator_limit && !result.left_out) {
         result.left_out = true;
         result.miss = fmt::format("{}: the simulator's share is {:.2f} of the allowed error ({}), above {}", name,

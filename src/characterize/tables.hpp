@@ -23,6 +23,7 @@ struct ArcResult {
     int points = 0;
     int transients = 0;
     double seconds = 0;
+    double reference_seconds = 0;  // the two runs at a 0.1 ps step
 };
 
 // Characterise one arc from a starting index. With refine set, midpoint

@@ -4,6 +4,8 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -25,20 +27,6 @@ std::string case_path(const std::string& name) {
 
 std::string locked_table_path() { return std::string(JETRIM_SOURCE_DIR) + "/signoff/jetrim.limits.toml"; }
 
-// Expect an Error whose message is one line holding every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
 
 Corner make_corner(const std::string& name, const std::string& process, double vdd, double temp, double rbb) {
     Corner corner;

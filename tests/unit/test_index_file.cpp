@@ -3,6 +3,8 @@
 #include "characterize/index_file.hpp"
 #include "kit/error.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -42,23 +44,6 @@ private:
     fs::path path_;
 };
 
-// Expect an Error whose message is one line holding every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    } catch (const std::exception& other) {
-        ADD_FAILURE() << "not a jetrim::Error: " << other.what();
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
 
 IndexFile two_arcs() {
     IndexFile file;

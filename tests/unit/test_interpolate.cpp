@@ -3,6 +3,8 @@
 #include "kit/error.hpp"
 #include "math/table.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <string>
@@ -12,20 +14,6 @@ using namespace jetrim;
 
 namespace {
 
-// Expect an Error whose message is one line holding every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
 
 // A 4x4 table with unequal steps. No cell's four corners lie on a plane,
 // so a wrong weight or a swapped axis changes the result.

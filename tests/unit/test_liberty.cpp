@@ -6,6 +6,8 @@
 #include "liberty/style.hpp"
 #include "liberty/writer.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -48,21 +50,6 @@ public:
 private:
     std::filesystem::path path_;
 };
-
-// Expect an Error whose message holds every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
 
 std::string remove_line(const std::string& text, const std::string& holding) {
     std::size_t at = text.find(holding);

@@ -115,3 +115,34 @@ TEST(Tables, CentreJustPastLimitSplits) {
     EXPECT_FALSE(result.left_out);
     EXPECT_TRUE(result.index_changed);
 }
+
+TEST(Tables, SlowestStateTakesTheLargerOfEachValueInBothOrders) {
+    ArcValues first{10e-12, 40e-12, 30e-12, 20e-12};
+    ArcValues second{20e-12, 30e-12, 25e-12, 35e-12};
+    for (const auto& result : {slowest(first, second), slowest(second, first)}) {
+        EXPECT_DOUBLE_EQ(result.cell_rise, 20e-12);
+        EXPECT_DOUBLE_EQ(result.cell_fall, 40e-12);
+        EXPECT_DOUBLE_EQ(result.rise_transition, 30e-12);
+        EXPECT_DOUBLE_EQ(result.fall_transition, 35e-12);
+    }
+}
+
+TEST(Tables, ValueSharesKeepTheirTable) {
+    // Only the fall transition misses, by 3 ps against a 2 ps floor
+    ArcValues simulated{20e-12, 20e-12, 20e-12, 23e-12};
+    ArcValues interpolated{20e-12, 20e-12, 20e-12, 20e-12};
+    auto shares = value_shares(simulated, interpolated);
+    ASSERT_EQ(shares.size(), 4u);
+    EXPECT_DOUBLE_EQ(shares[0], 0);
+    EXPECT_DOUBLE_EQ(shares[2], 0);
+    EXPECT_NEAR(shares[3], 1.5, 1e-9);
+}
+
+TEST(Tables, PlanPointTakesTheSmallerExpectedValue) {
+    // A twentieth of the smallest of the four expected values
+    ArcPoint point = plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 80e-12, 30e-12}, 1 / 0.6);
+    EXPECT_NEAR(point.step, 1.5e-12, 1e-18);
+    ArcPoint swapped = plan_point(100e-12, 10e-15, ArcValues{40e-12, 60e-12, 30e-12, 80e-12}, 1 / 0.6);
+    EXPECT_NEAR(swapped.step, 1.5e-12, 1e-18);
+    EXPECT_NEAR(point.half, swapped.half, 1e-18);
+}

@@ -3,6 +3,8 @@
 #include "kit/error.hpp"
 #include "spice/template.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <map>
@@ -10,25 +12,6 @@
 #include <vector>
 
 using namespace jetrim;
-
-namespace {
-
-// Expect an Error whose message is one line holding every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
-
-}  // namespace
 
 TEST(Template, GoodFillReplacesEveryPlaceholder) {
     std::string text = "* @title@\nvvpwr vpwr 0 @vpwr@\nvvpb vpb 0 @vpwr@\n";

@@ -3,6 +3,8 @@
 #include "characterize/truth.hpp"
 #include "kit/error.hpp"
 
+#include "expect_error.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -17,20 +19,6 @@ using namespace jetrim;
 
 namespace {
 
-// Expect an Error whose message is one line holding every part
-template <typename Action>
-void expect_error(Action action, const std::vector<std::string>& parts) {
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        EXPECT_EQ(message.find('\n'), std::string::npos) << message;
-        for (const auto& part : parts)
-            EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-        return;
-    }
-    ADD_FAILURE() << "no error";
-}
 
 // Build a one-output table from a rule over the input bits
 TruthTable make_table(const std::vector<std::string>& inputs, const std::function<int(std::size_t)>& rule) {
