@@ -258,4 +258,5 @@ Results of this slice
 ---------------------
 
 The measured transients, ngspice seconds and centre shares of each cell and
-corner are in the report of each ``jetrim lib`` run and in the README.
+corner are in the report of each ``jetrim lib`` run and in the results
+document of this slice.

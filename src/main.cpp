@@ -259,7 +259,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             point.vpb = supply_set(corner).vpb;
             point.extrapolated = corner.extrapolated();
             point.comments.push_back("command: " + command_line);
-            point.comments.push_back(fmt::format("models: .lib {} of {}", corner.process, kit.combined_library()));
+            point.comments.push_back(fmt::format("models: .lib {} of libs.tech/combined/sky130.lib.spice in kit {}", corner.process,
+                                                 fs::path(kit.root()).filename().string()));
             point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
             std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
             fs::create_directories(out);
