@@ -160,7 +160,10 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 std::cout << fmt::format("{}: the kit ships this corner, so this library serves only the comparison with its tables\n", corner.name);
         if (corner.extrapolated())
             std::cout << fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated\n", corner.name, corner.temp);
-        std::string out = out_option.empty() ? "build/lib/" + corner.name : out_option;
+        // Give each corner of a sweep its own folder under --out
+        std::string out = out_option.empty() ? "build/lib/" + corner.name
+                          : corners.size() > 1 ? out_option + "/" + corner.name
+                                               : out_option;
 
         for (const auto& cell : cells) {
             std::cout << fmt::format("{} at {}\n", cell, corner.name) << std::flush;

@@ -143,7 +143,18 @@ std::string merged_comment(const std::string& comment, const std::vector<std::st
         head.pop_back();
     if (!head.empty() && head.back() != '\n')
         head += '\n';
-    return head + line;
+
+    // Drop the lines that belong to the first cell alone
+    std::string kept;
+    std::size_t start = 0;
+    while (start < head.size()) {
+        std::size_t end = head.find('\n', start);
+        std::string text = head.substr(start, end == std::string::npos ? std::string::npos : end - start + 1);
+        if (text.find(" * command:") != 0 && text.find(" * netlist:") != 0)
+            kept += text;
+        start = end == std::string::npos ? head.size() : end + 1;
+    }
+    return kept + " * Each cell's command and netlist are in the header of its own file.\n" + line;
 }
 
 }  // namespace
