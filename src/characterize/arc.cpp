@@ -4,6 +4,7 @@
 
 #include "characterize/refine.hpp"
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 
@@ -60,10 +61,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     auto values = common_values(setup_, fmt::format("arc {} to {} of {} at {}, state {}", arc_.input, arc_.output,
                                                     setup_.cell, setup_.corner.name, state_number));
     values["dut"] = instance_line(setup_, "xdut");
-    std::string sides;
-    for (const auto& [pin, level] : state.levels)
-        sides += fmt::format("vside_{} {} 0 {}\n", pin_node(pin), pin_node(pin), level ? spice_number(vdd) : "0");
-    values["side_inputs"] = sides;
+    values["side_inputs"] = side_sources(setup_, state.levels);
     values["input"] = pin_node(arc_.input);
     values["output"] = pin_node(arc_.output);
     values["ramp_factor"] = spice_number(ramp_factor(thresholds_));

@@ -3,6 +3,7 @@
 #include "characterize/capacitance.hpp"
 
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 
@@ -27,10 +28,7 @@ std::map<std::string, std::string> load_values(const CellSetup& setup, const Arc
         rename[pin] = "load_" + pin_node(pin);
     values["load"] = instance_line(setup, "xload", rename);
 
-    std::string sides;
-    for (const auto& [pin, level] : state.levels)
-        sides += fmt::format("vside_{} {} 0 {}\n", pin_node(pin), pin_node(pin), level ? spice_number(setup.corner.vdd) : "0");
-    values["side_inputs"] = sides;
+    values["side_inputs"] = side_sources(setup, state.levels);
     values["input"] = pin_node(arc.input);
     values["output"] = pin_node(arc.output);
     return values;

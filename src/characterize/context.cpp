@@ -3,7 +3,7 @@
 #include "characterize/context.hpp"
 
 #include "kit/error.hpp"
-#include "spice/runner.hpp"
+#include "kit/text.hpp"
 
 #include <algorithm>
 #include <filesystem>
@@ -14,15 +14,6 @@
 namespace fs = std::filesystem;
 
 namespace jetrim {
-
-namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-}  // namespace
 
 std::vector<std::string> read_subcircuit_ports(const std::string& netlist, const std::string& cell) {
     std::ifstream input(netlist);
@@ -101,6 +92,13 @@ std::string instance_line(const CellSetup& setup, const std::string& instance,
         line += " " + (found != rename.end() ? found->second : pin_node(port));
     }
     return line + " " + setup.cell;
+}
+
+std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& levels) {
+    std::string sources;
+    for (const auto& [pin, level] : levels)
+        sources += fmt::format("vside_{} {} 0 {}\n", pin_node(pin), pin_node(pin), level ? spice_number(setup.corner.vdd) : "0");
+    return sources;
 }
 
 std::map<std::string, std::string> common_values(const CellSetup& setup, const std::string& title) {

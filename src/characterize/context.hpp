@@ -38,6 +38,9 @@ std::string pin_node(const std::string& pin);
 std::string instance_line(const CellSetup& setup, const std::string& instance,
                           const std::map<std::string, std::string>& rename = {});
 
+// Sources holding the other inputs at their levels, 1 at the supply and 0 at ground.
+std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& levels);
+
 // Template values every deck takes: title, header, netlist and the rails.
 std::map<std::string, std::string> common_values(const CellSetup& setup, const std::string& title);
 

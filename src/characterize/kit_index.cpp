@@ -3,7 +3,6 @@
 #include "characterize/kit_index.hpp"
 
 #include "kit/error.hpp"
-#include "math/sweep.hpp"
 
 #include <fmt/format.h>
 
@@ -13,18 +12,9 @@ namespace {
 
 std::vector<double> numbers(const liberty::Attribute& attribute, const std::string& where) {
     std::vector<double> values;
-    for (const auto& text : attribute.values) {
-        std::string item;
-        for (char c : text + ",") {
-            if (c == ',') {
-                if (!item.empty())
-                    values.push_back(parse_number(item, where));
-                item.clear();
-            } else if (c != ' ') {
-                item += c;
-            }
-        }
-    }
+    for (const auto& list : attribute.values)
+        for (double value : liberty::number_list(list, where))
+            values.push_back(value);
     return values;
 }
 

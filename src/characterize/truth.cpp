@@ -3,6 +3,7 @@
 #include "characterize/truth.hpp"
 
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 

@@ -3,6 +3,7 @@
 #include "kit/kit.hpp"
 
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 
 #include <algorithm>
 #include <cstdlib>
@@ -15,23 +16,6 @@
 namespace fs = std::filesystem;
 
 namespace jetrim {
-
-namespace {
-
-std::string trim(const std::string& text) {
-    auto begin = text.find_first_not_of(" \t\r");
-    if (begin == std::string::npos)
-        return "";
-    auto end = text.find_last_not_of(" \t\r");
-    return text.substr(begin, end - begin + 1);
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-}  // namespace
 
 Supplies supply_set(const Corner& corner) {
     Supplies supplies;

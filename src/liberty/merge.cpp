@@ -129,32 +129,45 @@ std::string name_of(const Group& group, const std::string& path) {
     return group.names.front();
 }
 
-// Add a line naming the merged files inside the first file's comment
-std::string merged_comment(const std::string& comment, const std::vector<std::string>& paths) {
-    std::string names;
-    for (std::size_t k = 0; k < paths.size(); ++k)
-        names += (k > 0 ? ", " : "") + std::filesystem::path(paths[k]).filename().string();
-    std::string line = fmt::format(" * Merged from {}\n */\n", names);
-    std::size_t close = comment.rfind("*/");
-    if (comment.empty() || close == std::string::npos)
-        return "/*\n" + line;
-    std::string head = comment.substr(0, close);
-    while (!head.empty() && (head.back() == ' ' || head.back() == '\t'))
-        head.pop_back();
-    if (!head.empty() && head.back() != '\n')
-        head += '\n';
-
-    // Drop the lines that belong to the first cell alone
-    std::string kept;
+// Split a comment block into its body lines, without the opening and closing marks
+std::vector<std::string> comment_lines(const std::string& comment) {
+    std::vector<std::string> lines;
     std::size_t start = 0;
-    while (start < head.size()) {
-        std::size_t end = head.find('\n', start);
-        std::string text = head.substr(start, end == std::string::npos ? std::string::npos : end - start + 1);
-        if (text.find(" * command:") != 0 && text.find(" * netlist:") != 0)
-            kept += text;
-        start = end == std::string::npos ? head.size() : end + 1;
+    while (start < comment.size()) {
+        std::size_t end = comment.find('\n', start);
+        std::string line = comment.substr(start, end == std::string::npos ? std::string::npos : end - start);
+        std::size_t first = line.find_first_not_of(" \t");
+        bool mark = first != std::string::npos && (line.compare(first, 2, "/*") == 0 || line.compare(first, 2, "*/") == 0);
+        if (first != std::string::npos && !mark)
+            lines.push_back(line);
+        start = end == std::string::npos ? comment.size() : end + 1;
     }
-    return kept + " * Each cell's command and netlist are in the header of its own file.\n" + line;
+    return lines;
+}
+
+// Keep the comment lines that every merged file holds, so that lines about
+// one cell alone drop out, and name the merged files
+std::string merged_comment(const std::vector<Source>& sources) {
+    std::vector<std::string> kept;
+    for (const auto& line : comment_lines(sources.front().comment)) {
+        bool shared = true;
+        for (std::size_t k = 1; k < sources.size() && shared; ++k) {
+            auto others = comment_lines(sources[k].comment);
+            shared = std::find(others.begin(), others.end(), line) != others.end();
+        }
+        if (shared)
+            kept.push_back(line);
+    }
+
+    std::string names;
+    for (std::size_t k = 0; k < sources.size(); ++k)
+        names += (k > 0 ? ", " : "") + std::filesystem::path(sources[k].path).filename().string();
+    std::string text = "/*\n";
+    for (const auto& line : kept)
+        text += line + "\n";
+    if (sources.size() > 1)
+        text += " * Lines that differ between the merged files, such as each cell's command, stand in each file.\n";
+    return text + fmt::format(" * Merged from {}\n */\n", names);
 }
 
 }  // namespace
@@ -234,7 +247,7 @@ std::string merge_libraries(const std::vector<std::string>& paths) {
     for (const auto& entry : cells)
         merged.groups.push_back(*entry.second.first);
 
-    return merged_comment(first.comment, paths) + serialize(merged);
+    return merged_comment(sources) + serialize(merged);
 }
 
 }  // namespace jetrim::liberty

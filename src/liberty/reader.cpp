@@ -357,17 +357,6 @@ Group parse(const std::string& text, const std::string& source) {
     return parser.parse_library();
 }
 
-std::string read_text(const std::string& path) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw Error(fmt::format("{}: cannot open the Liberty file", path));
-    std::ostringstream text;
-    text << stream.rdbuf();
-    if (stream.bad())
-        throw Error(fmt::format("{}: cannot read the Liberty file", path));
-    return text.str();
-}
-
 Group read_file(const std::string& path) {
     return parse(read_text(path), path);
 }

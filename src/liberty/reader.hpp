@@ -1,6 +1,8 @@
 // Liberty reader
 #pragma once
 
+#include "kit/text.hpp"
+
 #include <string>
 #include <vector>
 
@@ -40,8 +42,6 @@ Group read_file(const std::string& path);
 // result holds the library attributes and the groups before the first cell.
 Group read_header(const std::string& path);
 
-// Read a file's text, failing with one line when it cannot be opened.
-std::string read_text(const std::string& path);
 
 // The comment blocks before the library group, as written, or empty.
 std::string leading_comment(const std::string& text);

@@ -3,6 +3,7 @@
 #include "spice/runner.hpp"
 
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 
 #include <chrono>
 #include <cmath>
@@ -54,15 +55,6 @@ std::string RunFolder::write_deck(const std::string& name, const std::string& te
     if (!deck)
         throw Error(fmt::format("cannot write {}", file(name)));
     return file(name);
-}
-
-std::string read_text(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw Error(fmt::format("cannot read {}", path));
-    std::stringstream text;
-    text << input.rdbuf();
-    return text.str();
 }
 
 void check_log(const std::string& log_text, const std::string& deck_path) {

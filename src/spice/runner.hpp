@@ -45,7 +45,4 @@ void check_log(const std::string& log_text, const std::string& deck_path);
 std::vector<ResultLine> parse_results(const std::string& text, const std::string& deck_path,
                                       const std::vector<std::string>& keys, int points);
 
-// Read a file whole, failing if it is missing.
-std::string read_text(const std::string& path);
-
 }  // namespace jetrim

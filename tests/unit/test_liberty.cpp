@@ -9,6 +9,7 @@
 #include "expect_error.hpp"
 
 #include <gtest/gtest.h>
+#include <iostream>
 
 #include <algorithm>
 #include <cmath>
@@ -725,6 +726,32 @@ TEST(LibertyMerge, JoinsTemplatesAndSortsCells) {
     std::string path = files.folder.file("merged.lib");
     write_file(path, merged);
     expect_sta_reads(files.folder, path, "nokit_tt", 2);
+}
+
+TEST(LibertyMerge, KeepsOnlyCommentLinesEveryFileShares) {
+    ScratchFolder folder;
+    HeaderStyle style = test_style();
+    OperatingPoint first = make_point();
+    first.extrapolated = true;
+    first.comments = {"command: jetrim lib --cells inv_1", "models: .lib tt"};
+    OperatingPoint second = first;
+    second.comments = {"command: jetrim lib --cells inv_4", "models: .lib tt"};
+    std::string one = folder.file("inv_1.lib");
+    std::string four = folder.file("inv_4.lib");
+    write_file(one, write_library("nokit_tt", style, first, {make_cell("nokit__inv_1", 7, 7, 0.15)}));
+    write_file(four, write_library("nokit_tt", style, second, {make_cell("nokit__inv_4", 9, 11, 1.38)}));
+
+    // The shared models line and extrapolation note stay, the commands go
+    std::string merged = merge_libraries({one, four});
+    std::string comment = merged.substr(0, merged.find("library ("));
+    std::cout << comment;
+    EXPECT_NE(comment.find("models: .lib tt"), std::string::npos);
+    EXPECT_NE(comment.find("extrapolated"), std::string::npos);
+    EXPECT_EQ(comment.find("command:"), std::string::npos);
+
+    // A single file keeps its own command
+    std::string single = merge_libraries({one});
+    EXPECT_NE(single.find("command: jetrim lib --cells inv_1"), std::string::npos);
 }
 
 TEST(LibertyMerge, SingleFileKeepsItsBody) {
