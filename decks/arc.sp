@@ -1,5 +1,4 @@
 * @title@
-* Both output edges of one arc in one transient, one point per slew and load.
 .include "@header@"
 .include "@netlist@"
 
@@ -27,9 +26,10 @@ while k lt npoint
   let step = steps[k]
   let load = loads[k]
   let tries = 0
+  let settled = 0
 
   * Extend the stop time until both edges settle
-  dowhile tries le 3
+  while tries le 3
     let t1 = @lead@
     let t1end = t1 + ramp
     let t2 = t1end + half
@@ -45,9 +45,18 @@ while k lt npoint
     if settled
       break
     end
+    if tries eq 3
+      break
+    end
     let half = half * 2
     let tries = tries + 1
     destroy all
+  end
+
+  * Stop at a point that never settled
+  if settled eq 0
+    echo "point 0 index=$&k first_end=$&first_end second_end=$&second_end tries=$&tries" >> unsettled.txt
+    quit
   end
 
   * Measure delay and slew of both edges
@@ -55,7 +64,7 @@ while k lt npoint
   meas tran slew_first trig v(@output@) val=@first_slew_from@ @first_edge@=1 targ v(@output@) val=@first_slew_to@ @first_edge@=1
   meas tran delay_second trig v(@input@) val=@input_fall@ fall=1 targ v(@output@) val=@second_delay_level@ @second_edge@=1
   meas tran slew_second trig v(@output@) val=@second_slew_from@ @second_edge@=1 targ v(@output@) val=@second_slew_to@ @second_edge@=1
-  echo "point $&k delay_first=$&delay_first slew_first=$&slew_first delay_second=$&delay_second slew_second=$&slew_second settled=$&settled tries=$&tries" >> results.txt
+  echo "point $&k delay_first=$&delay_first slew_first=$&slew_first delay_second=$&delay_second slew_second=$&slew_second first_end=$&first_end second_end=$&second_end tries=$&tries" >> results.txt
   destroy all
   let k = k + 1
 end

@@ -218,21 +218,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 for (const auto& arc : result.arcs) {
                     if (arc.spec.output != output)
                         continue;
-                    nlohmann::json item;
-                    item["arc"] = arc.spec.input + " " + output;
-                    item["index"] = {arc.index.index_1.size(), arc.index.index_2.size()};
-                    item["points"] = arc.points;
-                    item["transients"] = arc.transients;
-                    item["seconds"] = arc.seconds;
-                    item["reference_seconds"] = arc.reference_seconds;
-                    item["worst_centre_share"] = arc.worst_centre.value;
-                    item["worst_centre"] = arc.worst_centre.label;
-                    item["centres"] = arc.centres;
-                    item["worst_simulator_share"] = arc.worst_simulator.value;
-                    item["worst_simulator"] = arc.worst_simulator.label;
-                    item["left_out"] = arc.left_out;
-                    item["miss"] = arc.miss;
-                    report["arcs"].push_back(item);
+                    report["arcs"].push_back(arc_report(arc));
                     if (arc.left_out) {
                         std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
                         continue;

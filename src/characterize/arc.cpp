@@ -11,7 +11,10 @@
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
+#include <filesystem>
 #include <future>
+
+namespace fs = std::filesystem;
 
 namespace jetrim {
 
@@ -34,6 +37,16 @@ std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& in
 double ramp_factor(const Thresholds& thresholds) {
     // A linear ramp crosses the slew thresholds in (upper - lower) of its swing
     return thresholds.slew_derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
+}
+
+bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) < settle_fraction * vdd; }
+
+UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_path, int points) {
+    auto line = parse_results(text, deck_path, {"index", "first_end", "second_end", "tries"}, 1).front();
+    double index = line.values.at("index");
+    if (index < 0 || index >= points || index != std::floor(index))
+        throw Error(fmt::format("{}: unsettled point {} is not one of the deck's {} points", deck_path, index, points));
+    return {static_cast<int>(index), line.values.at("first_end"), line.values.at("second_end")};
 }
 
 ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds)
@@ -66,7 +79,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     values["output"] = pin_node(arc_.output);
     values["ramp_factor"] = spice_number(ramp_factor(thresholds_));
     values["lead"] = "10e-12";
-    values["settle_band"] = spice_number(0.01 * vdd);
+    values["settle_band"] = spice_number(settle_fraction * vdd);
     values["input_rise"] = spice_number(thresholds_.input_rise / 100 * vdd);
     values["input_fall"] = spice_number(thresholds_.input_fall / 100 * vdd);
 
@@ -117,10 +130,23 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
         RunFolder folder(setup_.command, setup_.corner.name, setup_.cell, static_cast<int>(worker));
         std::string name = fmt::format("arc_{}_{}_{}.sp", arc_.input, arc_.output, deck_number);
         std::string deck = folder.write_deck(name, render_deck("arc.sp", chunk_values));
+        fs::remove(folder.file("unsettled.txt"));
         double seconds = run_ngspice(folder, name);
+
+        // Fail a point that never settled with its own message
+        int count = static_cast<int>(chunks[worker].size());
+        if (fs::exists(folder.file("unsettled.txt"))) {
+            UnsettledPoint unsettled = read_unsettled(read_text(folder.file("unsettled.txt")), deck, count);
+            const ArcPoint& point = points[chunks[worker][static_cast<std::size_t>(unsettled.point)]];
+            throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) did not settle within 1% of its rails "
+                                    "after three extensions (output at {:.4g} V and {:.4g} V at the ends of its two edges)",
+                                    deck, unsettled.point, point.slew * 1e12, point.load * 1e15, unsettled.first_end,
+                                    unsettled.second_end));
+        }
         auto lines = parse_results(read_text(folder.file("results.txt")), deck,
-                                   {"delay_first", "slew_first", "delay_second", "slew_second", "settled", "tries"},
-                                   static_cast<int>(chunks[worker].size()));
+                                   {"delay_first", "slew_first", "delay_second", "slew_second", "first_end",
+                                    "second_end", "tries"},
+                                   count);
         return std::make_tuple(deck, seconds, lines);
     };
 
@@ -128,7 +154,9 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     for (std::size_t worker = 0; worker < chunks.size(); ++worker)
         futures.push_back(std::async(std::launch::async, run_chunk, worker));
 
-    // Collect the values, failing on an edge that never settled
+    // Collect the values, judging again that both edges settled
+    double first_rail = positive ? vdd : 0;
+    double second_rail = positive ? 0 : vdd;
     std::vector<ArcValues> result(points.size());
     std::string first_error;
     for (std::size_t worker = 0; worker < chunks.size(); ++worker) {
@@ -139,8 +167,9 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
             for (std::size_t n = 0; n < lines.size(); ++n) {
                 const auto& line = lines[n];
                 transients_ += 1 + static_cast<int>(line.values.at("tries"));
-                if (line.values.at("settled") < 0.5)
-                    throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) did not settle within 1% after three extensions",
+                if (!settled(line.values.at("first_end"), first_rail, vdd) ||
+                    !settled(line.values.at("second_end"), second_rail, vdd))
+                    throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) reported settled outside 1% of its rails",
                                             deck, line.point, points[chunks[worker][n]].slew * 1e12,
                                             points[chunks[worker][n]].load * 1e15));
                 ArcValues& value = result[chunks[worker][n]];

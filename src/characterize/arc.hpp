@@ -60,6 +60,19 @@ std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& in
 // The ramp's full swing time over its 20% to 80% slew.
 double ramp_factor(const Thresholds& thresholds);
 
+// An edge has settled when its output lies within 1% of the supply of its rail.
+constexpr double settle_fraction = 0.01;
+bool settled(double level, double rail, double vdd);
+
+// The point a deck gave up on, read from its unsettled.txt: the point's
+// number in the deck and the output at the end of each edge.
+struct UnsettledPoint {
+    int point = -1;
+    double first_end = 0;
+    double second_end = 0;
+};
+UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_path, int points);
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:

@@ -44,10 +44,11 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
         }
         ArcSimulator simulator(setup, spec, thresholds);
         ArcResult arc = characterize_arc(simulator, spec, index, refine);
-        std::cout << fmt::format("  {} to {}: {} sense, index {}x{}, {} points, {} transients in {:.1f} s, worst centre {:.2f}, simulator {:.2f}{}\n",
+        std::cout << fmt::format("  {} to {}: {} sense, index {}x{}, step the slew over {}, {} points, {} transients in "
+                                 "{:.1f} s ({:.1f} s in references), worst centre {:.2f}, simulator {:.2f}{}\n",
                                  spec.input, spec.output, spec.timing_sense, arc.index.index_1.size(),
-                                 arc.index.index_2.size(), arc.points, arc.transients, arc.seconds,
-                                 arc.worst_centre.value, arc.worst_simulator.value,
+                                 arc.index.index_2.size(), arc.index.step_divisor, arc.points, arc.transients,
+                                 arc.seconds, arc.reference_seconds, arc.worst_centre.value, arc.worst_simulator.value,
                                  arc.left_out ? ", left out: " + arc.miss : "")
                   << std::flush;
         result.index.arcs[key] = arc.index;

@@ -16,6 +16,7 @@ double allowed_error(double value);
 double miss_share(double simulated, double interpolated);
 
 // A midpoint joins the index when it misses by more than half the allowed error.
+constexpr double refine_limit = 0.5;
 bool needs_point(double simulated, double interpolated);
 
 // The most points an axis may hold.

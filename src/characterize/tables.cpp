@@ -17,33 +17,36 @@ namespace {
 
 using Key = std::pair<double, double>;
 
-// Measured points of an arc, kept by (slew, load).
+// Measured points of an arc, kept by (slew, load), all at one step divisor.
 class PointStore {
 public:
-    PointStore(ArcSimulator& simulator, double factor) : simulator_(simulator), factor_(factor) {}
+    PointStore(ArcSimulator& simulator, int divisor) : simulator_(simulator), divisor_(divisor) {}
 
-    // Simulate the points not yet measured, planned from the estimate.
-    void measure(const std::vector<Key>& keys, const ArcTables* estimate) {
+    // Simulate the points not yet measured, planned from the estimate
+    void measure(const std::vector<Key>& keys, const ArcTables& estimate) {
         std::vector<ArcPoint> points;
         std::vector<Key> missing;
         for (const auto& key : keys) {
             if (values_.count(key) || std::find(missing.begin(), missing.end(), key) != missing.end())
                 continue;
             missing.push_back(key);
-            points.push_back(estimate ? plan_point(key.first, key.second, expected(*estimate, key), factor_)
-                                      : calibration_point(key.first, key.second));
+            points.push_back(plan_point(key.first, key.second, expected(estimate, key), divisor_));
         }
-        if (points.empty())
-            return;
-        auto values = simulator_.run(points);
-        for (std::size_t k = 0; k < missing.size(); ++k)
-            values_[missing[k]] = values[k];
+        store(missing, points);
+    }
+
+    // Simulate points whose plan is given
+    void measure_planned(const std::vector<ArcPoint>& points) {
+        std::vector<Key> keys;
+        for (const auto& point : points)
+            keys.push_back({point.slew, point.load});
+        store(keys, points);
     }
 
     const ArcValues& at(const Key& key) const { return values_.at(key); }
     std::size_t size() const { return values_.size(); }
 
-    // Build the four tables over an index from measured points.
+    // Build the four tables over an index from measured points
     ArcTables tables(const std::vector<double>& index_1, const std::vector<double>& index_2) const {
         ArcTables tables;
         tables.index_1 = index_1;
@@ -65,22 +68,22 @@ public:
     }
 
 private:
+    void store(const std::vector<Key>& keys, const std::vector<ArcPoint>& points) {
+        if (points.empty())
+            return;
+        auto values = simulator_.run(points);
+        for (std::size_t k = 0; k < keys.size(); ++k)
+            values_[keys[k]] = values[k];
+    }
+
     static ArcValues expected(const ArcTables& estimate, const Key& key) {
         double slew = std::clamp(key.first, estimate.index_1.front(), estimate.index_1.back());
         double load = std::clamp(key.second, estimate.index_2.front(), estimate.index_2.back());
         return interpolate_all(estimate, slew, load);
     }
 
-    // Before anything is measured, run with a coarse step cap and a long
-    // settling time. The integrator's own error control still resolves the
-    // edges, and these values only plan the steps of the real points.
-    ArcPoint calibration_point(double slew, double load) const {
-        double ramp = slew * factor_;
-        return {slew, load, 10e-12, ramp + 10e-9};
-    }
-
     ArcSimulator& simulator_;
-    double factor_;
+    int divisor_;
     std::map<Key, ArcValues> values_;
 };
 
@@ -103,6 +106,63 @@ double worst_value_share(const ArcValues& simulated, const ArcValues& interpolat
     return *std::max_element(shares.begin(), shares.end());
 }
 
+// Calibrate the four grid corners before any value is known. The small loads
+// run first with a long fixed window and a coarse step cap. The large loads
+// are then planned from the small ones scaled by the load ratio, because a
+// fixed window long enough for the largest load at 0.9 V would be wasted
+// everywhere else, and one too short fails to settle.
+ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2) {
+    double factor = simulator.ramp();
+    PointStore store(simulator, first_step_divisor);
+    double small = ends_2.front(), large = ends_2.back();
+
+    // Run the small loads
+    std::vector<ArcPoint> first;
+    for (double slew : ends_1)
+        first.push_back({slew, small, 10e-12, slew * factor + 10e-9});
+    store.measure_planned(first);
+
+    // Run the large loads from the small ones scaled up
+    std::vector<ArcPoint> second;
+    for (double slew : ends_1)
+        second.push_back(plan_point(slew, large, scale_to_load(store.at({slew, small}), large / small), first_step_divisor));
+    store.measure_planned(second);
+    return store.tables(ends_1, ends_2);
+}
+
+// Judge the midpoints of each axis along three lines of the other, and
+// give the worst share of each midpoint that misses by more than the
+// refinement limit, slew midpoints first
+using Candidates = std::vector<std::pair<double, double>>;
+std::pair<Candidates, Candidates> midpoint_misses(PointStore& store, const ArcTables& tables) {
+    const auto& index_1 = tables.index_1;
+    const auto& index_2 = tables.index_2;
+    std::vector<Key> keys_1, keys_2;
+    for (std::size_t i = 0; i + 1 < index_1.size(); ++i)
+        for (double load : lines_of(index_2))
+            keys_1.push_back({(index_1[i] + index_1[i + 1]) / 2, load});
+    for (std::size_t j = 0; j + 1 < index_2.size(); ++j)
+        for (double slew : lines_of(index_1))
+            keys_2.push_back({slew, (index_2[j] + index_2[j + 1]) / 2});
+    std::vector<Key> keys = keys_1;
+    keys.insert(keys.end(), keys_2.begin(), keys_2.end());
+    store.measure(keys, tables);
+
+    // Keep the worst share of each midpoint past the limit
+    auto worst_of = [&](const std::vector<Key>& midpoints, bool slew_axis) {
+        std::map<double, double> worst;
+        for (const auto& key : midpoints) {
+            double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
+            if (share > refine_limit) {
+                double middle = slew_axis ? key.first : key.second;
+                worst[middle] = std::max(worst[middle], share);
+            }
+        }
+        return Candidates(worst.begin(), worst.end());
+    };
+    return {worst_of(keys_1, true), worst_of(keys_2, false)};
+}
+
 std::vector<double> to_unit(const std::vector<double>& values, double scale) {
     std::vector<double> result;
     for (double value : values)
@@ -110,150 +170,192 @@ std::vector<double> to_unit(const std::vector<double>& values, double scale) {
     return result;
 }
 
+std::string point_label(const Key& key) {
+    return fmt::format("slew {:.4g} ps, load {:.4g} fF", key.first * 1e12, key.second * 1e15);
+}
+
 }  // namespace
 
-ArcPoint plan_point(double slew, double load, const ArcValues& expected, double ramp_factor) {
-    double ramp = slew * ramp_factor;
-    double smallest = std::min({std::fabs(expected.cell_rise), std::fabs(expected.cell_fall), expected.rise_transition,
-                                expected.fall_transition});
-    double delay = std::max(std::fabs(expected.cell_rise), std::fabs(expected.cell_fall));
-    double transition = std::max(expected.rise_transition, expected.fall_transition);
+ArcPoint plan_point(double slew, double load, const ArcValues& expected, int step_divisor) {
+    double fastest = std::min(expected.rise_transition, expected.fall_transition);
+    double slowest = std::max(expected.rise_transition, expected.fall_transition);
+    double delay = std::max({expected.cell_rise, expected.cell_fall, 0.0});
+    if (!(fastest > 0))
+        throw Error(fmt::format("planning slew {:.4g} ps, load {:.4g} fF: the expected output slew is not positive",
+                                slew * 1e12, load * 1e15));
 
-    // Keep a floor on the step so that a near-zero expected delay cannot stall the run
-    double step = std::max(smallest / 20, 0.05e-12);
-    double half = 1.5 * delay + 4 * transition + 0.25 * ramp + 20e-12;
+    double step = fastest / step_divisor;
+    double half = delay + settle_slews * slowest;
     return {slew, load, step, half};
+}
+
+ArcValues scale_to_load(const ArcValues& values, double ratio) {
+    return {values.cell_rise * ratio, values.cell_fall * ratio, values.rise_transition * ratio,
+            values.fall_transition * ratio};
+}
+
+nlohmann::json arc_report(const ArcResult& arc) {
+    auto shares = [](const std::vector<Share>& list) {
+        nlohmann::json items = nlohmann::json::array();
+        for (const auto& share : list)
+            items.push_back({{"at", share.label}, {"share", share.value}});
+        return items;
+    };
+    nlohmann::json item;
+    item["arc"] = arc.spec.input + " " + arc.spec.output;
+    item["index"] = {arc.index.index_1.size(), arc.index.index_2.size()};
+    item["step_divisor"] = arc.index.step_divisor;
+    item["points"] = arc.points;
+    item["transients"] = arc.transients;
+    item["seconds"] = arc.seconds;
+    item["calibration_transients"] = arc.calibration_transients;
+    item["calibration_seconds"] = arc.calibration_seconds;
+    item["reference_transients"] = arc.reference_transients;
+    item["reference_seconds"] = arc.reference_seconds;
+    item["worst_centre_share"] = arc.worst_centre.value;
+    item["worst_centre"] = arc.worst_centre.label;
+    item["centres"] = arc.centres;
+    item["worst_simulator_share"] = arc.worst_simulator.value;
+    item["worst_simulator"] = arc.worst_simulator.label;
+    item["simulator_shares"] = shares(arc.references);
+    item["shares_that_halved_the_step"] = shares(arc.coarser);
+    item["left_out"] = arc.left_out;
+    item["miss"] = arc.miss;
+    return item;
 }
 
 ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& start, bool refine) {
     ArcResult result;
     result.spec = spec;
-    double factor = simulator.ramp();
-    PointStore store(simulator, factor);
     std::vector<double> index_1 = to_unit(start.index_1, 1e-9);
     std::vector<double> index_2 = to_unit(start.index_2, 1e-12);
     std::string name = spec.input + " to " + spec.output;
+    if (!valid_step_divisor(start.step_divisor))
+        throw Error(fmt::format("{}: step divisor {} is not {} doubled at most twice", name, start.step_divisor,
+                                first_step_divisor));
 
     // Calibrate the step from the four corners
     std::vector<double> ends_1{index_1.front(), index_1.back()};
     std::vector<double> ends_2{index_2.front(), index_2.back()};
-    PointStore calibration(simulator, factor);
-    calibration.measure(grid_keys(ends_1, ends_2), nullptr);
-    ArcTables estimate = calibration.tables(ends_1, ends_2);
+    ArcTables estimate = calibrate(simulator, ends_1, ends_2);
+    result.calibration_transients = simulator.transients();
+    result.calibration_seconds = simulator.seconds();
+    std::cout << fmt::format("  {}: calibrated at the four corners, {} transients in {:.1f} s\n", name,
+                             result.calibration_transients, result.calibration_seconds)
+              << std::flush;
 
-    // Simulate the grid
-    store.measure(grid_keys(index_1, index_2), &estimate);
-    ArcTables tables = store.tables(index_1, index_2);
-    std::cout << fmt::format("  {}: grid {}x{} simulated\n", name, index_1.size(), index_2.size()) << std::flush;
+    // Build the tables, halving the step while a reference misses
+    int divisor = start.step_divisor;
+    ArcTables tables;
+    for (;;) {
+        PointStore store(simulator, divisor);
+        result.left_out = false;
+        result.miss.clear();
 
-    // Refine by midpoints along three lines of the other axis
-    while (refine) {
-        std::vector<std::pair<double, double>> candidates_1, candidates_2;
-        std::vector<Key> keys;
-        for (std::size_t i = 0; i + 1 < index_1.size(); ++i)
-            for (double load : lines_of(index_2))
-                keys.push_back({(index_1[i] + index_1[i + 1]) / 2, load});
-        for (std::size_t j = 0; j + 1 < index_2.size(); ++j)
-            for (double slew : lines_of(index_1))
-                keys.push_back({slew, (index_2[j] + index_2[j + 1]) / 2});
-        store.measure(keys, &tables);
-
-        // Judge each midpoint against the interpolated tables
-        std::map<double, double> worst_1, worst_2;
-        for (std::size_t i = 0; i + 1 < index_1.size(); ++i) {
-            double middle = (index_1[i] + index_1[i + 1]) / 2;
-            for (double load : lines_of(index_2)) {
-                double share = worst_value_share(store.at({middle, load}), interpolate_all(tables, middle, load));
-                if (share > 0.5)
-                    worst_1[middle] = std::max(worst_1[middle], share);
-            }
-        }
-        for (std::size_t j = 0; j + 1 < index_2.size(); ++j) {
-            double middle = (index_2[j] + index_2[j + 1]) / 2;
-            for (double slew : lines_of(index_1)) {
-                double share = worst_value_share(store.at({slew, middle}), interpolate_all(tables, slew, middle));
-                if (share > 0.5)
-                    worst_2[middle] = std::max(worst_2[middle], share);
-            }
-        }
-        candidates_1.assign(worst_1.begin(), worst_1.end());
-        candidates_2.assign(worst_2.begin(), worst_2.end());
-        auto insert_1 = choose_insertions(index_1.size(), candidates_1);
-        auto insert_2 = choose_insertions(index_2.size(), candidates_2);
-        if (insert_1.empty() && insert_2.empty())
-            break;
-        index_1 = insert_points(index_1, insert_1);
-        index_2 = insert_points(index_2, insert_2);
-        store.measure(grid_keys(index_1, index_2), &tables);
+        // Simulate the grid
+        store.measure(grid_keys(index_1, index_2), estimate);
         tables = store.tables(index_1, index_2);
-        std::cout << fmt::format("  {}: refined to {}x{}\n", name, index_1.size(), index_2.size()) << std::flush;
-    }
-
-    // Sample the centres, splitting missed cells while the axes have room
-    for (int pass = 0; pass < 2 * static_cast<int>(max_axis_points); ++pass) {
-        auto cells = centre_cells(index_1.size() - 1, index_2.size() - 1);
-        std::vector<Key> keys;
-        for (const auto& [i, j] : cells)
-            keys.push_back({(index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2});
-        store.measure(keys, &tables);
-
-        std::vector<Share> shares;
-        std::vector<std::pair<double, double>> candidates_1, candidates_2;
-        for (std::size_t c = 0; c < cells.size(); ++c) {
-            const Key& key = keys[c];
-            double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
-            shares.push_back({fmt::format("centre at slew {:.4g} ps, load {:.4g} fF", key.first * 1e12, key.second * 1e15), share});
-            if (share > centre_limit) {
-                candidates_1.push_back({key.first, share});
-                candidates_2.push_back({key.second, share});
-            }
-        }
-        result.worst_centre = worst_share(shares);
-        result.centres = static_cast<int>(cells.size());
-        if (result.worst_centre.value <= centre_limit)
-            break;
-
-        auto insert_1 = choose_insertions(index_1.size(), candidates_1);
-        auto insert_2 = choose_insertions(index_2.size(), candidates_2);
-        if (insert_1.empty() && insert_2.empty()) {
-            result.left_out = true;
-            result.miss = fmt::format("{} misses by {:.2f} of the allowed error at the {}-point cap ({})", name,
-                                      result.worst_centre.value, max_axis_points, result.worst_centre.label);
-            break;
-        }
-        index_1 = insert_points(index_1, insert_1);
-        index_2 = insert_points(index_2, insert_2);
-        store.measure(grid_keys(index_1, index_2), &tables);
-        tables = store.tables(index_1, index_2);
-        std::cout << fmt::format("  {}: centre {:.2f} of the bound, split to {}x{}\n", name, result.worst_centre.value,
-                                 index_1.size(), index_2.size())
+        std::cout << fmt::format("  {}: grid {}x{} simulated at a step of the slew over {}\n", name, index_1.size(),
+                                 index_2.size(), divisor)
                   << std::flush;
-    }
 
-    // Check the simulator's share at the smallest and largest points
-    double seconds_before = simulator.seconds();
-    std::vector<Share> simulator_shares;
-    for (const Key& key : {Key{index_1.front(), index_2.front()}, Key{index_1.back(), index_2.back()}}) {
-        ArcPoint point = plan_point(key.first, key.second, store.at(key), factor);
-        point.step = 0.1e-12;
-        ArcValues fine = simulator.run({point}).front();
-        double share = worst_value_share(fine, store.at(key));
-        simulator_shares.push_back({fmt::format("slew {:.4g} ps, load {:.4g} fF against a 0.1 ps step", key.first * 1e12,
-                                                key.second * 1e15),
-                                    share});
-    }
-    result.worst_simulator = worst_share(simulator_shares);
-    result.reference_seconds = simulator.seconds() - seconds_before;
-    if (result.worst_simulator.value > simulator_limit && !result.left_out) {
-        result.left_out = true;
-        result.miss = fmt::format("{}: the simulator's share is {:.2f} of the allowed error ({}), above {}", name,
-                                  result.worst_simulator.value, result.worst_simulator.label, simulator_limit);
+        // Refine by midpoints along three lines of the other axis
+        while (refine) {
+            auto [candidates_1, candidates_2] = midpoint_misses(store, tables);
+            auto insert_1 = choose_insertions(index_1.size(), candidates_1);
+            auto insert_2 = choose_insertions(index_2.size(), candidates_2);
+            if (insert_1.empty() && insert_2.empty())
+                break;
+            index_1 = insert_points(index_1, insert_1);
+            index_2 = insert_points(index_2, insert_2);
+            store.measure(grid_keys(index_1, index_2), tables);
+            tables = store.tables(index_1, index_2);
+            std::cout << fmt::format("  {}: refined to {}x{}\n", name, index_1.size(), index_2.size()) << std::flush;
+        }
+
+        // Sample the centres, splitting missed cells while the axes have room
+        for (int pass = 0; pass < 2 * static_cast<int>(max_axis_points); ++pass) {
+            auto cells = centre_cells(index_1.size() - 1, index_2.size() - 1);
+            std::vector<Key> keys;
+            for (const auto& [i, j] : cells)
+                keys.push_back({(index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2});
+            store.measure(keys, tables);
+
+            std::vector<Share> shares;
+            std::vector<std::pair<double, double>> candidates_1, candidates_2;
+            for (const Key& key : keys) {
+                double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
+                shares.push_back({"centre at " + point_label(key), share});
+                if (share > centre_limit) {
+                    candidates_1.push_back({key.first, share});
+                    candidates_2.push_back({key.second, share});
+                }
+            }
+            result.worst_centre = worst_share(shares);
+            result.centres = static_cast<int>(cells.size());
+            if (result.worst_centre.value <= centre_limit)
+                break;
+
+            auto insert_1 = choose_insertions(index_1.size(), candidates_1);
+            auto insert_2 = choose_insertions(index_2.size(), candidates_2);
+            if (insert_1.empty() && insert_2.empty()) {
+                result.left_out = true;
+                result.miss = fmt::format("{} misses by {:.2f} of the allowed error at the {}-point cap ({})", name,
+                                          result.worst_centre.value, max_axis_points, result.worst_centre.label);
+                break;
+            }
+            index_1 = insert_points(index_1, insert_1);
+            index_2 = insert_points(index_2, insert_2);
+            store.measure(grid_keys(index_1, index_2), tables);
+            tables = store.tables(index_1, index_2);
+            std::cout << fmt::format("  {}: centre {:.2f} of the bound, split to {}x{}\n", name,
+                                     result.worst_centre.value, index_1.size(), index_2.size())
+                      << std::flush;
+        }
+
+        // Check the simulator's share at the four grid corners
+        int transients_before = simulator.transients();
+        double seconds_before = simulator.seconds();
+        std::vector<Key> corners;
+        std::vector<ArcPoint> fine_points;
+        for (double slew : {index_1.front(), index_1.back()})
+            for (double load : {index_2.front(), index_2.back()}) {
+                corners.push_back({slew, load});
+                ArcPoint point = plan_point(slew, load, store.at({slew, load}), divisor);
+                point.step /= reference_step_ratio;
+                fine_points.push_back(point);
+            }
+        auto fine = simulator.run(fine_points);
+        result.references.clear();
+        for (std::size_t k = 0; k < corners.size(); ++k)
+            result.references.push_back({point_label(corners[k]) + " against a tenth of the step",
+                                         worst_value_share(fine[k], store.at(corners[k]))});
+        result.worst_simulator = worst_share(result.references);
+        result.reference_transients += simulator.transients() - transients_before;
+        result.reference_seconds += simulator.seconds() - seconds_before;
+        result.points += static_cast<int>(store.size() + fine_points.size());
+
+        if (result.left_out || result.worst_simulator.value <= simulator_limit)
+            break;
+        if (divisor * 2 > last_step_divisor) {
+            result.left_out = true;
+            result.miss = fmt::format("{}: the simulator's share is {:.2f} of the allowed error ({}) at a step of the "
+                                      "slew over {}, above {}",
+                                      name, result.worst_simulator.value, result.worst_simulator.label, divisor,
+                                      simulator_limit);
+            break;
+        }
+        result.coarser.push_back(result.worst_simulator);
+        std::cout << fmt::format("  {}: simulator {:.2f} of the bound ({}), step halved\n", name,
+                                 result.worst_simulator.value, result.worst_simulator.label)
+                  << std::flush;
+        divisor *= 2;
     }
 
     result.tables = tables;
-    result.index = {to_unit(index_1, 1e9), to_unit(index_2, 1e12)};
+    result.index = {to_unit(index_1, 1e9), to_unit(index_2, 1e12), divisor};
     result.index_changed = !same_index(result.index, start);
-    result.points = static_cast<int>(store.size() + calibration.size() + 2);
+    result.points += static_cast<int>(ends_1.size() * ends_2.size());
     result.transients = simulator.transients();
     result.seconds = simulator.seconds();
     return result;

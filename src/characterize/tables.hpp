@@ -5,7 +5,9 @@
 #include "characterize/index_file.hpp"
 #include "characterize/refine.hpp"
 
+#include <nlohmann/json.hpp>
 #include <string>
+#include <vector>
 
 namespace jetrim {
 
@@ -13,25 +15,47 @@ namespace jetrim {
 struct ArcResult {
     ArcSpec spec;
     ArcTables tables;      // seconds and farads
-    ArcIndex index;        // ns and pF
+    ArcIndex index;        // ns and pF, with the step divisor
     bool index_changed = false;
     bool left_out = false;
     std::string miss;      // why the arc is left out, with its measured error
     Share worst_centre;
     Share worst_simulator;
+    std::vector<Share> references;  // the simulator's share at the four grid corners
+    std::vector<Share> coarser;     // shares that made the step finer
     int centres = 0;
     int points = 0;
     int transients = 0;
     double seconds = 0;
-    double reference_seconds = 0;  // the two runs at a 0.1 ps step
+    int calibration_transients = 0;
+    double calibration_seconds = 0;
+    int reference_transients = 0;
+    double reference_seconds = 0;
 };
 
 // Characterise one arc from a starting index. With refine set, midpoint
 // passes grow the index first. Centres that miss split their cell while the
-// axes have room, and an arc that still misses is left out.
+// axes have room, and an arc that still misses is left out. A reference
+// that misses at a grid corner halves the step of the whole arc, and an arc
+// that still misses at the last step divisor is left out.
 ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& start, bool refine);
 
-// The step and settling time of a point from the values expected there.
-ArcPoint plan_point(double slew, double load, const ArcValues& expected, double ramp_factor);
+// The figures of one arc for the cell's report.
+nlohmann::json arc_report(const ArcResult& arc);
+
+// Each edge settles for its expected delay, or none if negative, plus this
+// many expected output slews.
+constexpr double settle_slews = 4;
+
+// The reference runs take this fraction of the production step.
+constexpr double reference_step_ratio = 10;
+
+// The step and settling time of a point from the values expected there. The
+// maximum step is the smaller expected output slew over the step divisor.
+ArcPoint plan_point(double slew, double load, const ArcValues& expected, int step_divisor);
+
+// Values expected at a larger load, scaled up from a smaller one. Delay and
+// slew grow less than in proportion to the load, so this overstates them.
+ArcValues scale_to_load(const ArcValues& values, double ratio);
 
 }  // namespace jetrim

@@ -48,8 +48,8 @@ private:
 IndexFile two_arcs() {
     IndexFile file;
     file.command = "jetrim lib --corner tt_025C_1v20 nand2_4";
-    file.arcs["A Y"] = {{0.01, 0.0123456789, 0.2, 1.5}, {0.0005, 0.002, 0.01, 0.08}};
-    file.arcs["B Y"] = {{0.01, 0.1, 1.5}, {0.0005, 0.005, 0.02, 0.08, 0.15}};
+    file.arcs["A Y"] = {{0.01, 0.0123456789, 0.2, 1.5}, {0.0005, 0.002, 0.01, 0.08}, 20};
+    file.arcs["B Y"] = {{0.01, 0.1, 1.5}, {0.0005, 0.005, 0.02, 0.08, 0.15}, 40};
     return file;
 }
 
@@ -105,6 +105,42 @@ TEST(IndexFile, ReadGoodFile) {
     EXPECT_EQ(file.arcs.at("A Y").index_2, (std::vector<double>{0.0005, 0.002, 0.01, 0.08}));
     EXPECT_EQ(file.arcs.at("B Y").index_1, (std::vector<double>{0.01, 0.1, 1.5}));
     EXPECT_EQ(file.arcs.at("B Y").index_2.size(), 5u);
+    EXPECT_EQ(file.arcs.at("A Y").step_divisor, 20);
+    EXPECT_EQ(file.arcs.at("B Y").step_divisor, 80);
+}
+
+TEST(IndexFile, MissingStepDivisorFails) {
+    expect_error([] { read_index_file(case_path("lacks_divisor.idx")); }, {"lacks_divisor.idx", "A Y", "step_divisor"});
+}
+
+TEST(IndexFile, StepDivisorPastLastFails) {
+    // 80 is the last doubling of 20, so 160 is one past it
+    expect_error([] { read_index_file(case_path("divisor_past_last.idx")); }, {"divisor_past_last.idx:5", "160"});
+}
+
+TEST(IndexFile, StepDivisorBelowFirstFails) {
+    expect_error([] { read_index_file(case_path("divisor_below_first.idx")); }, {"divisor_below_first.idx:5", "10"});
+}
+
+TEST(IndexFile, StepDivisorNotADoublingFails) {
+    expect_error([] { read_index_file(case_path("divisor_not_doubled.idx")); }, {"divisor_not_doubled.idx:5", "30"});
+}
+
+TEST(IndexFile, GarbledStepDivisorFails) {
+    expect_error([] { read_index_file(case_path("divisor_garbled.idx")); }, {"divisor_garbled.idx:5", "20x"});
+}
+
+TEST(IndexFile, StepDivisorBeforeArcFails) {
+    expect_error([] { read_index_file(case_path("divisor_before_arc.idx")); }, {"divisor_before_arc.idx:2", "step_divisor"});
+}
+
+TEST(IndexFile, StepDivisorRanks) {
+    EXPECT_TRUE(valid_step_divisor(20));
+    EXPECT_TRUE(valid_step_divisor(40));
+    EXPECT_TRUE(valid_step_divisor(80));
+    EXPECT_FALSE(valid_step_divisor(10));
+    EXPECT_FALSE(valid_step_divisor(60));
+    EXPECT_FALSE(valid_step_divisor(160));
 }
 
 TEST(IndexFile, GarbledLineFails) {
@@ -174,6 +210,14 @@ TEST(IndexFile, SameIndexUnequalLength) {
     ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}};
     ArcIndex b = a;
     b.index_1.push_back(3.0);
+    EXPECT_FALSE(same_index(a, b));
+    EXPECT_FALSE(same_index(b, a));
+}
+
+TEST(IndexFile, SameIndexUnequalStepDivisor) {
+    ArcIndex a{{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.08}, 20};
+    ArcIndex b = a;
+    b.step_divisor = 40;
     EXPECT_FALSE(same_index(a, b));
     EXPECT_FALSE(same_index(b, a));
 }

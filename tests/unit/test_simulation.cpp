@@ -84,7 +84,7 @@ TEST(Simulation, HeaderAgreesWithLibStatement) {
 
     ArcSpec arc = inverter_arc();
     ArcValues expected{30e-12, 30e-12, 40e-12, 40e-12};
-    ArcPoint point = plan_point(50e-12, 5e-15, expected, 1 / 0.6);
+    ArcPoint point = plan_point(50e-12, 5e-15, expected, first_step_divisor);
     std::vector<ArcValues> results;
     for (const std::string& header : {std::string(""), lib_header}) {
         CellSetup setup = make_setup(kit, corner, cell, netlist, header, header.empty() ? "test_include" : "test_lib", 1);

@@ -3,27 +3,33 @@
 #include "characterize/refine.hpp"
 #include "characterize/tables.hpp"
 
+#include "expect_error.hpp"
+
+#include <algorithm>
 #include <cmath>
 #include <gtest/gtest.h>
+#include <iostream>
 
 using namespace jetrim;
 
 namespace {
 
-// A simulator that returns 1 ns plus a bump of height A in each axis,
-// A |sin(pi x)| + A |sin(pi y)| with x in units of 100 ps and y in units of
-// 10 fF. On a grid one unit apart the nodes see 1 ns, a midpoint misses by A
-// and a cell centre by 2 A, so the two axes add at the centre.
+// A simulator that returns 1 ns plus a bump in each axis,
+// A |sin(pi x)| + B |sin(pi y)| with x in units of 100 ps and y in units of
+// 10 fF. On a grid one unit apart the nodes see 1 ns, a slew midpoint misses
+// by A, a load midpoint by B and a cell centre by A + B.
 class SurfaceSimulator : public ArcSimulator {
 public:
-    explicit SurfaceSimulator(double height) : ArcSimulator(setup_, spec_, Thresholds{}), height_(height) {}
+    explicit SurfaceSimulator(double height) : SurfaceSimulator(height, height) {}
+    SurfaceSimulator(double slew_height, double load_height)
+        : ArcSimulator(setup_, spec_, Thresholds{}), slew_height_(slew_height), load_height_(load_height) {}
 
     std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
         std::vector<ArcValues> values;
         for (const auto& point : points) {
             double x = point.slew / 100e-12;
             double y = point.load / 10e-15;
-            double value = 1e-9 + height_ * (std::fabs(std::sin(pi * x)) + std::fabs(std::sin(pi * y)));
+            double value = 1e-9 + slew_height_ * std::fabs(std::sin(pi * x)) + load_height_ * std::fabs(std::sin(pi * y));
             values.push_back({value, value, value, value});
             ++transients_;
         }
@@ -34,7 +40,60 @@ private:
     static constexpr double pi = 3.14159265358979323846;
     static inline CellSetup setup_{};
     static inline ArcSpec spec_{};
-    double height_;
+    double slew_height_, load_height_;
+};
+
+// A simulator whose values grow with the maximum step, 1 ns plus c times the
+// step raised to a power, so that the production step and the reference at
+// a tenth of it disagree by a chosen amount. A power of 1 halves the
+// disagreement with each halving of the step, and a power of 0.25 keeps most
+// of it.
+class StepSimulator : public ArcSimulator {
+public:
+    StepSimulator(double gain, double power) : ArcSimulator(setup_, spec_, Thresholds{}), gain_(gain), power_(power) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double value = 1e-9 + gain_ * 1e-12 * std::pow(point.step / 1e-12, power_);
+            values.push_back({value, value, value, value});
+            steps.push_back(point.step);
+            ++transients_;
+        }
+        return values;
+    }
+
+    std::vector<double> steps;
+
+private:
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
+    double gain_, power_;
+};
+
+// A simulator whose delays and slews grow in proportion to the load, and
+// which records the points it is given.
+class LoadSimulator : public ArcSimulator {
+public:
+    LoadSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double delay = 20e-12 + point.load * 1e3;
+            double slew = 10e-12 + point.load * 2e3;
+            values.push_back({delay, delay * 1.1, slew, slew * 0.9});
+            planned.push_back(point);
+            ++transients_;
+        }
+        return values;
+    }
+
+    std::vector<ArcPoint> planned;
+
+private:
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
 };
 
 ArcSpec inverter() {
@@ -49,6 +108,10 @@ ArcSpec inverter() {
 // Pick the bump height whose centre miss, 2 A against 5% of 1 ns + 2 A, is
 // the given share of the allowed error.
 double height_for_centre(double share) { return share * 0.05e-9 / (2 * (1 - 0.05 * share)); }
+
+// Pick the height of a bump in one axis whose miss, A against 5% of
+// 1 ns + A, is the given share of the allowed error.
+double height_for_share(double share) { return share * 0.05e-9 / (1 - 0.05 * share); }
 
 std::vector<double> even_index(double first, double step, int count) {
     std::vector<double> index;
@@ -138,11 +201,176 @@ TEST(Tables, ValueSharesKeepTheirTable) {
     EXPECT_NEAR(shares[3], 1.5, 1e-9);
 }
 
-TEST(Tables, PlanPointTakesTheSmallerExpectedValue) {
-    // A twentieth of the smallest of the four expected values
-    ArcPoint point = plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 80e-12, 30e-12}, 1 / 0.6);
+TEST(Tables, PlanPointStepsByTheSmallerExpectedSlew) {
+    // A twentieth of the smaller output slew, whichever edge it is on
+    ArcPoint point = plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 80e-12, 30e-12}, 20);
     EXPECT_NEAR(point.step, 1.5e-12, 1e-18);
-    ArcPoint swapped = plan_point(100e-12, 10e-15, ArcValues{40e-12, 60e-12, 30e-12, 80e-12}, 1 / 0.6);
+    ArcPoint swapped = plan_point(100e-12, 10e-15, ArcValues{40e-12, 60e-12, 30e-12, 80e-12}, 20);
     EXPECT_NEAR(swapped.step, 1.5e-12, 1e-18);
-    EXPECT_NEAR(point.half, swapped.half, 1e-18);
+}
+
+TEST(Tables, PlanPointStepIgnoresDelayNearZero) {
+    // A delay near zero at large input slew and small load must not set the step
+    ArcPoint point = plan_point(1500e-12, 0.5e-15, ArcValues{0.1e-12, -2e-12, 300e-12, 200e-12}, 20);
+    EXPECT_NEAR(point.step, 10e-12, 1e-18);
+}
+
+TEST(Tables, PlanPointStepFollowsTheDivisor) {
+    ArcValues expected{60e-12, 40e-12, 80e-12, 30e-12};
+    EXPECT_NEAR(plan_point(100e-12, 10e-15, expected, 40).step, 0.75e-12, 1e-18);
+    EXPECT_NEAR(plan_point(100e-12, 10e-15, expected, 80).step, 0.375e-12, 1e-18);
+}
+
+TEST(Tables, PlanPointSettlesForTheLargerDelayAndSlew) {
+    // The larger delay plus four of the larger slew, in both orders
+    ArcPoint point = plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 80e-12, 30e-12}, 20);
+    EXPECT_NEAR(point.half, 60e-12 + 4 * 80e-12, 1e-18);
+    ArcPoint swapped = plan_point(100e-12, 10e-15, ArcValues{40e-12, 60e-12, 30e-12, 80e-12}, 20);
+    EXPECT_NEAR(swapped.half, 60e-12 + 4 * 80e-12, 1e-18);
+}
+
+TEST(Tables, PlanPointSettlesANegativeDelayFromZero) {
+    ArcPoint point = plan_point(1500e-12, 0.5e-15, ArcValues{-5e-12, -2e-12, 300e-12, 200e-12}, 20);
+    EXPECT_NEAR(point.half, 4 * 300e-12, 1e-18);
+}
+
+TEST(Tables, PlanPointSettlesADelayCellPastItsDelay) {
+    // A delay cell's delay is many times its slew, and the window must cover it
+    ArcPoint point = plan_point(10e-12, 0.5e-15, ArcValues{900e-12, 850e-12, 50e-12, 60e-12}, 20);
+    EXPECT_GT(point.half, 900e-12 + 2 * 60e-12);
+}
+
+TEST(Tables, PlanPointRefusesASlewThatIsNotPositive) {
+    expect_error([] { plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 0, 30e-12}, 20); }, {"slew 100 ps", "not positive"});
+    expect_error([] { plan_point(100e-12, 10e-15, ArcValues{60e-12, 40e-12, 30e-12, -1e-12}, 20); }, {"not positive"});
+}
+
+TEST(Tables, ScaleToLoadScalesAllFourValues) {
+    ArcValues scaled = scale_to_load(ArcValues{10e-12, -2e-12, 30e-12, 40e-12}, 100);
+    EXPECT_NEAR(scaled.cell_rise, 1e-9, 1e-18);
+    EXPECT_NEAR(scaled.cell_fall, -200e-12, 1e-18);
+    EXPECT_NEAR(scaled.rise_transition, 3e-9, 1e-18);
+    EXPECT_NEAR(scaled.fall_transition, 4e-9, 1e-18);
+}
+
+TEST(Tables, CalibrationPlansLargeLoadsFromSmallOnes) {
+    // The large loads run second, planned from the small loads scaled by 100
+    LoadSimulator simulator;
+    ArcIndex start{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}};
+    characterize_arc(simulator, inverter(), start, false);
+    ASSERT_GE(simulator.planned.size(), 4u);
+    for (int k : {0, 1})
+        EXPECT_NEAR(simulator.planned[k].load, 1e-15, 1e-21);
+    for (int k : {2, 3}) {
+        const ArcPoint& point = simulator.planned[k];
+        EXPECT_NEAR(point.load, 100e-15, 1e-21);
+
+        // At 1 fF the slower slew is 12 ps and the fall delay 23.1 ps
+        double small_slew = 10e-12 + 1e-15 * 2e3;
+        double small_delay = (20e-12 + 1e-15 * 1e3) * 1.1;
+        EXPECT_NEAR(point.half, 100 * small_delay + settle_slews * 100 * small_slew, 1e-15);
+        EXPECT_NEAR(point.step, 100 * small_slew * 0.9 / first_step_divisor, 1e-18);
+        std::cout << "large-load calibration point: step " << point.step * 1e12 << " ps, window " << point.half * 1e12
+                  << " ps\n";
+    }
+}
+
+TEST(Tables, SimulatorShareJustUnderLimitKeepsTheStep) {
+    // Values grow with the step so that a tenth of it moves them by 0.19 of the bound
+    StepSimulator simulator(0.2045, 1);
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    std::cout << "simulator share " << result.worst_simulator.value << " at " << result.worst_simulator.label << "\n";
+    EXPECT_NEAR(result.worst_simulator.value, 0.19, 0.004);
+    EXPECT_FALSE(result.left_out) << result.miss;
+    EXPECT_EQ(result.index.step_divisor, first_step_divisor);
+    EXPECT_FALSE(result.index_changed);
+    EXPECT_TRUE(result.coarser.empty());
+    ASSERT_EQ(result.references.size(), 4u);
+}
+
+TEST(Tables, SimulatorShareJustPastLimitHalvesTheStep) {
+    // At 0.21 of the bound the step halves, and the share then halves too
+    StepSimulator simulator(0.2252, 1);
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ASSERT_EQ(result.coarser.size(), 1u);
+    std::cout << "simulator share " << result.coarser.front().value << " at a twentieth, " << result.worst_simulator.value
+              << " at a fortieth\n";
+    EXPECT_NEAR(result.coarser.front().value, 0.21, 0.004);
+    EXPECT_FALSE(result.left_out) << result.miss;
+    EXPECT_EQ(result.index.step_divisor, 2 * first_step_divisor);
+    EXPECT_TRUE(result.index_changed);
+    EXPECT_LE(result.worst_simulator.value, simulator_limit);
+}
+
+TEST(Tables, SimulatorShareMissingAtLastDivisorLeavesArcOut) {
+    // A share that falls only by the fourth root of the step stays past 0.2
+    StepSimulator simulator(21.5, 0.25);
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    std::cout << "left out: " << result.miss << "\n";
+    EXPECT_TRUE(result.left_out);
+    EXPECT_EQ(result.index.step_divisor, last_step_divisor);
+    EXPECT_GT(result.worst_simulator.value, simulator_limit);
+    EXPECT_NE(result.miss.find("simulator"), std::string::npos);
+}
+
+TEST(Tables, ReferenceRunsAtAllFourGridCorners) {
+    StepSimulator simulator(0.1, 1);
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 4)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ASSERT_EQ(result.references.size(), 4u);
+    std::vector<std::string> corners{"slew 100 ps, load 10 fF", "slew 100 ps, load 40 fF", "slew 300 ps, load 10 fF",
+                                     "slew 300 ps, load 40 fF"};
+    for (std::size_t k = 0; k < 4; ++k)
+        EXPECT_EQ(result.references[k].label.rfind(corners[k], 0), 0u) << result.references[k].label;
+
+    // Check that each reference ran at a tenth of the step its corner's values give
+    ASSERT_GE(simulator.steps.size(), 4u);
+    std::vector<double> references(simulator.steps.end() - 4, simulator.steps.end());
+    for (double step : references) {
+        bool tenth = false;
+        for (double production : simulator.steps) {
+            double value = 1e-9 + 0.1 * production;
+            tenth = tenth || std::fabs(value / first_step_divisor / reference_step_ratio - step) < 1e-9 * step;
+        }
+        EXPECT_TRUE(tenth) << step;
+    }
+}
+
+TEST(Tables, MidpointJustUnderRefineLimitAddsNoPoint) {
+    // Only the slew axis bumps, so midpoints and centres both miss by 0.48
+    SurfaceSimulator simulator(height_for_share(0.48), 0);
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << ", worst centre "
+              << result.worst_centre.value << "\n";
+    EXPECT_NEAR(result.worst_centre.value, 0.48, 1e-6);
+    EXPECT_FALSE(result.index_changed);
+}
+
+TEST(Tables, MidpointJustPastRefineLimitJoinsTheIndex) {
+    SurfaceSimulator simulator(height_for_share(0.52), 0);
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << "\n";
+    EXPECT_TRUE(result.index_changed);
+    EXPECT_GT(result.index.index_1.size(), 4u);
+    EXPECT_EQ(result.index.index_2.size(), 4u);
+
+    // Check that the slew midpoints joined
+    for (double midpoint : {0.15, 0.25, 0.35})
+        EXPECT_NE(std::find_if(result.index.index_1.begin(), result.index.index_1.end(),
+                               [&](double value) { return std::fabs(value - midpoint) < 1e-9; }),
+                  result.index.index_1.end())
+            << midpoint;
+}
+
+TEST(Tables, LoadMidpointJustPastRefineLimitJoinsTheLoadIndex) {
+    SurfaceSimulator simulator(0, height_for_share(0.52));
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    EXPECT_EQ(result.index.index_1.size(), 4u);
+    EXPECT_GT(result.index.index_2.size(), 4u);
 }
