@@ -1,6 +1,5 @@
 * @title@
-* Charge drawn by the input over a rising and a falling edge, with a second
-* instance of the cell as load.
+* Input charge over both edges, loaded by a second instance
 .include "@header@"
 .include "@netlist@"
 
@@ -18,10 +17,10 @@ vin @input@ 0 pwl(0 0 @t1@ 0 @t1end@ @vpwr@ @t2@ @vpwr@ @t2end@ 0)
 echo "jetrim point 0"
 tran @step@ @tstop@ 0 @step@
 meas tran charge_rise integ i(vin) from=0 to=@t2@
-meas tran charge_fall integ i(vin) from=@t2@ to=@tstop@
+meas tran charge_fall integ i(vin) from=@t2@ to=@tend@
 meas tran rise_end find v(@input@) at=@t2@
 meas tran output_first find v(@output@) at=@t2@
-meas tran output_second find v(@output@) at=@tstop@
+meas tran output_second find v(@output@) at=@tend@
 echo "point 0 charge_rise=$&charge_rise charge_fall=$&charge_fall output_first=$&output_first output_second=$&output_second" >> results.txt
 quit
 .endc

@@ -1,6 +1,5 @@
 * @title@
-* Low-frequency AC input capacitance over a DC sweep of the input, and the
-* charge over a slow ramp, with a second instance of the cell as load.
+* AC input capacitance over a DC sweep, and the charge over a slow ramp
 .include "@header@"
 .include "@netlist@"
 
@@ -30,8 +29,8 @@ while k lt npoint
 end
 echo "jetrim point ramp"
 tran @step@ @tstop@ 0 @step@
-meas tran charge_ramp integ i(vin) from=0 to=@tstop@
-echo "ramp charge_ramp=$&charge_ramp" >> ramp.txt
+meas tran charge_ramp integ i(vin) from=0 to=@tend@
+echo "point 0 charge_ramp=$&charge_ramp" >> ramp.txt
 quit
 .endc
 .end

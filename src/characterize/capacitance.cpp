@@ -8,11 +8,16 @@
 #include "spice/template.hpp"
 
 #include <cmath>
+#include <filesystem>
 #include <fmt/format.h>
+
+namespace fs = std::filesystem;
 
 namespace jetrim {
 
 namespace {
+
+constexpr int ac_levels = 91;
 
 // Fill the values both capacitance decks share: the cell, its load and side inputs.
 std::map<std::string, std::string> load_values(const CellSetup& setup, const ArcSpec& arc, const std::string& title) {
@@ -48,68 +53,87 @@ double integrate_trapezoid(const std::vector<double>& x, const std::vector<doubl
     return sum;
 }
 
-PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor) {
-    double vdd = setup.corner.vdd;
+std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
+                                                           double ramp_factor) {
     auto values = load_values(setup, arc, fmt::format("capacitance of {} of {} at {}", arc.input, setup.cell, setup.corner.name));
 
     // Give each edge a long settling time, since the load is one input
     double ramp = capacitance_slew * ramp_factor;
     double hold = 5e-9;
+    double step = ramp / 40;
     double t1 = 10e-12, t1end = t1 + ramp, t2 = t1end + hold, t2end = t2 + ramp, tstop = t2end + hold;
     values["t1"] = spice_number(t1);
     values["t1end"] = spice_number(t1end);
     values["t2"] = spice_number(t2);
     values["t2end"] = spice_number(t2end);
     values["tstop"] = spice_number(tstop);
-    values["step"] = spice_number(ramp / 40);
+    values["step"] = spice_number(step);
 
-    RunFolder folder(setup.command, setup.corner.name, setup.cell, 0);
-    std::string name = fmt::format("capacitance_{}.sp", arc.input);
-    std::string deck = folder.write_deck(name, render_deck("capacitance.sp", values));
-    run_ngspice(folder, name);
-    auto lines = parse_results(read_text(folder.file("results.txt")), deck,
-                               {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
-    const auto& line = lines.front();
+    // Measure one step before the stop time, since ngspice may refuse a measure at it
+    values["tend"] = spice_number(tstop - step);
+    return values;
+}
 
+PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_high, const std::string& deck_path) {
     // Check that the output settled after each edge
-    double first_rail = arc.states.front().positive ? vdd : 0;
+    double first_rail = first_high ? vdd : 0;
     if (std::fabs(line.values.at("output_first") - first_rail) > 0.01 * vdd ||
         std::fabs(line.values.at("output_second") - (vdd - first_rail)) > 0.01 * vdd)
-        throw Error(fmt::format("{}: the output did not settle within 1% of its rail", deck));
+        throw Error(fmt::format("{}: the output did not settle within 1% of its rail", deck_path));
 
     // The source delivers charge as negative branch current
     PinCapacitance capacitance;
     capacitance.rise = -line.values.at("charge_rise") / vdd;
     capacitance.fall = line.values.at("charge_fall") / vdd;
     if (!(capacitance.rise > 0) || !(capacitance.fall > 0))
-        throw Error(fmt::format("{}: input charge has the wrong sign (rise {:.4g} C, fall {:.4g} C)", deck,
+        throw Error(fmt::format("{}: input charge has the wrong sign (rise {:.4g} C, fall {:.4g} C)", deck_path,
                                 line.values.at("charge_rise"), line.values.at("charge_fall")));
     return capacitance;
 }
 
-CapacitanceCheck check_capacitance(const CellSetup& setup, const ArcSpec& arc) {
+PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor) {
+    auto values = capacitance_deck_values(setup, arc, ramp_factor);
+    RunFolder folder(setup.command, setup.corner.name, setup.cell, 0);
+    std::string name = fmt::format("capacitance_{}.sp", arc.input);
+    std::string deck = folder.write_deck(name, render_deck("capacitance.sp", values));
+    run_ngspice(folder, name);
+    auto lines = parse_results(read_text(folder.file("results.txt")), deck,
+                               {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
+    return edge_capacitance(lines.front(), setup.corner.vdd, arc.states.front().positive, deck);
+}
+
+std::map<std::string, std::string> ac_capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc) {
     double vdd = setup.corner.vdd;
     auto values = load_values(setup, arc, fmt::format("AC capacitance of {} of {} at {}", arc.input, setup.cell, setup.corner.name));
     values.erase("output");
 
     // Sweep the input in 91 levels and ramp it over 20 ns
-    const int count = 91;
     std::string levels;
-    for (int k = 0; k < count; ++k)
-        levels += " " + spice_number(vdd * k / (count - 1));
+    for (int k = 0; k < ac_levels; ++k)
+        levels += " " + spice_number(vdd * k / (ac_levels - 1));
+    double step = 20e-12;
     double t1 = 1e-9, t1end = t1 + 20e-9, tstop = t1end + 5e-9;
     values["levels"] = levels;
     values["frequency"] = "1e6";
     values["t1"] = spice_number(t1);
     values["t1end"] = spice_number(t1end);
     values["tstop"] = spice_number(tstop);
-    values["step"] = spice_number(20e-12);
+    values["step"] = spice_number(step);
+    values["tend"] = spice_number(tstop - step);
+    return values;
+}
 
+double read_ramp_charge(const std::string& text, const std::string& deck_path) {
+    return parse_results(text, deck_path, {"charge_ramp"}, 1).front().values.at("charge_ramp");
+}
+
+CapacitanceCheck check_capacitance(const CellSetup& setup, const ArcSpec& arc) {
+    auto values = ac_capacitance_deck_values(setup, arc);
     RunFolder folder(setup.command, setup.corner.name, setup.cell, 0);
     std::string name = fmt::format("capacitance_ac_{}.sp", arc.input);
     std::string deck = folder.write_deck(name, render_deck("capacitance_ac.sp", values));
     run_ngspice(folder, name);
-    auto lines = parse_results(read_text(folder.file("results.txt")), deck, {"level", "capacitance"}, count);
+    auto lines = parse_results(read_text(folder.file("results.txt")), deck, {"level", "capacitance"}, ac_levels);
     std::vector<double> x, y;
     for (const auto& line : lines) {
         x.push_back(line.values.at("level"));
@@ -117,19 +141,14 @@ CapacitanceCheck check_capacitance(const CellSetup& setup, const ArcSpec& arc) {
     }
 
     // Read the ramp's charge
-    std::string ramp_text = read_text(folder.file("ramp.txt"));
-    auto equals = ramp_text.find("charge_ramp=");
-    if (equals == std::string::npos)
-        throw Error(fmt::format("{}: no ramp charge in ramp.txt", deck));
-    std::string value = ramp_text.substr(equals + 12);
-    char* end = nullptr;
-    double charge = std::strtod(value.c_str(), &end);
-    if (end == value.c_str())
-        throw Error(fmt::format("{}: ramp charge failed", deck));
+    std::string ramp_path = folder.file("ramp.txt");
+    if (!fs::exists(ramp_path))
+        throw Error(fmt::format("{}: no ramp charge, {} is missing", deck, ramp_path));
+    double charge = read_ramp_charge(read_text(ramp_path), deck);
 
     CapacitanceCheck check;
-    check.integrated_ac = integrate_trapezoid(x, y) / vdd;
-    check.slow_ramp = -charge / vdd;
+    check.integrated_ac = integrate_trapezoid(x, y) / setup.corner.vdd;
+    check.slow_ramp = -charge / setup.corner.vdd;
     return check;
 }
 

@@ -3,6 +3,11 @@
 
 #include "characterize/context.hpp"
 #include "characterize/truth.hpp"
+#include "spice/runner.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
 
 namespace jetrim {
 
@@ -19,6 +24,17 @@ constexpr double capacitance_slew = 100e-12;
 // the output, in the arc's first sensitising state.
 PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor);
 
+// The values of decks/capacitance.sp. Its measurements end one step before
+// the stop time.
+std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
+                                                           double ramp_factor);
+
+// Turn the results line of decks/capacitance.sp into capacitance, failing
+// unless the output settled within 1% of each rail and both charges have the
+// sign of charge drawn from the source. first_high is true when the output
+// ends the first edge at the supply.
+PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_high, const std::string& deck_path);
+
 // The second simulation: low-frequency AC capacitance integrated over a DC
 // sweep of the input and divided by the supply, beside the charge over a slow
 // ramp divided by the supply (farads).
@@ -27,6 +43,14 @@ struct CapacitanceCheck {
     double slow_ramp = 0;
 };
 CapacitanceCheck check_capacitance(const CellSetup& setup, const ArcSpec& arc);
+
+// The values of decks/capacitance_ac.sp, whose ramp charge ends one step
+// before the stop time.
+std::map<std::string, std::string> ac_capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc);
+
+// Read the ramp charge from ramp.txt, which must hold exactly one line
+// "point 0 charge_ramp=VALUE" (coulombs).
+double read_ramp_charge(const std::string& text, const std::string& deck_path);
 
 // Integrate samples (x, y) by the trapezoid rule, failing unless x increases.
 double integrate_trapezoid(const std::vector<double>& x, const std::vector<double>& y);

@@ -38,7 +38,48 @@ RunFolder::RunFolder(const std::string& command, const std::string& corner, cons
     : RunFolder(fmt::format("build/runs/{}/{}/{}/w{}", command, corner, cell, worker)) {}
 
 RunFolder::RunFolder(std::string path) : path_(fs::absolute(path).lexically_normal().string()) {
+    check_run_folder_path(path_);
     fs::create_directories(path_);
+}
+
+void check_run_folder_path(const std::string& path) {
+    fs::path normal = fs::absolute(path).lexically_normal();
+    if (normal.filename().empty())
+        normal = normal.parent_path();
+    std::vector<std::string> parts;
+    for (const auto& part : normal)
+        parts.push_back(part.string());
+
+    // Match build/runs/COMMAND/CORNER/CELL/wN at the end
+    static const std::regex worker(R"(w[0-9]+)");
+    std::size_t count = parts.size();
+    bool good = count >= 6 && parts[count - 6] == "build" && parts[count - 5] == "runs" &&
+                std::regex_match(parts[count - 1], worker);
+    if (!good)
+        throw Error(fmt::format("{} is not a run folder build/runs/COMMAND/CORNER/CELL/wN", normal.string()));
+}
+
+void RunFolder::empty() const {
+    check_run_folder_path(path_);
+
+    // Refuse a linked folder, since emptying it would remove its target's files
+    if (fs::is_symlink(path_))
+        throw Error(fmt::format("{} is a link, not a run folder", path_));
+
+    // List the entries before removing any
+    std::error_code error;
+    fs::create_directories(path_, error);
+    std::vector<fs::path> entries;
+    for (fs::directory_iterator it(path_, error), end; !error && it != end; it.increment(error))
+        entries.push_back(it->path());
+    if (error)
+        throw Error(fmt::format("cannot empty {}: {}", path_, error.message()));
+
+    for (const auto& entry : entries) {
+        fs::remove_all(entry, error);
+        if (error)
+            throw Error(fmt::format("cannot remove {}: {}", entry.string(), error.message()));
+    }
 }
 
 std::string spiceinit_text() {
@@ -49,6 +90,7 @@ std::string spiceinit_text() {
 }
 
 std::string RunFolder::write_deck(const std::string& name, const std::string& text) const {
+    empty();
     std::ofstream(file(".spiceinit")) << spiceinit_text();
     std::ofstream deck(file(name));
     deck << text;

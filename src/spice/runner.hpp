@@ -14,6 +14,7 @@ struct ResultLine {
 };
 
 // A run folder owned by one ngspice process: build/runs/COMMAND/CORNER/CELL/wN.
+// Any other path is refused.
 class RunFolder {
 public:
     RunFolder(const std::string& command, const std::string& corner, const std::string& cell, int worker);
@@ -22,12 +23,20 @@ public:
     const std::string& path() const { return path_; }
     std::string file(const std::string& name) const { return path_ + "/" + name; }
 
-    // Write the deck and a .spiceinit with the kit's settings and one thread.
+    // Empty the folder, then write the deck and a .spiceinit with the kit's
+    // settings and one thread, so that the folder holds only this run's files.
     std::string write_deck(const std::string& name, const std::string& text) const;
+
+    // Remove everything in the folder. The cell's header.spice in the parent
+    // folder stays.
+    void empty() const;
 
 private:
     std::string path_;
 };
+
+// Fail unless a path has the form .../build/runs/COMMAND/CORNER/CELL/wN.
+void check_run_folder_path(const std::string& path);
 
 // The .spiceinit that every run folder holds.
 std::string spiceinit_text();

@@ -7,11 +7,15 @@
 #include "characterize/truth.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
+#include "kit/text.hpp"
+#include "spice/runner.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <gtest/gtest.h>
+#include <set>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -107,7 +111,28 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", "test_capacitance", 1);
     ArcSpec arc = inverter_arc();
 
+    // Plant an earlier run's ramp charge, ten times too large
+    RunFolder folder(setup.command, corner.name, cell, 0);
+    std::ofstream(folder.file("ramp.txt")) << "point 0 charge_ramp=-1e-13\n";
+    std::ofstream(folder.file("stale.sp")) << "* earlier deck\n";
+
     CapacitanceCheck check = check_capacitance(setup, arc);
+
+    // Check that the folder holds this run's files and one ramp line
+    std::set<std::string> names;
+    for (const auto& entry : fs::directory_iterator(folder.path()))
+        names.insert(entry.path().filename().string());
+    std::string ramp = read_text(folder.file("ramp.txt"));
+    std::cout << "after the AC run:";
+    for (const auto& name : names)
+        std::cout << " " << name;
+    std::cout << "\nramp.txt: " << ramp;
+    EXPECT_EQ(names, (std::set<std::string>{".spiceinit", "capacitance_ac_A.sp", "capacitance_ac_A.log", "results.txt",
+                                            "ramp.txt"}));
+    EXPECT_EQ(std::count(ramp.begin(), ramp.end(), '\n'), 1) << ramp;
+    EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
+    EXPECT_TRUE(fs::exists(setup.header));
+
     PinCapacitance edge = measure_capacitance(setup, arc, 1 / 0.6);
     double mean = (edge.rise + edge.fall) / 2;
     std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15

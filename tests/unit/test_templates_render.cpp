@@ -1,10 +1,12 @@
 // Well bias in every deck
 
+#include "characterize/capacitance.hpp"
 #include "characterize/context.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
 #include "spice/template.hpp"
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <gtest/gtest.h>
@@ -14,6 +16,67 @@
 
 namespace fs = std::filesystem;
 using namespace jetrim;
+
+namespace {
+
+CellSetup inverter_setup(const std::string& corner_name) {
+    CornerRequest request;
+    request.name = corner_name;
+    CellSetup setup;
+    setup.corner = resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
+    setup.cell = "sky130_fd_sc_hd__clkinv_2";
+    setup.header = "header.spice";
+    setup.netlist = "cell.spice";
+    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    setup.inputs = {"A"};
+    setup.outputs = {"Y"};
+    return setup;
+}
+
+ArcSpec inverter_arc() {
+    ArcSpec arc;
+    arc.input = "A";
+    arc.output = "Y";
+    arc.timing_sense = "negative_unate";
+    arc.states.push_back(SideState{});
+    return arc;
+}
+
+// Expect every measure time inside the transient, the last one step before the stop
+void expect_measures_inside(const std::string& deck, const std::string& name) {
+    static const std::regex tran(R"(^tran (\S+) (\S+) )");
+    static const std::regex time(R"(\b(at|from|to)=(\S+))");
+    std::istringstream lines(deck);
+    std::string line;
+    double step = 0, stop = 0, last = -1;
+    int measures = 0;
+    std::smatch match;
+    while (std::getline(lines, line)) {
+        if (std::regex_search(line, match, tran)) {
+            step = std::strtod(match[1].str().c_str(), nullptr);
+            stop = std::strtod(match[2].str().c_str(), nullptr);
+        }
+        if (line.rfind("meas ", 0) != 0)
+            continue;
+        ASSERT_GT(stop, 0) << name << ": meas before tran: " << line;
+        for (auto it = std::sregex_iterator(line.begin(), line.end(), time); it != std::sregex_iterator(); ++it) {
+            char* end = nullptr;
+            std::string text = (*it)[2].str();
+            double value = std::strtod(text.c_str(), &end);
+            ASSERT_EQ(*end, '\0') << name << ": time is not a number: " << line;
+            EXPECT_GE(value, 0) << name << ": " << line;
+            EXPECT_LT(value, stop) << name << ": " << line;
+            last = std::max(last, value);
+            ++measures;
+        }
+    }
+    EXPECT_GT(measures, 0) << name;
+    EXPECT_NEAR(last, stop - step, 1e-6 * stop) << name;
+    std::cout << name << ": " << measures << " measure times, the last " << last * 1e9 << " ns against stop "
+              << stop * 1e9 << " ns\n";
+}
+
+}  // namespace
 
 TEST(Templates, EveryDeckTakesTheWellBias) {
     CornerRequest request;
@@ -49,4 +112,15 @@ TEST(Templates, EveryDeckTakesTheWellBias) {
         ++decks;
     }
     EXPECT_GE(decks, 4);
+}
+
+TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
+    for (const std::string corner : {"tt_025C_1v80", "tt_025C_1v20"}) {
+        CellSetup setup = inverter_setup(corner);
+        std::cout << corner << "\n";
+        expect_measures_inside(render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), 1 / 0.6)),
+                               "capacitance.sp");
+        expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc())),
+                               "capacitance_ac.sp");
+    }
 }
