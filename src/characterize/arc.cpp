@@ -130,7 +130,6 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
         RunFolder folder(setup_.command, setup_.corner.name, setup_.cell, static_cast<int>(worker));
         std::string name = fmt::format("arc_{}_{}_{}.sp", arc_.input, arc_.output, deck_number);
         std::string deck = folder.write_deck(name, render_deck("arc.sp", chunk_values));
-        fs::remove(folder.file("unsettled.txt"));
         double seconds = run_ngspice(folder, name);
 
         // Fail a point that never settled with its own message

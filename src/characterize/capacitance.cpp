@@ -2,11 +2,13 @@
 
 #include "characterize/capacitance.hpp"
 
+#include "characterize/tables.hpp"
 #include "kit/error.hpp"
 #include "kit/text.hpp"
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fmt/format.h>
@@ -54,31 +56,36 @@ double integrate_trapezoid(const std::vector<double>& x, const std::vector<doubl
 }
 
 std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
-                                                           double ramp_factor) {
+                                                           double ramp_factor, double hold) {
+    double vdd = setup.corner.vdd;
     auto values = load_values(setup, arc, fmt::format("capacitance of {} of {} at {}", arc.input, setup.cell, setup.corner.name));
-
-    // Give each edge a long settling time, since the load is one input
     double ramp = capacitance_slew * ramp_factor;
-    double hold = 5e-9;
-    double step = ramp / 40;
-    double t1 = 10e-12, t1end = t1 + ramp, t2 = t1end + hold, t2end = t2 + ramp, tstop = t2end + hold;
+    double t1 = 10e-12;
     values["t1"] = spice_number(t1);
-    values["t1end"] = spice_number(t1end);
-    values["t2"] = spice_number(t2);
-    values["t2end"] = spice_number(t2end);
-    values["tstop"] = spice_number(tstop);
-    values["step"] = spice_number(step);
+    values["t1end"] = spice_number(t1 + ramp);
+    values["ramp"] = spice_number(ramp);
+    values["hold"] = spice_number(hold);
+    values["step"] = spice_number(ramp / 40);
 
-    // Measure one step before the stop time, since ngspice may refuse a measure at it
-    values["tend"] = spice_number(tstop - step);
+    // Settle each edge within 1% of the rail it ends at
+    bool first_high = arc.states.front().positive;
+    values["first_rail"] = first_high ? spice_number(vdd) : "0";
+    values["second_rail"] = first_high ? "0" : spice_number(vdd);
+    values["settle_band"] = spice_number(settle_fraction * vdd);
     return values;
+}
+
+double capacitance_hold(const ArcTables& tables) {
+    double slew = std::clamp(capacitance_slew, tables.index_1.front(), tables.index_1.back());
+    double load = tables.index_2.front();
+    return plan_point(slew, load, interpolate_all(tables, slew, load), first_step_divisor).half;
 }
 
 PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_high, const std::string& deck_path) {
     // Check that the output settled after each edge
     double first_rail = first_high ? vdd : 0;
-    if (std::fabs(line.values.at("output_first") - first_rail) > 0.01 * vdd ||
-        std::fabs(line.values.at("output_second") - (vdd - first_rail)) > 0.01 * vdd)
+    if (!settled(line.values.at("output_first"), first_rail, vdd) ||
+        !settled(line.values.at("output_second"), vdd - first_rail, vdd))
         throw Error(fmt::format("{}: the output did not settle within 1% of its rail", deck_path));
 
     // The source delivers charge as negative branch current
@@ -91,12 +98,20 @@ PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_h
     return capacitance;
 }
 
-PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor) {
-    auto values = capacitance_deck_values(setup, arc, ramp_factor);
+PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor, double hold) {
+    auto values = capacitance_deck_values(setup, arc, ramp_factor, hold);
     RunFolder folder(setup.command, setup.corner.name, setup.cell, 0);
     std::string name = fmt::format("capacitance_{}.sp", arc.input);
     std::string deck = folder.write_deck(name, render_deck("capacitance.sp", values));
     run_ngspice(folder, name);
+
+    // Fail an output that never settled with its own message
+    if (fs::exists(folder.file("unsettled.txt"))) {
+        UnsettledPoint unsettled = read_unsettled(read_text(folder.file("unsettled.txt")), deck, 1);
+        throw Error(fmt::format("{}: the output did not settle within 1% of its rails after three extensions of a "
+                                "{:.4g} ns hold (output at {:.4g} V and {:.4g} V at the ends of its two edges)",
+                                deck, hold * 1e9, unsettled.first_end, unsettled.second_end));
+    }
     auto lines = parse_results(read_text(folder.file("results.txt")), deck,
                                {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
     return edge_capacitance(lines.front(), setup.corner.vdd, arc.states.front().positive, deck);

@@ -1,6 +1,7 @@
 // Pin capacitance
 #pragma once
 
+#include "characterize/arc.hpp"
 #include "characterize/context.hpp"
 #include "characterize/truth.hpp"
 #include "spice/runner.hpp"
@@ -21,13 +22,19 @@ struct PinCapacitance {
 constexpr double capacitance_slew = 100e-12;
 
 // Measure an input's capacitance with a second instance of the cell loading
-// the output, in the arc's first sensitising state.
-PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor);
+// the output, in the arc's first sensitising state. The hold after each edge
+// starts at the given time and doubles at most three times until the output
+// settles.
+PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor, double hold);
+
+// The first hold of the capacitance run, planned from the arc's tables at
+// the capacitance slew and the smallest load.
+double capacitance_hold(const ArcTables& tables);
 
 // The values of decks/capacitance.sp. Its measurements end one step before
 // the stop time.
 std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
-                                                           double ramp_factor);
+                                                           double ramp_factor, double hold);
 
 // Turn the results line of decks/capacitance.sp into capacitance, failing
 // unless the output settled within 1% of each rail and both charges have the

@@ -60,9 +60,10 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
 
     // Measure each input's capacitance in its first arc
     for (const auto& input : setup.inputs)
-        for (const auto& spec : specs)
-            if (spec.input == input) {
-                result.capacitances[input] = measure_capacitance(setup, spec, ramp_factor(thresholds));
+        for (std::size_t k = 0; k < specs.size(); ++k)
+            if (specs[k].input == input) {
+                double hold = capacitance_hold(result.arcs[k].tables);
+                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factor(thresholds), hold);
                 break;
             }
     return result;

@@ -3,9 +3,11 @@
 #include "characterize/arc.hpp"
 #include "characterize/capacitance.hpp"
 #include "characterize/context.hpp"
+#include "characterize/refine.hpp"
 #include "characterize/tables.hpp"
 #include "characterize/truth.hpp"
 #include "kit/corner.hpp"
+#include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/text.hpp"
 #include "spice/runner.hpp"
@@ -133,7 +135,7 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
     EXPECT_TRUE(fs::exists(setup.header));
 
-    PinCapacitance edge = measure_capacitance(setup, arc, 1 / 0.6);
+    PinCapacitance edge = measure_capacitance(setup, arc, 1 / 0.6, 1e-9);
     double mean = (edge.rise + edge.fall) / 2;
     std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
               << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
@@ -159,5 +161,64 @@ TEST(Simulation, TruthTablesMatchHandWrittenOnes) {
         EXPECT_EQ(simulated.inputs, hand.inputs) << name;
         EXPECT_EQ(simulated.outputs, hand.outputs) << name;
         EXPECT_EQ(simulated.levels, hand.levels) << name;
+    }
+}
+
+TEST(Simulation, ReferenceStepAgreesWithAMuchFinerOne) {
+    // Take the corners where the production step errs most: small slew and
+    // large load at 1.8 V, large slew and large load at 0.9 V
+    Kit kit(Kit::default_root());
+    struct Case {
+        std::string corner;
+        double slew, load;
+    };
+    for (const Case& item : {Case{"tt_025C_1v80", 10e-12, 395.5e-15}, Case{"tt_025C_0v90", 1500e-12, 395.5e-15}}) {
+        Corner corner = table_corner(item.corner);
+        CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", "test_reference", 1);
+        ArcSimulator simulator(setup, inverter_arc(), Thresholds{});
+
+        // Plan from a first run with a long window
+        ArcPoint first{item.slew, item.load, 10e-12, 400e-9};
+        ArcValues expected = simulator.run({first}).front();
+        ArcPoint production = plan_point(item.slew, item.load, expected, first_step_divisor);
+        ArcPoint reference = production, finer = production;
+        reference.step /= reference_step_ratio;
+        finer.step /= 10 * reference_step_ratio;
+        auto values = simulator.run({production, reference, finer});
+
+        // Compare each run with the one ten times finer
+        auto worst = [](const ArcValues& simulated, const ArcValues& interpolated) {
+            auto shares = value_shares(simulated, interpolated);
+            return *std::max_element(shares.begin(), shares.end());
+        };
+        double production_share = worst(values[1], values[0]);
+        double finer_share = worst(values[2], values[0]);
+        double reference_share = worst(values[2], values[1]);
+        std::cout << item.corner << ", slew " << item.slew * 1e12 << " ps, load " << item.load * 1e15 << " fF: step "
+                  << production.step * 1e12 << " ps, production against a tenth of it " << production_share
+                  << ", against a hundredth " << finer_share << ", the tenth against the hundredth " << reference_share
+                  << "\n";
+
+        // Hold the reference's verdict to the finer run's, and its own error to a quarter of the limit
+        EXPECT_NEAR(production_share, finer_share, 0.01) << item.corner;
+        EXPECT_LE(reference_share, 0.25 * simulator_limit) << item.corner;
+    }
+}
+
+TEST(Simulation, UnsettledPointFailsWithItsOwnMessage) {
+    // A 1 ps window doubled three times cannot hold a 395 fF edge
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v80");
+    CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", "test_unsettled", 1);
+    ArcSimulator simulator(setup, inverter_arc(), Thresholds{});
+    ArcPoint short_window{10e-12, 395.5e-15, 0.5e-12, 1e-12};
+    try {
+        simulator.run({ArcPoint{10e-12, 0.5e-15, 0.5e-12, 200e-12}, short_window});
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        std::cout << message << "\n";
+        EXPECT_NE(message.find("point 1 (slew 10 ps, load 395.5 fF) did not settle within 1%"), std::string::npos);
+        EXPECT_EQ(message.find("measure"), std::string::npos);
     }
 }

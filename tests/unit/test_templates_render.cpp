@@ -76,6 +76,39 @@ void expect_measures_inside(const std::string& deck, const std::string& name) {
               << stop * 1e9 << " ns\n";
 }
 
+// Expect a looping deck's measures at the edge boundary t2 or at tend, and
+// tend one step before the stop time
+void expect_loop_measures_inside(const std::string& deck, const std::string& name) {
+    static const std::regex time(R"(\b(at|from|to)=(\S+))");
+    static const std::regex end(R"(let tend = tstop - (\S+))");
+    static const std::regex tran(R"(tran (\S+) \$&tstop )");
+    std::smatch step_match, tran_match;
+    ASSERT_TRUE(std::regex_search(deck, step_match, end)) << name << ": no tend";
+    ASSERT_TRUE(std::regex_search(deck, tran_match, tran)) << name << ": no tran to tstop";
+    std::string tran_step = tran_match[1].str();
+    if (tran_step.rfind("$&", 0) == 0)
+        tran_step = tran_step.substr(2);
+    EXPECT_EQ(step_match[1].str(), tran_step) << name << ": tend is not one step before the stop";
+
+    std::istringstream lines(deck);
+    std::string line;
+    int measures = 0;
+    while (std::getline(lines, line)) {
+        if (line.find("meas ") == std::string::npos)
+            continue;
+        for (auto it = std::sregex_iterator(line.begin(), line.end(), time); it != std::sregex_iterator(); ++it) {
+            std::string value = (*it)[2].str();
+            if ((*it)[1].str() == "from" && value == "0")
+                continue;
+            EXPECT_TRUE(value == "$&t2" || value == "$&tend") << name << ": " << line;
+            ++measures;
+        }
+    }
+    EXPECT_GT(measures, 0) << name;
+    std::cout << name << ": " << measures << " measure times, each at t2 or at tend = tstop - " << step_match[1].str()
+              << "\n";
+}
+
 }  // namespace
 
 TEST(Templates, EveryDeckTakesTheWellBias) {
@@ -114,12 +147,20 @@ TEST(Templates, EveryDeckTakesTheWellBias) {
     EXPECT_GE(decks, 4);
 }
 
+TEST(Templates, ArcDeckMeasuresInsideTheTransient) {
+    std::ifstream input("decks/arc.sp");
+    std::stringstream text;
+    text << input.rdbuf();
+    expect_loop_measures_inside(text.str(), "arc.sp");
+}
+
 TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
     for (const std::string corner : {"tt_025C_1v80", "tt_025C_1v20"}) {
         CellSetup setup = inverter_setup(corner);
         std::cout << corner << "\n";
-        expect_measures_inside(render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), 1 / 0.6)),
-                               "capacitance.sp");
+        expect_loop_measures_inside(
+            render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), 1 / 0.6, 1e-9)),
+            "capacitance.sp");
         expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc())),
                                "capacitance_ac.sp");
     }

@@ -70,7 +70,7 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 | output | holds |
 |---|---|
 | build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
-| build/lib/CORNER/CELL.json | transients, ngspice seconds, the worst centre share, the simulator's share and any left-out arc |
+| build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc |
 | index/CELL/CORNER.idx | the refined index of each arc, committed, with the command that made it |
 | build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
@@ -84,13 +84,17 @@ The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky13
 
 A DC deck applies every input vector and writes the function of each output as a sum of products. An output between 10% and 90% of the supply stops the run. Each input that switches an output gives an arc, and every sensitising state of the other inputs is simulated. The unconditional arc holds the slowest of them at each point.
 
-The input is a linear ramp from rail to rail in slew / 0.6, the kit's own driver waveform. Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected delay and slew, and its settling time is doubled, at most three times, until both edges settle within 1% of their rails.
+The input is a linear ramp from rail to rail in slew / 0.6, the kit's own driver waveform. Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected output slew. Neither the delay nor the input ramp sets the step, because a delay near zero or a fast ramp held over a long settling window costs hundreds of thousands of steps for no accuracy. Each edge settles for its expected delay (none if negative) plus four expected output slews. That time is doubled, at most three times, until both edges lie within 1% of their rails, and a point that still has not settled stops the run with a message that names it.
 
-The index starts from the kit's own index for the cell. Refinement simulates the midpoints of each axis along the first, middle and last line of the other axis, and adds a midpoint where linear interpolation misses it by more than half the allowed error (the larger of 5% and 2 ps). An axis holds at most 12 points. The centres of the cells on both diagonals and in the last row and column are then simulated, and each must lie within 0.6 of the allowed error. A centre that misses splits both intervals of its cell while the axes have room. At the smallest and largest grid point a second run with a 0.1 ps maximum step must agree within 0.2 of the allowed error.
+The expected values come from the four corners of the grid, which are simulated first. The two smallest loads run with a fixed 10 ns window, and the two largest loads are then planned from them with delay and slew scaled up by the load ratio, which overstates both.
 
-Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid and the centres only. When the index changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error.
+The index starts from the kit's own index for the cell. Refinement simulates the midpoints of each axis along the first, middle and last line of the other axis, and adds a midpoint where linear interpolation misses it by more than half the allowed error (the larger of 5% and 2 ps). An axis holds at most 12 points. The centres of the cells on both diagonals and in the last row and column are then simulated, and each must lie within 0.6 of the allowed error. A centre that misses splits both intervals of its cell while the axes have room.
 
-Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output.
+At each of the four corners of the grid, a reference run with a tenth of the production step must agree within 0.2 of the allowed error. Where a corner misses, the step of the whole arc is halved, at most twice, and the arc is simulated again. The index file records the arc's step as `step_divisor` (20, 40 or 80). An arc whose references still miss at a step of an eightieth of the slew is left out.
+
+Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error.
+
+Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
 ## Sign-off
 
