@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 The table below holds each finding of the design review of the plan "jetrim
-architecture" and each case of a second review filed as an issue. Each row
+architecture", the findings of its second round (R1 to R14), and each case of
+the reviews of the first slice that were filed as issues (S1 to S8). Each row
 gives the failing case, the severity, the fix and the test or run that covers
-it. Only clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20 are built in
-this slice, so a row whose part is not built names that part and the row in
-signoff/pending that stands for it.
+it. Only clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20 are built, so a
+row whose part is not built names that part and the row in signoff/pending
+that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +141,11 @@ signoff/pending that stands for it.
        refined index per arc shared by its four tables. The index is committed
        so that CI simulates about 110 transients per arc, jitter runs at three
        corners, and the recount gives 32 minutes on two cores.
-     - Every ``jetrim lib`` run (gear integration, maximum step a twentieth
-       of the smaller expected delay and slew, both edges in one transient, the
-       committed index under index/CELL/CORNER.idx). Its report
-       build/lib/CORNER/CELL.json gives transients and seconds, and the CI run
-       prints its own time.
+     - Every ``jetrim lib`` run (gear integration, both edges in one
+       transient, the committed index under index/CELL/CORNER.idx). The step
+       rule changed under R1 and R3. The report build/lib/CORNER/CELL.json
+       gives transients and seconds with the calibration and the references
+       apart, and the CI run prints its own time.
    * - B2
      - high
      - With ramp inputs matched in slew and exact tables, the opened ring is
@@ -166,8 +167,12 @@ signoff/pending that stands for it.
        within 0.2 of it against a 0.1 ps step at each corner's smallest and
        largest grid point.
      - Every ``jetrim lib`` run, which holds the centre sample within 0.6 and
-       the simulator's share at the smallest and largest grid points within
-       0.2 of the allowed error, and ctest ``Refine.*``.
+       the simulator's share at the four grid corners within 0.2 of the
+       allowed error (R2). ctest ``Tables.CentreJustUnderLimitPasses`` and
+       ``Tables.CentreJustPastLimitSplits`` test the centre limit, and
+       ``Tables.SimulatorShareJustUnderLimitKeepsTheStep`` (0.19) and
+       ``Tables.SimulatorShareJustPastLimitHalvesTheStep`` (0.21) test the
+       simulator limit.
    * - B4
      - medium
      - One 3.18 us replay deck at 0.9 V with a 1.59 ns step missed by 13 ps at
@@ -202,6 +207,152 @@ signoff/pending that stands for it.
      - signoff/jetrim.toml and signoff/benches.toml, both run whole by
        ``make check`` in CI, where a locked corner with no library fails as
        CORNER/present.
+   * - R1
+     - high
+     - The two reference runs with a 0.1 ps step took 45 to 79% of every
+       ``jetrim lib`` run, and a step taken from a delay near zero fell to its
+       0.05 ps floor (nand2_4's grid took 112 s against 11.5 s). Six cells at
+       seven corners projected to 94 core minutes.
+     - The reference runs take a tenth of the production step, and no step
+       comes from the delay. The number of reference points is a fixed count
+       of four per arc.
+     - ctest ``Simulation.ReferenceStepAgreesWithAMuchFinerOne`` runs
+       clkinv_2 at the corner where the production step errs most, at
+       tt_025C_1v80 and tt_025C_0v90, with the production step, a tenth and a
+       hundredth of it. The production share measured against the tenth must
+       lie within 0.01 of the share against the hundredth, and the tenth within
+       a quarter of the 0.2 limit of the hundredth. ctest
+       ``Tables.PlanPointStepIgnoresDelayNearZero``. The reference seconds
+       stand apart in each CELL.json and in the results document.
+   * - R2
+     - high
+     - A rerun of all 942 grid points at a fifth of the step found the tables
+       low by up to 0.235 of the bound at small input slew and large load,
+       which the smallest and largest grid points never sample.
+     - A reference runs at each of the four corners of each arc's grid, with
+       the limit of 0.2 unchanged. Where a corner misses, the step of the
+       whole arc is halved, at most twice, and the arc is simulated again. The
+       step divisor is committed with the index. An arc that still misses at an
+       eightieth of the slew is left out and listed.
+     - ctest ``Tables.ReferenceRunsAtAllFourGridCorners``,
+       ``Tables.SimulatorShareJustUnderLimitKeepsTheStep`` (0.19),
+       ``Tables.SimulatorShareJustPastLimitHalvesTheStep`` (0.21),
+       ``Tables.SimulatorShareMissingAtLastDivisorLeavesArcOut`` and
+       ``IndexFile.StepDivisor*``. Every ``jetrim lib`` run reports the share
+       at all four corners in CELL.json.
+   * - R3
+     - high
+     - clkinv_8 at 0.9 V, 10 ps into 1.38 pF: a step of a twentieth of the
+       input ramp (0.83 ps) held over a 200 ns settling window took 240,000
+       points and 35 s, and its reference 379 s.
+     - The maximum step is a twentieth of the smaller expected output slew.
+       The ramp's corners are breakpoints that ngspice steps on anyway.
+     - ctest ``Tables.PlanPointStepsByTheSmallerExpectedSlew`` (both orders)
+       and ``Tables.PlanPointStepFollowsTheDivisor``. The seconds at
+       tt_025C_0v90 come with that corner (``jetrim:liberty:tt_025C_0v90/present``),
+       and the results document gives a trial run there.
+   * - R4
+     - medium
+     - clkdlybuf4s25_1 into 0.5 fF has a delay 8.6 times its slew at 1.8 V and
+       17 times at 0.9 V, so a window of a few slews never sees the edge
+       settle. At tt_025C_0v90 the first calibration point (10 ps, 396 fF) did
+       not settle after three extensions for five of the six cells, and the
+       deck then failed with ngspice's "measure limited to tran" instead of an
+       own message.
+     - Each edge settles for its expected delay (none if negative) plus four
+       expected output slews, doubled at most three times. A point that never
+       settles writes its levels to unsettled.txt and the run fails with a
+       message naming the point. Calibration runs the two small loads first
+       and plans the two large loads from them, scaled up by the load ratio.
+     - ctest ``Settling.JustInsideTheBandSettles``,
+       ``Settling.JustOutsideTheBandFails``, ``Settling.BandScalesWithTheSupply``,
+       ``Tables.PlanPointSettlesADelayCellPastItsDelay``,
+       ``Tables.PlanPointSettlesANegativeDelayFromZero``,
+       ``Tables.CalibrationPlansLargeLoadsFromSmallOnes`` and
+       ``Simulation.UnsettledPointFailsWithItsOwnMessage``. The trial run of
+       all six cells at tt_025C_0v90 is in the results document.
+   * - R5
+     - high
+     - A four-stage clkinv_2 and clkinv_8 path at 1.8 V came out 8.7% long in
+       OpenSTA against ngspice, because a clkinv_8 input draws 15.8 fF up to
+       its 50% point against 22.15 fF over the whole edge.
+     - The paths bench at every corner with its 10% row, and the
+       delay-effective capacitance with its own second-simulation check.
+     - Not built yet: ``benches:spec:paths`` and
+       ``plan:liberty:delay_effective_capacitance``.
+   * - R6
+     - medium
+     - A ramp-driven path bench would put the whole ramp-against-waveform
+       error (9% at 1.8 V, 21% at 0.9 V on rings) on its first cell.
+     - The chain starts with a clkinv_2 driver stage, and both tools time from
+       its output.
+     - Not built yet: ``benches:spec:paths``.
+   * - R7
+     - medium
+     - inv_6 at 1.8 V missed a centre by 0.67 at 12 points, its only arc was
+       left out, and the writer stopped on a cell with no arc.
+     - A cell with an output that has no written arc leaves the library, and
+       ``jetrim lib`` fails until it stands in signoff/pending as
+       ``jetrim:liberty:CELL/CORNER/present`` with its measured error.
+     - @R7_COVER@
+   * - R8
+     - high
+     - pfet_01v8_hvt at 0.9 V has its whole 10% window below its
+       constant-current threshold (0.74 V against 0.81 V).
+     - A near-threshold term in the model for fit, playback and solver, held
+       to the same bounds.
+     - Not built yet: ``plan:fit:near_threshold_term`` and
+       ``benches:spec:fit_pfet_01v8_hvt``.
+   * - R9
+     - medium
+     - A clkinv_2 into one clkinv_2 input makes no output slew faster than
+       164 ps falling at 0.9 V and 25 ps at 1.8 V.
+     - Each slew row is set by the stage's load, faster slews take the
+       fastest shape compressed in time, and each corner has its own slew
+       list.
+     - Not built yet: ``plan:ring:driver_waveform_load`` (S1).
+   * - R10
+     - high
+     - With one lambda the five 1.8 V devices missed their held-out
+       saturation points by 15 to 19% at 1.8 V (pfet_01v8_lvt 5.7%).
+     - lambda graded by overdrive, a joint fit on relative error, a V_T search
+       centred on the constant-current threshold, and saturation points taken
+       from the data.
+     - Not built yet: ``benches:spec:fit_nfet_01v8`` and the other fit rows.
+   * - R11
+     - high
+     - OpenSTA on an opened 11-stage clkinv_2 ring was 2.2% short of the
+       simulated half-period at 1.8 V, 8.4% at 1.2 V and 10.2% at 1.0 V, the
+       sum of a ramp error of -9 to -14% and a capacitance error of +8 to +5%.
+     - The measured driver waveform and the delay-effective capacitance come
+       together, with the paths bench and the opened-ring case.
+     - Not built yet: ``plan:ring:driver_waveform``,
+       ``plan:liberty:delay_effective_capacitance``, ``benches:spec:paths``
+       and ``plan:ring:opened_ring_case``.
+   * - R12
+     - medium-high
+     - A V_T pinned at the lvt value inside the fit is absorbed by the joint
+       refit (5.8%, 4.0% and 4.2% at 1.8, 1.2 and 0.9 V).
+     - The planted patch lands in the writer after the fit, and the in-fit
+       attempt is listed.
+     - Not built yet: ``plan:fault:lvt_threshold_for_svt``.
+   * - R13
+     - medium
+     - V_D0 stayed on its 0.02 V bound at 1.2 V and 0.9 V, and the model
+       overstated nfet_01v8 at V_DS = 0.1 V by 104% (1.2 V).
+     - V_D0 from the output points below the knee, held in the joint fit, and
+       a fit with V_D0 at a bound is outside the model.
+     - Not built yet: ``benches:spec:fit_nfet_01v8`` and the other fit rows.
+   * - R14
+     - low-medium
+     - After the capacitance change the AC check would test a number that is
+       no longer written, and a factor of 2 in the written value would pass.
+       The sign-off drives an off-grid slew with the nearest waveform row.
+     - The clkinv_2 drive check at 5% is the second simulation, the AC
+       integration stops at the 50% point, and the waveform table has a row
+       for every slew index value.
+     - Not built yet: ``plan:liberty:delay_effective_capacitance`` and
+       ``plan:ring:driver_waveform``.
    * - S1
      - not rated
      - The driver waveform stage always drives one clkinv_2 input, so only its
@@ -253,6 +404,53 @@ signoff/pending that stands for it.
      - ctest ``Refine.*``, ``Tables.CentreMissSplitsBothIntervals``,
        ``Tables.CentreMissAtCapLeavesArcOut``,
        ``Tables.CentreJustPastLimitSplits`` and ``Pending.*``.
+   * - S4
+     - not rated
+     - The simulator share limit of 0.2 had no test, because the test
+       simulator ignored the step and its share was always 0.
+     - A test simulator whose values grow with the step.
+     - ctest ``Tables.SimulatorShareJustUnderLimitKeepsTheStep`` (0.19) and
+       ``Tables.SimulatorShareJustPastLimitHalvesTheStep`` (0.21).
+   * - S5
+     - not rated
+     - The refinement threshold of 0.5 was tested only through
+       ``needs_point``, which the product did not call, and every test surface
+       kept its midpoints at 0.45 or below.
+     - The product path and ``needs_point`` share one constant, and the
+       product path is tested at 0.48 and 0.52.
+     - ctest ``Tables.MidpointJustUnderRefineLimitAddsNoPoint``,
+       ``Tables.MidpointJustPastRefineLimitJoinsTheIndex`` and
+       ``Tables.LoadMidpointJustPastRefineLimitJoinsTheLoadIndex``.
+   * - S6
+     - not rated
+     - decks/capacitance_ac.sp appended to ramp.txt and the parser took the
+       first charge it found, so a rerun compared against the first run's
+       charge. Run folders kept the decks and logs of earlier runs.
+     - A run folder is emptied before each deck is written, and the ramp
+       charge is read by the strict results parser as exactly one line.
+     - ctest ``RunFolders.*``, ``RampCharge.*`` and
+       ``Simulation.IntegratedAcCapacitanceMatchesCharge``, which plants a
+       stale ramp.txt ten times too large and must read its own charge.
+   * - S7
+     - not rated
+     - decks/capacitance.sp measured exactly at the stop time, which ngspice
+       refused under one planted fault of a seeded draw.
+     - Every measurement ends one step before the stop time, as in the arc
+       deck.
+     - ctest ``Templates.CapacitanceDecksMeasureInsideTheTransient`` and
+       ``Templates.ArcDeckMeasuresInsideTheTransient``. The planted fault
+       itself was not rerun.
+   * - S8
+     - not rated
+     - Found in the trial run at tt_025C_0v90: the capacitance deck held each
+       edge for a fixed 5 ns, and clkdlybuf4s25_1's output had not settled
+       within 1% by then.
+     - The hold starts from the arc's tables at the capacitance slew and the
+       smallest load, and doubles at most three times, with the arc deck's
+       message for an output that never settles.
+     - ctest ``EdgeCapacitance.OutputJustPastOnePercentFails`` and
+       ``Simulation.IntegratedAcCapacitanceMatchesCharge``. The trial run of
+       clkdlybuf4s25_1 at tt_025C_0v90 wrote its capacitance.
 
 Results of this slice
 ---------------------
