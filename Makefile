@@ -1,7 +1,4 @@
 # jetrim flow
-#
-# One target per cell and corner. Recipes that run ngspice go through
-# $(LAUNCH), so a cluster launcher can spread them while make keeps the order.
 
 JETRIM := build/cmake/jetrim
 LAUNCH ?=
@@ -15,7 +12,6 @@ CORNERS ?= tt_025C_1v80 tt_025C_1v20
 
 DECKS := $(wildcard decks/*.sp)
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
-CELL_LIBS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/lib/$(corner)/$(PREFIX)$(cell).lib))
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 
 .PHONY: all binary extract libs check unit signoff clean
@@ -36,12 +32,20 @@ $(NETLISTS) &: signoff/jetrim.toml signoff/jetrim.limits.toml
 	signoff extract signoff/jetrim.toml $(addprefix $(PREFIX),$(LIBRARY_CELLS))
 
 # Characterise one cell at one corner
-build/lib/%.lib: $(JETRIM) $(DECKS) build/extracted/$$(*F).spice $$(wildcard index/$$(*F)/$$(*D).idx)
+#
+# The target is the cell's report, which jetrim lib writes last and only when
+# the run succeeds. A cell left out of the library has a report and no .lib.
+# Recipes that run ngspice go through $(LAUNCH), so that a cluster launcher
+# can spread them while make keeps the order.
+build/lib/%.json: $(JETRIM) $(DECKS) build/extracted/$$(*F).spice $$(wildcard index/$$(*F)/$$(*D).idx)
 	$(LAUNCH) $(JETRIM) lib --cells $(*F) --corner $(*D) --jobs $(JOBS)
 
-# Merge one corner's cells into its library
-build/lib/jetrim_%.lib: $(JETRIM) $$(foreach cell,$$(CELLS),build/lib/$$*/$$(PREFIX)$$(cell).lib)
-	$(JETRIM) merge $(filter %.lib,$^) -o $@
+# Merge one corner's written cells into its library
+#
+# The wildcard is expanded after the reports are built, so it finds the .lib
+# of every cell that was not left out.
+build/lib/jetrim_%.lib: $(JETRIM) $$(foreach cell,$$(CELLS),build/lib/$$*/$$(PREFIX)$$(cell).json)
+	$(JETRIM) merge $(wildcard $(patsubst %.json,%.lib,$(filter %.json,$^))) -o $@
 
 libs: $(CORNER_LIBS)
 

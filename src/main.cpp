@@ -167,6 +167,12 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
 
         for (const auto& cell : cells) {
             std::cout << fmt::format("{} at {}\n", cell, corner.name) << std::flush;
+
+            // Remove the old report, so that only a run that succeeds leaves one
+            std::string library_path = fmt::format("{}/{}.lib", out, cell);
+            std::string report_path = fmt::format("{}/{}.json", out, cell);
+            fs::remove(report_path);
+
             std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
             CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
 
@@ -187,6 +193,14 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 continue;
             }
 
+            // Decide what is written and hold it to the pending list
+            std::vector<ArcOutcome> outcomes;
+            for (const auto& arc : result.arcs)
+                outcomes.push_back({arc.spec.input, arc.spec.output, arc.left_out, arc.miss});
+            CellOutcome outcome = decide_cell(cell, corner.name, setup.outputs, outcomes, pending_keys);
+            for (const auto& problem : outcome.problems)
+                unlisted.push_back(problem);
+
             // Build the Liberty cell from the written measurements
             liberty::Cell liberty_cell;
             liberty_cell.name = cell;
@@ -197,16 +211,13 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                                                capacitance.rise * 1e12, capacitance.fall * 1e12,
                                                style.default_max_transition});
             }
-            // Hold left-out arcs to the pending list
-            std::map<std::string, bool> arc_states;
-            for (const auto& arc : result.arcs)
-                arc_states[arc_key(cell, corner.name, arc.spec.input, arc.spec.output)] = arc.left_out;
-            for (const auto& problem : check_pending_arcs(arc_states, pending_keys))
-                unlisted.push_back(problem);
 
             nlohmann::json report;
             report["cell"] = cell;
             report["corner"] = corner.name;
+            report["left_out"] = outcome.left_out;
+            if (outcome.left_out)
+                report["reason"] = outcome.reason;
             report["transients"] = result.transients;
             report["ngspice_seconds"] = result.seconds;
             for (const auto& output : setup.outputs) {
@@ -215,7 +226,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 pin.function = result.functions.at(output);
                 pin.max_transition = style.default_max_transition;
                 pin.max_capacitance = 0;
-                for (const auto& arc : result.arcs) {
+                for (std::size_t k = 0; k < result.arcs.size(); ++k) {
+                    const ArcResult& arc = result.arcs[k];
                     if (arc.spec.output != output)
                         continue;
                     nlohmann::json item;
@@ -233,8 +245,9 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                     item["left_out"] = arc.left_out;
                     item["miss"] = arc.miss;
                     report["arcs"].push_back(item);
-                    if (arc.left_out) {
-                        std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
+                    if (!outcome.written[k]) {
+                        if (!outcome.left_out)
+                            std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
                         continue;
                     }
                     liberty::Arc liberty_arc;
@@ -253,26 +266,38 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             for (const auto& [input, capacitance] : result.capacitances)
                 report["capacitance_pf"][input] = {{"rise", capacitance.rise * 1e12}, {"fall", capacitance.fall * 1e12}};
 
-            // Write the library and its report
-            liberty::OperatingPoint point;
-            point.name = corner.name;
-            point.process_name = corner.process;
-            point.voltage = corner.vdd;
-            point.temperature = corner.temp;
-            point.vpb = supply_set(corner).vpb;
-            point.extrapolated = corner.extrapolated();
-            point.comments.push_back("command: " + command_line);
-            point.comments.push_back(fmt::format("models: .lib {} of libs.tech/combined/sky130.lib.spice in kit {}", corner.process,
-                                                 fs::path(kit.root()).filename().string()));
-            point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
-            std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
+            // Write the library, or remove an old one of a left-out cell
             fs::create_directories(out);
-            liberty::write_file(fmt::format("{}/{}.lib", out, cell), library);
-            std::string report_path = fmt::format("{}/{}.json", out, cell);
-            std::ofstream(report_path + ".tmp") << report.dump(1) << "\n";
+            if (outcome.left_out) {
+                fs::remove(library_path);
+                std::cout << fmt::format("{}: left out of the library, because {}\n", cell, outcome.reason);
+            } else {
+                liberty::OperatingPoint point;
+                point.name = corner.name;
+                point.process_name = corner.process;
+                point.voltage = corner.vdd;
+                point.temperature = corner.temp;
+                point.vpb = supply_set(corner).vpb;
+                point.extrapolated = corner.extrapolated();
+                point.comments.push_back("command: " + command_line);
+                point.comments.push_back(fmt::format("models: .lib {} of libs.tech/combined/sky130.lib.spice in kit {}", corner.process,
+                                                     fs::path(kit.root()).filename().string()));
+                point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
+                std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
+                liberty::write_file(library_path, library);
+                std::cout << fmt::format("{}: wrote {} ({} transients, {:.1f} s in ngspice)\n", cell, library_path,
+                                         result.transients, result.seconds);
+            }
+
+            // Write the report last, and only when the list agrees
+            if (!outcome.problems.empty())
+                continue;
+            std::ofstream file(report_path + ".tmp");
+            file << report.dump(1) << "\n";
+            file.close();
+            if (!file)
+                throw Error(fmt::format("cannot write {}", report_path + ".tmp"));
             fs::rename(report_path + ".tmp", report_path);
-            std::cout << fmt::format("{}: wrote {}/{}.lib ({} transients, {:.1f} s in ngspice)\n", cell, out, cell,
-                                     result.transients, result.seconds);
         }
     }
     if (stale)
@@ -280,7 +305,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     for (const auto& problem : unlisted)
         std::cerr << "jetrim: " << problem << "\n";
     if (!unlisted.empty())
-        throw Error(fmt::format("{} arcs disagree with signoff/pending", unlisted.size()));
+        throw Error("signoff/pending disagrees with the run as listed above, so the cells concerned have no report");
     return 0;
 }
 

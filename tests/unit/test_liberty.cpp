@@ -618,6 +618,16 @@ TEST(LibertyWriter, FailsOnBadCells) {
     expect_error([&] { write_library("nokit_tt", style, point, {blank}); }, {"cell name 'nokit inv'"});
 }
 
+TEST(LibertyWriter, RefusesOutputWithoutArc) {
+    HeaderStyle style = test_style();
+    OperatingPoint point = make_point();
+    Cell bare = make_cell("nokit__inv_6", 7, 7, 0.15);
+    bare.outputs[0].arcs.clear();
+    bare.outputs[0].max_capacitance = 0;
+    std::cout << "writing an output pin with no arc and no load limit\n";
+    expect_error([&] { write_library("nokit_tt", style, point, {bare}); }, {"nokit__inv_6", "pin Y", "max_capacitance", "positive"});
+}
+
 TEST(LibertyWriter, FailsOnBadStyleOrPoint) {
     HeaderStyle style = test_style();
     OperatingPoint point = make_point();

@@ -70,7 +70,7 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 | output | holds |
 |---|---|
 | build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
-| build/lib/CORNER/CELL.json | transients, ngspice seconds, the worst centre share, the simulator's share and any left-out arc |
+| build/lib/CORNER/CELL.json | transients, ngspice seconds, the worst centre share, the simulator's share and any left-out arc or cell, written last and only when the cell's run succeeds |
 | index/CELL/CORNER.idx | the refined index of each arc, committed, with the command that made it |
 | build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
@@ -88,7 +88,7 @@ The input is a linear ramp from rail to rail in slew / 0.6, the kit's own driver
 
 The index starts from the kit's own index for the cell. Refinement simulates the midpoints of each axis along the first, middle and last line of the other axis, and adds a midpoint where linear interpolation misses it by more than half the allowed error (the larger of 5% and 2 ps). An axis holds at most 12 points. The centres of the cells on both diagonals and in the last row and column are then simulated, and each must lie within 0.6 of the allowed error. A centre that misses splits both intervals of its cell while the axes have room. At the smallest and largest grid point a second run with a 0.1 ps maximum step must agree within 0.2 of the allowed error.
 
-Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid and the centres only. When the index changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error.
+Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid and the centres only. When the index changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error. When every arc of an output is left out, the whole cell leaves the library. The command then writes no CELL.lib, removes one left by an earlier run, and fails until the cell stands in signoff/pending under `jetrim:liberty:CELL/CORNER/present` with its measured error, in place of its arc rows.
 
 Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output.
 
