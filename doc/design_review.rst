@@ -294,7 +294,15 @@ that stands for it.
      - A cell with an output that has no written arc leaves the library, and
        ``jetrim lib`` fails until it stands in signoff/pending as
        ``jetrim:liberty:CELL/CORNER/present`` with its measured error.
-     - @R7_COVER@
+     - ctest ``Pending.OnlyArcLeftOutLeavesTheCell``,
+       ``Pending.OneOfTwoArcsLeftOutKeepsTheCell`` (both orders),
+       ``Pending.BothArcsLeftOutLeaveTheCell``,
+       ``Pending.AnyOutputWithoutWrittenArcLeavesTheCell``,
+       ``Pending.WrittenCellWithCellRowFails``,
+       ``Pending.LeftOutCellWithArcRowFails`` and
+       ``LibertyWriter.RefusesOutputWithoutArcWhateverItsLoadLimit``. How
+       inv_6 itself passes belongs to the next cells' work, and inv_6 stands
+       in signoff/pending until then.
    * - R8
      - high
      - pfet_01v8_hvt at 0.9 V has its whole 10% window below its

@@ -262,6 +262,8 @@ public:
             std::string pin_where = fmt::format("{} pin {}", where, output.name);
             if (output.function.empty())
                 fail(pin_where, "no function");
+            if (output.arcs.empty())
+                fail(pin_where, "no timing arc");
             check_number(output.max_capacitance, pin_where, "max_capacitance", true);
             check_number(output.max_transition, pin_where, "max_transition", true);
 

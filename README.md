@@ -70,7 +70,7 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 | output | holds |
 |---|---|
 | build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
-| build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc |
+| build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc or cell, written last and only when the cell's run succeeds |
 | index/CELL/CORNER.idx | the refined index of each arc, committed, with the command that made it |
 | build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
@@ -92,7 +92,7 @@ The index starts from the kit's own index for the cell. Refinement simulates the
 
 At each of the four corners of the grid, a reference run with a tenth of the production step must agree within 0.2 of the allowed error. Where a corner misses, the step of the whole arc is halved, at most twice, and the arc is simulated again. The index file records the arc's step as `step_divisor` (20, 40 or 80). An arc whose references still miss at a step of an eightieth of the slew is left out.
 
-Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error.
+Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error. When every arc of an output is left out, the whole cell leaves the library. The command then writes no CELL.lib, removes one left by an earlier run, and fails until the cell stands in signoff/pending under `jetrim:liberty:CELL/CORNER/present` with its measured error, in place of its arc rows.
 
 Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
