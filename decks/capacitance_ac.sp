@@ -1,5 +1,4 @@
 * @title@
-* AC input capacitance over a DC sweep, and the charge over a slow ramp
 .include "@header@"
 .include "@netlist@"
 

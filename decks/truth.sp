@@ -1,5 +1,4 @@
 * @title@
-* DC operating point of every input vector.
 .include "@header@"
 .include "@netlist@"
 

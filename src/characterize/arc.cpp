@@ -49,6 +49,12 @@ UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_p
     return {static_cast<int>(index), line.values.at("first_end"), line.values.at("second_end")};
 }
 
+std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points) {
+    if (!fs::exists(folder.file("unsettled.txt")))
+        return std::nullopt;
+    return read_unsettled(read_text(folder.file("unsettled.txt")), deck_path, points);
+}
+
 ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds)
     : setup_(setup), arc_(arc), thresholds_(thresholds) {}
 
@@ -134,13 +140,12 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
 
         // Fail a point that never settled with its own message
         int count = static_cast<int>(chunks[worker].size());
-        if (fs::exists(folder.file("unsettled.txt"))) {
-            UnsettledPoint unsettled = read_unsettled(read_text(folder.file("unsettled.txt")), deck, count);
-            const ArcPoint& point = points[chunks[worker][static_cast<std::size_t>(unsettled.point)]];
+        if (auto unsettled = find_unsettled(folder, deck, count)) {
+            const ArcPoint& point = points[chunks[worker][static_cast<std::size_t>(unsettled->point)]];
             throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) did not settle within 1% of its rails "
                                     "after three extensions (output at {:.4g} V and {:.4g} V at the ends of its two edges)",
-                                    deck, unsettled.point, point.slew * 1e12, point.load * 1e15, unsettled.first_end,
-                                    unsettled.second_end));
+                                    deck, unsettled->point, point.slew * 1e12, point.load * 1e15, unsettled->first_end,
+                                    unsettled->second_end));
         }
         auto lines = parse_results(read_text(folder.file("results.txt")), deck,
                                    {"delay_first", "slew_first", "delay_second", "slew_second", "first_end",

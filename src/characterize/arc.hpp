@@ -4,7 +4,9 @@
 #include "characterize/context.hpp"
 #include "characterize/truth.hpp"
 #include "math/table.hpp"
+#include "spice/runner.hpp"
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -72,6 +74,9 @@ struct UnsettledPoint {
     double second_end = 0;
 };
 UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_path, int points);
+
+// The point a finished deck gave up on, if its run folder holds unsettled.txt.
+std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points);
 
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {

@@ -106,12 +106,10 @@ PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, d
     run_ngspice(folder, name);
 
     // Fail an output that never settled with its own message
-    if (fs::exists(folder.file("unsettled.txt"))) {
-        UnsettledPoint unsettled = read_unsettled(read_text(folder.file("unsettled.txt")), deck, 1);
+    if (auto unsettled = find_unsettled(folder, deck, 1))
         throw Error(fmt::format("{}: the output did not settle within 1% of its rails after three extensions of a "
                                 "{:.4g} ns hold (output at {:.4g} V and {:.4g} V at the ends of its two edges)",
-                                deck, hold * 1e9, unsettled.first_end, unsettled.second_end));
-    }
+                                deck, hold * 1e9, unsettled->first_end, unsettled->second_end));
     auto lines = parse_results(read_text(folder.file("results.txt")), deck,
                                {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
     return edge_capacitance(lines.front(), setup.corner.vdd, arc.states.front().positive, deck);
