@@ -12,6 +12,8 @@
 #include "kit/text.hpp"
 #include "spice/runner.hpp"
 
+#include "inverter_arc.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
@@ -38,15 +40,6 @@ std::string netlist_of(const std::string& name) {
     if (!fs::exists(path))
         throw std::runtime_error(path + " is missing; run make extract");
     return path;
-}
-
-ArcSpec inverter_arc() {
-    ArcSpec arc;
-    arc.input = "A";
-    arc.output = "Y";
-    arc.timing_sense = "negative_unate";
-    arc.states.push_back(SideState{});
-    return arc;
 }
 
 // Read a hand-written truth table: a header of pin names, then rows of levels

@@ -4,6 +4,7 @@
 #include "characterize/tables.hpp"
 
 #include "expect_error.hpp"
+#include "inverter_arc.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -96,15 +97,6 @@ private:
     static inline ArcSpec spec_{};
 };
 
-ArcSpec inverter() {
-    ArcSpec spec;
-    spec.input = "A";
-    spec.output = "Y";
-    spec.timing_sense = "negative_unate";
-    spec.states.push_back(SideState{});
-    return spec;
-}
-
 // Pick the bump height whose centre miss, 2 A against 5% of 1 ns + 2 A, is
 // the given share of the allowed error.
 double height_for_centre(double share) { return share * 0.05e-9 / (2 * (1 - 0.05 * share)); }
@@ -127,7 +119,7 @@ TEST(Tables, CentreMissSplitsBothIntervals) {
     std::cout << "midpoints miss by 0.4 of the bound in each axis, so the centres miss by 0.8\n";
     SurfaceSimulator simulator(height_for_centre(0.8));
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
     std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << ", worst centre "
               << result.worst_centre.value << "\n";
@@ -142,7 +134,7 @@ TEST(Tables, CentreMissBelowMidpointRuleStillCaughtWithoutRefinement) {
     // A committed index runs no midpoint passes, so only the centres can catch the miss
     SurfaceSimulator simulator(height_for_centre(0.8));
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out) << result.miss;
     EXPECT_TRUE(result.index_changed);
 }
@@ -151,7 +143,7 @@ TEST(Tables, CentreMissAtCapLeavesArcOut) {
     // Start at the 12-point cap in both axes, so no cell can be split
     SurfaceSimulator simulator(height_for_centre(0.9));
     ArcIndex start{even_index(0.1, 0.1, 12), even_index(0.01, 0.01, 12)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
     std::cout << "left out: " << result.miss << "\n";
     EXPECT_TRUE(result.left_out);
@@ -164,7 +156,7 @@ TEST(Tables, CentreJustUnderLimitPasses) {
     // Centres at 0.58 of the bound pass with the grid unchanged
     SurfaceSimulator simulator(height_for_centre(0.58));
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out);
     EXPECT_FALSE(result.index_changed);
     EXPECT_LE(result.worst_centre.value, centre_limit);
@@ -174,7 +166,7 @@ TEST(Tables, CentreJustPastLimitSplits) {
     // Centres at 0.62 of the bound split their cells
     SurfaceSimulator simulator(height_for_centre(0.62));
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out);
     EXPECT_TRUE(result.index_changed);
 }
@@ -257,7 +249,7 @@ TEST(Tables, CalibrationPlansLargeLoadsFromSmallOnes) {
     // The large loads run second, planned from the small loads scaled by 100
     LoadSimulator simulator;
     ArcIndex start{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}};
-    characterize_arc(simulator, inverter(), start, false);
+    characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_GE(simulator.planned.size(), 4u);
     for (int k : {0, 1})
         EXPECT_NEAR(simulator.planned[k].load, 1e-15, 1e-21);
@@ -279,7 +271,7 @@ TEST(Tables, SimulatorShareJustUnderLimitKeepsTheStep) {
     // Values grow with the step so that a tenth of it moves them by 0.19 of the bound
     StepSimulator simulator(0.2045, 1);
     ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     std::cout << "simulator share " << result.worst_simulator.value << " at " << result.worst_simulator.label << "\n";
     EXPECT_NEAR(result.worst_simulator.value, 0.19, 0.004);
     EXPECT_FALSE(result.left_out) << result.miss;
@@ -293,7 +285,7 @@ TEST(Tables, SimulatorShareJustPastLimitHalvesTheStep) {
     // At 0.21 of the bound the step halves, and the share then halves too
     StepSimulator simulator(0.2252, 1);
     ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_EQ(result.coarser.size(), 1u);
     std::cout << "simulator share " << result.coarser.front().value << " at a twentieth, " << result.worst_simulator.value
               << " at a fortieth\n";
@@ -308,7 +300,7 @@ TEST(Tables, SimulatorShareMissingAtLastDivisorLeavesArcOut) {
     // A share that falls only by the fourth root of the step stays past 0.2
     StepSimulator simulator(21.5, 0.25);
     ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     std::cout << "left out: " << result.miss << "\n";
     EXPECT_TRUE(result.left_out);
     EXPECT_EQ(result.index.step_divisor, last_step_divisor);
@@ -319,7 +311,7 @@ TEST(Tables, SimulatorShareMissingAtLastDivisorLeavesArcOut) {
 TEST(Tables, ReferenceRunsAtAllFourGridCorners) {
     StepSimulator simulator(0.1, 1);
     ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, false);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_EQ(result.references.size(), 4u);
     std::vector<std::string> corners{"slew 100 ps, load 10 fF", "slew 100 ps, load 40 fF", "slew 300 ps, load 10 fF",
                                      "slew 300 ps, load 40 fF"};
@@ -343,7 +335,7 @@ TEST(Tables, MidpointJustUnderRefineLimitAddsNoPoint) {
     // Only the slew axis bumps, so midpoints and centres both miss by 0.48
     SurfaceSimulator simulator(height_for_share(0.48), 0);
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << ", worst centre "
               << result.worst_centre.value << "\n";
     EXPECT_NEAR(result.worst_centre.value, 0.48, 1e-6);
@@ -353,7 +345,7 @@ TEST(Tables, MidpointJustUnderRefineLimitAddsNoPoint) {
 TEST(Tables, MidpointJustPastRefineLimitJoinsTheIndex) {
     SurfaceSimulator simulator(height_for_share(0.52), 0);
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << "\n";
     EXPECT_TRUE(result.index_changed);
     EXPECT_GT(result.index.index_1.size(), 4u);
@@ -370,7 +362,7 @@ TEST(Tables, MidpointJustPastRefineLimitJoinsTheIndex) {
 TEST(Tables, LoadMidpointJustPastRefineLimitJoinsTheLoadIndex) {
     SurfaceSimulator simulator(0, height_for_share(0.52));
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-    ArcResult result = characterize_arc(simulator, inverter(), start, true);
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     EXPECT_EQ(result.index.index_1.size(), 4u);
     EXPECT_GT(result.index.index_2.size(), 4u);
 }

@@ -6,6 +6,8 @@
 #include "kit/kit.hpp"
 #include "spice/template.hpp"
 
+#include "inverter_arc.hpp"
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -31,15 +33,6 @@ CellSetup inverter_setup(const std::string& corner_name) {
     setup.inputs = {"A"};
     setup.outputs = {"Y"};
     return setup;
-}
-
-ArcSpec inverter_arc() {
-    ArcSpec arc;
-    arc.input = "A";
-    arc.output = "Y";
-    arc.timing_sense = "negative_unate";
-    arc.states.push_back(SideState{});
-    return arc;
 }
 
 // Expect every measure time inside the transient, the last one step before the stop
