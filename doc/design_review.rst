@@ -250,7 +250,7 @@ that stands for it.
      - ctest ``Tables.PlanPointStepsByTheSmallerExpectedSlew`` (both orders)
        and ``Tables.PlanPointStepFollowsTheDivisor``. The seconds at
        tt_025C_0v90 come with that corner (``jetrim:liberty:tt_025C_0v90/present``),
-       and the results document gives a trial run there.
+       and run T1 of the Liberty results gives a trial there.
    * - R4
      - medium
      - clkdlybuf4s25_1 into 0.5 fF has a delay 8.6 times its slew at 1.8 V and
@@ -269,8 +269,8 @@ that stands for it.
        ``Tables.PlanPointSettlesADelayCellPastItsDelay``,
        ``Tables.PlanPointSettlesANegativeDelayFromZero``,
        ``Tables.CalibrationPlansLargeLoadsFromSmallOnes`` and
-       ``Simulation.UnsettledPointFailsWithItsOwnMessage``. The trial run of
-       all six cells at tt_025C_0v90 is in the results document.
+       ``Simulation.UnsettledPointFailsWithItsOwnMessage``. Run T1 of the
+       Liberty results settled all six cells at tt_025C_0v90.
    * - R5
      - high
      - A four-stage clkinv_2 and clkinv_8 path at 1.8 V came out 8.7% long in
@@ -457,12 +457,13 @@ that stands for it.
        smallest load, and doubles at most three times, with the arc deck's
        message for an output that never settles.
      - ctest ``EdgeCapacitance.OutputJustPastOnePercentFails`` and
-       ``Simulation.IntegratedAcCapacitanceMatchesCharge``. The trial run of
-       clkdlybuf4s25_1 at tt_025C_0v90 wrote its capacitance.
+       ``Simulation.IntegratedAcCapacitanceMatchesCharge``. In run T1 of the
+       Liberty results, clkdlybuf4s25_1 at tt_025C_0v90 wrote its
+       capacitance.
 
-Results of this slice
----------------------
+Results
+-------
 
-The measured transients, ngspice seconds and centre shares of each cell and
-corner are in the report of each ``jetrim lib`` run and in the results
-document of this slice.
+The measured transients, ngspice seconds, centre shares and simulator shares
+of each cell and corner are in the report of each ``jetrim lib`` run and in
+the Liberty results, which name the run behind each figure.

@@ -48,9 +48,10 @@ tt_100C_1v80                 tt     1.80    100.0  sky130_fd_sc_hd__tt_100C_1v80
 $ jetrim lib --cells clkinv_2 --corner tt_025C_1v20
 sky130_fd_sc_hd__clkinv_2 at tt_025C_1v20
   Y = (!A)
-  A to Y: grid 12x10 simulated
-  A to Y: negative_unate sense, index 12x10, 161 points, 162 transients in 34.0 s, worst centre 0.41, simulator 0.05
-sky130_fd_sc_hd__clkinv_2: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (162 transients, 34.0 s in ngspice)
+  A to Y: calibrated at the four corners, 4 transients in 1.2 s
+  A to Y: grid 12x10 simulated at a step of the slew over 20
+  A to Y: negative_unate sense, index 12x10, step the slew over 20, 163 points, 163 transients in 8.6 s (1.5 s in references), worst centre 0.41, simulator 0.06
+sky130_fd_sc_hd__clkinv_2: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (163 transients, 8.6 s in ngspice)
 ```
 
 You name the corner in one of two ways. `--corner NAME` looks the name up in signoff/jetrim.limits.toml, the locked corner table. Otherwise `--vdd`, `--temp`, `--process` (default tt) and `--rbb` (default 0) build the corner and its name in the kit's form, such as tt_025C_1v20, with _vpb1v50 added when the n-well sits 0.3 V above the supply. A name that disagrees with `--vdd` or `--temp` stops the command.
@@ -102,4 +103,12 @@ signoff/jetrim.toml judges the Liberty. It gives each built corner its merged li
 
 ## Tests
 
-`make unit` runs the unit tests through ctest. Three of them run ngspice and need the extracted netlists from `make extract`. One compares one point simulated with the direct includes against the `.lib` statement, to 0.1%. One integrates the low-frequency AC input capacitance of clkinv_2 over a DC sweep of the input and compares it with the charge over a slow ramp and with the written capacitance, to 5%. One compares the simulated truth tables of clkinv_2 and clkinv_8 with the hand-written ones in tests/cases/truth.
+`make unit` runs the unit tests through ctest. Five of them run ngspice and need the extracted netlists from `make extract`:
+
+| test | what it compares |
+|---|---|
+| Simulation.HeaderAgreesWithLibStatement | one point with the direct includes against the `.lib` statement, to 0.1% |
+| Simulation.IntegratedAcCapacitanceMatchesCharge | the low-frequency AC input capacitance of clkinv_2, integrated over a DC sweep of the input, against the charge over a slow ramp and against the written capacitance, to 5% |
+| Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of clkinv_2 and clkinv_8 against the hand-written ones in tests/cases/truth |
+| Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
+| Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
