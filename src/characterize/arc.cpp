@@ -41,6 +41,15 @@ double ramp_factor(const Thresholds& thresholds) {
 
 bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) < settle_fraction * vdd; }
 
+EdgeRails edge_rails(bool first_high, double vdd) { return first_high ? EdgeRails{vdd, 0} : EdgeRails{0, vdd}; }
+
+void add_settle_values(std::map<std::string, std::string>& values, bool first_high, double vdd) {
+    EdgeRails rails = edge_rails(first_high, vdd);
+    values["first_rail"] = spice_number(rails.first);
+    values["second_rail"] = spice_number(rails.second);
+    values["settle_band"] = spice_number(settle_fraction * vdd);
+}
+
 UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_path, int points) {
     auto line = parse_results(text, deck_path, {"index", "first_end", "second_end", "tries"}, 1).front();
     double index = line.values.at("index");
@@ -85,7 +94,6 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     values["output"] = pin_node(arc_.output);
     values["ramp_factor"] = spice_number(ramp_factor(thresholds_));
     values["lead"] = "10e-12";
-    values["settle_band"] = spice_number(settle_fraction * vdd);
     values["input_rise"] = spice_number(thresholds_.input_rise / 100 * vdd);
     values["input_fall"] = spice_number(thresholds_.input_fall / 100 * vdd);
 
@@ -98,8 +106,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     std::string fall_level = spice_number(thresholds_.output_fall / 100 * vdd);
     values["first_edge"] = positive ? "rise" : "fall";
     values["second_edge"] = positive ? "fall" : "rise";
-    values["first_rail"] = positive ? spice_number(vdd) : "0";
-    values["second_rail"] = positive ? "0" : spice_number(vdd);
+    add_settle_values(values, positive, vdd);
     values["first_delay_level"] = positive ? rise_level : fall_level;
     values["second_delay_level"] = positive ? fall_level : rise_level;
     values["first_slew_from"] = positive ? rise_from : fall_from;
@@ -159,8 +166,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
         futures.push_back(std::async(std::launch::async, run_chunk, worker));
 
     // Collect the values, judging again that both edges settled
-    double first_rail = positive ? vdd : 0;
-    double second_rail = positive ? 0 : vdd;
+    EdgeRails rails = edge_rails(positive, vdd);
     std::vector<ArcValues> result(points.size());
     std::string first_error;
     for (std::size_t worker = 0; worker < chunks.size(); ++worker) {
@@ -171,8 +177,8 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
             for (std::size_t n = 0; n < lines.size(); ++n) {
                 const auto& line = lines[n];
                 transients_ += 1 + static_cast<int>(line.values.at("tries"));
-                if (!settled(line.values.at("first_end"), first_rail, vdd) ||
-                    !settled(line.values.at("second_end"), second_rail, vdd))
+                if (!settled(line.values.at("first_end"), rails.first, vdd) ||
+                    !settled(line.values.at("second_end"), rails.second, vdd))
                     throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) reported settled outside 1% of its rails",
                                             deck, line.point, points[chunks[worker][n]].slew * 1e12,
                                             points[chunks[worker][n]].load * 1e15));

@@ -66,6 +66,16 @@ double ramp_factor(const Thresholds& thresholds);
 constexpr double settle_fraction = 0.01;
 bool settled(double level, double rail, double vdd);
 
+// The rails an output ends its first and second edge at.
+struct EdgeRails {
+    double first = 0;
+    double second = 0;
+};
+EdgeRails edge_rails(bool first_high, double vdd);
+
+// Fill a deck's first_rail, second_rail and settle_band.
+void add_settle_values(std::map<std::string, std::string>& values, bool first_high, double vdd);
+
 // The point a deck gave up on, read from its unsettled.txt: the point's
 // number in the deck and the output at the end of each edge.
 struct UnsettledPoint {

@@ -68,10 +68,7 @@ std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setu
     values["step"] = spice_number(ramp / 40);
 
     // Settle each edge within 1% of the rail it ends at
-    bool first_high = arc.states.front().positive;
-    values["first_rail"] = first_high ? spice_number(vdd) : "0";
-    values["second_rail"] = first_high ? "0" : spice_number(vdd);
-    values["settle_band"] = spice_number(settle_fraction * vdd);
+    add_settle_values(values, arc.states.front().positive, vdd);
     return values;
 }
 
@@ -83,9 +80,9 @@ double capacitance_hold(const ArcTables& tables) {
 
 PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_high, const std::string& deck_path) {
     // Check that the output settled after each edge
-    double first_rail = first_high ? vdd : 0;
-    if (!settled(line.values.at("output_first"), first_rail, vdd) ||
-        !settled(line.values.at("output_second"), vdd - first_rail, vdd))
+    EdgeRails rails = edge_rails(first_high, vdd);
+    if (!settled(line.values.at("output_first"), rails.first, vdd) ||
+        !settled(line.values.at("output_second"), rails.second, vdd))
         throw Error(fmt::format("{}: the output did not settle within 1% of its rail", deck_path));
 
     // The source delivers charge as negative branch current

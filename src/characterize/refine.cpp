@@ -16,7 +16,7 @@ double miss_share(double simulated, double interpolated) {
     return std::fabs(simulated - interpolated) / allowed_error(simulated);
 }
 
-bool needs_point(double simulated, double interpolated) { return miss_share(simulated, interpolated) > refine_limit; }
+bool needs_point(double share) { return share > refine_limit; }
 
 std::vector<std::pair<std::size_t, std::size_t>> centre_cells(std::size_t rows, std::size_t columns) {
     std::set<std::pair<std::size_t, std::size_t>> cells;

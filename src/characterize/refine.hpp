@@ -15,9 +15,10 @@ double allowed_error(double value);
 // A miss as a share of the allowed error of the simulated value.
 double miss_share(double simulated, double interpolated);
 
-// A midpoint joins the index when it misses by more than half the allowed error.
+// A midpoint joins the index when its worst share of the allowed error is
+// more than half.
 constexpr double refine_limit = 0.5;
-bool needs_point(double simulated, double interpolated);
+bool needs_point(double share);
 
 // The most points an axis may hold.
 constexpr std::size_t max_axis_points = 12;

@@ -153,7 +153,7 @@ std::pair<Candidates, Candidates> midpoint_misses(PointStore& store, const ArcTa
         std::map<double, double> worst;
         for (const auto& key : midpoints) {
             double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
-            if (share > refine_limit) {
+            if (needs_point(share)) {
                 double middle = slew_axis ? key.first : key.second;
                 worst[middle] = std::max(worst[middle], share);
             }

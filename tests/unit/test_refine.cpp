@@ -65,24 +65,24 @@ TEST(Refine, MissShareOfFivePercent) {
 
 TEST(Refine, SmallValueJustPastHalfFloorInserted) {
     // Half of the 2 ps floor is 1 ps
-    EXPECT_TRUE(needs_point(20 * ps, 21.02 * ps));
-    EXPECT_TRUE(needs_point(20 * ps, 18.98 * ps));
+    EXPECT_TRUE(needs_point(miss_share(20 * ps, 21.02 * ps)));
+    EXPECT_TRUE(needs_point(miss_share(20 * ps, 18.98 * ps)));
 }
 
 TEST(Refine, SmallValueJustUnderHalfFloorNotInserted) {
-    EXPECT_FALSE(needs_point(20 * ps, 20.98 * ps));
-    EXPECT_FALSE(needs_point(20 * ps, 19.02 * ps));
+    EXPECT_FALSE(needs_point(miss_share(20 * ps, 20.98 * ps)));
+    EXPECT_FALSE(needs_point(miss_share(20 * ps, 19.02 * ps)));
 }
 
 TEST(Refine, LargeValueJustPastHalfFivePercentInserted) {
     // Half of 5% of 200 ps is 5 ps
-    EXPECT_TRUE(needs_point(200 * ps, 205.1 * ps));
-    EXPECT_TRUE(needs_point(200 * ps, 194.9 * ps));
+    EXPECT_TRUE(needs_point(miss_share(200 * ps, 205.1 * ps)));
+    EXPECT_TRUE(needs_point(miss_share(200 * ps, 194.9 * ps)));
 }
 
 TEST(Refine, LargeValueJustUnderHalfFivePercentNotInserted) {
-    EXPECT_FALSE(needs_point(200 * ps, 204.9 * ps));
-    EXPECT_FALSE(needs_point(200 * ps, 195.1 * ps));
+    EXPECT_FALSE(needs_point(miss_share(200 * ps, 204.9 * ps)));
+    EXPECT_FALSE(needs_point(miss_share(200 * ps, 195.1 * ps)));
 }
 
 TEST(Refine, WorstShareLargerSecond) {

@@ -63,3 +63,21 @@ TEST(Settling, GarbledUnsettledLineFails) {
                                      deck, 4); },
                  {deck});
 }
+
+TEST(Settling, RailsFollowTheFirstEdge) {
+    // A rising first edge ends at the supply, a falling one at ground
+    EdgeRails rising = edge_rails(true, 1.2);
+    EdgeRails falling = edge_rails(false, 1.2);
+    EXPECT_DOUBLE_EQ(rising.first, 1.2);
+    EXPECT_DOUBLE_EQ(rising.second, 0);
+    EXPECT_DOUBLE_EQ(falling.first, 0);
+    EXPECT_DOUBLE_EQ(falling.second, 1.2);
+
+    std::map<std::string, std::string> values;
+    add_settle_values(values, false, 1.2);
+    std::cout << "falling first at 1.2 V: rails " << values["first_rail"] << " then " << values["second_rail"]
+              << ", band " << values["settle_band"] << "\n";
+    EXPECT_EQ(values["first_rail"], "0");
+    EXPECT_EQ(values["second_rail"], "1.2");
+    EXPECT_EQ(values["settle_band"], "0.012");
+}
