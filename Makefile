@@ -14,17 +14,37 @@ DECKS := $(wildcard decks/*.sp)
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 
-.PHONY: all binary extract libs check unit signoff clean
+.PHONY: all binary packages extract libs check unit signoff clean
 .SECONDEXPANSION:
 
 all: libs
 
-# Build the binary; cmake leaves it untouched when nothing changed
-binary:
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
-	cmake --build build/cmake -j 2
+# Install the Debian packages of .ci/packages first when one is missing
+PACKAGES_READY := $(shell .ci/install_packages --check >/dev/null 2>&1 && echo yes)
 
-$(JETRIM): binary ;
+packages:
+	.ci/install_packages
+
+# List the source files
+#
+# build/sources is rewritten only when a file comes or goes, so that a
+# removed source also rebuilds the binary. The new list takes the shell's
+# process number, so that two makes started together do not mix their lists.
+SOURCE_LIST := build/sources
+$(shell mkdir -p build && find src -type f | LC_ALL=C sort >$(SOURCE_LIST).$$$$ && \
+	{ cmp -s $(SOURCE_LIST).$$$$ $(SOURCE_LIST) || mv $(SOURCE_LIST).$$$$ $(SOURCE_LIST); }; rm -f $(SOURCE_LIST).$$$$)
+SOURCES := $(shell cat $(SOURCE_LIST))
+
+# Build the binary when a source changes
+#
+# cmake leaves the binary alone when no object changed, so the recipe
+# touches it to stay newer than its sources.
+binary: $(JETRIM)
+
+$(JETRIM): CMakeLists.txt $(SOURCE_LIST) $(SOURCES) | $(if $(PACKAGES_READY),,packages)
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build build/cmake --target jetrim -j 2
+	touch $@
 
 # Extract the library's cells with coupling capacitance
 extract: $(NETLISTS)
@@ -49,7 +69,9 @@ build/lib/jetrim_%.lib: $(JETRIM) $$(foreach cell,$$(CELLS),build/lib/$$*/$$(PRE
 
 libs: $(CORNER_LIBS)
 
+# Build the unit tests too, then run them
 unit: binary
+	cmake --build build/cmake -j 2
 	ctest --test-dir build/cmake --output-on-failure
 
 # Run both signoff configurations whole
