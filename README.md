@@ -15,16 +15,34 @@ You need these tools on PATH:
 | Yosys | reading the written Liberty in sign-off |
 | `signoff` | extracting the cell netlists, and the project's sign-off |
 
-The process kit is read from `$PDK_ROOT/sky130A`. The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++ and GoogleTest, which .ci/run installs.
+The process kit is read from `$PDK_ROOT/sky130A`.
 
-Two commands cover normal use:
+The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++ and GoogleTest. .ci/packages lists every Debian package that the build and CI need, one a line. Each time you run `make`, it asks dpkg-query whether they are installed, and when one is missing it runs .ci/install_packages before it builds. The script installs the missing packages with apt-get, directly when you are root and through sudo otherwise. Without either it stops with one line that names the missing packages. You can also run `.ci/install_packages` yourself, and `.ci/install_packages --check` reports a missing package without installing it. .ci/run installs from the same list.
+
+These commands cover normal use:
 
 | command | what it does |
 |---|---|
 | `make` | builds jetrim, extracts the cells with `signoff extract`, characterises the CI slice and merges one library per corner |
+| `make extract` | extracts the six cells of the library into build/extracted |
+| `make unit` | builds and runs the unit tests |
 | `make check` | runs the unit tests, `make`, and both signoff configurations |
 
+`make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
+
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and the library is not signed off.
+
+### Run times
+
+These figures come from two runs given in the Liberty results, sections Characterisation and Budget. CI6 ran .ci/run on two cores. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work.
+
+| run | work | time |
+|---|---|---|
+| CI6 | `make check` on the CI slice, with the build and the unit tests | 301 s on two cores |
+| CI6 | one cell at one corner on its committed index | 8.6 to 23.0 s in ngspice |
+| T1 | the longest single run, nand2_4 at tt_025C_0v90 | 99 s in ngspice |
+| T1 | six cells at seven corners on committed indices, projected | about 19 core minutes |
+| T1 | refining the 38 cell and corner pairs that had no committed index | 1555 s, once |
 
 ## Listing the kit's corners
 
@@ -54,17 +72,23 @@ sky130_fd_sc_hd__clkinv_2 at tt_025C_1v20
 sky130_fd_sc_hd__clkinv_2: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (163 transients, 8.6 s in ngspice)
 ```
 
+By default jetrim reads each cell's netlist from build/extracted, which `make extract` writes. Run `make extract` (or `make`) once before you run `jetrim lib` yourself, because a missing netlist stops the command.
+
+The first run of a cell at a corner that has no index in index/ refines the kit's index, writes index/CELL/CORNER.idx and writes no library. It goes on with the other cells and corners and then exits with status 1. Commit the index file and run the same command again, which then writes the library.
+
 You name the corner in one of two ways. `--corner NAME` looks the name up in signoff/jetrim.limits.toml, the locked corner table. Otherwise `--vdd`, `--temp`, `--process` (default tt) and `--rbb` (default 0) build the corner and its name in the kit's form, such as tt_025C_1v20, with _vpb1v50 added when the n-well sits 0.3 V above the supply. A name that disagrees with `--vdd` or `--temp` stops the command.
+
+`--vdd lo:hi:step` sweeps the supply, with both ends included, and gives one corner per supply. `jetrim lib --cells clkinv_2 --vdd 0.9:1.8:0.3 --temp 25` characterises clkinv_2 at tt_025C_0v90, tt_025C_1v20, tt_025C_1v50 and tt_025C_1v80. When hi is not a whole number of steps above lo, the last corner sits at hi itself. Each corner of a sweep writes into its own folder, build/lib/CORNER by default, or DIR/CORNER under `--out DIR`. A sweep takes `--temp` and no `--corner`.
 
 | option | meaning |
 |---|---|
 | `--cells` | short or full cell names, comma separated |
 | `--corner` | a corner of the locked table |
-| `--vdd`, `--temp`, `--process`, `--rbb` | the corner's supply, temperature, process section and n-well bias |
+| `--vdd`, `--temp`, `--process`, `--rbb` | the corner's supply (one value or a sweep lo:hi:step), temperature, process section and n-well bias |
 | `--kit` | kit root, default `$PDK_ROOT/sky130A` |
 | `--header` | a model header to include instead of the kit's `.lib` section |
 | `--netlist` | the netlist of the one cell given, default build/extracted/CELL.spice |
-| `--out` | output folder, default build/lib/CORNER |
+| `--out` | output folder, default build/lib/CORNER, with one folder per corner under it for a sweep |
 | `--index` | folder of committed index files, default index |
 | `--jobs` | ngspice processes per arc, default 1 |
 
@@ -100,6 +124,8 @@ Pin capacitance is the charge drawn from the input source over each whole input 
 ## Sign-off
 
 signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries. CI runs both whole, and prints signoff/pending first.
+
+An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points and timed paths in signoff/benches.toml (fit_*, playback_*, paths and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
 ## Tests
 
