@@ -5,7 +5,9 @@
 #include "characterize/pending.hpp"
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
+#include "kit/interrupt.hpp"
 #include "kit/kit.hpp"
+#include "kit/progress.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/style.hpp"
@@ -13,6 +15,7 @@
 #include "math/sweep.hpp"
 
 #include <CLI/CLI.hpp>
+#include <csignal>
 #include <filesystem>
 #include <fmt/format.h>
 #include <fstream>
@@ -155,18 +158,20 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     std::vector<std::string> unlisted;
     auto pending_keys = read_pending_keys(pending_path);
     for (const auto& corner : corners) {
-        for (const auto& shipped_corner : shipped)
-            if (shipped_corner.name == corner.name)
-                std::cout << fmt::format("{}: the kit ships this corner, so this library serves only the comparison with its tables\n", corner.name);
-        if (corner.extrapolated())
-            std::cout << fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated\n", corner.name, corner.temp);
         // Give each corner of a sweep its own folder under --out
         std::string out = out_option.empty() ? "build/lib/" + corner.name
                           : corners.size() > 1 ? out_option + "/" + corner.name
                                                : out_option;
 
         for (const auto& cell : cells) {
-            std::cout << fmt::format("{} at {}\n", cell, corner.name) << std::flush;
+            check_interrupt();
+            std::string label = cell + " " + corner.name;
+            print_line(fmt::format("{} at {}", cell, corner.name));
+            for (const auto& shipped_corner : shipped)
+                if (shipped_corner.name == corner.name)
+                    print_line(fmt::format("{}: the kit ships this corner, so this library serves only the comparison with its tables", label));
+            if (corner.extrapolated())
+                print_line(fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated", label, corner.temp));
 
             // Remove the old report, so that only a run that succeeds leaves one
             std::string library_path = fmt::format("{}/{}.lib", out, cell);
@@ -188,7 +193,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             CellResult result = characterize_cell(setup, thresholds, start, command_line);
             if (result.index_changed || !committed) {
                 write_index_file(index_path, result.index, cell, corner.name);
-                std::cout << fmt::format("{}: wrote the refined index {}; commit it and run again\n", cell, index_path);
+                print_line(fmt::format("{}: wrote the refined index {}; commit it and run again", label, index_path));
                 stale = true;
                 continue;
             }
@@ -233,7 +238,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                     report["arcs"].push_back(arc_report(arc));
                     if (!outcome.written[k]) {
                         if (!outcome.left_out)
-                            std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
+                            print_line(fmt::format("{}: arc {} to {} left out of the library: {}", label, arc.spec.input, output, arc.miss));
                         continue;
                     }
                     liberty::Arc liberty_arc;
@@ -255,8 +260,9 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             // Write the library, or remove an old one of a left-out cell
             fs::create_directories(out);
             if (outcome.left_out) {
+                check_interrupt();
                 fs::remove(library_path);
-                std::cout << fmt::format("{}: left out of the library, because {}\n", cell, outcome.reason);
+                print_line(fmt::format("{}: left out of the library, because {}", label, outcome.reason));
             } else {
                 liberty::OperatingPoint point;
                 point.name = corner.name;
@@ -271,8 +277,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
                 std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
                 liberty::write_file(library_path, library);
-                std::cout << fmt::format("{}: wrote {} ({} transients, {:.1f} s in ngspice)\n", cell, library_path,
-                                         result.transients, result.seconds);
+                print_line(fmt::format("{}: wrote {} ({} transients, {:.1f} s in ngspice)", label, library_path,
+                                       result.transients, result.seconds));
             }
 
             // Write the report last, and only when the list agrees
@@ -283,13 +289,16 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             file.close();
             if (!file)
                 throw Error(fmt::format("cannot write {}", report_path + ".tmp"));
-            fs::rename(report_path + ".tmp", report_path);
+            std::error_code error;
+            rename_into_place(report_path + ".tmp", report_path, error);
+            if (error)
+                throw Error(fmt::format("cannot rename {} to {}: {}", report_path + ".tmp", report_path, error.message()));
         }
     }
     if (stale)
         throw Error("the refined index changed; commit the index files written above and run again");
     for (const auto& problem : unlisted)
-        std::cerr << "jetrim: " << problem << "\n";
+        std::cerr << "jetrim: " + problem + "\n";
     if (!unlisted.empty())
         throw Error("signoff/pending disagrees with the run as listed above, so the cells concerned have no report");
     return 0;
@@ -304,9 +313,22 @@ int run_merge(const std::vector<std::string>& files, const std::string& output) 
     return 0;
 }
 
+// Stop with the signal itself, so that make or a shell sees the interruption
+int stop_interrupted(int signal) {
+    std::cout.flush();
+    std::cerr << fmt::format("jetrim: interrupted by {}; every ngspice it started was stopped and no output was "
+                             "written after the signal\n",
+                             signal_name(signal))
+              << std::flush;
+    std::signal(signal, SIG_DFL);
+    std::raise(signal);
+    return 128 + signal;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
+    catch_interrupts();
     CLI::App app{"jetrim: characterises sky130 clock cells with ngspice and writes NLDM Liberty"};
     app.require_subcommand(1);
 
@@ -341,19 +363,22 @@ int main(int argc, char** argv) {
         return app.exit(error);
     }
 
+    // Run the command, and stop with the signal if one came
+    int status = 0;
     try {
         if (*corners)
-            return run_corners(corner_options);
-        if (*lib)
-            return run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
-        if (*merge)
-            return run_merge(merge_files, merge_output);
-    } catch (const Error& error) {
-        std::cerr << "jetrim: " << error.what() << "\n";
-        return 1;
+            status = run_corners(corner_options);
+        else if (*lib)
+            status = run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
+        else if (*merge)
+            status = run_merge(merge_files, merge_output);
     } catch (const std::exception& error) {
-        std::cerr << "jetrim: " << error.what() << "\n";
-        return 1;
+        if (!interrupt_signal()) {
+            std::cerr << std::string("jetrim: ") + error.what() + "\n";
+            return 1;
+        }
     }
-    return 0;
+    if (int signal = interrupt_signal())
+        return stop_interrupted(signal);
+    return status;
 }

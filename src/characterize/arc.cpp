@@ -69,6 +69,8 @@ ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thr
 
 std::vector<ArcValues> ArcSimulator::run(const std::vector<ArcPoint>& points) {
     std::vector<ArcValues> result;
+    points_done_ = 0;
+    points_total_ = static_cast<int>(points.size() * arc_.states.size());
     for (std::size_t s = 0; s < arc_.states.size(); ++s) {
         auto values = run_state(arc_.states[s], s, points);
         if (result.empty())
@@ -158,6 +160,13 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
                                    {"delay_first", "slew_first", "delay_second", "slew_second", "first_end",
                                     "second_end", "tries"},
                                    count);
+
+        // Report the finished deck
+        if (deck_done_) {
+            std::lock_guard<std::mutex> lock(progress_);
+            points_done_ += count;
+            deck_done_({deck_number, static_cast<int>(worker), points_done_, points_total_});
+        }
         return std::make_tuple(deck, seconds, lines);
     };
 

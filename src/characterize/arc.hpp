@@ -6,6 +6,8 @@
 #include "math/table.hpp"
 #include "spice/runner.hpp"
 
+#include <functional>
+#include <mutex>
 #include <optional>
 #include <string>
 #include <vector>
@@ -88,6 +90,16 @@ UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_p
 // The point a finished deck gave up on, if its run folder holds unsettled.txt.
 std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points);
 
+// A deck that finished: its number in the arc, its worker, and the points of
+// the run done so far out of all of them, each point counted once per side
+// state.
+struct DeckDone {
+    int deck = 0;
+    int worker = 0;
+    int done = 0;
+    int total = 0;
+};
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:
@@ -97,6 +109,11 @@ public:
     // Simulate points in every sensitising state and keep the slowest.
     virtual std::vector<ArcValues> run(const std::vector<ArcPoint>& points);
 
+    // Report each finished deck. The report is called from the worker threads,
+    // one at a time.
+    void set_deck_done(std::function<void(const DeckDone&)> report) { deck_done_ = std::move(report); }
+
+    const CellSetup& setup() const { return setup_; }
     double ramp() const { return ramp_factor(thresholds_); }
     int transients() const { return transients_; }
     double seconds() const { return seconds_; }
@@ -114,6 +131,10 @@ private:
     Thresholds thresholds_;
     int decks_ = 0;
     std::string last_deck_;
+    std::function<void(const DeckDone&)> deck_done_;
+    std::mutex progress_;
+    int points_done_ = 0;
+    int points_total_ = 0;
 };
 
 }  // namespace jetrim

@@ -3,9 +3,9 @@
 #include "characterize/cell.hpp"
 
 #include "kit/error.hpp"
+#include "kit/progress.hpp"
 
 #include <fmt/format.h>
-#include <iostream>
 
 namespace jetrim {
 
@@ -23,7 +23,7 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
     if (specs.empty())
         throw Error(fmt::format("{}: no input switches an output", setup.cell));
     for (const auto& [output, function] : result.functions)
-        std::cout << fmt::format("  {} = {}\n", output, function);
+        print_line(fmt::format("{}: {} = {}", setup.label(), output, function));
 
     // Characterise each arc from its starting index
     for (const auto& spec : specs) {
@@ -44,13 +44,12 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
         }
         ArcSimulator simulator(setup, spec, thresholds);
         ArcResult arc = characterize_arc(simulator, spec, index, refine);
-        std::cout << fmt::format("  {} to {}: {} sense, index {}x{}, step the slew over {}, {} points, {} transients in "
-                                 "{:.1f} s ({:.1f} s in references), worst centre {:.2f}, simulator {:.2f}{}\n",
-                                 spec.input, spec.output, spec.timing_sense, arc.index.index_1.size(),
-                                 arc.index.index_2.size(), arc.index.step_divisor, arc.points, arc.transients,
-                                 arc.seconds, arc.reference_seconds, arc.worst_centre.value, arc.worst_simulator.value,
-                                 arc.left_out ? ", left out: " + arc.miss : "")
-                  << std::flush;
+        print_line(fmt::format("{} {} to {}: {} sense, index {}x{}, step the slew over {}, {} points, {} transients in "
+                               "{:.1f} s ({:.1f} s in references), worst centre {:.2f}, simulator {:.2f}{}",
+                               setup.label(), spec.input, spec.output, spec.timing_sense, arc.index.index_1.size(),
+                               arc.index.index_2.size(), arc.index.step_divisor, arc.points, arc.transients,
+                               arc.seconds, arc.reference_seconds, arc.worst_centre.value, arc.worst_simulator.value,
+                               arc.left_out ? ", left out: " + arc.miss : ""));
         result.index.arcs[key] = arc.index;
         result.index_changed = result.index_changed || arc.index_changed;
         result.transients += arc.transients;

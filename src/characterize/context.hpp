@@ -22,6 +22,9 @@ struct CellSetup {
     std::vector<std::string> outputs;
     std::string command = "lib";
     int jobs = 1;
+
+    // The cell and corner that begin each progress line
+    std::string label() const { return cell + " " + corner.name; }
 };
 
 // Read the port order of a subcircuit, failing if the netlist lacks it.

@@ -3,6 +3,7 @@
 #include "characterize/index_file.hpp"
 
 #include "kit/error.hpp"
+#include "kit/interrupt.hpp"
 #include "math/sweep.hpp"
 
 #include <cmath>
@@ -119,7 +120,7 @@ void write_index_file(const std::string& path, const IndexFile& file, const std:
     output.close();
     if (!output)
         throw Error(fmt::format("cannot write index file {}", path));
-    fs::rename(temporary, path, error);
+    rename_into_place(temporary, path, error);
     if (error)
         throw Error(fmt::format("cannot write index file {}: {}", path, error.message()));
 }

@@ -4,11 +4,11 @@
 
 #include "characterize/refine.hpp"
 #include "kit/error.hpp"
+#include "kit/progress.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
-#include <iostream>
 #include <map>
 
 namespace jetrim {
@@ -106,23 +106,48 @@ double worst_value_share(const ArcValues& simulated, const ArcValues& interpolat
     return *std::max_element(shares.begin(), shares.end());
 }
 
+// Print a line as each deck of an arc finishes, naming the step it serves,
+// until the arc is done
+class DeckProgress {
+public:
+    DeckProgress(ArcSimulator& simulator, const std::string& heading) : simulator_(simulator) {
+        bool several = simulator.setup().jobs > 1;
+        simulator_.set_deck_done([this, heading, several](const DeckDone& deck) {
+            std::string worker = several ? fmt::format(" in w{}", deck.worker) : "";
+            print_line(fmt::format("{}: deck {}{} done, {} of {} {}", heading, deck.deck, worker, deck.done, deck.total,
+                                   step));
+        });
+    }
+    ~DeckProgress() { simulator_.set_deck_done(nullptr); }
+    DeckProgress(const DeckProgress&) = delete;
+    DeckProgress& operator=(const DeckProgress&) = delete;
+
+    std::string step;
+
+private:
+    ArcSimulator& simulator_;
+};
+
 // Calibrate the four grid corners before any value is known. The small loads
 // run first with a long fixed window and a coarse step cap. The large loads
 // are then planned from the small ones scaled by the load ratio, because a
 // fixed window long enough for the largest load at 0.9 V would be wasted
 // everywhere else, and one too short fails to settle.
-ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2) {
+ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2,
+                    DeckProgress& progress) {
     double factor = simulator.ramp();
     PointStore store(simulator, first_step_divisor);
     double small = ends_2.front(), large = ends_2.back();
 
     // Run the small loads
+    progress.step = "calibration points at the smallest load";
     std::vector<ArcPoint> first;
     for (double slew : ends_1)
         first.push_back({slew, small, 10e-12, slew * factor + 10e-9});
     store.measure_planned(first);
 
     // Run the large loads from the small ones scaled up
+    progress.step = "calibration points at the largest load";
     std::vector<ArcPoint> second;
     for (double slew : ends_1)
         second.push_back(plan_point(slew, large, scale_to_load(store.at({slew, small}), large / small), first_step_divisor));
@@ -230,6 +255,8 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
     std::vector<double> index_1 = to_unit(start.index_1, 1e-9);
     std::vector<double> index_2 = to_unit(start.index_2, 1e-12);
     std::string name = spec.input + " to " + spec.output;
+    std::string heading = simulator.setup().label() + " " + name;
+    DeckProgress progress(simulator, heading);
     if (!valid_step_divisor(start.step_divisor))
         throw Error(fmt::format("{}: step divisor {} is not {} doubled at most twice", name, start.step_divisor,
                                 first_step_divisor));
@@ -237,12 +264,11 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
     // Calibrate the step from the four corners
     std::vector<double> ends_1{index_1.front(), index_1.back()};
     std::vector<double> ends_2{index_2.front(), index_2.back()};
-    ArcTables estimate = calibrate(simulator, ends_1, ends_2);
+    ArcTables estimate = calibrate(simulator, ends_1, ends_2, progress);
     result.calibration_transients = simulator.transients();
     result.calibration_seconds = simulator.seconds();
-    std::cout << fmt::format("  {}: calibrated at the four corners, {} transients in {:.1f} s\n", name,
-                             result.calibration_transients, result.calibration_seconds)
-              << std::flush;
+    print_line(fmt::format("{}: calibrated at the four corners, {} transients in {:.1f} s", heading,
+                           result.calibration_transients, result.calibration_seconds));
 
     // Build the tables, halving the step while a reference misses
     int divisor = start.step_divisor;
@@ -253,14 +279,15 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
         result.miss.clear();
 
         // Simulate the grid
+        progress.step = "grid points";
         store.measure(grid_keys(index_1, index_2), estimate);
         tables = store.tables(index_1, index_2);
-        std::cout << fmt::format("  {}: grid {}x{} simulated at a step of the slew over {}\n", name, index_1.size(),
-                                 index_2.size(), divisor)
-                  << std::flush;
+        print_line(fmt::format("{}: grid {}x{} simulated at a step of the slew over {}", heading, index_1.size(),
+                               index_2.size(), divisor));
 
         // Refine by midpoints along three lines of the other axis
         while (refine) {
+            progress.step = "midpoints";
             auto [candidates_1, candidates_2] = midpoint_misses(store, tables);
             auto insert_1 = choose_insertions(index_1.size(), candidates_1);
             auto insert_2 = choose_insertions(index_2.size(), candidates_2);
@@ -268,9 +295,10 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
                 break;
             index_1 = insert_points(index_1, insert_1);
             index_2 = insert_points(index_2, insert_2);
+            progress.step = "new grid points";
             store.measure(grid_keys(index_1, index_2), tables);
             tables = store.tables(index_1, index_2);
-            std::cout << fmt::format("  {}: refined to {}x{}\n", name, index_1.size(), index_2.size()) << std::flush;
+            print_line(fmt::format("{}: refined to {}x{}", heading, index_1.size(), index_2.size()));
         }
 
         // Sample the centres, splitting missed cells while the axes have room
@@ -279,6 +307,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
             std::vector<Key> keys;
             for (const auto& [i, j] : cells)
                 keys.push_back({(index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2});
+            progress.step = "centre points";
             store.measure(keys, tables);
 
             std::vector<Share> shares;
@@ -306,11 +335,11 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
             }
             index_1 = insert_points(index_1, insert_1);
             index_2 = insert_points(index_2, insert_2);
+            progress.step = "new grid points";
             store.measure(grid_keys(index_1, index_2), tables);
             tables = store.tables(index_1, index_2);
-            std::cout << fmt::format("  {}: centre {:.2f} of the bound, split to {}x{}\n", name,
-                                     result.worst_centre.value, index_1.size(), index_2.size())
-                      << std::flush;
+            print_line(fmt::format("{}: centre {:.2f} of the bound, split to {}x{}", heading, result.worst_centre.value,
+                                   index_1.size(), index_2.size()));
         }
 
         // Check the simulator's share at the four grid corners
@@ -325,6 +354,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
                 point.step /= reference_step_ratio;
                 fine_points.push_back(point);
             }
+        progress.step = "reference points";
         auto fine = simulator.run(fine_points);
         result.references.clear();
         for (std::size_t k = 0; k < corners.size(); ++k)
@@ -346,9 +376,8 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
             break;
         }
         result.coarser.push_back(result.worst_simulator);
-        std::cout << fmt::format("  {}: simulator {:.2f} of the bound ({}), step halved\n", name,
-                                 result.worst_simulator.value, result.worst_simulator.label)
-                  << std::flush;
+        print_line(fmt::format("{}: simulator {:.2f} of the bound ({}), step halved", heading,
+                               result.worst_simulator.value, result.worst_simulator.label));
         divisor *= 2;
     }
 

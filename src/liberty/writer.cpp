@@ -3,6 +3,7 @@
 #include "liberty/writer.hpp"
 
 #include "kit/error.hpp"
+#include "kit/interrupt.hpp"
 
 #include <fmt/format.h>
 
@@ -510,7 +511,7 @@ void write_file(const std::string& path, const std::string& text) {
             throw Error(fmt::format("{}: cannot write", partial));
         }
     }
-    fs::rename(partial, target, error);
+    rename_into_place(partial, target, error);
     if (error) {
         std::error_code ignored;
         fs::remove(partial, ignored);

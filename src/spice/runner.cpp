@@ -3,17 +3,24 @@
 #include "spice/runner.hpp"
 
 #include "kit/error.hpp"
+#include "kit/interrupt.hpp"
 #include "kit/text.hpp"
 
+#include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <csignal>
 #include <cstdlib>
+#include <cstring>
+#include <fcntl.h>
 #include <filesystem>
 #include <fmt/format.h>
 #include <fstream>
 #include <regex>
+#include <spawn.h>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -21,15 +28,68 @@ namespace jetrim {
 
 namespace {
 
-std::string shell_quote(const std::string& text) {
-    std::string quoted = "'";
-    for (char c : text) {
-        if (c == '\'')
-            quoted += "'\\''";
-        else
-            quoted += c;
+// Find a program on PATH, or return an empty string
+std::string find_on_path(const std::string& program) {
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        std::string candidate = (folder.empty() ? "." : folder) + "/" + program;
+        if (access(candidate.c_str(), X_OK) == 0 && !fs::is_directory(candidate))
+            return candidate;
     }
-    return quoted + "'";
+    return "";
+}
+
+// Start ngspice on a deck in its folder, with the log as its output, in a
+// process group of its own that an interruption kills whole
+pid_t start_ngspice(const std::string& program, const RunFolder& folder, const std::string& deck_name,
+                    const std::string& log) {
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addchdir_np(&actions, folder.path().c_str());
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGDEF | POSIX_SPAWN_SETSIGMASK);
+    posix_spawnattr_setpgroup(&attributes, 0);
+    sigset_t signals;
+    sigemptyset(&signals);
+    posix_spawnattr_setsigmask(&attributes, &signals);
+    sigaddset(&signals, SIGINT);
+    sigaddset(&signals, SIGTERM);
+    posix_spawnattr_setsigdefault(&attributes, &signals);
+
+    std::vector<std::string> words{"ngspice", "-b", deck_name};
+    std::vector<char*> arguments;
+    for (auto& word : words)
+        arguments.push_back(word.data());
+    arguments.push_back(nullptr);
+    pid_t pid = 0;
+    int error = posix_spawn(&pid, program.c_str(), &actions, &attributes, arguments.data(), environ);
+    posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
+    if (error != 0)
+        throw Error(fmt::format("cannot start {} on {}: {}", program, folder.file(deck_name), std::strerror(error)));
+    return pid;
+}
+
+// Wait for a child to end and return its wait status. The child is untracked
+// before it is reaped, so that the handler never kills a reused process group.
+int wait_for_child(pid_t pid) {
+    siginfo_t info;
+    while (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) != 0)
+        if (errno != EINTR)
+            break;
+    untrack_child(pid);
+    int status = 0;
+    while (waitpid(pid, &status, 0) != pid)
+        if (errno != EINTR)
+            throw Error(fmt::format("cannot wait for ngspice {}: {}", pid, std::strerror(errno)));
+    return status;
 }
 
 }  // namespace
@@ -115,26 +175,45 @@ void check_log(const std::string& log_text, const std::string& deck_path) {
     }
 }
 
+std::string describe_wait_status(int status) {
+    if (WIFEXITED(status))
+        return fmt::format("exited with status {}", WEXITSTATUS(status));
+    if (WIFSIGNALED(status))
+        return fmt::format("was killed by signal {} ({})", WTERMSIG(status), signal_name(WTERMSIG(status)));
+    return fmt::format("ended with wait status {}", status);
+}
+
+std::string ngspice_failure(int status, const std::string& deck_path, const std::string& log_path) {
+    return fmt::format("ngspice {} on {}, see {}", describe_wait_status(status), deck_path, log_path);
+}
+
 double run_ngspice(const RunFolder& folder, const std::string& deck_name) {
-    static bool found = std::system("command -v ngspice >/dev/null 2>&1") == 0;
-    if (!found)
+    std::string program = find_on_path("ngspice");
+    if (program.empty())
         throw Error("ngspice is not on PATH");
 
     std::string deck = folder.file(deck_name);
     std::string log = deck.substr(0, deck.rfind('.')) + ".log";
     fs::remove(folder.file("results.txt"));
+    check_interrupt();
 
-    // Run in the folder so that ngspice reads its .spiceinit
-    std::string command = fmt::format("cd {} && ngspice -b {} > {} 2>&1", shell_quote(folder.path()),
-                                      shell_quote(deck_name), shell_quote(log));
+    // Run ngspice, tracked so that an interruption kills it
     auto start = std::chrono::steady_clock::now();
-    int status = std::system(command.c_str());
+    pid_t pid = start_ngspice(program, folder, deck_name, log);
+    try {
+        track_child(pid);
+    } catch (const Error&) {
+        wait_for_child(pid);
+        throw;
+    }
+    int status = wait_for_child(pid);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    check_interrupt();
 
     std::string log_text = fs::exists(log) ? read_text(log) : "";
     check_log(log_text, deck);
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw Error(fmt::format("ngspice failed on {} (exit status {}), see {}", deck, status, log));
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw Error(ngspice_failure(status, deck, log));
     return seconds;
 }
 

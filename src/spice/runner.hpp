@@ -41,9 +41,17 @@ void check_run_folder_path(const std::string& path);
 // The .spiceinit that every run folder holds.
 std::string spiceinit_text();
 
-// Run ngspice in batch mode on a deck in its folder, failing on a missing
-// ngspice, a crash, or an error in its log. Returns the seconds it took.
+// Run ngspice in batch mode on a deck in its folder, with its output in the
+// deck's log, failing on a missing ngspice, an interruption, an error in its
+// log or a failed exit. Returns the seconds it took.
 double run_ngspice(const RunFolder& folder, const std::string& deck_name);
+
+// How a child ended, from its wait status: "exited with status 1" or "was
+// killed by signal 9 (SIGKILL)".
+std::string describe_wait_status(int status);
+
+// The line a failed ngspice stops the run with.
+std::string ngspice_failure(int status, const std::string& deck_path, const std::string& log_path);
 
 // Scan an ngspice log for failures, naming the deck and the point being run
 // (from "jetrim point N" markers that the control scripts echo).

@@ -1,0 +1,13 @@
+// Progress lines
+#pragma once
+
+#include <string>
+
+namespace jetrim {
+
+// Print one line to standard output at once. The line goes out in a single
+// write, so that lines from worker threads, or from other jetrim processes
+// sharing the output under make -j, never mix within a line.
+void print_line(const std::string& line);
+
+}  // namespace jetrim
