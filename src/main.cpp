@@ -173,13 +173,13 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             if (corner.extrapolated())
                 print_line(fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated", label, corner.temp));
 
-            // Remove the old report, so that only a run that succeeds leaves one
+            std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
+            CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
+
+            // Remove the old report once the inputs are read, so that only a run that succeeds leaves one
             std::string library_path = fmt::format("{}/{}.lib", out, cell);
             std::string report_path = fmt::format("{}/{}.json", out, cell);
             fs::remove(report_path);
-
-            std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
-            CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
 
             // Start from the committed index, else from the kit's
             std::string index_path = fmt::format("{}/{}/{}.idx", index_folder, cell, corner.name);
