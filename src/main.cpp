@@ -2,6 +2,7 @@
 
 #include "characterize/cell.hpp"
 #include "characterize/kit_index.hpp"
+#include "characterize/liberty_cell.hpp"
 #include "characterize/pending.hpp"
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
@@ -105,20 +106,6 @@ Thresholds thresholds_of(const liberty::HeaderStyle& style) {
     return thresholds;
 }
 
-Table liberty_table(const Table& table) {
-    Table scaled;
-    for (double value : table.index_1)
-        scaled.index_1.push_back(value * 1e9);
-    for (double value : table.index_2)
-        scaled.index_2.push_back(value * 1e12);
-    for (const auto& row : table.values) {
-        scaled.values.emplace_back();
-        for (double value : row)
-            scaled.values.back().push_back(value * 1e9);
-    }
-    return scaled;
-}
-
 int run_corners(const CornerOptions& options) {
     Kit kit(options.kit_root());
     auto corners = kit.shipped_corners();
@@ -202,15 +189,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 unlisted.push_back(problem);
 
             // Build the Liberty cell from the written measurements
-            liberty::Cell liberty_cell;
-            liberty_cell.name = cell;
-            liberty_cell.area = kit.cell_area(cell);
-            for (const auto& input : setup.inputs) {
-                const PinCapacitance& capacitance = result.capacitances.at(input);
-                liberty_cell.inputs.push_back({input, (capacitance.rise + capacitance.fall) / 2 * 1e12,
-                                               capacitance.rise * 1e12, capacitance.fall * 1e12,
-                                               style.default_max_transition});
-            }
+            liberty::Cell liberty_cell =
+                liberty_cell_of(setup, kit.cell_area(cell), result, outcome.written, style.default_max_transition);
 
             nlohmann::json report;
             report["cell"] = cell;
@@ -221,33 +201,14 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             report["transients"] = result.transients;
             report["ngspice_seconds"] = result.seconds;
             for (const auto& output : setup.outputs) {
-                liberty::OutputPin pin;
-                pin.name = output;
-                pin.function = result.functions.at(output);
-                pin.max_transition = style.default_max_transition;
-                pin.max_capacitance = 0;
                 for (std::size_t k = 0; k < result.arcs.size(); ++k) {
                     const ArcResult& arc = result.arcs[k];
                     if (arc.spec.output != output)
                         continue;
                     report["arcs"].push_back(arc_report(arc));
-                    if (!outcome.written[k]) {
-                        if (!outcome.left_out)
-                            std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
-                        continue;
-                    }
-                    liberty::Arc liberty_arc;
-                    liberty_arc.related_pin = arc.spec.input;
-                    liberty_arc.timing_sense = arc.spec.timing_sense;
-                    liberty_arc.cell_rise = liberty_table(arc.tables.cell_rise);
-                    liberty_arc.cell_fall = liberty_table(arc.tables.cell_fall);
-                    liberty_arc.rise_transition = liberty_table(arc.tables.rise_transition);
-                    liberty_arc.fall_transition = liberty_table(arc.tables.fall_transition);
-                    double last_load = arc.index.index_2.back();
-                    pin.max_capacitance = pin.max_capacitance == 0 ? last_load : std::min(pin.max_capacitance, last_load);
-                    pin.arcs.push_back(liberty_arc);
+                    if (!outcome.written[k] && !outcome.left_out)
+                        std::cout << fmt::format("{}: arc {} to {} left out of the library: {}\n", cell, arc.spec.input, output, arc.miss);
                 }
-                liberty_cell.outputs.push_back(pin);
             }
             for (const auto& [input, capacitance] : result.capacitances)
                 report["capacitance_pf"][input] = {{"rise", capacitance.rise * 1e12}, {"fall", capacitance.fall * 1e12}};

@@ -64,6 +64,42 @@ std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std:
     return read_unsettled(read_text(folder.file("unsettled.txt")), deck_path, points);
 }
 
+std::vector<std::vector<std::size_t>> split_points(std::size_t points, int jobs) {
+    std::size_t workers = std::min<std::size_t>(static_cast<std::size_t>(std::max(jobs, 1)), points);
+    std::vector<std::vector<std::size_t>> chunks(std::max<std::size_t>(workers, 1));
+    for (std::size_t k = 0; k < points; ++k)
+        chunks[k % chunks.size()].push_back(k);
+    return chunks;
+}
+
+std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>& chunks,
+                                     const std::vector<std::vector<ArcValues>>& values) {
+    if (values.size() != chunks.size())
+        throw Error(fmt::format("gathering arc values: {} workers returned values for {} chunks", values.size(),
+                                chunks.size()));
+    std::size_t points = 0;
+    for (const auto& chunk : chunks)
+        points += chunk.size();
+
+    // Place each value at its point, each point once
+    std::vector<ArcValues> result(points);
+    std::vector<bool> filled(points, false);
+    for (std::size_t worker = 0; worker < chunks.size(); ++worker) {
+        if (values[worker].size() != chunks[worker].size())
+            throw Error(fmt::format("gathering arc values: worker {} returned {} values for {} points", worker,
+                                    values[worker].size(), chunks[worker].size()));
+        for (std::size_t n = 0; n < chunks[worker].size(); ++n) {
+            std::size_t point = chunks[worker][n];
+            if (point >= points || filled[point])
+                throw Error(fmt::format("gathering arc values: point {} of worker {} is not one of {} points, each once",
+                                        point, worker, points));
+            result[point] = values[worker][n];
+            filled[point] = true;
+        }
+    }
+    return result;
+}
+
 ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds)
     : setup_(setup), arc_(arc), thresholds_(thresholds) {}
 
@@ -115,10 +151,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     values["second_slew_to"] = positive ? fall_to : rise_to;
 
     // Split the points over the workers
-    std::size_t workers = std::min<std::size_t>(setup_.jobs, points.size());
-    std::vector<std::vector<std::size_t>> chunks(std::max<std::size_t>(workers, 1));
-    for (std::size_t k = 0; k < points.size(); ++k)
-        chunks[k % chunks.size()].push_back(k);
+    auto chunks = split_points(points.size(), setup_.jobs);
 
     int deck_number = decks_++;
     auto run_chunk = [&](std::size_t worker) {
@@ -167,7 +200,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
 
     // Collect the values, judging again that both edges settled
     EdgeRails rails = edge_rails(positive, vdd);
-    std::vector<ArcValues> result(points.size());
+    std::vector<std::vector<ArcValues>> gathered(chunks.size());
     std::string first_error;
     for (std::size_t worker = 0; worker < chunks.size(); ++worker) {
         try {
@@ -182,7 +215,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
                     throw Error(fmt::format("{}: point {} (slew {:.4g} ps, load {:.4g} fF) reported settled outside 1% of its rails",
                                             deck, line.point, points[chunks[worker][n]].slew * 1e12,
                                             points[chunks[worker][n]].load * 1e15));
-                ArcValues& value = result[chunks[worker][n]];
+                ArcValues value;
                 double delay_first = line.values.at("delay_first");
                 double slew_first = line.values.at("slew_first") / thresholds_.slew_derate;
                 double delay_second = line.values.at("delay_second");
@@ -194,6 +227,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
                 }
                 if (value.rise_transition <= 0 || value.fall_transition <= 0)
                     throw Error(fmt::format("{}: point {}: a slew is not positive", deck, line.point));
+                gathered[worker].push_back(value);
             }
         } catch (const Error& error) {
             if (first_error.empty())
@@ -202,7 +236,7 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     }
     if (!first_error.empty())
         throw Error(first_error);
-    return result;
+    return gather_values(chunks, gathered);
 }
 
 }  // namespace jetrim

@@ -88,6 +88,15 @@ UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_p
 // The point a finished deck gave up on, if its run folder holds unsettled.txt.
 std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points);
 
+// Split the numbers of a deck's points over at most jobs workers, point k
+// to worker k modulo the workers. No points still give one empty worker.
+std::vector<std::vector<std::size_t>> split_points(std::size_t points, int jobs);
+
+// Put each worker's values back in the order of the points, failing unless
+// every worker returned one value per point it was given.
+std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>& chunks,
+                                     const std::vector<std::vector<ArcValues>>& values);
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:

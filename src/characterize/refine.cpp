@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
 
 namespace jetrim {
@@ -17,6 +18,14 @@ double miss_share(double simulated, double interpolated) {
 }
 
 bool needs_point(double share) { return share > refine_limit; }
+
+std::vector<std::pair<double, double>> worst_midpoint_shares(const std::vector<std::pair<double, double>>& shares) {
+    std::map<double, double> worst;
+    for (const auto& [midpoint, share] : shares)
+        if (needs_point(share))
+            worst[midpoint] = std::max(worst[midpoint], share);
+    return {worst.begin(), worst.end()};
+}
 
 std::vector<std::pair<std::size_t, std::size_t>> centre_cells(std::size_t rows, std::size_t columns) {
     std::set<std::pair<std::size_t, std::size_t>> cells;

@@ -20,6 +20,11 @@ double miss_share(double simulated, double interpolated);
 constexpr double refine_limit = 0.5;
 bool needs_point(double share);
 
+// The worst share of each midpoint over the lines it was measured on, for
+// the midpoints that need a point. Each share is (midpoint, share), and the
+// result is sorted by midpoint.
+std::vector<std::pair<double, double>> worst_midpoint_shares(const std::vector<std::pair<double, double>>& shares);
+
 // The most points an axis may hold.
 constexpr std::size_t max_axis_points = 12;
 

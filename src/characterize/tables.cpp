@@ -30,7 +30,7 @@ public:
             if (values_.count(key) || std::find(missing.begin(), missing.end(), key) != missing.end())
                 continue;
             missing.push_back(key);
-            points.push_back(plan_point(key.first, key.second, expected(estimate, key), divisor_));
+            points.push_back(plan_point(key.first, key.second, clamped_values(estimate, key.first, key.second), divisor_));
         }
         store(missing, points);
     }
@@ -76,12 +76,6 @@ private:
             values_[keys[k]] = values[k];
     }
 
-    static ArcValues expected(const ArcTables& estimate, const Key& key) {
-        double slew = std::clamp(key.first, estimate.index_1.front(), estimate.index_1.back());
-        double load = std::clamp(key.second, estimate.index_2.front(), estimate.index_2.back());
-        return interpolate_all(estimate, slew, load);
-    }
-
     ArcSimulator& simulator_;
     int divisor_;
     std::map<Key, ArcValues> values_;
@@ -99,11 +93,6 @@ std::vector<double> lines_of(const std::vector<double>& index) {
     std::vector<double> lines{index.front(), index[index.size() / 2], index.back()};
     lines.erase(std::unique(lines.begin(), lines.end()), lines.end());
     return lines;
-}
-
-double worst_value_share(const ArcValues& simulated, const ArcValues& interpolated) {
-    auto shares = value_shares(simulated, interpolated);
-    return *std::max_element(shares.begin(), shares.end());
 }
 
 // Calibrate the four grid corners before any value is known. The small loads
@@ -150,15 +139,11 @@ std::pair<Candidates, Candidates> midpoint_misses(PointStore& store, const ArcTa
 
     // Keep the worst share of each midpoint past the limit
     auto worst_of = [&](const std::vector<Key>& midpoints, bool slew_axis) {
-        std::map<double, double> worst;
-        for (const auto& key : midpoints) {
-            double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
-            if (needs_point(share)) {
-                double middle = slew_axis ? key.first : key.second;
-                worst[middle] = std::max(worst[middle], share);
-            }
-        }
-        return Candidates(worst.begin(), worst.end());
+        Candidates shares;
+        for (const auto& key : midpoints)
+            shares.push_back({slew_axis ? key.first : key.second,
+                              worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second))});
+        return worst_midpoint_shares(shares);
     };
     return {worst_of(keys_1, true), worst_of(keys_2, false)};
 }
@@ -175,6 +160,17 @@ std::string point_label(const Key& key) {
 }
 
 }  // namespace
+
+double worst_value_share(const ArcValues& simulated, const ArcValues& interpolated) {
+    auto shares = value_shares(simulated, interpolated);
+    return *std::max_element(shares.begin(), shares.end());
+}
+
+ArcValues clamped_values(const ArcTables& tables, double slew, double load) {
+    double inside_slew = std::clamp(slew, tables.index_1.front(), tables.index_1.back());
+    double inside_load = std::clamp(load, tables.index_2.front(), tables.index_2.back());
+    return interpolate_all(tables, inside_slew, inside_load);
+}
 
 ArcPoint plan_point(double slew, double load, const ArcValues& expected, int step_divisor) {
     double fastest = std::min(expected.rise_transition, expected.fall_transition);

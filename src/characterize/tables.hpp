@@ -50,6 +50,14 @@ constexpr double settle_slews = 4;
 // The reference runs take this fraction of the production step.
 constexpr double reference_step_ratio = 10;
 
+// The worst of the four values' shares of the allowed error, simulated
+// against interpolated.
+double worst_value_share(const ArcValues& simulated, const ArcValues& interpolated);
+
+// The values expected at a point: all four tables interpolated at the point
+// moved onto their index, so that a point outside it takes the nearest edge.
+ArcValues clamped_values(const ArcTables& tables, double slew, double load);
+
 // The step and settling time of a point from the values expected there. The
 // maximum step is the smaller expected output slew over the step divisor.
 ArcPoint plan_point(double slew, double load, const ArcValues& expected, int step_divisor);

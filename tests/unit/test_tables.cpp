@@ -7,6 +7,7 @@
 #include "inverter_arc.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <gtest/gtest.h>
 #include <iostream>
@@ -96,6 +97,108 @@ private:
     static inline CellSetup setup_{};
     static inline ArcSpec spec_{};
 };
+
+// A simulator like SurfaceSimulator with its own bump height for each of
+// the four values, in the order cell_rise, cell_fall, rise_transition,
+// fall_transition.
+class FourSurfaceSimulator : public ArcSimulator {
+public:
+    explicit FourSurfaceSimulator(std::array<double, 4> heights)
+        : ArcSimulator(setup_, spec_, Thresholds{}), heights_(heights) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double bump = std::fabs(std::sin(pi * point.slew / 100e-12)) + std::fabs(std::sin(pi * point.load / 10e-15));
+            values.push_back({1e-9 + heights_[0] * bump, 1e-9 + heights_[1] * bump, 1e-9 + heights_[2] * bump,
+                              1e-9 + heights_[3] * bump});
+            ++transients_;
+        }
+        return values;
+    }
+
+private:
+    static constexpr double pi = 3.14159265358979323846;
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
+    std::array<double, 4> heights_;
+};
+
+// A simulator like StepSimulator with a power of 1 and its own gain for
+// each of the four values.
+class FourStepSimulator : public ArcSimulator {
+public:
+    explicit FourStepSimulator(std::array<double, 4> gains) : ArcSimulator(setup_, spec_, Thresholds{}), gains_(gains) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            values.push_back({1e-9 + gains_[0] * point.step, 1e-9 + gains_[1] * point.step,
+                              1e-9 + gains_[2] * point.step, 1e-9 + gains_[3] * point.step});
+            ++transients_;
+        }
+        return values;
+    }
+
+private:
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
+    std::array<double, 4> gains_;
+};
+
+// A simulator that returns 1 ns except at chosen midpoints of one axis, and
+// there only on chosen lines of the other axis. A unit is 100 ps of slew or
+// 10 fF of load. A bump at midpoint m adds its height times |sin(pi u)| for
+// u within half a unit of m, on the line at exactly its coordinate. Grid
+// points, centres and the other axis's midpoints all see 1 ns, so only the
+// bumped midpoints can join.
+class LineSimulator : public ArcSimulator {
+public:
+    struct Bump {
+        double midpoint;
+        double line;
+        double height;
+    };
+
+    LineSimulator(bool slew_axis, std::vector<Bump> bumps)
+        : ArcSimulator(setup_, spec_, Thresholds{}), slew_axis_(slew_axis), bumps_(std::move(bumps)) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double slew = point.slew / 100e-12, load = point.load / 10e-15;
+            double along = slew_axis_ ? slew : load;
+            double across = slew_axis_ ? load : slew;
+            double value = 1e-9;
+            for (const auto& bump : bumps_)
+                if (std::fabs(across - bump.line) < 1e-6 && std::fabs(along - bump.midpoint) < 0.5)
+                    value += bump.height * std::fabs(std::sin(pi * along));
+            values.push_back({value, value, value, value});
+            ++transients_;
+        }
+        return values;
+    }
+
+private:
+    static constexpr double pi = 3.14159265358979323846;
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
+    bool slew_axis_;
+    std::vector<Bump> bumps_;
+};
+
+using Candidates = std::vector<std::pair<double, double>>;
+
+const char* value_names[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+// Put the worst of four shares at a position and the other three, unequal,
+// around it
+std::array<double, 4> with_worst_at(std::size_t position, double worst, std::array<double, 3> others) {
+    std::array<double, 4> shares{};
+    for (std::size_t k = 0, other = 0; k < 4; ++k)
+        shares[k] = k == position ? worst : others[other++];
+    return shares;
+}
 
 // Pick the bump height whose centre miss, 2 A against 5% of 1 ns + 2 A, is
 // the given share of the allowed error.
@@ -365,4 +468,183 @@ TEST(Tables, LoadMidpointJustPastRefineLimitJoinsTheLoadIndex) {
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     EXPECT_EQ(result.index.index_1.size(), 4u);
     EXPECT_GT(result.index.index_2.size(), 4u);
+}
+
+TEST(Tables, WorstValueShareTakesTheWorstOfTheFourInEachPosition) {
+    // Miss by 0.5, 1.5, 2.5 and 3.5 ps against the 2 ps floor, the worst in each place
+    ArcValues interpolated{20e-12, 20e-12, 20e-12, 20e-12};
+    for (std::size_t position = 0; position < 4; ++position) {
+        auto misses = with_worst_at(position, 3.5e-12, {0.5e-12, 2.5e-12, 1.5e-12});
+        ArcValues simulated{20e-12 + misses[0], 20e-12 + misses[1], 20e-12 + misses[2], 20e-12 + misses[3]};
+        double worst = worst_value_share(simulated, interpolated);
+        std::cout << "misses " << misses[0] * 1e12 << ", " << misses[1] * 1e12 << ", " << misses[2] * 1e12 << ", "
+                  << misses[3] * 1e12 << " ps: worst share " << worst << ", expected 1.75 from " << value_names[position]
+                  << "\n";
+        EXPECT_NEAR(worst, 1.75, 1e-9) << value_names[position];
+    }
+}
+
+TEST(Tables, WorstValueShareCountsAMissBelowAsMuchAsAbove) {
+    // A value 3 ps low outweighs one 2 ps high, in both orders
+    ArcValues interpolated{100e-12, 100e-12, 100e-12, 100e-12};
+    double low_first = worst_value_share(ArcValues{97e-12, 102e-12, 100e-12, 100e-12}, interpolated);
+    double low_last = worst_value_share(ArcValues{100e-12, 100e-12, 102e-12, 97e-12}, interpolated);
+    double expected = 3e-12 / (0.05 * 97e-12);
+    std::cout << "3 ps low beside 2 ps high: " << low_first << " and " << low_last << ", expected " << expected
+              << " of 4.85 ps\n";
+    EXPECT_NEAR(low_first, expected, 1e-9);
+    EXPECT_NEAR(low_last, expected, 1e-9);
+}
+
+TEST(Tables, CentreReportsTheWorstOfTheFourValues) {
+    // The worst value misses by 0.58 at the centres and the others by less
+    for (std::size_t position = 0; position < 4; ++position) {
+        auto shares = with_worst_at(position, 0.58, {0.2, 0.45, 0.35});
+        std::array<double, 4> heights{};
+        for (std::size_t k = 0; k < 4; ++k)
+            heights[k] = height_for_centre(shares[k]);
+        FourSurfaceSimulator simulator(heights);
+        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        std::cout << "worst centre 0.58 in " << value_names[position] << ": reported " << result.worst_centre.value
+                  << " at " << result.worst_centre.label << "\n";
+        EXPECT_NEAR(result.worst_centre.value, 0.58, 1e-6) << value_names[position];
+        EXPECT_FALSE(result.index_changed) << value_names[position];
+    }
+}
+
+TEST(Tables, CentreSplitsOnTheWorstOfTheFourValues) {
+    // Only the worst value misses past the 0.6 limit
+    for (std::size_t position = 0; position < 4; ++position) {
+        auto shares = with_worst_at(position, 0.62, {0.45, 0.2, 0.35});
+        std::array<double, 4> heights{};
+        for (std::size_t k = 0; k < 4; ++k)
+            heights[k] = height_for_centre(shares[k]);
+        FourSurfaceSimulator simulator(heights);
+        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        std::cout << "worst centre 0.62 in " << value_names[position] << ": index " << result.index.index_1.size()
+                  << "x" << result.index.index_2.size() << ", worst centre now " << result.worst_centre.value << "\n";
+        EXPECT_TRUE(result.index_changed) << value_names[position];
+        EXPECT_FALSE(result.left_out) << result.miss;
+    }
+}
+
+// The gains below follow SimulatorShareJustUnderLimitKeepsTheStep and
+// SimulatorShareJustPastLimitHalvesTheStep, where 0.2045 gives 0.19 of the
+// bound and 0.2252 gives 0.21. Here the step follows the faster transition,
+// whose gain moves with the order, so the worst share moves by a few
+// thousandths. A gain of 0.15 stays under 0.15 of the bound in every order.
+TEST(Tables, ReferenceReportsTheWorstOfTheFourValues) {
+    for (std::size_t position = 0; position < 4; ++position) {
+        FourStepSimulator simulator(with_worst_at(position, 0.2045, {0.05, 0.15, 0.1}));
+        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        std::cout << "worst gain in " << value_names[position] << ": simulator share " << result.worst_simulator.value
+                  << ", expected near 0.19\n";
+        EXPECT_GT(result.worst_simulator.value, 0.18) << value_names[position];
+        EXPECT_LE(result.worst_simulator.value, simulator_limit) << value_names[position];
+        ASSERT_EQ(result.references.size(), 4u);
+        for (const auto& reference : result.references) {
+            std::cout << "  " << reference.label << ": " << reference.value << "\n";
+            EXPECT_GT(reference.value, 0.15) << reference.label;
+        }
+        EXPECT_TRUE(result.coarser.empty()) << value_names[position];
+    }
+}
+
+TEST(Tables, ReferenceHalvesTheStepOnTheWorstOfTheFourValues) {
+    for (std::size_t position = 0; position < 4; ++position) {
+        FourStepSimulator simulator(with_worst_at(position, 0.2252, {0.1, 0.05, 0.15}));
+        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        ASSERT_EQ(result.coarser.size(), 1u) << value_names[position];
+        std::cout << "worst gain in " << value_names[position] << ": " << result.coarser.front().value
+                  << " halved the step, then " << result.worst_simulator.value << "\n";
+        EXPECT_GT(result.coarser.front().value, simulator_limit);
+        EXPECT_LT(result.coarser.front().value, 0.215);
+        EXPECT_EQ(result.index.step_divisor, 2 * first_step_divisor);
+    }
+}
+
+TEST(Tables, MidpointKeepsTheWorstShareOverItsLinesInBothOrders) {
+    // Worst on the first line, then worst on the last line
+    Candidates first = worst_midpoint_shares({{0.15, 0.7}, {0.15, 0.3}, {0.15, 0.55}});
+    Candidates last = worst_midpoint_shares({{0.15, 0.55}, {0.15, 0.3}, {0.15, 0.7}});
+    for (const auto& result : {first, last}) {
+        ASSERT_EQ(result.size(), 1u);
+        std::cout << "midpoint " << result.front().first << " keeps " << result.front().second << ", expected 0.7\n";
+        EXPECT_DOUBLE_EQ(result.front().first, 0.15);
+        EXPECT_DOUBLE_EQ(result.front().second, 0.7);
+    }
+}
+
+TEST(Tables, MidpointMissingOnOneLineOnlyStillJoins) {
+    for (std::size_t line = 0; line < 3; ++line) {
+        Candidates shares{{0.25, 0.1}, {0.25, 0.2}, {0.25, 0.3}};
+        shares[line].second = 0.6;
+        Candidates result = worst_midpoint_shares(shares);
+        std::cout << "miss 0.6 on line " << line << " only: " << result.size() << " midpoint joins\n";
+        ASSERT_EQ(result.size(), 1u);
+        EXPECT_DOUBLE_EQ(result.front().second, 0.6);
+    }
+}
+
+TEST(Tables, MidpointsAtOrUnderTheLimitAreLeftOut) {
+    // 0.5 is not past the limit, 0.51 is, and each midpoint keeps its own worst
+    Candidates result = worst_midpoint_shares({{0.35, 0.5}, {0.15, 0.51}, {0.35, 0.4}, {0.25, 0.9}, {0.15, 0.2}});
+    std::cout << "midpoints kept:";
+    for (const auto& [midpoint, share] : result)
+        std::cout << " " << midpoint << " at " << share;
+    std::cout << "\n";
+    EXPECT_EQ(result, (Candidates{{0.15, 0.51}, {0.25, 0.9}}));
+}
+
+TEST(Tables, ArcMidpointMissingOnOneLineOnlyJoins) {
+    // A slew or load midpoint misses by 0.6 on one of the three lines of the other axis
+    for (bool slew_axis : {true, false})
+        for (double line : {1.0, 3.0, 4.0}) {
+            LineSimulator simulator(slew_axis, {{2.5, line, height_for_share(0.6)}});
+            ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+            ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
+            const auto& along = slew_axis ? result.index.index_1 : result.index.index_2;
+            const auto& across = slew_axis ? result.index.index_2 : result.index.index_1;
+            double midpoint = slew_axis ? 0.25 : 0.025;
+            std::cout << (slew_axis ? "slew" : "load") << " midpoint 2.5 missing on line " << line << " only: index "
+                      << result.index.index_1.size() << "x" << result.index.index_2.size() << "\n";
+            ASSERT_EQ(along.size(), 5u);
+            EXPECT_NEAR(along[2], midpoint, 1e-9);
+            EXPECT_EQ(across.size(), 4u);
+            EXPECT_FALSE(result.left_out) << result.miss;
+        }
+}
+
+TEST(Tables, ArcMidpointRanksByItsWorstLineInBothOrders) {
+    // With room for one more point, the midpoint at 1.5 must win by its worst
+    // line, 0.9, over the one at 2.5 whose worst is 0.8. Keeping the first or
+    // the last line instead would pick 2.5 in one of the two orders.
+    struct Order {
+        const char* name;
+        double first_15, last_15, first_25, last_25;
+    };
+    for (bool slew_axis : {true, false})
+        for (const Order& order : {Order{"worst on the first line", 0.9, 0.55, 0.6, 0.8},
+                                   Order{"worst on the last line", 0.55, 0.9, 0.8, 0.6}}) {
+            LineSimulator simulator(slew_axis, {{1.5, 1, height_for_share(order.first_15)},
+                                                {1.5, 3, height_for_share(order.last_15)},
+                                                {2.5, 1, height_for_share(order.first_25)},
+                                                {2.5, 3, height_for_share(order.last_25)}});
+            ArcIndex start = slew_axis ? ArcIndex{even_index(0.1, 0.1, 11), even_index(0.01, 0.01, 3)}
+                                       : ArcIndex{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 11)};
+            ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
+            const auto& along = slew_axis ? result.index.index_1 : result.index.index_2;
+            double unit = slew_axis ? 0.1 : 0.01;
+            std::cout << (slew_axis ? "slew" : "load") << " axis, " << order.name << ": index "
+                      << result.index.index_1.size() << "x" << result.index.index_2.size() << ", second point "
+                      << along[1] / unit << " units\n";
+            ASSERT_EQ(along.size(), max_axis_points);
+            EXPECT_NEAR(along[1], 1.5 * unit, 1e-9) << order.name;
+            EXPECT_NEAR(along[2], 2 * unit, 1e-9) << order.name;
+            EXPECT_FALSE(result.left_out) << result.miss;
+        }
 }
