@@ -6,12 +6,14 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iterator>
+#include <optional>
 #include <sstream>
 
 namespace jetrim::liberty {
@@ -232,8 +234,8 @@ private:
             fail(token.line, fmt::format("expected '{}' {}, found {}", symbol, where, describe(token)));
     }
 
-    // Read the arguments after '(' up to ')'
-    std::vector<std::string> arguments(const std::string& name) {
+    // Read the arguments after '(' up to ')', with the line each starts on
+    std::vector<std::string> arguments(const std::string& name, std::vector<int>* lines = nullptr) {
         std::vector<std::string> values;
         if (is(peek(), ")")) {
             next();
@@ -243,6 +245,8 @@ private:
             std::string value;
             bool any = false;
             int last_line = peek().line;
+            if (lines)
+                lines->push_back(last_line);
             while (peek().kind == Kind::Word || peek().kind == Kind::String) {
                 Token part = next();
                 if (any)
@@ -311,13 +315,16 @@ private:
                 fail(last_line, fmt::format("expected ';' after the value of {}", name.text));
             next();
             attribute.values.push_back(value);
+            attribute.line = name.line;
+            attribute.lines.push_back(name.line);
             parent.attributes.push_back(std::move(attribute));
             return;
         }
 
         if (!is(mark, "("))
             fail(mark.line, fmt::format("expected ':' or '(' after {}, found {}", name.text, describe(mark)));
-        std::vector<std::string> values = arguments(name.text);
+        std::vector<int> lines;
+        std::vector<std::string> values = arguments(name.text, &lines);
         int close_line = line_;
 
         // Read a subgroup
@@ -343,6 +350,8 @@ private:
         attribute.name = name.text;
         attribute.values = std::move(values);
         attribute.complex = true;
+        attribute.line = name.line;
+        attribute.lines = std::move(lines);
         parent.attributes.push_back(std::move(attribute));
     }
 
@@ -350,11 +359,139 @@ public:
     bool stopped() const { return stopped_; }
 };
 
+constexpr std::size_t most_indices = 4;
+
+std::string group_label(const Group& group, const std::string& cell) {
+    std::string label = group.type + " (";
+    for (std::size_t k = 0; k < group.names.size(); ++k)
+        label += (k > 0 ? ", " : "") + group.names[k];
+    label += ")";
+    return cell.empty() ? label : label + " of cell " + cell;
+}
+
+// The library template a table names, or null
+const Group* find_template(const Group& library, const Group& table) {
+    if (table.names.size() != 1)
+        return nullptr;
+    const std::string suffix = "_template";
+    for (const auto& group : library.groups)
+        if (group.type.size() > suffix.size() &&
+            group.type.compare(group.type.size() - suffix.size(), suffix.size(), suffix) == 0 &&
+            group.names.size() == 1 && group.names.front() == table.names.front())
+            return &group;
+    return nullptr;
+}
+
+// Split one row of numbers, refusing an empty place
+std::vector<double> table_row(const std::string& row, const std::string& where) {
+    std::vector<double> numbers;
+    std::size_t position = 0;
+    for (int place = 1;; ++place) {
+        std::size_t comma = row.find(',', position);
+        std::string item = row.substr(position, comma == std::string::npos ? std::string::npos : comma - position);
+        if (item.find_first_not_of(" \t\r\n") == std::string::npos)
+            throw Error(fmt::format("{} has an empty value at place {}", where, place));
+        numbers.push_back(number_value(item, where));
+        if (comma == std::string::npos)
+            return numbers;
+        position = comma + 1;
+    }
+}
+
+int line_of(const Attribute& attribute, std::size_t value) {
+    return value < attribute.lines.size() ? attribute.lines[value] : attribute.line;
+}
+
+void check_table(const Group& library, const Group& table, const Attribute& values, const std::string& source,
+                 const std::string& cell) {
+    std::string label = group_label(table, cell);
+    auto fail = [&](int line, const std::string& what) {
+        throw Error(fmt::format("{}:{}: {} {}", source, line, label, what));
+    };
+
+    // Count the indices the template declares, or none for a scalar table
+    const Group* model = find_template(library, table);
+    std::size_t count = 0;
+    if (model) {
+        while (count < most_indices && model->find(fmt::format("variable_{}", count + 1)))
+            ++count;
+    } else if (table.names.size() != 1 || table.names.front() != "scalar") {
+        fail(line_of(values, 0), table.names.empty() ? std::string("names no template")
+                                                     : fmt::format("names template {}, which the library lacks",
+                                                                   table.names.front()));
+    }
+
+    // Read each index from the table, else from the template
+    std::vector<std::size_t> sizes;
+    for (std::size_t k = 1; k <= most_indices; ++k) {
+        std::string name = fmt::format("index_{}", k);
+        const Attribute* index = table.find(name);
+        if (k > count) {
+            if (index)
+                fail(index->line, fmt::format("has {}, but its template has {} variables", name, count));
+            continue;
+        }
+        std::string owner = label;
+        if (!index && model) {
+            index = model->find(name);
+            owner = "template " + model->names.front();
+        }
+        if (!index)
+            fail(line_of(values, 0), fmt::format("has no {}, in the table or its template", name));
+        if (index->values.size() != 1)
+            throw Error(fmt::format("{}:{}: {} {} holds {} lists, one is expected", source, index->line, owner, name,
+                                    index->values.size()));
+        std::string where = fmt::format("{}:{}: {} {}", source, index->line, owner, name);
+        sizes.push_back(table_row(index->values.front(), where).size());
+    }
+
+    // Expect a row per point of all but the last index
+    std::size_t rows = 1;
+    for (std::size_t k = 0; k + 1 < sizes.size(); ++k)
+        rows *= sizes[k];
+    std::size_t width = sizes.empty() ? 1 : sizes.back();
+    if (values.values.size() != rows) {
+        // Name the first row too many, or the last row of a short table
+        int line = values.values.empty() ? values.line : line_of(values, std::min(rows, values.values.size() - 1));
+        if (sizes.size() < 2)
+            fail(line, fmt::format("has {} rows of values, one is expected", values.values.size()));
+        if (sizes.size() == 2)
+            fail(line, fmt::format("has {} rows of values, its index_1 has {} points", values.values.size(), rows));
+        fail(line, fmt::format("has {} rows of values, its {} indices call for {}", values.values.size(), sizes.size(), rows));
+    }
+    for (std::size_t row = 0; row < rows; ++row) {
+        std::string where = fmt::format("{}:{}: {} values row {}", source, line_of(values, row), label, row + 1);
+        std::size_t found = table_row(values.values[row], where).size();
+        if (found != width) {
+            if (sizes.empty())
+                fail(line_of(values, row), fmt::format("values row {} holds {} values, a scalar table holds one", row + 1, found));
+            fail(line_of(values, row), fmt::format("values row {} holds {} values, its index_{} has {} points", row + 1,
+                                                   found, sizes.size(), width));
+        }
+    }
+}
+
+void check_group(const Group& library, const Group& group, const std::string& source, std::string cell) {
+    if (group.type == "cell" && !group.names.empty())
+        cell = group.names.front();
+    if (const Attribute* values = group.find("values"))
+        check_table(library, group, *values, source, cell);
+    for (const auto& child : group.groups)
+        check_group(library, child, source, cell);
+}
+
 }  // namespace
+
+void check_tables(const Group& library, const std::string& source) {
+    for (const auto& group : library.groups)
+        check_group(library, group, source, "");
+}
 
 Group parse(const std::string& text, const std::string& source) {
     Parser parser(text, source, false);
-    return parser.parse_library();
+    Group library = parser.parse_library();
+    check_tables(library, source);
+    return library;
 }
 
 Group read_file(const std::string& path) {
@@ -385,19 +522,24 @@ Group read_header(const std::string& path) {
 
     // A cell line inside a comment or string cuts the text short, so fall
     // back to the whole file when the short text does not parse.
+    std::optional<Group> library;
     if (found) {
         try {
             Parser parser(text, path, true);
-            Group library = parser.parse_library();
+            Group header = parser.parse_library();
             if (parser.stopped())
-                return library;
+                library = std::move(header);
         } catch (const Error&) {
         }
+    }
+    if (!library) {
         std::string rest((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
         text += rest;
+        Parser parser(text, path, true);
+        library = parser.parse_library();
     }
-    Parser parser(text, path, true);
-    return parser.parse_library();
+    check_tables(*library, path);
+    return *library;
 }
 
 std::string leading_comment(const std::string& text) {

@@ -10,10 +10,14 @@ namespace jetrim::liberty {
 
 // A simple attribute `name : value ;` holds one value. A complex attribute
 // `name (a, b, ...) ;` holds one value per argument. Quotes are stripped.
+// The reader keeps the line of the name and the line each value starts on,
+// for messages.
 struct Attribute {
     std::string name;
     std::vector<std::string> values;
     bool complex = false;
+    int line = 0;
+    std::vector<int> lines;
 };
 
 // A group `type (names) { ... }`. Attributes and subgroups each keep their
@@ -31,15 +35,23 @@ struct Group {
     std::vector<const Group*> children(const std::string& type) const;
 };
 
-// Parse the top `library (...) { }` group of a Liberty text. Errors name the
-// source and the line.
+// Parse the top `library (...) { }` group of a Liberty text and check its
+// tables. Errors name the source and the line.
 Group parse(const std::string& text, const std::string& source);
+
+// Check every group holding values against its index, taken from the group
+// or else from the library template it names. A table over n indices holds
+// one row per point of all but the last index, each row one number per
+// point of the last. A table without an index ("scalar") holds one number.
+// The error names the source and the line of the row at fault.
+void check_tables(const Group& library, const std::string& source);
 
 // Read and parse a whole Liberty file.
 Group read_file(const std::string& path);
 
 // Read only the library header. Reading stops at the first cell group, so the
-// result holds the library attributes and the groups before the first cell.
+// result holds the library attributes and the groups before the first cell,
+// with their tables checked.
 Group read_header(const std::string& path);
 
 

@@ -112,15 +112,15 @@ void write_group(std::string& out, const Group& group, int depth) {
 }
 
 Attribute simple(const std::string& name, const std::string& value) {
-    return Attribute{name, {value}, false};
+    return Attribute{name, {value}, false, 0, {}};
 }
 
 Attribute simple(const std::string& name, double value) {
-    return Attribute{name, {format_number(value)}, false};
+    return Attribute{name, {format_number(value)}, false, 0, {}};
 }
 
 Attribute complex(const std::string& name, std::vector<std::string> values) {
-    return Attribute{name, std::move(values), true};
+    return Attribute{name, std::move(values), true, 0, {}};
 }
 
 std::string number_row(const std::vector<double>& values) {

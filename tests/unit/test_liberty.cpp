@@ -1,5 +1,6 @@
 // Liberty module tests
 
+#include "characterize/kit_index.hpp"
 #include "kit/error.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/reader.hpp"
@@ -8,12 +9,14 @@
 
 #include "expect_error.hpp"
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <iostream>
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <limits>
@@ -335,6 +338,152 @@ TEST(LibertyReader, ReadsNumberLists) {
 TEST(LibertyReader, LeadingComment) {
     EXPECT_EQ(leading_comment("\n/* a */\n/* b */\nlibrary (x) { }"), "/* a */\n/* b */");
     EXPECT_EQ(leading_comment("library (x) { /* a */ }"), "");
+}
+
+// Tables
+
+namespace {
+
+// A library around one table, with a template over two indices
+std::string table_library(const std::string& table) {
+    return "library (x) {\n"
+           "  lu_table_template (t_2_3) {\n"
+           "    variable_1 : input_net_transition;\n"
+           "    variable_2 : total_output_net_capacitance;\n"
+           "    index_1 (\"1, 2\");\n"
+           "    index_2 (\"1, 2, 3\");\n"
+           "  }\n"
+           "  lu_table_template (t_1) {\n"
+           "    variable_1 : input_transition_time;\n"
+           "  }\n"
+           "  lu_table_template (t_3) {\n"
+           "    variable_1 : input_net_transition;\n"
+           "    variable_2 : total_output_net_capacitance;\n"
+           "    variable_3 : time;\n"
+           "  }\n"
+           "  g () {\n" +
+           table + "  }\n}\n";
+}
+
+}  // namespace
+
+TEST(LibertyTables, GoodTableReads) {
+    Group library = read_file(case_path("table.lib"));
+    const Group* table = cell_of(library, "nokit__inv_1")->children("pin").back()->children("timing").front()->children("cell_rise").front();
+    const Attribute* values = table->find("values");
+    ASSERT_EQ(values->values.size(), 5u);
+    EXPECT_EQ(values->lines, (std::vector<int>{95, 96, 97, 98, 99}));
+    expect_near_all(number_list(values->values[2], "row 3"), {0.062, 0.076, 0.105, 0.174, 0.372, 0.618});
+    std::cout << "table.lib: 5 rows of 6 values, rows on lines 95 to 99\n";
+}
+
+TEST(LibertyTables, RowOneValueShortOrLongFails) {
+    expect_error([] { read_file(case_path("table_short_row.lib")); },
+                 {"table_short_row.lib:97:", "cell_rise (tbl_2_5_6) of cell nokit__inv_1", "row 3 holds 5 values", "index_2 has 6 points"});
+    expect_error([] { read_file(case_path("table_long_row.lib")); },
+                 {"table_long_row.lib:97:", "cell_rise", "row 3 holds 7 values", "index_2 has 6 points"});
+    std::cout << "rows of 5 and 7 values under a 6-point index_2 fail\n";
+}
+
+TEST(LibertyTables, RowCountOneShortOrLongFails) {
+    expect_error([] { read_file(case_path("table_missing_row.lib")); },
+                 {"table_missing_row.lib:98:", "cell_rise", "4 rows of values", "index_1 has 5 points"});
+    expect_error([] { read_file(case_path("table_extra_row.lib")); },
+                 {"table_extra_row.lib:100:", "cell_rise", "6 rows of values", "index_1 has 5 points"});
+    std::cout << "4 and 6 rows under a 5-point index_1 fail\n";
+}
+
+TEST(LibertyTables, EmptyValueFails) {
+    expect_error([] { read_file(case_path("table_empty_value.lib")); },
+                 {"table_empty_value.lib:97:", "cell_rise", "row 3", "empty value at place 3"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1, 2\"); values (\"1, 2,\"); }\n"), "inline"); },
+                 {"inline:17:", "row 1", "empty value at place 3"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1, 2\"); values (\"\"); }\n"), "inline"); },
+                 {"inline:17:", "row 1", "empty value at place 1"});
+    std::cout << "an empty value between, after or instead of numbers fails\n";
+}
+
+TEST(LibertyTables, ValueNotANumberFails) {
+    expect_error([] { read_file(case_path("table_not_number.lib")); },
+                 {"table_not_number.lib:97:", "cell_rise", "row 3", "'0.105x' is not a number"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1, 2\"); values (\"1 2\"); }\n"), "inline"); },
+                 {"inline:17:", "'1 2' is not a number"});
+    std::cout << "a garbled number and a row without commas fail\n";
+}
+
+TEST(LibertyTables, IndexFromTheTemplate) {
+    EXPECT_NO_THROW(parse(table_library("cell_rise (t_2_3) { values (\"1, 2, 3\", \\\n \"4, 5, 6\"); }\n"), "inline"));
+    expect_error([] { parse(table_library("cell_rise (t_2_3) { values (\"1, 2, 3\", \\\n \"4, 5\"); }\n"), "inline"); },
+                 {"inline:18:", "t_2_3", "row 2 holds 2 values", "index_2 has 3 points"});
+
+    // The table's own index overrides the template's
+    EXPECT_NO_THROW(parse(table_library("cell_rise (t_2_3) { index_2 (\"1, 2\"); values (\"1, 2\", \"4, 5\"); }\n"), "inline"));
+    expect_error([] { parse(table_library("cell_rise (t_2_3) { index_1 (\"1, 2, 3\"); values (\"1, 2, 3\", \"4, 5, 6\"); }\n"), "inline"); },
+                 {"inline:17:", "2 rows of values", "index_1 has 3 points"});
+    std::cout << "the template's index counts where the table gives none\n";
+}
+
+TEST(LibertyTables, OneIndexScalarAndThreeIndices) {
+    EXPECT_NO_THROW(parse(table_library("cell_rise (t_1) { index_1 (\"1, 2\"); values (\"1, 2\"); }\n"), "inline"));
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1, 2\"); values (\"1\", \"2\"); }\n"), "inline"); },
+                 {"inline:17:", "2 rows of values, one is expected"});
+    EXPECT_NO_THROW(parse(table_library("p (scalar) { values (\"0.5\"); }\n"), "inline"));
+    expect_error([] { parse(table_library("p (scalar) { values (\"0.5, 1\"); }\n"), "inline"); },
+                 {"inline:17:", "p (scalar)", "holds 2 values, a scalar table holds one"});
+
+    // Three indices: a row per point of the first two, each over the third
+    std::string vector = "cell_rise (t_3) { index_1 (\"1\"); index_2 (\"1, 2\"); index_3 (\"1, 2, 3\");\n";
+    EXPECT_NO_THROW(parse(table_library(vector + " values (\"1, 2, 3\", \"4, 5, 6\"); }\n"), "inline"));
+    expect_error([&] { parse(table_library(vector + " values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\"); }\n"), "inline"); },
+                 {"inline:18:", "3 rows of values, its 3 indices call for 2"});
+    std::cout << "one index, no index and three indices each take their own shape\n";
+}
+
+TEST(LibertyTables, GarbledOrMissingIndexFails) {
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1,, 2\"); values (\"1, 2\"); }\n"), "inline"); },
+                 {"inline:17:", "cell_rise (t_1) index_1", "empty value at place 2"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1, 2x\"); values (\"1, 2\"); }\n"), "inline"); },
+                 {"inline:17:", "index_1", "'2x' is not a number"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { values (\"1, 2\"); }\n"), "inline"); },
+                 {"inline:17:", "has no index_1"});
+    expect_error([] { parse(table_library("cell_rise (t_1) { index_1 (\"1\"); index_2 (\"1\"); values (\"1\"); }\n"), "inline"); },
+                 {"inline:17:", "has index_2, but its template has 1 variables"});
+    expect_error([] { parse(table_library("cell_rise (t_9) { index_1 (\"1\"); values (\"1\"); }\n"), "inline"); },
+                 {"inline:17:", "names template t_9, which the library lacks"});
+    std::cout << "a garbled index, a missing index, an index too many and an unknown template fail\n";
+}
+
+TEST(LibertyTables, HeaderReadChecksItsTables) {
+    ScratchFolder folder;
+    std::string path = folder.file("header_short_waveform.lib");
+    write_file(path, replace_once(read_text(case_path("header.lib")), "0.0000000000, 0.0625000000, 0.1250000000", "0.0000000000, 0.0625000000"));
+    expect_error([&] { read_header(path); }, {"header_short_waveform.lib:55:", "normalized_driver_waveform", "row 2 holds 2 values"});
+    expect_error([&] { read_file(path); }, {"header_short_waveform.lib:55:", "row 2 holds 2 values"});
+    std::cout << "a short driver waveform row fails in the header read and the whole read\n";
+}
+
+TEST(LibertyTables, KitLibraryPassesAndAPlantedShortRowFails) {
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(pdk_root && *pdk_root) << "PDK_ROOT is not set, so the sky130A kit cannot be found";
+    std::string path = std::string(pdk_root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    std::string text = read_text(path);
+    Group library = parse(text, path);
+    auto arcs = jetrim::kit_index(library, "sky130_fd_sc_hd__clkinv_2");
+    ASSERT_EQ(arcs.count("A Y"), 1u);
+    EXPECT_EQ(arcs.at("A Y").index_1.size(), 7u);
+    std::cout << "the kit's tt_025C_1v80 library reads, clkinv_2 has a 7x" << arcs.at("A Y").index_2.size() << " index\n";
+
+    // Drop the second value of the second row of the first delay table
+    std::size_t table = text.find("cell_rise (");
+    ASSERT_NE(table, std::string::npos);
+    std::size_t row = text.find("\"", text.find("\\\n", text.find("values(", table)));
+    std::size_t second = text.find(", ", row) + 2;
+    std::size_t end = text.find(", ", second) + 2;
+    std::string planted = text.substr(0, second) + text.substr(end);
+    int line = 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<long>(row), '\n'));
+    expect_error([&] { parse(planted, "planted.lib"); },
+                 {fmt::format("planted.lib:{}:", line), "cell_rise", "row 2 holds 6 values", "index_2 has 7 points"});
+    std::cout << "a row one value short on line " << line << " of a copy fails\n";
 }
 
 // Header style
@@ -822,4 +971,32 @@ TEST(LibertyMerge, FailsOnMissingOrGarbledFile) {
     expect_error([&] { merge_libraries({files.small, missing}); }, {"absent.lib", "cannot open"});
     expect_error([&] { merge_libraries({files.small, case_path("truncated.lib")}); }, {"truncated.lib:", "not closed"});
     expect_error([&] { merge_libraries({}); }, {"no Liberty files"});
+}
+
+TEST(LibertyMerge, GoodTableMerges) {
+    ScratchFolder folder;
+    std::string merged = merge_libraries({case_path("table.lib")});
+    Group library = parse(merged, "merged");
+    EXPECT_EQ(library.children("cell").size(), 1u);
+    std::string path = folder.file("table_merged.lib");
+    write_file(path, merged);
+    expect_sta_reads(folder, path, "nokit_tt_030C_1v70", 1);
+}
+
+TEST(LibertyMerge, FailsOnGarbledTableRows) {
+    // Each garbled file fails alone and after a good file
+    MergeFiles files;
+    struct Case {
+        std::string file;
+        std::string found;
+    };
+    for (const Case& item : {Case{"table_short_row.lib:97:", "row 3 holds 5 values"}, Case{"table_long_row.lib:97:", "row 3 holds 7 values"},
+                             Case{"table_empty_value.lib:97:", "empty value at place 3"},
+                             Case{"table_not_number.lib:97:", "'0.105x' is not a number"},
+                             Case{"table_missing_row.lib:98:", "4 rows of values"}, Case{"table_extra_row.lib:100:", "6 rows of values"}}) {
+        std::string path = case_path(item.file.substr(0, item.file.find(':')));
+        expect_error([&] { merge_libraries({path}); }, {item.file, item.found});
+        expect_error([&] { merge_libraries({files.small, path}); }, {item.file, item.found});
+        std::cout << item.file << " fails: " << item.found << "\n";
+    }
 }
