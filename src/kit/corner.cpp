@@ -67,6 +67,17 @@ void check_against_name(const Corner& corner) {
                                 parts->vdd + parts->rbb, corner.vdd + corner.rbb));
 }
 
+// Read a key an entry must hold
+template <typename Value>
+Value required(const toml::table& entry, const std::string& key, const std::string& where, const char* kind) {
+    if (!entry.contains(key))
+        throw Error(fmt::format("{} lacks {}", where, key));
+    auto value = entry[key].value<Value>();
+    if (!value)
+        throw Error(fmt::format("{}: {} is not {}", where, key, kind));
+    return *value;
+}
+
 double environment_number(const std::map<std::string, std::string>& environment, const std::string& key) {
     return parse_number(environment.at(key), key);
 }
@@ -94,21 +105,27 @@ std::vector<Corner> read_corner_table(const std::string& path) {
         throw Error(fmt::format("corner table {}: no [[corner]] entries", path));
 
     std::vector<Corner> table;
-    for (const auto& node : *corners) {
-        const toml::table* entry = node.as_table();
+    for (std::size_t k = 0; k < corners->size(); ++k) {
+        const toml::table* entry = (*corners)[k].as_table();
         if (!entry)
-            throw Error(fmt::format("corner table {}: a [[corner]] entry is not a table", path));
-        Corner corner;
+            throw Error(fmt::format("corner table {}: [[corner]] entry {} is not a table", path, k + 1));
         auto name = (*entry)["name"].value<std::string>();
-        auto vdd = (*entry)["vdd"].value<double>();
-        auto temp = (*entry)["temp"].value<double>();
-        if (!name || !vdd || !temp)
-            throw Error(fmt::format("corner table {}: an entry lacks name, vdd or temp", path));
+        if (!name)
+            throw Error(fmt::format("corner table {}: [[corner]] entry {} lacks name", path, k + 1));
+
+        // Take every key from the entry, since a default would hide a typing slip
+        std::string where = fmt::format("corner table {}: corner {}", path, *name);
+        Corner corner;
         corner.name = *name;
-        corner.vdd = *vdd;
-        corner.temp = *temp;
-        corner.process = (*entry)["process"].value_or(std::string("tt"));
-        corner.rbb = (*entry)["params"]["rbb"].value_or(0.0);
+        corner.process = required<std::string>(*entry, "process", where, "a string");
+        corner.vdd = required<double>(*entry, "vdd", where, "a number");
+        corner.temp = required<double>(*entry, "temp", where, "a number");
+        if (!entry->contains("params"))
+            throw Error(fmt::format("{} lacks params", where));
+        const toml::table* params = (*entry)["params"].as_table();
+        if (!params)
+            throw Error(fmt::format("{}: params is not a table", where));
+        corner.rbb = required<double>(*params, "rbb", where + " params", "a number");
         check_against_name(corner);
         table.push_back(corner);
     }

@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
 #include <map>
 #include <memory>
 #include <sstream>
@@ -166,8 +167,8 @@ TEST(Corner, BuiltNameWithBias) {
 
 TEST(Corner, UnknownProcessFails) {
     CornerRequest request = by_value(1.2, 25);
-    request.process = "xx";
-    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--process", "xx"});
+    request.process = "nokit";
+    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--process", "nokit"});
 }
 
 TEST(Corner, ZeroSupplyFails) {
@@ -235,7 +236,46 @@ TEST(Corner, TableWithoutCornersFails) {
 }
 
 TEST(Corner, TableEntryWithoutSupplyFails) {
-    expect_error([] { read_corner_table(case_path("lacks_supply.toml")); }, {"lacks_supply.toml", "vdd"});
+    expect_error([] { read_corner_table(case_path("lacks_supply.toml")); }, {"lacks_supply.toml", "corner tt_025C_1v20", "lacks vdd"});
+}
+
+TEST(Corner, TableEntryWithoutProcessFails) {
+    // A missing process must not fall back to tt
+    expect_error([] { read_corner_table(case_path("lacks_process.toml")); },
+                 {"lacks_process.toml", "corner ss_n40C_1v28_vpb1v58", "lacks process"});
+    std::cout << "a corner without process fails\n";
+}
+
+TEST(Corner, TableEntryWithoutParamsFails) {
+    // A missing bias must not fall back to 0 V
+    expect_error([] { read_corner_table(case_path("lacks_params.toml")); },
+                 {"lacks_params.toml", "corner ss_n40C_1v28_vpb1v58", "lacks params"});
+    expect_error([] { read_corner_table(case_path("lacks_rbb.toml")); },
+                 {"lacks_rbb.toml", "corner ss_n40C_1v28_vpb1v58 params", "lacks rbb"});
+    std::cout << "a corner without params, and one whose params lack rbb, fail\n";
+}
+
+TEST(Corner, TableEntryOfWrongTypeFails) {
+    expect_error([] { read_corner_table(case_path("process_number.toml")); },
+                 {"process_number.toml", "corner tt_025C_1v20", "process is not a string"});
+    expect_error([] { read_corner_table(case_path("params_number.toml")); },
+                 {"params_number.toml", "corner tt_025C_1v20", "params is not a table"});
+    std::cout << "a number for process and for params fails\n";
+}
+
+TEST(Corner, TableEntryWithoutNameFails) {
+    expect_error([] { read_corner_table(case_path("lacks_name.toml")); }, {"lacks_name.toml", "entry 1", "lacks name"});
+}
+
+TEST(Corner, LockedTableGivesEveryKey) {
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    ASSERT_EQ(table.size(), 7u);
+    for (const auto& corner : table) {
+        EXPECT_EQ(corner.process, corner.name.substr(0, 2)) << corner.name;
+        std::cout << corner.name << ": process " << corner.process << ", rbb " << corner.rbb << " V\n";
+    }
+    EXPECT_EQ(resolve_corner(named("ss_100C_1v20"), table, no_signoff).process, "ss");
+    EXPECT_DOUBLE_EQ(resolve_corner(named("tt_025C_1v20_vpb1v50"), table, no_signoff).rbb, 0.3);
 }
 
 TEST(Corner, MissingTableFails) {
@@ -349,6 +389,6 @@ TEST_F(KitTest, ModelHeaderBelowZero) {
 }
 
 TEST_F(KitTest, MissingProcessSectionFails) {
-    Corner corner = make_corner("xx_025C_1v20", "xx", 1.2, 25, 0);
-    expect_error([&] { kit->model_header(corner); }, {".lib xx"});
+    Corner corner = make_corner("nokit_025C_1v20", "nokit", 1.2, 25, 0);
+    expect_error([&] { kit->model_header(corner); }, {".lib nokit"});
 }
