@@ -2,6 +2,7 @@
 
 #include "characterize/index_file.hpp"
 
+#include "characterize/refine.hpp"
 #include "kit/error.hpp"
 #include "math/sweep.hpp"
 
@@ -53,11 +54,16 @@ IndexFile read_index_file(const std::string& path) {
             if (arc.empty())
                 throw Error(fmt::format("{}:{}: {} before any arc line", path, number, key));
             std::vector<double>& index = key == "index_1" ? file.arcs[arc].index_1 : file.arcs[arc].index_2;
+            if (!index.empty())
+                throw Error(fmt::format("{}:{}: arc {} has a second {} line", path, number, arc, key));
             std::string word;
             while (fields >> word)
                 index.push_back(parse_number(word, fmt::format("{}:{}", path, number)));
             if (index.size() < 2)
                 throw Error(fmt::format("{}:{}: {} has fewer than two points", path, number, key));
+            if (index.size() > max_axis_points)
+                throw Error(fmt::format("{}:{}: {} has {} points, more than the {} an axis may hold", path, number, key,
+                                        index.size(), max_axis_points));
             for (std::size_t k = 1; k < index.size(); ++k)
                 if (!(index[k] > index[k - 1]))
                     throw Error(fmt::format("{}:{}: {} does not increase", path, number, key));

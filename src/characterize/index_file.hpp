@@ -29,7 +29,8 @@ struct IndexFile {
     std::map<std::string, ArcIndex> arcs;
 };
 
-// Read an index file, failing on a garbled line or an index that does not increase.
+// Read an index file, failing on a garbled line, an index that does not
+// increase or an axis of more than max_axis_points.
 IndexFile read_index_file(const std::string& path);
 
 // Write an index file under a temporary name and rename it.

@@ -9,6 +9,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <string>
 #include <vector>
 
@@ -165,6 +166,23 @@ TEST(IndexFile, RepeatedPointFails) {
 
 TEST(IndexFile, DecreasingIndexFails) {
     expect_error([] { read_index_file(case_path("decreasing.idx")); }, {"decreasing.idx:4", "index_2"});
+}
+
+TEST(IndexFile, TwelvePointsOnEitherAxisRead) {
+    EXPECT_EQ(read_index_file(case_path("slews_12.idx")).arcs.at("A Y").index_1.size(), 12u);
+    EXPECT_EQ(read_index_file(case_path("loads_12.idx")).arcs.at("A Y").index_2.size(), 12u);
+    std::cout << "12 slews and 12 loads read\n";
+}
+
+TEST(IndexFile, ThirteenPointsOnEitherAxisFail) {
+    expect_error([] { read_index_file(case_path("slews_13.idx")); }, {"slews_13.idx:3", "index_1 has 13 points", "12"});
+    expect_error([] { read_index_file(case_path("loads_13.idx")); }, {"loads_13.idx:4", "index_2 has 13 points", "12"});
+    std::cout << "13 slews and 13 loads fail\n";
+}
+
+TEST(IndexFile, SecondIndexLineFails) {
+    // A second line would add its points to the first
+    expect_error([] { read_index_file(case_path("repeated_index.idx")); }, {"repeated_index.idx:4", "A Y", "second index_1"});
 }
 
 TEST(IndexFile, ArcWithoutIndexFails) {
