@@ -4,10 +4,24 @@
 
 #include "kit/error.hpp"
 
+#include <algorithm>
 #include <fmt/format.h>
 #include <iostream>
 
 namespace jetrim {
+
+std::vector<ArcSpec> cell_arcs(const std::string& cell, const TruthTable& truth) {
+    auto specs = find_arcs(truth);
+    if (specs.empty())
+        throw Error(fmt::format("{}: no input switches an output", cell));
+    for (const auto& input : truth.inputs) {
+        auto found = std::find_if(specs.begin(), specs.end(), [&](const ArcSpec& spec) { return spec.input == input; });
+        if (found == specs.end())
+            throw Error(fmt::format("{}: input {} switches no output, so it has no arc to time and no capacitance to measure",
+                                    cell, input));
+    }
+    return specs;
+}
 
 CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
                              const std::string& command_line) {
@@ -17,11 +31,9 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
 
     // Find the function and arcs from the DC truth table
     result.truth = simulate_truth_table(setup);
+    auto specs = cell_arcs(setup.cell, result.truth);
     for (std::size_t o = 0; o < result.truth.outputs.size(); ++o)
         result.functions[result.truth.outputs[o]] = liberty_function(result.truth, o);
-    auto specs = find_arcs(result.truth);
-    if (specs.empty())
-        throw Error(fmt::format("{}: no input switches an output", setup.cell));
     for (const auto& [output, function] : result.functions)
         std::cout << fmt::format("  {} = {}\n", output, function);
 

@@ -32,6 +32,10 @@ struct IndexStart {
     std::map<std::string, ArcIndex> kit;  // "INPUT OUTPUT" -> the kit's own index
 };
 
+// Find the arcs of a cell from its truth table, failing when an input
+// switches no output, since it then has no arc to time and no capacitance.
+std::vector<ArcSpec> cell_arcs(const std::string& cell, const TruthTable& truth);
+
 CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
                              const std::string& command_line);
 

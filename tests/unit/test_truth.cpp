@@ -1,5 +1,6 @@
 // Truth table and arc tests
 
+#include "characterize/cell.hpp"
 #include "characterize/truth.hpp"
 #include "kit/error.hpp"
 
@@ -10,6 +11,7 @@
 #include <algorithm>
 #include <fstream>
 #include <functional>
+#include <iostream>
 #include <map>
 #include <sstream>
 #include <string>
@@ -249,4 +251,26 @@ TEST(Truth, LevelJustAboveLowLimitFails) {
 
 TEST(Truth, LevelJustBelowHighLimitFails) {
     expect_error([] { classify_levels({0.89 * 1.8}, 1.8, "truth.sp vector 3"); }, {"truth.sp vector 3"});
+}
+
+TEST(Truth, InputThatSwitchesNoOutputFails) {
+    // Y follows !A whatever B holds, then !B whatever A holds
+    TruthTable ignores_b = make_table({"A", "B"}, [](std::size_t k) { return 1 - bit(k, 0); });
+    expect_error([&] { cell_arcs("nokit__inv_2", ignores_b); }, {"nokit__inv_2", "input B switches no output"});
+    TruthTable ignores_a = make_table({"A", "B"}, [](std::size_t k) { return 1 - bit(k, 1); });
+    expect_error([&] { cell_arcs("nokit__inv_2", ignores_a); }, {"nokit__inv_2", "input A switches no output"});
+    std::cout << "an input that never matters fails, whichever input it is\n";
+}
+
+TEST(Truth, EveryInputWithAnArcPasses) {
+    TruthTable nand = make_table({"A", "B"}, [](std::size_t k) { return 1 - (bit(k, 0) & bit(k, 1)); });
+    auto arcs = cell_arcs("nokit__nand2_1", nand);
+    ASSERT_EQ(arcs.size(), 2u);
+    EXPECT_EQ(arcs[0].input, "A");
+    EXPECT_EQ(arcs[1].input, "B");
+}
+
+TEST(Truth, CellWithNoArcFails) {
+    TruthTable constant = make_table({"A"}, [](std::size_t) { return 1; });
+    expect_error([&] { cell_arcs("nokit__tie_1", constant); }, {"nokit__tie_1", "no input switches an output"});
 }
