@@ -21,7 +21,8 @@ let npoint = @points@
 let k = 0
 while k lt npoint
   echo "jetrim point $&k"
-  let ramp = slews[k] * @ramp_factor@
+  let ramp_rise = slews[k] * @ramp_rise_factor@
+  let ramp_fall = slews[k] * @ramp_fall_factor@
   let half = halves[k]
   let step = steps[k]
   let load = loads[k]
@@ -31,9 +32,9 @@ while k lt npoint
   * Extend the stop time until both edges settle
   while tries le 3
     let t1 = @lead@
-    let t1end = t1 + ramp
+    let t1end = t1 + ramp_rise
     let t2 = t1end + half
-    let t2end = t2 + ramp
+    let t2end = t2 + ramp_fall
     let tstop = t2end + half
     let tend = tstop - step
     alter @vin[pwl] = [ 0 0 $&t1 0 $&t1end @vpwr@ $&t2 @vpwr@ $&t2end 0 ]

@@ -21,7 +21,7 @@ let settled = 0
 * Extend the hold until the output settles after both edges
 while tries le 3
   let t2 = @t1end@ + hold
-  let t2end = t2 + @ramp@
+  let t2end = t2 + @ramp_fall@
   let tstop = t2end + hold
   let tend = tstop - @step@
   alter @vin[pwl] = [ 0 0 @t1@ 0 @t1end@ @vpwr@ $&t2 @vpwr@ $&t2end 0 ]

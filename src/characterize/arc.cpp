@@ -34,9 +34,15 @@ std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& in
             miss_share(simulated.fall_transition, interpolated.fall_transition)};
 }
 
-double ramp_factor(const Thresholds& thresholds) {
+RampFactors ramp_factors(const Thresholds& thresholds) {
     // A linear ramp crosses the slew thresholds in (upper - lower) of its swing
-    return thresholds.slew_derate / ((thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0);
+    double rise = (thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0;
+    double fall = (thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100.0;
+    if (!(rise > 0) || !(fall > 0) || !(thresholds.slew_derate > 0))
+        throw Error(fmt::format("slew thresholds {}% to {}% rising, {}% to {}% falling and derate {} leave no ramp",
+                                thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_lower_fall,
+                                thresholds.slew_upper_fall, thresholds.slew_derate));
+    return {thresholds.slew_derate / rise, thresholds.slew_derate / fall};
 }
 
 bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) < settle_fraction * vdd; }
@@ -80,30 +86,32 @@ std::vector<ArcValues> ArcSimulator::run(const std::vector<ArcPoint>& points) {
     return result;
 }
 
-std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size_t state_number,
-                                               const std::vector<ArcPoint>& points) {
-    double vdd = setup_.corner.vdd;
+std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const ArcSpec& arc, const SideState& state,
+                                                   std::size_t state_number, const Thresholds& thresholds) {
+    double vdd = setup.corner.vdd;
     bool positive = state.positive;
 
     // Fill the values shared by every chunk
-    auto values = common_values(setup_, fmt::format("arc {} to {} of {} at {}, state {}", arc_.input, arc_.output,
-                                                    setup_.cell, setup_.corner.name, state_number));
-    values["dut"] = instance_line(setup_, "xdut");
-    values["side_inputs"] = side_sources(setup_, state.levels);
-    values["input"] = pin_node(arc_.input);
-    values["output"] = pin_node(arc_.output);
-    values["ramp_factor"] = spice_number(ramp_factor(thresholds_));
+    auto values = common_values(setup, fmt::format("arc {} to {} of {} at {}, state {}", arc.input, arc.output,
+                                                   setup.cell, setup.corner.name, state_number));
+    values["dut"] = instance_line(setup, "xdut");
+    values["side_inputs"] = side_sources(setup, state.levels);
+    values["input"] = pin_node(arc.input);
+    values["output"] = pin_node(arc.output);
+    RampFactors ramps = ramp_factors(thresholds);
+    values["ramp_rise_factor"] = spice_number(ramps.rise);
+    values["ramp_fall_factor"] = spice_number(ramps.fall);
     values["lead"] = "10e-12";
-    values["input_rise"] = spice_number(thresholds_.input_rise / 100 * vdd);
-    values["input_fall"] = spice_number(thresholds_.input_fall / 100 * vdd);
+    values["input_rise"] = spice_number(thresholds.input_rise / 100 * vdd);
+    values["input_fall"] = spice_number(thresholds.input_fall / 100 * vdd);
 
     // Set the edges: a positive state's output rises first
-    std::string rise_from = spice_number(thresholds_.slew_lower_rise / 100 * vdd);
-    std::string rise_to = spice_number(thresholds_.slew_upper_rise / 100 * vdd);
-    std::string fall_from = spice_number(thresholds_.slew_upper_fall / 100 * vdd);
-    std::string fall_to = spice_number(thresholds_.slew_lower_fall / 100 * vdd);
-    std::string rise_level = spice_number(thresholds_.output_rise / 100 * vdd);
-    std::string fall_level = spice_number(thresholds_.output_fall / 100 * vdd);
+    std::string rise_from = spice_number(thresholds.slew_lower_rise / 100 * vdd);
+    std::string rise_to = spice_number(thresholds.slew_upper_rise / 100 * vdd);
+    std::string fall_from = spice_number(thresholds.slew_upper_fall / 100 * vdd);
+    std::string fall_to = spice_number(thresholds.slew_lower_fall / 100 * vdd);
+    std::string rise_level = spice_number(thresholds.output_rise / 100 * vdd);
+    std::string fall_level = spice_number(thresholds.output_fall / 100 * vdd);
     values["first_edge"] = positive ? "rise" : "fall";
     values["second_edge"] = positive ? "fall" : "rise";
     add_settle_values(values, positive, vdd);
@@ -113,6 +121,14 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
     values["first_slew_to"] = positive ? rise_to : fall_to;
     values["second_slew_from"] = positive ? fall_from : rise_from;
     values["second_slew_to"] = positive ? fall_to : rise_to;
+    return values;
+}
+
+std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size_t state_number,
+                                               const std::vector<ArcPoint>& points) {
+    double vdd = setup_.corner.vdd;
+    bool positive = state.positive;
+    auto values = arc_deck_values(setup_, arc_, state, state_number, thresholds_);
 
     // Split the points over the workers
     std::size_t workers = std::min<std::size_t>(setup_.jobs, points.size());

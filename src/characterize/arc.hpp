@@ -59,8 +59,13 @@ ArcValues interpolate_all(const ArcTables& tables, double slew, double load);
 // interpolated.
 std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& interpolated);
 
-// The ramp's full swing time over its 20% to 80% slew.
-double ramp_factor(const Thresholds& thresholds);
+// The input ramp's full swing time over its slew, for each input edge. A
+// rising ramp takes the rise slew thresholds, a falling one the fall ones.
+struct RampFactors {
+    double rise = 0;
+    double fall = 0;
+};
+RampFactors ramp_factors(const Thresholds& thresholds);
 
 // An edge has settled when its output lies within 1% of the supply of its rail.
 constexpr double settle_fraction = 0.01;
@@ -88,6 +93,11 @@ UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_p
 // The point a finished deck gave up on, if its run folder holds unsettled.txt.
 std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points);
 
+// The values of decks/arc.sp shared by every point of one sensitising
+// state. The points, slews, loads, steps and halves are left to the caller.
+std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const ArcSpec& arc, const SideState& state,
+                                                   std::size_t state_number, const Thresholds& thresholds);
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:
@@ -97,7 +107,7 @@ public:
     // Simulate points in every sensitising state and keep the slowest.
     virtual std::vector<ArcValues> run(const std::vector<ArcPoint>& points);
 
-    double ramp() const { return ramp_factor(thresholds_); }
+    RampFactors ramps() const { return ramp_factors(thresholds_); }
     int transients() const { return transients_; }
     double seconds() const { return seconds_; }
     std::string last_deck() const { return last_deck_; }

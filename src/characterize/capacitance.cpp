@@ -56,16 +56,19 @@ double integrate_trapezoid(const std::vector<double>& x, const std::vector<doubl
 }
 
 std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
-                                                           double ramp_factor, double hold) {
+                                                           const RampFactors& ramps, double hold) {
     double vdd = setup.corner.vdd;
     auto values = load_values(setup, arc, fmt::format("capacitance of {} of {} at {}", arc.input, setup.cell, setup.corner.name));
-    double ramp = capacitance_slew * ramp_factor;
+
+    // Ramp the input up, then down, each edge over its own thresholds
+    double ramp_rise = capacitance_slew * ramps.rise;
+    double ramp_fall = capacitance_slew * ramps.fall;
     double t1 = 10e-12;
     values["t1"] = spice_number(t1);
-    values["t1end"] = spice_number(t1 + ramp);
-    values["ramp"] = spice_number(ramp);
+    values["t1end"] = spice_number(t1 + ramp_rise);
+    values["ramp_fall"] = spice_number(ramp_fall);
     values["hold"] = spice_number(hold);
-    values["step"] = spice_number(ramp / 40);
+    values["step"] = spice_number(std::min(ramp_rise, ramp_fall) / 40);
 
     // Settle each edge within 1% of the rail it ends at
     add_settle_values(values, arc.states.front().positive, vdd);
@@ -95,8 +98,8 @@ PinCapacitance edge_capacitance(const ResultLine& line, double vdd, bool first_h
     return capacitance;
 }
 
-PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor, double hold) {
-    auto values = capacitance_deck_values(setup, arc, ramp_factor, hold);
+PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, const RampFactors& ramps, double hold) {
+    auto values = capacitance_deck_values(setup, arc, ramps, hold);
     RunFolder folder(setup.command, setup.corner.name, setup.cell, 0);
     std::string name = fmt::format("capacitance_{}.sp", arc.input);
     std::string deck = folder.write_deck(name, render_deck("capacitance.sp", values));

@@ -25,16 +25,17 @@ constexpr double capacitance_slew = 100e-12;
 // the output, in the arc's first sensitising state. The hold after each edge
 // starts at the given time and doubles at most three times until the output
 // settles.
-PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, double ramp_factor, double hold);
+PinCapacitance measure_capacitance(const CellSetup& setup, const ArcSpec& arc, const RampFactors& ramps, double hold);
 
 // The first hold of the capacitance run, planned from the arc's tables at
 // the capacitance slew and the smallest load.
 double capacitance_hold(const ArcTables& tables);
 
-// The values of decks/capacitance.sp. Its measurements end one step before
-// the stop time.
+// The values of decks/capacitance.sp. The input rises over the capacitance
+// slew times the rise factor and falls over it times the fall factor. Its
+// measurements end one step before the stop time.
 std::map<std::string, std::string> capacitance_deck_values(const CellSetup& setup, const ArcSpec& arc,
-                                                           double ramp_factor, double hold);
+                                                           const RampFactors& ramps, double hold);
 
 // Turn the results line of decks/capacitance.sp into capacitance, failing
 // unless the output settled within 1% of each rail and both charges have the

@@ -75,7 +75,7 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
         for (std::size_t k = 0; k < specs.size(); ++k)
             if (specs[k].input == input) {
                 double hold = capacitance_hold(result.arcs[k].tables);
-                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factor(thresholds), hold);
+                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factors(thresholds), hold);
                 break;
             }
     return result;

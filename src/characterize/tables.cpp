@@ -112,7 +112,9 @@ double worst_value_share(const ArcValues& simulated, const ArcValues& interpolat
 // fixed window long enough for the largest load at 0.9 V would be wasted
 // everywhere else, and one too short fails to settle.
 ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2) {
-    double factor = simulator.ramp();
+    // Give both edges the window of the longer input ramp
+    RampFactors ramps = simulator.ramps();
+    double factor = std::max(ramps.rise, ramps.fall);
     PointStore store(simulator, first_step_divisor);
     double small = ends_2.front(), large = ends_2.back();
 

@@ -128,7 +128,7 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
     EXPECT_TRUE(fs::exists(setup.header));
 
-    PinCapacitance edge = measure_capacitance(setup, arc, 1 / 0.6, 1e-9);
+    PinCapacitance edge = measure_capacitance(setup, arc, ramp_factors(Thresholds{}), 1e-9);
     double mean = (edge.rise + edge.fall) / 2;
     std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
               << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";

@@ -152,7 +152,7 @@ TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
         CellSetup setup = inverter_setup(corner);
         std::cout << corner << "\n";
         expect_loop_measures_inside(
-            render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), 1 / 0.6, 1e-9)),
+            render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), ramp_factors(Thresholds{}), 1e-9)),
             "capacitance.sp");
         expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc())),
                                "capacitance_ac.sp");

@@ -1,0 +1,156 @@
+// Input ramp per edge
+
+#include "characterize/arc.hpp"
+#include "characterize/capacitance.hpp"
+#include "characterize/context.hpp"
+#include "kit/error.hpp"
+#include "spice/template.hpp"
+
+#include "expect_error.hpp"
+#include "inverter_arc.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <iostream>
+#include <regex>
+#include <string>
+
+using namespace jetrim;
+
+namespace {
+
+const double slew = 100e-12;
+
+CellSetup inverter_setup() {
+    CellSetup setup;
+    setup.corner.name = "tt_025C_1v80";
+    setup.corner.vdd = 1.8;
+    setup.cell = "sky130_fd_sc_hd__clkinv_2";
+    setup.header = "header.spice";
+    setup.netlist = "cell.spice";
+    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    setup.inputs = {"A"};
+    setup.outputs = {"Y"};
+    return setup;
+}
+
+// Rise and fall slew thresholds of their own
+Thresholds thresholds_of(double lower_rise, double upper_rise, double lower_fall, double upper_fall) {
+    Thresholds thresholds;
+    thresholds.slew_lower_rise = lower_rise;
+    thresholds.slew_upper_rise = upper_rise;
+    thresholds.slew_lower_fall = lower_fall;
+    thresholds.slew_upper_fall = upper_fall;
+    return thresholds;
+}
+
+double number_in(const std::string& text, const std::string& pattern, const std::string& deck) {
+    std::smatch match;
+    EXPECT_TRUE(std::regex_search(text, match, std::regex(pattern))) << deck << " lacks " << pattern;
+    if (match.empty())
+        return -1;
+    return std::strtod(match[1].str().c_str(), nullptr);
+}
+
+// The two input ramps of the arc deck, from its control script
+struct Ramps {
+    double rise = 0;
+    double fall = 0;
+};
+
+Ramps arc_deck_ramps(const Thresholds& thresholds) {
+    auto values = arc_deck_values(inverter_setup(), inverter_arc(), inverter_arc().states.front(), 0, thresholds);
+    values["points"] = "1";
+    values["slews"] = " 1e-10 0";
+    values["loads"] = " 5e-15 0";
+    values["steps"] = " 1e-12 0";
+    values["halves"] = " 1e-9 0";
+    std::string deck = render_deck("arc.sp", values);
+
+    // Each edge's end must follow from its own ramp
+    EXPECT_NE(deck.find("let t1end = t1 + ramp_rise\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let t2end = t2 + ramp_fall\n"), std::string::npos) << deck;
+    Ramps ramps;
+    ramps.rise = slew * number_in(deck, R"(let ramp_rise = slews\[k\] \* (\S+)\n)", "arc.sp");
+    ramps.fall = slew * number_in(deck, R"(let ramp_fall = slews\[k\] \* (\S+)\n)", "arc.sp");
+    return ramps;
+}
+
+Ramps capacitance_deck_ramps(const Thresholds& thresholds) {
+    std::string deck = render_deck("capacitance.sp",
+                                   capacitance_deck_values(inverter_setup(), inverter_arc(), ramp_factors(thresholds), 1e-9));
+    static const std::string number = R"(([-+0-9.eE]+))";
+    double t1 = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 )" + number, "capacitance.sp");
+    double t1end = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 \S+ 0 )" + number, "capacitance.sp");
+    Ramps ramps;
+    ramps.rise = t1end - t1;
+    ramps.fall = number_in(deck, R"(let t2end = t2 \+ )" + number + "\n", "capacitance.sp");
+
+    // The step resolves the shorter ramp
+    double step = number_in(deck, R"(let tend = tstop - )" + number + "\n", "capacitance.sp");
+    EXPECT_NEAR(step, std::min(ramps.rise, ramps.fall) / 40, 1e-6 * step);
+    return ramps;
+}
+
+// Expect a ramp that crosses its edge's slew thresholds in the slew
+void expect_ramps(const Ramps& ramps, const Thresholds& thresholds, const std::string& deck) {
+    double rise_span = (thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100;
+    double fall_span = (thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100;
+    EXPECT_NEAR(ramps.rise * rise_span, slew * thresholds.slew_derate, 1e-6 * slew) << deck;
+    EXPECT_NEAR(ramps.fall * fall_span, slew * thresholds.slew_derate, 1e-6 * slew) << deck;
+    std::cout << deck << ": rise " << thresholds.slew_lower_rise << "% to " << thresholds.slew_upper_rise
+              << "%, fall " << thresholds.slew_lower_fall << "% to " << thresholds.slew_upper_fall << "%, derate "
+              << thresholds.slew_derate << ": a " << slew * 1e12 << " ps slew rises over " << ramps.rise * 1e12
+              << " ps and falls over " << ramps.fall * 1e12 << " ps\n";
+}
+
+}  // namespace
+
+TEST(Ramp, FactorsPerEdge) {
+    RampFactors ramps = ramp_factors(thresholds_of(20, 80, 10, 90));
+    EXPECT_DOUBLE_EQ(ramps.rise, 1 / 0.6);
+    EXPECT_DOUBLE_EQ(ramps.fall, 1 / 0.8);
+
+    // Swap the thresholds and the factors follow
+    ramps = ramp_factors(thresholds_of(10, 90, 20, 80));
+    EXPECT_DOUBLE_EQ(ramps.rise, 1 / 0.8);
+    EXPECT_DOUBLE_EQ(ramps.fall, 1 / 0.6);
+
+    Thresholds derated = thresholds_of(20, 80, 20, 80);
+    derated.slew_derate = 0.5;
+    ramps = ramp_factors(derated);
+    EXPECT_DOUBLE_EQ(ramps.rise, 0.5 / 0.6);
+    EXPECT_DOUBLE_EQ(ramps.fall, 0.5 / 0.6);
+}
+
+TEST(Ramp, ThresholdsThatLeaveNoRampFail) {
+    // Equal thresholds leave no span, a hundredth of a percent does
+    expect_error([] { ramp_factors(thresholds_of(50, 50, 20, 80)); }, {"50% to 50% rising", "no ramp"});
+    expect_error([] { ramp_factors(thresholds_of(20, 80, 50, 50)); }, {"50% to 50% falling", "no ramp"});
+    expect_error([] { ramp_factors(thresholds_of(80, 20, 20, 80)); }, {"80% to 20% rising", "no ramp"});
+    EXPECT_NO_THROW(ramp_factors(thresholds_of(50, 50.01, 50, 50.01)));
+    Thresholds underated = thresholds_of(20, 80, 20, 80);
+    underated.slew_derate = 0;
+    expect_error([&] { ramp_factors(underated); }, {"derate 0", "no ramp"});
+    std::cout << "equal and reversed thresholds and a zero derate fail\n";
+}
+
+TEST(Ramp, ArcDeckRampsEachEdgeOverItsThresholds) {
+    for (const Thresholds& thresholds : {thresholds_of(20, 80, 10, 90), thresholds_of(10, 90, 20, 80)}) {
+        Ramps ramps = arc_deck_ramps(thresholds);
+        EXPECT_NE(ramps.rise, ramps.fall);
+        expect_ramps(ramps, thresholds, "arc.sp");
+    }
+    Thresholds derated = thresholds_of(20, 80, 10, 90);
+    derated.slew_derate = 0.5;
+    expect_ramps(arc_deck_ramps(derated), derated, "arc.sp");
+}
+
+TEST(Ramp, CapacitanceDeckRampsEachEdgeOverItsThresholds) {
+    for (const Thresholds& thresholds : {thresholds_of(20, 80, 10, 90), thresholds_of(10, 90, 20, 80)}) {
+        Ramps ramps = capacitance_deck_ramps(thresholds);
+        EXPECT_NE(ramps.rise, ramps.fall);
+        expect_ramps(ramps, thresholds, "capacitance.sp");
+    }
+}
