@@ -215,7 +215,22 @@ std::vector<ShippedCorner> Kit::shipped_corners() const {
         corners.push_back(corner);
     }
     std::sort(corners.begin(), corners.end(), [](const auto& a, const auto& b) { return a.file < b.file; });
-    return corners;
+
+    // Keep one entry per corner, from the plain file where the kit also ships a variant such as _ccsnoise
+    std::vector<ShippedCorner> unique;
+    for (const auto& corner : corners) {
+        auto same = std::find_if(unique.begin(), unique.end(), [&](const auto& kept) { return kept.name == corner.name; });
+        if (same == unique.end()) {
+            unique.push_back(corner);
+            continue;
+        }
+        if (same->process != corner.process || same->voltage != corner.voltage || same->temperature != corner.temperature)
+            throw Error(fmt::format("kit: {} and {} both hold corner {} under different operating conditions", same->file,
+                                    corner.file, corner.name));
+        if (corner.file == fmt::format("{}{}.lib", library_prefix, corner.name))
+            *same = corner;
+    }
+    return unique;
 }
 
 }  // namespace jetrim

@@ -57,7 +57,8 @@ public:
     std::vector<std::string> input_pins(const std::string& full_name) const;
     std::vector<std::string> output_pins(const std::string& full_name) const;
 
-    // The shipped corners, read from each file's operating_conditions.
+    // The shipped corners, read from each file's operating_conditions, once
+    // each. Where files share a corner the plain one is named.
     std::vector<ShippedCorner> shipped_corners() const;
 
 private:

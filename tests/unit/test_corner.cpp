@@ -11,12 +11,16 @@
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <unistd.h>
 
 using namespace jetrim;
 
@@ -391,4 +395,73 @@ TEST_F(KitTest, ModelHeaderBelowZero) {
 TEST_F(KitTest, MissingProcessSectionFails) {
     Corner corner = make_corner("nokit_025C_1v20", "nokit", 1.2, 25, 0);
     expect_error([&] { kit->model_header(corner); }, {".lib nokit"});
+}
+
+TEST_F(KitTest, ShippedCornersListedOnce) {
+    std::vector<ShippedCorner> corners = kit->shipped_corners();
+    std::set<std::string> names;
+    for (const auto& corner : corners) {
+        EXPECT_TRUE(names.insert(corner.name).second) << corner.name << " is listed twice";
+        EXPECT_EQ(corner.file, library_prefix + corner.name + ".lib") << corner.name;
+    }
+    EXPECT_EQ(corners.size(), 16u);
+    EXPECT_EQ(names.count("ff_n40C_1v95"), 1u);
+    EXPECT_EQ(names.count("ss_n40C_1v60"), 1u);
+    std::cout << corners.size() << " corners, each once from its plain file\n";
+}
+
+namespace {
+
+// A kit folder with the combined models and a Liberty folder of its own
+class FakeKit {
+public:
+    FakeKit() {
+        static int count = 0;
+        root_ = std::filesystem::temp_directory_path() /
+                ("jetrim_kit_" + std::to_string(getpid()) + "_" + std::to_string(count++)) / "nokit";
+        std::filesystem::create_directories(root_ / "libs.tech/combined");
+        std::filesystem::create_directories(root_ / "libs.ref/sky130_fd_sc_hd/lib");
+        std::ofstream(root_ / "libs.tech/combined/sky130.lib.spice") << "* no models\n";
+    }
+    ~FakeKit() {
+        std::error_code ignored;
+        std::filesystem::remove_all(root_.parent_path(), ignored);
+    }
+
+    // Write a Liberty file holding only its operating conditions
+    void add(const std::string& file, const std::string& corner, double voltage) const {
+        std::ofstream(root_ / "libs.ref/sky130_fd_sc_hd/lib" / file)
+            << "library (\"" << file << "\") {\n    operating_conditions (\"" << corner << "\") {\n"
+            << "        voltage : " << voltage << ";\n        process : 1.0;\n        temperature : 25.0;\n    }\n}\n";
+    }
+
+    std::string root() const { return root_.string(); }
+
+private:
+    std::filesystem::path root_;
+};
+
+}  // namespace
+
+TEST(KitCorners, PlainFileWinsOverItsVariant) {
+    FakeKit fake;
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v50_ccsnoise.lib", "nokit_025C_1v50", 1.5);
+    std::vector<ShippedCorner> corners = Kit(fake.root()).shipped_corners();
+    ASSERT_EQ(corners.size(), 2u);
+    EXPECT_EQ(corners[0].file, "sky130_fd_sc_hd__nokit_025C_1v20.lib");
+
+    // A corner shipped only as a variant keeps its variant
+    EXPECT_EQ(corners[1].file, "sky130_fd_sc_hd__nokit_025C_1v50_ccsnoise.lib");
+    std::cout << "nokit_025C_1v20 from its plain file, nokit_025C_1v50 from its only file\n";
+}
+
+TEST(KitCorners, FilesDisagreeingOnACornerFail) {
+    FakeKit fake;
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib", "nokit_025C_1v20", 1.25);
+    expect_error([&] { Kit(fake.root()).shipped_corners(); },
+                 {"sky130_fd_sc_hd__nokit_025C_1v20.lib", "sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib",
+                  "corner nokit_025C_1v20", "different operating conditions"});
 }
