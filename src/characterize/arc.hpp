@@ -61,8 +61,13 @@ ArcValues interpolate_all(const ArcTables& tables, double slew, double load);
 // interpolated.
 std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& interpolated);
 
-// The ramp's full swing time over its 20% to 80% slew.
-double ramp_factor(const Thresholds& thresholds);
+// The input ramp's full swing time over its slew, for each input edge. A
+// rising ramp takes the rise slew thresholds, a falling one the fall ones.
+struct RampFactors {
+    double rise = 0;
+    double fall = 0;
+};
+RampFactors ramp_factors(const Thresholds& thresholds);
 
 // An edge has settled when its output lies within 1% of the supply of its rail.
 constexpr double settle_fraction = 0.01;
@@ -109,6 +114,11 @@ std::vector<std::vector<std::size_t>> split_points(std::size_t points, int jobs)
 std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>& chunks,
                                      const std::vector<std::vector<ArcValues>>& values);
 
+// The values of decks/arc.sp shared by every point of one sensitising
+// state. The points, slews, loads, steps and halves are left to the caller.
+std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const ArcSpec& arc, const SideState& state,
+                                                   std::size_t state_number, const Thresholds& thresholds);
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:
@@ -123,7 +133,7 @@ public:
     void set_deck_done(std::function<void(const DeckDone&)> report) { deck_done_ = std::move(report); }
 
     const CellSetup& setup() const { return setup_; }
-    double ramp() const { return ramp_factor(thresholds_); }
+    RampFactors ramps() const { return ramp_factors(thresholds_); }
     int transients() const { return transients_; }
     double seconds() const { return seconds_; }
     std::string last_deck() const { return last_deck_; }

@@ -5,9 +5,23 @@
 #include "kit/error.hpp"
 #include "kit/progress.hpp"
 
+#include <algorithm>
 #include <fmt/format.h>
 
 namespace jetrim {
+
+std::vector<ArcSpec> cell_arcs(const std::string& cell, const TruthTable& truth) {
+    auto specs = find_arcs(truth);
+    if (specs.empty())
+        throw Error(fmt::format("{}: no input switches an output", cell));
+    for (const auto& input : truth.inputs) {
+        auto found = std::find_if(specs.begin(), specs.end(), [&](const ArcSpec& spec) { return spec.input == input; });
+        if (found == specs.end())
+            throw Error(fmt::format("{}: input {} switches no output, so it has no arc to time and no capacitance to measure",
+                                    cell, input));
+    }
+    return specs;
+}
 
 CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
                              const std::string& command_line) {
@@ -17,11 +31,9 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
 
     // Find the function and arcs from the DC truth table
     result.truth = simulate_truth_table(setup);
+    auto specs = cell_arcs(setup.cell, result.truth);
     for (std::size_t o = 0; o < result.truth.outputs.size(); ++o)
         result.functions[result.truth.outputs[o]] = liberty_function(result.truth, o);
-    auto specs = find_arcs(result.truth);
-    if (specs.empty())
-        throw Error(fmt::format("{}: no input switches an output", setup.cell));
     for (const auto& [output, function] : result.functions)
         print_line(fmt::format("{}: {} = {}", setup.label(), output, function));
 
@@ -62,7 +74,7 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
         for (std::size_t k = 0; k < specs.size(); ++k)
             if (specs[k].input == input) {
                 double hold = capacitance_hold(result.arcs[k].tables);
-                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factor(thresholds), hold);
+                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factors(thresholds), hold);
                 break;
             }
     return result;

@@ -124,7 +124,9 @@ private:
 // everywhere else, and one too short fails to settle.
 ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2,
                     DeckProgress& progress) {
-    double factor = simulator.ramp();
+    // Give both edges the window of the longer input ramp
+    RampFactors ramps = simulator.ramps();
+    double factor = std::max(ramps.rise, ramps.fall);
     PointStore store(simulator, first_step_divisor);
     double small = ends_2.front(), large = ends_2.back();
 

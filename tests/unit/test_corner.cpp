@@ -11,11 +11,16 @@
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <iostream>
 #include <map>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <unistd.h>
 
 using namespace jetrim;
 
@@ -166,8 +171,8 @@ TEST(Corner, BuiltNameWithBias) {
 
 TEST(Corner, UnknownProcessFails) {
     CornerRequest request = by_value(1.2, 25);
-    request.process = "xx";
-    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--process", "xx"});
+    request.process = "nokit";
+    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--process", "nokit"});
 }
 
 TEST(Corner, ZeroSupplyFails) {
@@ -235,7 +240,46 @@ TEST(Corner, TableWithoutCornersFails) {
 }
 
 TEST(Corner, TableEntryWithoutSupplyFails) {
-    expect_error([] { read_corner_table(case_path("lacks_supply.toml")); }, {"lacks_supply.toml", "vdd"});
+    expect_error([] { read_corner_table(case_path("lacks_supply.toml")); }, {"lacks_supply.toml", "corner tt_025C_1v20", "lacks vdd"});
+}
+
+TEST(Corner, TableEntryWithoutProcessFails) {
+    // A missing process must not fall back to tt
+    expect_error([] { read_corner_table(case_path("lacks_process.toml")); },
+                 {"lacks_process.toml", "corner ss_n40C_1v28_vpb1v58", "lacks process"});
+    std::cout << "a corner without process fails\n";
+}
+
+TEST(Corner, TableEntryWithoutParamsFails) {
+    // A missing bias must not fall back to 0 V
+    expect_error([] { read_corner_table(case_path("lacks_params.toml")); },
+                 {"lacks_params.toml", "corner ss_n40C_1v28_vpb1v58", "lacks params"});
+    expect_error([] { read_corner_table(case_path("lacks_rbb.toml")); },
+                 {"lacks_rbb.toml", "corner ss_n40C_1v28_vpb1v58 params", "lacks rbb"});
+    std::cout << "a corner without params, and one whose params lack rbb, fail\n";
+}
+
+TEST(Corner, TableEntryOfWrongTypeFails) {
+    expect_error([] { read_corner_table(case_path("process_number.toml")); },
+                 {"process_number.toml", "corner tt_025C_1v20", "process is not a string"});
+    expect_error([] { read_corner_table(case_path("params_number.toml")); },
+                 {"params_number.toml", "corner tt_025C_1v20", "params is not a table"});
+    std::cout << "a number for process and for params fails\n";
+}
+
+TEST(Corner, TableEntryWithoutNameFails) {
+    expect_error([] { read_corner_table(case_path("lacks_name.toml")); }, {"lacks_name.toml", "entry 1", "lacks name"});
+}
+
+TEST(Corner, LockedTableGivesEveryKey) {
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    ASSERT_EQ(table.size(), 7u);
+    for (const auto& corner : table) {
+        EXPECT_EQ(corner.process, corner.name.substr(0, 2)) << corner.name;
+        std::cout << corner.name << ": process " << corner.process << ", rbb " << corner.rbb << " V\n";
+    }
+    EXPECT_EQ(resolve_corner(named("ss_100C_1v20"), table, no_signoff).process, "ss");
+    EXPECT_DOUBLE_EQ(resolve_corner(named("tt_025C_1v20_vpb1v50"), table, no_signoff).rbb, 0.3);
 }
 
 TEST(Corner, MissingTableFails) {
@@ -349,6 +393,75 @@ TEST_F(KitTest, ModelHeaderBelowZero) {
 }
 
 TEST_F(KitTest, MissingProcessSectionFails) {
-    Corner corner = make_corner("xx_025C_1v20", "xx", 1.2, 25, 0);
-    expect_error([&] { kit->model_header(corner); }, {".lib xx"});
+    Corner corner = make_corner("nokit_025C_1v20", "nokit", 1.2, 25, 0);
+    expect_error([&] { kit->model_header(corner); }, {".lib nokit"});
+}
+
+TEST_F(KitTest, ShippedCornersListedOnce) {
+    std::vector<ShippedCorner> corners = kit->shipped_corners();
+    std::set<std::string> names;
+    for (const auto& corner : corners) {
+        EXPECT_TRUE(names.insert(corner.name).second) << corner.name << " is listed twice";
+        EXPECT_EQ(corner.file, library_prefix + corner.name + ".lib") << corner.name;
+    }
+    EXPECT_EQ(corners.size(), 16u);
+    EXPECT_EQ(names.count("ff_n40C_1v95"), 1u);
+    EXPECT_EQ(names.count("ss_n40C_1v60"), 1u);
+    std::cout << corners.size() << " corners, each once from its plain file\n";
+}
+
+namespace {
+
+// A kit folder with the combined models and a Liberty folder of its own
+class FakeKit {
+public:
+    FakeKit() {
+        static int count = 0;
+        root_ = std::filesystem::temp_directory_path() /
+                ("jetrim_kit_" + std::to_string(getpid()) + "_" + std::to_string(count++)) / "nokit";
+        std::filesystem::create_directories(root_ / "libs.tech/combined");
+        std::filesystem::create_directories(root_ / "libs.ref/sky130_fd_sc_hd/lib");
+        std::ofstream(root_ / "libs.tech/combined/sky130.lib.spice") << "* no models\n";
+    }
+    ~FakeKit() {
+        std::error_code ignored;
+        std::filesystem::remove_all(root_.parent_path(), ignored);
+    }
+
+    // Write a Liberty file holding only its operating conditions
+    void add(const std::string& file, const std::string& corner, double voltage) const {
+        std::ofstream(root_ / "libs.ref/sky130_fd_sc_hd/lib" / file)
+            << "library (\"" << file << "\") {\n    operating_conditions (\"" << corner << "\") {\n"
+            << "        voltage : " << voltage << ";\n        process : 1.0;\n        temperature : 25.0;\n    }\n}\n";
+    }
+
+    std::string root() const { return root_.string(); }
+
+private:
+    std::filesystem::path root_;
+};
+
+}  // namespace
+
+TEST(KitCorners, PlainFileWinsOverItsVariant) {
+    FakeKit fake;
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v50_ccsnoise.lib", "nokit_025C_1v50", 1.5);
+    std::vector<ShippedCorner> corners = Kit(fake.root()).shipped_corners();
+    ASSERT_EQ(corners.size(), 2u);
+    EXPECT_EQ(corners[0].file, "sky130_fd_sc_hd__nokit_025C_1v20.lib");
+
+    // A corner shipped only as a variant keeps its variant
+    EXPECT_EQ(corners[1].file, "sky130_fd_sc_hd__nokit_025C_1v50_ccsnoise.lib");
+    std::cout << "nokit_025C_1v20 from its plain file, nokit_025C_1v50 from its only file\n";
+}
+
+TEST(KitCorners, FilesDisagreeingOnACornerFail) {
+    FakeKit fake;
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20.lib", "nokit_025C_1v20", 1.2);
+    fake.add("sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib", "nokit_025C_1v20", 1.25);
+    expect_error([&] { Kit(fake.root()).shipped_corners(); },
+                 {"sky130_fd_sc_hd__nokit_025C_1v20.lib", "sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib",
+                  "corner nokit_025C_1v20", "different operating conditions"});
 }
