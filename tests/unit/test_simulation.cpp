@@ -11,6 +11,7 @@
 #include "kit/kit.hpp"
 #include "kit/text.hpp"
 #include "spice/runner.hpp"
+#include "spice/template.hpp"
 
 #include "inverter_arc.hpp"
 
@@ -129,17 +130,33 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     EXPECT_TRUE(fs::exists(setup.header));
 
     PinCapacitance edge = measure_capacitance(setup, arc, ramp_factors(Thresholds{}), 1e-9);
-    double mean = (edge.rise + edge.fall) / 2;
     std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
               << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
 
-    // Hold the integral to the slow ramp and to the written value, to 5%
+    // Hold the integral to the slow ramp, and each edge to the integral, to 5%
     EXPECT_NEAR(check.integrated_ac, check.slow_ramp, 0.05 * check.slow_ramp);
-    EXPECT_NEAR(check.integrated_ac, mean, 0.05 * mean);
+    EXPECT_NEAR(edge.rise, check.integrated_ac, 0.05 * check.integrated_ac);
+    EXPECT_NEAR(edge.fall, check.integrated_ac, 0.05 * check.integrated_ac);
 
-    // Catch a factor of two in either direction
-    EXPECT_GT(check.integrated_ac, 2e-15);
-    EXPECT_LT(check.integrated_ac, 10e-15);
+    // Rerun the same deck at a tenth of its step in another worker's folder
+    auto values = capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9);
+    values["step"] = spice_number(std::stod(values["step"]) / 10);
+    RunFolder fine_folder(setup.command, corner.name, cell, 1);
+    std::string fine_deck = fine_folder.write_deck("capacitance_fine.sp", render_deck("capacitance.sp", values));
+    run_ngspice(fine_folder, "capacitance_fine.sp");
+    auto lines = parse_results(read_text(fine_folder.file("results.txt")), fine_deck,
+                               {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
+    PinCapacitance fine = edge_capacitance(lines.front(), corner.vdd, arc.states.front().positive, fine_deck);
+    std::cout << "at a tenth of the step: rise " << fine.rise * 1e15 << " fF, fall " << fine.fall * 1e15
+              << " fF, apart by " << std::fabs(fine.rise - fine.fall) / fine.rise * 100 << "%\n";
+
+    // Hold each edge to its finer run, to 0.5%
+    EXPECT_NEAR(edge.rise, fine.rise, 0.005 * fine.rise);
+    EXPECT_NEAR(edge.fall, fine.fall, 0.005 * fine.fall);
+
+    // Whole-edge charge depends only on the end voltages of the pins, so the
+    // two edges must agree, and swapped edges cannot be told apart
+    EXPECT_NEAR(fine.rise, fine.fall, 0.001 * fine.rise);
 }
 
 TEST(Simulation, TruthTablesMatchHandWrittenOnes) {
