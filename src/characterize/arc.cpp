@@ -194,7 +194,15 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
         RunFolder folder(setup_.command, setup_.corner.name, setup_.cell, static_cast<int>(worker));
         std::string name = fmt::format("arc_{}_{}_{}.sp", arc_.input, arc_.output, deck_number);
         std::string deck = folder.write_deck(name, render_deck("arc.sp", chunk_values));
-        double seconds = run_ngspice(folder, name);
+
+        // Report a long deck's points as they are written
+        RunWatch watch;
+        if (deck_done_)
+            watch.report = [&, worker](int lines) {
+                std::lock_guard<std::mutex> lock(progress_);
+                deck_done_({deck_number, static_cast<int>(worker), points_done_ + lines, points_total_, false});
+            };
+        double seconds = run_ngspice(folder, name, watch);
 
         // Fail a point that never settled with its own message
         int count = static_cast<int>(chunks[worker].size());

@@ -95,14 +95,15 @@ UnsettledPoint read_unsettled(const std::string& text, const std::string& deck_p
 // The point a finished deck gave up on, if its run folder holds unsettled.txt.
 std::optional<UnsettledPoint> find_unsettled(const RunFolder& folder, const std::string& deck_path, int points);
 
-// A deck that finished: its number in the arc, its worker, and the points of
-// the run done so far out of all of them, each point counted once per side
-// state.
+// A deck that finished, or one still running: its number in the arc, its
+// worker, and the points of the run done so far out of all of them, each
+// point counted once per side state.
 struct DeckDone {
     int deck = 0;
     int worker = 0;
     int done = 0;
     int total = 0;
+    bool finished = true;
 };
 
 // Split the numbers of a deck's points over at most jobs workers, point k
@@ -128,8 +129,8 @@ public:
     // Simulate points in every sensitising state and keep the slowest.
     virtual std::vector<ArcValues> run(const std::vector<ArcPoint>& points);
 
-    // Report each finished deck. The report is called from the worker threads,
-    // one at a time.
+    // Report each finished deck, and a long deck while it runs. The report is
+    // called from the worker threads, one at a time.
     void set_deck_done(std::function<void(const DeckDone&)> report) { deck_done_ = std::move(report); }
 
     const CellSetup& setup() const { return setup_; }

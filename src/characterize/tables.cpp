@@ -103,8 +103,8 @@ public:
         bool several = simulator.setup().jobs > 1;
         simulator_.set_deck_done([this, heading, several](const DeckDone& deck) {
             std::string worker = several ? fmt::format(" in w{}", deck.worker) : "";
-            print_line(fmt::format("{}: deck {}{} done, {} of {} {}", heading, deck.deck, worker, deck.done, deck.total,
-                                   step));
+            print_line(fmt::format("{}: deck {}{} {}, {} of {} {}", heading, deck.deck, worker,
+                                   deck.finished ? "done" : "running", deck.done, deck.total, step));
         });
     }
     ~DeckProgress() { simulator_.set_deck_done(nullptr); }

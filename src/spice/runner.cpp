@@ -20,6 +20,7 @@
 #include <spawn.h>
 #include <sstream>
 #include <sys/wait.h>
+#include <thread>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -79,11 +80,33 @@ pid_t start_ngspice(const std::string& program, const RunFolder& folder, const s
 
 // Wait for a child to end and return its wait status. The child is untracked
 // before it is reaped, so that the handler never kills a reused process group.
-int wait_for_child(pid_t pid) {
-    siginfo_t info;
-    while (waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOWAIT) != 0)
-        if (errno != EINTR)
+// With a watch, poll every 50 ms and pass on the growth of the results file.
+int wait_for_child(pid_t pid, const std::string& results, const RunWatch& watch) {
+    auto last = std::chrono::steady_clock::now();
+    int reported = 0;
+    for (;;) {
+        siginfo_t info{};
+        int flags = WEXITED | WNOWAIT | (watch.report ? WNOHANG : 0);
+        if (waitid(P_PID, static_cast<id_t>(pid), &info, flags) != 0) {
+            if (errno == EINTR)
+                continue;
             break;
+        }
+        if (info.si_pid == pid)
+            break;
+
+        // Report the points written since the last report
+        std::this_thread::sleep_for(std::chrono::milliseconds(50));
+        auto now = std::chrono::steady_clock::now();
+        if (std::chrono::duration<double>(now - last).count() < watch.interval)
+            continue;
+        int lines = count_result_lines(results);
+        if (lines > reported) {
+            watch.report(lines);
+            reported = lines;
+        }
+        last = now;
+    }
     untrack_child(pid);
     int status = 0;
     while (waitpid(pid, &status, 0) != pid)
@@ -187,7 +210,15 @@ std::string ngspice_failure(int status, const std::string& deck_path, const std:
     return fmt::format("ngspice {} on {}, see {}", describe_wait_status(status), deck_path, log_path);
 }
 
-double run_ngspice(const RunFolder& folder, const std::string& deck_name) {
+int count_result_lines(const std::string& path) {
+    std::ifstream input(path);
+    int lines = 0;
+    for (char c; input.get(c);)
+        lines += c == '\n';
+    return lines;
+}
+
+double run_ngspice(const RunFolder& folder, const std::string& deck_name, const RunWatch& watch) {
     std::string program = find_on_path("ngspice");
     if (program.empty())
         throw Error("ngspice is not on PATH");
@@ -203,10 +234,10 @@ double run_ngspice(const RunFolder& folder, const std::string& deck_name) {
     try {
         track_child(pid);
     } catch (const Error&) {
-        wait_for_child(pid);
+        wait_for_child(pid, "", {});
         throw;
     }
-    int status = wait_for_child(pid);
+    int status = wait_for_child(pid, folder.file("results.txt"), watch);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     check_interrupt();
 

@@ -274,3 +274,46 @@ TEST(Interruption, SignalKillsTheRunningNgspiceAndItsGroup) {
         },
         ::testing::ExitedWithCode(0), "all as expected");
 }
+
+TEST(NgspiceWatch, ResultLinesCountOnlyWholeLines) {
+    RunFolder folder = fake_run_folder();
+    folder.empty();
+    std::string path = folder.file("results.txt");
+    EXPECT_EQ(count_result_lines(path), 0) << "missing file";
+    std::ofstream(path) << "point 0 a=1\npoint 1 a=2\npoint 2 a=";
+    int lines = count_result_lines(path);
+    std::cout << "two whole lines and a partial one: " << lines << "\n";
+    EXPECT_EQ(lines, 2);
+}
+
+TEST(NgspiceWatch, LongDeckReportsItsPointsAsTheyGrow) {
+    // Write one point every 0.3 s, and watch every 0.2 s
+    FakeNgspice fake("for k in 0 1 2 3 4; do echo \"point $k a=1\" >> results.txt; sleep 0.3; done");
+    RunFolder folder = fake_run_folder();
+    folder.write_deck("deck.sp", "* deck\n");
+    std::vector<int> reports;
+    RunWatch watch{[&](int lines) { reports.push_back(lines); }, 0.2};
+    run_ngspice(folder, "deck.sp", watch);
+
+    std::cout << "reports:";
+    for (int lines : reports)
+        std::cout << " " << lines;
+    std::cout << "\n";
+
+    // Expect growing counts within the five points, none repeated
+    ASSERT_GE(reports.size(), 2u);
+    for (std::size_t k = 1; k < reports.size(); ++k)
+        EXPECT_GT(reports[k], reports[k - 1]);
+    EXPECT_GE(reports.front(), 1);
+    EXPECT_LE(reports.back(), 5);
+}
+
+TEST(NgspiceWatch, ShortDeckReportsNothing) {
+    FakeNgspice fake("echo \"point 0 a=1\" >> results.txt");
+    RunFolder folder = fake_run_folder();
+    folder.write_deck("deck.sp", "* deck\n");
+    int reports = 0;
+    run_ngspice(folder, "deck.sp", RunWatch{[&](int) { ++reports; }, 15});
+    std::cout << "reports from a deck shorter than the interval: " << reports << "\n";
+    EXPECT_EQ(reports, 0);
+}
