@@ -55,8 +55,10 @@ ff_100C_1v65                 ff     1.65    100.0  sky130_fd_sc_hd__ff_100C_1v65
 ...
 tt_025C_1v80                 tt     1.80     25.0  sky130_fd_sc_hd__tt_025C_1v80.lib
 tt_100C_1v80                 tt     1.80    100.0  sky130_fd_sc_hd__tt_100C_1v80.lib
-18 shipped corners of sky130_fd_sc_hd in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd
+16 shipped corners of sky130_fd_sc_hd in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd
 ```
+
+The kit ships ff_n40C_1v95 and ss_n40C_1v60 a second time as _ccsnoise files. Each corner is listed once, from its plain file, and two files that give one corner different conditions stop the command.
 
 ## Characterising a cell
 
@@ -65,12 +67,19 @@ tt_100C_1v80                 tt     1.80    100.0  sky130_fd_sc_hd__tt_100C_1v80
 ```
 $ jetrim lib --cells clkinv_2 --corner tt_025C_1v20
 sky130_fd_sc_hd__clkinv_2 at tt_025C_1v20
-  Y = (!A)
-  A to Y: calibrated at the four corners, 4 transients in 1.2 s
-  A to Y: grid 12x10 simulated at a step of the slew over 20
-  A to Y: negative_unate sense, index 12x10, step the slew over 20, 163 points, 163 transients in 8.6 s (1.5 s in references), worst centre 0.41, simulator 0.06
-sky130_fd_sc_hd__clkinv_2: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (163 transients, 8.6 s in ngspice)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20: Y = (!A)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 0 done, 2 of 2 calibration points at the smallest load
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 1 done, 2 of 2 calibration points at the largest load
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: calibrated at the four corners, 4 transients in 1.2 s
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 2 done, 120 of 120 grid points
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: grid 12x10 simulated at a step of the slew over 20
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 3 done, 35 of 35 centre points
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 4 done, 4 of 4 reference points
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: negative_unate sense, index 12x10, step the slew over 20, 163 points, 163 transients in 8.2 s (1.5 s in references), worst centre 0.41, simulator 0.06
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (163 transients, 8.2 s in ngspice)
 ```
+
+Every line names the cell and the corner, and goes out whole and at once, so lines from several runs under `make -j` never mix within a line. A line follows each finished deck with the points done of the step's total. A deck that runs longer than 15 s also reports its points so far, about every 15 s, as `deck 2 running, 57 of 120 grid points`. With `--jobs 2` or more, each deck line names its worker folder (`deck 2 in w1 done`).
 
 By default jetrim reads each cell's netlist from build/extracted, which `make extract` writes. Run `make extract` (or `make`) once before you run `jetrim lib` yourself, because a missing netlist stops the command.
 
@@ -99,9 +108,17 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 | index/CELL/CORNER.idx | the refined index of each arc, committed, with the command that made it |
 | build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
+### Interrupting a run
+
+Ctrl-C (SIGINT) or SIGTERM, sent to jetrim alone or to its process group, stops jetrim and kills every ngspice it started, each of which runs in a process group of its own. No library, report or index is renamed into place after the signal, so make and signoff never take a half-made file as built. jetrim prints one line saying that it was interrupted and ends with the signal, which a shell shows as status 130.
+
+### Special cases
+
 At a shipped corner the command says that the kit ships it, because such a library serves only the comparison with the kit's tables. A temperature outside -40 to 125 C is reported as extrapolated on the terminal and in the Liberty header comment.
 
-`jetrim merge build/lib/CORNER/*.lib -o build/lib/jetrim_CORNER.lib` joins the cell files of one corner. The headers must agree apart from the table templates, two templates of one name must agree, and the cells are sorted by name.
+## Merging a corner
+
+`jetrim merge build/lib/CORNER/*.lib -o build/lib/jetrim_CORNER.lib` joins the cell files of one corner. The headers must agree apart from the table templates, two templates of one name must agree, and the cells are sorted by name. Every table must fill its index. A missing row, a row with too few or too many values, an empty value (`,,`) or a value that is not a number stops the merge with one line naming the file, the line and the cell.
 
 ## How the tables are made
 
@@ -109,7 +126,7 @@ The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky13
 
 A DC deck applies every input vector and writes the function of each output as a sum of products. An output between 10% and 90% of the supply stops the run. Each input that switches an output gives an arc, and every sensitising state of the other inputs is simulated. The unconditional arc holds the slowest of them at each point.
 
-The input is a linear ramp from rail to rail in slew / 0.6, the kit's own driver waveform. Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected output slew. Neither the delay nor the input ramp sets the step, because a delay near zero or a fast ramp held over a long settling window costs hundreds of thousands of steps for no accuracy. Each edge settles for its expected delay (none if negative) plus four expected output slews. That time is doubled, at most three times, until both edges lie within 1% of their rails, and a point that still has not settled stops the run with a message that names it.
+The input is a linear ramp from rail to rail, the kit's own driver waveform. Its length is the slew times the slew derate over the span of the slew thresholds, taken for each input edge from that edge's thresholds (slew / 0.6 with the kit's 20% and 80%). Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected output slew. Neither the delay nor the input ramp sets the step, because a delay near zero or a fast ramp held over a long settling window costs hundreds of thousands of steps for no accuracy. Each edge settles for its expected delay (none if negative) plus four expected output slews. That time is doubled, at most three times, until both edges lie within 1% of their rails, and a point that still has not settled stops the run with a message that names it.
 
 The expected values come from the four corners of the grid, which are simulated first. The two smallest loads run with a fixed 10 ns window, and the two largest loads are then planned from them with delay and slew scaled up by the load ratio, which overstates both.
 
@@ -129,12 +146,15 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 
 ## Tests
 
-`make unit` runs the unit tests through ctest. Five of them run ngspice and need the extracted netlists from `make extract`:
+`make unit` runs the unit tests through ctest. These run ngspice and need the extracted netlists from `make extract`:
 
 | test | what it compares |
 |---|---|
 | Simulation.HeaderAgreesWithLibStatement | one point with the direct includes against the `.lib` statement, to 0.1% |
-| Simulation.IntegratedAcCapacitanceMatchesCharge | the low-frequency AC input capacitance of clkinv_2, integrated over a DC sweep of the input, against the charge over a slow ramp and against the written capacitance, to 5% |
+| Simulation.IntegratedAcCapacitanceMatchesCharge | the rise and fall capacitance of clkinv_2 at tt_025C_1v80, each against the low-frequency AC input capacitance integrated over a DC sweep of the input to 5%, and each against the same deck at a tenth of its step to 0.5% |
+| Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
+| Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
+| Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
 | Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of clkinv_2 and clkinv_8 against the hand-written ones in tests/cases/truth |
 | Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
