@@ -218,8 +218,8 @@ public:
 
         Group group{"cell", {cell.name}, {}, {}};
         group.attributes.push_back(simple("area", cell.area));
-        group.attributes.push_back(simple("driver_waveform_fall", style_.driver_waveform_name));
-        group.attributes.push_back(simple("driver_waveform_rise", style_.driver_waveform_name));
+        group.attributes.push_back(simple("driver_waveform_fall", driver_waveform_names(style_).fall));
+        group.attributes.push_back(simple("driver_waveform_rise", driver_waveform_names(style_).rise));
 
         // Add the power and bias pins
         group.groups.push_back(pg_pin("VGND", "primary_ground", "related_bias_pin", "VNB"));
@@ -354,6 +354,14 @@ std::string template_name(const HeaderStyle& style, std::size_t rows, std::size_
     return fmt::format("{}{}_{}", style.delay_template_prefix, rows, columns);
 }
 
+DriverWaveformNames driver_waveform_names(const HeaderStyle& style) {
+    double rise_span = style.slew_upper_threshold_pct_rise - style.slew_lower_threshold_pct_rise;
+    double fall_span = style.slew_upper_threshold_pct_fall - style.slew_lower_threshold_pct_fall;
+    if (rise_span == fall_span)
+        return {style.driver_waveform_name, style.driver_waveform_name};
+    return {style.driver_waveform_name + "_rise", style.driver_waveform_name + "_fall"};
+}
+
 std::string write_library(const std::string& library_name, const HeaderStyle& style, const OperatingPoint& point,
                           const std::vector<Cell>& cells) {
     if (!plain_name(library_name))
@@ -370,8 +378,9 @@ std::string write_library(const std::string& library_name, const HeaderStyle& st
                          style.capacitive_load_value, style.capacitive_load_unit));
     if (style.delay_template_prefix.empty() || style.driver_waveform_name.empty() || style.driver_waveform_slews.empty())
         fail("the style lacks the delay template prefix or the driver waveform");
-    double swing = (style.slew_upper_threshold_pct_rise - style.slew_lower_threshold_pct_rise) / 100.0;
-    if (!(swing > 0) || !(style.slew_derate_from_library > 0))
+    double rise_swing = (style.slew_upper_threshold_pct_rise - style.slew_lower_threshold_pct_rise) / 100.0;
+    double fall_swing = (style.slew_upper_threshold_pct_fall - style.slew_lower_threshold_pct_fall) / 100.0;
+    if (!(rise_swing > 0) || !(fall_swing > 0) || !(style.slew_derate_from_library > 0))
         fail("the style's slew thresholds or derate leave no ramp");
 
     // Check the operating point
@@ -451,25 +460,32 @@ std::string write_library(const std::string& library_name, const HeaderStyle& st
 
     // The ramp crosses the slew thresholds in slew * derate, so it runs rail
     // to rail in slew * derate / (upper - lower). With the kit's 20% and 80%
-    // and derate 1.0 that is slew / 0.6.
+    // and derate 1.0 that is slew / 0.6. Edges whose thresholds differ get a
+    // waveform each.
     const char* const waveform_template = "driver_waveform_template";
     const std::vector<double> voltages = {0.0, 0.5, 1.0};
     library.groups.push_back(table_template(waveform_template, "input_net_transition", "normalized_voltage",
                                             style.driver_waveform_slews.size(), voltages.size()));
-    Group waveform{"normalized_driver_waveform", {waveform_template}, {}, {}};
-    waveform.attributes.push_back(simple("driver_waveform_name", style.driver_waveform_name));
-    waveform.attributes.push_back(complex("index_1", {number_row(style.driver_waveform_slews)}));
-    waveform.attributes.push_back(complex("index_2", {number_row(voltages)}));
-    std::vector<std::string> rows;
-    for (double slew : style.driver_waveform_slews) {
-        double full_swing = slew * style.slew_derate_from_library / swing;
-        std::vector<double> times;
-        for (double voltage : voltages)
-            times.push_back(voltage * full_swing);
-        rows.push_back(number_row(times));
+    DriverWaveformNames names = driver_waveform_names(style);
+    std::vector<std::pair<std::string, double>> waveforms{{names.rise, rise_swing}};
+    if (names.fall != names.rise)
+        waveforms.push_back({names.fall, fall_swing});
+    for (const auto& [name, swing] : waveforms) {
+        Group waveform{"normalized_driver_waveform", {waveform_template}, {}, {}};
+        waveform.attributes.push_back(simple("driver_waveform_name", name));
+        waveform.attributes.push_back(complex("index_1", {number_row(style.driver_waveform_slews)}));
+        waveform.attributes.push_back(complex("index_2", {number_row(voltages)}));
+        std::vector<std::string> rows;
+        for (double slew : style.driver_waveform_slews) {
+            double full_swing = slew * style.slew_derate_from_library / swing;
+            std::vector<double> times;
+            for (double voltage : voltages)
+                times.push_back(voltage * full_swing);
+            rows.push_back(number_row(times));
+        }
+        waveform.attributes.push_back(complex("values", rows));
+        library.groups.push_back(std::move(waveform));
     }
-    waveform.attributes.push_back(complex("values", rows));
-    library.groups.push_back(std::move(waveform));
 
     for (auto& cell : cell_groups)
         library.groups.push_back(std::move(cell));

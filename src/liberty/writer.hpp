@@ -59,6 +59,15 @@ struct Cell {
     std::vector<OutputPin> outputs;
 };
 
+// The driver waveform each input edge names: the style's own for both when
+// the rise and fall slew thresholds span the same share of the swing, else
+// NAME_rise and NAME_fall.
+struct DriverWaveformNames {
+    std::string rise;
+    std::string fall;
+};
+DriverWaveformNames driver_waveform_names(const HeaderStyle& style);
+
 // Write a library of the cells in the kit's header style at one operating
 // point. The cells are sorted by name.
 std::string write_library(const std::string& library_name, const HeaderStyle& style, const OperatingPoint& point,

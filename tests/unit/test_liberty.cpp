@@ -620,7 +620,7 @@ TEST(LibertyWriter, OutputReparsesWithOwnIndices) {
         const Group* group = cell_of(library, cell.name);
         ASSERT_NE(group, nullptr);
         EXPECT_DOUBLE_EQ(number_value(group->find("area")->values.front(), "area"), 3.75);
-        EXPECT_EQ(group->find("driver_waveform_rise")->values.front(), "ramp");
+        EXPECT_EQ(group->find("driver_waveform_rise")->values.front(), "ramp_rise");
         EXPECT_EQ(names_of(*group, "pg_pin"), (std::vector<std::string>{"VGND", "VNB", "VPB", "VPWR"}));
         auto pins = group->children("pin");
         ASSERT_EQ(pins.size(), 2u);
@@ -662,15 +662,47 @@ TEST(LibertyWriter, WritesHeaderFromStyle) {
     EXPECT_EQ(conditions.front()->find("tree_type")->values.front(), "balanced_tree");
     EXPECT_EQ(conditions.front()->find("process")->values.front(), "1");
 
-    // The ramp runs rail to rail in slew * derate / (88% - 12%)
+    // The rising ramp runs rail to rail in slew * derate / (88% - 12%), the
+    // falling one in slew * derate / (90% - 10%)
+    auto waveforms = library.children("normalized_driver_waveform");
+    ASSERT_EQ(waveforms.size(), 2u);
+    struct Edge {
+        std::string name;
+        double span;
+    };
+    for (const Edge& edge : {Edge{"ramp_rise", 0.76}, Edge{"ramp_fall", 0.8}}) {
+        const Group* waveform = nullptr;
+        for (const Group* candidate : waveforms)
+            if (candidate->find("driver_waveform_name")->values.front() == edge.name)
+                waveform = candidate;
+        ASSERT_NE(waveform, nullptr) << edge.name;
+        expect_near_all(numbers_of(*waveform, "index_1"), style.driver_waveform_slews);
+        expect_near_all(numbers_of(*waveform, "index_2"), {0, 0.5, 1});
+        const Attribute* values = waveform->find("values");
+        ASSERT_EQ(values->values.size(), 4u);
+        std::cout << edge.name << " at 1.2 ns: " << values->values.back() << "\n";
+        expect_near_all(number_list(values->values.back(), "row"), {0, 0.6 / edge.span, 1.2 / edge.span});
+    }
+
+    // Each cell names the waveform of each edge
+    const Group* cell = cell_of(library, "nokit__inv_1");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_EQ(cell->find("driver_waveform_rise")->values.front(), "ramp_rise");
+    EXPECT_EQ(cell->find("driver_waveform_fall")->values.front(), "ramp_fall");
+}
+
+TEST(LibertyWriter, EqualSlewThresholdsShareOneWaveform) {
+    HeaderStyle style = test_style();
+    style.slew_lower_threshold_pct_fall = style.slew_lower_threshold_pct_rise;
+    style.slew_upper_threshold_pct_fall = style.slew_upper_threshold_pct_rise;
+    Group library = parse(write_library("nokit_tt", style, make_point(), {make_cell("nokit__inv_1", 7, 7, 0.15)}), "written");
     auto waveforms = library.children("normalized_driver_waveform");
     ASSERT_EQ(waveforms.size(), 1u);
     EXPECT_EQ(waveforms.front()->find("driver_waveform_name")->values.front(), "ramp");
-    expect_near_all(numbers_of(*waveforms.front(), "index_1"), style.driver_waveform_slews);
-    expect_near_all(numbers_of(*waveforms.front(), "index_2"), {0, 0.5, 1});
-    const Attribute* values = waveforms.front()->find("values");
-    ASSERT_EQ(values->values.size(), 4u);
-    expect_near_all(number_list(values->values.back(), "row"), {0, 0.6 / 0.76, 1.2 / 0.76});
+    const Group* cell = cell_of(library, "nokit__inv_1");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_EQ(cell->find("driver_waveform_rise")->values.front(), "ramp");
+    EXPECT_EQ(cell->find("driver_waveform_fall")->values.front(), "ramp");
 }
 
 TEST(LibertyWriter, VoltageMapFollowsPoint) {
@@ -880,7 +912,7 @@ TEST(LibertyMerge, JoinsTemplatesAndSortsCells) {
     EXPECT_EQ(names_of(library, "cell"), (std::vector<std::string>{"nokit__inv_1", "nokit__inv_4"}));
     EXPECT_EQ(names_of(library, "lu_table_template"),
               (std::vector<std::string>{"tbl_2_7_7", "tbl_2_9_11", "driver_waveform_template"}));
-    EXPECT_EQ(library.children("normalized_driver_waveform").size(), 1u);
+    EXPECT_EQ(library.children("normalized_driver_waveform").size(), 2u);
 
     // The comment names the files without their folders
     EXPECT_NE(merged.find(" * Merged from inv_4.lib, inv_1.lib\n */\n"), std::string::npos);
