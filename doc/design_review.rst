@@ -3,7 +3,9 @@ Design review findings
 
 The table below holds each finding of the design review of the plan "jetrim
 architecture", the findings of its second round (R1 to R14), and each case of
-the reviews of the first slice that were filed as issues (S1 to S8). Each row
+the reviews of the first slice that were filed as issues (S1 to S8, and S9
+to S25 from the review of its tests, a trial with bad input and a seeded draw
+of planted faults). Each row
 gives the failing case, the severity, the fix and the test or run that covers
 it. Only clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20 are built, so a
 row whose part is not built names that part and the row in signoff/pending
@@ -460,6 +462,156 @@ that stands for it.
        ``Simulation.IntegratedAcCapacitanceMatchesCharge``. In run T1 of the
        Liberty results, clkdlybuf4s25_1 at tt_025C_0v90 wrote its
        capacitance.
+   * - S9
+     - not rated
+     - The worst of the four values of a point, the worst share of a
+       refinement midpoint over its three lines, and the least
+       max_capacitance over the arcs of an output were never tested with
+       unequal values, because the test simulator gave all four values alike.
+     - The worst value, the per-midpoint worst and the cell building are
+       functions of their own, each tested with the worst in every position.
+     - ctest ``Tables.WorstValueShareTakesTheWorstOfTheFourInEachPosition``,
+       ``Tables.CentreReportsTheWorstOfTheFourValues``,
+       ``Tables.ReferenceHalvesTheStepOnTheWorstOfTheFourValues``,
+       ``Tables.MidpointKeepsTheWorstShareOverItsLinesInBothOrders``,
+       ``Tables.ArcMidpointRanksByItsWorstLineInBothOrders`` and
+       ``LibertyCell.MaxCapacitanceIsTheLeastLastLoadInBothOrders``.
+   * - S10
+     - not rated
+     - ``interpolate_all`` and the clamped expected value had no test off
+       the grid.
+     - Tests on four tables whose corners all differ and whose ranges do not
+       overlap, off the grid in both axes, in the last interval and beyond
+       each end of each axis.
+     - ctest ``Interpolate.AllFourTablesOffGridInBothAxes``,
+       ``Interpolate.AllFourTablesInTheLastInterval`` and
+       ``Interpolate.ClampedValues*``.
+   * - S11
+     - not rated
+     - The pin capacitance check passed a halved value (its window was 2 to
+       10 fF) and compared only the mean of rise and fall, so a swapped edge
+       passed.
+     - Each edge is held to the integrated AC capacitance to 5% and to the
+       same deck at a tenth of its step to 0.5%. At that finer step rise and
+       fall of clkinv_2 at tt_025C_1v80 agree to 0.03%, because the charge
+       over a whole edge depends only on the pins' end voltages. A swap of
+       whole-edge values therefore cannot be seen by any simulation, and the
+       swap check comes with the delay-effective capacitance, whose edges
+       differ.
+     - ctest ``Simulation.IntegratedAcCapacitanceMatchesCharge``. Not built
+       yet: ``plan:liberty:delay_effective_capacitance``.
+   * - S12
+     - not rated
+     - A planted fault put the results of a second worker at the wrong
+       points, and ``make check`` stayed green because it runs one worker.
+     - The split of points over workers and their gathering are functions
+       with tests, and one worker is compared with two on the same points.
+     - ctest ``Workers.*`` and ``Simulation.TwoWorkersAgreeWithOne``.
+   * - S13
+     - not rated
+     - A written ``capacitance`` taken from the rising edge alone moved it by
+       0.2%, which no check saw.
+     - A test writes a cell with unequal rise and fall, reads the file back
+       and finds their mean.
+     - ctest ``LibertyCell.CapacitanceIsTheMeanOfRiseAndFallInBothOrders``.
+   * - S14
+     - not rated
+     - A max_capacitance taken from the slew axis was caught only by the
+       comparison with the committed sample.
+     - A test on an arc whose last slew and last load differ.
+     - ctest ``LibertyCell.MaxCapacitanceIsTheLastLoadNotTheLastSlew``.
+   * - S15
+     - not rated
+     - The load instance of the capacitance decks moved to the input node was
+       caught only by the 10 fF upper limit of the AC check, because both
+       decks share their wiring.
+     - Both decks are rendered and the load's connection read from them. Its
+       switching input must sit on the output of the cell under test, its
+       outputs on nodes of their own, and its rails and side inputs with the
+       cell's.
+     - ctest ``Wiring.CapacitanceLoadTakesTheOutputOfAnInverter`` and
+       ``Wiring.CapacitanceLoadTakesTheOutputForEachInput``. Both failed on
+       a working copy with the load's input moved to the input node.
+   * - S16
+     - not rated
+     - Side inputs held at the non-sensitising level changed nothing on the
+       inverters, which have none.
+     - The arc and capacitance decks of a two-input NAND and NOR are rendered
+       and each side source's level is read from them.
+     - ctest ``Wiring.SideSourcesHoldTheSensitisingLevel``, which failed on a
+       working copy with the side levels inverted.
+   * - S17
+     - not rated
+     - ``jetrim merge`` accepted a table row with a missing value and one with
+       an empty value, and exited 0.
+     - The Liberty reader checks every table against its index on every read
+       and names the file, the line and the cell.
+     - ctest ``LibertyTables.*``, ``LibertyMerge.FailsOnGarbledTableRows`` and
+       ``Command.MergeRow*``, ``Command.MergeEmptyValue`` and
+       ``Command.MergeValueNotNumber``.
+   * - S18
+     - not rated
+     - The corner table defaulted a missing ``process`` to tt and missing
+       ``params`` to rbb 0, a committed index of more than 12 points was
+       read, an input with no arc stopped with ``map::at``, and a failed
+       ngspice was reported by its raw wait status.
+     - Each stops with one line naming the input.
+     - ctest ``Corner.TableEntryWithoutProcessFails``,
+       ``Corner.TableEntryWithoutParamsFails``,
+       ``IndexFile.ThirteenPointsOnEitherAxisFail``,
+       ``Truth.InputThatSwitchesNoOutputFails``,
+       ``LibertyCell.InputWithoutCapacitanceFails`` and ``NgspiceStatus.*``.
+   * - S19
+     - not rated
+     - SIGINT to jetrim or its process group was ignored, and the run went
+       on and replaced the library.
+     - ngspice runs without a shell in a process group of its own. A signal
+       kills every ngspice of the run, and nothing is renamed into place
+       after it.
+     - ctest ``Interrupt.group``, ``Interrupt.process`` and
+       ``Interruption.*``.
+   * - S20
+     - not rated
+     - The ramp factor was computed in two places from the rise thresholds
+       only, and the written driver waveform too.
+     - One factor per input edge from that edge's thresholds, in the decks
+       and in the waveform, which is written once per edge when the edges'
+       thresholds differ.
+     - ctest ``Ramp.*`` and ``LibertyWriter.WritesHeaderFromStyle``.
+   * - S21
+     - not rated
+     - A second ``make`` after a full build ran every ``jetrim lib`` again.
+     - The binary is a file target built from its sources.
+     - .ci/check_make_idle, which CI runs after ``make check``.
+   * - S22
+     - not rated
+     - Progress lines were buffered in a pipe, and under ``make -j`` a result
+       line could land under another cell's heading.
+     - Every line names the cell and the corner and goes out in one write.
+       A line follows each finished deck, and a long deck reports its points
+       while it runs.
+     - ctest ``Progress.LinesNameCellAndCorner`` and ``NgspiceWatch.*``.
+   * - S23
+     - not rated
+     - ``jetrim corners`` listed ff_n40C_1v95 and ss_n40C_1v60 twice, from
+       their _ccsnoise files.
+     - Each corner is listed once, from its plain file.
+     - ctest ``KitTest.ShippedCornersListedOnce`` and ``KitCorners.*``.
+   * - S24
+     - not rated
+     - A test passed the made-up process ``xx``, and the README left out the
+       binary's place, the extraction before ``jetrim lib``, the first run's
+       index, run times and the supply sweep.
+     - Made-up names are ``nokit``, and the README covers each.
+     - ctest ``Corner.*``, and the README.
+   * - S25
+     - not rated
+     - On a fresh machine ``make`` stopped at CMake's package search, and an
+       accuracy check could stand on the list of unmet figures.
+     - ``make`` installs the missing Debian packages of .ci/packages, which
+       .ci/run uses too, and .ci/check_pending fails on an accuracy row whose
+       reason does not begin with "not built yet".
+     - ctest ``PendingList.Cases``, and .ci/run, which runs both.
 
 Results
 -------
