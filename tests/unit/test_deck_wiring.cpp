@@ -19,24 +19,10 @@ namespace {
 
 // A two-input cell with the kit's port order, under a made-up name
 CellSetup two_input_setup(const std::string& corner_name) {
-    CornerRequest request;
-    request.name = corner_name;
-    CellSetup setup;
-    setup.corner = resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
+    CellSetup setup = inverter_setup(corner_name);
     setup.cell = "nokit__nand2_1";
-    setup.header = "header.spice";
-    setup.netlist = "cell.spice";
     setup.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
     setup.inputs = {"A", "B"};
-    setup.outputs = {"Y"};
-    return setup;
-}
-
-CellSetup inverter_setup() {
-    CellSetup setup = two_input_setup("tt_025C_1v80");
-    setup.cell = "nokit__inv_1";
-    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    setup.inputs = {"A"};
     return setup;
 }
 

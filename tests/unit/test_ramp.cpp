@@ -22,19 +22,6 @@ namespace {
 
 const double slew = 100e-12;
 
-CellSetup inverter_setup() {
-    CellSetup setup;
-    setup.corner.name = "tt_025C_1v80";
-    setup.corner.vdd = 1.8;
-    setup.cell = "sky130_fd_sc_hd__clkinv_2";
-    setup.header = "header.spice";
-    setup.netlist = "cell.spice";
-    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    setup.inputs = {"A"};
-    setup.outputs = {"Y"};
-    return setup;
-}
-
 // Rise and fall slew thresholds of their own
 Thresholds thresholds_of(double lower_rise, double upper_rise, double lower_fall, double upper_fall) {
     Thresholds thresholds;

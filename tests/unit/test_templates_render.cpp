@@ -21,20 +21,6 @@ using namespace jetrim;
 
 namespace {
 
-CellSetup inverter_setup(const std::string& corner_name) {
-    CornerRequest request;
-    request.name = corner_name;
-    CellSetup setup;
-    setup.corner = resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
-    setup.cell = "sky130_fd_sc_hd__clkinv_2";
-    setup.header = "header.spice";
-    setup.netlist = "cell.spice";
-    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    setup.inputs = {"A"};
-    setup.outputs = {"Y"};
-    return setup;
-}
-
 // Expect every measure time inside the transient, the last one step before the stop
 void expect_measures_inside(const std::string& deck, const std::string& name) {
     static const std::regex tran(R"(^tran (\S+) (\S+) )");
