@@ -283,6 +283,15 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
         print_line(fmt::format("{}: grid {}x{} simulated at a step of the slew over {}", heading, index_1.size(),
                                index_2.size(), divisor));
 
+        // Grow the index and simulate its new grid points
+        auto grow = [&](const std::vector<double>& insert_1, const std::vector<double>& insert_2) {
+            index_1 = insert_points(index_1, insert_1);
+            index_2 = insert_points(index_2, insert_2);
+            progress.step = "new grid points";
+            store.measure(grid_keys(index_1, index_2), tables);
+            tables = store.tables(index_1, index_2);
+        };
+
         // Refine by midpoints along three lines of the other axis
         while (refine) {
             progress.step = "midpoints";
@@ -291,11 +300,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
             auto insert_2 = choose_insertions(index_2.size(), candidates_2);
             if (insert_1.empty() && insert_2.empty())
                 break;
-            index_1 = insert_points(index_1, insert_1);
-            index_2 = insert_points(index_2, insert_2);
-            progress.step = "new grid points";
-            store.measure(grid_keys(index_1, index_2), tables);
-            tables = store.tables(index_1, index_2);
+            grow(insert_1, insert_2);
             print_line(fmt::format("{}: refined to {}x{}", heading, index_1.size(), index_2.size()));
         }
 
@@ -331,11 +336,7 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
                                           result.worst_centre.value, max_axis_points, result.worst_centre.label);
                 break;
             }
-            index_1 = insert_points(index_1, insert_1);
-            index_2 = insert_points(index_2, insert_2);
-            progress.step = "new grid points";
-            store.measure(grid_keys(index_1, index_2), tables);
-            tables = store.tables(index_1, index_2);
+            grow(insert_1, insert_2);
             print_line(fmt::format("{}: centre {:.2f} of the bound, split to {}x{}", heading, result.worst_centre.value,
                                    index_1.size(), index_2.size()));
         }
