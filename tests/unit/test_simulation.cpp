@@ -13,6 +13,7 @@
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 
+#include "hand_truth.hpp"
 #include "inverter_arc.hpp"
 
 #include <algorithm>
@@ -41,33 +42,6 @@ std::string netlist_of(const std::string& name) {
     if (!fs::exists(path))
         throw std::runtime_error(path + " is missing; run make extract");
     return path;
-}
-
-// Read a hand-written truth table: a header of pin names, then rows of levels
-TruthTable read_hand_table(const std::string& path, std::size_t inputs) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error(path + " not found");
-    TruthTable table;
-    std::string line;
-    while (std::getline(input, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::istringstream fields(line);
-        std::string word;
-        if (table.inputs.empty() && table.outputs.empty()) {
-            std::size_t count = 0;
-            while (fields >> word)
-                (count++ < inputs ? table.inputs : table.outputs).push_back(word);
-            continue;
-        }
-        std::vector<int> row;
-        int level;
-        while (fields >> level)
-            row.push_back(level);
-        table.levels.push_back(std::vector<int>(row.begin() + inputs, row.end()));
-    }
-    return table;
 }
 
 }  // namespace
@@ -102,71 +76,80 @@ TEST(Simulation, HeaderAgreesWithLibStatement) {
 }
 
 TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
+    // Take an inverter and a two-stage buffer, whose input sees the first
+    // stage only
     Kit kit(Kit::default_root());
     Corner corner = table_corner("tt_025C_1v80");
-    CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", "test_capacitance", 1);
-    ArcSpec arc = inverter_arc();
+    ArcSpec buffer_arc = inverter_arc();
+    buffer_arc.output = "X";
+    buffer_arc.timing_sense = "positive_unate";
+    buffer_arc.states.front().positive = true;
+    for (const auto& [name, arc] : std::vector<std::pair<std::string, ArcSpec>>{{cell, inverter_arc()},
+                                                                              {"sky130_fd_sc_hd__clkbuf_4", buffer_arc}}) {
+        std::cout << name << "\n";
+        CellSetup setup = make_setup(kit, corner, name, netlist_of(name), "", "test_capacitance", 1);
 
-    // Plant an earlier run's ramp charge, ten times too large
-    RunFolder folder(setup.command, corner.name, cell, 0);
-    std::ofstream(folder.file("ramp.txt")) << "point 0 charge_ramp=-1e-13\n";
-    std::ofstream(folder.file("stale.sp")) << "* earlier deck\n";
+        // Plant an earlier run's ramp charge, ten times too large
+        RunFolder folder(setup.command, corner.name, name, 0);
+        std::ofstream(folder.file("ramp.txt")) << "point 0 charge_ramp=-1e-13\n";
+        std::ofstream(folder.file("stale.sp")) << "* earlier deck\n";
 
-    CapacitanceCheck check = check_capacitance(setup, arc);
+        CapacitanceCheck check = check_capacitance(setup, arc);
 
-    // Check that the folder holds this run's files and one ramp line
-    std::set<std::string> names;
-    for (const auto& entry : fs::directory_iterator(folder.path()))
-        names.insert(entry.path().filename().string());
-    std::string ramp = read_text(folder.file("ramp.txt"));
-    std::cout << "after the AC run:";
-    for (const auto& name : names)
-        std::cout << " " << name;
-    std::cout << "\nramp.txt: " << ramp;
-    EXPECT_EQ(names, (std::set<std::string>{".spiceinit", "capacitance_ac_A.sp", "capacitance_ac_A.log", "results.txt",
-                                            "ramp.txt"}));
-    EXPECT_EQ(std::count(ramp.begin(), ramp.end(), '\n'), 1) << ramp;
-    EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
-    EXPECT_TRUE(fs::exists(setup.header));
+        // Check that the folder holds this run's files and one ramp line
+        std::set<std::string> names;
+        for (const auto& entry : fs::directory_iterator(folder.path()))
+            names.insert(entry.path().filename().string());
+        std::string ramp = read_text(folder.file("ramp.txt"));
+        std::cout << "after the AC run:";
+        for (const auto& file : names)
+            std::cout << " " << file;
+        std::cout << "\nramp.txt: " << ramp;
+        EXPECT_EQ(names, (std::set<std::string>{".spiceinit", "capacitance_ac_A.sp", "capacitance_ac_A.log",
+                                                "results.txt", "ramp.txt"}));
+        EXPECT_EQ(std::count(ramp.begin(), ramp.end(), '\n'), 1) << ramp;
+        EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
+        EXPECT_TRUE(fs::exists(setup.header));
 
-    PinCapacitance edge = measure_capacitance(setup, arc, ramp_factors(Thresholds{}), 1e-9);
-    std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
-              << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
+        PinCapacitance edge = measure_capacitance(setup, arc, ramp_factors(Thresholds{}), 1e-9);
+        std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
+                  << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
 
-    // Hold the integral to the slow ramp, and each edge to the integral, to 5%
-    EXPECT_NEAR(check.integrated_ac, check.slow_ramp, 0.05 * check.slow_ramp);
-    EXPECT_NEAR(edge.rise, check.integrated_ac, 0.05 * check.integrated_ac);
-    EXPECT_NEAR(edge.fall, check.integrated_ac, 0.05 * check.integrated_ac);
+        // Hold the integral to the slow ramp, and each edge to the integral, to 5%
+        EXPECT_NEAR(check.integrated_ac, check.slow_ramp, 0.05 * check.slow_ramp) << name;
+        EXPECT_NEAR(edge.rise, check.integrated_ac, 0.05 * check.integrated_ac) << name;
+        EXPECT_NEAR(edge.fall, check.integrated_ac, 0.05 * check.integrated_ac) << name;
 
-    // Rerun the same deck at a tenth of its step in another worker's folder
-    auto values = capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9);
-    values["step"] = spice_number(std::stod(values["step"]) / 10);
-    RunFolder fine_folder(setup.command, corner.name, cell, 1);
-    std::string fine_deck = fine_folder.write_deck("capacitance_fine.sp", render_deck("capacitance.sp", values));
-    run_ngspice(fine_folder, "capacitance_fine.sp");
-    auto lines = parse_results(read_text(fine_folder.file("results.txt")), fine_deck,
-                               {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
-    PinCapacitance fine = edge_capacitance(lines.front(), corner.vdd, arc.states.front().positive, fine_deck);
-    std::cout << "at a tenth of the step: rise " << fine.rise * 1e15 << " fF, fall " << fine.fall * 1e15
-              << " fF, apart by " << std::fabs(fine.rise - fine.fall) / fine.rise * 100 << "%\n";
+        // Rerun the same deck at a tenth of its step in another worker's folder
+        auto values = capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9);
+        values["step"] = spice_number(std::stod(values["step"]) / 10);
+        RunFolder fine_folder(setup.command, corner.name, name, 1);
+        std::string fine_deck = fine_folder.write_deck("capacitance_fine.sp", render_deck("capacitance.sp", values));
+        run_ngspice(fine_folder, "capacitance_fine.sp");
+        auto lines = parse_results(read_text(fine_folder.file("results.txt")), fine_deck,
+                                   {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
+        PinCapacitance fine = edge_capacitance(lines.front(), corner.vdd, arc.states.front().positive, fine_deck);
+        std::cout << "at a tenth of the step: rise " << fine.rise * 1e15 << " fF, fall " << fine.fall * 1e15
+                  << " fF, apart by " << std::fabs(fine.rise - fine.fall) / fine.rise * 100 << "%\n";
 
-    // Hold each edge to its finer run, to 0.5%
-    EXPECT_NEAR(edge.rise, fine.rise, 0.005 * fine.rise);
-    EXPECT_NEAR(edge.fall, fine.fall, 0.005 * fine.fall);
+        // Hold each edge to its finer run, to 0.5%
+        EXPECT_NEAR(edge.rise, fine.rise, 0.005 * fine.rise) << name;
+        EXPECT_NEAR(edge.fall, fine.fall, 0.005 * fine.fall) << name;
 
-    // Whole-edge charge depends only on the end voltages of the pins, so the
-    // two edges must agree, and swapped edges cannot be told apart
-    EXPECT_NEAR(fine.rise, fine.fall, 0.001 * fine.rise);
+        // Whole-edge charge depends only on the end voltages of the pins, so the
+        // two edges must agree, and swapped edges cannot be told apart
+        EXPECT_NEAR(fine.rise, fine.fall, 0.001 * fine.rise) << name;
+    }
 }
 
 TEST(Simulation, TruthTablesMatchHandWrittenOnes) {
     Kit kit(Kit::default_root());
     Corner corner = table_corner("tt_025C_1v20");
-    for (const std::string name : {"clkinv_2", "clkinv_8"}) {
+    for (const std::string name : {"clkinv_2", "clkinv_8", "clkbuf_4", "clkdlybuf4s25_1", "inv_6", "nand2_4"}) {
         std::string full = kit.full_cell_name(name);
         CellSetup setup = make_setup(kit, corner, full, netlist_of(full), "", "test_truth", 1);
         TruthTable simulated = simulate_truth_table(setup);
-        TruthTable hand = read_hand_table("tests/cases/truth/" + name + ".txt", 1);
+        TruthTable hand = read_hand_table(name);
         std::cout << name << ": " << liberty_function(simulated, 0) << "\n";
         EXPECT_EQ(simulated.inputs, hand.inputs) << name;
         EXPECT_EQ(simulated.outputs, hand.outputs) << name;

@@ -5,6 +5,7 @@
 #include "kit/error.hpp"
 
 #include "expect_error.hpp"
+#include "hand_truth.hpp"
 
 #include <gtest/gtest.h>
 
@@ -90,35 +91,6 @@ const ArcSpec* find_arc(const std::vector<ArcSpec>& arcs, const std::string& inp
         if (arc.input == input)
             return &arc;
     return nullptr;
-}
-
-// Read a hand-written table: a header of pin names, then one row per vector
-TruthTable read_case(const std::string& name) {
-    std::ifstream input(std::string(JETRIM_SOURCE_DIR) + "/tests/cases/truth/" + name);
-    EXPECT_TRUE(input) << name;
-    TruthTable table;
-    std::string line;
-    std::vector<std::string> pins;
-    while (std::getline(input, line)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::istringstream fields(line);
-        if (pins.empty()) {
-            std::string pin;
-            while (fields >> pin)
-                pins.push_back(pin);
-            table.inputs.assign(pins.begin(), pins.end() - 1);
-            table.outputs = {pins.back()};
-            continue;
-        }
-        std::vector<int> levels;
-        int level = 0;
-        while (fields >> level)
-            levels.push_back(level);
-        EXPECT_EQ(levels.size(), pins.size()) << line;
-        table.levels.push_back({levels.back()});
-    }
-    return table;
 }
 
 }  // namespace
@@ -227,13 +199,34 @@ TEST(Truth, ConstantOutputHasNoArc) {
     EXPECT_EQ(liberty_function(low, 0), "0");
 }
 
-TEST(Truth, HandWrittenClockInvertersAreInverters) {
-    for (const std::string name : {"clkinv_2.txt", "clkinv_8.txt"}) {
-        TruthTable table = read_case(name);
-        EXPECT_EQ(table.inputs, std::vector<std::string>{"A"}) << name;
-        ASSERT_EQ(table.levels.size(), 2u) << name;
-        EXPECT_EQ(liberty_function(table, 0), "(!A)") << name;
+TEST(Truth, HandWrittenTablesGiveTheCellsFunctions) {
+    struct Case {
+        std::string cell;
+        std::vector<std::string> inputs;
+        std::string function;
+    };
+    for (const Case& item : {Case{"clkinv_2", {"A"}, "(!A)"}, Case{"clkinv_8", {"A"}, "(!A)"},
+                             Case{"inv_6", {"A"}, "(!A)"}, Case{"clkbuf_4", {"A"}, "(A)"},
+                             Case{"clkdlybuf4s25_1", {"A"}, "(A)"}, Case{"nand2_4", {"A", "B"}, "(!A) | (!B)"}}) {
+        TruthTable table = read_hand_table(item.cell);
+        std::string function = liberty_function(table, 0);
+        std::cout << item.cell << ": " << function << "\n";
+        EXPECT_EQ(table.inputs, item.inputs) << item.cell;
+        EXPECT_EQ(function, item.function) << item.cell;
+        expect_equivalent(table, function);
     }
+
+    // Check the NAND row by row
+    TruthTable nand = read_hand_table("nand2_4");
+    EXPECT_EQ(nand.levels, (std::vector<std::vector<int>>{{1}, {1}, {1}, {0}}));
+}
+
+TEST(Truth, HandTableOutOfOrderFails) {
+    EXPECT_THROW(read_hand_table("swapped_rows"), std::runtime_error);
+    EXPECT_THROW(read_hand_table("short_row"), std::runtime_error);
+    EXPECT_THROW(read_hand_table("missing_row"), std::runtime_error);
+    EXPECT_THROW(read_hand_table("nocell_1"), std::runtime_error);
+    std::cout << "rows out of order, a short row, a missing row and a missing file each fail\n";
 }
 
 TEST(Truth, LevelBetweenRailsFails) {

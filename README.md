@@ -151,10 +151,10 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 | test | what it compares |
 |---|---|
 | Simulation.HeaderAgreesWithLibStatement | one point with the direct includes against the `.lib` statement, to 0.1% |
-| Simulation.IntegratedAcCapacitanceMatchesCharge | the rise and fall capacitance of clkinv_2 at tt_025C_1v80, each against the low-frequency AC input capacitance integrated over a DC sweep of the input to 5%, and each against the same deck at a tenth of its step to 0.5% |
+| Simulation.IntegratedAcCapacitanceMatchesCharge | the rise and fall capacitance of clkinv_2 and of the two-stage clkbuf_4 at tt_025C_1v80, each against the low-frequency AC input capacitance integrated over a DC sweep of the input to 5%, and each against the same deck at a tenth of its step to 0.5% |
 | Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
 | Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
 | Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
-| Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of clkinv_2 and clkinv_8 against the hand-written ones in tests/cases/truth |
+| Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of the six cells against the hand-written ones in tests/cases/truth, whose rows must come in the simulator's vector order |
 | Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
