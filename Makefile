@@ -14,7 +14,7 @@ DECKS := $(wildcard decks/*.sp)
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 
-.PHONY: all binary packages extract libs check unit signoff clean
+.PHONY: all binary packages extract libs map check unit signoff clean
 .SECONDEXPANSION:
 
 all: libs
@@ -69,6 +69,12 @@ build/lib/jetrim_%.lib: $(JETRIM) $$(foreach cell,$$(CELLS),build/lib/$$*/$$(PRE
 
 libs: $(CORNER_LIBS)
 
+# Map the comparator onto each corner's library and prove it equal to its RTL
+map: $(CORNER_LIBS)
+	@for corner in $(CORNERS); do \
+		yosys/map.sh build/lib/jetrim_$$corner.lib build/map/$$corner || exit 1; \
+	done
+
 # Build the unit tests too, then run them
 unit: binary
 	cmake --build build/cmake -j 2
@@ -82,6 +88,7 @@ signoff: libs
 check: binary extract
 	$(MAKE) unit
 	$(MAKE) libs
+	$(MAKE) map
 	$(MAKE) signoff
 
 clean:

@@ -12,7 +12,7 @@ You need these tools on PATH:
 |---|---|
 | ngspice | every simulation |
 | OpenSTA (`sta`) | reading the written Liberty, in a unit test and in sign-off |
-| Yosys | reading the written Liberty in sign-off |
+| Yosys, with its ABC | reading the written Liberty in sign-off, and the mapping check |
 | `signoff` | extracting the cell netlists, and the project's sign-off |
 
 The process kit is read from `$PDK_ROOT/sky130A`.
@@ -26,7 +26,8 @@ These commands cover normal use:
 | `make` | builds jetrim, extracts the cells with `signoff extract`, characterises the CI slice and merges one library per corner |
 | `make extract` | extracts the six cells of the library into build/extracted |
 | `make unit` | builds and runs the unit tests |
-| `make check` | runs the unit tests, `make`, and both signoff configurations |
+| `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
+| `make check` | runs the unit tests, `make`, the mapping check and both signoff configurations |
 
 `make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
 
@@ -137,6 +138,24 @@ At each of the four corners of the grid, a reference run with a tenth of the pro
 Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error. When every arc of an output is left out, the whole cell leaves the library. The command then writes no CELL.lib, removes one left by an earlier run, and fails until the cell stands in signoff/pending under `jetrim:liberty:CELL/CORNER/present` with its measured error, in place of its arc rows.
 
 Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
+
+## Mapping check
+
+`make map` checks that Yosys maps a design onto each built corner's library and that the mapped netlist does what the design says. For each corner in CORNERS, yosys/map.sh maps tests/cases/map/comparator.v, a four-bit magnitude comparator, onto build/lib/jetrim_CORNER.lib with `abc -liberty`. The netlist must hold the comparator module and the library's cells only, with no Yosys internal cell and no other module. Yosys then reads the library again with each cell's function as logic, builds a miter of the netlist and the RTL, and `sat` proves that no input vector sets it. Every output of the netlist therefore equals the RTL's for every input.
+
+The proof holds for the functions that the library states. It says nothing of timing, nor whether a function matches the cell's transistors. A wrong function passes the mapping check, because ABC maps onto the function as written. To prove a netlist that you mapped before under another library, run `yosys/map.sh --netlist NETLIST LIBRARY OUT`.
+
+| result | holds |
+|---|---|
+| build/map/CORNER/mapped.v | the mapped netlist |
+| build/map/CORNER/map.log | Yosys's log of the mapping |
+| build/map/CORNER/prove.log | Yosys's log of the cell check and the proof, with any counterexample |
+| build/map/CORNER/cells.json | the netlist's cell counts and area from Yosys's `stat` |
+| build/map/CORNER/report.txt | the cell counts and what was proved, written only when the proof succeeds |
+
+The check prints one line and stops with a non-zero status when yosys is not on PATH, when a library is missing or does not parse, when ABC refuses the library, when any other cell or module remains, when the proof finds an input vector on which the netlist and the RTL differ, and when the log holds no single proof result. ABC refuses a library of fewer than three cell classes, so each library needs an inverter, a buffer and nand2_4 for the check. With the CI slice of clkinv_2 and clkinv_8 alone, `make map` fails for this reason.
+
+The tests Map.* run the check on a committed library and on planted faults, which tests/cases/map lists with the commands that wrote the library.
 
 ## Sign-off
 
