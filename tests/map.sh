@@ -80,14 +80,38 @@ case $case_name in
         echo "passed" ;;
 
     nand_as_and)
+        # ABC maps onto nand2_4 as the AND the copy states, and the netlist
+        # proves equal under the copy's functions, so the truth tables must
+        # catch it
+        patch_copy "$library" "$scratch/and.lib" 's/function : "(!A) | (!B)";/function : "(A\&B)";/'
+        expect_failure "differs from the RTL of comparator under the hand-written truth tables" \
+            yosys/map.sh "$scratch/and.lib" "$scratch/out"
+        grep "proved" "$scratch/stdout"
+        sed -n '/Signal Name/,/trigger/p' "$scratch/out/prove_truth.log" ;;
+
+    netlist_against_and)
         # The netlist mapped onto the good library, proved with nand2_4 read
-        # as an AND. ABC maps onto the functions as written, so mapping and
-        # proving both with the patched copy would pass.
+        # as an AND
         map_good
         patch_copy "$library" "$scratch/and.lib" 's/function : "(!A) | (!B)";/function : "(A\&B)";/'
-        expect_failure "differs from the RTL of comparator" \
+        expect_failure "differs from the RTL of comparator under the cell functions" \
             yosys/map.sh --netlist "$scratch/good/mapped.v" "$scratch/and.lib" "$scratch/proof"
         sed -n '/Signal Name/,/trigger/p' "$scratch/proof/prove.log" ;;
+
+    missing_truth_table)
+        sed 's/sky130_fd_sc_hd__clkbuf_4/sky130_fd_sc_hd__nokit_1/g' "$library" >"$scratch/renamed.lib"
+        echo "renamed clkbuf_4 to nokit_1 in $scratch/renamed.lib"
+        expect_failure "has no hand-written truth table" \
+            yosys/map.sh "$scratch/renamed.lib" "$scratch/out" ;;
+
+    garbled_truth_table)
+        # A hand table with two rows swapped must not become a model
+        mkdir -p "$scratch/truth"
+        cp tests/cases/truth/clkbuf_4.txt tests/cases/truth/clkinv_2.txt "$scratch/truth/"
+        cp tests/cases/truth/swapped_rows.txt "$scratch/truth/nand2_4.txt"
+        echo "copied tests/cases/truth/swapped_rows.txt to $scratch/truth/nand2_4.txt"
+        expect_failure "row 1 is not input vector 1" \
+            python3 yosys/truth_models.py "$library" "$scratch/truth" "$scratch/models.v" ;;
 
     internal_cell)
         map_good

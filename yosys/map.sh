@@ -5,7 +5,8 @@
 #        yosys/map.sh --netlist NETLIST LIBRARY OUT
 # Maps the comparator of tests/cases/map onto LIBRARY with abc -liberty,
 # checks that only the library's cells remain, and proves the netlist equal
-# to the RTL with each cell's function read from LIBRARY. With --netlist it
+# to the RTL with each cell's function read from LIBRARY, and again with each
+# cell read from its hand-written truth table. With --netlist it
 # checks and proves NETLIST instead and maps nothing. The netlist, the logs,
 # the cell counts and report.txt go to OUT. Any failure prints one line and
 # exits non-zero, and report.txt is written only when the proof succeeds.
@@ -49,7 +50,7 @@ fi
 
 # Clear the results of an earlier run
 mkdir -p "$out" || fail "cannot make the folder $out"
-rm -rf "$out/tmp" "$out/map.log" "$out/prove.log" "$out/cells.json" "$out/report.txt"
+rm -rf "$out/tmp" "$out/map.log" "$out/prove.log" "$out/prove_truth.log" "$out/truth_models.v" "$out/truth_models.log" "$out/cells.json" "$out/report.txt"
 [ -n "$given_netlist" ] || rm -f "$out/mapped.v"
 
 # Yosys keeps a cache of converted libraries under TMPDIR, keyed on the path
@@ -80,19 +81,31 @@ else
     [ -s "$netlist" ] || fail "mapping $top onto $library wrote no netlist $netlist"
 fi
 
-# Check the cells and prove the netlist equal to the RTL
-echo "map: running yosys -c yosys/prove.tcl -- $library $design $top $netlist $out/cells.json"
-yosys -Q -T -c "$here/prove.tcl" -- "$library" "$design" "$top" "$netlist" "$out/cells.json" >"$out/prove.log" 2>&1
-status=$?
-if grep -q "^ERROR: Assertion failed" "$out/prove.log"; then
-    fail "the cell check of $netlist against $library failed: $(first_error "$out/prove.log")"
-elif grep -q "SAT proof finished - model found: FAIL" "$out/prove.log"; then
-    fail "$netlist differs from the RTL of $top under the cell functions in $library, counterexample in $out/prove.log"
-elif [ $status -ne 0 ]; then
-    fail "the proof of $netlist failed with status $status: $(first_error "$out/prove.log") (log in $out/prove.log)"
-elif [ "$(grep -c "SAT proof finished - no model found: SUCCESS!" "$out/prove.log")" -ne 1 ]; then
-    fail "no single proof result in $out/prove.log"
-fi
+# Check the cells and prove the netlist equal to the RTL, once with the
+# functions the library states and once with the hand-written truth tables,
+# so that a function written wrong is caught even when ABC mapped onto it
+truth=${here%/*}/tests/cases/truth
+truth=${truth#"$PWD"/}
+python3 "$here/truth_models.py" "$library" "$truth" "$out/truth_models.v" >/dev/null 2>"$out/truth_models.log" ||
+    fail "cannot write the truth-table models: $(sed 's/^truth_models: //' "$out/truth_models.log" | head -n 1)"
+prove() {
+    local models=$1 log=$2 source=$3
+    echo "map: running yosys -c yosys/prove.tcl -- $library $design $top $netlist $out/cells.json $models"
+    yosys -Q -T -c "$here/prove.tcl" -- "$library" "$design" "$top" "$netlist" "$out/cells.json" "$models" >"$log" 2>&1
+    local status=$?
+    if grep -q "^ERROR: Assertion failed" "$log"; then
+        fail "the cell check of $netlist against $library failed: $(first_error "$log")"
+    elif grep -q "SAT proof finished - model found: FAIL" "$log"; then
+        fail "$netlist differs from the RTL of $top under $source, counterexample in $log"
+    elif [ $status -ne 0 ]; then
+        fail "the proof of $netlist failed with status $status: $(first_error "$log") (log in $log)"
+    elif [ "$(grep -c "SAT proof finished - no model found: SUCCESS!" "$log")" -ne 1 ]; then
+        fail "no single proof result in $log"
+    fi
+    echo "map: proved $netlist equal to the RTL of $top under $source"
+}
+prove "$library" "$out/prove.log" "the cell functions in $library"
+prove "$out/truth_models.v" "$out/prove_truth.log" "the hand-written truth tables in $truth"
 
 # Read the cell counts
 counts=$(python3 - "$out/cells.json" "$top" <<'EOF'
@@ -131,11 +144,11 @@ library_name=$(sed -n 's/^library ("\([^"]*\)").*/\1/p' "$library" | head -n 1)
     echo "The netlist holds module $top and instances of the library's cells only,"
     echo "with no Yosys internal cell and no other module."
     echo
-    echo "Proved: every output of the netlist equals the same output of the RTL"
-    echo "for every input vector, with each cell's logic read from its function in"
-    echo "the library. Yosys's sat found no input vector that sets the miter of the"
-    echo "two. The proof covers logic only. It says nothing of timing, nor whether a"
-    echo "function matches the cell's transistors."
+    echo "Proved twice: every output of the netlist equals the same output of the"
+    echo "RTL for every input vector, first with each cell's logic read from its"
+    echo "function in the library, then with each cell's logic read from its"
+    echo "hand-written truth table in $truth. Yosys's sat found no input vector"
+    echo "that sets the miter of the two in either proof. The proofs cover logic"
+    echo "only. They say nothing of timing."
 } >"$out/report.txt.tmp" && mv "$out/report.txt.tmp" "$out/report.txt" || fail "cannot write $out/report.txt"
-echo "map: proved $netlist equal to the RTL of $top for every input vector, with the cell functions of $library"
 echo "map: wrote $out/report.txt"

@@ -1,18 +1,22 @@
 # Prove a mapped netlist equal to its RTL
 #
-# Usage: yosys -c yosys/prove.tcl -- LIBRARY DESIGN TOP NETLIST CELLS
+# Usage: yosys -c yosys/prove.tcl -- LIBRARY DESIGN TOP NETLIST CELLS MODELS
 # Checks that NETLIST holds the module TOP and instances of LIBRARY's cells
 # only, writes its cell counts to CELLS as JSON, then proves it equal to TOP
-# in the Verilog DESIGN. Each cell is read with its function from LIBRARY as
-# logic, so the proof holds for the functions that the library states.
+# in the Verilog DESIGN. Each cell's logic is read from MODELS: a Liberty file
+# gives the functions that it states, a Verilog file the modules it holds.
 
-if {[llength $argv] != 5} {
-    error "prove.tcl takes LIBRARY DESIGN TOP NETLIST CELLS, not '$argv'"
+if {[llength $argv] != 6} {
+    error "prove.tcl takes LIBRARY DESIGN TOP NETLIST CELLS MODELS, not '$argv'"
 }
-lassign $argv library design top netlist cells
+lassign $argv library design top netlist cells models
 
-# Read the library's cells with their functions
-yosys read_liberty $library
+# Read the cells' logic
+if {[string match *.lib $models]} {
+    yosys read_liberty $models
+} else {
+    yosys read_verilog $models
+}
 yosys setattr -mod -set jetrim_library_cell 1 *
 
 # Read the netlist

@@ -141,19 +141,21 @@ Pin capacitance is the charge drawn from the input source over each whole input 
 
 ## Mapping check
 
-`make map` checks that Yosys maps a design onto each built corner's library and that the mapped netlist does what the design says. For each corner in CORNERS, yosys/map.sh maps tests/cases/map/comparator.v, a four-bit magnitude comparator, onto build/lib/jetrim_CORNER.lib with `abc -liberty`. The netlist must hold the comparator module and the library's cells only, with no Yosys internal cell and no other module. Yosys then reads the library again with each cell's function as logic, builds a miter of the netlist and the RTL, and `sat` proves that no input vector sets it. Every output of the netlist therefore equals the RTL's for every input.
+`make map` checks that Yosys maps a design onto each built corner's library and that the mapped netlist does what the design says. For each corner in CORNERS, yosys/map.sh maps tests/cases/map/comparator.v, a four-bit magnitude comparator, onto build/lib/jetrim_CORNER.lib with `abc -liberty`. The netlist must hold the comparator module and the library's cells only, with no Yosys internal cell and no other module. Yosys then builds a miter of the netlist and the RTL, and `sat` proves that no input vector sets it. It does this twice. The first proof reads each cell's logic from its function in the library. The second reads it from the cell's hand-written truth table in tests/cases/truth, turned into a Verilog model by yosys/truth_models.py. Every output of the netlist therefore equals the RTL's for every input, under the functions the library states and under the cells' own truth.
 
-The proof holds for the functions that the library states. It says nothing of timing, nor whether a function matches the cell's transistors. A wrong function passes the mapping check, because ABC maps onto the function as written. To prove a netlist that you mapped before under another library, run `yosys/map.sh --netlist NETLIST LIBRARY OUT`.
+The second proof catches a function written wrong. ABC maps onto the function as written, so a nand2_4 written as an AND gives a netlist that the first proof passes and the second fails. The proofs cover logic only and say nothing of timing. To prove a netlist that you mapped before under another library, run `yosys/map.sh --netlist NETLIST LIBRARY OUT`.
 
 | result | holds |
 |---|---|
 | build/map/CORNER/mapped.v | the mapped netlist |
 | build/map/CORNER/map.log | Yosys's log of the mapping |
-| build/map/CORNER/prove.log | Yosys's log of the cell check and the proof, with any counterexample |
+| build/map/CORNER/prove.log | the cell check and the proof under the library's functions, with any counterexample |
+| build/map/CORNER/truth_models.v | the cell models written from the hand-written truth tables |
+| build/map/CORNER/prove_truth.log | the cell check and the proof under those models, with any counterexample |
 | build/map/CORNER/cells.json | the netlist's cell counts and area from Yosys's `stat` |
-| build/map/CORNER/report.txt | the cell counts and what was proved, written only when the proof succeeds |
+| build/map/CORNER/report.txt | the cell counts and what was proved, written only when both proofs succeed |
 
-The check prints one line and stops with a non-zero status when yosys is not on PATH, when a library is missing or does not parse, when ABC refuses the library, when any other cell or module remains, when the proof finds an input vector on which the netlist and the RTL differ, and when the log holds no single proof result. ABC refuses a library of fewer than three cell classes, so each library needs an inverter, a buffer and nand2_4 for the check. With the CI slice of clkinv_2 and clkinv_8 alone, `make map` fails for this reason.
+The check prints one line and stops with a non-zero status when yosys is not on PATH, when a library is missing or does not parse, when a cell of the library has no hand-written truth table, when ABC refuses the library, when any other cell or module remains, when either proof finds an input vector on which the netlist and the RTL differ, and when a log holds no single proof result. ABC refuses a library of fewer than three cell classes, so each library needs an inverter, a buffer and nand2_4.
 
 The tests Map.* run the check on a committed library and on planted faults, which tests/cases/map lists with the commands that wrote the library.
 

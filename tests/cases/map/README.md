@@ -23,7 +23,10 @@ index/ held no index of nand2_4 or clkbuf_4, so each of their `jetrim lib` comma
 | test | what it runs | expected |
 |---|---|---|
 | Map.good | the check on jetrim_tt_025C_1v20.lib | passes, with clkinv_2 and nand2_4 in the netlist |
-| Map.nand_as_and | the netlist of a good run, proved with a copy of the library whose nand2_4 function is patched to `(A&B)` | fails with a counterexample |
+| Map.nand_as_and | the check on a copy of the library whose nand2_4 function is patched to `(A&B)` | maps, passes the proof under the copy's functions, and fails the proof under the truth tables with a counterexample |
+| Map.netlist_against_and | the netlist of a good run, proved with the same patched copy | fails the proof under the copy's functions |
+| Map.missing_truth_table | the check on a copy of the library with clkbuf_4 renamed nokit_1 | fails, naming the missing truth table |
+| Map.garbled_truth_table | yosys/truth_models.py on a truth folder whose nand2_4 table has two rows swapped | fails, naming the row |
 | Map.internal_cell | a copy of a good netlist with one nand2_4 replaced by Yosys's `$_NAND_` | fails the cell check |
 | Map.other_module | a copy of a good netlist with one clkinv_2 replaced by a module of the file's own | fails the cell check |
 | Map.inverters_only | the check on sky130_fd_sc_hd__clkinv_2_tt_025C_1v20.lib | fails, because ABC refuses the library |
@@ -32,4 +35,4 @@ index/ held no index of nand2_4 or clkbuf_4, so each of their `jetrim lib` comma
 | Map.missing_yosys | the check with no yosys on PATH | fails, naming yosys |
 | Map.unparsed_result | the proof with a stand-in yosys that exits 0 and prints no result | fails, finding no proof result |
 
-Map.nand_as_and proves a netlist mapped onto the good library. Had ABC mapped onto the patched copy, it would have used nand2_4 as an AND, and that netlist proves equal under the same copy.
+In Map.nand_as_and, ABC uses the patched nand2_4 as an AND, so the netlist proves equal under the copy's own functions. Only the proof under the hand-written truth tables sees the wrong function.
