@@ -5,9 +5,9 @@ LAUNCH ?=
 JOBS ?= 1
 PREFIX := sky130_fd_sc_hd__
 
-# The library's cells, and the slice that CI builds
+# The library's cells, all of which CI builds
 LIBRARY_CELLS := clkinv_2 clkinv_8 clkbuf_4 clkdlybuf4s25_1 inv_6 nand2_4
-CELLS ?= clkinv_2 clkinv_8
+CELLS ?= $(LIBRARY_CELLS)
 CORNERS ?= tt_025C_1v80 tt_025C_1v20
 
 DECKS := $(wildcard decks/*.sp)

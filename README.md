@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-This slice builds `jetrim corners`, `jetrim lib` and `jetrim merge`, and characterises clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
+jetrim builds `jetrim corners`, `jetrim lib` and `jetrim merge` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ These commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make` | builds jetrim, extracts the cells with `signoff extract`, characterises the CI slice and merges one library per corner |
+| `make` | builds jetrim, extracts the cells with `signoff extract`, characterises the six cells at the built corners and merges one library per corner |
 | `make extract` | extracts the six cells of the library into build/extracted |
 | `make unit` | builds and runs the unit tests |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
