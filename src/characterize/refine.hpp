@@ -50,4 +50,36 @@ std::vector<double> insert_points(std::vector<double> index, const std::vector<d
 // within max_axis_points. Each candidate is (midpoint, share).
 std::vector<double> choose_insertions(std::size_t axis_size, std::vector<std::pair<double, double>> candidates);
 
+// When an axis is re-spaced, an interval whose midpoint misses by less than
+// this counts as missing by this much, so that a nearly straight stretch
+// still keeps some points.
+constexpr double respace_floor = refine_limit / 10;
+
+// Re-spacing simulates a new grid, so it must be expected to lower the
+// worst miss of the axis by more than this share of the allowed error.
+constexpr double respace_gain = refine_limit / 10;
+
+// The times each axis of an arc may be re-spaced.
+constexpr int max_respaces = 2;
+
+// Re-space an axis: the same number of points and the same ends, placed so
+// that every interval is expected to miss alike. A linear interpolation
+// misses by about the square of its interval's width, so each interval's
+// share of the axis follows the square root of its midpoint's miss. misses
+// holds the worst share of each interval's midpoint. New points keep four
+// significant digits.
+std::vector<double> respace(const std::vector<double>& index, const std::vector<double>& misses);
+
+// The miss every interval is expected to have once the axis is re-spaced.
+double respaced_miss(const std::vector<double>& misses);
+
+// Say whether re-spacing is expected to lower the worst miss of the axis by
+// more than respace_gain.
+bool respace_helps(const std::vector<double>& misses);
+
+// The axis that carries a missed centre's error: the one whose midpoints on
+// the cell's edges miss more. A tie goes to the slew axis.
+enum class Axis { slew, load };
+Axis carrier_axis(double slew_miss, double load_miss);
+
 }  // namespace jetrim

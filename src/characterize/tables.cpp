@@ -146,33 +146,48 @@ ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, 
     return store.tables(ends_1, ends_2);
 }
 
-// Judge the midpoints of each axis along three lines of the other, and
-// give the worst share of each midpoint that misses by more than the
-// refinement limit, slew midpoints first
-using Candidates = std::vector<std::pair<double, double>>;
-std::pair<Candidates, Candidates> midpoint_misses(PointStore& store, const ArcTables& tables) {
-    const auto& index_1 = tables.index_1;
-    const auto& index_2 = tables.index_2;
-    std::vector<Key> keys_1, keys_2;
-    for (std::size_t i = 0; i + 1 < index_1.size(); ++i)
-        for (double load : lines_of(index_2))
-            keys_1.push_back({(index_1[i] + index_1[i + 1]) / 2, load});
-    for (std::size_t j = 0; j + 1 < index_2.size(); ++j)
-        for (double slew : lines_of(index_1))
-            keys_2.push_back({slew, (index_2[j] + index_2[j + 1]) / 2});
-    std::vector<Key> keys = keys_1;
-    keys.insert(keys.end(), keys_2.begin(), keys_2.end());
+// The midpoints of one axis along three lines of the other
+std::vector<Key> midpoint_keys(const ArcTables& tables, Axis axis) {
+    bool slew_axis = axis == Axis::slew;
+    const auto& along = slew_axis ? tables.index_1 : tables.index_2;
+    const auto& across = slew_axis ? tables.index_2 : tables.index_1;
+    std::vector<Key> keys;
+    for (std::size_t k = 0; k + 1 < along.size(); ++k)
+        for (double line : lines_of(across)) {
+            double midpoint = (along[k] + along[k + 1]) / 2;
+            keys.push_back(slew_axis ? Key{midpoint, line} : Key{line, midpoint});
+        }
+    return keys;
+}
+
+// Measure the worst share at each interval's midpoint of one axis, judged
+// along three lines of the other
+std::vector<double> interval_misses(PointStore& store, const ArcTables& tables, Axis axis) {
+    bool slew_axis = axis == Axis::slew;
+    const auto& along = slew_axis ? tables.index_1 : tables.index_2;
+    const auto& across = slew_axis ? tables.index_2 : tables.index_1;
+    auto keys = midpoint_keys(tables, axis);
     store.measure(keys, tables);
 
-    // Keep the worst share of each midpoint past the limit
-    auto worst_of = [&](const std::vector<Key>& midpoints, bool slew_axis) {
-        Candidates shares;
-        for (const auto& key : midpoints)
-            shares.push_back({slew_axis ? key.first : key.second,
-                              worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second))});
-        return worst_midpoint_shares(shares);
-    };
-    return {worst_of(keys_1, true), worst_of(keys_2, false)};
+    std::vector<double> misses(along.size() - 1, 0.0);
+    std::size_t per_interval = lines_of(across).size();
+    for (std::size_t n = 0; n < keys.size(); ++n) {
+        double share = worst_value_share(store.at(keys[n]), interpolate_all(tables, keys[n].first, keys[n].second));
+        misses[n / per_interval] = std::max(misses[n / per_interval], share);
+    }
+    return misses;
+}
+
+// Give the midpoints of an axis that miss by more than the refinement limit,
+// each with its worst share
+using Candidates = std::vector<std::pair<double, double>>;
+Candidates midpoint_misses(PointStore& store, const ArcTables& tables, Axis axis) {
+    const auto& along = axis == Axis::slew ? tables.index_1 : tables.index_2;
+    auto misses = interval_misses(store, tables, axis);
+    Candidates shares;
+    for (std::size_t k = 0; k < misses.size(); ++k)
+        shares.push_back({(along[k] + along[k + 1]) / 2, misses[k]});
+    return worst_midpoint_shares(shares);
 }
 
 std::vector<double> to_unit(const std::vector<double>& values, double scale) {
@@ -238,6 +253,7 @@ nlohmann::json arc_report(const ArcResult& arc) {
     item["worst_centre_share"] = arc.worst_centre.value;
     item["worst_centre"] = arc.worst_centre.label;
     item["centres"] = arc.centres;
+    item["respaces"] = arc.respaces;
     item["worst_simulator_share"] = arc.worst_simulator.value;
     item["worst_simulator"] = arc.worst_simulator.label;
     item["simulator_shares"] = shares(arc.references);
@@ -283,28 +299,63 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
         print_line(fmt::format("{}: grid {}x{} simulated at a step of the slew over {}", heading, index_1.size(),
                                index_2.size(), divisor));
 
-        // Grow the index and simulate its new grid points
-        auto grow = [&](const std::vector<double>& insert_1, const std::vector<double>& insert_2) {
-            index_1 = insert_points(index_1, insert_1);
-            index_2 = insert_points(index_2, insert_2);
+        // Simulate the grid of a new index
+        auto use_index = [&](const std::vector<double>& new_1, const std::vector<double>& new_2) {
+            index_1 = new_1;
+            index_2 = new_2;
             progress.step = "new grid points";
             store.measure(grid_keys(index_1, index_2), tables);
             tables = store.tables(index_1, index_2);
         };
 
-        // Refine by midpoints along three lines of the other axis
-        while (refine) {
+        // Re-space an axis if that is expected to lower its worst midpoint
+        int respaces[2] = {0, 0};
+        auto respace_axis = [&](Axis axis) {
+            int& count = respaces[axis == Axis::slew ? 0 : 1];
+            if (count >= max_respaces)
+                return false;
             progress.step = "midpoints";
-            auto [candidates_1, candidates_2] = midpoint_misses(store, tables);
-            auto insert_1 = choose_insertions(index_1.size(), candidates_1);
-            auto insert_2 = choose_insertions(index_2.size(), candidates_2);
-            if (insert_1.empty() && insert_2.empty())
-                break;
-            grow(insert_1, insert_2);
-            print_line(fmt::format("{}: refined to {}x{}", heading, index_1.size(), index_2.size()));
+            auto misses = interval_misses(store, tables, axis);
+            if (!respace_helps(misses))
+                return false;
+            ++count;
+            ++result.respaces;
+            bool slew_axis = axis == Axis::slew;
+            auto spaced = respace(slew_axis ? index_1 : index_2, misses);
+            use_index(slew_axis ? spaced : index_1, slew_axis ? index_2 : spaced);
+            print_line(fmt::format("{}: {} axis re-spaced, worst midpoint {:.2f} of the bound, {:.2f} expected", heading,
+                                   slew_axis ? "slew" : "load", *std::max_element(misses.begin(), misses.end()),
+                                   respaced_miss(misses)));
+            return true;
+        };
+
+        // Refine by midpoints along three lines of the other axis
+        auto bisect = [&] {
+            for (;;) {
+                progress.step = "midpoints";
+                auto keys = midpoint_keys(tables, Axis::slew);
+                auto load_keys = midpoint_keys(tables, Axis::load);
+                keys.insert(keys.end(), load_keys.begin(), load_keys.end());
+                store.measure(keys, tables);
+                auto insert_1 = choose_insertions(index_1.size(), midpoint_misses(store, tables, Axis::slew));
+                auto insert_2 = choose_insertions(index_2.size(), midpoint_misses(store, tables, Axis::load));
+                if (insert_1.empty() && insert_2.empty())
+                    return;
+                use_index(insert_points(index_1, insert_1), insert_points(index_2, insert_2));
+                print_line(fmt::format("{}: refined to {}x{}", heading, index_1.size(), index_2.size()));
+            }
+        };
+
+        // Refine, then re-space both axes and refine again
+        if (refine) {
+            bisect();
+            bool slew_respaced = respace_axis(Axis::slew);
+            bool load_respaced = respace_axis(Axis::load);
+            if (slew_respaced || load_respaced)
+                bisect();
         }
 
-        // Sample the centres, splitting missed cells while the axes have room
+        // Sample the centres, splitting missed cells on the axis that carries the miss
         for (int pass = 0; pass < 2 * static_cast<int>(max_axis_points); ++pass) {
             auto cells = centre_cells(index_1.size() - 1, index_2.size() - 1);
             std::vector<Key> keys;
@@ -314,31 +365,64 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
             store.measure(keys, tables);
 
             std::vector<Share> shares;
-            std::vector<std::pair<double, double>> candidates_1, candidates_2;
-            for (const Key& key : keys) {
+            std::vector<std::size_t> missed;
+            for (std::size_t n = 0; n < keys.size(); ++n) {
+                const Key& key = keys[n];
                 double share = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
                 shares.push_back({"centre at " + point_label(key), share});
-                if (share > centre_limit) {
-                    candidates_1.push_back({key.first, share});
-                    candidates_2.push_back({key.second, share});
-                }
+                if (share > centre_limit)
+                    missed.push_back(n);
             }
             result.worst_centre = worst_share(shares);
             result.centres = static_cast<int>(cells.size());
             if (result.worst_centre.value <= centre_limit)
                 break;
 
+            // Measure the midpoints on the edges of each missed cell
+            std::vector<Key> edges;
+            for (std::size_t n : missed) {
+                auto [i, j] = cells[n];
+                edges.push_back({keys[n].first, index_2[j]});
+                edges.push_back({keys[n].first, index_2[j + 1]});
+                edges.push_back({index_1[i], keys[n].second});
+                edges.push_back({index_1[i + 1], keys[n].second});
+            }
+            progress.step = "cell edge midpoints";
+            store.measure(edges, tables);
+
+            // Split each missed cell on the axis that carries its miss
+            Candidates candidates_1, candidates_2;
+            for (std::size_t m = 0; m < missed.size(); ++m) {
+                double edge[4];
+                for (std::size_t e = 0; e < 4; ++e) {
+                    const Key& key = edges[4 * m + e];
+                    edge[e] = worst_value_share(store.at(key), interpolate_all(tables, key.first, key.second));
+                }
+                const Key& centre = keys[missed[m]];
+                double share = shares[missed[m]].value;
+                if (carrier_axis(std::max(edge[0], edge[1]), std::max(edge[2], edge[3])) == Axis::slew)
+                    candidates_1.push_back({centre.first, share});
+                else
+                    candidates_2.push_back({centre.second, share});
+            }
             auto insert_1 = choose_insertions(index_1.size(), candidates_1);
             auto insert_2 = choose_insertions(index_2.size(), candidates_2);
-            if (insert_1.empty() && insert_2.empty()) {
+
+            // Split the carrying axes, or re-space one that is full
+            std::string action;
+            if (!insert_1.empty() || !insert_2.empty()) {
+                use_index(insert_points(index_1, insert_1), insert_points(index_2, insert_2));
+                action = fmt::format("split to {}x{}", index_1.size(), index_2.size());
+            } else if ((!candidates_1.empty() && respace_axis(Axis::slew)) ||
+                       (!candidates_2.empty() && respace_axis(Axis::load))) {
+                action = "re-spaced";
+            } else {
                 result.left_out = true;
                 result.miss = fmt::format("{} misses by {:.2f} of the allowed error at the {}-point cap ({})", name,
                                           result.worst_centre.value, max_axis_points, result.worst_centre.label);
                 break;
             }
-            grow(insert_1, insert_2);
-            print_line(fmt::format("{}: centre {:.2f} of the bound, split to {}x{}", heading, result.worst_centre.value,
-                                   index_1.size(), index_2.size()));
+            print_line(fmt::format("{}: centre {:.2f} of the bound, {}", heading, result.worst_centre.value, action));
         }
 
         // Check the simulator's share at the four grid corners

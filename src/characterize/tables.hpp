@@ -24,6 +24,7 @@ struct ArcResult {
     std::vector<Share> references;  // the simulator's share at the four grid corners
     std::vector<Share> coarser;     // shares that made the step finer
     int centres = 0;
+    int respaces = 0;      // times an axis was re-spaced
     int points = 0;
     int transients = 0;
     double seconds = 0;
@@ -34,10 +35,12 @@ struct ArcResult {
 };
 
 // Characterise one arc from a starting index. With refine set, midpoint
-// passes grow the index first. Centres that miss split their cell while the
-// axes have room, and an arc that still misses is left out. A reference
-// that misses at a grid corner halves the step of the whole arc, and an arc
-// that still misses at the last step divisor is left out.
+// passes grow the index first, then each axis is re-spaced so that its
+// intervals miss alike, and the midpoint passes run again. A centre that
+// misses splits its cell on the axis whose edge midpoints miss more, and
+// re-spaces that axis when it is full. An arc that still misses is left out.
+// A reference that misses at a grid corner halves the step of the whole arc,
+// and an arc that still misses at the last step divisor is left out.
 ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& start, bool refine);
 
 // The figures of one arc for the cell's report.

@@ -6,6 +6,7 @@
 #include "expect_error.hpp"
 
 #include <gtest/gtest.h>
+#include <iostream>
 
 #include <algorithm>
 #include <cmath>
@@ -181,4 +182,92 @@ TEST(Refine, CentreCellsTall) {
 TEST(Refine, CentreCellsSingle) {
     EXPECT_EQ(as_set(centre_cells(1, 1)), (Cells{{0, 0}}));
     EXPECT_TRUE(centre_cells(0, 3).empty());
+}
+
+TEST(Refine, RespaceKeepsAnAxisThatMissesAlike) {
+    std::vector<double> spaced = respace({0, 1, 2, 3}, {0.4, 0.4, 0.4});
+    std::cout << "even misses: " << spaced[1] << ", " << spaced[2] << "\n";
+    EXPECT_EQ(spaced, (std::vector<double>{0, 1, 2, 3}));
+}
+
+TEST(Refine, RespaceMovesPointsTowardTheLargerMissInBothOrders) {
+    // Square roots 0.6, 0.3 and 0.3 share the axis's 1.2 in thirds of 0.4
+    std::vector<double> first = respace({0, 1, 2, 3}, {0.36, 0.09, 0.09});
+    std::vector<double> last = respace({0, 1, 2, 3}, {0.09, 0.09, 0.36});
+    std::cout << "larger miss first: " << first[1] << ", " << first[2] << "; last: " << last[1] << ", " << last[2]
+              << "\n";
+    ASSERT_EQ(first.size(), 4u);
+    ASSERT_EQ(last.size(), 4u);
+    EXPECT_NEAR(first[1], 0.6667, 1e-12);
+    EXPECT_NEAR(first[2], 1.667, 1e-12);
+    EXPECT_NEAR(last[1], 1.333, 1e-12);
+    EXPECT_NEAR(last[2], 2.333, 1e-12);
+}
+
+TEST(Refine, RespaceKeepsTheEndsAndTheCount) {
+    std::vector<double> index{0.0005, 0.0017037900, 0.0058057800, 0.0197837000, 0.0674143000, 0.2297190000, 0.7827860000};
+    std::vector<double> spaced = respace(index, {0.05, 0.41, 0.62, 0.3, 0.2, 0.1});
+    std::cout << "re-spaced:";
+    for (double value : spaced)
+        std::cout << " " << value;
+    std::cout << "\n";
+    ASSERT_EQ(spaced.size(), index.size());
+    EXPECT_EQ(spaced.front(), index.front());
+    EXPECT_EQ(spaced.back(), index.back());
+    for (std::size_t k = 1; k < spaced.size(); ++k)
+        EXPECT_GT(spaced[k], spaced[k - 1]);
+}
+
+TEST(Refine, RespaceCountsAMissUnderTheFloorAsTheFloor) {
+    // 0.049 counts as the floor of 0.05, and 0.051 counts as itself
+    std::vector<double> index{0, 1, 2, 3};
+    std::vector<double> floor = respace(index, {respace_floor, respace_floor, 0.45});
+    std::vector<double> under = respace(index, {0.049, 0.049, 0.45});
+    std::vector<double> past = respace(index, {0.051, 0.051, 0.45});
+    std::cout << "second point at the floor " << floor[1] << ", just under " << under[1] << ", just past " << past[1]
+              << "\n";
+    EXPECT_EQ(under, floor);
+    EXPECT_NE(past, floor);
+    EXPECT_NEAR(respaced_miss({0, 0, 0}), respace_floor, 1e-12);
+}
+
+TEST(Refine, RespacedMissIsTheSquareOfTheMeanRoot) {
+    EXPECT_NEAR(respaced_miss({0.36, 0.09, 0.09}), 0.16, 1e-12);
+    EXPECT_NEAR(respaced_miss({0.09, 0.09, 0.36}), 0.16, 1e-12);
+}
+
+TEST(Refine, RespaceHelpsOnlyByMoreThanItsGain) {
+    // Beside two misses of 0.16, a worst of 0.23 gains 0.048 and one of 0.2355 gains 0.052
+    for (bool first : {true, false}) {
+        auto with_worst = [&](double worst) {
+            return first ? std::vector<double>{worst, 0.16, 0.16} : std::vector<double>{0.16, 0.16, worst};
+        };
+        double under = 0.23 - respaced_miss(with_worst(0.23));
+        double past = 0.2355 - respaced_miss(with_worst(0.2355));
+        std::cout << "worst " << (first ? "first" : "last") << ": gains " << under << " and " << past << "\n";
+        EXPECT_NEAR(under, 0.048, 0.0005);
+        EXPECT_NEAR(past, 0.052, 0.0005);
+        EXPECT_FALSE(respace_helps(with_worst(0.23)));
+        EXPECT_TRUE(respace_helps(with_worst(0.2355)));
+    }
+
+    // Equal misses gain nothing, and misses all under the floor gain nothing
+    EXPECT_FALSE(respace_helps({0.4, 0.4, 0.4}));
+    EXPECT_FALSE(respace_helps({0.01, 0.02, 0.03}));
+}
+
+TEST(Refine, RespaceRefusesGarbledMisses) {
+    double nan = std::numeric_limits<double>::quiet_NaN();
+    expect_error([] { respace({0, 1, 2, 3}, {0.1, 0.2}); }, {"re-spacing", "4 points need 3 interval misses, not 2"});
+    expect_error([] { respace({0, 1, 2}, {0.1, 0.2, 0.3}); }, {"3 points need 2 interval misses, not 3"});
+    expect_error([] { respace({1}, {}); }, {"re-spacing", "at least two points, not 1"});
+    expect_error([&] { respace({0, 1, 2}, {0.1, nan}); }, {"interval 2", "not a share"});
+    expect_error([] { respace({0, 1, 2}, {-0.1, 0.2}); }, {"interval 1", "not a share"});
+    expect_error([] { respaced_miss({}); }, {"no interval"});
+}
+
+TEST(Refine, CarrierIsTheAxisThatMissesMoreInBothOrders) {
+    EXPECT_EQ(carrier_axis(0.33, 0.31), Axis::slew);
+    EXPECT_EQ(carrier_axis(0.31, 0.33), Axis::load);
+    EXPECT_EQ(carrier_axis(0.3, 0.3), Axis::slew);
 }

@@ -163,6 +163,16 @@ public:
     LineSimulator(bool slew_axis, std::vector<Bump> bumps)
         : ArcSimulator(setup_, spec_, Thresholds{}), slew_axis_(slew_axis), bumps_(std::move(bumps)) {}
 
+    // Say whether a point was simulated, in units along and across the bumped axis
+    bool simulated(double along, double across) const {
+        for (const auto& [a, b] : seen)
+            if (std::fabs(a - along) < 1e-6 && std::fabs(b - across) < 1e-6)
+                return true;
+        return false;
+    }
+
+    std::vector<std::pair<double, double>> seen;
+
     std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
         std::vector<ArcValues> values;
         for (const auto& point : points) {
@@ -174,6 +184,7 @@ public:
                 if (std::fabs(across - bump.line) < 1e-6 && std::fabs(along - bump.midpoint) < 0.5)
                     value += bump.height * std::fabs(std::sin(pi * along));
             values.push_back({value, value, value, value});
+            seen.push_back({along, across});
             ++transients_;
         }
         return values;
@@ -185,6 +196,53 @@ private:
     static inline ArcSpec spec_{};
     bool slew_axis_;
     std::vector<Bump> bumps_;
+};
+
+// A simulator whose delays follow the square of the load's distance from
+// 55 fF, -35 ps plus 2.4 ps per 10 fF unit squared, flat in slew, with 20 ps
+// transitions. From 0 to 110 fF the delays stay inside the 2 ps floor of the
+// allowed error, so an interval h units wide misses at its midpoint by 0.3 h
+// squared of the bound, and even spacing suits it best.
+class QuadraticSimulator : public ArcSimulator {
+public:
+    QuadraticSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double unit = point.load / 10e-15 - 5.5;
+            double delay = -35e-12 + 2.4e-12 * unit * unit;
+            values.push_back({delay, delay, 20e-12, 20e-12});
+            ++transients_;
+        }
+        return values;
+    }
+
+private:
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
+};
+
+// A simulator whose delays are 1 ns plus up to 200 ps of fixed pseudo-random
+// noise, so that no index and no re-spacing ever serves it.
+class NoiseSimulator : public ArcSimulator {
+public:
+    NoiseSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
+
+    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
+        std::vector<ArcValues> values;
+        for (const auto& point : points) {
+            double hash = std::sin(point.slew * 1e12 * 12.9898 + point.load * 1e15 * 78.233) * 43758.5453;
+            double delay = 1e-9 + 200e-12 * (hash - std::floor(hash));
+            values.push_back({delay, delay, 20e-12, 20e-12});
+            ++transients_;
+        }
+        return values;
+    }
+
+private:
+    static inline CellSetup setup_{};
+    static inline ArcSpec spec_{};
 };
 
 using Candidates = std::vector<std::pair<double, double>>;
@@ -217,20 +275,76 @@ std::vector<double> even_index(double first, double step, int count) {
 
 }  // namespace
 
-TEST(Tables, CentreMissSplitsBothIntervals) {
-    // Start from 4x4 points one unit apart: slews 100 ps apart, loads 10 fF apart
-    std::cout << "midpoints miss by 0.4 of the bound in each axis, so the centres miss by 0.8\n";
-    SurfaceSimulator simulator(height_for_centre(0.8));
+TEST(Tables, CentreMissSplitsTheAxisThatCarriesItInBothOrders) {
+    // Edge midpoints miss by 0.33 in one axis and 0.31 in the other, so the
+    // centres miss by about 0.64 and only the axis of 0.33 is split
+    for (bool slew_first : {true, false}) {
+        double larger = height_for_share(0.33), smaller = height_for_share(0.31);
+        SurfaceSimulator simulator(slew_first ? larger : smaller, slew_first ? smaller : larger);
+        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+
+        std::cout << (slew_first ? "slew" : "load") << " carries 0.33: index " << result.index.index_1.size() << "x"
+                  << result.index.index_2.size() << ", worst centre " << result.worst_centre.value << "\n";
+        EXPECT_FALSE(result.left_out) << result.miss;
+        EXPECT_LE(result.worst_centre.value, centre_limit);
+        EXPECT_EQ(result.index.index_1.size(), slew_first ? 7u : 4u);
+        EXPECT_EQ(result.index.index_2.size(), slew_first ? 4u : 7u);
+    }
+}
+
+TEST(Tables, CentreMissOnAFullAxisRespacesIt) {
+    // Twelve loads crowded at the small end leave 40 fF between the last two,
+    // where the centres miss by 4.8. The full load axis is re-spaced evenly.
+    QuadraticSimulator simulator;
+    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}};
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+
+    std::cout << "loads:";
+    for (double load : result.index.index_2)
+        std::cout << " " << load;
+    std::cout << "\n" << result.respaces << " re-spacing, worst centre " << result.worst_centre.value << "\n";
+    EXPECT_FALSE(result.left_out) << result.miss;
+    EXPECT_EQ(result.respaces, 1);
+    EXPECT_EQ(result.index.index_1.size(), 4u);
+    ASSERT_EQ(result.index.index_2.size(), 12u);
+    EXPECT_EQ(result.index.index_2.front(), 0);
+    EXPECT_EQ(result.index.index_2.back(), 0.11);
+    for (std::size_t k = 0; k < 12; ++k)
+        EXPECT_NEAR(result.index.index_2[k], 0.01 * k, 1e-6) << k;
+    EXPECT_LE(result.worst_centre.value, centre_limit);
+}
+
+TEST(Tables, RefinementRespacesAFullAxisBeforeTheCentres) {
+    // The same crowded axis, refined: no midpoint can join a full axis, so
+    // the axis is re-spaced at once and the centres never miss
+    QuadraticSimulator simulator;
+    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}};
+    ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
+
+    std::cout << result.respaces << " re-spacing, index " << result.index.index_1.size() << "x"
+              << result.index.index_2.size() << ", worst centre " << result.worst_centre.value << "\n";
+    EXPECT_FALSE(result.left_out) << result.miss;
+    EXPECT_EQ(result.respaces, 1);
+    ASSERT_EQ(result.index.index_2.size(), 12u);
+    for (std::size_t k = 0; k < 12; ++k)
+        EXPECT_NEAR(result.index.index_2[k], 0.01 * k, 1e-6) << k;
+    EXPECT_NEAR(result.worst_centre.value, 0.3, 1e-6);
+}
+
+TEST(Tables, RespacingStopsAtItsLimit) {
+    // Noise misses everywhere, so each axis is re-spaced as often as it may
+    // be and the arc is then left out
+    NoiseSimulator simulator;
     ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
-    std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << ", worst centre "
-              << result.worst_centre.value << "\n";
-    EXPECT_FALSE(result.left_out) << result.miss;
-    EXPECT_TRUE(result.index_changed);
-    EXPECT_LE(result.worst_centre.value, centre_limit);
-    EXPECT_GT(result.index.index_1.size(), 4u);
-    EXPECT_GT(result.index.index_2.size(), 4u);
+    std::cout << result.respaces << " re-spacings, index " << result.index.index_1.size() << "x"
+              << result.index.index_2.size() << ", " << result.transients << " transients, left out: " << result.miss
+              << "\n";
+    EXPECT_TRUE(result.left_out);
+    EXPECT_EQ(result.respaces, 2 * max_respaces);
+    EXPECT_NE(result.miss.find("cap"), std::string::npos);
 }
 
 TEST(Tables, CentreMissBelowMidpointRuleStillCaughtWithoutRefinement) {
@@ -622,7 +736,10 @@ TEST(Tables, ArcMidpointMissingOnOneLineOnlyJoins) {
 TEST(Tables, ArcMidpointRanksByItsWorstLineInBothOrders) {
     // With room for one more point, the midpoint at 1.5 must win by its worst
     // line, 0.9, over the one at 2.5 whose worst is 0.8. Keeping the first or
-    // the last line instead would pick 2.5 in one of the two orders.
+    // the last line instead would pick 2.5 in one of the two orders. The other
+    // axis holds 1 to 4 units, judged on lines 1, 3 and 4, so that only a
+    // midpoint that joins the index is simulated on line 2. The axis is
+    // re-spaced afterwards, so the join is read from the simulated points.
     struct Order {
         const char* name;
         double first_15, last_15, first_25, last_25;
@@ -634,17 +751,17 @@ TEST(Tables, ArcMidpointRanksByItsWorstLineInBothOrders) {
                                                 {1.5, 3, height_for_share(order.last_15)},
                                                 {2.5, 1, height_for_share(order.first_25)},
                                                 {2.5, 3, height_for_share(order.last_25)}});
-            ArcIndex start = slew_axis ? ArcIndex{even_index(0.1, 0.1, 11), even_index(0.01, 0.01, 3)}
-                                       : ArcIndex{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 11)};
+            ArcIndex start = slew_axis ? ArcIndex{even_index(0.1, 0.1, 11), even_index(0.01, 0.01, 4)}
+                                       : ArcIndex{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 11)};
             ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
             const auto& along = slew_axis ? result.index.index_1 : result.index.index_2;
-            double unit = slew_axis ? 0.1 : 0.01;
             std::cout << (slew_axis ? "slew" : "load") << " axis, " << order.name << ": index "
-                      << result.index.index_1.size() << "x" << result.index.index_2.size() << ", second point "
-                      << along[1] / unit << " units\n";
-            ASSERT_EQ(along.size(), max_axis_points);
-            EXPECT_NEAR(along[1], 1.5 * unit, 1e-9) << order.name;
-            EXPECT_NEAR(along[2], 2 * unit, 1e-9) << order.name;
+                      << result.index.index_1.size() << "x" << result.index.index_2.size() << ", 1.5 on line 2 "
+                      << (simulator.simulated(1.5, 2) ? "simulated" : "not simulated") << ", 2.5 on line 2 "
+                      << (simulator.simulated(2.5, 2) ? "simulated" : "not simulated") << "\n";
+            EXPECT_EQ(along.size(), max_axis_points);
+            EXPECT_TRUE(simulator.simulated(1.5, 2)) << order.name;
+            EXPECT_FALSE(simulator.simulated(2.5, 2)) << order.name;
             EXPECT_FALSE(result.left_out) << result.miss;
         }
 }

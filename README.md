@@ -130,7 +130,11 @@ The input is a linear ramp from rail to rail, the kit's own driver waveform. Its
 
 The expected values come from the four corners of the grid, which are simulated first. The two smallest loads run with a fixed 10 ns window, and the two largest loads are then planned from them with delay and slew scaled up by the load ratio, which overstates both.
 
-The index starts from the kit's own index for the cell. Refinement simulates the midpoints of each axis along the first, middle and last line of the other axis, and adds a midpoint where linear interpolation misses it by more than half the allowed error (the larger of 5% and 2 ps). An axis holds at most 12 points. The centres of the cells on both diagonals and in the last row and column are then simulated, and each must lie within 0.6 of the allowed error. A centre that misses splits both intervals of its cell while the axes have room.
+The index starts from the kit's own index for the cell. Refinement simulates the midpoints of each axis along the first, middle and last line of the other axis, and adds a midpoint where linear interpolation misses it by more than half the allowed error (the larger of 5% and 2 ps). An axis holds at most 12 points, and when it has room for fewer than the midpoints that miss, the largest misses join first.
+
+Halving intervals keeps every point of the kit's index, needed or not, and an axis can fill before its worst interval is split. Refinement therefore re-spaces each axis once the midpoints are in. A re-spaced axis keeps its number of points and its two ends, and the points between them move so that every interval is expected to miss alike. Linear interpolation misses by about the square of the interval's width, so each interval takes a share of the axis in proportion to the square root of its midpoint's miss. A miss under a twentieth of the allowed error counts as a twentieth, so that a nearly straight stretch still keeps some points. An axis is re-spaced at most twice, and only when that is expected to lower its worst miss. The midpoints are then judged again.
+
+The centres of the cells on both diagonals and in the last row and column are then simulated, and each must lie within 0.6 of the allowed error. A centre that misses is split on one axis only, the one whose midpoints on the cell's two edges miss more, because a point on the other axis hardly lowers it. When that axis is full it is re-spaced instead, and an arc whose full axis can no longer be re-spaced to a gain is left out.
 
 At each of the four corners of the grid, a reference run with a tenth of the production step must agree within 0.2 of the allowed error. Where a corner misses, the step of the whole arc is halved, at most twice, and the arc is simulated again. The index file records the arc's step as `step_divisor` (20, 40 or 80). An arc whose references still miss at a step of an eightieth of the slew is left out.
 
