@@ -5,11 +5,11 @@ The table below holds each finding of the design review of the plan "jetrim
 architecture", the findings of its second round (R1 to R14), and each case of
 the reviews of the first slice that were filed as issues (S1 to S8, and S9
 to S25 from the review of its tests, a trial with bad input and a seeded draw
-of planted faults). Each row
-gives the failing case, the severity, the fix and the test or run that covers
-it. Only clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20 are built, so a
-row whose part is not built names that part and the row in signoff/pending
-that stands for it.
+of planted faults). S26 and S27 were found while the other four cells and the
+mapping check were built. Each row gives the failing case, the severity, the
+fix and the test or run that covers it. The six cells are built at
+tt_025C_1v80 and tt_025C_1v20 only, so a row whose part is not built names
+that part and the row in signoff/pending that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -302,9 +302,9 @@ that stands for it.
        ``Pending.AnyOutputWithoutWrittenArcLeavesTheCell``,
        ``Pending.WrittenCellWithCellRowFails``,
        ``Pending.LeftOutCellWithArcRowFails`` and
-       ``LibertyWriter.RefusesOutputWithoutArcWhateverItsLoadLimit``. How
-       inv_6 itself passes belongs to the next cells' work, and inv_6 stands
-       in signoff/pending until then.
+       ``LibertyWriter.RefusesOutputWithoutArcWhateverItsLoadLimit``. inv_6
+       itself passes since S26, and in CI10 of the Liberty results it is
+       written at both built corners.
    * - R8
      - high
      - pfet_01v8_hvt at 0.9 V has its whole 10% window below its
@@ -405,13 +405,16 @@ that stands for it.
        stopped. ``jetrim lib`` then finds no interval to split, writes the
        same index and fails on every run, and an arc at 12 points loops the
        same way.
-     - A centre that misses by more than 0.6 now splits both the slew and the
-       load interval of its cell while the axis holds fewer than 12 points,
-       and the new index is written. At the cap the arc is left out of the
-       library instead of looping. The run then fails until the arc stands in
-       signoff/pending under ``arc:CELL/CORNER/INPUT-OUTPUT`` with its
-       measured error, and fails again if that row stays after the arc passes.
-     - ctest ``Refine.*``, ``Tables.CentreMissSplitsBothIntervals``,
+     - A centre that misses by more than 0.6 splits its cell on the axis
+       whose edge midpoints miss more, or re-spaces that axis when it is full
+       (S26), and the new index is written. An arc whose full axis can no
+       longer be re-spaced to a gain is left out of the library instead of
+       looping. The run then fails until the arc stands in signoff/pending
+       under ``arc:CELL/CORNER/INPUT-OUTPUT`` with its measured error, and
+       fails again if that row stays after the arc passes.
+     - ctest ``Refine.*``,
+       ``Tables.CentreMissSplitsTheAxisThatCarriesItInBothOrders``,
+       ``Tables.CentreMissOnAFullAxisRespacesIt``,
        ``Tables.CentreMissAtCapLeavesArcOut``,
        ``Tables.CentreJustPastLimitSplits`` and ``Pending.*``.
    * - S4
@@ -612,6 +615,38 @@ that stands for it.
        .ci/run uses too, and .ci/check_pending fails on an accuracy row whose
        reason does not begin with "not built yet".
      - ctest ``PendingList.Cases``, and .ci/run, which runs both.
+   * - S26
+     - not rated
+     - inv_6 at tt_025C_1v80 missed a centre by 0.66 of the allowed error with
+       12 points per axis (slew 1394 ps, load 9.3 fF). A 45 by 45 probe of its
+       tables showed the miss in cell_fall, whose 8 ps delay there takes the
+       2 ps floor as its allowed error, along the load axis (edge midpoints
+       0.57 and 0.62, slew midpoints 0.05 and 0.06). Halving intervals had
+       kept every kit point and filled the load axis before its worst
+       interval was split, and the centre rule then split the slew axis,
+       which carried almost none of the miss.
+     - After the midpoint passes, an axis may be re-spaced at most twice,
+       with its count and ends kept and each interval's width following the
+       square root of its midpoint's miss, when that is expected to lower the
+       worst miss. A missed centre splits only the axis whose edge midpoints
+       miss more, or re-spaces it when it is full.
+     - ctest ``Refine.Respace*``, ``Refine.CarrierIsTheAxisThatMissesMoreInBothOrders``,
+       ``Tables.CentreMissSplitsTheAxisThatCarriesItInBothOrders``,
+       ``Tables.CentreMissOnAFullAxisRespacesIt``,
+       ``Tables.RefinementRespacesAFullAxisBeforeTheCentres`` and
+       ``Tables.RespacingStopsAtItsLimit``. Run T2 of the Liberty results
+       refined inv_6 to 11 by 12 points, and in CI10 its worst centre is 0.55.
+   * - S27
+     - not rated
+     - A proof that reads each cell's logic from the same library that ABC
+       mapped onto passes a function written wrong. With nand2_4 written as
+       an AND, ABC uses it as an AND and the netlist proves equal under that
+       library.
+     - ``make map`` proves each netlist twice, under the library's functions
+       and under models written from the hand-written truth tables of
+       tests/cases/truth.
+     - ctest ``Map.nand_as_and``, ``Map.netlist_against_and``,
+       ``Map.missing_truth_table`` and ``Map.garbled_truth_table``.
 
 Results
 -------

@@ -1,8 +1,8 @@
 Liberty results
 ===============
 
-This page gives the measured figures of the Liberty characterisation. Two runs
-made them:
+This page gives the measured figures of the Liberty characterisation. Three
+runs made them:
 
 .. list-table::
    :header-rows: 1
@@ -10,117 +10,311 @@ made them:
    * - run
      - what ran
      - where
-   * - CI6
-     - ``.ci/run`` on a clean clone of commit 7b67f15 with an empty HOME, which
-       builds clkinv_2 and clkinv_8 at tt_025C_1v80 and tt_025C_1v20 on their
-       committed indices
+   * - CI10
+     - ``.ci/run`` on a clean clone of commit be1644f with an empty HOME, which
+       builds the six cells at tt_025C_1v80 and tt_025C_1v20 on their
+       committed indices, maps the comparator onto both libraries and runs
+       both signoff configurations
      - pinned to two cores with ``taskset -c 0,1`` on an 8-core machine
+   * - T2
+     - ``jetrim lib`` refining clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at
+       tt_025C_1v80 and tt_025C_1v20 from the kit's index with the code of
+       commit 74d50ec, which wrote the committed indices that CI10 ran on
+     - at most two runs at a time on the same machine, beside other work
    * - T1
      - ``jetrim lib`` for all six cells at all seven corners from commit
-       e85bd89, which has the same step, settling, calibration and reference
-       rules as 7b67f15. Each pair without a committed index refined from the
-       kit's index first and then ran again on its own refined index. These
-       indices were not committed.
+       e85bd89, which has the step, settling, calibration and reference rules
+       of CI10 but refined with midpoints only. Each pair without a committed
+       index refined from the kit's index first and then ran again on its own
+       refined index. These indices were not committed.
      - four runs at a time on the same machine, beside other work
 
-You can read the CI6 figures from build/lib/CORNER/CELL.json and
+You can read the CI10 figures from build/lib/CORNER/CELL.json and
 build/signoff/jetrim/report.json after ``make check``.
 
 Characterisation
 ----------------
 
-Each cell has one arc, A to Y. The transients count every ngspice transient
-of the arc: the four calibration corners, the committed grid, the centre
-sample, any settling extension and the four reference runs. The calibration
-and the references are also given apart. The maximum step of every arc is a
-twentieth of the expected output slew (step divisor 20).
+The transients count every ngspice transient of an arc: the four calibration
+corners, the committed grid, the centre sample, any settling extension and the
+four reference runs, whose seconds are also given apart. A step divisor of 40
+means that a reference missed at a twentieth of the slew when the index was
+refined, and the arc's step was halved. No point of CI10 settled late, so every
+point took one transient. The twelve cell and corner pairs of CI10 spent 313 s
+in ngspice, 162 s at tt_025C_1v80 and 151 s at tt_025C_1v20.
 
-.. list-table:: CI6, one arc per cell
+.. list-table:: CI10, one row per arc
    :header-rows: 1
 
    * - cell
      - corner
+     - arc
      - index
+     - step divisor
      - transients
      - seconds
-     - calibration, transients and seconds
      - references, seconds
      - worst centre share
+     - worst simulator share
    * - clkinv_2
      - tt_025C_1v80
+     - A to Y
      - 11 x 12
+     - 20
      - 178
      - 11.3
-     - 4 in 1.6
-     - 1.4
-     - 0.52
-   * - clkinv_2
-     - tt_025C_1v20
-     - 12 x 10
-     - 163
-     - 8.6
-     - 4 in 1.2
      - 1.5
-     - 0.41
+     - 0.52
+     - 0.04
    * - clkinv_8
      - tt_025C_1v80
+     - A to Y
      - 10 x 12
+     - 20
      - 165
-     - 23.0
-     - 4 in 1.9
-     - 4.0
+     - 27.4
+     - 5.1
      - 0.56
+     - 0.04
+   * - clkbuf_4
+     - tt_025C_1v80
+     - A to X
+     - 8 x 7
+     - 20
+     - 86
+     - 15.5
+     - 4.0
+     - 0.30
+     - 0.03
+   * - clkdlybuf4s25_1
+     - tt_025C_1v80
+     - A to X
+     - 7 x 7
+     - 40
+     - 77
+     - 29.3
+     - 11.9
+     - 0.17
+     - 0.11
+   * - inv_6
+     - tt_025C_1v80
+     - A to Y
+     - 11 x 12
+     - 20
+     - 178
+     - 24.9
+     - 3.9
+     - 0.55
+     - 0.06
+   * - nand2_4
+     - tt_025C_1v80
+     - A to Y
+     - 10 x 11
+     - 20
+     - 153
+     - 23.9
+     - 4.8
+     - 0.54
+     - 0.05
+   * - nand2_4
+     - tt_025C_1v80
+     - B to Y
+     - 11 x 11
+     - 20
+     - 165
+     - 29.2
+     - 4.6
+     - 0.44
+     - 0.06
+   * - clkinv_2
+     - tt_025C_1v20
+     - A to Y
+     - 12 x 10
+     - 20
+     - 163
+     - 11.7
+     - 1.8
+     - 0.41
+     - 0.06
    * - clkinv_8
      - tt_025C_1v20
+     - A to Y
      - 11 x 9
+     - 20
      - 140
-     - 17.3
-     - 4 in 2.1
-     - 2.6
+     - 26.8
+     - 6.1
      - 0.49
+     - 0.05
+   * - clkbuf_4
+     - tt_025C_1v20
+     - A to X
+     - 7 x 7
+     - 20
+     - 77
+     - 15.1
+     - 5.0
+     - 0.19
+     - 0.04
+   * - clkdlybuf4s25_1
+     - tt_025C_1v20
+     - A to X
+     - 7 x 7
+     - 40
+     - 77
+     - 25.1
+     - 8.7
+     - 0.10
+     - 0.10
+   * - inv_6
+     - tt_025C_1v20
+     - A to Y
+     - 10 x 10
+     - 20
+     - 139
+     - 28.9
+     - 5.8
+     - 0.45
+     - 0.03
+   * - nand2_4
+     - tt_025C_1v20
+     - A to Y
+     - 11 x 9
+     - 20
+     - 140
+     - 22.9
+     - 4.6
+     - 0.35
+     - 0.05
+   * - nand2_4
+     - tt_025C_1v20
+     - B to Y
+     - 9 x 8
+     - 20
+     - 105
+     - 20.8
+     - 5.3
+     - 0.36
+     - 0.05
 
 The centre share is the worst sampled cell centre as a share of the allowed
-error, and its limit is 0.6. The worst lies at 1288 ps slew and 44.3 fF load
-for clkinv_8 at tt_025C_1v80. No arc settled late, so every point took one
-transient.
+error, and its limit is 0.6. The worst, 0.56, lies at 1288 ps slew and 44.3 fF
+load for clkinv_8 at tt_025C_1v80. inv_6 at tt_025C_1v80, which missed at 0.66
+with 12 points per axis when refinement only halved intervals, passes at 0.55
+with 11 by 12 points placed by re-spacing (see the README's "How the tables are
+made").
 
 The simulator share compares each corner of the grid with a reference run at
-a tenth of the production step, and its limit is 0.2. The four corners are
-listed from the smallest slew and load to the largest slew and load.
+a tenth of the production step, and its limit is 0.2.
 
-.. list-table:: CI6, simulator share at the four grid corners
+.. list-table:: CI10, simulator share at the four grid corners
    :header-rows: 1
 
    * - cell
      - corner
-     - 10 ps, smallest load
-     - 10 ps, largest load
-     - 1500 ps, smallest load
-     - 1500 ps, largest load
+     - arc
+     - smallest slew, smallest load
+     - smallest slew, largest load
+     - largest slew, smallest load
+     - largest slew, largest load
    * - clkinv_2
      - tt_025C_1v80
+     - A to Y
      - 0.006
      - 0.026
      - 0.021
      - 0.037
+   * - clkinv_8
+     - tt_025C_1v80
+     - A to Y
+     - 0.005
+     - 0.024
+     - 0.018
+     - 0.042
+   * - clkbuf_4
+     - tt_025C_1v80
+     - A to X
+     - 0.028
+     - 0.029
+     - 0.021
+     - 0.022
+   * - clkdlybuf4s25_1
+     - tt_025C_1v80
+     - A to X
+     - 0.007
+     - 0.111
+     - 0.010
+     - 0.050
+   * - inv_6
+     - tt_025C_1v80
+     - A to Y
+     - 0.004
+     - 0.028
+     - 0.023
+     - 0.058
+   * - nand2_4
+     - tt_025C_1v80
+     - A to Y
+     - 0.008
+     - 0.026
+     - 0.021
+     - 0.047
+   * - nand2_4
+     - tt_025C_1v80
+     - B to Y
+     - 0.015
+     - 0.029
+     - 0.026
+     - 0.061
    * - clkinv_2
      - tt_025C_1v20
+     - A to Y
      - 0.037
      - 0.018
      - 0.020
      - 0.060
    * - clkinv_8
-     - tt_025C_1v80
-     - 0.005
-     - 0.024
-     - 0.018
-     - 0.042
-   * - clkinv_8
      - tt_025C_1v20
+     - A to Y
      - 0.028
      - 0.016
      - 0.021
      - 0.050
+   * - clkbuf_4
+     - tt_025C_1v20
+     - A to X
+     - 0.039
+     - 0.010
+     - 0.015
+     - 0.015
+   * - clkdlybuf4s25_1
+     - tt_025C_1v20
+     - A to X
+     - 0.008
+     - 0.102
+     - 0.007
+     - 0.027
+   * - inv_6
+     - tt_025C_1v20
+     - A to Y
+     - 0.010
+     - 0.019
+     - 0.016
+     - 0.026
+   * - nand2_4
+     - tt_025C_1v20
+     - A to Y
+     - 0.046
+     - 0.018
+     - 0.020
+     - 0.039
+   * - nand2_4
+     - tt_025C_1v20
+     - B to Y
+     - 0.048
+     - 0.023
+     - 0.012
+     - 0.040
 
 The reference itself is checked by the ngspice test
 ``Simulation.ReferenceStepAgreesWithAMuchFinerOne``. At tt_025C_1v80 with a
@@ -134,45 +328,111 @@ input. At tt_025C_0v90 with 1.5 ns into 395.5 fF the
 production step misses by 0.26 of the allowed error, so an arc there runs at a
 fortieth of the slew.
 
-The written pin capacitance of A, as charge over the whole edge divided by
-the supply, is:
+The written pin capacitance is the charge drawn over the whole input edge
+divided by the supply. Each input of nand2_4 is measured in its own arc, with
+the other input high.
 
-.. list-table:: CI6
+.. list-table:: CI10, written pin capacitance
    :header-rows: 1
 
    * - cell
      - corner
+     - pin
      - rise_capacitance (fF)
      - fall_capacitance (fF)
    * - clkinv_2
      - tt_025C_1v80
+     - A
      - 5.519
      - 5.507
+   * - clkinv_8
+     - tt_025C_1v80
+     - A
+     - 22.161
+     - 22.103
+   * - clkbuf_4
+     - tt_025C_1v80
+     - A
+     - 2.310
+     - 2.305
+   * - clkdlybuf4s25_1
+     - tt_025C_1v80
+     - A
+     - 2.280
+     - 2.280
+   * - inv_6
+     - tt_025C_1v80
+     - A
+     - 14.395
+     - 14.385
+   * - nand2_4
+     - tt_025C_1v80
+     - A
+     - 9.404
+     - 9.407
+   * - nand2_4
+     - tt_025C_1v80
+     - B
+     - 9.488
+     - 9.320
    * - clkinv_2
      - tt_025C_1v20
+     - A
      - 4.923
      - 4.910
    * - clkinv_8
-     - tt_025C_1v80
-     - 22.161
-     - 22.103
-   * - clkinv_8
      - tt_025C_1v20
+     - A
      - 19.774
      - 19.736
+   * - clkbuf_4
+     - tt_025C_1v20
+     - A
+     - 2.095
+     - 2.087
+   * - clkdlybuf4s25_1
+     - tt_025C_1v20
+     - A
+     - 2.065
+     - 2.065
+   * - inv_6
+     - tt_025C_1v20
+     - A
+     - 12.933
+     - 12.933
+   * - nand2_4
+     - tt_025C_1v20
+     - A
+     - 8.434
+     - 8.412
+   * - nand2_4
+     - tt_025C_1v20
+     - B
+     - 8.472
+     - 8.227
 
 Sign-off
 --------
 
-In CI6, ``signoff run signoff/jetrim.toml`` ended SIGNOFF OPEN, with every
-failed item standing in signoff/pending. Its arcs check passed all 36 items,
-and the largest of the 32 delay and slew comparisons was 0.36 of the allowed
-error (the fall slew of clkinv_2 at tt_025C_1v20 between grid points). Its
-reference check gave a kit median error of 5.56% at tt_025C_1v80 over 1008
-table entries, against the bound of 10%. The rebuilt check passed on the
-sample samples/clkinv_2_tt_025C_1v20.lib, which was copied from CI6's build.
-``signoff run signoff/benches.toml`` ended SIGNOFF OPEN with only the rows of
-benches that are not built.
+In CI10, ``signoff run signoff/jetrim.toml`` ended SIGNOFF OPEN, with every
+failed item standing in signoff/pending. Those items are the five corners
+without a library. Its arcs check passed all 126 items, 56 delays, 56 slews and
+14 pin capacitances. The largest delay or slew comparison was 0.36 of the
+allowed error (the fall slew of clkinv_2 at tt_025C_1v20 between grid points).
+Its logic check passed all 12 cells and corners. Its reference check gave a
+kit median error of 4.64% at tt_025C_1v80 over 2880 table entries of the six
+cells, against the bound of 10%, with clkinv_8 furthest at 8.28%. The rebuilt
+check passed on the sample samples/clkinv_2_tt_025C_1v20.lib, which was copied
+from an earlier build with the same index. ``signoff run signoff/benches.toml``
+ended SIGNOFF OPEN with only the rows of benches that are not built.
+
+Mapping
+-------
+
+In CI10, ``make map`` mapped the four-bit comparator of tests/cases/map onto
+both corners' libraries. Each netlist holds 43 cells, 21 clkinv_2 and 22
+nand2_4, and each was proved equal to the RTL under the cell functions of the
+library and under the hand-written truth tables.
 
 Six cells at seven corners
 --------------------------
@@ -322,10 +582,18 @@ times as much as tt_025C_1v80 in all.
 Budget
 ------
 
-In CI6, ``make check`` took 301 s on two cores, including the build of the
-binary and the unit tests. In the first slice's run (commit ea370b5) the four
-arcs took 26.7 to 97.4 s each with two reference runs at a 0.1 ps step. They
-now take 8.6 to 23.0 s, and the four references take 12 to 17% of an arc.
+In CI10, ``make check`` took 603 s on two cores, and the whole ``.ci/run``
+10 min 2 s. That covers the build of the binary, the 394 unit tests, the six
+cells at both built corners, the mapping check and both signoff
+configurations. In the first slice's run (commit ea370b5) the clkinv_2 and
+clkinv_8 arcs took 26.7 to 97.4 s each with two reference runs at a 0.1 ps
+step. In CI10 they take 11.3 to 27.4 s, with the references at a tenth of the
+production step.
+
+At tt_025C_1v80 and tt_025C_1v20, T1 spent 142 s and 125 s in ngspice on its
+refined indices, and CI10 162 s and 151 s on the committed ones. The two runs
+differ in their indices and in the load beside them, and this page does not
+split the difference between the two.
 
 On refined indices the 42 pairs of T1 spent 1027 s in ngspice, 254 s of it in
 references. Each ``jetrim lib`` run spends about 2 s more on its truth table,
@@ -333,9 +601,13 @@ its capacitance run and the kit's Liberty, about 84 s over 42 runs. Six cells
 at seven corners on committed indices therefore project to about 19 core
 minutes, or about 10 minutes on two cores, against the plan's line of 23 core
 minutes and 12 minutes. The longest single run is nand2_4 at tt_025C_0v90, 99 s
-in ngspice. T1 ran four jobs at a time beside other work, and the CI6 arcs ran
-within 13% of their T1 times.
+in ngspice. T1 ran four jobs at a time beside other work. In CI6, a
+``.ci/run`` of commit 7b67f15 that built only clkinv_2 and clkinv_8 on two
+cores, those arcs ran within 13% of their
+T1 times.
 
 A first build of a new cell or corner refines before it writes, which cost
 1555 s in T1 for the 38 pairs without a committed index, once, before their
-indices are committed.
+indices are committed. Refinement with re-spacing costs more. In T2 the ten
+arcs of the eight new pairs took 3694 transients and 525 s to refine, from 225
+transients (clkbuf_4 at tt_025C_1v20) to 528 (inv_6 at tt_025C_1v80) per arc.

@@ -35,15 +35,16 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from two runs given in the Liberty results, sections Characterisation and Budget. CI6 ran .ci/run on two cores. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work.
+These figures come from three runs given in the Liberty results, sections Characterisation and Budget. CI10 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work.
 
 | run | work | time |
 |---|---|---|
-| CI6 | `make check` on the CI slice, with the build and the unit tests | 301 s on two cores |
-| CI6 | one cell at one corner on its committed index | 8.6 to 23.0 s in ngspice |
+| CI10 | `make check` on six cells at two corners, with the build, the unit tests, the mapping check and sign-off | 603 s on two cores |
+| CI10 | one cell at one corner on its committed index | 11.3 to 53.1 s in ngspice |
 | T1 | the longest single run, nand2_4 at tt_025C_0v90 | 99 s in ngspice |
 | T1 | six cells at seven corners on committed indices, projected | about 19 core minutes |
-| T1 | refining the 38 cell and corner pairs that had no committed index | 1555 s, once |
+| T1 | refining the 38 cell and corner pairs that had no committed index, by halving intervals only | 1555 s, once |
+| T2 | refining the eight pairs of the four newer cells, with re-spacing | 525 s, once |
 
 ## Listing the kit's corners
 
