@@ -16,32 +16,48 @@ using namespace jetrim;
 
 namespace {
 
-// A simulator that returns 1 ns plus a bump in each axis,
-// A |sin(pi x)| + B |sin(pi y)| with x in units of 100 ps and y in units of
-// 10 fF. On a grid one unit apart the nodes see 1 ns, a slew midpoint misses
-// by A, a load midpoint by B and a cell centre by A + B.
-class SurfaceSimulator : public ArcSimulator {
+// A test simulator that takes each point's values from the point alone and
+// counts one transient a point
+class PointSimulator : public ArcSimulator {
 public:
-    explicit SurfaceSimulator(double height) : SurfaceSimulator(height, height) {}
-    SurfaceSimulator(double slew_height, double load_height)
-        : ArcSimulator(setup_, spec_, Thresholds{}), slew_height_(slew_height), load_height_(load_height) {}
+    PointSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
 
     std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
         std::vector<ArcValues> values;
         for (const auto& point : points) {
-            double x = point.slew / 100e-12;
-            double y = point.load / 10e-15;
-            double value = 1e-9 + slew_height_ * std::fabs(std::sin(pi * x)) + load_height_ * std::fabs(std::sin(pi * y));
-            values.push_back({value, value, value, value});
+            values.push_back(value(point));
             ++transients_;
         }
         return values;
     }
 
-private:
+protected:
     static constexpr double pi = 3.14159265358979323846;
+    virtual ArcValues value(const ArcPoint& point) = 0;
+
+private:
     static inline CellSetup setup_{};
     static inline ArcSpec spec_{};
+};
+
+// A simulator that returns 1 ns plus a bump in each axis,
+// A |sin(pi x)| + B |sin(pi y)| with x in units of 100 ps and y in units of
+// 10 fF. On a grid one unit apart the nodes see 1 ns, a slew midpoint misses
+// by A, a load midpoint by B and a cell centre by A + B.
+class SurfaceSimulator : public PointSimulator {
+public:
+    explicit SurfaceSimulator(double height) : SurfaceSimulator(height, height) {}
+    SurfaceSimulator(double slew_height, double load_height) : slew_height_(slew_height), load_height_(load_height) {}
+
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double x = point.slew / 100e-12;
+        double y = point.load / 10e-15;
+        double value = 1e-9 + slew_height_ * std::fabs(std::sin(pi * x)) + load_height_ * std::fabs(std::sin(pi * y));
+        return {value, value, value, value};
+    }
+
+private:
     double slew_height_, load_height_;
 };
 
@@ -50,99 +66,70 @@ private:
 // a tenth of it disagree by a chosen amount. A power of 1 halves the
 // disagreement with each halving of the step, and a power of 0.25 keeps most
 // of it.
-class StepSimulator : public ArcSimulator {
+class StepSimulator : public PointSimulator {
 public:
-    StepSimulator(double gain, double power) : ArcSimulator(setup_, spec_, Thresholds{}), gain_(gain), power_(power) {}
+    StepSimulator(double gain, double power) : gain_(gain), power_(power) {}
 
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double value = 1e-9 + gain_ * 1e-12 * std::pow(point.step / 1e-12, power_);
-            values.push_back({value, value, value, value});
-            steps.push_back(point.step);
-            ++transients_;
-        }
-        return values;
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double value = 1e-9 + gain_ * 1e-12 * std::pow(point.step / 1e-12, power_);
+        steps.push_back(point.step);
+        return {value, value, value, value};
     }
 
+public:
     std::vector<double> steps;
 
 private:
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
     double gain_, power_;
 };
 
 // A simulator whose delays and slews grow in proportion to the load, and
 // which records the points it is given.
-class LoadSimulator : public ArcSimulator {
-public:
-    LoadSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
-
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double delay = 20e-12 + point.load * 1e3;
-            double slew = 10e-12 + point.load * 2e3;
-            values.push_back({delay, delay * 1.1, slew, slew * 0.9});
-            planned.push_back(point);
-            ++transients_;
-        }
-        return values;
+class LoadSimulator : public PointSimulator {
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double delay = 20e-12 + point.load * 1e3;
+        double slew = 10e-12 + point.load * 2e3;
+        planned.push_back(point);
+        return {delay, delay * 1.1, slew, slew * 0.9};
     }
 
+public:
     std::vector<ArcPoint> planned;
-
-private:
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
 };
 
 // A simulator like SurfaceSimulator with its own bump height for each of
 // the four values, in the order cell_rise, cell_fall, rise_transition,
 // fall_transition.
-class FourSurfaceSimulator : public ArcSimulator {
+class FourSurfaceSimulator : public PointSimulator {
 public:
-    explicit FourSurfaceSimulator(std::array<double, 4> heights)
-        : ArcSimulator(setup_, spec_, Thresholds{}), heights_(heights) {}
+    explicit FourSurfaceSimulator(std::array<double, 4> heights) : heights_(heights) {}
 
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double bump = std::fabs(std::sin(pi * point.slew / 100e-12)) + std::fabs(std::sin(pi * point.load / 10e-15));
-            values.push_back({1e-9 + heights_[0] * bump, 1e-9 + heights_[1] * bump, 1e-9 + heights_[2] * bump,
-                              1e-9 + heights_[3] * bump});
-            ++transients_;
-        }
-        return values;
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double bump = std::fabs(std::sin(pi * point.slew / 100e-12)) + std::fabs(std::sin(pi * point.load / 10e-15));
+        return {1e-9 + heights_[0] * bump, 1e-9 + heights_[1] * bump, 1e-9 + heights_[2] * bump,
+                1e-9 + heights_[3] * bump};
     }
 
 private:
-    static constexpr double pi = 3.14159265358979323846;
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
     std::array<double, 4> heights_;
 };
 
 // A simulator like StepSimulator with a power of 1 and its own gain for
 // each of the four values.
-class FourStepSimulator : public ArcSimulator {
+class FourStepSimulator : public PointSimulator {
 public:
-    explicit FourStepSimulator(std::array<double, 4> gains) : ArcSimulator(setup_, spec_, Thresholds{}), gains_(gains) {}
+    explicit FourStepSimulator(std::array<double, 4> gains) : gains_(gains) {}
 
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            values.push_back({1e-9 + gains_[0] * point.step, 1e-9 + gains_[1] * point.step,
-                              1e-9 + gains_[2] * point.step, 1e-9 + gains_[3] * point.step});
-            ++transients_;
-        }
-        return values;
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        return {1e-9 + gains_[0] * point.step, 1e-9 + gains_[1] * point.step, 1e-9 + gains_[2] * point.step,
+                1e-9 + gains_[3] * point.step};
     }
 
 private:
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
     std::array<double, 4> gains_;
 };
 
@@ -152,7 +139,7 @@ private:
 // u within half a unit of m, on the line at exactly its coordinate. Grid
 // points, centres and the other axis's midpoints all see 1 ns, so only the
 // bumped midpoints can join.
-class LineSimulator : public ArcSimulator {
+class LineSimulator : public PointSimulator {
 public:
     struct Bump {
         double midpoint;
@@ -160,8 +147,7 @@ public:
         double height;
     };
 
-    LineSimulator(bool slew_axis, std::vector<Bump> bumps)
-        : ArcSimulator(setup_, spec_, Thresholds{}), slew_axis_(slew_axis), bumps_(std::move(bumps)) {}
+    LineSimulator(bool slew_axis, std::vector<Bump> bumps) : slew_axis_(slew_axis), bumps_(std::move(bumps)) {}
 
     // Say whether a point was simulated, in units along and across the bumped axis
     bool simulated(double along, double across) const {
@@ -173,27 +159,20 @@ public:
 
     std::vector<std::pair<double, double>> seen;
 
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double slew = point.slew / 100e-12, load = point.load / 10e-15;
-            double along = slew_axis_ ? slew : load;
-            double across = slew_axis_ ? load : slew;
-            double value = 1e-9;
-            for (const auto& bump : bumps_)
-                if (std::fabs(across - bump.line) < 1e-6 && std::fabs(along - bump.midpoint) < 0.5)
-                    value += bump.height * std::fabs(std::sin(pi * along));
-            values.push_back({value, value, value, value});
-            seen.push_back({along, across});
-            ++transients_;
-        }
-        return values;
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double slew = point.slew / 100e-12, load = point.load / 10e-15;
+        double along = slew_axis_ ? slew : load;
+        double across = slew_axis_ ? load : slew;
+        double value = 1e-9;
+        for (const auto& bump : bumps_)
+            if (std::fabs(across - bump.line) < 1e-6 && std::fabs(along - bump.midpoint) < 0.5)
+                value += bump.height * std::fabs(std::sin(pi * along));
+        seen.push_back({along, across});
+        return {value, value, value, value};
     }
 
 private:
-    static constexpr double pi = 3.14159265358979323846;
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
     bool slew_axis_;
     std::vector<Bump> bumps_;
 };
@@ -203,46 +182,24 @@ private:
 // transitions. From 0 to 110 fF the delays stay inside the 2 ps floor of the
 // allowed error, so an interval h units wide misses at its midpoint by 0.3 h
 // squared of the bound, and even spacing suits it best.
-class QuadraticSimulator : public ArcSimulator {
-public:
-    QuadraticSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
-
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double unit = point.load / 10e-15 - 5.5;
-            double delay = -35e-12 + 2.4e-12 * unit * unit;
-            values.push_back({delay, delay, 20e-12, 20e-12});
-            ++transients_;
-        }
-        return values;
+class QuadraticSimulator : public PointSimulator {
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double unit = point.load / 10e-15 - 5.5;
+        double delay = -35e-12 + 2.4e-12 * unit * unit;
+        return {delay, delay, 20e-12, 20e-12};
     }
-
-private:
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
 };
 
 // A simulator whose delays are 1 ns plus up to 200 ps of fixed pseudo-random
 // noise, so that no index and no re-spacing ever serves it.
-class NoiseSimulator : public ArcSimulator {
-public:
-    NoiseSimulator() : ArcSimulator(setup_, spec_, Thresholds{}) {}
-
-    std::vector<ArcValues> run(const std::vector<ArcPoint>& points) override {
-        std::vector<ArcValues> values;
-        for (const auto& point : points) {
-            double hash = std::sin(point.slew * 1e12 * 12.9898 + point.load * 1e15 * 78.233) * 43758.5453;
-            double delay = 1e-9 + 200e-12 * (hash - std::floor(hash));
-            values.push_back({delay, delay, 20e-12, 20e-12});
-            ++transients_;
-        }
-        return values;
+class NoiseSimulator : public PointSimulator {
+protected:
+    ArcValues value(const ArcPoint& point) override {
+        double hash = std::sin(point.slew * 1e12 * 12.9898 + point.load * 1e15 * 78.233) * 43758.5453;
+        double delay = 1e-9 + 200e-12 * (hash - std::floor(hash));
+        return {delay, delay, 20e-12, 20e-12};
     }
-
-private:
-    static inline CellSetup setup_{};
-    static inline ArcSpec spec_{};
 };
 
 using Candidates = std::vector<std::pair<double, double>>;
