@@ -567,16 +567,24 @@ TEST(Tables, WorstValueShareCountsAMissBelowAsMuchAsAbove) {
     EXPECT_NEAR(low_last, expected, 1e-9);
 }
 
+namespace {
+
+// Run a 4 by 4 arc whose four values miss by the given shares at each centre
+ArcResult run_with_centre_shares(const std::array<double, 4>& shares) {
+    std::array<double, 4> heights{};
+    for (std::size_t k = 0; k < 4; ++k)
+        heights[k] = height_for_centre(shares[k]);
+    FourSurfaceSimulator simulator(heights);
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    return characterize_arc(simulator, inverter_arc(), start, false);
+}
+
+}  // namespace
+
 TEST(Tables, CentreReportsTheWorstOfTheFourValues) {
     // The worst value misses by 0.58 at the centres and the others by less
     for (std::size_t position = 0; position < 4; ++position) {
-        auto shares = with_worst_at(position, 0.58, {0.2, 0.45, 0.35});
-        std::array<double, 4> heights{};
-        for (std::size_t k = 0; k < 4; ++k)
-            heights[k] = height_for_centre(shares[k]);
-        FourSurfaceSimulator simulator(heights);
-        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        ArcResult result = run_with_centre_shares(with_worst_at(position, 0.58, {0.2, 0.45, 0.35}));
         std::cout << "worst centre 0.58 in " << value_names[position] << ": reported " << result.worst_centre.value
                   << " at " << result.worst_centre.label << "\n";
         EXPECT_NEAR(result.worst_centre.value, 0.58, 1e-6) << value_names[position];
@@ -587,13 +595,7 @@ TEST(Tables, CentreReportsTheWorstOfTheFourValues) {
 TEST(Tables, CentreSplitsOnTheWorstOfTheFourValues) {
     // Only the worst value misses past the 0.6 limit
     for (std::size_t position = 0; position < 4; ++position) {
-        auto shares = with_worst_at(position, 0.62, {0.45, 0.2, 0.35});
-        std::array<double, 4> heights{};
-        for (std::size_t k = 0; k < 4; ++k)
-            heights[k] = height_for_centre(shares[k]);
-        FourSurfaceSimulator simulator(heights);
-        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
-        ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
+        ArcResult result = run_with_centre_shares(with_worst_at(position, 0.62, {0.45, 0.2, 0.35}));
         std::cout << "worst centre 0.62 in " << value_names[position] << ": index " << result.index.index_1.size()
                   << "x" << result.index.index_2.size() << ", worst centre now " << result.worst_centre.value << "\n";
         EXPECT_TRUE(result.index_changed) << value_names[position];
