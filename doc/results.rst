@@ -426,6 +426,38 @@ check passed on the sample samples/clkinv_2_tt_025C_1v20.lib, which was copied
 from an earlier build with the same index. ``signoff run signoff/benches.toml``
 ended SIGNOFF OPEN with only the rows of benches that are not built.
 
+The reference check writes each compared table entry to
+build/signoff/jetrim/models/reference.tt_025C_1v80.csv, with jetrim's value
+and the kit's at the kit's own index points. The median of the relative
+difference per cell, from CI10's file, is:
+
+.. list-table:: CI10, kit median by cell at tt_025C_1v80
+   :header-rows: 1
+
+   * - cell
+     - table entries
+     - median difference from the kit (%)
+   * - clkinv_2
+     - 528
+     - 3.90
+   * - clkinv_8
+     - 480
+     - 8.28
+   * - clkbuf_4
+     - 224
+     - 5.71
+   * - clkdlybuf4s25_1
+     - 196
+     - 4.74
+   * - inv_6
+     - 528
+     - 4.64
+   * - nand2_4
+     - 924
+     - 3.84
+
+The kit ships no table at tt_025C_1v20, so no cell is compared there.
+
 Mapping
 -------
 
