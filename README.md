@@ -142,7 +142,7 @@ At each of the four corners of the grid, a reference run with a tenth of the pro
 
 Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error. When every arc of an output is left out, the whole cell leaves the library. The command then writes no CELL.lib, removes one left by an earlier run, and fails until the cell stands in signoff/pending under `jetrim:liberty:CELL/CORNER/present` with its measured error, in place of its arc rows.
 
-Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
+Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
 ## Mapping check
 
