@@ -15,28 +15,7 @@ mkdir -p "$scratch"
 
 # Run the check and expect it to fail with one line holding the pattern
 expect_failure() {
-    local pattern=$1
-    shift
-    echo "running: $*"
-    local errors status lines
-    errors=$("$@" 2>&1 >"$scratch/stdout")
-    status=$?
-    cat "$scratch/stdout"
-    printf '%s\n' "$errors"
-    if [ "$status" -eq 0 ]; then
-        echo "FAILED: the check passed, but it must fail"
-        exit 1
-    fi
-    lines=$(printf '%s\n' "$errors" | grep -c .)
-    if [ "$lines" -ne 1 ]; then
-        echo "FAILED: the check printed $lines error lines, one was expected"
-        exit 1
-    fi
-    if ! printf '%s\n' "$errors" | grep -q -F -- "$pattern"; then
-        echo "FAILED: the message lacks: $pattern"
-        exit 1
-    fi
-    echo "failed as expected with status $status"
+    sh tests/command_error.sh "$@" || exit 1
 }
 
 # Map onto the good library, which must pass
@@ -86,7 +65,11 @@ case $case_name in
         patch_copy "$library" "$scratch/and.lib" 's/function : "(!A) | (!B)";/function : "(A\&B)";/'
         expect_failure "differs from the RTL of comparator under the hand-written truth tables" \
             yosys/map.sh "$scratch/and.lib" "$scratch/out"
-        grep "proved" "$scratch/stdout"
+        if ! grep -q "SAT proof finished - no model found: SUCCESS!" "$scratch/out/prove.log"; then
+            echo "FAILED: the proof under the copy's own functions did not pass"
+            exit 1
+        fi
+        echo "the proof under the copy's own functions passed, as ABC mapped onto them"
         sed -n '/Signal Name/,/trigger/p' "$scratch/out/prove_truth.log" ;;
 
     netlist_against_and)
