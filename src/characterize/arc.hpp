@@ -2,6 +2,7 @@
 #pragma once
 
 #include "characterize/context.hpp"
+#include "characterize/thresholds.hpp"
 #include "characterize/truth.hpp"
 #include "math/table.hpp"
 #include "spice/runner.hpp"
@@ -13,19 +14,6 @@
 #include <vector>
 
 namespace jetrim {
-
-// The library's thresholds, in percent of the supply.
-struct Thresholds {
-    double input_rise = 50;
-    double input_fall = 50;
-    double output_rise = 50;
-    double output_fall = 50;
-    double slew_lower_rise = 20;
-    double slew_upper_rise = 80;
-    double slew_lower_fall = 20;
-    double slew_upper_fall = 80;
-    double slew_derate = 1.0;
-};
 
 // A point of an arc: input slew (s) and load (F), with its step and the time
 // allowed for each edge to settle.

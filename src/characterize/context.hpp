@@ -1,10 +1,12 @@
 // Characterisation set-up
 #pragma once
 
+#include "characterize/waveform.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
 
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -22,6 +24,9 @@ struct CellSetup {
     std::vector<std::string> outputs;
     std::string command = "lib";
     int jobs = 1;
+
+    // The waveform that drives the inputs, or none for a straight ramp
+    std::shared_ptr<const DriverWaveform> waveform;
 
     // The cell and corner that begin each progress line
     std::string label() const { return cell + " " + corner.name; }

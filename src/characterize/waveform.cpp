@@ -1,0 +1,227 @@
+// Driver waveform
+
+#include "characterize/waveform.hpp"
+
+#include "kit/error.hpp"
+#include "kit/interrupt.hpp"
+#include "math/sweep.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fmt/format.h>
+#include <fstream>
+#include <sstream>
+#include <unistd.h>
+
+namespace jetrim {
+
+namespace {
+
+// The shares at which an edge crosses its lower, delay and upper thresholds
+struct EdgeMarks {
+    double lower = 0, middle = 0, upper = 0;
+};
+
+EdgeMarks edge_marks(bool rising, const Thresholds& thresholds) {
+    if (rising)
+        return {thresholds.slew_lower_rise / 100, thresholds.input_rise / 100, thresholds.slew_upper_rise / 100};
+
+    // A falling edge reaches the lower voltage threshold late in its swing
+    return {1 - thresholds.slew_lower_fall / 100, 1 - thresholds.input_fall / 100, 1 - thresholds.slew_upper_fall / 100};
+}
+
+// Interpolate a time at a share, as numpy's interp does inside the range
+double time_at(const std::vector<double>& shares, const std::vector<double>& times, double share) {
+    if (share <= shares.front())
+        return times.front();
+    if (share >= shares.back())
+        return times.back();
+    auto upper = std::upper_bound(shares.begin(), shares.end(), share);
+    std::size_t k = static_cast<std::size_t>(upper - shares.begin());
+    double weight = (share - shares[k - 1]) / (shares[k] - shares[k - 1]);
+    return times[k - 1] + weight * (times[k] - times[k - 1]);
+}
+
+// Scale a shape so that it crosses its slew thresholds slew * derate apart
+InputEdge scaled_edge(const std::vector<double>& shares, const std::vector<double>& times, bool rising, double slew,
+                      const Thresholds& thresholds) {
+    if (!(slew > 0))
+        throw Error(fmt::format("an input edge needs a positive slew, not {:.4g} s", slew));
+    EdgeMarks marks = edge_marks(rising, thresholds);
+    double apart = std::fabs(time_at(shares, times, marks.upper) - time_at(shares, times, marks.lower));
+    if (!(apart > 0) || !(thresholds.slew_derate > 0))
+        throw Error(fmt::format("slew thresholds {}% to {}% rising, {}% to {}% falling and derate {} leave no edge",
+                                thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_lower_fall,
+                                thresholds.slew_upper_fall, thresholds.slew_derate));
+    double scale = slew * thresholds.slew_derate / apart;
+    InputEdge edge;
+    edge.shares = shares;
+    for (double time : times)
+        edge.times.push_back((time - times.front()) * scale);
+    return edge;
+}
+
+void check_edge(const WaveformEdge& edge, const std::string& where) {
+    if (edge.slews.empty() || edge.times.size() != edge.slews.size())
+        throw Error(fmt::format("{}: {} slews and {} rows", where, edge.slews.size(), edge.times.size()));
+    if (edge.shares.size() < 2 || edge.shares.front() != 0.0 || edge.shares.back() != 1.0)
+        throw Error(fmt::format("{}: the shares must run from 0 to 1", where));
+    for (std::size_t k = 1; k < edge.shares.size(); ++k)
+        if (!(edge.shares[k] > edge.shares[k - 1]))
+            throw Error(fmt::format("{}: share {} does not rise", where, k));
+    for (std::size_t k = 0; k < edge.slews.size(); ++k) {
+        if (!(edge.slews[k] > (k == 0 ? 0.0 : edge.slews[k - 1])))
+            throw Error(fmt::format("{}: slew {} is not positive and increasing", where, k));
+        const auto& row = edge.times[k];
+        if (row.size() != edge.shares.size())
+            throw Error(fmt::format("{}: row {} holds {} times for {} shares", where, k, row.size(), edge.shares.size()));
+        if (row.front() != 0.0)
+            throw Error(fmt::format("{}: row {} does not start at time 0", where, k));
+        for (std::size_t n = 1; n < row.size(); ++n)
+            if (!(row[n] > row[n - 1]) || !std::isfinite(row[n]))
+                throw Error(fmt::format("{}: row {} time {} does not rise", where, k, n));
+    }
+}
+
+std::string number_line(const std::string& key, const std::vector<double>& values) {
+    std::string line = key;
+    for (double value : values)
+        line += fmt::format(" {:.9g}", value);
+    return line + "\n";
+}
+
+}  // namespace
+
+InputEdge ramp_edge(bool rising, double slew, const Thresholds& thresholds) {
+    return scaled_edge({0.0, 1.0}, {0.0, 1.0}, rising, slew, thresholds);
+}
+
+InputEdge waveform_edge(const WaveformEdge& edge, bool rising, double slew, const Thresholds& thresholds) {
+    if (edge.slews.empty() || edge.times.size() != edge.slews.size())
+        throw Error("the driver waveform has no rows");
+
+    // Take the nearest row, the lower one on a tie
+    std::size_t nearest = 0;
+    for (std::size_t k = 1; k < edge.slews.size(); ++k)
+        if (std::fabs(edge.slews[k] - slew) < std::fabs(edge.slews[nearest] - slew))
+            nearest = k;
+    return scaled_edge(edge.shares, edge.times[nearest], rising, slew, thresholds);
+}
+
+InputEdge input_edge(const DriverWaveform* waveform, bool rising, double slew, const Thresholds& thresholds) {
+    if (waveform == nullptr)
+        return ramp_edge(rising, slew, thresholds);
+    return waveform_edge(rising ? waveform->rise : waveform->fall, rising, slew, thresholds);
+}
+
+double share_time(const InputEdge& edge, double share) { return time_at(edge.shares, edge.times, share); }
+
+void check_waveform(const DriverWaveform& waveform, const std::string& where) {
+    if (waveform.name.empty() || waveform.name.find_first_of(" \t\"") != std::string::npos)
+        throw Error(fmt::format("{}: the waveform needs a name of one word", where));
+    check_edge(waveform.rise, where + ", rising edge");
+    check_edge(waveform.fall, where + ", falling edge");
+}
+
+void write_waveform_file(const std::string& path, const DriverWaveform& waveform) {
+    check_waveform(waveform, path);
+
+    // Write the comments, then each edge's shares and rows
+    std::string text;
+    for (const auto& comment : waveform.comments)
+        text += "# " + comment + "\n";
+    text += "# Each row gives a slew in s, then the time in s at which the edge reaches each share.\n";
+    text += "name " + waveform.name + "\n";
+    for (const auto& [word, edge] : {std::pair<const char*, const WaveformEdge*>{"rise", &waveform.rise},
+                                     std::pair<const char*, const WaveformEdge*>{"fall", &waveform.fall}}) {
+        text += fmt::format("edge {}\n", word);
+        text += number_line("shares", edge->shares);
+        for (std::size_t k = 0; k < edge->slews.size(); ++k) {
+            std::vector<double> row{edge->slews[k]};
+            row.insert(row.end(), edge->times[k].begin(), edge->times[k].end());
+            text += number_line("row", row);
+        }
+    }
+
+    // Write to a temporary name, then rename into place
+    std::filesystem::path target(path);
+    if (target.has_parent_path())
+        std::filesystem::create_directories(target.parent_path());
+    std::string temporary = fmt::format("{}.tmp{}", path, static_cast<long>(getpid()));
+    std::ofstream file(temporary);
+    file << text;
+    file.close();
+    if (!file)
+        throw Error(fmt::format("cannot write {}", temporary));
+    std::error_code error;
+    rename_into_place(temporary, path, error);
+    if (error)
+        throw Error(fmt::format("cannot rename {} to {}: {}", temporary, path, error.message()));
+}
+
+DriverWaveform read_waveform_file(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw Error(fmt::format("waveform file {} not found", path));
+    DriverWaveform waveform;
+    WaveformEdge* edge = nullptr;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::string where = fmt::format("{}:{}", path, number);
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.rfind("# ", 0) == 0 && line.find("Each row gives") == std::string::npos) {
+            waveform.comments.push_back(line.substr(2));
+            continue;
+        }
+        if (line.empty() || line[0] == '#')
+            continue;
+
+        // Split the line into its key and words
+        std::istringstream fields(line);
+        std::string key, word;
+        fields >> key;
+        std::vector<std::string> words;
+        while (fields >> word)
+            words.push_back(word);
+
+        if (key == "name") {
+            if (words.size() != 1 || !waveform.name.empty())
+                throw Error(fmt::format("{}: expected one name line of one word", where));
+            waveform.name = words.front();
+        } else if (key == "edge") {
+            if (words.size() != 1 || (words.front() != "rise" && words.front() != "fall"))
+                throw Error(fmt::format("{}: an edge is rise or fall", where));
+            edge = words.front() == "rise" ? &waveform.rise : &waveform.fall;
+            if (!edge->shares.empty())
+                throw Error(fmt::format("{}: edge {} appears twice", where, words.front()));
+        } else if (key == "shares" || key == "row") {
+            if (edge == nullptr)
+                throw Error(fmt::format("{}: {} before any edge line", where, key));
+            std::vector<double> values;
+            for (const auto& text : words)
+                values.push_back(parse_number(text, where));
+            if (key == "shares") {
+                if (!edge->shares.empty())
+                    throw Error(fmt::format("{}: a second shares line", where));
+                edge->shares = values;
+            } else {
+                if (values.size() < 2)
+                    throw Error(fmt::format("{}: a row needs a slew and its times", where));
+                edge->slews.push_back(values.front());
+                edge->times.emplace_back(values.begin() + 1, values.end());
+            }
+        } else {
+            throw Error(fmt::format("{}: unknown line '{}'", where, line));
+        }
+    }
+    if (input.bad())
+        throw Error(fmt::format("cannot read {}", path));
+    check_waveform(waveform, path);
+    return waveform;
+}
+
+}  // namespace jetrim
