@@ -10,7 +10,8 @@ LIBRARY_CELLS := clkinv_2 clkinv_8 clkbuf_4 clkdlybuf4s25_1 inv_6 nand2_4
 CELLS ?= $(LIBRARY_CELLS)
 CORNERS ?= tt_025C_1v80 tt_025C_1v20
 
-DECKS := $(wildcard decks/*.sp)
+LIB_DECKS := decks/arc.sp decks/capacitance.sp decks/truth.sp
+WAVEFORM_DECKS := decks/waveform.sp
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 
@@ -51,14 +52,22 @@ extract: $(NETLISTS)
 $(NETLISTS) &: signoff/jetrim.toml signoff/jetrim.limits.toml
 	signoff extract signoff/jetrim.toml $(addprefix $(PREFIX),$(LIBRARY_CELLS))
 
+# Measure one corner's driver waveform
+#
+# Its rows are the slews of every committed index at the corner, so a new
+# index remakes the waveform and with it every cell of the corner.
+build/waveform/%.txt: $(JETRIM) $(WAVEFORM_DECKS) build/extracted/$(PREFIX)clkinv_2.spice $$(wildcard index/*/$$*.idx)
+	$(LAUNCH) $(JETRIM) waveform --corner $* --out $@
+
 # Characterise one cell at one corner
 #
 # The target is the cell's report, which jetrim lib writes last and only when
 # the run succeeds. A cell left out of the library has a report and no .lib.
 # Recipes that run ngspice go through $(LAUNCH), so that a cluster launcher
 # can spread them while make keeps the order.
-build/lib/%.json: $(JETRIM) $(DECKS) build/extracted/$$(*F).spice $$(wildcard index/$$(*F)/$$(*D).idx)
-	$(LAUNCH) $(JETRIM) lib --cells $(*F) --corner $(*D) --jobs $(JOBS)
+build/lib/%.json: $(JETRIM) $(LIB_DECKS) build/extracted/$$(*F).spice $$(wildcard index/$$(*F)/$$(*D).idx) \
+		build/waveform/$$(*D).txt
+	$(LAUNCH) $(JETRIM) lib --cells $(*F) --corner $(*D) --waveform build/waveform/$(*D).txt --jobs $(JOBS)
 
 # Merge one corner's written cells into its library
 #

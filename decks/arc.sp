@@ -13,16 +13,24 @@ cload @output@ 0 1f
 
 .options method=gear
 .control
-compose slews values @slews@
+compose rise_times values @rise_times@
+compose rise_levels values @rise_levels@
+compose fall_times values @fall_times@
+compose fall_levels values @fall_levels@
 compose loads values @loads@
 compose steps values @steps@
 compose halves values @halves@
 let npoint = @points@
+let rise_count = @rise_count@
+let fall_count = @fall_count@
+let input_points = vector(2 + 2 * rise_count + 2 * fall_count)
 let k = 0
 while k lt npoint
   echo "jetrim point $&k"
-  let ramp_rise = slews[k] * @ramp_rise_factor@
-  let ramp_fall = slews[k] * @ramp_fall_factor@
+  let rise_base = k * rise_count
+  let fall_base = k * fall_count
+  let ramp_rise = rise_times[rise_base + rise_count - 1]
+  let ramp_fall = fall_times[fall_base + fall_count - 1]
   let half = halves[k]
   let step = steps[k]
   let load = loads[k]
@@ -37,7 +45,23 @@ while k lt npoint
     let t2end = t2 + ramp_fall
     let tstop = t2end + half
     let tend = tstop - step
-    alter @vin[pwl] = [ 0 0 $&t1 0 $&t1end @vpwr@ $&t2 @vpwr@ $&t2end 0 ]
+
+    * Lay the input's two edges out from their shapes
+    let input_points[0] = 0
+    let input_points[1] = 0
+    let n = 0
+    while n lt rise_count
+      let input_points[2 + 2 * n] = t1 + rise_times[rise_base + n]
+      let input_points[3 + 2 * n] = rise_levels[n]
+      let n = n + 1
+    end
+    let n = 0
+    while n lt fall_count
+      let input_points[2 + 2 * rise_count + 2 * n] = t2 + fall_times[fall_base + n]
+      let input_points[3 + 2 * rise_count + 2 * n] = fall_levels[n]
+      let n = n + 1
+    end
+    alter @vin[pwl] = input_points
     alter cload = $&load
     tran $&step $&tstop 0 $&step
     meas tran first_end find v(@output@) at=$&t2

@@ -4,6 +4,7 @@
 #include "characterize/kit_index.hpp"
 #include "characterize/liberty_cell.hpp"
 #include "characterize/pending.hpp"
+#include "characterize/waveform.hpp"
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
 #include "kit/interrupt.hpp"
@@ -121,7 +122,8 @@ int run_corners(const CornerOptions& options) {
 }
 
 int run_lib(const CornerOptions& options, const std::string& cells_text, const std::string& netlist_option,
-            const std::string& out_option, const std::string& index_folder, int jobs, const std::string& command_line) {
+            const std::string& out_option, const std::string& index_folder, const std::string& waveform_option, int jobs,
+            const std::string& command_line) {
     Kit kit(options.kit_root());
     auto corners = options.resolve();
     auto cells = split_list(cells_text);
@@ -140,6 +142,14 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     liberty::Group kit_library = liberty::read_file(reference);
     Thresholds thresholds = thresholds_of(style);
     auto shipped = kit.shipped_corners();
+
+    // Read the driver waveform that every deck and the header share
+    std::shared_ptr<const DriverWaveform> waveform;
+    if (!waveform_option.empty()) {
+        if (corners.size() > 1)
+            throw Error("--waveform: a waveform belongs to one corner, so give one corner");
+        waveform = std::make_shared<const DriverWaveform>(read_waveform_file(waveform_option));
+    }
 
     bool stale = false;
     std::vector<std::string> unlisted;
@@ -162,6 +172,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
 
             std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
             CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
+            setup.waveform = waveform;
 
             // Remove the old report once the inputs are read, so that only a run that succeeds leaves one
             std::string library_path = fmt::format("{}/{}.lib", out, cell);
@@ -236,7 +247,9 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 point.comments.push_back(fmt::format("models: .lib {} of libs.tech/combined/sky130.lib.spice in kit {}", corner.process,
                                                      fs::path(kit.root()).filename().string()));
                 point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
-                std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell});
+                if (waveform)
+                    point.comments.push_back(fmt::format("driver waveform: {}, measured at this corner", waveform->name));
+                std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell}, waveform.get());
                 liberty::write_file(library_path, library);
                 print_line(fmt::format("{}: wrote {} ({} transients, {:.1f} s in ngspice)", label, library_path,
                                        result.transients, result.seconds));
@@ -302,7 +315,7 @@ int main(int argc, char** argv) {
     corners->add_option("--kit", corner_options.kit, "kit root (default $PDK_ROOT/sky130A)");
 
     CornerOptions lib_options;
-    std::string cells, netlist, out, index_folder = "index";
+    std::string cells, netlist, out, waveform_file, index_folder = "index";
     int jobs = 1;
     auto* lib = app.add_subcommand("lib", "characterise cells at a corner and write one Liberty file per cell");
     lib->add_option("--cells", cells, "cells, short or full names, comma separated")->required();
@@ -310,6 +323,7 @@ int main(int argc, char** argv) {
     lib->add_option("--netlist", netlist, "netlist of the one cell given (default build/extracted/CELL.spice)");
     lib->add_option("--out", out, "output folder (default build/lib/CORNER)");
     lib->add_option("--index", index_folder, "folder of committed index files (default index)");
+    lib->add_option("--waveform", waveform_file, "driver waveform file of the corner, from jetrim waveform");
     lib->add_option("--jobs", jobs, "ngspice processes per arc (default 1)")->check(CLI::Range(1, 64));
 
     std::vector<std::string> merge_files;
@@ -330,7 +344,7 @@ int main(int argc, char** argv) {
         if (*corners)
             status = run_corners(corner_options);
         else if (*lib)
-            status = run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
+            status = run_lib(lib_options, cells, netlist, out, index_folder, waveform_file, jobs, command_line);
         else if (*merge)
             status = run_merge(merge_files, merge_output);
     } catch (const std::exception& error) {

@@ -109,6 +109,11 @@ std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>
 ArcSimulator::ArcSimulator(const CellSetup& setup, const ArcSpec& arc, const Thresholds& thresholds)
     : setup_(setup), arc_(arc), thresholds_(thresholds) {}
 
+double ArcSimulator::longest_edge(double slew) const {
+    const DriverWaveform* waveform = setup_.waveform.get();
+    return std::max(input_edge(waveform, true, slew, thresholds_).span(), input_edge(waveform, false, slew, thresholds_).span());
+}
+
 std::vector<ArcValues> ArcSimulator::run(const std::vector<ArcPoint>& points) {
     std::vector<ArcValues> result;
     points_done_ = 0;
@@ -136,9 +141,6 @@ std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const
     values["side_inputs"] = side_sources(setup, state.levels);
     values["input"] = pin_node(arc.input);
     values["output"] = pin_node(arc.output);
-    RampFactors ramps = ramp_factors(thresholds);
-    values["ramp_rise_factor"] = spice_number(ramps.rise);
-    values["ramp_fall_factor"] = spice_number(ramps.fall);
     values["lead"] = "10e-12";
     values["input_rise"] = spice_number(thresholds.input_rise / 100 * vdd);
     values["input_fall"] = spice_number(thresholds.input_fall / 100 * vdd);
@@ -162,6 +164,35 @@ std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const
     return values;
 }
 
+void add_input_edges(std::map<std::string, std::string>& values, const CellSetup& setup,
+                     const std::vector<ArcPoint>& points, const Thresholds& thresholds) {
+    double vdd = setup.corner.vdd;
+    const DriverWaveform* waveform = setup.waveform.get();
+    for (bool rising : {true, false}) {
+        std::string times, levels;
+        std::size_t count = 0;
+
+        // Lay each point's edge out, every edge with the same count of points
+        for (const ArcPoint& point : points) {
+            InputEdge edge = input_edge(waveform, rising, point.slew, thresholds);
+            if (count == 0)
+                count = edge.times.size();
+            if (edge.times.size() != count)
+                throw Error(fmt::format("the driver waveform's {} edge has rows of {} and {} points", rising ? "rising" : "falling",
+                                        count, edge.times.size()));
+            for (double time : edge.times)
+                times += " " + spice_number(time);
+            if (levels.empty())
+                for (double share : edge.shares)
+                    levels += " " + spice_number((rising ? share : 1 - share) * vdd);
+        }
+        std::string word = rising ? "rise" : "fall";
+        values[word + "_times"] = times + " 0";
+        values[word + "_levels"] = levels + " 0";
+        values[word + "_count"] = std::to_string(count);
+    }
+}
+
 std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size_t state_number,
                                                const std::vector<ArcPoint>& points) {
     double vdd = setup_.corner.vdd;
@@ -173,21 +204,21 @@ std::vector<ArcValues> ArcSimulator::run_state(const SideState& state, std::size
 
     int deck_number = decks_++;
     auto run_chunk = [&](std::size_t worker) {
-        std::string slews, loads, steps, halves;
+        std::vector<ArcPoint> chunk_points;
+        std::string loads, steps, halves;
         for (std::size_t k : chunks[worker]) {
-            slews += " " + spice_number(points[k].slew);
+            chunk_points.push_back(points[k]);
             loads += " " + spice_number(points[k].load);
             steps += " " + spice_number(points[k].step);
             halves += " " + spice_number(points[k].half);
         }
         // Pad each list so that a single point is still a vector, not a scalar
-        slews += " 0";
         loads += " 0";
         steps += " 0";
         halves += " 0";
         auto chunk_values = values;
+        add_input_edges(chunk_values, setup_, chunk_points, thresholds_);
         chunk_values["points"] = std::to_string(chunks[worker].size());
-        chunk_values["slews"] = slews;
         chunk_values["loads"] = loads;
         chunk_values["steps"] = steps;
         chunk_values["halves"] = halves;

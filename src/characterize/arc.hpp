@@ -108,6 +108,12 @@ std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>
 std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const ArcSpec& arc, const SideState& state,
                                                    std::size_t state_number, const Thresholds& thresholds);
 
+// Fill a deck's rise_times, fall_times, rise_levels, fall_levels,
+// rise_count and fall_count from the input edge of each point: the cell's
+// driver waveform, or a straight ramp when it has none.
+void add_input_edges(std::map<std::string, std::string>& values, const CellSetup& setup,
+                     const std::vector<ArcPoint>& points, const Thresholds& thresholds);
+
 // Runs the arc decks of one arc and counts the transients.
 class ArcSimulator {
 public:
@@ -122,7 +128,10 @@ public:
     void set_deck_done(std::function<void(const DeckDone&)> report) { deck_done_ = std::move(report); }
 
     const CellSetup& setup() const { return setup_; }
-    RampFactors ramps() const { return ramp_factors(thresholds_); }
+    const Thresholds& thresholds() const { return thresholds_; }
+
+    // The longer of the two input edges that drive a slew (seconds)
+    double longest_edge(double slew) const;
     int transients() const { return transients_; }
     double seconds() const { return seconds_; }
     std::string last_deck() const { return last_deck_; }

@@ -124,9 +124,6 @@ private:
 // everywhere else, and one too short fails to settle.
 ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, const std::vector<double>& ends_2,
                     DeckProgress& progress) {
-    // Give both edges the window of the longer input ramp
-    RampFactors ramps = simulator.ramps();
-    double factor = std::max(ramps.rise, ramps.fall);
     PointStore store(simulator, first_step_divisor);
     double small = ends_2.front(), large = ends_2.back();
 
@@ -134,7 +131,7 @@ ArcTables calibrate(ArcSimulator& simulator, const std::vector<double>& ends_1, 
     progress.step = "calibration points at the smallest load";
     std::vector<ArcPoint> first;
     for (double slew : ends_1)
-        first.push_back({slew, small, 10e-12, slew * factor + 10e-9});
+        first.push_back({slew, small, 10e-12, simulator.longest_edge(slew) + 10e-9});
     store.measure_planned(first);
 
     // Run the large loads from the small ones scaled up

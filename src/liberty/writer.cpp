@@ -185,7 +185,8 @@ bool plain_name(const std::string& name) {
 
 class CellWriter {
 public:
-    CellWriter(const std::string& library_name, const HeaderStyle& style) : library_name_(library_name), style_(style) {}
+    CellWriter(const std::string& library_name, const HeaderStyle& style, const DriverWaveformNames& waveforms)
+        : library_name_(library_name), style_(style), waveforms_(waveforms) {}
 
     [[noreturn]] void fail(const std::string& where, const std::string& what) const {
         throw Error(fmt::format("library {}: {}: {}", library_name_, where, what));
@@ -218,8 +219,8 @@ public:
 
         Group group{"cell", {cell.name}, {}, {}};
         group.attributes.push_back(simple("area", cell.area));
-        group.attributes.push_back(simple("driver_waveform_fall", driver_waveform_names(style_).fall));
-        group.attributes.push_back(simple("driver_waveform_rise", driver_waveform_names(style_).rise));
+        group.attributes.push_back(simple("driver_waveform_fall", waveforms_.fall));
+        group.attributes.push_back(simple("driver_waveform_rise", waveforms_.rise));
 
         // Add the power and bias pins
         group.groups.push_back(pg_pin("VGND", "primary_ground", "related_bias_pin", "VNB"));
@@ -287,6 +288,7 @@ public:
 private:
     const std::string& library_name_;
     const HeaderStyle& style_;
+    DriverWaveformNames waveforms_;
     std::set<std::pair<std::size_t, std::size_t>> sizes_;
 
     Group timing_group(const Arc& arc, const std::string& pin_where, const std::set<std::string>& inputs) {
@@ -363,7 +365,7 @@ DriverWaveformNames driver_waveform_names(const HeaderStyle& style) {
 }
 
 std::string write_library(const std::string& library_name, const HeaderStyle& style, const OperatingPoint& point,
-                          const std::vector<Cell>& cells) {
+                          const std::vector<Cell>& cells, const DriverWaveform* waveform) {
     if (!plain_name(library_name))
         throw Error(fmt::format("library name '{}' is empty or holds a blank or quote", library_name));
     auto fail = [&](const std::string& what) { throw Error(fmt::format("library {}: {}", library_name, what)); };
@@ -405,7 +407,22 @@ std::string write_library(const std::string& library_name, const HeaderStyle& st
             fail(fmt::format("cell {} appears twice", sorted[k]->name));
     }
 
-    CellWriter writer(library_name, style);
+    // Name the measured waveform's edges, else the ramp's
+    if (waveform != nullptr) {
+        try {
+            check_waveform(*waveform, "driver waveform");
+        } catch (const Error& error) {
+            fail(error.what());
+        }
+        if (waveform->rise.slews.size() != waveform->fall.slews.size() ||
+            waveform->rise.shares.size() != waveform->fall.shares.size())
+            fail("the driver waveform's edges differ in size");
+    }
+    DriverWaveformNames names = waveform != nullptr
+                                    ? DriverWaveformNames{waveform->name + "_rise", waveform->name + "_fall"}
+                                    : driver_waveform_names(style);
+
+    CellWriter writer(library_name, style, names);
     std::vector<Group> cell_groups;
     for (const Cell* cell : sorted)
         cell_groups.push_back(writer.cell_group(*cell));
@@ -458,33 +475,59 @@ std::string write_library(const std::string& library_name, const HeaderStyle& st
         library.groups.push_back(table_template(template_name(style, rows, columns), style.delay_variable_1,
                                                 style.delay_variable_2, rows, columns));
 
+    // Write the measured waveform, one table per edge with times in ns
+    const char* const waveform_template = "driver_waveform_template";
+    if (waveform != nullptr) {
+        library.groups.push_back(table_template(waveform_template, "input_net_transition", "normalized_voltage",
+                                                waveform->rise.slews.size(), waveform->rise.shares.size()));
+        for (const auto& [name, edge] : {std::pair<std::string, const WaveformEdge*>{names.rise, &waveform->rise},
+                                         std::pair<std::string, const WaveformEdge*>{names.fall, &waveform->fall}}) {
+            Group group{"normalized_driver_waveform", {waveform_template}, {}, {}};
+            group.attributes.push_back(simple("driver_waveform_name", name));
+            std::vector<double> slews;
+            for (double slew : edge->slews)
+                slews.push_back(slew * 1e9);
+            group.attributes.push_back(complex("index_1", {number_row(slews)}));
+            group.attributes.push_back(complex("index_2", {number_row(edge->shares)}));
+            std::vector<std::string> rows;
+            for (const auto& row : edge->times) {
+                std::vector<double> times;
+                for (double time : row)
+                    times.push_back(time * 1e9);
+                rows.push_back(number_row(times));
+            }
+            group.attributes.push_back(complex("values", rows));
+            library.groups.push_back(std::move(group));
+        }
+    }
+
     // The ramp crosses the slew thresholds in slew * derate, so it runs rail
     // to rail in slew * derate / (upper - lower). With the kit's 20% and 80%
     // and derate 1.0 that is slew / 0.6. Edges whose thresholds differ get a
     // waveform each.
-    const char* const waveform_template = "driver_waveform_template";
     const std::vector<double> voltages = {0.0, 0.5, 1.0};
-    library.groups.push_back(table_template(waveform_template, "input_net_transition", "normalized_voltage",
-                                            style.driver_waveform_slews.size(), voltages.size()));
-    DriverWaveformNames names = driver_waveform_names(style);
-    std::vector<std::pair<std::string, double>> waveforms{{names.rise, rise_swing}};
-    if (names.fall != names.rise)
-        waveforms.push_back({names.fall, fall_swing});
-    for (const auto& [name, swing] : waveforms) {
-        Group waveform{"normalized_driver_waveform", {waveform_template}, {}, {}};
-        waveform.attributes.push_back(simple("driver_waveform_name", name));
-        waveform.attributes.push_back(complex("index_1", {number_row(style.driver_waveform_slews)}));
-        waveform.attributes.push_back(complex("index_2", {number_row(voltages)}));
-        std::vector<std::string> rows;
-        for (double slew : style.driver_waveform_slews) {
-            double full_swing = slew * style.slew_derate_from_library / swing;
-            std::vector<double> times;
-            for (double voltage : voltages)
-                times.push_back(voltage * full_swing);
-            rows.push_back(number_row(times));
+    if (waveform == nullptr) {
+        library.groups.push_back(table_template(waveform_template, "input_net_transition", "normalized_voltage",
+                                                style.driver_waveform_slews.size(), voltages.size()));
+        std::vector<std::pair<std::string, double>> ramps{{names.rise, rise_swing}};
+        if (names.fall != names.rise)
+            ramps.push_back({names.fall, fall_swing});
+        for (const auto& [name, swing] : ramps) {
+            Group ramp{"normalized_driver_waveform", {waveform_template}, {}, {}};
+            ramp.attributes.push_back(simple("driver_waveform_name", name));
+            ramp.attributes.push_back(complex("index_1", {number_row(style.driver_waveform_slews)}));
+            ramp.attributes.push_back(complex("index_2", {number_row(voltages)}));
+            std::vector<std::string> rows;
+            for (double slew : style.driver_waveform_slews) {
+                double full_swing = slew * style.slew_derate_from_library / swing;
+                std::vector<double> times;
+                for (double voltage : voltages)
+                    times.push_back(voltage * full_swing);
+                rows.push_back(number_row(times));
+            }
+            ramp.attributes.push_back(complex("values", rows));
+            library.groups.push_back(std::move(ramp));
         }
-        waveform.attributes.push_back(complex("values", rows));
-        library.groups.push_back(std::move(waveform));
     }
 
     for (auto& cell : cell_groups)

@@ -1,6 +1,7 @@
 // Liberty writer
 #pragma once
 
+#include "characterize/waveform.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/style.hpp"
 #include "math/table.hpp"
@@ -10,6 +11,9 @@
 #include <vector>
 
 namespace jetrim::liberty {
+
+using jetrim::DriverWaveform;
+using jetrim::WaveformEdge;
 
 // The corner a library is written for. The kit's tt, ss and ff files all set
 // process 1.0 in operating_conditions and nom_process, so process_value maps
@@ -69,9 +73,10 @@ struct DriverWaveformNames {
 DriverWaveformNames driver_waveform_names(const HeaderStyle& style);
 
 // Write a library of the cells in the kit's header style at one operating
-// point. The cells are sorted by name.
+// point. The cells are sorted by name. A measured driver waveform is written
+// as NAME_rise and NAME_fall, and without one the library names a ramp.
 std::string write_library(const std::string& library_name, const HeaderStyle& style, const OperatingPoint& point,
-                          const std::vector<Cell>& cells);
+                          const std::vector<Cell>& cells, const DriverWaveform* waveform = nullptr);
 
 // Write text to PATH.tmp.PID and rename it to path, creating parent folders.
 void write_file(const std::string& path, const std::string& text);

@@ -82,8 +82,14 @@ std::pair<std::string, std::string> source_line(const std::string& deck, const s
 
 // Fill the point placeholders of the arc deck with one dummy point
 std::string render_arc_deck(std::map<std::string, std::string> values) {
-    for (const char* name : {"slews", "loads", "steps", "halves"})
+    for (const char* name : {"loads", "steps", "halves"})
         values[name] = " 1e-12 0";
+    for (const char* name : {"rise_times", "fall_times"})
+        values[name] = " 0 1e-12 0";
+    for (const char* name : {"rise_levels", "fall_levels"})
+        values[name] = " 0 1 0";
+    values["rise_count"] = "2";
+    values["fall_count"] = "2";
     values["points"] = "1";
     return render_deck("arc.sp", values);
 }

@@ -691,6 +691,50 @@ TEST(LibertyWriter, WritesHeaderFromStyle) {
     EXPECT_EQ(cell->find("driver_waveform_fall")->values.front(), "ramp_fall");
 }
 
+TEST(LibertyWriter, WritesMeasuredWaveformPerEdge) {
+    // Give the edges rows whose times all differ
+    DriverWaveform measured;
+    measured.name = "nokit_stage";
+    measured.rise = {{20e-12, 300e-12}, {0, 0.5, 1}, {{0, 11e-12, 37e-12}, {0, 170e-12, 520e-12}}};
+    measured.fall = {{20e-12, 300e-12}, {0, 0.5, 1}, {{0, 13e-12, 41e-12}, {0, 190e-12, 610e-12}}};
+    HeaderStyle style = test_style();
+    Group library = parse(write_library("nokit_tt", style, make_point(), {make_cell("nokit__inv_1", 7, 7, 0.15)}, &measured),
+                          "written");
+
+    // Find one table per edge in ns
+    auto waveforms = library.children("normalized_driver_waveform");
+    ASSERT_EQ(waveforms.size(), 2u);
+    for (const auto& [name, last] : {std::pair<std::string, std::vector<double>>{"nokit_stage_rise", {0, 0.17, 0.52}},
+                                     std::pair<std::string, std::vector<double>>{"nokit_stage_fall", {0, 0.19, 0.61}}}) {
+        const Group* waveform = nullptr;
+        for (const Group* candidate : waveforms)
+            if (candidate->find("driver_waveform_name")->values.front() == name)
+                waveform = candidate;
+        ASSERT_NE(waveform, nullptr) << name;
+        expect_near_all(numbers_of(*waveform, "index_1"), {0.02, 0.3});
+        expect_near_all(numbers_of(*waveform, "index_2"), {0, 0.5, 1});
+        const Attribute* values = waveform->find("values");
+        ASSERT_EQ(values->values.size(), 2u);
+        std::cout << name << " at 300 ps: " << values->values.back() << "\n";
+        expect_near_all(number_list(values->values.back(), "row"), last);
+    }
+    const Group* cell = cell_of(library, "nokit__inv_1");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_EQ(cell->find("driver_waveform_rise")->values.front(), "nokit_stage_rise");
+    EXPECT_EQ(cell->find("driver_waveform_fall")->values.front(), "nokit_stage_fall");
+
+    // Refuse edges of different sizes and a row that does not rise
+    DriverWaveform uneven = measured;
+    uneven.fall.slews.push_back(900e-12);
+    uneven.fall.times.push_back({0, 500e-12, 1500e-12});
+    expect_error([&] { write_library("nokit_tt", style, make_point(), {make_cell("nokit__inv_1", 7, 7, 0.15)}, &uneven); },
+                 {"library nokit_tt", "edges differ in size"});
+    DriverWaveform falling = measured;
+    falling.rise.times[1][2] = 100e-12;
+    expect_error([&] { write_library("nokit_tt", style, make_point(), {make_cell("nokit__inv_1", 7, 7, 0.15)}, &falling); },
+                 {"library nokit_tt", "rising edge", "row 1 time 2 does not rise"});
+}
+
 TEST(LibertyWriter, EqualSlewThresholdsShareOneWaveform) {
     HeaderStyle style = test_style();
     style.slew_lower_threshold_pct_fall = style.slew_lower_threshold_pct_rise;

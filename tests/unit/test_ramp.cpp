@@ -47,20 +47,23 @@ struct Ramps {
 };
 
 Ramps arc_deck_ramps(const Thresholds& thresholds) {
-    auto values = arc_deck_values(inverter_setup(), inverter_arc(), inverter_arc().states.front(), 0, thresholds);
+    CellSetup setup = inverter_setup();
+    auto values = arc_deck_values(setup, inverter_arc(), inverter_arc().states.front(), 0, thresholds);
+    add_input_edges(values, setup, {ArcPoint{slew, 5e-15, 1e-12, 1e-9}}, thresholds);
     values["points"] = "1";
-    values["slews"] = " 1e-10 0";
     values["loads"] = " 5e-15 0";
     values["steps"] = " 1e-12 0";
     values["halves"] = " 1e-9 0";
     std::string deck = render_deck("arc.sp", values);
 
-    // Each edge's end must follow from its own ramp
+    // Each edge's end must follow from its own edge
     EXPECT_NE(deck.find("let t1end = t1 + ramp_rise\n"), std::string::npos) << deck;
     EXPECT_NE(deck.find("let t2end = t2 + ramp_fall\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let rise_count = 2\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let fall_count = 2\n"), std::string::npos) << deck;
     Ramps ramps;
-    ramps.rise = slew * number_in(deck, R"(let ramp_rise = slews\[k\] \* (\S+)\n)", "arc.sp");
-    ramps.fall = slew * number_in(deck, R"(let ramp_fall = slews\[k\] \* (\S+)\n)", "arc.sp");
+    ramps.rise = number_in(deck, R"(compose rise_times values +0 (\S+) 0\n)", "arc.sp");
+    ramps.fall = number_in(deck, R"(compose fall_times values +0 (\S+) 0\n)", "arc.sp");
     return ramps;
 }
 
