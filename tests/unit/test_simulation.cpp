@@ -75,6 +75,54 @@ TEST(Simulation, HeaderAgreesWithLibStatement) {
     EXPECT_NEAR(results[0].rise_transition, results[1].rise_transition, 1e-3 * results[1].rise_transition);
 }
 
+TEST(Simulation, StraightWaveformDrivesLikeTheRamp) {
+    // Lay out straight edges on unevenly spaced shares, so that a time or
+    // level taken from the wrong place in the deck bends the edge
+    auto straight = [](const std::vector<double>& slews) {
+        WaveformEdge edge;
+        edge.slews = slews;
+        edge.shares = {0, 0.1, 0.5, 0.6, 1};
+        for (double slew : slews) {
+            std::vector<double> row;
+            for (double share : edge.shares)
+                row.push_back(share * slew / 0.6);
+            edge.times.push_back(row);
+        }
+        return edge;
+    };
+    auto waveform = std::make_shared<DriverWaveform>();
+    waveform->name = "straight";
+    waveform->rise = straight({50e-12, 200e-12});
+    waveform->fall = straight({50e-12, 200e-12});
+
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v80");
+    ArcValues expected{30e-12, 30e-12, 60e-12, 60e-12};
+    std::vector<ArcPoint> points{plan_point(120e-12, 5e-15, expected, first_step_divisor),
+                                 plan_point(300e-12, 20e-15, expected, first_step_divisor)};
+    std::vector<std::vector<ArcValues>> results;
+    for (bool measured : {false, true}) {
+        CellSetup setup = make_setup(kit, corner, cell, netlist_of(cell), "", measured ? "test_straight" : "test_ramp", 1);
+        if (measured)
+            setup.waveform = waveform;
+        ArcSimulator simulator(setup, inverter_arc(), Thresholds{});
+        results.push_back(simulator.run(points));
+    }
+
+    // Compare every value of both points to 0.1%
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const ArcValues& ramp = results[0][k];
+        const ArcValues& drawn = results[1][k];
+        std::cout << "slew " << points[k].slew * 1e12 << " ps: ramp fall " << ramp.cell_fall * 1e12 << " ps rise "
+                  << ramp.cell_rise * 1e12 << " ps, straight waveform fall " << drawn.cell_fall * 1e12 << " ps rise "
+                  << drawn.cell_rise * 1e12 << " ps\n";
+        EXPECT_NEAR(drawn.cell_fall, ramp.cell_fall, 1e-3 * ramp.cell_fall);
+        EXPECT_NEAR(drawn.cell_rise, ramp.cell_rise, 1e-3 * ramp.cell_rise);
+        EXPECT_NEAR(drawn.fall_transition, ramp.fall_transition, 1e-3 * ramp.fall_transition);
+        EXPECT_NEAR(drawn.rise_transition, ramp.rise_transition, 1e-3 * ramp.rise_transition);
+    }
+}
+
 TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     // Take an inverter and a two-stage buffer, whose input sees the first
     // stage only
