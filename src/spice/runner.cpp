@@ -5,117 +5,19 @@
 #include "kit/error.hpp"
 #include "kit/interrupt.hpp"
 #include "kit/text.hpp"
+#include "spice/process.hpp"
 
-#include <cerrno>
-#include <chrono>
 #include <cmath>
-#include <csignal>
-#include <cstdlib>
-#include <cstring>
-#include <fcntl.h>
 #include <filesystem>
 #include <fmt/format.h>
 #include <fstream>
 #include <regex>
-#include <spawn.h>
 #include <sstream>
 #include <sys/wait.h>
-#include <thread>
-#include <unistd.h>
 
 namespace fs = std::filesystem;
 
 namespace jetrim {
-
-namespace {
-
-// Find a program on PATH, or return an empty string
-std::string find_on_path(const std::string& program) {
-    const char* path = std::getenv("PATH");
-    std::istringstream folders(path ? path : "");
-    std::string folder;
-    while (std::getline(folders, folder, ':')) {
-        std::string candidate = (folder.empty() ? "." : folder) + "/" + program;
-        if (access(candidate.c_str(), X_OK) == 0 && !fs::is_directory(candidate))
-            return candidate;
-    }
-    return "";
-}
-
-// Start ngspice on a deck in its folder, with the log as its output, in a
-// process group of its own that an interruption kills whole
-pid_t start_ngspice(const std::string& program, const RunFolder& folder, const std::string& deck_name,
-                    const std::string& log) {
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addchdir_np(&actions, folder.path().c_str());
-    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_adddup2(&actions, 1, 2);
-
-    posix_spawnattr_t attributes;
-    posix_spawnattr_init(&attributes);
-    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGDEF | POSIX_SPAWN_SETSIGMASK);
-    posix_spawnattr_setpgroup(&attributes, 0);
-    sigset_t signals;
-    sigemptyset(&signals);
-    posix_spawnattr_setsigmask(&attributes, &signals);
-    sigaddset(&signals, SIGINT);
-    sigaddset(&signals, SIGTERM);
-    posix_spawnattr_setsigdefault(&attributes, &signals);
-
-    std::vector<std::string> words{"ngspice", "-b", deck_name};
-    std::vector<char*> arguments;
-    for (auto& word : words)
-        arguments.push_back(word.data());
-    arguments.push_back(nullptr);
-    pid_t pid = 0;
-    int error = posix_spawn(&pid, program.c_str(), &actions, &attributes, arguments.data(), environ);
-    posix_spawn_file_actions_destroy(&actions);
-    posix_spawnattr_destroy(&attributes);
-    if (error != 0)
-        throw Error(fmt::format("cannot start {} on {}: {}", program, folder.file(deck_name), std::strerror(error)));
-    return pid;
-}
-
-// Wait for a child to end and return its wait status. The child is untracked
-// before it is reaped, so that the handler never kills a reused process group.
-// With a watch, poll every 50 ms and pass on the growth of the results file.
-int wait_for_child(pid_t pid, const std::string& results, const RunWatch& watch) {
-    auto last = std::chrono::steady_clock::now();
-    int reported = 0;
-    for (;;) {
-        siginfo_t info{};
-        int flags = WEXITED | WNOWAIT | (watch.report ? WNOHANG : 0);
-        if (waitid(P_PID, static_cast<id_t>(pid), &info, flags) != 0) {
-            if (errno == EINTR)
-                continue;
-            break;
-        }
-        if (info.si_pid == pid)
-            break;
-
-        // Report the points written since the last report
-        std::this_thread::sleep_for(std::chrono::milliseconds(50));
-        auto now = std::chrono::steady_clock::now();
-        if (std::chrono::duration<double>(now - last).count() < watch.interval)
-            continue;
-        int lines = count_result_lines(results);
-        if (lines > reported) {
-            watch.report(lines);
-            reported = lines;
-        }
-        last = now;
-    }
-    untrack_child(pid);
-    int status = 0;
-    while (waitpid(pid, &status, 0) != pid)
-        if (errno != EINTR)
-            throw Error(fmt::format("cannot wait for ngspice {}: {}", pid, std::strerror(errno)));
-    return status;
-}
-
-}  // namespace
 
 RunFolder::RunFolder(const std::string& command, const std::string& corner, const std::string& cell, int worker)
     : RunFolder(fmt::format("build/runs/{}/{}/{}/w{}", command, corner, cell, worker)) {}
@@ -210,14 +112,6 @@ std::string ngspice_failure(int status, const std::string& deck_path, const std:
     return fmt::format("ngspice {} on {}, see {}", describe_wait_status(status), deck_path, log_path);
 }
 
-int count_result_lines(const std::string& path) {
-    std::ifstream input(path);
-    int lines = 0;
-    for (char c; input.get(c);)
-        lines += c == '\n';
-    return lines;
-}
-
 double run_ngspice(const RunFolder& folder, const std::string& deck_name, const RunWatch& watch) {
     std::string program = find_on_path("ngspice");
     if (program.empty())
@@ -226,20 +120,11 @@ double run_ngspice(const RunFolder& folder, const std::string& deck_name, const 
     std::string deck = folder.file(deck_name);
     std::string log = deck.substr(0, deck.rfind('.')) + ".log";
     fs::remove(folder.file("results.txt"));
-    check_interrupt();
 
-    // Run ngspice, tracked so that an interruption kills it
-    auto start = std::chrono::steady_clock::now();
-    pid_t pid = start_ngspice(program, folder, deck_name, log);
-    try {
-        track_child(pid);
-    } catch (const Error&) {
-        wait_for_child(pid, "", {});
-        throw;
-    }
-    int status = wait_for_child(pid, folder.file("results.txt"), watch);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    check_interrupt();
+    // Run ngspice in its own process group
+    double seconds = 0;
+    int status = run_in_group(program, {"ngspice", "-b", deck_name}, folder.path(), log, folder.file("results.txt"), watch,
+                              seconds);
 
     std::string log_text = fs::exists(log) ? read_text(log) : "";
     check_log(log_text, deck);

@@ -1,7 +1,8 @@
 // ngspice runs
 #pragma once
 
-#include <functional>
+#include "spice/process.hpp"
+
 #include <map>
 #include <string>
 #include <vector>
@@ -41,17 +42,6 @@ void check_run_folder_path(const std::string& path);
 
 // The .spiceinit that every run folder holds.
 std::string spiceinit_text();
-
-// What to call while ngspice runs: a report of the lines of results.txt
-// written so far, at most once an interval (seconds) and only when the file
-// has grown, so that a long deck shows that it is alive.
-struct RunWatch {
-    std::function<void(int lines)> report;
-    double interval = 15;
-};
-
-// Count the complete lines of a results file, or 0 when it is missing.
-int count_result_lines(const std::string& path);
 
 // Run ngspice in batch mode on a deck in its folder, with its output in the
 // deck's log, failing on a missing ngspice, an interruption, an error in its
