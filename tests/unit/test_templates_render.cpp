@@ -4,6 +4,9 @@
 #include "characterize/context.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
+#include "liberty/reader.hpp"
+#include "ring/library_figures.hpp"
+#include "ring/split.hpp"
 #include "spice/template.hpp"
 
 #include "inverter_arc.hpp"
@@ -142,5 +145,20 @@ TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
             "capacitance.sp");
         expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc())),
                                "capacitance_ac.sp");
+    }
+}
+
+TEST(Templates, RingStageDeckMeasuresInsideTheTransient) {
+    SplitInput input;
+    input.input_slew = {30e-12, 28e-12};
+    input.capacitance = {5.5e-15, 5.4e-15};
+    input.waveform = read_driver_waveform(liberty::read_file("tests/cases/ring/waveform.lib"), "nokit__inv_1",
+                                          "tests/cases/ring/waveform.lib");
+    input.hold = 0.8e-9;
+    input.step = 1e-12;
+    for (const std::string corner : {"tt_025C_1v80", "tt_025C_1v20"}) {
+        std::cout << corner << "\n";
+        expect_measures_inside(render_deck("ring_stage.sp", stage_deck_values(inverter_setup(corner), Thresholds{}, input)),
+                               "ring_stage.sp");
     }
 }
