@@ -14,7 +14,7 @@ DECKS := $(wildcard decks/*.sp)
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 
-.PHONY: all binary packages extract libs map check unit signoff clean
+.PHONY: all binary packages extract libs map check unit cases signoff clean
 .SECONDEXPANSION:
 
 all: libs
@@ -78,7 +78,12 @@ map: $(CORNER_LIBS)
 # Build the unit tests too, then run them
 unit: binary
 	cmake --build build/cmake -j 2
-	ctest --test-dir build/cmake --output-on-failure
+	ctest --test-dir build/cmake -LE library --output-on-failure
+
+# Run the cases that read each corner's built library
+cases: $(CORNER_LIBS)
+	cmake --build build/cmake -j 2
+	ctest --test-dir build/cmake -L library --output-on-failure
 
 # Run both signoff configurations whole
 signoff: libs
@@ -88,6 +93,7 @@ signoff: libs
 check: binary extract
 	$(MAKE) unit
 	$(MAKE) libs
+	$(MAKE) cases
 	$(MAKE) map
 	$(MAKE) signoff
 

@@ -336,9 +336,11 @@ that part and the row in signoff/pending that stands for it.
        sum of a ramp error of -9 to -14% and a capacitance error of +8 to +5%.
      - The measured driver waveform and the delay-effective capacitance come
        together, with the paths bench and the opened-ring case.
-     - Not built yet: ``plan:ring:driver_waveform``,
-       ``plan:liberty:delay_effective_capacitance``, ``benches:spec:paths``
-       and ``plan:ring:opened_ring_case``.
+     - ctest ``RingCase.*`` (``make cases``) at tt_025C_1v80 and
+       tt_025C_1v20, which also prints the split of one stage's error. Not
+       built yet: ``plan:ring:driver_waveform``,
+       ``plan:liberty:delay_effective_capacitance`` and
+       ``benches:spec:paths``.
    * - R12
      - medium-high
      - A V_T pinned at the lvt value inside the fit is absorbed by the joint

@@ -184,3 +184,13 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 | Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of the six cells against the hand-written ones in tests/cases/truth, whose rows must come in the simulator's vector order |
 | Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
+
+`make cases` runs the test cases that read a built library, after `make libs`. They carry the ctest label `library`, build as library_tests, and `make unit` leaves them out. A missing library fails them:
+
+| test | what it compares |
+|---|---|
+| RingCase.OpenedRingWithinTenPercentAt_tt_025C_1v80, RingCase.OpenedRingWithinTenPercentAt_tt_025C_1v20 | an 11-stage clkinv_2 ring on the extracted netlist in ngspice against its opened ring timed by OpenSTA with build/lib/jetrim_CORNER.lib, within 10% at both start edges |
+
+The ring starts from alternating node voltages. Its period and half-periods are measured at the first stage's input over cycles 3 to 8, together with each stage's delays and slews. A first slice of 2 ns counts the cycles and sets the stop time and a step of a fortieth of a stage delay, and a run is extended at most three times until the cycles have passed. sta/ring_case.tcl times the 11 stages with one more clkinv_2 as the last stage's load, and iterates the input transition of each edge, at most 20 times, until it lies within 1% of the last stage's output transition of the same edge. The path from a rising start is compared with the simulated half-period that begins with a rising edge at the first node, and likewise for falling.
+
+The case also splits the error of the middle stage by output edge. In one ngspice deck the stage is driven by three real stages and loaded by the real next stage, driven instead by the library's driver waveform at the ring's slew, and loaded instead by the library's rise_capacitance or fall_capacitance. The first difference is the driver waveform's share, the second the pin capacitance's, and what remains of OpenSTA's stage error against the ring is the share of table interpolation and of the slew OpenSTA carries to the stage.
