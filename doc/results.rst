@@ -466,6 +466,100 @@ both corners' libraries. Each netlist holds 43 cells, 21 clkinv_2 and 22
 nand2_4, and each was proved equal to the RTL under the cell functions of the
 library and under the hand-written truth tables.
 
+Ring case
+---------
+
+ctest ``RingCase.*`` ran at commit 6fe276b on the libraries of tt_025C_1v80
+and tt_025C_1v20 built with the straight ramp and whole-edge pin capacitance.
+The 11-stage clkinv_2 ring was simulated on its extracted netlist, measured
+over cycles 3 to 8, and its opened ring was timed by OpenSTA with each
+library. An error is OpenSTA's path against the simulated half-period that
+begins with the same edge at the first node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - period (ps)
+     - half from a rising edge (ps)
+     - half from a falling edge (ps)
+     - OpenSTA from a rising start (ps)
+     - OpenSTA from a falling start (ps)
+     - error, rising start
+     - error, falling start
+   * - tt_025C_1v80
+     - 864.79
+     - 431.06
+     - 433.73
+     - 421.63
+     - 420.80
+     - -2.19%
+     - -2.98%
+   * - tt_025C_1v20
+     - 2588.94
+     - 1284.66
+     - 1304.29
+     - 1176.59
+     - 1187.99
+     - -8.41%
+     - -8.92%
+
+The middle stage's error splits as follows, by the stage's output edge. The
+driver waveform's share is the stage driven by the library's ramp at the
+ring's slew against the stage driven by three real stages, the pin
+capacitance's share is the stage loaded by the written rise_capacitance or
+fall_capacitance against the real next stage, and the rest is OpenSTA's
+stage delay against the ring's less the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - ngspice (ps)
+     - OpenSTA (ps)
+     - error
+     - driver waveform
+     - pin capacitance
+     - rest
+   * - tt_025C_1v80
+     - rise
+     - 40.64
+     - 37.88
+     - -6.80%
+     - -9.44%
+     - +3.01%
+     - -0.37%
+   * - tt_025C_1v80
+     - fall
+     - 37.98
+     - 38.71
+     - +1.92%
+     - -8.60%
+     - +12.03%
+     - -1.51%
+   * - tt_025C_1v20
+     - rise
+     - 127.49
+     - 113.18
+     - -11.22%
+     - -12.20%
+     - +3.50%
+     - -2.53%
+   * - tt_025C_1v20
+     - fall
+     - 107.86
+     - 101.78
+     - -5.64%
+     - -14.31%
+     - +7.37%
+     - +1.30%
+
+The rest holds the slew OpenSTA carries to the stage as well as table
+interpolation. At the first node OpenSTA's transitions were -3.32% (rise)
+and -1.40% (fall) off the simulated slews at 1.8 V, and +4.85% and -8.96% at
+1.2 V.
+
 Six cells at seven corners
 --------------------------
 
