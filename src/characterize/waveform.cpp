@@ -18,19 +18,6 @@ namespace jetrim {
 
 namespace {
 
-// The shares at which an edge crosses its lower, delay and upper thresholds
-struct EdgeMarks {
-    double lower = 0, middle = 0, upper = 0;
-};
-
-EdgeMarks edge_marks(bool rising, const Thresholds& thresholds) {
-    if (rising)
-        return {thresholds.slew_lower_rise / 100, thresholds.input_rise / 100, thresholds.slew_upper_rise / 100};
-
-    // A falling edge reaches the lower voltage threshold late in its swing
-    return {1 - thresholds.slew_lower_fall / 100, 1 - thresholds.input_fall / 100, 1 - thresholds.slew_upper_fall / 100};
-}
-
 // Interpolate a time at a share, as numpy's interp does inside the range
 double time_at(const std::vector<double>& shares, const std::vector<double>& times, double share) {
     if (share <= shares.front())
@@ -71,7 +58,7 @@ void check_edge(const WaveformEdge& edge, const std::string& where) {
         if (!(edge.shares[k] > edge.shares[k - 1]))
             throw Error(fmt::format("{}: share {} does not rise", where, k));
     for (std::size_t k = 0; k < edge.slews.size(); ++k) {
-        if (!(edge.slews[k] > (k == 0 ? 0.0 : edge.slews[k - 1])))
+        if (!(edge.slews[k] > (k == 0 ? 0.0 : edge.slews[k - 1])) || !std::isfinite(edge.slews[k]))
             throw Error(fmt::format("{}: slew {} is not positive and increasing", where, k));
         const auto& row = edge.times[k];
         if (row.size() != edge.shares.size())
@@ -87,19 +74,25 @@ void check_edge(const WaveformEdge& edge, const std::string& where) {
 std::string number_line(const std::string& key, const std::vector<double>& values) {
     std::string line = key;
     for (double value : values)
-        line += fmt::format(" {:.9g}", value);
+        line += fmt::format(" {:.12g}", value);
     return line + "\n";
 }
 
 }  // namespace
+
+EdgeMarks edge_marks(bool rising, const Thresholds& thresholds) {
+    if (rising)
+        return {thresholds.slew_lower_rise / 100, thresholds.input_rise / 100, thresholds.slew_upper_rise / 100};
+    return {1 - thresholds.slew_lower_fall / 100, 1 - thresholds.input_fall / 100, 1 - thresholds.slew_upper_fall / 100};
+}
 
 InputEdge ramp_edge(bool rising, double slew, const Thresholds& thresholds) {
     return scaled_edge({0.0, 1.0}, {0.0, 1.0}, rising, slew, thresholds);
 }
 
 InputEdge waveform_edge(const WaveformEdge& edge, bool rising, double slew, const Thresholds& thresholds) {
-    if (edge.slews.empty() || edge.times.size() != edge.slews.size())
-        throw Error("the driver waveform has no rows");
+    // Check the rows, since a short row would be read past its end
+    check_edge(edge, "the driver waveform");
 
     // Take the nearest row, the lower one on a tie
     std::size_t nearest = 0;
@@ -126,6 +119,9 @@ void check_waveform(const DriverWaveform& waveform, const std::string& where) {
 
 void write_waveform_file(const std::string& path, const DriverWaveform& waveform) {
     check_waveform(waveform, path);
+    for (std::size_t k = 0; k < waveform.comments.size(); ++k)
+        if (waveform.comments[k].find_first_of("\r\n") != std::string::npos)
+            throw Error(fmt::format("{}: comment {} holds a line break", path, k + 1));
 
     // Write the comments, then each edge's shares and rows
     std::string text;

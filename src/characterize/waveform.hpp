@@ -35,6 +35,14 @@ struct InputEdge {
     double span() const { return times.empty() ? 0.0 : times.back(); }
 };
 
+// The shares of its swing at which an edge crosses its lower slew, delay
+// and upper slew thresholds. A falling edge counts its share from the supply
+// down, so it reaches the lower voltage threshold late in its swing.
+struct EdgeMarks {
+    double lower = 0, middle = 0, upper = 0;
+};
+EdgeMarks edge_marks(bool rising, const Thresholds& thresholds);
+
 // A straight edge that crosses its slew thresholds slew * derate apart.
 InputEdge ramp_edge(bool rising, double slew, const Thresholds& thresholds);
 
