@@ -133,6 +133,13 @@ TEST(Templates, ArcDeckMeasuresInsideTheTransient) {
     expect_loop_measures_inside(text.str(), "arc.sp");
 }
 
+TEST(Templates, WaveformDeckMeasuresInsideTheTransient) {
+    std::ifstream input("decks/waveform.sp");
+    std::stringstream text;
+    text << input.rdbuf();
+    expect_loop_measures_inside(text.str(), "waveform.sp");
+}
+
 TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
     for (const std::string corner : {"tt_025C_1v80", "tt_025C_1v20"}) {
         CellSetup setup = inverter_setup(corner);

@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib` and `jetrim merge` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge` and `jetrim waveform` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
 
 ## Set-up
 
@@ -122,6 +122,24 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 `jetrim merge build/lib/CORNER/*.lib -o build/lib/jetrim_CORNER.lib` joins the cell files of one corner. The headers must agree apart from the table templates, two templates of one name must agree, and the cells are sorted by name. Every table must fill its index. A missing row, a row with too few or too many values, an empty value (`,,`) or a value that is not a number stops the merge with one line naming the file, the line and the cell.
 
+## Measuring the driver waveform
+
+`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, eleven times at the shares 0, 0.1, ..., 0.9 and 1 of the swing. A run at tt_025C_1v80 prints this:
+
+```
+$ jetrim waveform --corner tt_025C_1v80
+clkinv_2_stage tt_025C_1v80: 47 slews from 0.01 to 1.5 ns in 6 index files of index
+clkinv_2_stage tt_025C_1v80: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.78 ps and rises in 31.39 ps
+clkinv_2_stage tt_025C_1v80: first estimate of 80 rows, 80 within 2% of their slew
+clkinv_2_stage tt_025C_1v80: wrote build/waveform/tt_025C_1v80.txt (47 rows per edge, 93 transients, 10.9 s in ngspice, loads up to 433.9 fF)
+```
+
+The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no index file stops the command.
+
+Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and one transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
+
+Each edge is read from the samples that ngspice writes with wrdata. It starts at the last instant within 0.1% of its starting rail, because the input first kicks a lightly loaded output the wrong way (with no capacitor the falling edge rises 9.5% of the swing above the supply at tt_025C_1v80 and 12.7% at tt_025C_1v20). Shares 0.1 to 0.9 are the first crossings after that start and share 1 is the first crossing of 99% of the swing. A falling edge counts its share from the supply down. The times of each row are scaled so that the row crosses its slew thresholds its own slew times the derate apart, starting at 0. The file's comments give the command and, for each row, the load used and the slew it achieved. The run folders are build/runs/waveform/CORNER/sky130_fd_sc_hd__clkinv_2/wN, one per ngspice process, w0 for the sweep, w1 for the first estimate and one more for each correction.
+
 ## How the tables are made
 
 The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky130.lib.spice, written as direct includes with absolute paths, because ngspice parses the `.lib` statement itself several times slower. The supplies come from one supply set of the corner (VPWR at VDD, VGND and VNB at 0, VPB at VDD plus rbb), and every deck template takes its rails from it.
@@ -184,3 +202,5 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 | Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of the six cells against the hand-written ones in tests/cases/truth, whose rows must come in the simulator's vector order |
 | Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
+| WaveformSimulation.ShortSlewListAtTt1v80 | a driver waveform of three slews at tt_025C_1v80, whose rows must lie within 2% of their slews, the fastest row taking the shape with no capacitor |
+| WaveformSimulation.UnsettledPointFailsWithItsOwnMessage | a waveform point held too short to settle, which must stop the run with a message naming it |
