@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fmt/format.h>
 #include <fstream>
@@ -94,10 +95,13 @@ InputEdge waveform_edge(const WaveformEdge& edge, bool rising, double slew, cons
     // Check the rows, since a short row would be read past its end
     check_edge(edge, "the driver waveform");
 
-    // Take the nearest row, the lower one on a tie
+    // Take the nearest row, the lower one on a tie. A slew halfway between two
+    // rows ties only up to rounding, so each row's slew is first read back
+    // from the ns the Liberty holds, as signoff reads it.
+    auto distance = [&](std::size_t k) { return std::fabs(std::strtod(fmt::format("{:.10g}", edge.slews[k] * 1e9).c_str(), nullptr) * 1e-9 - slew); };
     std::size_t nearest = 0;
     for (std::size_t k = 1; k < edge.slews.size(); ++k)
-        if (std::fabs(edge.slews[k] - slew) < std::fabs(edge.slews[nearest] - slew))
+        if (distance(k) < distance(nearest))
             nearest = k;
     return scaled_edge(edge.shares, edge.times[nearest], rising, slew, thresholds);
 }
@@ -129,6 +133,8 @@ void write_waveform_file(const std::string& path, const DriverWaveform& waveform
         text += "# " + comment + "\n";
     text += "# Each row gives a slew in s, then the time in s at which the edge reaches each share.\n";
     text += "name " + waveform.name + "\n";
+    if (!waveform.corner.empty())
+        text += "corner " + waveform.corner + "\n";
     for (const auto& [word, edge] : {std::pair<const char*, const WaveformEdge*>{"rise", &waveform.rise},
                                      std::pair<const char*, const WaveformEdge*>{"fall", &waveform.fall}}) {
         text += fmt::format("edge {}\n", word);
@@ -188,6 +194,10 @@ DriverWaveform read_waveform_file(const std::string& path) {
             if (words.size() != 1 || !waveform.name.empty())
                 throw Error(fmt::format("{}: expected one name line of one word", where));
             waveform.name = words.front();
+        } else if (key == "corner") {
+            if (words.size() != 1 || !waveform.corner.empty())
+                throw Error(fmt::format("{}: expected one corner line of one word", where));
+            waveform.corner = words.front();
         } else if (key == "edge") {
             if (words.size() != 1 || (words.front() != "rise" && words.front() != "fall"))
                 throw Error(fmt::format("{}: an edge is rise or fall", where));

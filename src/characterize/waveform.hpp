@@ -22,6 +22,7 @@ struct WaveformEdge {
 // written as NAME_rise and NAME_fall.
 struct DriverWaveform {
     std::string name;
+    std::string corner;
     WaveformEdge rise;
     WaveformEdge fall;
     std::vector<std::string> comments;

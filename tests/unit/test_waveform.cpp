@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <iostream>
 #include <string>
@@ -119,15 +120,27 @@ TEST(Waveform, NearestRowInBothOrders) {
     }
 }
 
-TEST(Waveform, NearestRowOnATieIsTheLower) {
+TEST(Waveform, NearestRowOnATieFollowsTheWrittenSlews) {
+    // Give rows the slews of a written index in ns, and drive each halfway
+    // point the way signoff does: the mean of the two written slews, matched
+    // against each row's written slew, the first one on a tie
     WaveformEdge edge = three_rows();
-    double unit = edge.slews[0];
+    std::vector<std::string> written = {"0.0230506", "0.0531329", "0.122474"};
+    std::vector<double> seconds;
+    for (const auto& text : written)
+        seconds.push_back(std::strtod(text.c_str(), nullptr) * 1e-9);
+    edge.slews = {seconds[0] * (1 + 1e-15), seconds[1], seconds[2] * (1 - 1e-15)};
     Thresholds thresholds;
-    for (bool rising : {true, false}) {
-        EXPECT_EQ(row_taken(waveform_edge(edge, rising, 1.5 * unit, thresholds)), 0);
-        EXPECT_EQ(row_taken(waveform_edge(edge, rising, 3 * unit, thresholds)), 1);
-    }
-    std::cout << "ties at 1.5 and 3 units take rows 0 and 1\n";
+    for (bool rising : {true, false})
+        for (std::size_t k = 0; k + 1 < seconds.size(); ++k) {
+            double halfway = (seconds[k] + seconds[k + 1]) / 2;
+            int expected = std::fabs(seconds[k + 1] - halfway) < std::fabs(seconds[k] - halfway) ? static_cast<int>(k) + 1
+                                                                                                   : static_cast<int>(k);
+            int taken = row_taken(waveform_edge(edge, rising, halfway, thresholds));
+            std::cout << "halfway between " << written[k] << " and " << written[k + 1] << " ns takes row " << taken
+                      << ", as the written slews give " << expected << "\n";
+            EXPECT_EQ(taken, expected);
+        }
 }
 
 TEST(Waveform, ScaledEdgeCrossesItsSlewThresholdsSlewTimesDerateApart) {
