@@ -19,12 +19,15 @@ namespace {
 
 const std::string cases = "tests/cases/sta/";
 
-RunFolder sta_folder() { return RunFolder("test_sta", "tt_025C_1v80", "chain", 0); }
+// Give each case its own folder, since ctest runs the tests at once
+RunFolder sta_folder(const std::string& script) {
+    return RunFolder("test_sta", "tt_025C_1v80", fs::path(script).stem().string(), 0);
+}
 
 // Run a case script and print what it gave
 StaValues run_case(const std::string& script, const std::map<std::string, std::string>& variables = {}) {
     std::cout << "sta on " << script << "\n";
-    StaValues values = run_sta(sta_folder(), cases + script, variables);
+    StaValues values = run_sta(sta_folder(script), cases + script, variables);
     for (const auto& [name, value] : values)
         std::cout << "  " << name << " " << value << "\n";
     return values;
@@ -52,8 +55,8 @@ TEST(StaRun, FiguresComeFromTheWrapperVariables) {
     EXPECT_EQ(values.size(), 2u);
     EXPECT_DOUBLE_EQ(values.at("doubled"), 0.25);
     EXPECT_DOUBLE_EQ(values.at("label_length"), 9);
-    EXPECT_TRUE(fs::exists(sta_folder().file("figures.log")));
-    EXPECT_TRUE(fs::exists(sta_folder().file("run.tcl")));
+    EXPECT_TRUE(fs::exists(sta_folder("figures.tcl").file("figures.log")));
+    EXPECT_TRUE(fs::exists(sta_folder("figures.tcl").file("run.tcl")));
 }
 
 TEST(StaRun, MissingScriptFails) {
