@@ -280,7 +280,9 @@ that part and the row in signoff/pending that stands for it.
        its 50% point against 22.15 fF over the whole edge.
      - The paths bench at every corner with its 10% row, and the
        delay-effective capacitance with its own second-simulation check.
-     - Not built yet: ``benches:spec:paths`` and
+     - The spec row paths (paths.worst_error_pct) at tt_025C_1v80 and
+       tt_025C_1v20, with ctest ``PathsFigures.*``, ``PathsHandCheck.*`` and
+       ``PathsSta.*``. Not built yet:
        ``plan:liberty:delay_effective_capacitance``.
    * - R6
      - medium
@@ -288,7 +290,9 @@ that part and the row in signoff/pending that stands for it.
        error (9% at 1.8 V, 21% at 0.9 V on rings) on its first cell.
      - The chain starts with a clkinv_2 driver stage, and both tools time from
        its output.
-     - Not built yet: ``benches:spec:paths``.
+     - The spec row paths, with ctest
+       ``PathsVerilog.ChainIsWrittenWithoutTheDriver`` and
+       ``PathsChain.DeckRendersWithTheCornersRails``.
    * - R7
      - medium
      - inv_6 at 1.8 V missed a centre by 0.67 at 12 points, its only arc was
@@ -336,9 +340,10 @@ that part and the row in signoff/pending that stands for it.
        sum of a ramp error of -9 to -14% and a capacitance error of +8 to +5%.
      - The measured driver waveform and the delay-effective capacitance come
        together, with the paths bench and the opened-ring case.
-     - Not built yet: ``plan:ring:driver_waveform``,
-       ``plan:liberty:delay_effective_capacitance``, ``benches:spec:paths``
-       and ``plan:ring:opened_ring_case``.
+     - The spec row paths at the two built corners. Not built yet:
+       ``plan:ring:driver_waveform``,
+       ``plan:liberty:delay_effective_capacitance`` and
+       ``plan:ring:opened_ring_case``.
    * - R12
      - medium-high
      - A V_T pinned at the lvt value inside the fit is absorbed by the joint

@@ -643,3 +643,102 @@ A first build of a new cell or corner refines before it writes, which cost
 indices are committed. Refinement with re-spacing costs more. In T2 the ten
 arcs of the eight new pairs took 3694 transients and 525 s to refine, from 225
 transients (clkbuf_4 at tt_025C_1v20) to 528 (inv_6 at tt_025C_1v80) per arc.
+
+Timed paths
+-----------
+
+Run P1 ran ``jetrim paths`` at tt_025C_1v80 and tt_025C_1v20 against the
+merged libraries of both corners as built with the ramp input and the pin
+capacitance drawn over the whole input edge, with the extracted netlists and
+the kit's model header. The chain is clkbuf_4, clkinv_2, clkinv_8, nand2_4,
+inv_6 and clkdlybuf4s25_1 into 20 fF, behind a clkinv_2 driver stage driven by
+a ramp with a 50 ps slew. Rise and fall name the edge at the driver stage's
+output, and each error is OpenSTA's delay against ngspice's.
+
+.. list-table:: P1, whole path
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - driver output slew (ps)
+     - ngspice (ps)
+     - OpenSTA (ps)
+     - error
+   * - tt_025C_1v80
+     - rise
+     - 20.29
+     - 683.74
+     - 687.90
+     - +0.61%
+   * - tt_025C_1v80
+     - fall
+     - 19.58
+     - 668.90
+     - 667.73
+     - -0.17%
+   * - tt_025C_1v20
+     - rise
+     - 50.77
+     - 2311.84
+     - 2244.08
+     - -2.93%
+   * - tt_025C_1v20
+     - fall
+     - 29.64
+     - 2318.95
+     - 2291.39
+     - -1.19%
+
+.. list-table:: P1, error of each stage
+   :header-rows: 1
+
+   * - stage
+     - tt_025C_1v80 rise
+     - tt_025C_1v80 fall
+     - tt_025C_1v20 rise
+     - tt_025C_1v20 fall
+   * - 1 clkbuf_4
+     - -2.34%
+     - +1.09%
+     - -5.40%
+     - -1.77%
+   * - 2 clkinv_2
+     - +19.19%
+     - +1.05%
+     - +10.54%
+     - +4.06%
+   * - 3 clkinv_8
+     - -3.47%
+     - -1.61%
+     - -11.66%
+     - -1.31%
+   * - 4 nand2_4
+     - +3.66%
+     - +1.44%
+     - -11.16%
+     - -2.80%
+   * - 5 inv_6
+     - -5.82%
+     - -4.21%
+     - -13.87%
+     - -5.95%
+   * - 6 clkdlybuf4s25_1
+     - -1.22%
+     - -0.76%
+     - -1.36%
+     - -1.42%
+
+The worse edge is the rising one at both corners, 0.61% at tt_025C_1v80 and
+2.93% at tt_025C_1v20, inside the bound of 10%. The path error is small
+because clkdlybuf4s25_1 carries 51 to 62% of the path and errs by little, and
+because the stage errors have both signs. On the rising edge, clkinv_2, which
+drives the falling input of clkinv_8, is 19.19% slow at 1.8 V. At 1.2 V the
+clkinv_8, nand2_4 and inv_6 stages of the same edge are 11 to 14% fast. The ngspice stage delays
+add up to the path delay within 0.0001% on every edge.
+
+ngspice took 4.1 s at tt_025C_1v80 and 8.2 s at tt_025C_1v20 with a maximum
+step of 1 ps, and no window needed an extension. Against runs at a 0.1 ps
+step, the path delays at 1 ps differed by at most 0.09 ps, and the path and
+stage errors by at most 0.036 percentage points. ``signoff run
+signoff/benches.toml --only spec`` with these libraries in build/lib passed the
+paths row, with 0.608% at tt_025C_1v80 and 2.93% at tt_025C_1v20.

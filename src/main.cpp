@@ -14,6 +14,7 @@
 #include "liberty/style.hpp"
 #include "liberty/writer.hpp"
 #include "math/sweep.hpp"
+#include "paths/bench.hpp"
 
 #include <CLI/CLI.hpp>
 #include <csignal>
@@ -95,20 +96,6 @@ std::vector<std::string> split_list(const std::string& text) {
     return items;
 }
 
-Thresholds thresholds_of(const liberty::HeaderStyle& style) {
-    Thresholds thresholds;
-    thresholds.input_rise = style.input_threshold_pct_rise;
-    thresholds.input_fall = style.input_threshold_pct_fall;
-    thresholds.output_rise = style.output_threshold_pct_rise;
-    thresholds.output_fall = style.output_threshold_pct_fall;
-    thresholds.slew_lower_rise = style.slew_lower_threshold_pct_rise;
-    thresholds.slew_upper_rise = style.slew_upper_threshold_pct_rise;
-    thresholds.slew_lower_fall = style.slew_lower_threshold_pct_fall;
-    thresholds.slew_upper_fall = style.slew_upper_threshold_pct_fall;
-    thresholds.slew_derate = style.slew_derate_from_library;
-    return thresholds;
-}
-
 int run_corners(const CornerOptions& options) {
     Kit kit(options.kit_root());
     auto corners = kit.shipped_corners();
@@ -138,7 +125,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
         throw Error(fmt::format("kit: {} not found", reference));
     liberty::HeaderStyle style = liberty::read_style(liberty::read_header(reference));
     liberty::Group kit_library = liberty::read_file(reference);
-    Thresholds thresholds = thresholds_of(style);
+    Thresholds thresholds = liberty::thresholds_of(style);
     auto shipped = kit.shipped_corners();
 
     bool stale = false;
@@ -274,6 +261,33 @@ int run_merge(const std::vector<std::string>& files, const std::string& output) 
     return 0;
 }
 
+int run_paths(const CornerOptions& options, const std::string& library, const std::string& netlist, double step) {
+    Kit kit(options.kit_root());
+    auto corners = options.resolve();
+    if (corners.size() != 1)
+        throw Error("--vdd: the paths bench takes one supply, not a sweep");
+    if (!(step > 0))
+        throw Error(fmt::format("--step {} is not positive", step));
+    if (!netlist.empty() && !fs::exists(netlist))
+        throw Error(fmt::format("netlist {} not found", netlist));
+
+    // Keep the runs in signoff's folder under signoff
+    PathsOptions paths;
+    paths.library = library;
+    paths.netlist = netlist;
+    paths.header = options.header;
+    paths.step = step;
+    const char* signoff_folder = std::getenv("SIGNOFF_DIR");
+    paths.root = signoff_folder && *signoff_folder ? signoff_folder : ".";
+
+    // Print the figures alone on standard output
+    std::string figures;
+    for (const auto& line : run_paths_bench(kit, corners.front(), paths))
+        figures += line + "\n";
+    std::cout << figures << std::flush;
+    return 0;
+}
+
 // Stop with the signal itself, so that make or a shell sees the interruption
 int stop_interrupted(int signal) {
     std::cout.flush();
@@ -318,6 +332,15 @@ int main(int argc, char** argv) {
     merge->add_option("files", merge_files, "Liberty files of one corner")->required();
     merge->add_option("-o,--output", merge_output, "merged library")->required();
 
+    CornerOptions paths_options;
+    std::string paths_library, paths_netlist;
+    double paths_step = default_step;
+    auto* paths = app.add_subcommand("paths", "time the six-cell chain in ngspice and in OpenSTA and print the errors");
+    paths_options.add(paths);
+    paths->add_option("--lib", paths_library, "the corner's Liberty library")->required();
+    paths->add_option("--netlist", paths_netlist, "one netlist with all six cells (default build/extracted)");
+    paths->add_option("--step", paths_step, "maximum ngspice time step in s (default 1e-12)");
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -333,6 +356,8 @@ int main(int argc, char** argv) {
             status = run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
         else if (*merge)
             status = run_merge(merge_files, merge_output);
+        else if (*paths)
+            status = run_paths(paths_options, paths_library, paths_netlist, paths_step);
     } catch (const std::exception& error) {
         if (!interrupt_signal()) {
             std::cerr << std::string("jetrim: ") + error.what() + "\n";

@@ -50,7 +50,8 @@ std::vector<std::string> read_subcircuit_ports(const std::string& netlist, const
 }
 
 CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& cell, const std::string& netlist,
-                     const std::string& header_file, const std::string& command, int jobs) {
+                     const std::string& header_file, const std::string& command, int jobs,
+                     const std::string& header_folder) {
     CellSetup setup;
     setup.kit = &kit;
     setup.corner = corner;
@@ -73,7 +74,8 @@ CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& ce
             throw Error(fmt::format("netlist {}: .subckt {} has no port {}", netlist, cell, pin));
 
     // Write the model header once for the cell's runs
-    std::string folder = fmt::format("build/runs/{}/{}/{}", command, corner.name, cell);
+    std::string folder =
+        header_folder.empty() ? fmt::format("build/runs/{}/{}/{}", command, corner.name, cell) : header_folder;
     fs::create_directories(folder);
     std::string header_text = header_file.empty() ? kit.model_header(corner) : read_text(header_file);
     std::string header_path = folder + "/header.spice";

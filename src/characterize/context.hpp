@@ -35,9 +35,11 @@ struct CellSetup {
 // Read the port order of a subcircuit, failing if the netlist lacks it.
 std::vector<std::string> read_subcircuit_ports(const std::string& netlist, const std::string& cell);
 
-// Build the cell set-up: netlist ports, pins and the header file in the run tree.
+// Build the cell set-up: netlist ports, pins and the header file in the run
+// tree, in build/runs/COMMAND/CORNER/CELL unless header_folder is given.
 CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& cell, const std::string& netlist,
-                     const std::string& header_file, const std::string& command, int jobs);
+                     const std::string& header_file, const std::string& command, int jobs,
+                     const std::string& header_folder = "");
 
 // The node a pin of the cell under test sits on.
 std::string pin_node(const std::string& pin);

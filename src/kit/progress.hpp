@@ -10,4 +10,8 @@ namespace jetrim {
 // sharing the output under make -j, never mix within a line.
 void print_line(const std::string& line);
 
+// Print one line to standard error in the same way, for a command whose
+// standard output carries only its figures.
+void print_note(const std::string& line);
+
 }  // namespace jetrim

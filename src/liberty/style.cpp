@@ -3,10 +3,13 @@
 #include "liberty/style.hpp"
 
 #include "kit/error.hpp"
+#include "kit/text.hpp"
 
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cstdlib>
+#include <regex>
 
 namespace jetrim::liberty {
 
@@ -148,6 +151,38 @@ HeaderStyle read_style(const Group& library) {
             reader.fail(fmt::format("voltage_map lacks {}", rail));
 
     return style;
+}
+
+Thresholds thresholds_of(const HeaderStyle& style) {
+    Thresholds thresholds;
+    thresholds.input_rise = style.input_threshold_pct_rise;
+    thresholds.input_fall = style.input_threshold_pct_fall;
+    thresholds.output_rise = style.output_threshold_pct_rise;
+    thresholds.output_fall = style.output_threshold_pct_fall;
+    thresholds.slew_lower_rise = style.slew_lower_threshold_pct_rise;
+    thresholds.slew_upper_rise = style.slew_upper_threshold_pct_rise;
+    thresholds.slew_lower_fall = style.slew_lower_threshold_pct_fall;
+    thresholds.slew_upper_fall = style.slew_upper_threshold_pct_fall;
+    thresholds.slew_derate = style.slew_derate_from_library;
+    return thresholds;
+}
+
+double time_unit_seconds(const HeaderStyle& style) {
+    static const std::regex unit(R"(\s*([0-9]+(?:\.[0-9]*)?)\s*(ps|ns|us)\s*)", std::regex::icase);
+    std::smatch match;
+    if (!std::regex_match(style.time_unit, match, unit) || !(std::strtod(match[1].str().c_str(), nullptr) > 0))
+        throw Error(fmt::format("time_unit '{}' is not a number of ps, ns or us", style.time_unit));
+    std::string word = lower(match[2].str());
+    double scale = word == "ps" ? 1e-12 : word == "ns" ? 1e-9 : 1e-6;
+    return std::strtod(match[1].str().c_str(), nullptr) * scale;
+}
+
+double capacitance_unit_farads(const HeaderStyle& style) {
+    std::string word = lower(style.capacitive_load_unit);
+    if ((word != "ff" && word != "pf") || !(style.capacitive_load_value > 0))
+        throw Error(fmt::format("capacitive_load_unit ({}, {}) is not a number of ff or pf", style.capacitive_load_value,
+                                style.capacitive_load_unit));
+    return style.capacitive_load_value * (word == "ff" ? 1e-15 : 1e-12);
 }
 
 }  // namespace jetrim::liberty

@@ -1,6 +1,7 @@
 // Liberty header style
 #pragma once
 
+#include "characterize/thresholds.hpp"
 #include "liberty/reader.hpp"
 
 #include <string>
@@ -52,5 +53,13 @@ struct HeaderStyle {
 // library when a threshold, a unit, the derate, default_max_transition, the
 // delay template, the driver waveform or a rail of the voltage_map is missing.
 HeaderStyle read_style(const Group& library);
+
+// The thresholds and slew derate a library measures with.
+Thresholds thresholds_of(const HeaderStyle& style);
+
+// The time unit in seconds and the capacitive load unit in farads. A unit
+// other than a number times ps, ns or us, or ff or pf, fails.
+double time_unit_seconds(const HeaderStyle& style);
+double capacitance_unit_farads(const HeaderStyle& style);
 
 }  // namespace jetrim::liberty

@@ -1,0 +1,47 @@
+// Paths bench
+#pragma once
+
+#include "characterize/context.hpp"
+#include "characterize/thresholds.hpp"
+#include "kit/corner.hpp"
+#include "kit/kit.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jetrim {
+
+// The maximum time step, a twentieth of the fastest driver output slew
+// (20 ps at 1.8 V). Against a 0.1 ps step the path delays moved by at most
+// 0.09 ps (0.004%) at tt_025C_1v80 and tt_025C_1v20.
+constexpr double default_step = 1e-12;
+
+// What one run of the paths bench takes.
+struct PathsOptions {
+    std::string library;  // the corner's Liberty
+    std::string netlist;  // one file with every cell, or empty for build/extracted
+    std::string header;   // the model header, or empty for the kit's
+    std::string root;     // the folder that holds build/runs
+    double step = default_step;
+};
+
+// The driver input's 20% to 80% slew, a straight ramp.
+constexpr double driver_input_slew = 50e-12;
+
+// The load on the last output. It lies inside every table's load range
+// (0.5 fF to at least 0.15 pF for all six cells), so no stage's delay is
+// read beyond its table, and the bench checks it against the last cell's.
+constexpr double chain_load = 20e-15;
+
+// The values of decks/paths.sp: the driver and the chain between their
+// nodes, the corner's rails, the measures, the ramp, the load and the step.
+// setups holds each chain cell by its full name.
+std::map<std::string, std::string> paths_deck_values(const std::map<std::string, CellSetup>& setups, const Corner& corner,
+                                                     const Thresholds& thresholds, double step);
+
+// Simulate the chain in ngspice, time it in OpenSTA and return the figure
+// lines for signoff. Progress goes to standard error.
+std::vector<std::string> run_paths_bench(const Kit& kit, const Corner& corner, const PathsOptions& options);
+
+}  // namespace jetrim

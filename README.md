@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib` and `jetrim merge` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge` and the paths bench `jetrim paths` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
 
 ## Set-up
 
@@ -122,6 +122,14 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 `jetrim merge build/lib/CORNER/*.lib -o build/lib/jetrim_CORNER.lib` joins the cell files of one corner. The headers must agree apart from the table templates, two templates of one name must agree, and the cells are sorted by name. Every table must fill its index. A missing row, a row with too few or too many values, an empty value (`,,`) or a value that is not a number stops the merge with one line naming the file, the line and the cell.
 
+## Timing a path
+
+`jetrim paths --corner CORNER --lib LIBRARY` checks a written library on a timed path. It chains six cells on their extracted netlists (clkbuf_4, clkinv_2, clkinv_8, nand2_4 with B held at the supply, inv_6 and clkdlybuf4s25_1) into a 20 fF load, behind a clkinv_2 driver stage that a straight ramp with a 50 ps slew drives. ngspice simulates both edges in one transient with gear integration and a maximum step of 1 ps, and measures the 50% delay of each stage and of the whole path from the driver stage's output, and that output's 20% to 80% slew. sta/paths.tcl then times the same chain without the driver in OpenSTA, with that slew as the input transition of each edge and the same load. Both tools start at the driver stage's output, so the first timed cell sees a real cell's waveform in each.
+
+The command prints its figures alone on standard output, one `name = number` line each, and its progress on standard error. worst_error_pct is the larger magnitude of rise_error_pct and fall_error_pct, the signed error of OpenSTA against ngspice for a rising and a falling edge at the driver output. Each stage has its own signed error, such as stage2_clkinv_2_rise_error_pct, where rise names the edge at the driver output. As a hand check, the stage delays that ngspice measured must add up to its path delay within 0.1%.
+
+The library must hold all six cells, and the load must lie inside the last cell's load index. A failed measure, a node that has not settled within 1% of its rail after three doublings of its window, an OpenSTA line that starts with Error or Warning, and a figure line that cannot be read each stop the command with one line. `--netlist FILE` takes one netlist with all six cells in place of build/extracted, `--header FILE` a model header in place of the kit's, and `--step` another maximum step. Under signoff the run folders lie in signoff's own folder, under build/runs/paths/CORNER.
+
 ## How the tables are made
 
 The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky130.lib.spice, written as direct includes with absolute paths, because ngspice parses the `.lib` statement itself several times slower. The supplies come from one supply set of the corner (VPWR at VDD, VGND and VNB at 0, VPB at VDD plus rbb), and every deck template takes its rails from it.
@@ -166,7 +174,7 @@ The tests Map.* run the check on a committed library and on planted faults, whic
 
 ## Sign-off
 
-signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries. CI runs both whole, and prints signoff/pending first.
+signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, paths, ring and jitter benches, which judge models that no Liberty carries or, for the paths bench, whole timed paths. The paths row holds at tt_025C_1v80 and tt_025C_1v20, the corners the library is built at. CI runs both whole, and prints signoff/pending first.
 
 An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points and timed paths in signoff/benches.toml (fit_*, playback_*, paths and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
