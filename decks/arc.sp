@@ -13,9 +13,13 @@ cload @output@ 0 1f
 
 .options method=gear
 .control
-compose rise_times values @rise_times@
+compose rise_shapes values @rise_shapes@
+compose rise_shape_of values @rise_shape_of@
+compose rise_spans values @rise_spans@
 compose rise_levels values @rise_levels@
-compose fall_times values @fall_times@
+compose fall_shapes values @fall_shapes@
+compose fall_shape_of values @fall_shape_of@
+compose fall_spans values @fall_spans@
 compose fall_levels values @fall_levels@
 compose loads values @loads@
 compose steps values @steps@
@@ -27,10 +31,10 @@ let input_points = vector(2 + 2 * rise_count + 2 * fall_count)
 let k = 0
 while k lt npoint
   echo "jetrim point $&k"
-  let rise_base = k * rise_count
-  let fall_base = k * fall_count
-  let ramp_rise = rise_times[rise_base + rise_count - 1]
-  let ramp_fall = fall_times[fall_base + fall_count - 1]
+  let rise_base = rise_shape_of[k] * rise_count
+  let fall_base = fall_shape_of[k] * fall_count
+  let ramp_rise = rise_spans[k]
+  let ramp_fall = fall_spans[k]
   let half = halves[k]
   let step = steps[k]
   let load = loads[k]
@@ -51,13 +55,13 @@ while k lt npoint
     let input_points[1] = 0
     let n = 0
     while n lt rise_count
-      let input_points[2 + 2 * n] = t1 + rise_times[rise_base + n]
+      let input_points[2 + 2 * n] = t1 + rise_shapes[rise_base + n] * ramp_rise
       let input_points[3 + 2 * n] = rise_levels[n]
       let n = n + 1
     end
     let n = 0
     while n lt fall_count
-      let input_points[2 + 2 * rise_count + 2 * n] = t2 + fall_times[fall_base + n]
+      let input_points[2 + 2 * rise_count + 2 * n] = t2 + fall_shapes[fall_base + n] * ramp_fall
       let input_points[3 + 2 * rise_count + 2 * n] = fall_levels[n]
       let n = n + 1
     end

@@ -169,25 +169,36 @@ void add_input_edges(std::map<std::string, std::string>& values, const CellSetup
     double vdd = setup.corner.vdd;
     const DriverWaveform* waveform = setup.waveform.get();
     for (bool rising : {true, false}) {
-        std::string times, levels;
+        std::string shapes, shape_of, spans, levels;
+        std::map<int, std::size_t> shape_numbers;
         std::size_t count = 0;
 
-        // Lay each point's edge out, every edge with the same count of points
+        // Give each row once as a shape that ends at 1, and each point its row and span
         for (const ArcPoint& point : points) {
             InputEdge edge = input_edge(waveform, rising, point.slew, thresholds);
-            if (count == 0)
+            if (count == 0) {
                 count = edge.times.size();
-            if (edge.times.size() != count)
-                throw Error(fmt::format("the driver waveform's {} edge has rows of {} and {} points", rising ? "rising" : "falling",
-                                        count, edge.times.size()));
-            for (double time : edge.times)
-                times += " " + spice_number(time);
-            if (levels.empty())
                 for (double share : edge.shares)
                     levels += " " + spice_number((rising ? share : 1 - share) * vdd);
+            }
+            if (edge.times.size() != count)
+                throw Error(fmt::format("the driver waveform's {} edge has rows of {} and {} points",
+                                        rising ? "rising" : "falling", count, edge.times.size()));
+            auto found = shape_numbers.find(edge.row);
+            if (found == shape_numbers.end()) {
+                found = shape_numbers.emplace(edge.row, shape_numbers.size()).first;
+                for (double time : edge.times)
+                    shapes += " " + fmt::format("{:.10g}", time / edge.span());
+            }
+            shape_of += " " + std::to_string(found->second);
+            spans += " " + spice_number(edge.span());
         }
+
+        // Pad each list so that a single value is still a vector, not a scalar
         std::string word = rising ? "rise" : "fall";
-        values[word + "_times"] = times + " 0";
+        values[word + "_shapes"] = shapes + " 0";
+        values[word + "_shape_of"] = shape_of + " 0";
+        values[word + "_spans"] = spans + " 0";
         values[word + "_levels"] = levels + " 0";
         values[word + "_count"] = std::to_string(count);
     }

@@ -108,9 +108,10 @@ std::vector<ArcValues> gather_values(const std::vector<std::vector<std::size_t>>
 std::map<std::string, std::string> arc_deck_values(const CellSetup& setup, const ArcSpec& arc, const SideState& state,
                                                    std::size_t state_number, const Thresholds& thresholds);
 
-// Fill a deck's rise_times, fall_times, rise_levels, fall_levels,
-// rise_count and fall_count from the input edge of each point: the cell's
-// driver waveform, or a straight ramp when it has none.
+// Fill a deck's input edges from the driver waveform, or a straight ramp
+// when the cell has none. For each edge the deck gets every row it uses once
+// as a shape ending at 1 (EDGE_shapes, EDGE_count points each), each point's
+// shape and span (EDGE_shape_of, EDGE_spans) and the levels of the shares.
 void add_input_edges(std::map<std::string, std::string>& values, const CellSetup& setup,
                      const std::vector<ArcPoint>& points, const Thresholds& thresholds);
 

@@ -103,7 +103,9 @@ InputEdge waveform_edge(const WaveformEdge& edge, bool rising, double slew, cons
     for (std::size_t k = 1; k < edge.slews.size(); ++k)
         if (distance(k) < distance(nearest))
             nearest = k;
-    return scaled_edge(edge.shares, edge.times[nearest], rising, slew, thresholds);
+    InputEdge scaled = scaled_edge(edge.shares, edge.times[nearest], rising, slew, thresholds);
+    scaled.row = static_cast<int>(nearest);
+    return scaled;
 }
 
 InputEdge input_edge(const DriverWaveform* waveform, bool rising, double slew, const Thresholds& thresholds) {

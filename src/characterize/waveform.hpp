@@ -33,6 +33,7 @@ struct DriverWaveform {
 struct InputEdge {
     std::vector<double> times;
     std::vector<double> shares;
+    int row = -1;  // the waveform row it was scaled from, -1 for a ramp
     double span() const { return times.empty() ? 0.0 : times.back(); }
 };
 

@@ -84,10 +84,12 @@ std::pair<std::string, std::string> source_line(const std::string& deck, const s
 std::string render_arc_deck(std::map<std::string, std::string> values) {
     for (const char* name : {"loads", "steps", "halves"})
         values[name] = " 1e-12 0";
-    for (const char* name : {"rise_times", "fall_times"})
-        values[name] = " 0 1e-12 0";
-    for (const char* name : {"rise_levels", "fall_levels"})
+    for (const char* name : {"rise_shapes", "fall_shapes", "rise_levels", "fall_levels"})
         values[name] = " 0 1 0";
+    for (const char* name : {"rise_shape_of", "fall_shape_of"})
+        values[name] = " 0 0";
+    for (const char* name : {"rise_spans", "fall_spans"})
+        values[name] = " 1e-12 0";
     values["rise_count"] = "2";
     values["fall_count"] = "2";
     values["points"] = "1";

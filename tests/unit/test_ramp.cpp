@@ -11,7 +11,11 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
+#include <memory>
+#include <sstream>
 #include <iostream>
 #include <regex>
 #include <string>
@@ -62,8 +66,10 @@ Ramps arc_deck_ramps(const Thresholds& thresholds) {
     EXPECT_NE(deck.find("let rise_count = 2\n"), std::string::npos) << deck;
     EXPECT_NE(deck.find("let fall_count = 2\n"), std::string::npos) << deck;
     Ramps ramps;
-    ramps.rise = number_in(deck, R"(compose rise_times values +0 (\S+) 0\n)", "arc.sp");
-    ramps.fall = number_in(deck, R"(compose fall_times values +0 (\S+) 0\n)", "arc.sp");
+    ramps.rise = number_in(deck, R"(compose rise_spans values +(\S+) 0\n)", "arc.sp");
+    ramps.fall = number_in(deck, R"(compose fall_spans values +(\S+) 0\n)", "arc.sp");
+    EXPECT_NE(deck.find("compose rise_shapes values  0 1 0\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("compose fall_shapes values  0 1 0\n"), std::string::npos) << deck;
     return ramps;
 }
 
@@ -143,4 +149,45 @@ TEST(Ramp, CapacitanceDeckRampsEachEdgeOverItsThresholds) {
         EXPECT_NE(ramps.rise, ramps.fall);
         expect_ramps(ramps, thresholds, "capacitance.sp");
     }
+}
+
+TEST(Ramp, FullGridDeckKeepsItsLinesShort) {
+    // Make a waveform of 47 rows and a deck of 12 by 12 points with a
+    // slew of its own between each pair of rows
+    auto waveform = std::make_shared<DriverWaveform>();
+    waveform->name = "nokit_stage";
+    for (WaveformEdge* edge : {&waveform->rise, &waveform->fall}) {
+        for (int k = 0; k <= 10; ++k)
+            edge->shares.push_back(k / 10.0);
+        for (int row = 0; row < 47; ++row) {
+            edge->slews.push_back(10e-12 * std::pow(1.12, row));
+            std::vector<double> times;
+            for (double share : edge->shares)
+                times.push_back(edge->slews.back() * (share + 0.8 * share * share * share) / 0.6);
+            edge->times.push_back(times);
+        }
+    }
+    CellSetup setup = inverter_setup();
+    setup.waveform = waveform;
+    std::vector<ArcPoint> points;
+    for (int k = 0; k < 144; ++k)
+        points.push_back({10e-12 * std::pow(1.12, (k % 47) + 0.3), 1e-15 * (k + 1), 1e-12, 1e-9});
+    auto values = arc_deck_values(setup, inverter_arc(), inverter_arc().states.front(), 0, Thresholds{});
+    add_input_edges(values, setup, points, Thresholds{});
+    for (const char* name : {"loads", "steps", "halves"}) {
+        std::string list;
+        for (const auto& point : points)
+            list += " " + spice_number(name[0] == 'l' ? point.load : name[0] == 's' ? point.step : point.half);
+        values[name] = list + " 0";
+    }
+    values["points"] = "144";
+    std::string deck = render_deck("arc.sp", values);
+
+    // ngspice drops a control line of about 17,900 characters, so hold each to 12,000
+    std::size_t longest = 0;
+    std::istringstream lines(deck);
+    for (std::string line; std::getline(lines, line);)
+        longest = std::max(longest, line.size());
+    std::cout << "144 points over 47 rows: longest deck line " << longest << " characters\n";
+    EXPECT_LT(longest, 12000u);
 }
