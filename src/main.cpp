@@ -215,8 +215,11 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                         print_line(fmt::format("{}: arc {} to {} left out of the library: {}", label, arc.spec.input, output, arc.miss));
                 }
             }
-            for (const auto& [input, capacitance] : result.capacitances)
+            for (const auto& [input, capacitance] : result.capacitances) {
                 report["capacitance_pf"][input] = {{"rise", capacitance.rise * 1e12}, {"fall", capacitance.fall * 1e12}};
+                report["whole_edge_capacitance_pf"][input] = {{"rise", capacitance.whole_rise * 1e12},
+                                                              {"fall", capacitance.whole_fall * 1e12}};
+            }
 
             // Write the library, or remove an old one of a left-out cell
             fs::create_directories(out);

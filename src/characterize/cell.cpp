@@ -74,7 +74,12 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
         for (std::size_t k = 0; k < specs.size(); ++k)
             if (specs[k].input == input) {
                 double hold = capacitance_hold(result.arcs[k].tables);
-                result.capacitances[input] = measure_capacitance(setup, specs[k], ramp_factors(thresholds), hold);
+                PinCapacitance capacitance = measure_capacitance(setup, specs[k], thresholds, hold);
+                print_line(fmt::format("{} {}: delay-effective capacitance rise {:.4g} fF, fall {:.4g} fF; whole edge "
+                                       "rise {:.4g} fF, fall {:.4g} fF",
+                                       setup.label(), input, capacitance.rise * 1e15, capacitance.fall * 1e15,
+                                       capacitance.whole_rise * 1e15, capacitance.whole_fall * 1e15));
+                result.capacitances[input] = capacitance;
                 break;
             }
     return result;

@@ -18,7 +18,7 @@ struct CellResult {
     std::string cell;
     TruthTable truth;
     std::map<std::string, std::string> functions;        // output -> Liberty function
-    std::map<std::string, PinCapacitance> capacitances;  // input -> charge over swing
+    std::map<std::string, PinCapacitance> capacitances;  // input -> delay-effective and whole-edge values
     std::vector<ArcResult> arcs;
     IndexFile index;
     bool index_changed = false;

@@ -123,9 +123,9 @@ void expect_load_on_output(const std::string& deck, const std::string& name, con
 TEST(Wiring, CapacitanceLoadTakesTheOutputOfAnInverter) {
     CellSetup setup = inverter_setup();
     ArcSpec arc = inverter_arc();
-    std::string deck = render_deck("capacitance.sp", capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9));
+    std::string deck = render_deck("capacitance.sp", capacitance_deck_values(setup, arc, Thresholds{}, 1e-9));
     expect_load_on_output(deck, "capacitance.sp", setup, arc);
-    std::string ac_deck = render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc));
+    std::string ac_deck = render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc, Thresholds{}));
     expect_load_on_output(ac_deck, "capacitance_ac.sp", setup, arc);
 }
 
@@ -135,9 +135,9 @@ TEST(Wiring, CapacitanceLoadTakesTheOutputForEachInput) {
     ASSERT_EQ(arcs.size(), 2u);
     for (const auto& arc : arcs) {
         std::string deck =
-            render_deck("capacitance.sp", capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9));
+            render_deck("capacitance.sp", capacitance_deck_values(setup, arc, Thresholds{}, 1e-9));
         expect_load_on_output(deck, "capacitance.sp", setup, arc);
-        std::string ac_deck = render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc));
+        std::string ac_deck = render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc, Thresholds{}));
         expect_load_on_output(ac_deck, "capacitance_ac.sp", setup, arc);
     }
 }
@@ -162,8 +162,8 @@ TEST(Wiring, SideSourcesHoldTheSensitisingLevel) {
             // Check the arc deck and both capacitance decks
             std::map<std::string, std::string> decks{
                 {"arc.sp", render_arc_deck(arc_deck_values(setup, arc, arc.states.front(), 0, Thresholds{}))},
-                {"capacitance.sp", render_deck("capacitance.sp", capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9))},
-                {"capacitance_ac.sp", render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc))}};
+                {"capacitance.sp", render_deck("capacitance.sp", capacitance_deck_values(setup, arc, Thresholds{}, 1e-9))},
+                {"capacitance_ac.sp", render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, arc, Thresholds{}))}};
             for (const auto& [name, deck] : decks) {
                 auto [node, value] = source_line(deck, "vside_" + pin_node(side));
                 std::cout << item.name << " " << name << " " << arc.input << " to Y: side input " << side << " on "

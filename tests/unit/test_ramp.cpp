@@ -14,7 +14,9 @@
 #include <cstdlib>
 #include <iostream>
 #include <regex>
+#include <sstream>
 #include <string>
+#include <vector>
 
 using namespace jetrim;
 
@@ -64,19 +66,39 @@ Ramps arc_deck_ramps(const Thresholds& thresholds) {
     return ramps;
 }
 
+// The numbers of a compose line of the deck
+std::vector<double> composed(const std::string& deck, const std::string& name) {
+    std::smatch match;
+    EXPECT_TRUE(std::regex_search(deck, match, std::regex("compose " + name + " values ([^\n]*)\n"))) << name;
+    std::vector<double> numbers;
+    std::istringstream words(match.empty() ? "" : match[1].str());
+    for (double number; words >> number;)
+        numbers.push_back(number);
+    return numbers;
+}
+
 Ramps capacitance_deck_ramps(const Thresholds& thresholds) {
-    std::string deck = render_deck("capacitance.sp",
-                                   capacitance_deck_values(inverter_setup(), inverter_arc(), ramp_factors(thresholds), 1e-9));
-    static const std::string number = R"(([-+0-9.eE]+))";
-    double t1 = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 )" + number, "capacitance.sp");
-    double t1end = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 \S+ 0 )" + number, "capacitance.sp");
+    std::string deck =
+        render_deck("capacitance.sp", capacitance_deck_values(inverter_setup(), inverter_arc(), thresholds, 1e-9));
+
+    // Each edge runs from rail to rail
+    auto rise_times = composed(deck, "rise_times"), rise_levels = composed(deck, "rise_levels");
+    auto fall_times = composed(deck, "fall_times"), fall_levels = composed(deck, "fall_levels");
+    double vdd = inverter_setup().corner.vdd;
+    EXPECT_EQ(rise_levels, (std::vector<double>{0, vdd}));
+    EXPECT_EQ(fall_levels, (std::vector<double>{vdd, 0}));
+    EXPECT_EQ(rise_times.size(), 2u);
+    EXPECT_EQ(fall_times.size(), 2u);
+    if (rise_times.size() != 2 || fall_times.size() != 2)
+        return {};
     Ramps ramps;
-    ramps.rise = t1end - t1;
-    ramps.fall = number_in(deck, R"(let t2end = t2 \+ )" + number + "\n", "capacitance.sp");
+    ramps.rise = rise_times[1] - rise_times[0];
+    ramps.fall = fall_times[1] - fall_times[0];
 
     // The step resolves the shorter ramp
+    static const std::string number = R"(([-+0-9.eE]+))";
     double step = number_in(deck, R"(let tend = tstop - )" + number + "\n", "capacitance.sp");
-    EXPECT_NEAR(step, std::min(ramps.rise, ramps.fall) / 40, 1e-6 * step);
+    EXPECT_NEAR(step, std::min(ramps.rise, ramps.fall) / 80, 1e-6 * step);
     return ramps;
 }
 

@@ -84,17 +84,19 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
     buffer_arc.output = "X";
     buffer_arc.timing_sense = "positive_unate";
     buffer_arc.states.front().positive = true;
+    Thresholds thresholds;
     for (const auto& [name, arc] : std::vector<std::pair<std::string, ArcSpec>>{{cell, inverter_arc()},
                                                                               {"sky130_fd_sc_hd__clkbuf_4", buffer_arc}}) {
         std::cout << name << "\n";
         CellSetup setup = make_setup(kit, corner, name, netlist_of(name), "", "test_capacitance", 1);
 
-        // Plant an earlier run's ramp charge, ten times too large
+        // Plant an earlier run's ramp charges, ten times too large
         RunFolder folder(setup.command, corner.name, name, 0);
-        std::ofstream(folder.file("ramp.txt")) << "point 0 charge_ramp=-1e-13\n";
+        std::ofstream(folder.file("ramp.txt"))
+            << "point 0 charge_rise=-1e-13 charge_fall=1e-13 charge_whole_rise=-1e-13 charge_whole_fall=1e-13\n";
         std::ofstream(folder.file("stale.sp")) << "* earlier deck\n";
 
-        CapacitanceCheck check = check_capacitance(setup, arc);
+        CapacitanceCheck check = check_capacitance(setup, arc, thresholds);
 
         // Check that the folder holds this run's files and one ramp line
         std::set<std::string> names;
@@ -108,37 +110,68 @@ TEST(Simulation, IntegratedAcCapacitanceMatchesCharge) {
         EXPECT_EQ(names, (std::set<std::string>{".spiceinit", "capacitance_ac_A.sp", "capacitance_ac_A.log",
                                                 "results.txt", "ramp.txt"}));
         EXPECT_EQ(std::count(ramp.begin(), ramp.end(), '\n'), 1) << ramp;
-        EXPECT_DOUBLE_EQ(-read_ramp_charge(ramp, "ramp.txt") / corner.vdd, check.slow_ramp);
+        EXPECT_DOUBLE_EQ(-read_ramp_charges(ramp, "ramp.txt").rise / (corner.vdd / 2), check.slow_ramp_rise);
         EXPECT_TRUE(fs::exists(setup.header));
 
-        PinCapacitance edge = measure_capacitance(setup, arc, ramp_factors(Thresholds{}), 1e-9);
-        std::cout << "integrated AC " << check.integrated_ac * 1e15 << " fF, slow ramp " << check.slow_ramp * 1e15
-                  << " fF, Liberty edges rise " << edge.rise * 1e15 << " fF fall " << edge.fall * 1e15 << " fF\n";
+        PinCapacitance edge = measure_capacitance(setup, arc, thresholds, 1e-9);
+        std::cout << "up to 50%: integrated AC rise " << check.integrated_ac_rise * 1e15 << " fF, fall "
+                  << check.integrated_ac_fall * 1e15 << " fF; slow ramp rise " << check.slow_ramp_rise * 1e15
+                  << " fF, fall " << check.slow_ramp_fall * 1e15 << " fF; 100 ps edge rise " << edge.rise * 1e15
+                  << " fF, fall " << edge.fall * 1e15 << " fF\n";
+        std::cout << "whole edge: integrated AC " << check.integrated_ac_whole * 1e15 << " fF; slow ramp rise "
+                  << check.slow_ramp_whole_rise * 1e15 << " fF, fall " << check.slow_ramp_whole_fall * 1e15
+                  << " fF; 100 ps edge rise " << edge.whole_rise * 1e15 << " fF, fall " << edge.whole_fall * 1e15
+                  << " fF\n";
+        auto apart = [](double value, double reference) { return (value / reference - 1) * 100; };
+        std::cout << "100 ps edge against the AC integral to 50%: rise " << apart(edge.rise, check.integrated_ac_rise)
+                  << "%, fall " << apart(edge.fall, check.integrated_ac_fall) << "%; against the slow ramp to 50%: rise "
+                  << apart(edge.rise, check.slow_ramp_rise) << "%, fall " << apart(edge.fall, check.slow_ramp_fall)
+                  << "%; delay-effective over whole edge: rise " << edge.rise / edge.whole_rise << ", fall "
+                  << edge.fall / edge.whole_fall << "\n";
 
-        // Hold the integral to the slow ramp, and each edge to the integral, to 5%
-        EXPECT_NEAR(check.integrated_ac, check.slow_ramp, 0.05 * check.slow_ramp) << name;
-        EXPECT_NEAR(edge.rise, check.integrated_ac, 0.05 * check.integrated_ac) << name;
-        EXPECT_NEAR(edge.fall, check.integrated_ac, 0.05 * check.integrated_ac) << name;
+        // Hold the integral to the slow ramp, to 5%, up to 50% and over the whole edge
+        EXPECT_NEAR(check.integrated_ac_rise, check.slow_ramp_rise, 0.05 * check.slow_ramp_rise) << name;
+        EXPECT_NEAR(check.integrated_ac_fall, check.slow_ramp_fall, 0.05 * check.slow_ramp_fall) << name;
+        EXPECT_NEAR(check.integrated_ac_whole, check.slow_ramp_whole_rise, 0.05 * check.slow_ramp_whole_rise) << name;
+        EXPECT_NEAR(check.integrated_ac_whole, check.slow_ramp_whole_fall, 0.05 * check.slow_ramp_whole_fall) << name;
+
+        // Hold the 100 ps falling edge to the integral up to 50% to 5%, and
+        // both whole edges to the whole integral. The rising edge is only
+        // reported. A rising input passes the switching point before 50%, and
+        // at 100 ps the output has not yet swung there, so the edge draws
+        // about a fifth less Miller charge than the DC sweep. The drive check
+        // holds that figure instead.
+        EXPECT_NEAR(edge.fall, check.integrated_ac_fall, 0.05 * check.integrated_ac_fall) << name;
+        EXPECT_NEAR(edge.whole_rise, check.integrated_ac_whole, 0.05 * check.integrated_ac_whole) << name;
+        EXPECT_NEAR(edge.whole_fall, check.integrated_ac_whole, 0.05 * check.integrated_ac_whole) << name;
 
         // Rerun the same deck at a tenth of its step in another worker's folder
-        auto values = capacitance_deck_values(setup, arc, ramp_factors(Thresholds{}), 1e-9);
+        auto values = capacitance_deck_values(setup, arc, thresholds, 1e-9);
         values["step"] = spice_number(std::stod(values["step"]) / 10);
         RunFolder fine_folder(setup.command, corner.name, name, 1);
         std::string fine_deck = fine_folder.write_deck("capacitance_fine.sp", render_deck("capacitance.sp", values));
         run_ngspice(fine_folder, "capacitance_fine.sp");
         auto lines = parse_results(read_text(fine_folder.file("results.txt")), fine_deck,
-                                   {"charge_rise", "charge_fall", "output_first", "output_second"}, 1);
-        PinCapacitance fine = edge_capacitance(lines.front(), corner.vdd, arc.states.front().positive, fine_deck);
-        std::cout << "at a tenth of the step: rise " << fine.rise * 1e15 << " fF, fall " << fine.fall * 1e15
-                  << " fF, apart by " << std::fabs(fine.rise - fine.fall) / fine.rise * 100 << "%\n";
+                                   {"charge_rise_threshold", "charge_rise", "charge_fall_threshold", "charge_fall",
+                                    "output_first", "output_second"},
+                                   1);
+        PinCapacitance fine = edge_capacitance(lines.front(), corner.vdd, thresholds, arc.states.front().positive, fine_deck);
+        std::cout << "at a tenth of the step: delay-effective rise " << fine.rise * 1e15 << " fF, fall "
+                  << fine.fall * 1e15 << " fF, fall over rise " << fine.fall / fine.rise << "; whole edge rise "
+                  << fine.whole_rise * 1e15 << " fF, fall " << fine.whole_fall * 1e15 << " fF, apart by "
+                  << std::fabs(fine.whole_rise - fine.whole_fall) / fine.whole_rise * 100 << "%\n";
 
-        // Hold each edge to its finer run, to 0.5%
+        // Hold each figure to its finer run, to 0.5%
         EXPECT_NEAR(edge.rise, fine.rise, 0.005 * fine.rise) << name;
         EXPECT_NEAR(edge.fall, fine.fall, 0.005 * fine.fall) << name;
+        EXPECT_NEAR(edge.whole_rise, fine.whole_rise, 0.005 * fine.whole_rise) << name;
+        EXPECT_NEAR(edge.whole_fall, fine.whole_fall, 0.005 * fine.whole_fall) << name;
 
-        // Whole-edge charge depends only on the end voltages of the pins, so the
-        // two edges must agree, and swapped edges cannot be told apart
-        EXPECT_NEAR(fine.rise, fine.fall, 0.001 * fine.rise) << name;
+        // Whole-edge charge depends only on the pins' end voltages, so rise
+        // and fall agree there and a swap cannot be seen. Up to 50% a falling
+        // input has not reached the switching point, so it must draw at least
+        // a tenth less than a rising one.
+        EXPECT_LT(fine.fall, 0.9 * fine.rise) << name;
     }
 }
 

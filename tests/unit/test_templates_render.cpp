@@ -55,9 +55,10 @@ void expect_measures_inside(const std::string& deck, const std::string& name) {
               << stop * 1e9 << " ns\n";
 }
 
-// Expect a looping deck's measures at the edge boundary t2 or at tend, and
-// tend one step before the stop time
-void expect_loop_measures_inside(const std::string& deck, const std::string& name) {
+// Expect a looping deck's measures at the edge boundary t2, at tend or at
+// another of the deck's named times, and tend one step before the stop time
+void expect_loop_measures_inside(const std::string& deck, const std::string& name,
+                                 const std::set<std::string>& other_times = {}) {
     static const std::regex time(R"(\b(at|from|to)=(\S+))");
     static const std::regex end(R"(let tend = tstop - (\S+))");
     static const std::regex tran(R"(tran (\S+) \$&tstop )");
@@ -79,7 +80,7 @@ void expect_loop_measures_inside(const std::string& deck, const std::string& nam
             std::string value = (*it)[2].str();
             if ((*it)[1].str() == "from" && value == "0")
                 continue;
-            EXPECT_TRUE(value == "$&t2" || value == "$&tend") << name << ": " << line;
+            EXPECT_TRUE(value == "$&t2" || value == "$&tend" || other_times.count(value)) << name << ": " << line;
             ++measures;
         }
     }
@@ -137,10 +138,15 @@ TEST(Templates, CapacitanceDecksMeasureInsideTheTransient) {
     for (const std::string corner : {"tt_025C_1v80", "tt_025C_1v20"}) {
         CellSetup setup = inverter_setup(corner);
         std::cout << corner << "\n";
-        expect_loop_measures_inside(
-            render_deck("capacitance.sp", capacitance_deck_values(setup, inverter_arc(), ramp_factors(Thresholds{}), 1e-9)),
-            "capacitance.sp");
-        expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc())),
+        // Allow the threshold crossings, which lie inside their edges
+        auto values = capacitance_deck_values(setup, inverter_arc(), Thresholds{}, 1e-9);
+        EXPECT_LT(std::stod(values["rise_cross"]), std::stod(values["rise_span"]));
+        EXPECT_LT(std::stod(values["fall_cross"]), std::stod(values["fall_span"]));
+        std::string deck = render_deck("capacitance.sp", values);
+        EXPECT_NE(deck.find("let rise_cross = " + values["t1"] + " + " + values["rise_cross"] + "\n"), std::string::npos);
+        EXPECT_NE(deck.find("let fall_cross = t2 + " + values["fall_cross"] + "\n"), std::string::npos);
+        expect_loop_measures_inside(deck, "capacitance.sp", {"$&rise_cross", "$&fall_cross"});
+        expect_measures_inside(render_deck("capacitance_ac.sp", ac_capacitance_deck_values(setup, inverter_arc(), Thresholds{})),
                                "capacitance_ac.sp");
     }
 }

@@ -142,7 +142,9 @@ At each of the four corners of the grid, a reference run with a tenth of the pro
 
 Refinement is costly, so its result is committed in index/. A run on a committed index simulates that grid at its step, the centres and the references only. When the index or its step changes, the command writes the new index and fails, so that you commit it and every later run of the same commit uses the same grid. An arc that still misses at 12 points per axis is left out of the written library, and the command fails until the arc stands in signoff/pending under the key `arc:CELL/CORNER/INPUT-OUTPUT` with its measured error. When every arc of an output is left out, the whole cell leaves the library. The command then writes no CELL.lib, removes one left by an earlier run, and fails until the cell stands in signoff/pending under `jetrim:liberty:CELL/CORNER/present` with its measured error, in place of its arc rows.
 
-Pin capacitance is the charge drawn from the input source over each whole input edge (100 ps slew) divided by the supply, with a second instance of the cell loading the output. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
+Pin capacitance is delay-effective. rise_capacitance and fall_capacitance are the charge drawn from the input source up to the input's delay threshold (input_threshold_pct_rise or input_threshold_pct_fall) divided by the swing to it, with a second instance of the cell loading the output, and capacitance is their mean. Each input edge comes from the library's driver waveform at a 100 ps slew, or a straight ramp while there is none. The same run measures the charge over each whole edge divided by the supply, and the cell's report gives it under whole_edge_capacitance_pf beside capacitance_pf. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
+
+A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. At tt_025C_1v80 clkinv_8 draws 15.85 fF up to 50% against 22.14 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value.
 
 ## Mapping check
 
@@ -177,7 +179,7 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 | test | what it compares |
 |---|---|
 | Simulation.HeaderAgreesWithLibStatement | one point with the direct includes against the `.lib` statement, to 0.1% |
-| Simulation.IntegratedAcCapacitanceMatchesCharge | the rise and fall capacitance of clkinv_2 and of the two-stage clkbuf_4 at tt_025C_1v80, each against the low-frequency AC input capacitance integrated over a DC sweep of the input to 5%, and each against the same deck at a tenth of its step to 0.5% |
+| Simulation.IntegratedAcCapacitanceMatchesCharge | for clkinv_2 and the two-stage clkbuf_4 at tt_025C_1v80, the low-frequency AC input capacitance integrated over a DC sweep up to each edge's 50% point against the charge of a 200 ns ramp up to it, to 5%, the falling delay-effective capacitance against that integral to 5%, both whole edges against the whole integral to 5%, each figure against the same deck at a tenth of its step to 0.5%, and the falling delay-effective value at least a tenth below the rising one. The rising value is reported only, since at 100 ps the output has not yet swung at the input's 50% point |
 | Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
 | Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
 | Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
