@@ -71,9 +71,10 @@ that part and the row in signoff/pending that stands for it.
      - The low-frequency AC capacitance is integrated over a DC sweep of the
        input and divided by the supply (4.495 fF against 4.50 fF), and must
        match the charge to 5%.
-     - ctest ``Simulation.IntegratedAcCapacitanceMatchesCharge`` (clkinv_2 at
-       tt_025C_1v80, against the charge over a slow ramp and against the
-       written rise_capacitance and fall_capacitance, each to 5%).
+     - ctest ``Simulation.IntegratedAcCapacitanceMatchesCharge`` (clkinv_2 and
+       clkbuf_4 at tt_025C_1v80, up to each edge's 50% point against the
+       charge over a 200 ns ramp to 5%, and against the falling
+       delay-effective capacitance to 5%).
    * - L1
      - high
      - V_DD/2 lies below the hvt threshold at low supplies, so pfet_01v8_hvt
@@ -361,7 +362,11 @@ that part and the row in signoff/pending that stands for it.
      - The clkinv_2 drive check at 5% is the second simulation, the AC
        integration stops at the 50% point, and the waveform table has a row
        for every slew index value.
-     - Not built yet: ``plan:liberty:delay_effective_capacitance`` and
+     - ``benches:spec:pins_drive`` at tt_025C_1v80 and tt_025C_1v20, ctest
+       ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap`` and
+       ``Simulation.IntegratedAcCapacitanceMatchesCharge``. Not built yet:
+       the ``[models] differs`` entry, under
+       ``plan:liberty:delay_effective_capacitance``, and
        ``plan:ring:driver_waveform``.
    * - S1
      - not rated
@@ -501,8 +506,11 @@ that part and the row in signoff/pending that stands for it.
        whole-edge values therefore cannot be seen by any simulation, and the
        swap check comes with the delay-effective capacitance, whose edges
        differ.
-     - ctest ``Simulation.IntegratedAcCapacitanceMatchesCharge``. Not built
-       yet: ``plan:liberty:delay_effective_capacitance``.
+     - ctest ``Simulation.IntegratedAcCapacitanceMatchesCharge``, which holds
+       the delay-effective falling edge a tenth or more below the rising one,
+       and ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``, in
+       which a swap of clkinv_2's delay-effective edges moves its drive delay
+       by 10.9% and clkinv_8's by 19.7%.
    * - S12
      - not rated
      - A planted fault put the results of a second worker at the wrong

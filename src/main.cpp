@@ -4,6 +4,7 @@
 #include "characterize/kit_index.hpp"
 #include "characterize/liberty_cell.hpp"
 #include "characterize/pending.hpp"
+#include "characterize/pins.hpp"
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
 #include "kit/interrupt.hpp"
@@ -16,6 +17,7 @@
 #include "math/sweep.hpp"
 
 #include <CLI/CLI.hpp>
+#include <cmath>
 #include <csignal>
 #include <filesystem>
 #include <fmt/format.h>
@@ -277,6 +279,53 @@ int run_merge(const std::vector<std::string>& files, const std::string& output) 
     return 0;
 }
 
+int run_pins(const CornerOptions& options, const std::string& library_path, const std::string& netlist_option) {
+    Kit kit(options.kit_root());
+    auto corners = options.resolve();
+    if (corners.size() != 1)
+        throw Error("--vdd: pins checks one corner, not a sweep");
+    const Corner& corner = corners.front();
+
+    // Read the written library and check that it is the corner's
+    if (!fs::exists(library_path))
+        throw Error(fmt::format("--lib: {} not found", library_path));
+    liberty::Group library = liberty::read_file(library_path);
+    check_library_corner(library, corner, library_path);
+    auto cells = read_written_cells(library, library_path);
+    Thresholds thresholds = thresholds_of(liberty::read_style(library));
+    std::string driver_cell = kit.full_cell_name("clkinv_2");
+    print_line(fmt::format("pins: {} cells of {} at {}, each input driven by a clkinv_2 stage into the pin and into "
+                           "its written capacitance",
+                           cells.size(), library_path, corner.name));
+
+    // Drive each cell's pins and their written capacitors
+    std::vector<DriveResult> results;
+    for (const auto& cell : cells) {
+        check_interrupt();
+        std::string netlist = netlist_option.empty() ? "build/extracted/" + cell.name + ".spice" : netlist_option;
+        std::string driver_netlist = netlist_option.empty() ? "build/extracted/" + driver_cell + ".spice" : netlist_option;
+        CellSetup setup = make_setup(kit, corner, cell.name, netlist, options.header, "pins", 1);
+        CellSetup driver = driver_setup(kit, setup, driver_cell, driver_netlist);
+        for (const auto& result : check_drive(setup, driver, cell, thresholds)) {
+            print_line(fmt::format("{} {} {}: stage delay into the pin {:.4g} ps, into {:.4g} fF {:.4g} ps, {:+.2f}%{}",
+                                   setup.label(), result.pin, result.edge, result.pin_delay * 1e12,
+                                   result.capacitance * 1e15, result.capacitor_delay * 1e12, result.error_pct,
+                                   within_drive_limit(result.error_pct) ? "" : ", beyond 5%"));
+            results.push_back(result);
+        }
+    }
+
+    // Print each figure, then the worst
+    for (const auto& result : results)
+        std::cout << fmt::format("{} = {:.4f}\n", drive_figure(result), result.error_pct);
+    const DriveResult& worst = worst_drive(results);
+    std::cout << fmt::format("worst_drive_error_pct = {:.4f}\n", std::fabs(worst.error_pct));
+    print_line(fmt::format("pins: worst drive error {:.2f}% at {} {} {}, {} the {}% bound", std::fabs(worst.error_pct),
+                           worst.cell, worst.pin, worst.edge,
+                           within_drive_limit(worst.error_pct) ? "within" : "beyond", drive_limit_pct));
+    return 0;
+}
+
 // Stop with the signal itself, so that make or a shell sees the interruption
 int stop_interrupted(int signal) {
     std::cout.flush();
@@ -321,6 +370,15 @@ int main(int argc, char** argv) {
     merge->add_option("files", merge_files, "Liberty files of one corner")->required();
     merge->add_option("-o,--output", merge_output, "merged library")->required();
 
+    CornerOptions pins_options;
+    std::string pins_library, pins_netlist;
+    auto* pins = app.add_subcommand("pins", "drive each input and a capacitor of its written capacitance from a "
+                                            "clkinv_2 stage and compare the delays");
+    pins_options.add(pins);
+    pins->add_option("--lib", pins_library, "the corner's written library")->required();
+    pins->add_option("--netlist", pins_netlist,
+                     "one netlist holding every cell and clkinv_2 (default build/extracted/CELL.spice)");
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -336,6 +394,8 @@ int main(int argc, char** argv) {
             status = run_lib(lib_options, cells, netlist, out, index_folder, jobs, command_line);
         else if (*merge)
             status = run_merge(merge_files, merge_output);
+        else if (*pins)
+            status = run_pins(pins_options, pins_library, pins_netlist);
     } catch (const std::exception& error) {
         if (!interrupt_signal()) {
             std::cerr << std::string("jetrim: ") + error.what() + "\n";

@@ -144,7 +144,13 @@ Refinement is costly, so its result is committed in index/. A run on a committed
 
 Pin capacitance is delay-effective. rise_capacitance and fall_capacitance are the charge drawn from the input source up to the input's delay threshold (input_threshold_pct_rise or input_threshold_pct_fall) divided by the swing to it, with a second instance of the cell loading the output, and capacitance is their mean. Each input edge comes from the library's driver waveform at a 100 ps slew, or a straight ramp while there is none. The same run measures the charge over each whole edge divided by the supply, and the cell's report gives it under whole_edge_capacitance_pf beside capacitance_pf. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
-A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. At tt_025C_1v80 clkinv_8 draws 15.85 fF up to 50% against 22.14 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value.
+A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. At tt_025C_1v80 clkinv_8 draws 15.85 fF up to 50% against 22.14 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
+
+## Drive check
+
+`jetrim pins --corner NAME --lib LIBERTY [--netlist FILE] [--header FILE]` is the second simulation of the written pin capacitance. For each cell of the library and each input pin, a ramp drives a clkinv_2 into a clkinv_2, and that edge drives a clkinv_2 stage. The stage drives the real pin, whose cell's output is loaded by a second instance and whose other inputs sit at a sensitising level found from the written function (nand2_4's other input high). Two more copies of the chain drive a capacitor of the written rise_capacitance and one of the written fall_capacitance. The stage's delay from its input's to its output's delay threshold into a capacitor must agree with its delay into the pin within 5%, the pin's rising edge against rise_capacitance and its falling edge against fall_capacitance. Each cell is one deck of one point in build/runs/pins/CORNER/CELL/w0.
+
+The command prints `CELL_PIN_EDGE_error_pct = X` for each cell, pin and edge (signed, positive when the capacitor is slower) and `worst_drive_error_pct = X`, the largest magnitude, which signoff reads as pins.worst_drive_error_pct in bench pins of signoff/benches.toml. It stops with one line on a library of another corner, a missing pin capacitance or function, a missing cell netlist, a failed measure or an output that does not settle. Netlists come from `--netlist`, one file holding every cell and clkinv_2, or else build/extracted/CELL.spice.
 
 ## Mapping check
 
@@ -168,7 +174,7 @@ The tests Map.* run the check on a committed library and on planted faults, whic
 
 ## Sign-off
 
-signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries. CI runs both whole, and prints signoff/pending first.
+signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries, and of the pins bench, which drives the written pin capacitance. CI runs both whole, and prints signoff/pending first.
 
 An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points and timed paths in signoff/benches.toml (fit_*, playback_*, paths and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
@@ -180,6 +186,8 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 |---|---|
 | Simulation.HeaderAgreesWithLibStatement | one point with the direct includes against the `.lib` statement, to 0.1% |
 | Simulation.IntegratedAcCapacitanceMatchesCharge | for clkinv_2 and the two-stage clkbuf_4 at tt_025C_1v80, the low-frequency AC input capacitance integrated over a DC sweep up to each edge's 50% point against the charge of a 200 ns ramp up to it, to 5%, the falling delay-effective capacitance against that integral to 5%, both whole edges against the whole integral to 5%, each figure against the same deck at a tenth of its step to 0.5%, and the falling delay-effective value at least a tenth below the rising one. The rising value is reported only, since at 100 ps the output has not yet swung at the input's 50% point |
+| Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap | the drive check of clkinv_2 and clkinv_8 at tt_025C_1v80 on a library of their measured delay-effective values, which must pass, and on copies with both values doubled and with rise and fall swapped, which must fail |
+| Simulation.DriveDeckAgreesWithATenthOfItsStep | the drive deck of clkinv_2 at tt_025C_1v80 against a tenth of its step, each delay to 0.2% and each error to a fifth of the 5% bound |
 | Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
 | Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
 | Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
