@@ -13,6 +13,7 @@
 
 #include <cstdlib>
 #include <iostream>
+#include <memory>
 #include <regex>
 #include <sstream>
 #include <string>
@@ -162,4 +163,40 @@ TEST(Ramp, CapacitanceDeckRampsEachEdgeOverItsThresholds) {
         EXPECT_NE(ramps.rise, ramps.fall);
         expect_ramps(ramps, thresholds, "capacitance.sp");
     }
+}
+
+TEST(Ramp, CapacitanceDeckTakesTheWaveformEdge) {
+    // Give the set-up a waveform of four shares whose rows differ by edge
+    DriverWaveform waveform;
+    waveform.name = "nokit_wave";
+    waveform.rise = {{50e-12, 200e-12}, {0, 0.2, 0.8, 1}, {{0, 10e-12, 60e-12, 150e-12}, {0, 40e-12, 240e-12, 600e-12}}};
+    waveform.fall = {{50e-12, 200e-12}, {0, 0.2, 0.8, 1}, {{0, 20e-12, 70e-12, 100e-12}, {0, 80e-12, 280e-12, 400e-12}}};
+    CellSetup setup = inverter_setup();
+    setup.waveform = std::make_shared<DriverWaveform>(waveform);
+    auto values = capacitance_deck_values(setup, inverter_arc(), Thresholds{}, 1e-9);
+    std::string deck = render_deck("capacitance.sp", values);
+
+    // The 100 ps slew takes the 50 ps row, scaled so that 20% to 80% lasts the slew
+    double vdd = setup.corner.vdd;
+    auto rise_times = composed(deck, "rise_times"), fall_times = composed(deck, "fall_times");
+    ASSERT_EQ(rise_times.size(), 4u);
+    ASSERT_EQ(fall_times.size(), 4u);
+    EXPECT_NEAR(rise_times[2] - rise_times[1], slew, 1e-6 * slew);
+    EXPECT_NEAR(rise_times[3], 150e-12 * 2, 1e-6 * slew);
+    EXPECT_NEAR(fall_times[2] - fall_times[1], slew, 1e-6 * slew);
+    EXPECT_NEAR(fall_times[3], 100e-12 * 2, 1e-6 * slew);
+    auto rise_levels = composed(deck, "rise_levels"), fall_levels = composed(deck, "fall_levels");
+    ASSERT_EQ(rise_levels.size(), 4u);
+    ASSERT_EQ(fall_levels.size(), 4u);
+    EXPECT_NEAR(rise_levels[1], 0.2 * vdd, 1e-9);
+    EXPECT_NEAR(fall_levels[1], 0.8 * vdd, 1e-9);
+
+    // Each edge crosses 50% inside its shape, not where a straight ramp would
+    EXPECT_NEAR(std::stod(values["rise_cross"]), 20e-12 + 0.5 * 100e-12, 1e-6 * slew);
+    EXPECT_NEAR(std::stod(values["fall_cross"]), 40e-12 + 0.5 * 100e-12, 1e-6 * slew);
+    EXPECT_NEAR(std::stod(values["step"]), 200e-12 / 80, 1e-6 * slew);
+    std::cout << "rise " << rise_times[1] * 1e12 << ", " << rise_times[2] * 1e12 << ", " << rise_times[3] * 1e12
+              << " ps, crossing 50% at " << std::stod(values["rise_cross"]) * 1e12 << " ps; fall " << fall_times[1] * 1e12
+              << ", " << fall_times[2] * 1e12 << ", " << fall_times[3] * 1e12 << " ps, crossing 50% at "
+              << std::stod(values["fall_cross"]) * 1e12 << " ps\n";
 }
