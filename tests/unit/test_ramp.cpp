@@ -17,8 +17,11 @@
 #include <memory>
 #include <sstream>
 #include <iostream>
+#include <memory>
 #include <regex>
+#include <sstream>
 #include <string>
+#include <vector>
 
 using namespace jetrim;
 
@@ -73,19 +76,39 @@ Ramps arc_deck_ramps(const Thresholds& thresholds) {
     return ramps;
 }
 
+// The numbers of a compose line of the deck
+std::vector<double> composed(const std::string& deck, const std::string& name) {
+    std::smatch match;
+    EXPECT_TRUE(std::regex_search(deck, match, std::regex("compose " + name + " values ([^\n]*)\n"))) << name;
+    std::vector<double> numbers;
+    std::istringstream words(match.empty() ? "" : match[1].str());
+    for (double number; words >> number;)
+        numbers.push_back(number);
+    return numbers;
+}
+
 Ramps capacitance_deck_ramps(const Thresholds& thresholds) {
-    std::string deck = render_deck("capacitance.sp",
-                                   capacitance_deck_values(inverter_setup(), inverter_arc(), ramp_factors(thresholds), 1e-9));
-    static const std::string number = R"(([-+0-9.eE]+))";
-    double t1 = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 )" + number, "capacitance.sp");
-    double t1end = number_in(deck, R"(alter @vin\[pwl\] = \[ 0 0 \S+ 0 )" + number, "capacitance.sp");
+    std::string deck =
+        render_deck("capacitance.sp", capacitance_deck_values(inverter_setup(), inverter_arc(), thresholds, 1e-9));
+
+    // Each edge runs from rail to rail
+    auto rise_times = composed(deck, "rise_times"), rise_levels = composed(deck, "rise_levels");
+    auto fall_times = composed(deck, "fall_times"), fall_levels = composed(deck, "fall_levels");
+    double vdd = inverter_setup().corner.vdd;
+    EXPECT_EQ(rise_levels, (std::vector<double>{0, vdd}));
+    EXPECT_EQ(fall_levels, (std::vector<double>{vdd, 0}));
+    EXPECT_EQ(rise_times.size(), 2u);
+    EXPECT_EQ(fall_times.size(), 2u);
+    if (rise_times.size() != 2 || fall_times.size() != 2)
+        return {};
     Ramps ramps;
-    ramps.rise = t1end - t1;
-    ramps.fall = number_in(deck, R"(let t2end = t2 \+ )" + number + "\n", "capacitance.sp");
+    ramps.rise = rise_times[1] - rise_times[0];
+    ramps.fall = fall_times[1] - fall_times[0];
 
     // The step resolves the shorter ramp
+    static const std::string number = R"(([-+0-9.eE]+))";
     double step = number_in(deck, R"(let tend = tstop - )" + number + "\n", "capacitance.sp");
-    EXPECT_NEAR(step, std::min(ramps.rise, ramps.fall) / 40, 1e-6 * step);
+    EXPECT_NEAR(step, std::min(ramps.rise, ramps.fall) / 80, 1e-6 * step);
     return ramps;
 }
 
@@ -190,4 +213,40 @@ TEST(Ramp, FullGridDeckKeepsItsLinesShort) {
         longest = std::max(longest, line.size());
     std::cout << "144 points over 47 rows: longest deck line " << longest << " characters\n";
     EXPECT_LT(longest, 12000u);
+}
+
+TEST(Ramp, CapacitanceDeckTakesTheWaveformEdge) {
+    // Give the set-up a waveform of four shares whose rows differ by edge
+    DriverWaveform waveform;
+    waveform.name = "nokit_wave";
+    waveform.rise = {{50e-12, 200e-12}, {0, 0.2, 0.8, 1}, {{0, 10e-12, 60e-12, 150e-12}, {0, 40e-12, 240e-12, 600e-12}}};
+    waveform.fall = {{50e-12, 200e-12}, {0, 0.2, 0.8, 1}, {{0, 20e-12, 70e-12, 100e-12}, {0, 80e-12, 280e-12, 400e-12}}};
+    CellSetup setup = inverter_setup();
+    setup.waveform = std::make_shared<DriverWaveform>(waveform);
+    auto values = capacitance_deck_values(setup, inverter_arc(), Thresholds{}, 1e-9);
+    std::string deck = render_deck("capacitance.sp", values);
+
+    // The 100 ps slew takes the 50 ps row, scaled so that 20% to 80% lasts the slew
+    double vdd = setup.corner.vdd;
+    auto rise_times = composed(deck, "rise_times"), fall_times = composed(deck, "fall_times");
+    ASSERT_EQ(rise_times.size(), 4u);
+    ASSERT_EQ(fall_times.size(), 4u);
+    EXPECT_NEAR(rise_times[2] - rise_times[1], slew, 1e-6 * slew);
+    EXPECT_NEAR(rise_times[3], 150e-12 * 2, 1e-6 * slew);
+    EXPECT_NEAR(fall_times[2] - fall_times[1], slew, 1e-6 * slew);
+    EXPECT_NEAR(fall_times[3], 100e-12 * 2, 1e-6 * slew);
+    auto rise_levels = composed(deck, "rise_levels"), fall_levels = composed(deck, "fall_levels");
+    ASSERT_EQ(rise_levels.size(), 4u);
+    ASSERT_EQ(fall_levels.size(), 4u);
+    EXPECT_NEAR(rise_levels[1], 0.2 * vdd, 1e-9);
+    EXPECT_NEAR(fall_levels[1], 0.8 * vdd, 1e-9);
+
+    // Each edge crosses 50% inside its shape, not where a straight ramp would
+    EXPECT_NEAR(std::stod(values["rise_cross"]), 20e-12 + 0.5 * 100e-12, 1e-6 * slew);
+    EXPECT_NEAR(std::stod(values["fall_cross"]), 40e-12 + 0.5 * 100e-12, 1e-6 * slew);
+    EXPECT_NEAR(std::stod(values["step"]), 200e-12 / 80, 1e-6 * slew);
+    std::cout << "rise " << rise_times[1] * 1e12 << ", " << rise_times[2] * 1e12 << ", " << rise_times[3] * 1e12
+              << " ps, crossing 50% at " << std::stod(values["rise_cross"]) * 1e12 << " ps; fall " << fall_times[1] * 1e12
+              << ", " << fall_times[2] * 1e12 << ", " << fall_times[3] * 1e12 << " ps, crossing 50% at "
+              << std::stod(values["fall_cross"]) * 1e12 << " ps\n";
 }
