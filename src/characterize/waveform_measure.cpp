@@ -112,8 +112,14 @@ const char* edge_word(bool rising) { return rising ? "rising" : "falling"; }
 
 std::vector<double> row_shares() {
     std::vector<double> shares;
-    for (int k = 0; k <= 10; ++k)
+    for (int k = 0; k <= 9; ++k)
         shares.push_back(k / 10.0);
+
+    // Follow the tail closely, because a 1.2 V stage still turns on while its
+    // input covers the last tenth. A tail drawn straight from 90% to 99% made
+    // the next clkinv_2 11% slow there, and 95% and 98% bring it within 0.3%.
+    for (double share : {0.95, 0.98, 1.0})
+        shares.push_back(share);
     return shares;
 }
 

@@ -29,7 +29,7 @@ constexpr int load_corrections = 4;
 // The straight ramp that drives the first clkinv_2 of the chain (s).
 constexpr double driver_ramp_slew = 50e-12;
 
-// The shares of each row: 0, 0.1, ..., 0.9, 1.
+// The shares of each row: 0, 0.1, ..., 0.9, 0.95, 0.98 and 1.
 std::vector<double> row_shares();
 
 // The stage output as wrdata writes it: a time and a voltage per line.

@@ -103,17 +103,7 @@ Thresholds library_thresholds(const liberty::Group& library, const std::string& 
     } catch (const Error& error) {
         throw Error(fmt::format("{}: {}", source, error.what()));
     }
-    Thresholds thresholds;
-    thresholds.input_rise = style.input_threshold_pct_rise;
-    thresholds.input_fall = style.input_threshold_pct_fall;
-    thresholds.output_rise = style.output_threshold_pct_rise;
-    thresholds.output_fall = style.output_threshold_pct_fall;
-    thresholds.slew_lower_rise = style.slew_lower_threshold_pct_rise;
-    thresholds.slew_upper_rise = style.slew_upper_threshold_pct_rise;
-    thresholds.slew_lower_fall = style.slew_lower_threshold_pct_fall;
-    thresholds.slew_upper_fall = style.slew_upper_threshold_pct_fall;
-    thresholds.slew_derate = style.slew_derate_from_library;
-    return thresholds;
+    return liberty::thresholds_of(style);
 }
 
 DriverWaveform read_driver_waveform(const liberty::Group& library, const std::string& cell, const std::string& source) {

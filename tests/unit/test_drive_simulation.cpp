@@ -13,6 +13,7 @@
 #include "spice/template.hpp"
 
 #include "inverter_arc.hpp"
+#include "table_corner.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -30,18 +31,7 @@ namespace {
 
 const char* driver_cell = "sky130_fd_sc_hd__clkinv_2";
 
-Corner table_corner(const std::string& name) {
-    CornerRequest request;
-    request.name = name;
-    return resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
-}
 
-std::string netlist_of(const std::string& name) {
-    std::string path = "build/extracted/" + name + ".spice";
-    if (!fs::exists(path))
-        throw std::runtime_error(path + " is missing; run make extract");
-    return path;
-}
 
 // Write a library of one inverter with the given capacitances in the kit's
 // style. Its one arc holds placeholder tables, which the drive check never reads.

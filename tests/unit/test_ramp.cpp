@@ -180,8 +180,7 @@ TEST(Ramp, FullGridDeckKeepsItsLinesShort) {
     auto waveform = std::make_shared<DriverWaveform>();
     waveform->name = "nokit_stage";
     for (WaveformEdge* edge : {&waveform->rise, &waveform->fall}) {
-        for (int k = 0; k <= 10; ++k)
-            edge->shares.push_back(k / 10.0);
+        edge->shares = {0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 1};
         for (int row = 0; row < 47; ++row) {
             edge->slews.push_back(10e-12 * std::pow(1.12, row));
             std::vector<double> times;

@@ -15,6 +15,7 @@
 
 #include "hand_truth.hpp"
 #include "inverter_arc.hpp"
+#include "table_corner.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -31,18 +32,7 @@ namespace {
 
 const char* cell = "sky130_fd_sc_hd__clkinv_2";
 
-Corner table_corner(const std::string& name) {
-    CornerRequest request;
-    request.name = name;
-    return resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
-}
 
-std::string netlist_of(const std::string& name) {
-    std::string path = "build/extracted/" + name + ".spice";
-    if (!fs::exists(path))
-        throw std::runtime_error(path + " is missing; run make extract");
-    return path;
-}
 
 }  // namespace
 

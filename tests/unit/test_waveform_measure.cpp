@@ -110,11 +110,11 @@ TEST(StageEdge, KickIsTrimmedAway) {
     OutputSamples samples = corners_of({{0, 0}, {1, 0}, {1.5, -0.21 * vdd}, {2, 0}, {12, vdd}, {20, vdd}});
     StageEdge edge = measure_stage_edge(samples, 0, 20, true, vdd, Thresholds{}, "kick");
     std::cout << "rising edge with a kick: share 0.1 at " << edge.times[1] << ", slew " << edge.slew << "\n";
-    ASSERT_EQ(edge.times.size(), 11u);
+    ASSERT_EQ(edge.times.size(), 13u);
     double start = 2 + 0.001 * 10;
     EXPECT_NEAR(edge.times[1], 3 - start, 1e-12);
     EXPECT_NEAR(edge.times[5], 7 - start, 1e-12);
-    EXPECT_NEAR(edge.times[10], 2 + 0.99 * 10 - start, 1e-12);
+    EXPECT_NEAR(edge.times[12], 2 + 0.99 * 10 - start, 1e-12);
     EXPECT_NEAR(edge.slew, 6, 1e-12);
 
     // The falling edge counts from the supply down, its kick above the supply
@@ -135,9 +135,11 @@ TEST(StageEdge, SlowTailMeetsItsExponential) {
         double expected = -tau * std::log(1 - k / 10.0) - start;
         EXPECT_NEAR(edge.times[k], expected, 1e-4 * tau) << "share " << k / 10.0;
     }
-    EXPECT_NEAR(edge.times[10], tau * std::log(100.0) - start, 1e-4 * tau);
+    EXPECT_NEAR(edge.times[10], tau * std::log(20.0) - start, 1e-4 * tau);
+    EXPECT_NEAR(edge.times[11], tau * std::log(50.0) - start, 1e-4 * tau);
+    EXPECT_NEAR(edge.times[12], tau * std::log(100.0) - start, 1e-4 * tau);
     EXPECT_NEAR(edge.slew, tau * std::log(4.0), 1e-4 * tau);
-    std::cout << "exponential tail: 80% to 99% takes " << (edge.times[10] - edge.times[8]) / edge.slew
+    std::cout << "exponential tail: 80% to 99% takes " << (edge.times[12] - edge.times[8]) / edge.slew
               << " slews, slew " << edge.slew / ps << " ps against " << tau * std::log(4.0) / ps << " ps\n";
 
     // The derate divides the slew
@@ -156,7 +158,7 @@ TEST(StageEdge, EdgeThatNeverReaches99PercentFails) {
     // Just past 99% it passes
     std::string longer = write_samples("just_99.txt", [&](double t) { return vdd * (1 - std::exp(-t / tau)); }, 4.62 * tau, 924);
     StageEdge edge = measure_stage_edge(read_output_samples(longer), 0, 4.62 * tau, true, vdd, Thresholds{}, longer);
-    std::cout << "an RC edge ending at 98.9% fails, one ending at 99.0% gives share 1 at " << edge.times[10] / tau << " tau\n";
+    std::cout << "an RC edge ending at 98.9% fails, one ending at 99.0% gives share 1 at " << edge.times[12] / tau << " tau\n";
 }
 
 TEST(StageEdge, OutputMustStartWithinTheBand) {
@@ -219,11 +221,11 @@ TEST(StageEdge, RowCrossesItsThresholdsSlewTimesDerateApart) {
     StageEdge edge = measure_stage_edge(samples, 0, 8 * tau, false, vdd, thresholds, "falling RC edge");
     for (double slew : {10 * ps, 300 * ps}) {
         std::vector<double> row = edge_row(edge, false, slew, thresholds);
-        ASSERT_EQ(row.size(), 11u);
+        ASSERT_EQ(row.size(), 13u);
         EXPECT_EQ(row.front(), 0.0);
         EXPECT_NEAR(row[8] - row[2], slew * 0.5, 1e-9 * slew);
         std::cout << "row for " << slew / ps << " ps: shares 0.2 to 0.8 " << (row[8] - row[2]) / ps
-                  << " ps apart, share 1 at " << row[10] / ps << " ps\n";
+                  << " ps apart, share 1 at " << row[12] / ps << " ps\n";
     }
 }
 
@@ -417,7 +419,7 @@ TEST(WaveformSimulation, ShortSlewListAtTt1v80) {
 
     // The slow tail: from 80% to 99% takes longer than from 20% to 80%
     const auto& row = measurement.waveform.rise.times[2];
-    EXPECT_GT(row[10] - row[8], row[8] - row[2]);
+    EXPECT_GT(row[12] - row[8], row[8] - row[2]);
 }
 
 TEST(WaveformSimulation, UnsettledPointFailsWithItsOwnMessage) {

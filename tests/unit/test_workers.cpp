@@ -11,6 +11,7 @@
 
 #include "expect_error.hpp"
 #include "inverter_arc.hpp"
+#include "table_corner.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -66,11 +67,6 @@ void expect_in_point_order(const std::vector<ArcValues>& values, std::size_t poi
     }
 }
 
-Corner table_corner(const std::string& name) {
-    CornerRequest request;
-    request.name = name;
-    return resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
-}
 
 std::size_t result_lines(const std::string& path) {
     std::string text = read_text(path);

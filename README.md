@@ -85,6 +85,8 @@ Every line names the cell and the corner, and goes out whole and at once, so lin
 
 By default jetrim reads each cell's netlist from build/extracted, which `make extract` writes. Run `make extract` (or `make`) once before you run `jetrim lib` yourself, because a missing netlist stops the command.
 
+Every deck drives the cell's inputs with the corner's measured driver waveform. `make` measures it first with `jetrim waveform` and passes it as `--waveform build/waveform/CORNER.txt`. Without `--waveform`, `jetrim lib` measures the waveform itself at each corner before its cells, from the committed index files of that corner, and a waveform file of another corner stops the command.
+
 The first run of a cell at a corner that has no index in index/ refines the kit's index, writes index/CELL/CORNER.idx and writes no library. It goes on with the other cells and corners and then exits with status 1. Commit the index file and run the same command again, which then writes the library.
 
 You name the corner in one of two ways. `--corner NAME` looks the name up in signoff/jetrim.limits.toml, the locked corner table. Otherwise `--vdd`, `--temp`, `--process` (default tt) and `--rbb` (default 0) build the corner and its name in the kit's form, such as tt_025C_1v20, with _vpb1v50 added when the n-well sits 0.3 V above the supply. A name that disagrees with `--vdd` or `--temp` stops the command.
@@ -101,6 +103,7 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 | `--netlist` | the netlist of the one cell given, default build/extracted/CELL.spice |
 | `--out` | output folder, default build/lib/CORNER, with one folder per corner under it for a sweep |
 | `--index` | folder of committed index files, default index |
+| `--waveform` | the corner's driver waveform file from `jetrim waveform`, measured in the run when not given |
 | `--jobs` | ngspice processes per arc, default 1 |
 
 | output | holds |
@@ -154,7 +157,7 @@ The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky13
 
 A DC deck applies every input vector and writes the function of each output as a sum of products. An output between 10% and 90% of the supply stops the run. Each input that switches an output gives an arc, and every sensitising state of the other inputs is simulated. The unconditional arc holds the slowest of them at each point.
 
-The input is a linear ramp from rail to rail, the kit's own driver waveform. Its length is the slew times the slew derate over the span of the slew thresholds, taken for each input edge from that edge's thresholds (slew / 0.6 with the kit's 20% and 80%). Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected output slew. Neither the delay nor the input ramp sets the step, because a delay near zero or a fast ramp held over a long settling window costs hundreds of thousands of steps for no accuracy. Each edge settles for its expected delay (none if negative) plus four expected output slews. That time is doubled, at most three times, until both edges lie within 1% of their rails, and a point that still has not settled stops the run with a message that names it.
+Each input edge is the corner's measured driver waveform (see Measuring the driver waveform), which the library also writes as normalized_driver_waveform, clkinv_2_stage_rise and clkinv_2_stage_fall. A slew takes the row whose slew lies nearest, the lower one on a tie, scaled in time so that the edge crosses its slew thresholds the slew times the derate apart. signoff drives its own runs by the same rule and does not blend rows, and every slew index value of every table at the corner has its own row, so a grid point gets the shape made at its slew and a centre point between two slews the shape of the nearer. Without a waveform, as in some unit tests, the edge is a straight ramp of the slew times the derate over the span of the slew thresholds. Delay runs from the input's 50% point to the output's 50% point, and slew from 20% to 80%. One transient serves both output edges of a point. It uses gear integration with a maximum step of a twentieth of the smaller expected output slew. Neither the delay nor the input ramp sets the step, because a delay near zero or a fast ramp held over a long settling window costs hundreds of thousands of steps for no accuracy. Each edge settles for its expected delay (none if negative) plus four expected output slews. That time is doubled, at most three times, until both edges lie within 1% of their rails, and a point that still has not settled stops the run with a message that names it.
 
 The expected values come from the four corners of the grid, which are simulated first. The two smallest loads run with a fixed 10 ns window, and the two largest loads are then planned from them with delay and slew scaled up by the load ratio, which overstates both.
 
