@@ -3,11 +3,14 @@
 .include "@netlist@"
 
 * A ramp drives two clkinv_2 in turn, the second drives the stage, and the
-* stage output carries the input of one more clkinv_2 and the load capacitor
+* stage output carries the input of one more clkinv_2 and the load capacitor.
+* That clkinv_2 drives another, because an unloaded one switches early and
+* its Miller charge bends the tail of the stage output.
 @first@
 @second@
 @stage@
 @next@
+@after@
 cload stage_out 0 1f
 vvpwr vpwr 0 @vpwr@
 vvgnd vgnd 0 @vgnd@

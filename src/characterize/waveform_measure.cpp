@@ -297,6 +297,7 @@ std::map<std::string, std::string> waveform_deck_values(const CellSetup& setup, 
     values["second"] = chain("xsecond", "first_out", "stage_in");
     values["stage"] = chain("xstage", "stage_in", "stage_out");
     values["next"] = chain("xnext", "stage_out", "next_out");
+    values["after"] = chain("xafter", "next_out", "after_out");
 
     // List the points
     std::vector<double> loads, fast, slow;
