@@ -117,7 +117,7 @@ DriverWaveform corner_waveform(const Kit& kit, const Corner& corner, const Thres
                                const std::string& header, const std::string& command_line) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
-    std::string label = fmt::format("{} {}", measured_waveform_name, corner.name);
+    std::string label = fmt::format("{} {} driver waveform", cell, corner.name);
     if (corner.extrapolated())
         print_line(fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated", label, corner.temp));
 
@@ -346,7 +346,7 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
         DriverWaveform waveform =
             corner_waveform(kit, corner, thresholds, index_folder, netlist_option, options.header, command_line);
         write_waveform_file(out, waveform);
-        print_line(fmt::format("{} {}: wrote {}", measured_waveform_name, corner.name, out));
+        print_line(fmt::format("{} {} driver waveform: wrote {}", kit.full_cell_name(waveform_stage_cell), corner.name, out));
     }
     return 0;
 }

@@ -499,7 +499,7 @@ WaveformMeasurement measure_waveform(const CellSetup& setup, const Thresholds& t
     StageDeckRunner runner(setup, thresholds);
     auto simulate = [&](const std::vector<StagePlan>& plans, double stop_slew) { return runner.run(plans, stop_slew); };
     WaveformMeasurement measurement =
-        search_waveform(slews, thresholds, simulate, fmt::format("{} {}", measured_waveform_name, setup.corner.name));
+        search_waveform(slews, thresholds, simulate, fmt::format("{} driver waveform", setup.label()));
     measurement.transients = runner.transients();
     measurement.seconds = runner.seconds();
     return measurement;

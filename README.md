@@ -131,10 +131,11 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 ```
 $ jetrim waveform --corner tt_025C_1v80
-clkinv_2_stage tt_025C_1v80: 47 slews from 0.01 to 1.5 ns in 6 index files of index
-clkinv_2_stage tt_025C_1v80: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.78 ps and rises in 31.39 ps
-clkinv_2_stage tt_025C_1v80: first estimate of 80 rows, 80 within 2% of their slew
-clkinv_2_stage tt_025C_1v80: wrote build/waveform/tt_025C_1v80.txt (47 rows per edge, 93 transients, 10.9 s in ngspice, loads up to 433.9 fF)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: 47 slews from 0.01 to 1.5 ns in 6 index files of index
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.78 ps and rises in 31.39 ps
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: first estimate of 80 rows, 80 within 2% of their slew
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edge (93 transients, 10.9 s in ngspice, loads up to 433.9 fF)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
 ```
 
 The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no index file stops the command.
