@@ -6,7 +6,8 @@ architecture", the findings of its second round (R1 to R14), and each case of
 the reviews of the first slice that were filed as issues (S1 to S8, and S9
 to S25 from the review of its tests, a trial with bad input and a seeded draw
 of planted faults). S26 and S27 were found while the other four cells and the
-mapping check were built. Each row gives the failing case, the severity, the
+mapping check were built, and S28 to S30 while the measured driver waveform
+was built. Each row gives the failing case, the severity, the
 fix and the test or run that covers it. The six cells are built at
 tt_025C_1v80 and tt_025C_1v20 only, so a row whose part is not built names
 that part and the row in signoff/pending that stands for it.
@@ -283,8 +284,9 @@ that part and the row in signoff/pending that stands for it.
        delay-effective capacitance with its own second-simulation check.
      - The spec row paths (paths.worst_error_pct) at tt_025C_1v80 and
        tt_025C_1v20, with ctest ``PathsFigures.*``, ``PathsHandCheck.*`` and
-       ``PathsSta.*``. Not built yet:
-       ``plan:liberty:delay_effective_capacitance``.
+       ``PathsSta.*``, and the spec row pins_drive with ctest
+       ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``. CI14 of
+       the Liberty results gives both before and after the change.
    * - R6
      - medium
      - A ramp-driven path bench would put the whole ramp-against-waveform
@@ -325,7 +327,10 @@ that part and the row in signoff/pending that stands for it.
      - Each slew row is set by the stage's load, faster slews take the
        fastest shape compressed in time, and each corner has its own slew
        list.
-     - Not built yet: ``plan:ring:driver_waveform_load`` (S1).
+     - ``jetrim waveform``, run by ``make`` for each corner, with ctest
+       ``WaveformSimulation.ShortSlewListAtTt1v80``, ``LoadSearch.*`` and
+       ``SlewList.*``. CI14 of the Liberty results gives the fastest slews and
+       the rows that take the fastest shape at both built corners.
    * - R10
      - high
      - With one lambda the five 1.8 V devices missed their held-out
@@ -343,9 +348,9 @@ that part and the row in signoff/pending that stands for it.
        together, with the paths bench and the opened-ring case.
      - ctest ``RingCase.*`` (``make cases``) at tt_025C_1v80 and
        tt_025C_1v20, which also prints the split of one stage's error, and the
-       spec row paths at the two built corners. Not built yet:
-       ``plan:ring:driver_waveform`` and
-       ``plan:liberty:delay_effective_capacitance``.
+       spec rows paths and pins_drive at the two built corners. CI14 of the
+       Liberty results gives the ring and path errors per corner and edge,
+       before and after.
    * - R12
      - medium-high
      - A V_T pinned at the lvt value inside the fit is absorbed by the joint
@@ -368,12 +373,13 @@ that part and the row in signoff/pending that stands for it.
      - The clkinv_2 drive check at 5% is the second simulation, the AC
        integration stops at the 50% point, and the waveform table has a row
        for every slew index value.
-     - ``benches:spec:pins_drive`` at tt_025C_1v80 and tt_025C_1v20, ctest
-       ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap`` and
-       ``Simulation.IntegratedAcCapacitanceMatchesCharge``. Not built yet:
-       the ``[models] differs`` entry, under
-       ``plan:liberty:delay_effective_capacitance``, and
-       ``plan:ring:driver_waveform``.
+     - The spec row pins_drive at tt_025C_1v80 and tt_025C_1v20, the
+       ``[models] differs`` entry for capacitance in signoff/jetrim.toml, and
+       ctest ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``,
+       ``Simulation.IntegratedAcCapacitanceMatchesCharge``,
+       ``Waveform.NearestRowInBothOrders`` and
+       ``Waveform.NearestRowOnATieFollowsTheWrittenSlews``. The arcs check of
+       CI14 drove every point with the library's driver waveform.
    * - S1
      - not rated
      - The driver waveform stage always drives one clkinv_2 input, so only its
@@ -390,8 +396,9 @@ that part and the row in signoff/pending that stands for it.
        edge and set each slew by the stage's load. Slews faster than the stage
        can make must use the fastest shape compressed in time, and each corner
        must have its own slew list.
-     - Not built yet: ``jetrim ring``, standing as
-       ``plan:ring:driver_waveform_load`` and ``benches:spec:ring_sta``.
+     - ``jetrim waveform`` drives the stage through two clkinv_2 and sets
+       each row's slew by the stage's load, as R9 says. ``jetrim ring``
+       itself is not built yet and stands as ``benches:spec:ring_sta``.
    * - S2
      - not rated
      - pfet_01v8_hvt at 0.9 V has alpha near 12 against the 2.5 limit, so it
@@ -661,6 +668,46 @@ that part and the row in signoff/pending that stands for it.
        tests/cases/truth.
      - ctest ``Map.nand_as_and``, ``Map.netlist_against_and``,
        ``Map.missing_truth_table`` and ``Map.garbled_truth_table``.
+   * - S28
+     - not rated
+     - A driver waveform of eleven shares, the last at 99% of the swing, draws
+       the tail straight from 90% to 99%. A 1.2 V stage still turns on while
+       its input covers that tenth, and the straight tail held the input
+       higher than the real one. With libraries built at commit 8a93d1a the
+       ring case gave OpenSTA +11.30% (rising start) and +11.56% (falling
+       start) at tt_025C_1v20, of which the driver waveform's share was
+       +12.43% on the rising edge. The ring case's stage deck, driven by the
+       ring node's own falling edge sampled at those eleven shares, was 11.4%
+       slow against the real edge (141.96 ps against 127.49 ps).
+     - Each row also holds the shares 0.95 and 0.98. The same stage deck
+       driven by the node's own edge at thirteen shares gave 127.80 ps, 0.24%
+       slow.
+     - ctest ``StageEdge.SlowTailMeetsItsExponential`` and the ring case of
+       CI14 in the Liberty results.
+   * - S29
+     - not rated
+     - The waveform stage's load was a clkinv_2 whose own output drove
+       nothing. An unloaded inverter switches early, and its Miller charge
+       bends the tail of the stage output. In a chain at tt_025C_1v20 the
+       stage's falling output reached 98% of its swing 127.0 ps after its 50%
+       point with the load inverter unloaded, and 85.9 ps with it driving one
+       more clkinv_2. With libraries built at commit 74fe37e the ring case
+       gave +7.74% and +7.55% at tt_025C_1v20, of which the driver waveform's
+       share was +6.40% on the rising edge.
+     - decks/waveform.sp loads the load inverter with one more clkinv_2.
+     - The ring case of CI14 in the Liberty results, whose driver waveform
+       share is given there.
+   * - S30
+     - not rated
+     - ngspice drops a control line of about 17,900 characters. The first arc
+       deck that laid out eleven times per point and edge for 144 grid points
+       held a line of 23,956 characters and failed with
+       ``RHS "rise_times[rise_base + rise_count - 1]" invalid``.
+     - The arc deck gets each waveform row that its points use once, as a
+       shape ending at 1, and each point its row and span.
+     - ctest ``Ramp.FullGridDeckKeepsItsLinesShort``, whose deck of 144 points
+       over 47 rows of thirteen shares has no line longer than 5,763
+       characters.
 
 Results
 -------

@@ -197,14 +197,11 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                           : corners.size() > 1 ? out_option + "/" + corner.name
                                                : out_option;
 
-        // Take the given waveform of this corner, else measure one
+        // Take the given waveform of this corner
         std::shared_ptr<const DriverWaveform> waveform = given;
         if (waveform && !waveform->corner.empty() && waveform->corner != corner.name)
             throw Error(fmt::format("--waveform: {} was measured at {}, not at {}", waveform_option, waveform->corner,
                                     corner.name));
-        if (!waveform)
-            waveform = std::make_shared<const DriverWaveform>(
-                corner_waveform(kit, corner, thresholds, index_folder, "", options.header, command_line));
 
         for (const auto& cell : cells) {
             check_interrupt();
@@ -218,6 +215,11 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
 
             std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
             CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
+
+            // Measure the corner's waveform once its first cell is set up, so that bad input stops first
+            if (!waveform)
+                waveform = std::make_shared<const DriverWaveform>(
+                    corner_waveform(kit, corner, thresholds, index_folder, "", options.header, command_line));
             setup.waveform = waveform;
 
             // Remove the old report once the inputs are read, so that only a run that succeeds leaves one

@@ -218,6 +218,7 @@ An accuracy check may stand in signoff/pending only as a part that is not built 
 | Simulation.IntegratedAcCapacitanceMatchesCharge | for clkinv_2 and the two-stage clkbuf_4 at tt_025C_1v80, the low-frequency AC input capacitance integrated over a DC sweep up to each edge's 50% point against the charge of a 200 ns ramp up to it, to 5%, the falling delay-effective capacitance against that integral to 5%, both whole edges against the whole integral to 5%, each figure against the same deck at a tenth of its step to 0.5%, and the falling delay-effective value at least a tenth below the rising one. The rising value is reported only, since at 100 ps the output has not yet swung at the input's 50% point |
 | Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap | the drive check of clkinv_2 and clkinv_8 at tt_025C_1v80 on a library of their measured delay-effective values, which must pass, and on copies with both values doubled and with rise and fall swapped, which must fail |
 | Simulation.DriveDeckAgreesWithATenthOfItsStep | the drive deck of clkinv_2 at tt_025C_1v80 against a tenth of its step, each delay to 0.2% and each error to a fifth of the 5% bound |
+| Simulation.StraightWaveformDrivesLikeTheRamp | two points of clkinv_2 at tt_025C_1v80 driven by a waveform whose rows are straight on unevenly spaced shares, against the straight ramp, each value to 0.1% |
 | Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
 | Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
 | Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
