@@ -1,7 +1,7 @@
 Liberty results
 ===============
 
-This page gives the measured figures of the Liberty characterisation. Three
+This page gives the measured figures of the Liberty characterisation. These
 runs made them:
 
 .. list-table::
@@ -10,6 +10,21 @@ runs made them:
    * - run
      - what ran
      - where
+   * - CI14
+     - ``.ci/run`` on a clean clone of commit bbcb030 with an empty HOME,
+       which measures each built corner's driver waveform, builds the six
+       cells with it and with delay-effective pin capacitance, runs the ring
+       case, maps the comparator and runs both signoff configurations with
+       the paths and pins benches
+     - pinned to two cores with ``taskset -c 0,1`` on an 8-core machine
+   * - P1
+     - ``jetrim paths`` of commit c3820ed at tt_025C_1v80 and tt_025C_1v20
+       on the libraries that ``.ci/run`` built at commit 6a38e7b, with the
+       straight ramp and whole-edge pin capacitance
+     - one run at a time on the same machine, beside other work
+   * - RC1
+     - ctest ``RingCase.*`` of commit 6fe276b on the same libraries as P1
+     - one run at a time on the same machine, beside other work
    * - CI10
      - ``.ci/run`` on a clean clone of commit be1644f with an empty HOME, which
        builds the six cells at tt_025C_1v80 and tt_025C_1v20 on their
@@ -29,8 +44,11 @@ runs made them:
        refined index. These indices were not committed.
      - four runs at a time on the same machine, beside other work
 
-You can read the CI10 figures from build/lib/CORNER/CELL.json and
-build/signoff/jetrim/report.json after ``make check``.
+You can read the figures of a CI run from build/lib/CORNER/CELL.json and
+build/signoff/jetrim/report.json after ``make check``. CI10 drove every input
+with a straight ramp and wrote whole-edge pin capacitance, and its figures
+stand in the sections Characterisation and Sign-off. CI14's stand in Timing
+along paths.
 
 Characterisation
 ----------------
@@ -466,99 +484,402 @@ both corners' libraries. Each netlist holds 43 cells, 21 clkinv_2 and 22
 nand2_4, and each was proved equal to the RTL under the cell functions of the
 library and under the hand-written truth tables.
 
-Ring case
----------
+Timing along paths
+------------------
 
-ctest ``RingCase.*`` ran at commit 6fe276b on the libraries of tt_025C_1v80
-and tt_025C_1v20 built with the straight ramp and whole-edge pin capacitance.
-The 11-stage clkinv_2 ring was simulated on its extracted netlist, measured
-over cycles 3 to 8, and its opened ring was timed by OpenSTA with each
-library. An error is OpenSTA's path against the simulated half-period that
-begins with the same edge at the first node.
+CI14 built both corners with the measured driver waveform and the
+delay-effective pin capacitance. The figures before the change come from the
+libraries that ``.ci/run`` built at commit 6a38e7b with the straight ramp and
+the whole-edge capacitance, whose tables give the same kit median per cell as
+CI10. P1 ran ``jetrim paths`` on them and RC1 the ring case.
 
-.. list-table::
+On the measured waveform the twelve cell and corner pairs of CI14 took 1867
+transients and 320.6 s in ngspice, 1002 transients and 180.3 s at
+tt_025C_1v80 and 865 and 140.3 s at tt_025C_1v20. The worst centre share
+was 0.54 of the allowed error and the worst simulator share 0.12.
+
+Driver waveform
+~~~~~~~~~~~~~~~
+
+``jetrim waveform`` made one row per slew index value of the corner for each
+edge. Every row landed within 2% of its slew on the first estimate of its
+load, so no correction ran. A slew faster than the stage makes with no
+capacitor takes that fastest shape.
+
+.. list-table:: CI14, driver waveform
    :header-rows: 1
 
    * - corner
-     - period (ps)
-     - half from a rising edge (ps)
-     - half from a falling edge (ps)
-     - OpenSTA from a rising start (ps)
-     - OpenSTA from a falling start (ps)
-     - error, rising start
-     - error, falling start
+     - rows per edge
+     - transients
+     - ngspice (s)
+     - fastest fall (ps)
+     - fastest rise (ps)
+     - largest load (fF)
    * - tt_025C_1v80
-     - 864.79
-     - 431.06
-     - 433.73
-     - 421.63
-     - 420.80
-     - -2.19%
-     - -2.98%
+     - 47
+     - 92
+     - 14.7
+     - 28.22
+     - 30.11
+     - 433.9
    * - tt_025C_1v20
-     - 2588.94
-     - 1284.66
-     - 1304.29
-     - 1176.59
-     - 1187.99
-     - -8.41%
-     - -8.92%
+     - 48
+     - 74
+     - 17.3
+     - 58.18
+     - 85.74
+     - 205.1
 
-The middle stage's error splits as follows, by the stage's output edge. The
-driver waveform's share is the stage driven by the library's ramp at the
-ring's slew against the stage driven by three real stages, the pin
-capacitance's share is the stage loaded by the written rise_capacitance or
-fall_capacitance against the real next stage, and the rest is OpenSTA's
-stage delay against the ring's less the two.
+Pin capacitance
+~~~~~~~~~~~~~~~
 
-.. list-table::
+The delay-effective capacitance is the charge up to the input's 50% point
+over the swing to it, and the whole-edge one the charge over the whole edge
+over the supply, both from the same run at a 100 ps slew. signoff compares
+charge over the whole swing within a factor of 1.35, and seven of the fourteen
+falling values lie beyond it, clkinv_8 at tt_025C_1v80 furthest. The
+definition therefore stands under ``[models] differs`` in signoff/jetrim.toml,
+and the drive check of bench pins holds every written value.
+
+.. list-table:: CI14, input capacitance (fF)
+   :header-rows: 1
+
+   * - corner
+     - cell and pin
+     - delay-effective rise
+     - delay-effective fall
+     - whole-edge rise
+     - whole-edge fall
+     - whole over delay-effective, fall
+   * - tt_025C_1v80
+     - clkinv_2 A
+     - 5.328
+     - 4.004
+     - 5.516
+     - 5.507
+     - 1.375
+   * - tt_025C_1v80
+     - clkinv_8 A
+     - 21.04
+     - 15.78
+     - 22.15
+     - 22.11
+     - 1.402
+   * - tt_025C_1v80
+     - clkbuf_4 A
+     - 2.074
+     - 1.698
+     - 2.310
+     - 2.307
+     - 1.359
+   * - tt_025C_1v80
+     - clkdlybuf4s25_1 A
+     - 2.036
+     - 1.666
+     - 2.280
+     - 2.277
+     - 1.367
+   * - tt_025C_1v80
+     - inv_6 A
+     - 12.85
+     - 11.24
+     - 14.38
+     - 14.39
+     - 1.280
+   * - tt_025C_1v80
+     - nand2_4 A
+     - 8.379
+     - 7.324
+     - 9.405
+     - 9.395
+     - 1.283
+   * - tt_025C_1v80
+     - nand2_4 B
+     - 8.547
+     - 7.519
+     - 9.495
+     - 9.322
+     - 1.240
+   * - tt_025C_1v20
+     - clkinv_2 A
+     - 4.455
+     - 3.619
+     - 4.924
+     - 4.916
+     - 1.358
+   * - tt_025C_1v20
+     - clkinv_8 A
+     - 17.44
+     - 14.25
+     - 19.78
+     - 19.77
+     - 1.387
+   * - tt_025C_1v20
+     - clkbuf_4 A
+     - 1.810
+     - 1.562
+     - 2.095
+     - 2.093
+     - 1.340
+   * - tt_025C_1v20
+     - clkdlybuf4s25_1 A
+     - 1.743
+     - 1.514
+     - 2.065
+     - 2.062
+     - 1.363
+   * - tt_025C_1v20
+     - inv_6 A
+     - 10.71
+     - 10.12
+     - 12.94
+     - 12.93
+     - 1.278
+   * - tt_025C_1v20
+     - nand2_4 A
+     - 7.135
+     - 6.643
+     - 8.435
+     - 8.433
+     - 1.269
+   * - tt_025C_1v20
+     - nand2_4 B
+     - 7.278
+     - 6.822
+     - 8.473
+     - 8.231
+     - 1.207
+
+In CI14 the drive check put the worst pin and edge at 1.73% at tt_025C_1v80
+and 0.77% at tt_025C_1v20, against its bound of 5%.
+
+Timed paths
+~~~~~~~~~~~
+
+The chain is clkbuf_4, clkinv_2, clkinv_8, nand2_4, inv_6 and
+clkdlybuf4s25_1 into 20 fF, behind a clkinv_2 driver stage driven by a 50 ps
+ramp. Rise and fall name the edge at the driver stage's output, and each
+error is OpenSTA's path delay against ngspice's. ngspice gave the same path
+delays in both runs, 683.74 ps rising and 668.90 ps falling at tt_025C_1v80,
+and 2311.84 ps and 2318.95 ps at tt_025C_1v20.
+
+.. list-table:: Path error, before (P1) and after (CI14)
    :header-rows: 1
 
    * - corner
      - edge
-     - ngspice (ps)
-     - OpenSTA (ps)
-     - error
+     - OpenSTA before (ps)
+     - error before
+     - OpenSTA after (ps)
+     - error after
+   * - tt_025C_1v80
+     - rise
+     - 687.90
+     - +0.61%
+     - 678.41
+     - -0.78%
+   * - tt_025C_1v80
+     - fall
+     - 667.73
+     - -0.17%
+     - 673.87
+     - +0.74%
+   * - tt_025C_1v20
+     - rise
+     - 2244.08
+     - -2.93%
+     - 2293.13
+     - -0.81%
+   * - tt_025C_1v20
+     - fall
+     - 2291.39
+     - -1.19%
+     - 2302.65
+     - -0.70%
+
+The worse edge after the change is 0.78% at tt_025C_1v80 and 0.81% at
+tt_025C_1v20, against the bound of 10%. The path hides larger stage errors
+of both signs, and clkdlybuf4s25_1, which errs by under 0.5%, carries more
+than half of the path.
+
+.. list-table:: Stage error, before (P1) and after (CI14)
+   :header-rows: 1
+
+   * - stage
+     - 1v80 rise
+     - 1v80 fall
+     - 1v20 rise
+     - 1v20 fall
+   * - 1 clkbuf_4
+     - -2.34% / +0.63%
+     - +1.09% / +1.68%
+     - -5.40% / -1.41%
+     - -1.77% / -1.35%
+   * - 2 clkinv_2
+     - +19.19% / +4.01%
+     - +1.05% / +4.16%
+     - +10.54% / +7.68%
+     - +4.06% / +3.73%
+   * - 3 clkinv_8
+     - -3.47% / -13.18%
+     - -1.61% / -5.28%
+     - -11.66% / -10.27%
+     - -1.31% / -3.37%
+   * - 4 nand2_4
+     - +3.66% / +0.42%
+     - +1.44% / +5.33%
+     - -11.16% / -2.55%
+     - -2.80% / +0.89%
+   * - 5 inv_6
+     - -5.82% / -4.34%
+     - -4.21% / -7.53%
+     - -13.87% / -3.55%
+     - -5.95% / -10.43%
+   * - 6 clkdlybuf4s25_1
+     - -1.22% / -0.19%
+     - -0.76% / +0.14%
+     - -1.36% / -0.17%
+     - -1.42% / -0.44%
+
+The clkinv_2 stage, which drives clkinv_8, fell from +19.19% to +4.01% on
+the rising edge at 1.8 V as the written clkinv_8 capacitance fell to its
+delay-effective value. The clkinv_8 stage behind it is now 13.18% fast on
+the same edge. Its input is a clkinv_2 edge into a clkinv_8, whose shape
+differs from a clkinv_2 edge into a capacitor of the same slew, and the
+tables know only the latter.
+
+Ring case
+~~~~~~~~~
+
+The 11-stage clkinv_2 ring gave a period of 864.79 ps at tt_025C_1v80, with
+half-periods of 431.06 ps from a rising edge at the first node and 433.73 ps
+from a falling one. At tt_025C_1v20 it gave 2588.94 ps, 1284.66 ps and
+1304.29 ps. OpenSTA timed the opened ring from each start edge.
+
+.. list-table:: Ring error, before (RC1) and after (CI14)
+   :header-rows: 1
+
+   * - corner
+     - start
+     - OpenSTA before (ps)
+     - error before
+     - OpenSTA after (ps)
+     - error after
+   * - tt_025C_1v80
+     - rise
+     - 421.63
+     - -2.19%
+     - 433.62
+     - +0.59%
+   * - tt_025C_1v80
+     - fall
+     - 420.80
+     - -2.98%
+     - 435.60
+     - +0.43%
+   * - tt_025C_1v20
+     - rise
+     - 1176.59
+     - -8.41%
+     - 1296.75
+     - +0.94%
+   * - tt_025C_1v20
+     - fall
+     - 1187.99
+     - -8.92%
+     - 1314.21
+     - +0.76%
+
+The middle stage's error splits as below, by the stage's output edge. The
+driver waveform's share is the stage driven by the library's waveform at the
+ring's slew against the stage driven by three real stages. The pin
+capacitance's share is the stage loaded by the written capacitance against
+the real next stage. The rest is OpenSTA's stage delay against the ring's
+less the two, and holds table interpolation and the slew OpenSTA carries to
+the stage.
+
+.. list-table:: Split of the middle stage, before (RC1) and after (CI14)
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - stage error
      - driver waveform
      - pin capacitance
      - rest
    * - tt_025C_1v80
      - rise
-     - 40.64
-     - 37.88
-     - -6.80%
-     - -9.44%
-     - +3.01%
-     - -0.37%
+     - -6.80% / -0.35%
+     - -9.44% / +0.58%
+     - +3.01% / +1.73%
+     - -0.37% / -2.66%
    * - tt_025C_1v80
      - fall
-     - 37.98
-     - 38.71
-     - +1.92%
-     - -8.60%
-     - +12.03%
-     - -1.51%
+     - +1.92% / +1.43%
+     - -8.60% / +0.67%
+     - +12.03% / +0.26%
+     - -1.51% / +0.50%
    * - tt_025C_1v20
      - rise
-     - 127.49
-     - 113.18
-     - -11.22%
-     - -12.20%
-     - +3.50%
-     - -2.53%
+     - -11.22% / -0.06%
+     - -12.20% / +0.60%
+     - +3.50% / +0.21%
+     - -2.53% / -0.87%
    * - tt_025C_1v20
      - fall
-     - 107.86
-     - 101.78
-     - -5.64%
-     - -14.31%
-     - +7.37%
-     - +1.30%
+     - -5.64% / +1.93%
+     - -14.31% / +1.11%
+     - +7.37% / +0.01%
+     - +1.30% / +0.81%
 
-The rest holds the slew OpenSTA carries to the stage as well as table
-interpolation. At the first node OpenSTA's transitions were -3.32% (rise)
-and -1.40% (fall) off the simulated slews at 1.8 V, and +4.85% and -8.96% at
-1.2 V.
+Kit median by cell
+~~~~~~~~~~~~~~~~~~
+
+The reference check compares the tables at tt_025C_1v80 with the kit's,
+whose tables assume a straight ramp. The measured waveform slows every cell.
+clkinv_8 moved towards the kit and clkinv_2 away from it. The median over
+all 2880 entries went from 4.64% in CI10 to 4.43% in CI14, against the bound
+of 10%, with clkbuf_4 furthest at 6.52%.
+
+.. list-table:: Kit median by cell at tt_025C_1v80, CI10 and CI14
+   :header-rows: 1
+
+   * - cell
+     - table entries
+     - CI10 (%)
+     - CI14 (%)
+   * - clkinv_2
+     - 528
+     - 3.90
+     - 6.18
+   * - clkinv_8
+     - 480
+     - 8.28
+     - 3.42
+   * - clkbuf_4
+     - 224
+     - 5.71
+     - 6.52
+   * - clkdlybuf4s25_1
+     - 196
+     - 4.74
+     - 5.84
+   * - inv_6
+     - 528
+     - 4.64
+     - 3.80
+   * - nand2_4
+     - 924
+     - 3.84
+     - 3.86
+
+In CI14 the arcs check drove every point with the library's driver waveform
+and passed all 112 items, 56 delays and 56 slews. The pin capacitances are no
+longer among them, because of the ``[models] differs`` entry. The largest
+comparison was 0.41 of the allowed error, the fall delay of inv_6 at
+tt_025C_1v20 between grid points, 40.27 ps in the table against 41.12 ps in
+ngspice.
 
 Six cells at seven corners
 --------------------------
@@ -737,102 +1058,3 @@ A first build of a new cell or corner refines before it writes, which cost
 indices are committed. Refinement with re-spacing costs more. In T2 the ten
 arcs of the eight new pairs took 3694 transients and 525 s to refine, from 225
 transients (clkbuf_4 at tt_025C_1v20) to 528 (inv_6 at tt_025C_1v80) per arc.
-
-Timed paths
------------
-
-Run P1 ran ``jetrim paths`` at tt_025C_1v80 and tt_025C_1v20 against the
-merged libraries of both corners as built with the ramp input and the pin
-capacitance drawn over the whole input edge, with the extracted netlists and
-the kit's model header. The chain is clkbuf_4, clkinv_2, clkinv_8, nand2_4,
-inv_6 and clkdlybuf4s25_1 into 20 fF, behind a clkinv_2 driver stage driven by
-a ramp with a 50 ps slew. Rise and fall name the edge at the driver stage's
-output, and each error is OpenSTA's delay against ngspice's.
-
-.. list-table:: P1, whole path
-   :header-rows: 1
-
-   * - corner
-     - edge
-     - driver output slew (ps)
-     - ngspice (ps)
-     - OpenSTA (ps)
-     - error
-   * - tt_025C_1v80
-     - rise
-     - 20.29
-     - 683.74
-     - 687.90
-     - +0.61%
-   * - tt_025C_1v80
-     - fall
-     - 19.58
-     - 668.90
-     - 667.73
-     - -0.17%
-   * - tt_025C_1v20
-     - rise
-     - 50.77
-     - 2311.84
-     - 2244.08
-     - -2.93%
-   * - tt_025C_1v20
-     - fall
-     - 29.64
-     - 2318.95
-     - 2291.39
-     - -1.19%
-
-.. list-table:: P1, error of each stage
-   :header-rows: 1
-
-   * - stage
-     - tt_025C_1v80 rise
-     - tt_025C_1v80 fall
-     - tt_025C_1v20 rise
-     - tt_025C_1v20 fall
-   * - 1 clkbuf_4
-     - -2.34%
-     - +1.09%
-     - -5.40%
-     - -1.77%
-   * - 2 clkinv_2
-     - +19.19%
-     - +1.05%
-     - +10.54%
-     - +4.06%
-   * - 3 clkinv_8
-     - -3.47%
-     - -1.61%
-     - -11.66%
-     - -1.31%
-   * - 4 nand2_4
-     - +3.66%
-     - +1.44%
-     - -11.16%
-     - -2.80%
-   * - 5 inv_6
-     - -5.82%
-     - -4.21%
-     - -13.87%
-     - -5.95%
-   * - 6 clkdlybuf4s25_1
-     - -1.22%
-     - -0.76%
-     - -1.36%
-     - -1.42%
-
-The worse edge is the rising one at both corners, 0.61% at tt_025C_1v80 and
-2.93% at tt_025C_1v20, inside the bound of 10%. The path error is small
-because clkdlybuf4s25_1 carries 51 to 62% of the path and errs by little, and
-because the stage errors have both signs. On the rising edge, clkinv_2, which
-drives the falling input of clkinv_8, is 19.19% slow at 1.8 V. At 1.2 V the
-clkinv_8, nand2_4 and inv_6 stages of the same edge are 11 to 14% fast. The ngspice stage delays
-add up to the path delay within 0.0001% on every edge.
-
-ngspice took 4.1 s at tt_025C_1v80 and 8.2 s at tt_025C_1v20 with a maximum
-step of 1 ps, and no window needed an extension. Against runs at a 0.1 ps
-step, the path delays at 1 ps differed by at most 0.09 ps, and the path and
-stage errors by at most 0.036 percentage points. ``signoff run
-signoff/benches.toml --only spec`` with these libraries in build/lib passed the
-paths row, with 0.608% at tt_025C_1v80 and 2.93% at tt_025C_1v20.

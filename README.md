@@ -35,12 +35,13 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from three runs given in the Liberty results, sections Characterisation and Budget. CI10 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work.
+These figures come from four runs given in the Liberty results, sections Timing along paths, Characterisation and Budget. CI14 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
-| CI10 | `make check` on six cells at two corners, with the build, the unit tests, the mapping check and sign-off | 603 s on two cores |
-| CI10 | one cell at one corner on its committed index | 11.3 to 53.1 s in ngspice |
+| CI14 | `make check` on six cells at two corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check and sign-off | 831 s on two cores |
+| CI14 | the driver waveform of one corner | 14.7 s and 17.3 s in ngspice |
+| CI14 | one cell at one corner on its committed index | 11.5 to 56.5 s in ngspice |
 | T1 | the longest single run, nand2_4 at tt_025C_0v90 | 99 s in ngspice |
 | T1 | six cells at seven corners on committed indices, projected | about 19 core minutes |
 | T1 | refining the 38 cell and corner pairs that had no committed index, by halving intervals only | 1555 s, once |
@@ -127,22 +128,22 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 ## Measuring the driver waveform
 
-`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, eleven times at the shares 0, 0.1, ..., 0.9 and 1 of the swing. A run at tt_025C_1v80 prints this:
+`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, thirteen times at the shares 0, 0.1, ..., 0.9, 0.95, 0.98 and 1 of the swing. A run at tt_025C_1v80 prints this:
 
 ```
 $ jetrim waveform --corner tt_025C_1v80
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: 47 slews from 0.01 to 1.5 ns in 6 index files of index
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.78 ps and rises in 31.39 ps
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: first estimate of 80 rows, 80 within 2% of their slew
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edge (93 transients, 10.9 s in ngspice, loads up to 433.9 fF)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.22 ps and rises in 30.11 ps
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: first estimate of 79 rows, 79 within 2% of their slew
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edge (92 transients, 14.7 s in ngspice, loads up to 433.9 fF)
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
 ```
 
 The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no index file stops the command.
 
-Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and one transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
+Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and the fourth clkinv_2 drives a fifth, as a load inverter does in a real circuit. One transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
 
-Each edge is read from the samples that ngspice writes with wrdata. It starts at the last instant within 0.1% of its starting rail, because the input first kicks a lightly loaded output the wrong way (with no capacitor the falling edge rises 9.5% of the swing above the supply at tt_025C_1v80 and 12.7% at tt_025C_1v20). Shares 0.1 to 0.9 are the first crossings after that start and share 1 is the first crossing of 99% of the swing. A falling edge counts its share from the supply down. The times of each row are scaled so that the row crosses its slew thresholds its own slew times the derate apart, starting at 0. The file's comments give the command and, for each row, the load used and the slew it achieved. The run folders are build/runs/waveform/CORNER/sky130_fd_sc_hd__clkinv_2/wN, one per ngspice process, w0 for the sweep, w1 for the first estimate and one more for each correction.
+Each edge is read from the samples that ngspice writes with wrdata. It starts at the last instant within 0.1% of its starting rail, because the input first kicks a lightly loaded output the wrong way, so that with no capacitor a falling edge first rises above the supply. Shares 0.1 to 0.98 are the first crossings after that start and share 1 is the first crossing of 99% of the swing. The shares 0.95 and 0.98 follow the slow tail, which still drives the next stage at a low supply. A falling edge counts its share from the supply down. The times of each row are scaled so that the row crosses its slew thresholds its own slew times the derate apart, starting at 0. The file's comments give the command and, for each row, the load used and the slew it achieved. The run folders are build/runs/waveform/CORNER/sky130_fd_sc_hd__clkinv_2/wN, one per ngspice process, w0 for the sweep, w1 for the first estimate and one more for each correction.
 
 ## Timing a path
 
@@ -174,7 +175,7 @@ Refinement is costly, so its result is committed in index/. A run on a committed
 
 Pin capacitance is delay-effective. rise_capacitance and fall_capacitance are the charge drawn from the input source up to the input's delay threshold (input_threshold_pct_rise or input_threshold_pct_fall) divided by the swing to it, with a second instance of the cell loading the output, and capacitance is their mean. Each input edge comes from the library's driver waveform at a 100 ps slew, or a straight ramp while there is none. The same run measures the charge over each whole edge divided by the supply, and the cell's report gives it under whole_edge_capacitance_pf beside capacitance_pf. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
-A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. At tt_025C_1v80 clkinv_8 draws 15.85 fF up to 50% against 22.14 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
+A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. In CI14 of the Liberty results clkinv_8 drew 15.78 fF up to 50% at tt_025C_1v80 against 22.11 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
 
 ## Drive check
 
