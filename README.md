@@ -23,11 +23,12 @@ These commands cover normal use:
 
 | command | what it does |
 |---|---|
-| `make` | builds jetrim, extracts the cells with `signoff extract`, characterises the six cells at the built corners and merges one library per corner |
+| `make` | builds jetrim, extracts the cells with `signoff extract`, measures each built corner's driver waveform, characterises the six cells at the built corners and merges one library per corner |
 | `make extract` | extracts the six cells of the library into build/extracted |
 | `make unit` | builds and runs the unit tests |
+| `make cases` | runs the ring case on each corner's library |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
-| `make check` | runs the unit tests, `make`, the mapping check and both signoff configurations |
+| `make check` | runs the unit tests, `make`, the ring case, the mapping check and both signoff configurations |
 
 `make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
 
@@ -207,7 +208,7 @@ The tests Map.* run the check on a committed library and on planted faults, whic
 
 signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries, of the paths bench, which times whole paths, and of the pins bench, which drives the written pin capacitance. The paths and pins rows hold at tt_025C_1v80 and tt_025C_1v20, the corners the library is built at. CI runs both whole, and prints signoff/pending first.
 
-An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points and timed paths in signoff/benches.toml (fit_*, playback_*, paths and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
+An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points, timed paths and written pin capacitance in signoff/benches.toml (fit_*, playback_*, paths, pins_drive and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
 ## Tests
 
