@@ -8,7 +8,7 @@ PREFIX := sky130_fd_sc_hd__
 # The library's cells, all of which CI builds
 LIBRARY_CELLS := clkinv_2 clkinv_8 clkbuf_4 clkdlybuf4s25_1 inv_6 nand2_4
 CELLS ?= $(LIBRARY_CELLS)
-CORNERS ?= tt_025C_1v80 tt_025C_1v20
+CORNERS ?= tt_025C_1v80 tt_025C_1v50 tt_025C_1v20 tt_025C_0v90 ss_100C_1v20 tt_150C_1v80 tt_025C_1v20_vpb1v50
 
 LIB_DECKS := decks/arc.sp decks/capacitance.sp decks/truth.sp
 WAVEFORM_DECKS := decks/waveform.sp
@@ -99,12 +99,13 @@ signoff: libs
 	signoff run signoff/jetrim.toml
 	signoff run signoff/benches.toml
 
+# Run every stage and report how long each took, for the CI budget
 check: binary extract
-	$(MAKE) unit
-	$(MAKE) libs
-	$(MAKE) cases
-	$(MAKE) map
-	$(MAKE) signoff
+	@for stage in unit libs cases map signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) $$stage || exit 1; \
+		echo "== stage $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -112,19 +112,31 @@ int run_corners(const CornerOptions& options) {
 }
 
 // Measure a corner's driver waveform, with comments that say how each row was made
-DriverWaveform corner_waveform(const Kit& kit, const Corner& corner, const Thresholds& thresholds,
-                               const std::string& index_folder, const std::string& netlist_option,
-                               const std::string& header, const std::string& command_line) {
+DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library, const Corner& corner,
+                               const Thresholds& thresholds, const std::string& index_folder,
+                               const std::string& netlist_option, const std::string& header,
+                               const std::string& command_line) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
     std::string label = fmt::format("{} {} driver waveform", cell, corner.name);
     if (corner.extrapolated())
         print_line(fmt::format("{}: {} C lies outside -40 to 125 C, so the models are extrapolated", label, corner.temp));
 
-    // Gather the corner's slews before any run
-    SlewList slews = corner_slews(index_folder, corner.name);
-    print_line(fmt::format("{}: {} slews from {:.4g} to {:.4g} ns in {} index files of {}", label, slews.slews.size(),
-                           slews.slews.front() * 1e9, slews.slews.back() * 1e9, slews.files, index_folder));
+    // Gather the corner's slews before any run, from the kit's index where none is committed
+    SlewList slews;
+    if (corner_index_files(index_folder, corner.name) > 0) {
+        slews = corner_slews(index_folder, corner.name);
+        print_line(fmt::format("{}: {} slews from {:.4g} to {:.4g} ns in {} index files of {}", label,
+                               slews.slews.size(), slews.slews.front() * 1e9, slews.slews.back() * 1e9, slews.files,
+                               index_folder));
+    } else {
+        slews = kit_slews(index_folder, kit_library);
+        print_line(fmt::format("{}: no index of {} is committed, so the rows take the {} slews from {:.4g} to {:.4g} ns "
+                               "of the kit's index of the {} cells of {}; measure again once the refined indices are "
+                               "committed",
+                               label, corner.name, slews.slews.size(), slews.slews.front() * 1e9,
+                               slews.slews.back() * 1e9, slews.files, index_folder));
+    }
 
     CellSetup setup = make_setup(kit, corner, cell, netlist, header, "waveform", 1);
     WaveformMeasurement measurement = measure_waveform(setup, thresholds, slews.slews);
@@ -219,7 +231,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             // Measure the corner's waveform once its first cell is set up, so that bad input stops first
             if (!waveform)
                 waveform = std::make_shared<const DriverWaveform>(
-                    corner_waveform(kit, corner, thresholds, index_folder, "", options.header, command_line));
+                    corner_waveform(kit, kit_library, corner, thresholds, index_folder, "", options.header, command_line));
             setup.waveform = waveform;
 
             // Remove the old report once the inputs are read, so that only a run that succeeds leaves one
@@ -341,12 +353,13 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
     if (!fs::exists(reference))
         throw Error(fmt::format("kit: {} not found", reference));
     Thresholds thresholds = thresholds_of(liberty::read_style(liberty::read_header(reference)));
+    liberty::Group kit_library = liberty::read_file(reference);
 
     for (const auto& corner : corners) {
         check_interrupt();
         std::string out = out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
-        DriverWaveform waveform =
-            corner_waveform(kit, corner, thresholds, index_folder, netlist_option, options.header, command_line);
+        DriverWaveform waveform = corner_waveform(kit, kit_library, corner, thresholds, index_folder, netlist_option,
+                                                  options.header, command_line);
         write_waveform_file(out, waveform);
         print_line(fmt::format("{} {} driver waveform: wrote {}", kit.full_cell_name(waveform_stage_cell), corner.name, out));
     }

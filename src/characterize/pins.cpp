@@ -6,6 +6,7 @@
 #include "kit/error.hpp"
 #include "kit/text.hpp"
 #include "liberty/function.hpp"
+#include "liberty/style.hpp"
 #include "spice/template.hpp"
 
 #include <algorithm>
@@ -67,10 +68,28 @@ std::string driver_line(const CellSetup& driver, const std::string& name, const 
     return instance_line(driver, name, {{driver.inputs.front(), input}, {driver.outputs.front(), output}});
 }
 
+// The longest delay plus four transitions that an output's tables give at
+// their smallest load, in the library's time unit
+double slowest_settle(const liberty::Group& pin, const std::string& where) {
+    double delay = 0, transition = 0;
+    for (const liberty::Group* timing : pin.children("timing"))
+        for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+            for (const liberty::Group* table : timing->children(name)) {
+                const liberty::Attribute* values = table->find("values");
+                if (values == nullptr || values->values.empty())
+                    throw Error(fmt::format("{}: {} has no values", where, name));
+                double& slowest = name[0] == 'c' ? delay : transition;
+                for (const auto& row : values->values)
+                    slowest = std::max(slowest, liberty::number_list(row, where + " " + name).front());
+            }
+    return delay + 4 * transition;
+}
+
 }  // namespace
 
 std::vector<WrittenCell> read_written_cells(const liberty::Group& library, const std::string& source) {
     double unit = capacitance_unit(library, source);
+    double seconds = liberty::time_unit_seconds(liberty::read_style(library));
     std::vector<WrittenCell> cells;
     for (const liberty::Group* group : library.children("cell")) {
         WrittenCell cell;
@@ -92,6 +111,7 @@ std::vector<WrittenCell> read_written_cells(const liberty::Group& library, const
                     throw Error(fmt::format("{}: an output without a function", where));
                 cell.outputs.push_back(pin->names.front());
                 cell.functions[pin->names.front()] = function->values.front();
+                cell.settle = std::max(cell.settle, slowest_settle(*pin, where) * seconds);
             }
         }
         if (cell.inputs.empty() || cell.outputs.empty())
@@ -257,7 +277,7 @@ std::map<std::string, std::string> drive_deck_values(const CellSetup& setup, con
     values["t1"] = spice_number(ramp_lead);
     values["t1end"] = spice_number(ramp_lead + ramp_time);
     values["ramp"] = spice_number(ramp_time);
-    values["hold"] = spice_number(drive_hold);
+    values["hold"] = spice_number(first_hold(cell));
     values["step"] = spice_number(step);
     return values;
 }
@@ -309,10 +329,12 @@ std::vector<DriveResult> check_drive(const CellSetup& setup, const CellSetup& dr
     if (fs::exists(folder.file("unsettled.txt")))
         throw Error(fmt::format("{}: an output did not settle within 1% of its rail after three extensions of a {:.4g} "
                                 "ns hold: {}",
-                                deck, drive_hold * 1e9, trim(read_text(folder.file("unsettled.txt")))));
+                                deck, first_hold(cell) * 1e9, trim(read_text(folder.file("unsettled.txt")))));
     auto lines = parse_results(read_text(folder.file("results.txt")), deck, drive_keys(cell), 1);
     return drive_results(lines.front(), cell, deck);
 }
+
+double first_hold(const WrittenCell& cell) { return std::max(drive_hold, cell.settle); }
 
 const DriveResult& worst_drive(const std::vector<DriveResult>& results) {
     if (results.empty())

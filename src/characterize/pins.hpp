@@ -29,6 +29,7 @@ struct WrittenCell {
     std::vector<WrittenPin> inputs;
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;
+    double settle = 0;  // the longest delay plus four transitions at the smallest load, seconds
 };
 
 // Read every cell of a library. An input without a positive
@@ -70,9 +71,14 @@ constexpr double drive_limit_pct = 5;
 // delays of clkinv_8 at tt_025C_1v80 by 0.02%.
 constexpr double drive_step = 1e-12;
 
-// The first hold after each edge of the drive deck, doubled at most three
-// times until every output settles (seconds).
+// The least first hold after each edge of the drive deck, doubled at most
+// three times until every output settles (seconds).
 constexpr double drive_hold = 2e-9;
+
+// The first hold of a cell's drive deck: the least hold, or the cell's
+// slowest written delay plus four transitions at the smallest load where
+// that is longer, as a delay cell at 0.9 V needs.
+double first_hold(const WrittenCell& cell);
 
 // The values of decks/capacitance_drive.sp for one cell. Each input pin has
 // three chains, into the real pin, into the written rise_capacitance and

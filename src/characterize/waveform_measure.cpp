@@ -2,6 +2,8 @@
 
 #include "characterize/waveform_measure.hpp"
 
+#include "characterize/kit_index.hpp"
+
 #include "characterize/arc.hpp"
 #include "characterize/index_file.hpp"
 #include "kit/error.hpp"
@@ -240,6 +242,52 @@ SlewList corner_slews(const std::string& index_folder, const std::string& corner
                 slews.push_back(slew * 1e-9);
         ++list.files;
     }
+    list.slews = merge_slews(slews);
+    return list;
+}
+
+int corner_index_files(const std::string& index_folder, const std::string& corner) {
+    if (!fs::is_directory(index_folder))
+        throw Error(fmt::format("index folder {} not found", index_folder));
+    int files = 0;
+    for (const auto& entry : fs::directory_iterator(index_folder))
+        if (entry.is_directory() && fs::exists(entry.path() / (corner + ".idx")))
+            ++files;
+    return files;
+}
+
+SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library) {
+    if (!fs::is_directory(index_folder))
+        throw Error(fmt::format("index folder {} not found", index_folder));
+
+    // Take the cells that have a folder of committed indices
+    std::vector<std::string> cells;
+    for (const auto& entry : fs::directory_iterator(index_folder))
+        if (entry.is_directory())
+            cells.push_back(entry.path().filename().string());
+    std::sort(cells.begin(), cells.end());
+    if (cells.empty())
+        throw Error(fmt::format("index folder {} holds no cell folder", index_folder));
+
+    // Gather each cell's own kit index
+    SlewList list;
+    std::vector<double> slews;
+    for (const auto& cell : cells) {
+        for (const auto& [arc, axes] : kit_index(kit_library, cell))
+            for (double slew : axes.index_1)
+                slews.push_back(slew * 1e-9);
+        ++list.files;
+    }
+
+    // Fill the span with rows a twentieth of a decade apart. Refinement adds
+    // slews between the kit's, and each takes the nearest row's shape until
+    // the refined index is committed, so sparse rows would put a step into
+    // the delay halfway between two of them that no index point can follow.
+    auto [least, most] = std::minmax_element(slews.begin(), slews.end());
+    int steps = static_cast<int>(std::ceil(bootstrap_rows_per_decade * std::log10(*most / *least)));
+    double first = *least, last = *most;
+    for (int k = 1; k < steps; ++k)
+        slews.push_back(first * std::pow(last / first, static_cast<double>(k) / steps));
     list.slews = merge_slews(slews);
     return list;
 }

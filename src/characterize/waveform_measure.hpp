@@ -4,6 +4,7 @@
 #include "characterize/context.hpp"
 #include "characterize/thresholds.hpp"
 #include "characterize/waveform.hpp"
+#include "liberty/reader.hpp"
 
 #include <functional>
 #include <map>
@@ -70,6 +71,18 @@ struct SlewList {
     int files = 0;
 };
 SlewList corner_slews(const std::string& index_folder, const std::string& corner);
+
+// How many cells hold an index file CELL/CORNER.idx under the index folder.
+int corner_index_files(const std::string& index_folder, const std::string& corner);
+
+// Rows a decade of a corner that has no committed index yet.
+constexpr double bootstrap_rows_per_decade = 20;
+
+// The slew list of a corner that has no committed index yet (s): every
+// index_1 value of the kit's own index of each cell that has a folder under
+// the index folder, and slews spaced bootstrap_rows_per_decade a decade
+// between the least and the greatest. files counts those cells.
+SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library);
 
 // A load (F) and the slew (s) it gave one edge.
 struct LoadSlew {

@@ -147,3 +147,13 @@ void checked_case(const std::string& corner_name) {
 TEST(RingCase, OpenedRingWithinTenPercentAt_tt_025C_1v80) { checked_case("tt_025C_1v80"); }
 
 TEST(RingCase, OpenedRingWithinTenPercentAt_tt_025C_1v20) { checked_case("tt_025C_1v20"); }
+
+TEST(RingCase, OpenedRingWithinTenPercentAt_tt_025C_1v50) { checked_case("tt_025C_1v50"); }
+
+TEST(RingCase, OpenedRingWithinTenPercentAt_tt_025C_0v90) { checked_case("tt_025C_0v90"); }
+
+TEST(RingCase, OpenedRingWithinTenPercentAt_ss_100C_1v20) { checked_case("ss_100C_1v20"); }
+
+TEST(RingCase, OpenedRingWithinTenPercentAt_tt_150C_1v80) { checked_case("tt_150C_1v80"); }
+
+TEST(RingCase, OpenedRingWithinTenPercentAt_tt_025C_1v20_vpb1v50) { checked_case("tt_025C_1v20_vpb1v50"); }

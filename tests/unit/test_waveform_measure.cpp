@@ -6,6 +6,7 @@
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
+#include "liberty/reader.hpp"
 #include "spice/template.hpp"
 
 #include "expect_error.hpp"
@@ -262,6 +263,35 @@ TEST(SlewList, MissingFolderOrCornerFails) {
                  {"index folder tests/cases/waveform/index holds no index file CELL/tt_025C_1v50.idx"});
     expect_error([&] { corner_slews(cases + "garbled_index", "tt_025C_1v80"); },
                  {"garbled_index/cell_a/tt_025C_1v80.idx:4", "index_1 does not increase"});
+}
+
+TEST(SlewList, KitSlewsWhereTheCornerHasNoIndex) {
+    // Take the kit's index of each cell folder when the corner has no file
+    Kit kit(Kit::default_root());
+    liberty::Group library = liberty::read_file(kit.shipped_liberty("tt_025C_1v80"));
+    EXPECT_EQ(corner_index_files(cases + "kit_cells", "tt_025C_1v80"), 2);
+    EXPECT_EQ(corner_index_files(cases + "kit_cells", "tt_025C_1v50"), 0);
+    SlewList list = kit_slews(cases + "kit_cells", library);
+    std::cout << "kit slews of " << list.files << " cells:";
+    for (double slew : list.slews)
+        std::cout << " " << slew / ps;
+    std::cout << " ps\n";
+    EXPECT_EQ(list.files, 2);
+    EXPECT_NEAR(list.slews.front(), 10 * ps, 1e-6 * ps);
+    EXPECT_NEAR(list.slews.back(), 1500 * ps, 1e-6 * ps);
+
+    // Hold every kit slew, and no gap wider than a twentieth of a decade
+    for (double kit : {10.0, 23.0506, 53.1329, 122.474, 282.311, 650.743, 1500.0})
+        EXPECT_TRUE(std::any_of(list.slews.begin(), list.slews.end(),
+                                [&](double slew) { return std::fabs(slew - kit * ps) < 1e-9 * kit * ps; }))
+            << kit << " ps";
+    for (std::size_t k = 1; k < list.slews.size(); ++k)
+        EXPECT_LE(list.slews[k] / list.slews[k - 1], std::pow(10.0, 1.0 / 20) * (1 + 1e-9)) << k;
+    EXPECT_EQ(list.slews.size(), 7u + 43u);
+
+    // Fail on a missing folder and on a cell the kit does not ship
+    expect_error([&] { kit_slews(cases + "no_index", library); }, {"index folder tests/cases/waveform/no_index not found"});
+    expect_error([&] { kit_slews(cases + "index", library); }, {"no cell cell_a"});
 }
 
 TEST(LoadSearch, LogLogBetweenBracketingLoads) {

@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform` and the paths bench `jetrim paths` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at tt_025C_1v80 and tt_025C_1v20. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths` and the drive check `jetrim pins` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
 
 ## Set-up
 
@@ -206,7 +206,7 @@ The tests Map.* run the check on a committed library and on planted faults, whic
 
 ## Sign-off
 
-signoff/jetrim.toml judges the Liberty. It gives each built corner its merged library and compares the committed sample samples/clkinv_2_tt_025C_1v20.lib with each fresh build. signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries, of the paths bench, which times whole paths, and of the pins bench, which drives the written pin capacitance. The paths and pins rows hold at tt_025C_1v80 and tt_025C_1v20, the corners the library is built at. CI runs both whole, and prints signoff/pending first.
+signoff/jetrim.toml judges the Liberty. It gives each of the seven corners its merged library, compares the committed samples samples/clkinv_2_tt_025C_1v20.lib and samples/clkinv_2_tt_025C_0v90.lib with each fresh build, and plants the fault vpb_tied_to_vdd (see Planted faults). signoff/benches.toml holds the rows of the fit, ring and jitter benches, which judge models that no Liberty carries, of the paths bench, which times whole paths, and of the pins bench, which drives the written pin capacitance. The paths and pins rows hold at every corner. CI runs both whole, and prints signoff/pending first.
 
 An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points, timed paths and written pin capacitance in signoff/benches.toml (fit_*, playback_*, paths, pins_drive and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
