@@ -210,6 +210,16 @@ signoff/jetrim.toml judges the Liberty. It gives each of the seven corners its m
 
 An accuracy check may stand in signoff/pending only as a part that is not built yet. The accuracy checks are signoff's arcs and reference checks in signoff/jetrim.toml, and the bench rows of held-out points, timed paths and written pin capacitance in signoff/benches.toml (fit_*, playback_*, paths, pins_drive and ring_sta). `.ci/check_pending` reads the list and fails, naming the line, on each such row whose reason does not begin with "not built yet". A key that reaches one of these checks through signoff's `*`, such as `benches:spec:*`, counts as well. The check also fails on any line that is not a key, two spaces and a reason, and on a key listed twice. Left-out arcs and cells stand under `arc:CELL/CORNER/INPUT-OUTPUT` and `jetrim:liberty:CELL/CORNER/present` with their measured error, and the check lets them stand. CI runs it on signoff/pending before `make check`, and the unit test PendingList.Cases runs it on the cases in tests/cases/pending/list_check.
 
+## Planted faults
+
+signoff's faults check applies each patch of tests/faults to a copy of the project, runs the fault's build there, and requires the named check to fail where the clean project passes. A patch says in its first lines that it is a deliberate test bug.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| vpb_tied_to_vdd | the kit layer's supply set gives VPB the swept VDD instead of VDD plus the corner's rbb, so every deck and the voltage_map lose the n-well bias | a fresh build of the binary, then clkinv_2 at tt_025C_1v20_vpb1v50 and that corner's library | arcs, at tt_025C_1v20_vpb1v50 |
+
+The build names its targets, because a rebuilt binary makes every library out of date. It starts from an empty build/cmake, because the copied one holds the project's own path.
+
 ## Tests
 
 `make unit` runs the unit tests through ctest. These run ngspice and need the extracted netlists from `make extract`:
