@@ -6,10 +6,10 @@ architecture", the findings of its second round (R1 to R14), and each case of
 the reviews of the first slice that were filed as issues (S1 to S8, and S9
 to S25 from the review of its tests, a trial with bad input and a seeded draw
 of planted faults). S26 and S27 were found while the other four cells and the
-mapping check were built, and S28 to S30 while the measured driver waveform
-was built. Each row gives the failing case, the severity, the
+mapping check were built, S28 to S30 while the measured driver waveform was
+built, and S31 and S32 while the five other corners were built. Each row gives the failing case, the severity, the
 fix and the test or run that covers it. The six cells are built at
-tt_025C_1v80 and tt_025C_1v20 only, so a row whose part is not built names
+all seven corners since CI16, and a row whose part is not built names
 that part and the row in signoff/pending that stands for it.
 
 .. list-table::
@@ -113,9 +113,10 @@ that part and the row in signoff/pending that stands for it.
        SIGNOFF_RBB. The ring reads its library by corner name, and every
        template takes its wells from the supply set.
      - ctest ``Corner.*`` and ``Templates.EveryDeckTakesTheWellBias`` (every
-       template rendered at tt_025C_1v20_vpb1v50 holds VPB at 1.5 V). Not
-       built yet: the VPB fault (``plan:fault:vpb_tied_to_vdd``, clkinv_2 rise
-       delay moves 18%) and ``jetrim ring`` (``benches:spec:ring_sta``).
+       template rendered at tt_025C_1v20_vpb1v50 holds VPB at 1.5 V), and
+       the fault vpb_tied_to_vdd of signoff/jetrim.toml, which the arcs check
+       catches at tt_025C_1v20_vpb1v50 (CI16 of the Liberty results). Not
+       built yet: ``jetrim ring`` (``benches:spec:ring_sta``).
    * - L4
      - high
      - clkinv_8 at 0.9 V with 1.38 pF and a 1.5 ns slew settles only after
@@ -123,10 +124,11 @@ that part and the row in signoff/pending that stands for it.
        Liberty files in every fault copy.
      - As B1, and the build line of every fault names its own targets.
      - The Makefile (one target per cell and corner, recipes through
-       ``$(LAUNCH)``) and the CI run's own time. Not built yet: the four
-       planted faults and their build lines (``plan:fault:dg_dv_swapped``,
-       ``plan:fault:lvt_threshold_for_svt``, ``plan:fault:vpb_tied_to_vdd``,
-       ``plan:fault:miller_dropped``).
+       ``$(LAUNCH)``), the CI run's own time, and the build line of the fault
+       vpb_tied_to_vdd, which remakes only clkinv_2 at one corner and that
+       corner's library. Not built yet: the three other planted faults and
+       their build lines (``plan:fault:dg_dv_swapped``,
+       ``plan:fault:lvt_threshold_for_svt``, ``plan:fault:miller_dropped``).
    * - L5
      - medium
      - The AC capacitance of clkinv_2 runs from 4.78 fF at 0 V through
@@ -252,9 +254,9 @@ that part and the row in signoff/pending that stands for it.
      - The maximum step is a twentieth of the smaller expected output slew.
        The ramp's corners are breakpoints that ngspice steps on anyway.
      - ctest ``Tables.PlanPointStepsByTheSmallerExpectedSlew`` (both orders)
-       and ``Tables.PlanPointStepFollowsTheDivisor``. The seconds at
-       tt_025C_0v90 come with that corner (``jetrim:liberty:tt_025C_0v90/present``),
-       and run T1 of the Liberty results gives a trial there.
+       and ``Tables.PlanPointStepFollowsTheDivisor``. CI16 of the Liberty
+       results gives the transients and seconds at tt_025C_0v90 against
+       tt_025C_1v80.
    * - R4
      - medium
      - clkdlybuf4s25_1 into 0.5 fF has a delay 8.6 times its slew at 1.8 V and
@@ -708,6 +710,29 @@ that part and the row in signoff/pending that stands for it.
      - ctest ``Ramp.FullGridDeckKeepsItsLinesShort``, whose deck of 144 points
        over 47 rows of thirteen shares has no line longer than 5,763
        characters.
+   * - S31
+     - not rated
+     - A corner with no committed index has no slew list for its waveform.
+       With rows at the kit's seven slews only, refinement at tt_025C_0v90
+       and tt_025C_1v20_vpb1v50 left out six arcs at the 12-point cap, the
+       worst clkinv_2 at tt_025C_0v90 by 1.17 of the allowed error at a 1065
+       ps centre. A slew that refinement adds between two rows takes the
+       nearer row's shape, so the delay steps halfway between rows, and no
+       index point follows a step.
+     - Such a corner takes the kit's slews and rows a twentieth of a decade
+       apart between them. Refinement on those rows wrote every arc, and two
+       more runs on the waveform of the committed slews refined four cells at
+       tt_025C_0v90 once more and then passed.
+     - ctest ``SlewList.KitSlewsWhereTheCornerHasNoIndex``, and the indices
+       committed at the five new corners.
+   * - S32
+     - not rated
+     - The drive check held each edge for 2 ns, doubled at most three times.
+       clkdlybuf4s25_1 at tt_025C_0v90, whose output drives a second
+       instance, had not settled after 16 ns.
+     - The first hold is the longer of 2 ns and the cell's slowest written
+       delay plus four transitions at the smallest load.
+     - The pins_drive row at tt_025C_0v90 in CI16 of the Liberty results.
 
 Results
 -------

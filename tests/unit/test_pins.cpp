@@ -171,6 +171,30 @@ TEST(PinsLibrary, ReadsEachInputInFarads) {
               << " fF\n";
 }
 
+TEST(PinsLibrary, FirstHoldIsTheLongerOfTheLeastAndTheCellsSettling) {
+    // Give the inverter tables whose first column peaks in another row for each
+    auto with_tables = [](const std::string& delay, const std::string& transition) {
+        std::string timing = "function : \"(!A)\";\n timing () { related_pin : \"A\";\n"
+                             " cell_rise (\"tbl_2_5_6\") { index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\");"
+                             " values (\"" + delay + "\", \"0.2, 0.3\"); }\n"
+                             " rise_transition (\"tbl_2_5_6\") { index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\");"
+                             " values (\"0.1, 0.2\", \"" + transition + "\"); }\n }";
+        return read_written_cells(case_library("function : \"(!A)\";", timing), "cells.lib").front();
+    };
+
+    // Take the greatest delay and transition of the smallest load, in ns
+    WrittenCell slow = with_tables("0.9, 5.0", "0.8, 9.0");
+    EXPECT_NEAR(slow.settle, (0.9 + 4 * 0.8) * 1e-9, 1e-15);
+    EXPECT_NEAR(first_hold(slow), (0.9 + 4 * 0.8) * 1e-9, 1e-15);
+
+    // Keep the least hold for a fast cell, just under it and just over it
+    WrittenCell fast = with_tables("0.05, 5.0", "0.05, 9.0");
+    EXPECT_DOUBLE_EQ(first_hold(fast), drive_hold);
+    EXPECT_DOUBLE_EQ(first_hold(with_tables("0.39, 1", "0.4, 1")), drive_hold);
+    EXPECT_NEAR(first_hold(with_tables("0.41, 1", "0.4, 1")), 2.01e-9, 1e-15);
+    std::cout << "first holds: slow " << first_hold(slow) * 1e9 << " ns, fast " << first_hold(fast) * 1e9 << " ns\n";
+}
+
 TEST(PinsLibrary, MissingPinCapacitanceFails) {
     expect_error([] { read_written_cells(liberty::read_file(cases + "missing_fall_capacitance.lib"), "missing.lib"); },
                  {"missing.lib", "cell nokit__nand2_1 pin B", "no fall_capacitance"});
