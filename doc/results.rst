@@ -10,6 +10,17 @@ runs made them:
    * - run
      - what ran
      - where
+   * - CI16
+     - ``.ci/run`` on a clean clone of commit 83ffef2 with an empty HOME,
+       which builds the six cells at all seven corners with their measured
+       waveforms, runs the ring case at every corner, maps the comparator,
+       and runs both signoff configurations with the paths and pins benches
+       at every corner and the VPB fault
+     - pinned to two cores with ``taskset -c 0,1`` on an 8-core machine
+   * - F1
+     - ``jetrim lib`` for clkinv_2 at tt_025C_1v20_vpb1v50 on a copy of
+       commit dbddad1 with the VPB fault's patch applied
+     - one run on the same machine, beside other work
    * - CI14
      - ``.ci/run`` on a clean clone of commit bbcb030 with an empty HOME,
        which measures each built corner's driver waveform, builds the six
@@ -48,7 +59,7 @@ You can read the figures of a CI run from build/lib/CORNER/CELL.json and
 build/signoff/jetrim/report.json after ``make check``. CI10 drove every input
 with a straight ramp and wrote whole-edge pin capacitance, and its figures
 stand in the sections Characterisation and Sign-off. CI14's stand in Timing
-along paths.
+along paths, and CI16's in Seven corners and Budget.
 
 Characterisation
 ----------------
@@ -881,8 +892,180 @@ comparison was 0.41 of the allowed error, the fall delay of inv_6 at
 tt_025C_1v20 between grid points, 40.27 ps in the table against 41.12 ps in
 ngspice.
 
-Six cells at seven corners
---------------------------
+Seven corners
+-------------
+
+CI16 built the six cells at all seven corners of the locked table, each with
+its own driver waveform, ran the ring case, the paths bench and the drive
+check at every corner, and planted the VPB fault. Its
+``signoff run signoff/jetrim.toml`` ended SIGNOFF PASS: liberty passed 154 of
+154 items, logic 42 of 42, arcs 392 of 392, and rebuilt both samples. The
+reference check compared tt_025C_1v80 only, with a kit median of 4.43%, and
+noted the six other corners, which the kit does not ship. The largest arcs
+comparison was 0.43 of the allowed error, the fall slew of nand2_4 B at
+tt_025C_0v90 between grid points.
+
+The indices of the five new corners were refined from the kit's index and
+committed before CI16. Their waveforms then had rows at the kit's slews and a
+twentieth of a decade apart between them (S31 of the design review).
+
+.. list-table:: CI16, by corner
+   :header-rows: 1
+
+   * - corner
+     - waveform rows per edge
+     - waveform transients and seconds
+     - cell transients
+     - cell seconds
+     - worst centre share
+     - worst simulator share
+     - path error, rise
+     - path error, fall
+   * - tt_025C_1v80
+     - 47
+     - 92 in 14.7
+     - 1002
+     - 219.2
+     - 0.54
+     - 0.12
+     - -0.78%
+     - +0.74%
+   * - tt_025C_1v50
+     - 48
+     - 92 in 17.2
+     - 783
+     - 184.6
+     - 0.41
+     - 0.08
+     - -1.08%
+     - +0.29%
+   * - tt_025C_1v20
+     - 48
+     - 74 in 16.2
+     - 865
+     - 182.5
+     - 0.41
+     - 0.09
+     - -0.81%
+     - -0.70%
+   * - tt_025C_0v90
+     - 54
+     - 51 in 21.6
+     - 732
+     - 214.9
+     - 0.56
+     - 0.11
+     - -0.47%
+     - -1.80%
+   * - ss_100C_1v20
+     - 52
+     - 79 in 11.5
+     - 716
+     - 121.1
+     - 0.48
+     - 0.15
+     - -1.13%
+     - +0.34%
+   * - tt_150C_1v80
+     - 43
+     - 84 in 15.7
+     - 775
+     - 164.8
+     - 0.49
+     - 0.15
+     - -0.32%
+     - +0.60%
+   * - tt_025C_1v20_vpb1v50
+     - 37
+     - 53 in 16.4
+     - 568
+     - 144.4
+     - 0.49
+     - 0.11
+     - -1.04%
+     - -1.11%
+
+The cell seconds are ngspice's for the six cells of the corner. The worst
+simulator share is clkdlybuf4s25_1's at every corner, at its 10 ps and 152 fF
+grid corner, or at 1500 ps and 152 fF at ss_100C_1v20. The path errors are
+OpenSTA's against ngspice's for the chain of Timing along paths, and the
+worse edge lies within 1.80% at every corner against the bound of 10%.
+
+The ring case held at every corner, and the drive check's worst pin and edge
+lay between 0.73% (tt_025C_0v90) and 1.76% (tt_150C_1v80) against its bound
+of 5%.
+
+.. list-table:: CI16, ring against its opened ring
+   :header-rows: 1
+
+   * - corner
+     - OpenSTA from a rising start (ps)
+     - error
+     - OpenSTA from a falling start (ps)
+     - error
+   * - tt_025C_1v80
+     - 433.62
+     - +0.59%
+     - 435.60
+     - +0.43%
+   * - tt_025C_1v50
+     - 627.00
+     - +0.64%
+     - 633.04
+     - +0.45%
+   * - tt_025C_1v20
+     - 1296.75
+     - +0.94%
+     - 1314.21
+     - +0.76%
+   * - tt_025C_0v90
+     - 9666.78
+     - +0.00%
+     - 9711.15
+     - -0.36%
+   * - ss_100C_1v20
+     - 1583.92
+     - +1.44%
+     - 1589.42
+     - +1.16%
+   * - tt_150C_1v80
+     - 447.52
+     - +0.15%
+     - 441.13
+     - +0.00%
+   * - tt_025C_1v20_vpb1v50
+     - 1415.03
+     - -0.18%
+     - 1442.05
+     - -0.40%
+
+Near threshold
+~~~~~~~~~~~~~~
+
+At tt_025C_0v90 the six cells took 732 transients and 214.9 s in ngspice,
+against 1002 transients and 219.2 s at tt_025C_1v80. A transient there costs
+0.29 s on average against 0.22 s, because its edges and settling windows are
+longer, and the allowed error grows with the delay, so its grids hold fewer
+points. Every point settled within its window and extensions, and the
+references at a tenth of the step stayed within 0.11 of the allowed error.
+The committed sample samples/clkinv_2_tt_025C_0v90.lib was rebuilt in CI16
+and agreed with its build.
+
+The VPB fault
+~~~~~~~~~~~~~
+
+The fault vpb_tied_to_vdd ties VPB to the swept supply in the kit layer's
+supply set. F1 built clkinv_2 at tt_025C_1v20_vpb1v50 with the patched binary
+of commit dbddad1 on the committed index, and compared its tables with the
+correct library of the same commit. The rise delay moved by -10.0% to -19.2%
+(median -14.2%) over the grid and the rise transition by -4.0% to -19.8%,
+while the fall delay moved by -0.1% to +3.4%. The design review's estimate of
+18% lies inside that range. In CI16 the faults check caught it through arcs,
+with the rise delay of clkinv_2 at 363.3 ps and 3.44 fF 11.1% below ngspice
+against an allowed 5%.
+
+Trial at seven corners
+----------------------
 
 Every one of the 42 cell and corner pairs of T1 settled and wrote its tables,
 with one miss: inv_6 at tt_025C_1v80 misses a centre by 0.66 of the allowed
@@ -1028,6 +1211,57 @@ times as much as tt_025C_1v80 in all.
 
 Budget
 ------
+
+CI16 ran the whole ``.ci/run`` in 34 min 0 s on two cores, against the
+limit of 60 minutes. ``make check`` reports each of its stages. The binary
+and the extraction come before them.
+
+.. list-table:: CI16 against the plan's budget, minutes on two cores
+   :header-rows: 1
+
+   * - stage
+     - plan
+     - CI16
+     - what ran
+   * - install, build, unit tests
+     - 3
+     - 9.3
+     - the binary and the extraction (181 s), then the unit tests' build
+       and 528 tests (375 s)
+   * - Liberty
+     - 12
+     - 12.5
+     - seven waveforms and 42 cell and corner pairs on committed indices
+   * - ring case
+     - 2
+     - 1.8
+     - the ring against its opened ring at seven corners (the plan's line
+       is for the ring bench)
+   * - mapping
+     - not listed
+     - 0.2
+     - ``make map`` at seven corners
+   * - signoff checks, faults and benches
+     - 2, 8 and 1
+     - 10.3
+     - both signoff configurations. Their reports give 287 s to the faults
+       check (vpb_tied_to_vdd, the only fault built so far), 287 s to the
+       spec rows paths and pins_drive at seven corners, and 100 s to lock,
+       logic, liberty, arcs, reference and rebuilt, partly at once
+   * - total
+     - 34
+     - 34.0
+     -
+
+The Liberty stage lies at its line of about 12 minutes. The unit tests have
+outgrown theirs: they build as one binary of 528 tests on two cores and run
+for 168 s, of which the tests that run ngspice take most. The paths bench and
+the drive check at seven corners outgrow the plan's line for the paths bench,
+which has no line for the drive check.
+
+The rest of this section holds the budget figures of the first slice and of
+T1.
+
 
 In CI10, ``make check`` took 603 s on two cores, and the whole ``.ci/run``
 10 min 2 s. That covers the build of the binary, the 394 unit tests, the six

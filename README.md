@@ -36,11 +36,12 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from four runs given in the Liberty results, sections Timing along paths, Characterisation and Budget. CI14 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from five runs given in the Liberty results, sections Timing along paths, Seven corners, Characterisation and Budget. CI14 and CI16 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
-| CI14 | `make check` on six cells at two corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check and sign-off | 831 s on two cores |
+| CI16 | `.ci/run` on six cells at seven corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check, sign-off and the VPB fault | 34 min on two cores |
+| CI16 | the Liberty stage, seven waveforms and 42 cell and corner pairs | 750 s on two cores |
 | CI14 | the driver waveform of one corner | 14.7 s and 17.3 s in ngspice |
 | CI14 | one cell at one corner on its committed index | 11.5 to 56.5 s in ngspice |
 | T1 | the longest single run, nand2_4 at tt_025C_0v90 | 99 s in ngspice |
@@ -140,7 +141,7 @@ sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edg
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
 ```
 
-The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no index file stops the command.
+The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no committed index yet takes the slews of the kit's own index of every cell folder under index/, and between them rows a twentieth of a decade apart, so that a slew that refinement adds between two kit slews finds a row of nearly its own shape. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
 
 Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and the fourth clkinv_2 drives a fifth, as a load inverter does in a real circuit. One transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
 
@@ -244,7 +245,7 @@ The build names its targets, because a rebuilt binary makes every library out of
 
 | test | what it compares |
 |---|---|
-| RingCase.OpenedRingWithinTenPercentAt_tt_025C_1v80, RingCase.OpenedRingWithinTenPercentAt_tt_025C_1v20 | an 11-stage clkinv_2 ring on the extracted netlist in ngspice against its opened ring timed by OpenSTA with build/lib/jetrim_CORNER.lib, within 10% at both start edges |
+| RingCase.OpenedRingWithinTenPercentAt_CORNER, one test for each of the seven corners | an 11-stage clkinv_2 ring on the extracted netlist in ngspice against its opened ring timed by OpenSTA with build/lib/jetrim_CORNER.lib, within 10% at both start edges |
 
 The ring starts from alternating node voltages. Its period and half-periods are measured at the first stage's input over cycles 3 to 8, together with each stage's delays and slews. A first slice of 2 ns counts the cycles and sets the stop time and a step of a fortieth of a stage delay, and a run is extended at most three times until the cycles have passed. sta/ring_case.tcl times the 11 stages with one more clkinv_2 as the last stage's load, and iterates the input transition of each edge, at most 20 times, until it lies within 1% of the last stage's output transition of the same edge. The path from a rising start is compared with the simulated half-period that begins with a rising edge at the first node, and likewise for falling.
 
