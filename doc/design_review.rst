@@ -284,11 +284,12 @@ that part and the row in signoff/pending that stands for it.
        its 50% point against 22.15 fF over the whole edge.
      - The paths bench at every corner with its 10% row, and the
        delay-effective capacitance with its own second-simulation check.
-     - The spec row paths (paths.worst_error_pct) at tt_025C_1v80 and
-       tt_025C_1v20, with ctest ``PathsFigures.*``, ``PathsHandCheck.*`` and
+     - The spec row paths (paths.worst_error_pct) at all seven corners, with
+       ctest ``PathsFigures.*``, ``PathsHandCheck.*`` and
        ``PathsSta.*``, and the spec row pins_drive with ctest
        ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``. CI14 of
-       the Liberty results gives both before and after the change.
+       the Liberty results gives both before and after the change at the
+       first two corners, and CI16 the path error at all seven.
    * - R6
      - medium
      - A ramp-driven path bench would put the whole ramp-against-waveform
@@ -348,11 +349,11 @@ that part and the row in signoff/pending that stands for it.
        sum of a ramp error of -9 to -14% and a capacitance error of +8 to +5%.
      - The measured driver waveform and the delay-effective capacitance come
        together, with the paths bench and the opened-ring case.
-     - ctest ``RingCase.*`` (``make cases``) at tt_025C_1v80 and
-       tt_025C_1v20, which also prints the split of one stage's error, and the
-       spec rows paths and pins_drive at the two built corners. CI14 of the
-       Liberty results gives the ring and path errors per corner and edge,
-       before and after.
+     - ctest ``RingCase.*`` (``make cases``), which also prints the split of
+       one stage's error, and the spec rows paths and pins_drive, all at the
+       seven corners. CI14 of the Liberty results gives the ring and path
+       errors per edge at tt_025C_1v80 and tt_025C_1v20 before and after, and
+       CI16 at all seven corners.
    * - R12
      - medium-high
      - A V_T pinned at the lvt value inside the fit is absorbed by the joint
@@ -375,7 +376,7 @@ that part and the row in signoff/pending that stands for it.
      - The clkinv_2 drive check at 5% is the second simulation, the AC
        integration stops at the 50% point, and the waveform table has a row
        for every slew index value.
-     - The spec row pins_drive at tt_025C_1v80 and tt_025C_1v20, the
+     - The spec row pins_drive at all seven corners, the
        ``[models] differs`` entry for capacitance in signoff/jetrim.toml, and
        ctest ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``,
        ``Simulation.IntegratedAcCapacitanceMatchesCharge``,
