@@ -34,17 +34,6 @@ std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& in
             miss_share(simulated.fall_transition, interpolated.fall_transition)};
 }
 
-RampFactors ramp_factors(const Thresholds& thresholds) {
-    // A linear ramp crosses the slew thresholds in (upper - lower) of its swing
-    double rise = (thresholds.slew_upper_rise - thresholds.slew_lower_rise) / 100.0;
-    double fall = (thresholds.slew_upper_fall - thresholds.slew_lower_fall) / 100.0;
-    if (!(rise > 0) || !(fall > 0) || !(thresholds.slew_derate > 0))
-        throw Error(fmt::format("slew thresholds {}% to {}% rising, {}% to {}% falling and derate {} leave no ramp",
-                                thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_lower_fall,
-                                thresholds.slew_upper_fall, thresholds.slew_derate));
-    return {thresholds.slew_derate / rise, thresholds.slew_derate / fall};
-}
-
 bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) < settle_fraction * vdd; }
 
 EdgeRails edge_rails(bool first_high, double vdd) { return first_high ? EdgeRails{vdd, 0} : EdgeRails{0, vdd}; }

@@ -49,14 +49,6 @@ ArcValues interpolate_all(const ArcTables& tables, double slew, double load);
 // interpolated.
 std::vector<double> value_shares(const ArcValues& simulated, const ArcValues& interpolated);
 
-// The input ramp's full swing time over its slew, for each input edge. A
-// rising ramp takes the rise slew thresholds, a falling one the fall ones.
-struct RampFactors {
-    double rise = 0;
-    double fall = 0;
-};
-RampFactors ramp_factors(const Thresholds& thresholds);
-
 // An edge has settled when its output lies within 1% of the supply of its rail.
 constexpr double settle_fraction = 0.01;
 bool settled(double level, double rail, double vdd);

@@ -38,7 +38,9 @@ InputEdge scaled_edge(const std::vector<double>& shares, const std::vector<doubl
         throw Error(fmt::format("an input edge needs a positive slew, not {:.4g} s", slew));
     EdgeMarks marks = edge_marks(rising, thresholds);
     double apart = std::fabs(time_at(shares, times, marks.upper) - time_at(shares, times, marks.lower));
-    if (!(apart > 0) || !(thresholds.slew_derate > 0))
+    bool ordered = rising ? thresholds.slew_upper_rise > thresholds.slew_lower_rise
+                          : thresholds.slew_upper_fall > thresholds.slew_lower_fall;
+    if (!ordered || !(apart > 0) || !(thresholds.slew_derate > 0))
         throw Error(fmt::format("slew thresholds {}% to {}% rising, {}% to {}% falling and derate {} leave no edge",
                                 thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_lower_fall,
                                 thresholds.slew_upper_fall, thresholds.slew_derate));

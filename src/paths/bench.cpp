@@ -90,12 +90,13 @@ std::map<std::string, std::string> paths_deck_values(const std::map<std::string,
         values[key] = value;
 
     // Drive the chain with one ramp for both edges
-    RampFactors ramps = ramp_factors(thresholds);
-    if (std::fabs(ramps.fall - ramps.rise) > 1e-12 * ramps.rise)
+    double rise_span = ramp_edge(true, driver_input_slew, thresholds).span();
+    double fall_span = ramp_edge(false, driver_input_slew, thresholds).span();
+    if (std::fabs(fall_span - rise_span) > 1e-12 * rise_span)
         throw Error("the library's rising and falling slew thresholds differ, and the driver ramp takes one");
     values["instances"] = instances;
     values["load"] = spice_number(chain_load);
-    values["ramp"] = spice_number(driver_input_slew * ramps.fall);
+    values["ramp"] = spice_number(fall_span);
     values["lead"] = "20e-12";
     values["half"] = spice_number(first_window(corner.vdd));
     values["step"] = spice_number(step);

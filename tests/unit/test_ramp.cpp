@@ -21,6 +21,8 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <tuple>
+#include <utility>
 #include <vector>
 
 using namespace jetrim;
@@ -126,32 +128,38 @@ void expect_ramps(const Ramps& ramps, const Thresholds& thresholds, const std::s
 
 }  // namespace
 
-TEST(Ramp, FactorsPerEdge) {
-    RampFactors ramps = ramp_factors(thresholds_of(20, 80, 10, 90));
-    EXPECT_DOUBLE_EQ(ramps.rise, 1 / 0.6);
-    EXPECT_DOUBLE_EQ(ramps.fall, 1 / 0.8);
+TEST(Ramp, SpanPerEdge) {
+    auto spans = [](const Thresholds& thresholds) {
+        return std::make_pair(ramp_edge(true, slew, thresholds).span() / slew,
+                              ramp_edge(false, slew, thresholds).span() / slew);
+    };
+    auto [rise, fall] = spans(thresholds_of(20, 80, 10, 90));
+    EXPECT_NEAR(rise, 1 / 0.6, 1e-12);
+    EXPECT_NEAR(fall, 1 / 0.8, 1e-12);
 
-    // Swap the thresholds and the factors follow
-    ramps = ramp_factors(thresholds_of(10, 90, 20, 80));
-    EXPECT_DOUBLE_EQ(ramps.rise, 1 / 0.8);
-    EXPECT_DOUBLE_EQ(ramps.fall, 1 / 0.6);
+    // Swap the thresholds and the spans follow
+    std::tie(rise, fall) = spans(thresholds_of(10, 90, 20, 80));
+    EXPECT_NEAR(rise, 1 / 0.8, 1e-12);
+    EXPECT_NEAR(fall, 1 / 0.6, 1e-12);
 
     Thresholds derated = thresholds_of(20, 80, 20, 80);
     derated.slew_derate = 0.5;
-    ramps = ramp_factors(derated);
-    EXPECT_DOUBLE_EQ(ramps.rise, 0.5 / 0.6);
-    EXPECT_DOUBLE_EQ(ramps.fall, 0.5 / 0.6);
+    std::tie(rise, fall) = spans(derated);
+    EXPECT_NEAR(rise, 0.5 / 0.6, 1e-12);
+    EXPECT_NEAR(fall, 0.5 / 0.6, 1e-12);
 }
 
 TEST(Ramp, ThresholdsThatLeaveNoRampFail) {
     // Equal thresholds leave no span, a hundredth of a percent does
-    expect_error([] { ramp_factors(thresholds_of(50, 50, 20, 80)); }, {"50% to 50% rising", "no ramp"});
-    expect_error([] { ramp_factors(thresholds_of(20, 80, 50, 50)); }, {"50% to 50% falling", "no ramp"});
-    expect_error([] { ramp_factors(thresholds_of(80, 20, 20, 80)); }, {"80% to 20% rising", "no ramp"});
-    EXPECT_NO_THROW(ramp_factors(thresholds_of(50, 50.01, 50, 50.01)));
+    expect_error([] { ramp_edge(true, slew, thresholds_of(50, 50, 20, 80)); }, {"50% to 50% rising", "no edge"});
+    expect_error([] { ramp_edge(false, slew, thresholds_of(20, 80, 50, 50)); }, {"50% to 50% falling", "no edge"});
+    expect_error([] { ramp_edge(true, slew, thresholds_of(80, 20, 20, 80)); }, {"80% to 20% rising", "no edge"});
+    expect_error([] { ramp_edge(false, slew, thresholds_of(20, 80, 80, 20)); }, {"80% to 20% falling", "no edge"});
+    EXPECT_NO_THROW(ramp_edge(true, slew, thresholds_of(50, 50.01, 50, 50.01)));
+    EXPECT_NO_THROW(ramp_edge(false, slew, thresholds_of(50, 50.01, 50, 50.01)));
     Thresholds underated = thresholds_of(20, 80, 20, 80);
     underated.slew_derate = 0;
-    expect_error([&] { ramp_factors(underated); }, {"derate 0", "no ramp"});
+    expect_error([&] { ramp_edge(true, slew, underated); }, {"derate 0", "no edge"});
     std::cout << "equal and reversed thresholds and a zero derate fail\n";
 }
 

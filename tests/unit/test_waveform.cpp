@@ -81,11 +81,12 @@ DriverWaveform small_waveform() {
 
 TEST(Waveform, RampEdgeMatchesTheOldRamp) {
     for (const auto& thresholds : {Thresholds{}, thresholds_of(10, 90, 30, 70, 0.5), thresholds_of(30, 70, 10, 90, 1.0)}) {
-        RampFactors old = ramp_factors(thresholds);
         for (bool rising : {true, false}) {
             double slew = 70e-12;
             InputEdge edge = ramp_edge(rising, slew, thresholds);
-            double swing = slew * (rising ? old.rise : old.fall);
+            double span = rising ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
+                                 : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
+            double swing = slew * thresholds.slew_derate / (span / 100);
             std::cout << (rising ? "rise" : "fall") << " thresholds " << thresholds.slew_lower_rise << "/"
                       << thresholds.slew_upper_rise << " " << thresholds.slew_lower_fall << "/"
                       << thresholds.slew_upper_fall << " derate " << thresholds.slew_derate << ": swing "
