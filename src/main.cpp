@@ -484,6 +484,7 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
         if (!result.written)
             print_line(fmt::format("{}: not written, because {}", label, result.reason));
         records.push_back(record_of(result, corner, device));
+        liberty::write_file(points_file(out, device.name, corner.name), points_file_text(result, device.name, corner.name));
     }
 
     // Write the playback subcircuits, then the table

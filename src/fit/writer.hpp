@@ -51,6 +51,12 @@ FitRecord find_record(const std::vector<FitRecord>& records, const std::string& 
 // the four-region current of the written constants.
 std::string playback_subcircuit(const FitRecord& record, int polarity);
 
+// The points of a fit with the model's current at each, for plots: one row
+// per point with its group (transfer, saturation, below_knee, reverse) and
+// whether it was held out.
+std::string points_file_text(const FitResult& result, const std::string& device, const std::string& corner);
+std::string points_file(const std::string& folder, const std::string& device, const std::string& corner);
+
 // Subcircuit name and file name of a device at a corner
 std::string playback_name(const std::string& device);
 std::string playback_file(const std::string& folder, const std::string& device, const std::string& corner);
