@@ -10,15 +10,20 @@ LIBRARY_CELLS := clkinv_2 clkinv_8 clkbuf_4 clkdlybuf4s25_1 inv_6 nand2_4
 CELLS ?= $(LIBRARY_CELLS)
 CORNERS ?= tt_025C_1v80 tt_025C_1v50 tt_025C_1v20 tt_025C_0v90 ss_100C_1v20 tt_150C_1v80 tt_025C_1v20_vpb1v50
 
+# The fitted 1.8 V devices
+DEVICES ?= nfet_01v8 pfet_01v8_hvt pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt
+
 LIB_DECKS := decks/arc.sp decks/capacitance.sp decks/truth.sp
 WAVEFORM_DECKS := decks/waveform.sp
 NETLISTS := $(foreach cell,$(LIBRARY_CELLS),build/extracted/$(PREFIX)$(cell).spice)
 CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
+FIT_DECKS := decks/fit_sweep.sp
+FIT_OUTPUTS := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/fit/$(corner)/$(device).csv))
 
-.PHONY: all binary packages extract libs map check unit cases signoff clean
+.PHONY: all binary packages extract libs fit plots map check unit cases signoff clean
 .SECONDEXPANSION:
 
-all: libs
+all: libs fit
 
 # Install the Debian packages of .ci/packages first when one is missing
 PACKAGES_READY := $(shell .ci/install_packages --check >/dev/null 2>&1 && echo yes)
@@ -78,6 +83,20 @@ build/lib/jetrim_%.lib: $(JETRIM) $$(foreach cell,$$(CELLS),build/lib/$$*/$$(PRE
 
 libs: $(CORNER_LIBS)
 
+# Fit one device at one corner
+#
+# The folder of a corner holds each device's constants, its points and, when
+# the device is written, its playback subcircuit. A device left out still
+# has its row with the measured error.
+build/fit/%.csv: $(JETRIM) $(FIT_DECKS)
+	$(LAUNCH) $(JETRIM) fit --device $(*F) --corner $(*D) --out build/fit/$(*D)
+
+fit: $(FIT_OUTPUTS)
+
+# Draw each fit's points, model and held-out error, with gnuplot
+plots: $(FIT_OUTPUTS)
+	plots/fit.sh build/fit build/plots
+
 # Map the comparator onto each corner's library and prove it equal to its RTL
 map: $(CORNER_LIBS)
 	@for corner in $(CORNERS); do \
@@ -89,19 +108,19 @@ unit: binary
 	cmake --build build/cmake -j 2
 	ctest --test-dir build/cmake -LE library --output-on-failure
 
-# Run the cases that read each corner's built library
-cases: $(CORNER_LIBS)
+# Run the cases that read each corner's built library and fits
+cases: $(CORNER_LIBS) $(FIT_OUTPUTS)
 	cmake --build build/cmake -j 2
 	ctest --test-dir build/cmake -L library --output-on-failure
 
 # Run both signoff configurations whole
-signoff: libs
+signoff: libs fit
 	signoff run signoff/jetrim.toml
 	signoff run signoff/benches.toml
 
 # Run every stage and report how long each took, for the CI budget
 check: binary extract
-	@for stage in unit libs cases map signoff; do \
+	@for stage in unit libs fit cases map signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) $$stage || exit 1; \
 		echo "== stage $$stage took $$(( $$(date +%s) - start )) s"; \

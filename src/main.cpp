@@ -9,6 +9,7 @@
 #include "characterize/pins.hpp"
 #include "fit/device.hpp"
 #include "fit/fit.hpp"
+#include "fit/listing.hpp"
 #include "fit/run.hpp"
 #include "fit/writer.hpp"
 #include "kit/corner.hpp"
@@ -506,6 +507,70 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
     return 0;
 }
 
+int run_playback_bench(const CornerOptions& options, const std::string& fits_option, const std::string& netlist_option) {
+    Kit kit(options.kit_root());
+    auto corners = options.resolve();
+    if (corners.size() != 1)
+        throw Error("--vdd: playback checks one corner, not a sweep");
+    const Corner& corner = corners.front();
+    std::string fits = fits_option.empty() ? "build/fit/" + corner.name : fits_option;
+    const char* signoff_folder = std::getenv("SIGNOFF_DIR");
+    std::string root = signoff_folder && *signoff_folder ? signoff_folder : ".";
+    auto keys = read_pending_keys(pending_path);
+
+    // Read each device's written record of this corner
+    std::map<std::string, FitRecord> records;
+    std::map<std::string, bool> written;
+    for (const auto& device : fit_devices()) {
+        std::string path = fmt::format("{}/{}.csv", fits, device.name);
+        FitRecord record = find_record(read_fit_file(path), corner.name, path);
+        if (std::fabs(record.corner.vdd - corner.vdd) > 1e-9 || std::fabs(record.corner.temp - corner.temp) > 1e-9 ||
+            std::fabs(record.corner.rbb - corner.rbb) > 1e-9 || record.corner.process != corner.process)
+            throw Error(fmt::format("{}: the row of {} was fitted at {} {} V {} C rbb {} V, not at the corner's {} {} V "
+                                    "{} C rbb {} V",
+                                    path, corner.name, record.corner.process, record.corner.vdd, record.corner.temp,
+                                    record.corner.rbb, corner.process, corner.vdd, corner.temp, corner.rbb));
+        if (record.width != device.width || record.length != device.length)
+            throw Error(fmt::format("{}: {} was fitted at W/L {}/{} um, not {}/{} um", path, device.name, record.width,
+                                    record.length, device.width, device.length));
+        records[device.name] = record;
+        written[fit_key(device.name, corner.name)] = record.written;
+    }
+    for (const auto& flavour : flavours())
+        written[playback_key(flavour.name, corner.name)] = records[flavour.nmos].written && records[flavour.pmos].written;
+
+    // Hold the left-out devices to the list before any simulation
+    std::vector<std::string> problems = check_fit_listing(written, keys);
+    for (const auto& problem : problems)
+        std::cerr << "jetrim: " + problem + "\n";
+    if (!problems.empty())
+        throw Error("signoff/pending disagrees with the written fits as listed above");
+
+    // Judge each written device on fresh sweeps at its held-out points
+    std::string figures;
+    for (const auto& device : fit_devices()) {
+        check_interrupt();
+        const FitRecord& record = records[device.name];
+        std::string label = fmt::format("{} {}", device.name, corner.name);
+        if (!record.written) {
+            print_note(fmt::format("{}: not written ({}), listed as {}", label, record.reason,
+                                   fit_key(device.name, corner.name)));
+            continue;
+        }
+        DeviceSweeps sweeps = sweep_device(kit, corner, device, options.header, "playback", root);
+        FitPoints points = select_points(sweeps, device, record.model.thermal);
+        FitPoint worst;
+        double sat_pct = held_out_sat_pct(record.model, points, &worst);
+        print_note(fmt::format("{}: worst held-out saturation point {:.2f}% at V_GS {:.2f} V, V_DS {:.2f} V (the fit "
+                               "wrote {:.2f}%), {} the {}% bound",
+                               label, sat_pct, worst.v_gs, worst.v_ds, record.sat_pct,
+                               sat_pct <= sat_limit_pct ? "within" : "beyond", sat_limit_pct));
+        figures += fmt::format("{}_sat_pct = {:.4f}\n", device.name, sat_pct);
+    }
+    std::cout << figures << std::flush;
+    return 0;
+}
+
 // Stop with the signal itself, so that make or a shell sees the interruption
 int stop_interrupted(int signal) {
     std::cout.flush();
@@ -583,6 +648,15 @@ int main(int argc, char** argv) {
     fit_options.add(fit);
     fit->add_option("--out", fit_out, "output folder (default build/fit)");
 
+    CornerOptions playback_options;
+    std::string playback_fits, playback_netlist;
+    auto* playback = app.add_subcommand("playback", "judge the written fits of a corner on fresh sweeps and play "
+                                                    "back the flavour inverters against their transistor netlists");
+    playback_options.add(playback);
+    playback->add_option("--fits", playback_fits, "folder of the corner's fit files (default build/fit/CORNER)");
+    playback->add_option("--netlist", playback_netlist,
+                         "netlist of clkinv_2, the hd inverter (default build/extracted/CELL.spice)");
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -606,6 +680,8 @@ int main(int argc, char** argv) {
             status = run_pins(pins_options, pins_library, pins_netlist);
         else if (*fit)
             status = run_fit(fit_options, fit_device_name, fit_out, command_line);
+        else if (*playback)
+            status = run_playback_bench(playback_options, playback_fits, playback_netlist);
     } catch (const std::exception& error) {
         if (!interrupt_signal()) {
             std::cerr << std::string("jetrim: ") + error.what() + "\n";
