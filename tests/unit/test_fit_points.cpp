@@ -1,0 +1,401 @@
+// Point selection and the joint fit
+
+#include "fit/device.hpp"
+#include "fit/fit.hpp"
+#include "fit/model.hpp"
+#include "fit/sweep.hpp"
+
+#include "expect_error.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+#include <optional>
+
+using namespace jetrim;
+
+namespace {
+
+// The model the synthetic sweeps come from, near nfet_01v8 at 1.8 V
+AlphaPower known_model() {
+    AlphaPower model;
+    model.vdd = 1.8;
+    model.thermal = thermal_voltage(25);
+    model.v_t = 0.45;
+    model.alpha = 1.3;
+    model.k_s = 1.4e-4;
+    model.v_d0 = 0.6;
+    model.lambda = 0.2;
+    model.grading = 0.8;
+    model.slope = 1.4;
+    model.k_r = 1.1e-4;
+    return model;
+}
+
+int index_of(double voltage) { return static_cast<int>(std::lround(voltage / sweep_step)); }
+
+// Sweep the gate at full drain bias, as the deck's transfer sweep does
+Curve transfer_of(const AlphaPower& model) {
+    Curve transfer;
+    for (int k = 0; k <= index_of(model.vdd); ++k) {
+        transfer.voltage.push_back(k * sweep_step);
+        transfer.current.push_back(model.current(k * sweep_step, model.vdd));
+    }
+    return transfer;
+}
+
+// Fill in the rest of the sweeps as the deck would from its transfer sweep.
+// The junction follows an ideal diode whose saturation current is given.
+DeviceSweeps complete_sweeps(const AlphaPower& model, const Curve& transfer, double diode_saturation = 1e-16) {
+    DeviceSweeps sweeps;
+    sweeps.vdd = model.vdd;
+    sweeps.step = sweep_step;
+    sweeps.transfer = transfer;
+
+    // Place the levels from the window's lower edge to the supply
+    double full = transfer.current.back();
+    int below = 0;
+    for (double current : transfer.current)
+        below += current >= window_share * full ? 0 : 1;
+    double lower = below * sweep_step;
+    for (int j = 0; j < output_levels; ++j)
+        sweeps.levels.push_back(
+            std::floor((lower + j * (model.vdd - lower) / (output_levels - 1)) / sweep_step + 0.5) * sweep_step);
+
+    // Sweep the drain at each level
+    for (double level : sweeps.levels) {
+        Curve curve;
+        for (int k = 0; k <= index_of(model.vdd); ++k) {
+            curve.voltage.push_back(k * sweep_step);
+            curve.current.push_back(model.current(level, k * sweep_step));
+        }
+        sweeps.output.push_back(curve);
+    }
+
+    // Forward-bias the junction and find where it conducts its share
+    int forward = -1;
+    for (int k = 0; k <= index_of(diode_stop); ++k) {
+        double current = -diode_saturation * std::expm1(k * sweep_step / model.thermal);
+        sweeps.diode.voltage.push_back(k * sweep_step);
+        sweeps.diode.current.push_back(current);
+        if (forward < 0 && std::fabs(current) >= diode_share * full)
+            forward = k;
+    }
+    sweeps.forward = forward < 0 ? 0 : forward * sweep_step;
+
+    // Sweep the channel in reverse up to that voltage
+    for (int k = 0; k <= std::max(forward, 0); ++k) {
+        double v_sd = k * sweep_step;
+        sweeps.reverse.voltage.push_back(v_sd);
+        sweeps.reverse.current.push_back(model.current(model.vdd - v_sd, -v_sd));
+    }
+    return sweeps;
+}
+
+DeviceSweeps synthetic_sweeps(const AlphaPower& model) { return complete_sweeps(model, transfer_of(model)); }
+
+// The first transfer index at the window's share of I_D0
+int window_index(const Curve& transfer) {
+    for (std::size_t k = 0; k < transfer.current.size(); ++k)
+        if (transfer.current[k] >= window_share * transfer.current.back())
+            return static_cast<int>(k);
+    return -1;
+}
+
+const Device& nfet() { return find_device("nfet_01v8"); }
+
+// The knee the data give at a level
+double data_knee(double v_gs, const FitPoints& points, double thermal) {
+    double threshold = points.v_t_cc ? *points.v_t_cc : 0.0;
+    return std::max(v_gs - threshold, 4 * thermal);
+}
+
+void expect_split_at_knee(const FitPoints& points, double thermal) {
+    for (const auto* list : {&points.saturation, &points.saturation_held})
+        for (const auto& point : *list)
+            EXPECT_GE(point.v_ds, data_knee(point.v_gs, points, thermal) - 1e-9)
+                << "saturation point at V_GS " << point.v_gs << ", V_DS " << point.v_ds;
+    for (const auto* list : {&points.below_knee, &points.below_knee_held})
+        for (const auto& point : *list)
+            EXPECT_LT(point.v_ds, data_knee(point.v_gs, points, thermal) - 1e-9)
+                << "below-knee point at V_GS " << point.v_gs << ", V_DS " << point.v_ds;
+}
+
+}  // namespace
+
+TEST(FitThreshold, InterpolatesInLogCurrent) {
+    SCOPED_TRACE("V_T,cc lies halfway between 10 and 20 mV for 1e-7 between 1e-8 and 1e-6");
+    Curve transfer{{0, 0.01, 0.02, 0.03}, {1e-9, 1e-8, 1e-6, 1e-5}};
+    std::optional<double> threshold = constant_current_threshold(transfer, 1e-7);
+    ASSERT_TRUE(threshold.has_value());
+    EXPECT_NEAR(*threshold, 0.015, 1e-12);
+
+    // Check a target a quarter of the way up in log current
+    threshold = constant_current_threshold(transfer, std::pow(10.0, -7.5));
+    ASSERT_TRUE(threshold.has_value());
+    EXPECT_NEAR(*threshold, 0.0125, 1e-12);
+    std::cout << "V_T,cc at 1e-7 A: 15 mV, at 10^-7.5 A: 12.5 mV\n";
+}
+
+TEST(FitThreshold, NoneWhenTheFirstPointAlreadyExceedsTheTarget) {
+    SCOPED_TRACE("an off current above the target gives no V_T,cc");
+    EXPECT_FALSE(constant_current_threshold(Curve{{0, 0.01}, {2e-7, 1e-6}}, 1e-7).has_value());
+    EXPECT_FALSE(constant_current_threshold(Curve{{0, 0.01}, {1e-7, 1e-6}}, 1e-7).has_value());
+
+    // Just below the target at V_GS = 0 there is one
+    std::optional<double> threshold = constant_current_threshold(Curve{{0, 0.01}, {0.999e-7, 1e-6}}, 1e-7);
+    ASSERT_TRUE(threshold.has_value());
+    EXPECT_GT(*threshold, 0);
+    EXPECT_LT(*threshold, 0.001);
+}
+
+TEST(FitThreshold, NoneWhenNoPointReachesTheTarget) {
+    SCOPED_TRACE("a sweep that never reaches the target gives no V_T,cc");
+    EXPECT_FALSE(constant_current_threshold(Curve{{0, 0.01, 0.02}, {1e-10, 1e-9, 0.999e-7}}, 1e-7).has_value());
+    EXPECT_FALSE(constant_current_threshold(Curve{}, 1e-7).has_value());
+}
+
+TEST(FitThreshold, ZeroCurrentBelowTakesTheCrossingPoint) {
+    SCOPED_TRACE("with no current on the lower point the crossing point's voltage is taken");
+    std::optional<double> threshold = constant_current_threshold(Curve{{0, 0.01, 0.02}, {-1e-12, 0, 1e-6}}, 1e-7);
+    ASSERT_TRUE(threshold.has_value());
+    EXPECT_DOUBLE_EQ(*threshold, 0.02);
+}
+
+TEST(FitSelect, WindowStartsAtTheFirstPointAtItsShare) {
+    SCOPED_TRACE("a point at exactly 10% of I_D0 opens the window, one just below does not");
+    AlphaPower model = known_model();
+    Curve natural = transfer_of(model);
+    int edge = window_index(natural);
+    ASSERT_GT(edge, 1);
+    double share = window_share * natural.current.back();
+
+    // Put one point just below the share and the next one at it
+    Curve at_share = natural;
+    at_share.current[edge - 1] = share * (1 - 1e-9);
+    at_share.current[edge] = share;
+    FitPoints points = select_points(complete_sweeps(model, at_share), nfet(), model.thermal);
+    EXPECT_NEAR(points.window_vgs, edge * sweep_step, 1e-12);
+    EXPECT_EQ(points.window_current, share);
+    std::cout << "point at the share: window from " << points.window_vgs << " V at " << points.window_current
+              << " A\n";
+
+    // Move the point at the share just below it
+    Curve below_share = at_share;
+    below_share.current[edge] = share * (1 - 1e-9);
+    points = select_points(complete_sweeps(model, below_share), nfet(), model.thermal);
+    EXPECT_NEAR(points.window_vgs, (edge + 1) * sweep_step, 1e-12);
+    EXPECT_EQ(points.window_current, natural.current[edge + 1]);
+    std::cout << "point just below the share: window from " << points.window_vgs << " V\n";
+}
+
+TEST(FitSelect, OddPointsAreHeldOut) {
+    SCOPED_TRACE("even sweep indices go to the fit, odd ones to the held-out lists");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    FitPoints points = select_points(sweeps, nfet(), model.thermal);
+
+    // Check the transfer points by their gate voltage
+    for (const auto& point : points.transfer)
+        EXPECT_EQ(index_of(point.v_gs) % 2, 0) << "V_GS " << point.v_gs;
+    for (const auto& point : points.transfer_held)
+        EXPECT_EQ(index_of(point.v_gs) % 2, 1) << "V_GS " << point.v_gs;
+    int window_points = index_of(model.vdd) + 1 - window_index(sweeps.transfer);
+    EXPECT_EQ(static_cast<int>(points.transfer.size() + points.transfer_held.size()), window_points);
+
+    // Check the output points by their drain voltage
+    for (const auto* list : {&points.saturation, &points.below_knee})
+        for (const auto& point : *list)
+            EXPECT_EQ(index_of(point.v_ds) % 2, 0) << "V_DS " << point.v_ds;
+    for (const auto* list : {&points.saturation_held, &points.below_knee_held})
+        for (const auto& point : *list)
+            EXPECT_EQ(index_of(point.v_ds) % 2, 1) << "V_DS " << point.v_ds;
+    std::size_t output_points = points.saturation.size() + points.saturation_held.size() + points.below_knee.size() +
+                                points.below_knee_held.size();
+    EXPECT_EQ(output_points, static_cast<std::size_t>(output_levels * index_of(model.vdd)));
+
+    // Check the reverse points, all held out, at V_GD = V_DD
+    ASSERT_FALSE(points.reverse_held.empty());
+    for (const auto& point : points.reverse_held) {
+        EXPECT_EQ(index_of(-point.v_ds) % 2, 1) << "V_SD " << -point.v_ds;
+        EXPECT_NEAR(point.v_gs - point.v_ds, model.vdd, 1e-12);
+        EXPECT_LT(point.current, 0);
+    }
+    EXPECT_NEAR(points.v_dr, sweeps.forward, 1e-12);
+    EXPECT_DOUBLE_EQ(points.i_dr, -sweeps.reverse.current.back());
+    std::cout << points.transfer.size() << " transfer points fitted, " << points.transfer_held.size() << " held out; "
+              << points.saturation.size() << " in saturation fitted, " << points.saturation_held.size()
+              << " held out; " << points.reverse_held.size() << " reverse held out, V_Dr " << points.v_dr << " V\n";
+}
+
+TEST(FitSelect, KneeFromTheConstantCurrentThreshold) {
+    SCOPED_TRACE("saturation starts at max(V_GS - V_T,cc, 4 V_t)");
+    AlphaPower model = known_model();
+    FitPoints points = select_points(synthetic_sweeps(model), nfet(), model.thermal);
+    ASSERT_TRUE(points.v_t_cc.has_value());
+    EXPECT_GT(*points.v_t_cc, 0.1);
+    EXPECT_LT(*points.v_t_cc, model.v_t);
+    EXPECT_DOUBLE_EQ(points.centre, *points.v_t_cc);
+    expect_split_at_knee(points, model.thermal);
+
+    // The current at V_T,cc is the target, 100 nA times W/L
+    double target = threshold_current_per_square * nfet().width / nfet().length;
+    EXPECT_LT(std::fabs(model.current(*points.v_t_cc, model.vdd) / target - 1), 0.02);
+    std::cout << "V_T,cc " << *points.v_t_cc << " V at " << target << " A\n";
+}
+
+TEST(FitSelect, KneeFromZeroWithoutAThreshold) {
+    SCOPED_TRACE("a device conducting the target at V_GS = 0 takes its knee from V_GS itself");
+    AlphaPower model = known_model();
+    model.v_t = 0.1;
+    model.slope = 2.5;
+    double target = threshold_current_per_square * nfet().width / nfet().length;
+    ASSERT_GT(model.current(0, model.vdd), target);
+    FitPoints points = select_points(synthetic_sweeps(model), nfet(), model.thermal);
+    EXPECT_FALSE(points.v_t_cc.has_value());
+    EXPECT_DOUBLE_EQ(points.centre, points.window_vgs);
+    expect_split_at_knee(points, model.thermal);
+    std::cout << "off current " << model.current(0, model.vdd) << " A above " << target
+              << " A: no V_T,cc, centre at the window's edge " << points.centre << " V\n";
+}
+
+TEST(FitSelect, LevelThatDisagreesWithTheWindowFails) {
+    SCOPED_TRACE("the deck's first output level one step off the window's edge fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    double edge = sweeps.levels.front();
+    sweeps.levels.front() = edge + sweep_step;
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); },
+                 {"nfet_01v8", "first output level", "window starts at"});
+    sweeps.levels.front() = edge - sweep_step;
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); }, {"nfet_01v8", "first output level"});
+    std::cout << "levels one step above and below the window's edge " << edge << " V fail\n";
+}
+
+TEST(FitSelect, ForwardVoltageThatDisagreesWithTheDiodeFails) {
+    SCOPED_TRACE("a reverse sweep to a V_Dr other than the diode's fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    sweeps.forward += sweep_step;
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); },
+                 {"nfet_01v8", "the deck swept the reverse region to"});
+}
+
+TEST(FitSelect, JunctionThatNeverConductsFails) {
+    SCOPED_TRACE("a junction below 1% of I_D0 up to 1.2 V fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = complete_sweeps(model, transfer_of(model), 1e-30);
+    ASSERT_LT(std::fabs(sweeps.diode.current.back()), diode_share * sweeps.transfer.current.back());
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); },
+                 {"nfet_01v8", "conducts less than 1% of I_D0 up to 1.2 V"});
+    std::cout << "diode current at 1.2 V " << sweeps.diode.current.back() << " A fails\n";
+}
+
+TEST(FitSelect, NoCurrentFails) {
+    SCOPED_TRACE("a transfer sweep with no current fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    for (double& current : sweeps.transfer.current)
+        current = 0;
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); }, {"nfet_01v8", "I_D0", "not positive"});
+
+    // An empty sweep fails too
+    sweeps.transfer = Curve{};
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); }, {"nfet_01v8", "transfer sweep is empty"});
+}
+
+TEST(FitJoint, RecoversAKnownModel) {
+    SCOPED_TRACE("the fit of sweeps drawn from a known model holds its held-out saturation points within 0.5%");
+    AlphaPower model = known_model();
+    FitResult result = fit_device(synthetic_sweeps(model), nfet(), 25);
+    const AlphaPower& fitted = result.model;
+    std::cout << "fitted V_T " << fitted.v_t << " V, alpha " << fitted.alpha << ", K_s " << fitted.k_s << ", V_D0 "
+              << fitted.v_d0 << " V, lambda " << fitted.lambda << "/V, g " << fitted.grading << ", n " << fitted.slope
+              << "; held-out saturation " << result.sat_pct << "%, triode " << result.triode_pct << "%, reverse "
+              << result.reverse_pct << "%\n";
+    EXPECT_LT(result.sat_pct, 0.5);
+    EXPECT_TRUE(result.written) << result.reason;
+    EXPECT_TRUE(result.reason.empty()) << result.reason;
+}
+
+TEST(FitJoint, DataOutsideTheModelAreFlagged) {
+    SCOPED_TRACE("sweeps drawn from a model with alpha 3.5 are left out");
+    AlphaPower model = known_model();
+    model.alpha = 3.5;
+    model.k_s = 2e-4 / std::pow(model.overdrive(model.vdd), model.alpha);
+    FitResult result = fit_device(synthetic_sweeps(model), nfet(), 25);
+    std::cout << "fitted V_T " << result.model.v_t << " V, alpha " << result.model.alpha << ", held-out saturation "
+              << result.sat_pct << "%: " << (result.written ? "written" : "left out, because " + result.reason)
+              << "\n";
+    EXPECT_FALSE(result.written);
+    EXPECT_NE(result.reason.find("outside"), std::string::npos) << result.reason;
+}
+
+TEST(FitLimits, EachLimitJustInsideAndJustPast) {
+    SCOPED_TRACE("V_T, alpha, V_D0 and the saturation error each pass just inside and fail just past");
+    AlphaPower model = known_model();
+    const double low = -0.2, high = 0.8;
+    auto judge = [&](double v_t, double alpha, double v_d0, double sat_pct) {
+        AlphaPower trial = model;
+        trial.v_t = v_t;
+        trial.alpha = alpha;
+        trial.v_d0 = v_d0;
+        std::string reason = outside_model(trial, low, high, sat_pct);
+        std::cout << "V_T " << v_t << ", alpha " << alpha << ", V_D0 " << v_d0 << ", sat " << sat_pct << "%: "
+                  << (reason.empty() ? "written" : reason) << "\n";
+        return reason;
+    };
+    EXPECT_EQ(judge(0.45, 1.3, 0.6, 1), "");
+
+    // Keep V_T above zero
+    EXPECT_NE(judge(0.0, 1.3, 0.6, 1).find("not above zero"), std::string::npos);
+    EXPECT_EQ(judge(0.001, 1.3, 0.6, 1), "");
+
+    // Keep V_T off the bounds of its search
+    AlphaPower positive = model;
+    positive.v_t = 0.05;
+    EXPECT_NE(outside_model(positive, 0.05, 0.85, 1).find("bound of its search"), std::string::npos);
+    positive.v_t = 0.051;
+    EXPECT_EQ(outside_model(positive, 0.05, 0.85, 1), "");
+    EXPECT_NE(judge(high, 1.3, 0.6, 1).find("bound of its search"), std::string::npos);
+    EXPECT_EQ(judge(high - 0.001, 1.3, 0.6, 1), "");
+
+    // Keep alpha within 0.8 to 2.5
+    EXPECT_EQ(judge(0.45, 0.8, 0.6, 1), "");
+    EXPECT_NE(judge(0.45, 0.7999, 0.6, 1).find("alpha of 0.7999"), std::string::npos);
+    EXPECT_EQ(judge(0.45, 2.5, 0.6, 1), "");
+    EXPECT_NE(judge(0.45, 2.5001, 0.6, 1).find("alpha of 2.5001"), std::string::npos);
+
+    // Keep V_D0 off its bounds
+    EXPECT_NE(judge(0.45, 1.3, 0.02, 1).find("V_D0 of 0.0200"), std::string::npos);
+    EXPECT_EQ(judge(0.45, 1.3, 0.021, 1), "");
+    EXPECT_NE(judge(0.45, 1.3, model.vdd, 1).find("V_D0 of 1.8000"), std::string::npos);
+    EXPECT_EQ(judge(0.45, 1.3, model.vdd - 0.001, 1), "");
+
+    // Hold the held-out saturation error to 5%
+    EXPECT_EQ(judge(0.45, 1.3, 0.6, 5), "");
+    EXPECT_NE(judge(0.45, 1.3, 0.6, 5.0001).find("misses by 5.00%"), std::string::npos);
+}
+
+TEST(FitLimits, WorstErrorTakesTheLargerInEitherOrder) {
+    SCOPED_TRACE("the worst relative error is the larger of two unequal ones, whichever comes first");
+    AlphaPower model = known_model();
+    FitPoint high{1.2, 1.8, model.current(1.2, 1.8) / 1.02};
+    FitPoint low{1.5, 1.8, model.current(1.5, 1.8) / 0.97};
+    for (const auto& order : {std::vector<FitPoint>{high, low}, std::vector<FitPoint>{low, high}}) {
+        FitPoint worst;
+        double error = worst_error_pct(model, order, &worst);
+        EXPECT_NEAR(error, 3, 1e-9);
+        EXPECT_EQ(worst.v_gs, 1.5);
+        std::cout << "worst " << error << "% at V_GS " << worst.v_gs << " V\n";
+    }
+}
+
+TEST(FitLimits, WorstErrorOfNothingFails) {
+    SCOPED_TRACE("an empty list and a point of no current fail");
+    AlphaPower model = known_model();
+    expect_error([&] { worst_error_pct(model, {}); }, {"no points"});
+    std::vector<FitPoint> points = {{1.2, 1.8, model.current(1.2, 1.8)}, {1.5, 0.9, 0}};
+    expect_error([&] { worst_error_pct(model, points); }, {"V_GS = 1.5 V, V_DS = 0.9 V", "current 0 A"});
+}
