@@ -1,0 +1,60 @@
+#!/bin/sh
+# Sweep folder cases
+#
+# Writes the sweeps_* folders beside this script: small wrdata files in the
+# form the fit's sweep deck writes for an NMOS, at a supply of 0.1 V so that
+# each transfer and output sweep holds 11 points. The currents follow simple
+# made-up laws and are no device's. sweeps_good reads cleanly, and each other
+# folder breaks it in one way. Run it from any folder; it rewrites the cases.
+set -e
+here=$(cd "$(dirname "$0")" && pwd)
+
+# Write one wrdata block: header, then "voltage current" for points 0..last
+block() {
+    awk -v last="$1" -v sign="$2" -v law="$3" -v scale="$4" 'BEGIN {
+        printf " v-sweep         current        \n"
+        for (k = 0; k <= last; k++) {
+            v = k == 0 ? 0 : sign * k * 0.01
+            if (law == "square") i = scale * k * k
+            else if (law == "line") i = scale * k
+            else if (law == "diode") i = -scale * (exp(k * 0.01 / 0.025693) - 1)
+            else i = -scale * k
+            if (i == 0) i = 0
+            printf "%s%.8e %s%.8e \n", (v < 0 ? "" : " "), v, (i < 0 ? "" : " "), i
+        }
+    }'
+}
+
+# Write a whole folder, with the transfer sweep's last point and the reverse
+# sweep's given
+write_folder() {
+    folder=$here/$1
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    block "$2" 1 square 2e-6 > "$folder/transfer.txt"
+    : > "$folder/output.txt"
+    for level in 1 2 3 4 5; do
+        block 10 1 line "${level}e-6" >> "$folder/output.txt"
+    done
+    printf 'level 0 0.05\nlevel 1 0.06\nlevel 2 0.08\nlevel 3 0.09\nlevel 4 0.1\nforward 0.05\n' > "$folder/levels.txt"
+    block 120 -1 diode 1e-22 > "$folder/diode.txt"
+    block "$3" -1 reverse 1e-6 > "$folder/reverse.txt"
+}
+
+write_folder sweeps_good 10 5
+
+# Leave out the reverse sweep
+write_folder sweeps_missing_reverse 10 5
+rm "$here/sweeps_missing_reverse/reverse.txt"
+
+# Stop the transfer sweep one point short
+write_folder sweeps_short_transfer 9 5
+
+# Stop the reverse sweep one point short of V_Dr
+write_folder sweeps_short_reverse 10 4
+
+# Swap two levels
+write_folder sweeps_level_order 10 5
+printf 'level 0 0.05\nlevel 2 0.08\nlevel 1 0.06\nlevel 3 0.09\nlevel 4 0.1\nforward 0.05\n' \
+    > "$here/sweeps_level_order/levels.txt"
+echo "wrote the sweeps_* cases in $here"
