@@ -5,7 +5,8 @@
 # form the fit's sweep deck writes for an NMOS, at a supply of 0.1 V so that
 # each transfer and output sweep holds 11 points. The currents follow simple
 # made-up laws and are no device's. sweeps_good reads cleanly, and each other
-# folder breaks it in one way. Run it from any folder; it rewrites the cases.
+# folder breaks it in one way. You can run it from any folder, and it rewrites
+# every case.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 
