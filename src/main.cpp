@@ -659,8 +659,13 @@ int main(int argc, char** argv) {
 
     try {
         app.parse(argc, argv);
+    } catch (const CLI::CallForHelp& help) {
+        return app.exit(help);
+    } catch (const CLI::CallForAllHelp& help) {
+        return app.exit(help);
     } catch (const CLI::ParseError& error) {
-        return app.exit(error);
+        std::cerr << "jetrim: " << error.what() << "\n";
+        return error.get_exit_code();
     }
 
     // Run the command, and stop with the signal if one came

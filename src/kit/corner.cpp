@@ -15,6 +15,10 @@ namespace jetrim {
 
 namespace {
 
+// Highest supply of the kit's 1.8 V devices, and absolute zero in C
+const double highest_supply = 1.95;
+const double absolute_zero = -273.15;
+
 bool same_value(double a, double b) { return std::fabs(a - b) < 1e-9; }
 
 std::string volts_text(double volts) {
@@ -173,6 +177,11 @@ Corner resolve_corner(const CornerRequest& request, const std::vector<Corner>& t
 
     if (!(corner.vdd > 0))
         throw Error(fmt::format("corner {}: supply {} V is not above zero", corner.name, corner.vdd));
+    if (corner.vdd > highest_supply + 1e-9)
+        throw Error(fmt::format("corner {}: supply {} V is above the kit's highest of {} V for the 1.8 V devices",
+                                corner.name, corner.vdd, highest_supply));
+    if (!(corner.temp > absolute_zero))
+        throw Error(fmt::format("corner {}: temperature {} C is not above absolute zero", corner.name, corner.temp));
 
     // Hold the record to what signoff set
     if (environment.count("SIGNOFF_VDD") && !same_value(environment_number(environment, "SIGNOFF_VDD"), corner.vdd))

@@ -2,6 +2,8 @@
 
 #include "characterize/capacitance.hpp"
 #include "characterize/context.hpp"
+#include "fit/device.hpp"
+#include "fit/sweep.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
 #include "liberty/reader.hpp"
@@ -103,9 +105,10 @@ TEST(Templates, EveryDeckTakesTheWellBias) {
     setup.header = "header.spice";
     setup.netlist = "cell.spice";
 
+    // The fit sweep sets each device's source and bulk through its own renderer, checked below
     int decks = 0;
     for (const auto& entry : fs::directory_iterator("decks")) {
-        if (entry.path().extension() != ".sp")
+        if (entry.path().extension() != ".sp" || entry.path().filename() == "fit_sweep.sp")
             continue;
         std::ifstream input(entry.path());
         std::stringstream text;
@@ -115,6 +118,8 @@ TEST(Templates, EveryDeckTakesTheWellBias) {
         auto values = common_values(setup, "well bias test");
         static const std::regex placeholder(R"(@([a-z_][a-z0-9_]*)@)");
         std::string body = text.str();
+        for (auto it = values.begin(); it != values.end();)
+            it = body.find("@" + it->first + "@") == std::string::npos ? values.erase(it) : std::next(it);
         for (auto it = std::sregex_iterator(body.begin(), body.end(), placeholder); it != std::sregex_iterator(); ++it)
             values.emplace((*it)[1].str(), "0");
         std::string deck = fill_template(body, values, entry.path().filename().string());
@@ -128,6 +133,21 @@ TEST(Templates, EveryDeckTakesTheWellBias) {
         ++decks;
     }
     EXPECT_GE(decks, 4);
+}
+
+TEST(Templates, FitSweepTakesTheWellBias) {
+    CornerRequest request;
+    request.name = "tt_025C_1v20_vpb1v50";
+    Corner corner = resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
+
+    // Hold each device's source and bulk at its rails, the PMOS bulk at the biased well
+    std::string pmos = sweep_deck(find_device("pfet_01v8_hvt"), corner, "header.spice", "well bias test");
+    EXPECT_NE(pmos.find("vsource s 0 1.2\n"), std::string::npos);
+    EXPECT_NE(pmos.find("vbulk b 0 1.5\n"), std::string::npos);
+    std::string nmos = sweep_deck(find_device("nfet_01v8"), corner, "header.spice", "well bias test");
+    EXPECT_NE(nmos.find("vsource s 0 0\n"), std::string::npos);
+    EXPECT_NE(nmos.find("vbulk b 0 0\n"), std::string::npos);
+    std::cout << "fit_sweep.sp: PMOS bulk at 1.5 V, NMOS bulk at 0 V\n";
 }
 
 TEST(Templates, ArcDeckMeasuresInsideTheTransient) {
