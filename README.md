@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths` and the drive check `jetrim pins` so far, and characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table. The device fit, the ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths`, the drive check `jetrim pins`, the device fit `jetrim fit` and its bench `jetrim playback` so far. It characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table, and fits the modified alpha-power law of five 1.8 V devices (nfet_01v8, pfet_01v8_hvt, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt) at the same corners. The ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met, and every device that the fit leaves out at a corner.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ You need these tools on PATH:
 
 The process kit is read from `$PDK_ROOT/sky130A`.
 
-The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++ and GoogleTest. .ci/packages lists every Debian package that the build and CI need, one a line. Each time you run `make`, it asks dpkg-query whether they are installed, and when one is missing it runs .ci/install_packages before it builds. The script installs the missing packages with apt-get, directly when you are root and through sudo otherwise. Without either it stops with one line that names the missing packages. You can also run `.ci/install_packages` yourself, and `.ci/install_packages --check` reports a missing package without installing it. .ci/run installs from the same list.
+The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++, Eigen and GoogleTest, and `make plots` uses gnuplot. .ci/packages lists every Debian package that the build and CI need, one a line. Each time you run `make`, it asks dpkg-query whether they are installed, and when one is missing it runs .ci/install_packages before it builds. The script installs the missing packages with apt-get, directly when you are root and through sudo otherwise. Without either it stops with one line that names the missing packages. You can also run `.ci/install_packages` yourself, and `.ci/install_packages --check` reports a missing package without installing it. .ci/run installs from the same list.
 
 These commands cover normal use:
 
@@ -27,8 +27,10 @@ These commands cover normal use:
 | `make extract` | extracts the six cells of the library into build/extracted |
 | `make unit` | builds and runs the unit tests |
 | `make cases` | runs the ring case on each corner's library |
+| `make fit` | fits the five 1.8 V devices at every corner into build/fit/CORNER |
+| `make plots` | draws each fit's points, model and held-out error with gnuplot into build/plots/fit (not run in CI) |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
-| `make check` | runs the unit tests, `make`, the ring case, the mapping check and both signoff configurations |
+| `make check` | runs the unit tests, `make`, the fits, the ring case and the fit hand check, the mapping check and both signoff configurations |
 
 `make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
 
@@ -155,6 +157,31 @@ The command prints its figures alone on standard output, one `name = number` lin
 
 The library must hold all six cells, and the load must lie inside the last cell's load index. A failed measure, a node that has not settled within 1% of its rail after three doublings of its window, an OpenSTA line that starts with Error or Warning, and a figure line that cannot be read each stop the command with one line. `--netlist FILE` takes one netlist with all six cells in place of build/extracted, `--header FILE` a model header in place of the kit's, and `--step` another maximum step. Under signoff the run folders lie in signoff's own folder, under build/runs/paths/CORNER.
 
+## Fitting a device
+
+`jetrim fit` fits the modified alpha-power law, with a lambda graded by overdrive and a smooth near-threshold overdrive, to DC sweeps of one device at each corner. The user guide "Alpha-power device model" (doc/alpha_power.rst) gives the model, its derivation, the method and the corrections of the printed paper. A run at tt_025C_1v20 prints this:
+
+```
+$ jetrim fit --device nfet_01v8 --corner tt_025C_1v20
+nfet_01v8 tt_025C_1v20: W/L 0.42/0.15 um, I_D0 61.37 uA, window from 0.81 V, V_T,cc 0.624 V
+nfet_01v8 tt_025C_1v20: V_T 0.8098 V, alpha 1.3433, K_s 0.0001631, V_D0 0.2428 V, lambda 0.3550/V, g 0.644, n 2.347, K_r 0.0002529
+nfet_01v8 tt_025C_1v20: held-out saturation 1.22% (worst at V_GS 0.91 V, V_DS 0.29 V); triode 33.82% and reverse 46.31%, reported and not gated
+nfet_01v8: wrote build/fit/nfet_01v8.csv with 1 corners
+```
+
+One ngspice session per device and corner runs the transfer, output, diode and reverse sweeps. You name the corner as for `jetrim lib`, with `--corner NAME` or with `--vdd` (one value or a sweep lo:hi:step) and `--temp`, and `--process`, `--rbb`, `--kit` and `--header` work the same way. `--out DIR` replaces build/fit.
+
+| output | holds |
+|---|---|
+| DIR/DEVICE.csv | one row per corner: the corner, W and L, whether the device is written and why not, K_t, K_s, K_r, alpha, V_T, V_D0, lambda, its grading exponent, the slope factor n, the paper's K_s, and the held-out saturation, triode and reverse errors |
+| DIR/DEVICE_CORNER.sp | for each written corner, the playback subcircuit jetrim_DEVICE (ports d g s b) with one B-source |
+| DIR/DEVICE_CORNER_points.csv | every point of the fit and the held-out points with the model's current beside each, for `make plots` |
+| build/runs/fit/CORNER/DEVICE/w0 | the sweep deck, its .spiceinit, log and wrdata files |
+
+A device whose fit lies outside the model or misses the 5% gate on its held-out saturation points is not written at that corner. Its row keeps the measured errors and no constants, and it stands in signoff/pending as fit:DEVICE/CORNER.
+
+`jetrim playback --corner NAME` is the fit bench. It reads the corner's fit files from build/fit/NAME (or `--fits DIR`), sweeps each written device again and prints DEVICE_sat_pct, the worst held-out saturation error of the written constants. It then plays back the hd, svt and lvt inverters against their transistor netlists and prints FLAVOUR_playback_ratio. It stops before any simulation when signoff/pending disagrees with what is written.
+
 ## How the tables are made
 
 The model header is the kit's `.lib PROCESS` section of libs.tech/combined/sky130.lib.spice, written as direct includes with absolute paths, because ngspice parses the `.lib` statement itself several times slower. The supplies come from one supply set of the corner (VPWR at VDD, VGND and VNB at 0, VPB at VDD plus rbb), and every deck template takes its rails from it.
@@ -218,8 +245,9 @@ signoff's faults check applies each patch of tests/faults to a copy of the proje
 | fault | patch | build | must fail |
 |---|---|---|---|
 | vpb_tied_to_vdd | the kit layer's supply set gives VPB the swept VDD instead of VDD plus the corner's rbb, so every deck and the voltage_map lose the n-well bias | a fresh build of the binary, then clkinv_2 at tt_025C_1v20_vpb1v50 and that corner's library | arcs, at tt_025C_1v20_vpb1v50 |
+| lvt_threshold_for_svt | the V_T fitted for nfet_01v8_lvt at the same corner is written for nfet_01v8 after its fit | a fresh build of the binary, then the fits of nfet_01v8 at every corner (`make fit DEVICES=nfet_01v8`) | the fit bench's row fit_nfet_01v8 |
 
-The build names its targets, because a rebuilt binary makes every library out of date. It starts from an empty build/cmake, because the copied one holds the project's own path.
+The build names its targets, because a rebuilt binary makes every library and fit out of date. A V_T pinned at the lvt value inside the fit, with the other constants fitted again, moved fit.nfet_01v8_sat_pct past 5% only at tt_025C_1v80 and tt_025C_1v50, so the lvt fault is planted where the fit is written. The design review findings (doc/design_review.rst) give the figures. It starts from an empty build/cmake, because the copied one holds the project's own path.
 
 ## Tests
 
@@ -240,12 +268,15 @@ The build names its targets, because a rebuilt binary makes every library out of
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
 | WaveformSimulation.ShortSlewListAtTt1v80 | a driver waveform of three slews at tt_025C_1v80, whose rows must lie within 2% of their slews, the fastest row taking the shape with no capacitor |
 | WaveformSimulation.UnsettledPointFailsWithItsOwnMessage | a waveform point held too short to settle, which must stop the run with a message naming it |
+| FitPlayback.NmosSubcircuitCarriesTheModelsCurrent, FitPlayback.PmosSubcircuitCarriesTheModelsCurrent | the written playback subcircuit of each polarity swept in ngspice, reverse and below-threshold points included, against the model's current in jetrim, each to 1e-6 relative |
+| Command.FitSweepDeckFails | a fit whose header has no device models, which must stop with one line naming the sweep deck |
 
-`make cases` runs the test cases that read a built library, after `make libs`. They carry the ctest label `library`, build as library_tests, and `make unit` leaves them out. A missing library fails them:
+`make cases` runs the test cases that read a built library or fit, after `make libs` and `make fit`. They carry the ctest label `library`, build as library_tests, and `make unit` leaves them out. A missing library or fit file fails them:
 
 | test | what it compares |
 |---|---|
 | RingCase.OpenedRingWithinTenPercentAt_CORNER, one test for each of the seven corners | an 11-stage clkinv_2 ring on the extracted netlist in ngspice against its opened ring timed by OpenSTA with build/lib/jetrim_CORNER.lib, within 10% at both start edges |
+| FitHandCheck.*, one test for each of the five devices | the current at the window's lower edge worked out in the test itself from the constants written in build/fit/tt_025C_1v80/DEVICE.csv, against the swept current there, within 10%, and K_t against K_s, V_D0 and the overdrive at V_DD to 1e-6 |
 
 The ring starts from alternating node voltages. Its period and half-periods are measured at the first stage's input over cycles 3 to 8, together with each stage's delays and slews. A first slice of 2 ns counts the cycles and sets the stop time and a step of a fortieth of a stage delay, and a run is extended at most three times until the cycles have passed. sta/ring_case.tcl times the 11 stages with one more clkinv_2 as the last stage's load, and iterates the input transition of each edge, at most 20 times, until it lies within 1% of the last stage's output transition of the same edge. The path from a rising start is compared with the simulated half-period that begins with a rising edge at the first node, and likewise for falling.
 
