@@ -1,0 +1,419 @@
+// Playback inverter
+
+#include "fit/playback.hpp"
+
+#include "characterize/arc.hpp"
+#include "characterize/capacitance.hpp"
+#include "characterize/context.hpp"
+#include "fit/run.hpp"
+#include "fit/writer.hpp"
+#include "kit/error.hpp"
+#include "kit/progress.hpp"
+#include "kit/text.hpp"
+#include "spice/runner.hpp"
+#include "spice/template.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fmt/format.h>
+#include <tuple>
+
+namespace fs = std::filesystem;
+
+namespace jetrim {
+
+namespace {
+
+const std::vector<std::string> inverter_ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+const std::vector<std::string> device_ports = {"d", "g", "s", "b"};
+
+// Time before the input's first edge
+const double lead_time = 10e-12;
+
+// Hold after each edge, in expected output transitions
+const double hold_transitions = 5;
+
+// Steps per expected output transition
+const double steps_per_transition = 50;
+
+// Write a list for compose with one unused 0 at its end. Compose makes a
+// single value a scalar, which the control script cannot index.
+std::string number_list(const std::vector<double>& values) {
+    std::string text;
+    for (double value : values)
+        text += " " + spice_number(value);
+    return text + " 0";
+}
+
+// Name a delay point by its slew and load
+std::string point_name(int index, const DelayPlan& plan) {
+    return fmt::format("point {} (slew {:.4g} ps, load {:.4g} fF)", index, plan.slew * 1e12, plan.load * 1e15);
+}
+
+// An instance line of the transistor inverter with its input on a and its output on the given node
+std::string inverter_line(const std::string& instance, const std::string& cell, const std::string& output) {
+    std::string line = instance;
+    for (const auto& port : inverter_ports)
+        line += " " + (port == "Y" ? output : pin_node(port));
+    return line + " " + cell;
+}
+
+// Check that a playback file holds the device's subcircuit with its four ports
+void check_device_subcircuit(const std::string& path, const std::string& device) {
+    if (!fs::exists(path))
+        throw Error(fmt::format("playback subcircuit {} not found", path));
+    auto ports = read_subcircuit_ports(path, playback_name(device));
+    if (ports != device_ports)
+        throw Error(fmt::format("{}: .subckt {} does not have the ports d g s b", path, playback_name(device)));
+}
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+// Fail on the point a delay deck gave up on
+void check_settled(const RunFolder& folder, const std::string& deck_path, const std::vector<DelayPlan>& plans) {
+    std::string path = folder.file("unsettled.txt");
+    if (fs::exists(path))
+        throw Error(unsettled_message(read_text(path), deck_path, plans));
+}
+
+// Read a deck's results, failing when the deck wrote none
+std::string results_text(const RunFolder& folder, const std::string& deck_path) {
+    std::string path = folder.file("results.txt");
+    if (!fs::exists(path))
+        throw Error(fmt::format("{}: the deck wrote no results", deck_path));
+    return read_text(path);
+}
+
+}  // namespace
+
+std::string unsettled_message(const std::string& text, const std::string& deck_path, const std::vector<DelayPlan>& plans) {
+    auto line = parse_results(text, deck_path,
+                              {"index", "transistor_low", "transistor_high", "playback_low", "playback_high", "tries"}, 1)
+                    .front();
+    const auto& v = line.values;
+    double index = v.at("index");
+    if (index < 0 || index >= static_cast<double>(plans.size()) || index != std::floor(index))
+        throw Error(fmt::format("{}: unsettled point {} is not one of the deck's {} points", deck_path, index, plans.size()));
+    return fmt::format("{}: {} did not settle within 1% of the rails after 3 extensions (transistor output {:.4g} V "
+                       "and {:.4g} V, playback output {:.4g} V and {:.4g} V)",
+                       deck_path, point_name(static_cast<int>(index), plans[static_cast<std::size_t>(index)]),
+                       v.at("transistor_low"), v.at("transistor_high"), v.at("playback_low"), v.at("playback_high"));
+}
+
+const std::vector<double>& playback_slew_factors() {
+    static const std::vector<double> factors = {0.25, 1, 4};
+    return factors;
+}
+
+const std::vector<double>& playback_load_factors() {
+    static const std::vector<double> factors = {1, 4, 16};
+    return factors;
+}
+
+double playback_ratio(double transistor_delay, double playback_delay) {
+    if (!std::isfinite(transistor_delay) || !std::isfinite(playback_delay))
+        throw Error(fmt::format("playback ratio: delays {} and {} must be numbers", transistor_delay, playback_delay));
+    return std::fabs(playback_delay - transistor_delay) / std::max(playback_share * transistor_delay, playback_floor);
+}
+
+const PlaybackPoint& worst_playback(const std::vector<PlaybackPoint>& points) {
+    if (points.empty())
+        throw Error("playback: no delay point to take the worst of");
+    const PlaybackPoint* worst = &points.front();
+    for (const auto& point : points)
+        if (point.ratio > worst->ratio)
+            worst = &point;
+    return *worst;
+}
+
+double charge_over_swing(const std::vector<double>& levels, const std::vector<double>& capacitance, double vdd) {
+    if (!(vdd > 0))
+        throw Error(fmt::format("charge over swing: supply {} V is not positive", vdd));
+    if (levels.size() < 2 || std::fabs(levels.front()) > 1e-9 || std::fabs(levels.back() - vdd) > 1e-6)
+        throw Error(fmt::format("charge over swing: the levels must run from 0 to {} V", vdd));
+    return integrate_trapezoid(levels, capacitance) / vdd;
+}
+
+std::string flavour_netlist(const Flavour& flavour) {
+    if (flavour.library_cell)
+        return "build/extracted/" + flavour.cell + ".spice";
+    return project_folder() + "/cells/" + flavour.cell + ".spice";
+}
+
+void check_inverter_ports(const std::string& netlist, const std::string& cell) {
+    if (!fs::exists(netlist))
+        throw Error(fmt::format("netlist {} not found", netlist));
+    auto ports = read_subcircuit_ports(netlist, cell);
+    if (ports != inverter_ports) {
+        std::string found;
+        for (const auto& port : ports)
+            found += " " + port;
+        throw Error(fmt::format("netlist {}: .subckt {} has the ports{}, not A VGND VNB VPB VPWR Y", netlist, cell, found));
+    }
+}
+
+std::map<std::string, std::string> capacitance_values(const Corner& corner, const Flavour& flavour,
+                                                      const std::string& netlist, const std::string& header) {
+    std::map<std::string, std::string> values;
+    values["title"] = fmt::format("jetrim playback capacitance of {} ({}) at {}", flavour.name, flavour.cell, corner.name);
+    values["header"] = header;
+    values["netlist"] = netlist;
+    add_supplies(values, corner);
+    values["dut"] = inverter_line("xdut", flavour.cell, "y");
+    values["vdd"] = spice_number(corner.vdd);
+    values["levels"] = std::to_string(std::lround(corner.vdd / playback_step) + 1);
+    values["step"] = spice_number(playback_step);
+    values["frequency"] = spice_number(playback_frequency);
+    return values;
+}
+
+PlaybackCapacitance read_capacitance(const std::string& text, const std::string& deck_path, double vdd) {
+    int steps = static_cast<int>(std::lround(vdd / playback_step));
+    int levels = steps + 1;
+    auto lines = parse_results(text, deck_path,
+                               {"input", "level", "current", "c_m", "c_vgnd", "c_vnb", "c_vpwr", "c_vpb", "c_out"},
+                               2 * levels);
+
+    PlaybackCapacitance result;
+    for (int rail = 0; rail < 2; ++rail) {
+        double input = rail * vdd;
+        std::vector<double> x, miller, drain_n, drain_p, output;
+
+        // Check each point's place in the sweep
+        for (int k = 0; k < levels; ++k) {
+            const auto& values = lines[static_cast<std::size_t>(rail * levels + k)].values;
+            int point = rail * levels + k;
+            if (std::fabs(values.at("input") - input) > 1e-6)
+                throw Error(fmt::format("{}: point {} holds the input at {} V, not {} V", deck_path, point,
+                                        values.at("input"), input));
+            if (std::fabs(values.at("level") - k * playback_step) > 1e-6)
+                throw Error(fmt::format("{}: point {} holds the output at {} V, not {} V", deck_path, point,
+                                        values.at("level"), k * playback_step));
+            x.push_back(k * playback_step);
+            miller.push_back(values.at("c_m"));
+            drain_n.push_back(values.at("c_vgnd") + values.at("c_vnb"));
+            drain_p.push_back(values.at("c_vpwr") + values.at("c_vpb"));
+            output.push_back(values.at("c_out"));
+        }
+
+        // Integrate each capacitance over the swing
+        double c_m = charge_over_swing(x, miller, vdd);
+        double c_dbn = charge_over_swing(x, drain_n, vdd);
+        double c_dbp = charge_over_swing(x, drain_p, vdd);
+        double c_out = charge_over_swing(x, output, vdd);
+
+        // Check the three against the output's own
+        double sum = c_m + c_dbn + c_dbp;
+        if (!(c_out > 0) || !(std::fabs(sum - c_out) <= capacitance_sum_share * c_out))
+            throw Error(fmt::format("{}: with the input at {} V, C_M + C_DBn + C_DBp = {:.4g} fF against the "
+                                    "output's own {:.4g} fF, beyond 1%",
+                                    deck_path, input, sum * 1e15, c_out * 1e15));
+        result.c_m += c_m / 2;
+        result.c_dbn += c_dbn / 2;
+        result.c_dbp += c_dbp / 2;
+
+        // Take the largest drive of the swing
+        double drive = 0;
+        for (int k = 0; k < levels; ++k)
+            drive = std::max(drive, std::fabs(lines[static_cast<std::size_t>(rail * levels + k)].values.at("current")));
+        if (!(drive > 0))
+            throw Error(fmt::format("{}: with the input at {} V the inverter drives no current", deck_path, input));
+        (rail == 0 ? result.pull_up : result.pull_down) = drive;
+    }
+    return result;
+}
+
+double expected_transition(const PlaybackCapacitance& capacitance, double load, double vdd, double drive) {
+    return (load + capacitance.c_out()) * ramp_share * vdd / drive;
+}
+
+DelayPlan plan_point(const PlaybackCapacitance& capacitance, double slew, double load, double vdd) {
+    if (!(slew > 0) || !(load > 0))
+        throw Error(fmt::format("playback point: slew {} s and load {} F must be positive", slew, load));
+
+    // Step on the faster edge and hold for the slower one
+    double fast = expected_transition(capacitance, load, vdd, std::max(capacitance.pull_up, capacitance.pull_down));
+    double slow = expected_transition(capacitance, load, vdd, std::min(capacitance.pull_up, capacitance.pull_down));
+    if (!(fast > 0) || !std::isfinite(slow))
+        throw Error(fmt::format("playback point: expected transitions {} s and {} s are not positive", fast, slow));
+    DelayPlan plan;
+    plan.slew = slew;
+    plan.load = load;
+    plan.span = slew / ramp_share;
+    plan.step = fast / steps_per_transition;
+    plan.half = hold_transitions * slow;
+    return plan;
+}
+
+std::map<std::string, std::string> delay_values(const Corner& corner, const Flavour& flavour,
+                                                const std::string& netlist, const std::string& header,
+                                                const std::string& nmos_subcircuit, const std::string& pmos_subcircuit,
+                                                const PlaybackCapacitance& capacitance,
+                                                const std::vector<DelayPlan>& plans) {
+    if (plans.empty())
+        throw Error("playback deck: no delay point");
+    double vdd = corner.vdd;
+    std::map<std::string, std::string> values;
+    values["title"] = fmt::format("jetrim playback delays of {} ({}) at {}", flavour.name, flavour.cell, corner.name);
+    values["header"] = header;
+    values["netlist"] = netlist;
+    values["nmos_subcircuit"] = nmos_subcircuit;
+    values["pmos_subcircuit"] = pmos_subcircuit;
+    add_supplies(values, corner);
+    values["transistor"] = inverter_line("xtransistor", flavour.cell, "y_transistor");
+
+    // Place the fingers and the three capacitances of the playback inverter
+    std::string playback;
+    for (int k = 0; k < flavour.nmos_fingers; ++k)
+        playback += fmt::format("xplayback_n{} y_playback a vgnd vnb {}\n", k, playback_name(flavour.nmos));
+    for (int k = 0; k < flavour.pmos_fingers; ++k)
+        playback += fmt::format("xplayback_p{} y_playback a vpwr vpb {}\n", k, playback_name(flavour.pmos));
+    playback += fmt::format("cmiller a y_playback {}\n", spice_number(capacitance.c_m));
+    playback += fmt::format("cdbn y_playback vgnd {}\n", spice_number(capacitance.c_dbn));
+    playback += fmt::format("cdbp y_playback vpwr {}", spice_number(capacitance.c_dbp));
+    values["playback"] = playback;
+
+    // List the points
+    std::vector<double> spans, loads, steps, halves;
+    for (const auto& plan : plans) {
+        spans.push_back(plan.span);
+        loads.push_back(plan.load);
+        steps.push_back(plan.step);
+        halves.push_back(plan.half);
+    }
+    values["spans"] = number_list(spans);
+    values["loads"] = number_list(loads);
+    values["steps"] = number_list(steps);
+    values["halves"] = number_list(halves);
+    values["points"] = std::to_string(plans.size());
+    values["lead"] = spice_number(lead_time);
+    values["vdd"] = spice_number(vdd);
+    values["middle"] = spice_number(vdd / 2);
+    values["lower"] = spice_number(0.2 * vdd);
+    values["upper"] = spice_number(0.8 * vdd);
+    values["settle_band"] = spice_number(settle_fraction * vdd);
+    return values;
+}
+
+std::vector<DelayMeasure> read_delays(const std::string& text, const std::string& deck_path,
+                                      const std::vector<DelayPlan>& plans) {
+    auto lines = parse_results(text, deck_path,
+                               {"transistor_fall", "transistor_rise", "playback_fall", "playback_rise",
+                                "transistor_fall_transition", "transistor_rise_transition", "playback_fall_transition",
+                                "playback_rise_transition", "tries"},
+                               static_cast<int>(plans.size()));
+    std::vector<DelayMeasure> measures;
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        const auto& v = lines[k].values;
+        DelayMeasure measure;
+        measure.transistor_rise = v.at("transistor_rise");
+        measure.transistor_fall = v.at("transistor_fall");
+        measure.playback_rise = v.at("playback_rise");
+        measure.playback_fall = v.at("playback_fall");
+        measure.transistor_rise_transition = v.at("transistor_rise_transition");
+        measure.transistor_fall_transition = v.at("transistor_fall_transition");
+        measure.playback_rise_transition = v.at("playback_rise_transition");
+        measure.playback_fall_transition = v.at("playback_fall_transition");
+
+        // Check the step against every measured transition
+        for (double transition : {measure.transistor_rise_transition, measure.transistor_fall_transition,
+                                  measure.playback_rise_transition, measure.playback_fall_transition})
+            if (!(plans[k].step * steps_per_transition <= transition))
+                throw Error(fmt::format("{}: {}: the step of {:.4g} ps exceeds a fiftieth of the {:.4g} ps output "
+                                        "transition",
+                                        deck_path, point_name(static_cast<int>(k), plans[k]), plans[k].step * 1e12,
+                                        transition * 1e12));
+        measures.push_back(measure);
+    }
+    return measures;
+}
+
+PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour& flavour,
+                            const std::string& nmos_subcircuit, const std::string& pmos_subcircuit,
+                            const std::string& transistor_netlist, const std::string& header_file,
+                            const std::string& root) {
+    std::string label = fmt::format("playback {} {}", flavour.name, corner.name);
+
+    // Check the inputs before any simulation
+    check_device_subcircuit(nmos_subcircuit, flavour.nmos);
+    check_device_subcircuit(pmos_subcircuit, flavour.pmos);
+    check_inverter_ports(transistor_netlist, flavour.cell);
+    std::string tree = fmt::format("{}/build/runs/playback/{}/{}", root, corner.name, flavour.name);
+    std::string header = write_device_header(kit, corner, header_file, tree);
+    std::string netlist = absolute(transistor_netlist);
+    PlaybackResult result;
+
+    // Sweep the capacitances
+    RunFolder sweep(tree + "/w0");
+    std::string sweep_deck = sweep.write_deck(
+        "capacitance.sp", render_deck("playback_capacitance.sp", capacitance_values(corner, flavour, netlist, header)));
+    result.seconds += run_ngspice(sweep, "capacitance.sp");
+    PlaybackCapacitance capacitance = read_capacitance(results_text(sweep, sweep_deck), sweep_deck, corner.vdd);
+    result.c_m = capacitance.c_m;
+    result.c_dbn = capacitance.c_dbn;
+    result.c_dbp = capacitance.c_dbp;
+    print_line(fmt::format("{}: C_M {:.4g} fF, C_DBn {:.4g} fF, C_DBp {:.4g} fF; largest drive {:.4g} uA up and "
+                           "{:.4g} uA down",
+                           label, capacitance.c_m * 1e15, capacitance.c_dbn * 1e15, capacitance.c_dbp * 1e15,
+                           capacitance.pull_up * 1e6, capacitance.pull_down * 1e6));
+
+    // Measure the reference transition at the middle load
+    double c_out = capacitance.c_out();
+    const auto& load_factors = playback_load_factors();
+    double middle_load = load_factors[load_factors.size() / 2] * c_out;
+    std::vector<DelayPlan> reference_plan = {plan_point(capacitance, reference_slew, middle_load, corner.vdd)};
+    std::string nmos_path = absolute(nmos_subcircuit);
+    std::string pmos_path = absolute(pmos_subcircuit);
+    RunFolder reference(tree + "/w1");
+    std::string reference_deck = reference.write_deck(
+        "reference.sp", render_deck("playback_delay.sp", delay_values(corner, flavour, netlist, header, nmos_path,
+                                                                      pmos_path, capacitance, reference_plan)));
+    result.seconds += run_ngspice(reference, "reference.sp");
+    check_settled(reference, reference_deck, reference_plan);
+    DelayMeasure measure = read_delays(results_text(reference, reference_deck), reference_deck, reference_plan).front();
+    result.reference_transition = (measure.transistor_rise_transition + measure.transistor_fall_transition) / 2;
+    print_line(fmt::format("{}: reference transition {:.4g} ps (rise {:.4g} ps, fall {:.4g} ps) at {:.4g} fF", label,
+                           result.reference_transition * 1e12, measure.transistor_rise_transition * 1e12,
+                           measure.transistor_fall_transition * 1e12, middle_load * 1e15));
+
+    // Run every slew and load on both inverters
+    std::vector<DelayPlan> plans;
+    for (double slew_factor : playback_slew_factors())
+        for (double load_factor : load_factors)
+            plans.push_back(plan_point(capacitance, slew_factor * result.reference_transition, load_factor * c_out,
+                                       corner.vdd));
+    RunFolder delays(tree + "/w2");
+    std::string delay_deck = delays.write_deck(
+        "delay.sp", render_deck("playback_delay.sp",
+                                delay_values(corner, flavour, netlist, header, nmos_path, pmos_path, capacitance, plans)));
+    result.seconds += run_ngspice(delays, "delay.sp");
+    check_settled(delays, delay_deck, plans);
+    auto measures = read_delays(results_text(delays, delay_deck), delay_deck, plans);
+
+    // Rate each edge of each point
+    for (std::size_t k = 0; k < plans.size(); ++k) {
+        const DelayMeasure& m = measures[k];
+        for (const auto& [edge, transistor, playback] :
+             {std::tuple<std::string, double, double>{"fall", m.transistor_fall, m.playback_fall},
+              std::tuple<std::string, double, double>{"rise", m.transistor_rise, m.playback_rise}}) {
+            PlaybackPoint point;
+            point.slew = plans[k].slew;
+            point.load = plans[k].load;
+            point.edge = edge;
+            point.transistor_delay = transistor;
+            point.playback_delay = playback;
+            point.ratio = playback_ratio(transistor, playback);
+            result.points.push_back(point);
+        }
+    }
+    result.worst = worst_playback(result.points);
+    const PlaybackPoint& worst = result.worst;
+    print_line(fmt::format("{}: worst ratio {:.3f} on the {} edge at slew {:.4g} ps and load {:.4g} fF (transistor "
+                           "{:.4g} ps, playback {:.4g} ps), {:.1f} s of ngspice",
+                           label, worst.ratio, worst.edge, worst.slew * 1e12, worst.load * 1e15,
+                           worst.transistor_delay * 1e12, worst.playback_delay * 1e12, result.seconds));
+    return result;
+}
+
+}  // namespace jetrim
