@@ -8,9 +8,11 @@
 @transistor@
 cload_transistor y_transistor 0 1f
 
-* Playback inverter: the fitted fingers and the measured capacitances
+* Playback inverters: the fitted fingers and the capacitances measured for
+* each output edge, y_fall for the falling output and y_rise for the rising
 @playback@
-cload_playback y_playback 0 1f
+cload_fall y_fall 0 1f
+cload_rise y_rise 0 1f
 
 vvpwr vpwr 0 @vpwr@
 vvgnd vgnd 0 @vgnd@
@@ -73,13 +75,16 @@ while k lt npoint
     let input_points[11] = 0
     alter @vin[pwl] = input_points
     alter cload_transistor = $&load
-    alter cload_playback = $&load
+    alter cload_fall = $&load
+    alter cload_rise = $&load
     tran $&step $&tstop 0 $&step
     meas tran transistor_low find v(y_transistor) at=$&t2
     meas tran transistor_high find v(y_transistor) at=$&tend
-    meas tran playback_low find v(y_playback) at=$&t2
-    meas tran playback_high find v(y_playback) at=$&tend
-    let settled = (abs(transistor_low) lt @settle_band@) and (abs(transistor_high - @vdd@) lt @settle_band@) and (abs(playback_low) lt @settle_band@) and (abs(playback_high - @vdd@) lt @settle_band@)
+    meas tran playback_low find v(y_fall) at=$&t2
+    meas tran playback_high find v(y_rise) at=$&tend
+    meas tran other_low find v(y_rise) at=$&t2
+    meas tran other_high find v(y_fall) at=$&tend
+    let settled = (abs(transistor_low) lt @settle_band@) and (abs(transistor_high - @vdd@) lt @settle_band@) and (abs(playback_low) lt @settle_band@) and (abs(playback_high - @vdd@) lt @settle_band@) and (abs(other_low) lt @settle_band@) and (abs(other_high - @vdd@) lt @settle_band@)
     if settled
       break
     end
@@ -100,12 +105,12 @@ while k lt npoint
   * Measure both inverters' delays and transitions on both edges
   meas tran transistor_fall trig v(a) val=@middle@ rise=1 targ v(y_transistor) val=@middle@ fall=1
   meas tran transistor_rise trig v(a) val=@middle@ fall=1 targ v(y_transistor) val=@middle@ rise=1
-  meas tran playback_fall trig v(a) val=@middle@ rise=1 targ v(y_playback) val=@middle@ fall=1
-  meas tran playback_rise trig v(a) val=@middle@ fall=1 targ v(y_playback) val=@middle@ rise=1
+  meas tran playback_fall trig v(a) val=@middle@ rise=1 targ v(y_fall) val=@middle@ fall=1
+  meas tran playback_rise trig v(a) val=@middle@ fall=1 targ v(y_rise) val=@middle@ rise=1
   meas tran transistor_fall_transition trig v(y_transistor) val=@upper@ fall=1 targ v(y_transistor) val=@lower@ fall=1
   meas tran transistor_rise_transition trig v(y_transistor) val=@lower@ rise=1 targ v(y_transistor) val=@upper@ rise=1
-  meas tran playback_fall_transition trig v(y_playback) val=@upper@ fall=1 targ v(y_playback) val=@lower@ fall=1
-  meas tran playback_rise_transition trig v(y_playback) val=@lower@ rise=1 targ v(y_playback) val=@upper@ rise=1
+  meas tran playback_fall_transition trig v(y_fall) val=@upper@ fall=1 targ v(y_fall) val=@lower@ fall=1
+  meas tran playback_rise_transition trig v(y_rise) val=@lower@ rise=1 targ v(y_rise) val=@upper@ rise=1
   echo "point $&k transistor_fall=$&transistor_fall transistor_rise=$&transistor_rise playback_fall=$&playback_fall playback_rise=$&playback_rise transistor_fall_transition=$&transistor_fall_transition transistor_rise_transition=$&transistor_rise_transition playback_fall_transition=$&playback_fall_transition playback_rise_transition=$&playback_rise_transition tries=$&tries" >> results.txt
   destroy all
   let k = k + 1

@@ -10,6 +10,7 @@
 #include "fit/device.hpp"
 #include "fit/fit.hpp"
 #include "fit/listing.hpp"
+#include "fit/playback.hpp"
 #include "fit/run.hpp"
 #include "fit/writer.hpp"
 #include "kit/corner.hpp"
@@ -566,6 +567,29 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
                                label, sat_pct, worst.v_gs, worst.v_ds, record.sat_pct,
                                sat_pct <= sat_limit_pct ? "within" : "beyond", sat_limit_pct));
         figures += fmt::format("{}_sat_pct = {:.4f}\n", device.name, sat_pct);
+    }
+
+    // Play back each flavour whose two devices are written
+    for (const auto& flavour : flavours()) {
+        check_interrupt();
+        std::string label = fmt::format("{} inverter {}", flavour.name, corner.name);
+        if (!written[playback_key(flavour.name, corner.name)]) {
+            print_note(fmt::format("{}: not played back, because a device of it is not written, listed as {}", label,
+                                   playback_key(flavour.name, corner.name)));
+            continue;
+        }
+        std::string transistor = flavour.library_cell && !netlist_option.empty() ? netlist_option
+                                                                                  : flavour_netlist(flavour);
+        PlaybackResult result = run_playback(kit, corner, flavour, playback_file(fits, flavour.nmos, corner.name),
+                                             playback_file(fits, flavour.pmos, corner.name), transistor,
+                                             options.header, root);
+        const PlaybackPoint& worst = result.worst;
+        print_note(fmt::format("{}: worst {} edge at slew {:.4g} ps and load {:.4g} fF, {:.4g} ps against {:.4g} ps, "
+                               "ratio {:.3f}, {} the bound",
+                               label, worst.edge,
+                               worst.slew * 1e12, worst.load * 1e15, worst.playback_delay * 1e12,
+                               worst.transistor_delay * 1e12, worst.ratio, worst.ratio <= 1 ? "within" : "beyond"));
+        figures += fmt::format("{}_playback_ratio = {:.4f}\n", flavour.name, worst.ratio);
     }
     std::cout << figures << std::flush;
     return 0;

@@ -135,6 +135,29 @@ double charge_over_swing(const std::vector<double>& levels, const std::vector<do
     return integrate_trapezoid(levels, capacitance) / vdd;
 }
 
+double charge_to_middle(const std::vector<double>& levels, const std::vector<double>& capacitance, double vdd,
+                        bool from_top) {
+    if (!(vdd > 0))
+        throw Error(fmt::format("charge to the middle: supply {} V is not positive", vdd));
+    if (levels.size() < 3 || levels.size() != capacitance.size() || std::fabs(levels.front()) > 1e-9 ||
+        std::fabs(levels.back() - vdd) > 1e-6)
+        throw Error(fmt::format("charge to the middle: the levels must run from 0 to {} V", vdd));
+
+    // Take the half of the swing the edge crosses before its delay threshold
+    std::vector<double> x, c;
+    for (std::size_t k = 0; k < levels.size(); ++k) {
+        bool inside = from_top ? levels[k] >= vdd / 2 - 1e-9 : levels[k] <= vdd / 2 + 1e-9;
+        if (inside) {
+            x.push_back(levels[k]);
+            c.push_back(capacitance[k]);
+        }
+    }
+    if (x.size() < 2 || std::fabs(x.front() - (from_top ? vdd / 2 : 0)) > 1e-6 ||
+        std::fabs(x.back() - (from_top ? vdd : vdd / 2)) > 1e-6)
+        throw Error(fmt::format("charge to the middle: the levels hold no point at {} V", vdd / 2));
+    return integrate_trapezoid(x, c) / (vdd / 2);
+}
+
 std::string flavour_netlist(const Flavour& flavour) {
     if (flavour.library_cell)
         return "build/extracted/" + flavour.cell + ".spice";
@@ -212,6 +235,11 @@ PlaybackCapacitance read_capacitance(const std::string& text, const std::string&
         result.c_m += c_m / 2;
         result.c_dbn += c_dbn / 2;
         result.c_dbp += c_dbp / 2;
+        // Give each edge the charge of the half swing up to its delay threshold
+        EdgeCapacitance& edge = rail == 0 ? result.rise : result.fall;
+        edge.c_m = charge_to_middle(x, miller, vdd, rail == 1);
+        edge.c_dbn = charge_to_middle(x, drain_n, vdd, rail == 1);
+        edge.c_dbp = charge_to_middle(x, drain_p, vdd, rail == 1);
 
         // Take the largest drive of the swing
         double drive = 0;
@@ -224,6 +252,38 @@ PlaybackCapacitance read_capacitance(const std::string& text, const std::string&
     return result;
 }
 
+void read_injection(const std::string& text, const std::string& deck_path, double vdd,
+                    PlaybackCapacitance& capacitance) {
+    int levels = static_cast<int>(std::lround(vdd / playback_step)) + 1;
+    auto lines = parse_results(text, deck_path, {"level", "input", "c_inject"}, 2 * levels);
+    for (int rail = 0; rail < 2; ++rail) {
+        double output = rail * vdd;
+        std::vector<double> x, injection;
+
+        // Check each point's place in the sweep
+        for (int k = 0; k < levels; ++k) {
+            int point = rail * levels + k;
+            const auto& values = lines[static_cast<std::size_t>(rail * levels + k)].values;
+            if (std::fabs(values.at("level") - output) > 1e-6)
+                throw Error(fmt::format("{}: point {} holds the output at {} V, not {} V", deck_path, point,
+                                        values.at("level"), output));
+            if (std::fabs(values.at("input") - k * playback_step) > 1e-6)
+                throw Error(fmt::format("{}: point {} holds the input at {} V, not {} V", deck_path, point,
+                                        values.at("input"), k * playback_step));
+            x.push_back(k * playback_step);
+            injection.push_back(values.at("c_inject"));
+        }
+
+        // Integrate over the input's swing, the output at the rail its edge leaves
+        double c_inject = charge_over_swing(x, injection, vdd);
+        if (!(c_inject > 0))
+            throw Error(fmt::format("{}: with the output at {} V the input pushes {:.4g} fF into it, not a positive "
+                                    "charge",
+                                    deck_path, output, c_inject * 1e15));
+        (rail == 0 ? capacitance.rise : capacitance.fall).c_inject = c_inject;
+    }
+}
+
 double expected_transition(const PlaybackCapacitance& capacitance, double load, double vdd, double drive) {
     return (load + capacitance.c_out()) * ramp_share * vdd / drive;
 }
@@ -232,8 +292,17 @@ DelayPlan plan_point(const PlaybackCapacitance& capacitance, double slew, double
     if (!(slew > 0) || !(load > 0))
         throw Error(fmt::format("playback point: slew {} s and load {} F must be positive", slew, load));
 
-    // Step on the faster edge and hold for the slower one
-    double fast = expected_transition(capacitance, load, vdd, std::max(capacitance.pull_up, capacitance.pull_down));
+    // Step on the faster edge, with the smaller of the edges' capacitances, and hold for the slower one
+    PlaybackCapacitance smallest = capacitance;
+    double fall_out = capacitance.fall.c_m + capacitance.fall.c_dbn + capacitance.fall.c_dbp;
+    double rise_out = capacitance.rise.c_m + capacitance.rise.c_dbn + capacitance.rise.c_dbp;
+    if (fall_out > 0 && rise_out > 0) {
+        double scale = std::min(fall_out, rise_out) / capacitance.c_out();
+        smallest.c_m *= scale;
+        smallest.c_dbn *= scale;
+        smallest.c_dbp *= scale;
+    }
+    double fast = expected_transition(smallest, load, vdd, std::max(capacitance.pull_up, capacitance.pull_down));
     double slow = expected_transition(capacitance, load, vdd, std::min(capacitance.pull_up, capacitance.pull_down));
     if (!(fast > 0) || !std::isfinite(slow))
         throw Error(fmt::format("playback point: expected transitions {} s and {} s are not positive", fast, slow));
@@ -263,15 +332,28 @@ std::map<std::string, std::string> delay_values(const Corner& corner, const Flav
     add_supplies(values, corner);
     values["transistor"] = inverter_line("xtransistor", flavour.cell, "y_transistor");
 
-    // Place the fingers and the three capacitances of the playback inverter
+    // Place one playback inverter for each output edge, with that edge's capacitances
     std::string playback;
-    for (int k = 0; k < flavour.nmos_fingers; ++k)
-        playback += fmt::format("xplayback_n{} y_playback a vgnd vnb {}\n", k, playback_name(flavour.nmos));
-    for (int k = 0; k < flavour.pmos_fingers; ++k)
-        playback += fmt::format("xplayback_p{} y_playback a vpwr vpb {}\n", k, playback_name(flavour.pmos));
-    playback += fmt::format("cmiller a y_playback {}\n", spice_number(capacitance.c_m));
-    playback += fmt::format("cdbn y_playback vgnd {}\n", spice_number(capacitance.c_dbn));
-    playback += fmt::format("cdbp y_playback vpwr {}", spice_number(capacitance.c_dbp));
+    for (const auto& [edge, c] : {std::pair<std::string, EdgeCapacitance>{"fall", capacitance.fall},
+                                  std::pair<std::string, EdgeCapacitance>{"rise", capacitance.rise}}) {
+        std::string output = "y_" + edge;
+        for (int k = 0; k < flavour.nmos_fingers; ++k)
+            playback += fmt::format("x{}_n{} {} a vgnd vnb {}\n", edge, k, output, playback_name(flavour.nmos));
+        for (int k = 0; k < flavour.pmos_fingers; ++k)
+            playback += fmt::format("x{}_p{} {} a vpwr vpb {}\n", edge, k, output, playback_name(flavour.pmos));
+        playback += fmt::format("cmiller_{} a {} {}\n", edge, output, spice_number(c.c_m));
+        playback += fmt::format("cdbn_{} {} vgnd {}\n", edge, output, spice_number(c.c_dbn));
+        playback += fmt::format("cdbp_{} {} vpwr {}\n", edge, output, spice_number(c.c_dbp));
+
+        // Push the rest of the input's injection into the output through a
+        // capacitor's current mirrored by a current-controlled source
+        double extra = c.c_inject - c.c_m;
+        if (extra != 0) {
+            playback += fmt::format("cinject_{} a inject_{} {}\n", edge, edge, spice_number(std::fabs(extra)));
+            playback += fmt::format("vinject_{} inject_{} 0 0\n", edge, edge);
+            playback += fmt::format("finject_{} 0 {} vinject_{} {}\n", edge, output, edge, extra > 0 ? 1 : -1);
+        }
+    }
     values["playback"] = playback;
 
     // List the points
@@ -350,9 +432,21 @@ PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour&
         "capacitance.sp", render_deck("playback_capacitance.sp", capacitance_values(corner, flavour, netlist, header)));
     result.seconds += run_ngspice(sweep, "capacitance.sp");
     PlaybackCapacitance capacitance = read_capacitance(results_text(sweep, sweep_deck), sweep_deck, corner.vdd);
+    std::string injection_path = sweep.file("injection.txt");
+    if (!fs::exists(injection_path))
+        throw Error(fmt::format("{}: the deck wrote no {}", sweep_deck, injection_path));
+    read_injection(read_text(injection_path), sweep_deck, corner.vdd, capacitance);
     result.c_m = capacitance.c_m;
     result.c_dbn = capacitance.c_dbn;
     result.c_dbp = capacitance.c_dbp;
+    result.fall = capacitance.fall;
+    result.rise = capacitance.rise;
+    print_line(fmt::format("{}: falling output C_M {:.4g} fF, C_DBn {:.4g} fF, C_DBp {:.4g} fF, injection {:.4g} fF; "
+                           "rising output C_M {:.4g} fF, C_DBn {:.4g} fF, C_DBp {:.4g} fF, injection {:.4g} fF",
+                           label, capacitance.fall.c_m * 1e15, capacitance.fall.c_dbn * 1e15,
+                           capacitance.fall.c_dbp * 1e15, capacitance.fall.c_inject * 1e15, capacitance.rise.c_m * 1e15,
+                           capacitance.rise.c_dbn * 1e15, capacitance.rise.c_dbp * 1e15,
+                           capacitance.rise.c_inject * 1e15));
     print_line(fmt::format("{}: C_M {:.4g} fF, C_DBn {:.4g} fF, C_DBp {:.4g} fF; largest drive {:.4g} uA up and "
                            "{:.4g} uA down",
                            label, capacitance.c_m * 1e15, capacitance.c_dbn * 1e15, capacitance.c_dbp * 1e15,

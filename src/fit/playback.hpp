@@ -41,9 +41,25 @@ struct PlaybackPoint {
     double ratio = 0;
 };
 
+// The capacitances of the transistor inverter for one output edge (farads):
+// C_M, C_DBn and C_DBp with the input at the rail it ends at, as the charge
+// over the half swing up to the output's delay threshold, and the charge the
+// input's edge pushes into the output over its whole swing while the output
+// sits at the rail it starts from. BSIM's
+// charges are not reciprocal, so that injection differs from C_M.
+struct EdgeCapacitance {
+    double c_m = 0;
+    double c_dbn = 0;
+    double c_dbp = 0;
+    double c_inject = 0;
+};
+
 // The capacitances of the transistor inverter, each as charge over the
-// supply's swing and the mean of the input at either rail (farads).
+// supply's swing and the mean of the input at either rail (farads), and
+// those of each output edge.
 struct PlaybackCapacitance {
+    EdgeCapacitance fall;
+    EdgeCapacitance rise;
     double c_m = 0;
     double c_dbn = 0;
     double c_dbp = 0;
@@ -58,6 +74,8 @@ struct PlaybackResult {
     double c_m = 0;
     double c_dbn = 0;
     double c_dbp = 0;
+    EdgeCapacitance fall;
+    EdgeCapacitance rise;
     double reference_transition = 0;    // transistor inverter, middle load, reference slew, mean of both edges
     std::vector<PlaybackPoint> points;
     PlaybackPoint worst;
@@ -74,6 +92,12 @@ const PlaybackPoint& worst_playback(const std::vector<PlaybackPoint>& points);
 // Integrate capacitance over the output from 0 to V_DD and divide by V_DD.
 // Fails unless the levels run from 0 to vdd, rising.
 double charge_over_swing(const std::vector<double>& levels, const std::vector<double>& capacitance, double vdd);
+
+// Integrate capacitance over the half of the swing that an edge crosses before
+// its delay threshold (V_DD down to V_DD/2 from the top, else 0 up to V_DD/2)
+// and divide by V_DD/2. Fails unless the levels run from 0 to vdd through V_DD/2.
+double charge_to_middle(const std::vector<double>& levels, const std::vector<double>& capacitance, double vdd,
+                        bool from_top);
 
 // The transistor netlist of a flavour: the extracted netlist of a library
 // cell, or the project's netlist in cells/.
@@ -92,6 +116,13 @@ std::map<std::string, std::string> capacitance_values(const Corner& corner, cons
 // missing or garbled line, a level off the sweep, and an output capacitance
 // that differs from the sum of the three by more than 1% at either input rail.
 PlaybackCapacitance read_capacitance(const std::string& text, const std::string& deck_path, double vdd);
+
+// Read the injection sweep of decks/playback_capacitance.sp (the output held
+// at 0 V and then at V_DD, the input stepped across the supply) into the
+// rising and falling edges' c_inject. Fails on a missing or garbled line, a
+// point off the sweep and an injection that is not positive.
+void read_injection(const std::string& text, const std::string& deck_path, double vdd,
+                    PlaybackCapacitance& capacitance);
 
 // The plan of one delay point (seconds and farads): the input's rail-to-rail
 // span, the load, the maximum step and the first hold after each edge.

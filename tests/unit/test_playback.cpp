@@ -202,6 +202,66 @@ TEST(ChargeOverSwing, LevelsShortOfTheSupplyFail) {
     std::cout << "levels that stop at 0.8 V or start at 0.1 V fail\n";
 }
 
+TEST(ChargeToMiddle, LinearCapacitanceGivesTheMeanOfEachHalf) {
+    std::vector<double> levels, capacitance;
+    for (int k = 0; k <= 90; ++k) {
+        levels.push_back(k * 0.01);
+        capacitance.push_back(1e-15 + 2e-15 * levels.back());
+    }
+
+    // Average a + b v over 0 to V/2 and over V/2 to V by hand
+    EXPECT_NEAR(charge_to_middle(levels, capacitance, 0.9, false), 1e-15 + 2e-15 * 0.225, 1e-21);
+    EXPECT_NEAR(charge_to_middle(levels, capacitance, 0.9, true), 1e-15 + 2e-15 * 0.675, 1e-21);
+    std::cout << "lower half " << charge_to_middle(levels, capacitance, 0.9, false) * 1e15 << " fF, upper half "
+              << charge_to_middle(levels, capacitance, 0.9, true) * 1e15 << " fF\n";
+}
+
+TEST(ChargeToMiddle, LevelsWithoutTheMiddleFail) {
+    std::vector<double> levels = {0, 0.3, 0.6, 0.9}, capacitance = {1, 1, 1, 1};
+    expect_error([&] { charge_to_middle(levels, capacitance, 0.9, false); }, {"no point at 0.45 V"});
+    expect_error([&] { charge_to_middle({0, 0.9}, {1, 1}, 0.9, true); }, {"0 to 0.9 V"});
+}
+
+namespace {
+
+// An injection sweep at 0.9 V with one value for each held output
+std::string injection_text(double low, double high) {
+    std::string text;
+    int point = 0;
+    for (double level : {0.0, 0.9})
+        for (int k = 0; k <= 90; ++k)
+            text += fmt::format("point {} level={} input={:.10g} c_inject={:.10g}\n", point++, level, k * 0.01,
+                                level == 0 ? low : high);
+    return text;
+}
+
+}  // namespace
+
+TEST(PlaybackInjection, OutputLowGivesTheRisingEdgeAndHighTheFalling) {
+    PlaybackCapacitance capacitance;
+    read_injection(injection_text(1e-15, 2e-15), "deck.sp", 0.9, capacitance);
+    EXPECT_NEAR(capacitance.rise.c_inject, 1e-15, 1e-24);
+    EXPECT_NEAR(capacitance.fall.c_inject, 2e-15, 1e-24);
+    read_injection(injection_text(2e-15, 1e-15), "deck.sp", 0.9, capacitance);
+    EXPECT_NEAR(capacitance.rise.c_inject, 2e-15, 1e-24);
+    EXPECT_NEAR(capacitance.fall.c_inject, 1e-15, 1e-24);
+    std::cout << "injection read for each held output\n";
+}
+
+TEST(PlaybackInjection, GarbledMissingOrNonPositiveFails) {
+    PlaybackCapacitance capacitance;
+    std::string text = injection_text(1e-15, 2e-15);
+    expect_error([&] { read_injection(injection_text(0, 2e-15), "deck.sp", 0.9, capacitance); },
+                 {"deck.sp", "with the output at 0 V", "not a positive"});
+    expect_error([&] { read_injection(with_line(text, 40, "point 40 level=0 input=0.4 c_inject=abc"), "deck.sp", 0.9,
+                                      capacitance); },
+                 {"deck.sp", "point 40"});
+    expect_error([&] { read_injection(with_line(text, 100, "point 100 level=0 input=0.09 c_inject=1e-15"), "deck.sp",
+                                      0.9, capacitance); },
+                 {"deck.sp", "not 0.9 V"});
+    expect_error([&] { read_injection("", "deck.sp", 0.9, capacitance); }, {"deck.sp", "0 of 182"});
+}
+
 TEST(PlaybackCapacitance, HandValuesOfBothRails) {
     RailValues low, high;
     high.c_m = 3e-15;
@@ -215,6 +275,11 @@ TEST(PlaybackCapacitance, HandValuesOfBothRails) {
     EXPECT_NEAR(result.c_dbp, 0.75e-15, 1e-24);
     EXPECT_NEAR(result.pull_up, 100e-6, 1e-15);
     EXPECT_NEAR(result.pull_down, 250e-6, 1e-15);
+
+    // Give the rising edge the input-low C_M and the falling edge the input-high one
+    EXPECT_NEAR(result.rise.c_m, 1e-15, 1e-24);
+    EXPECT_NEAR(result.fall.c_m, 3e-15, 1e-24);
+    EXPECT_NEAR(result.fall.c_dbn, 0.5e-15, 1e-24);
     std::cout << "C_M " << result.c_m * 1e15 << " fF, C_DBn " << result.c_dbn * 1e15 << " fF, C_DBp "
               << result.c_dbp * 1e15 << " fF, drives " << result.pull_up * 1e6 << " and " << result.pull_down * 1e6
               << " uA\n";
@@ -338,6 +403,8 @@ TEST(PlaybackDecks, RenderWithTheWellBias) {
     capacitance.c_dbn = 0.5e-15;
     capacitance.c_dbp = 1.4e-15;
     capacitance.pull_up = capacitance.pull_down = 200e-6;
+    capacitance.fall = {0.8e-15, 0.45e-15, 1.45e-15, 1.9e-15};
+    capacitance.rise = {0.7e-15, 0.55e-15, 1.2e-15, 0.6e-15};
     std::vector<DelayPlan> plans = {plan_point(capacitance, 10e-12, 11e-15, corner.vdd)};
     std::string delays = render_deck("playback_delay.sp", delay_values(corner, flavour, "cell.spice", "header.spice",
                                                                        "n.sp", "p.sp", capacitance, plans));
@@ -359,15 +426,24 @@ TEST(PlaybackDecks, RenderWithTheWellBias) {
             matches += std::regex_match(line, expression) ? 1 : 0;
         return matches;
     };
-    EXPECT_EQ(count(R"(xplayback_n\d y_playback a vgnd vnb jetrim_nfet_01v8)"), 2);
-    EXPECT_EQ(count(R"(xplayback_p\d y_playback a vpwr vpb jetrim_pfet_01v8_hvt)"), 3);
-    EXPECT_NE(delays.find("cmiller a y_playback 9e-16\n"), std::string::npos);
-    EXPECT_NE(delays.find("cdbn y_playback vgnd 5e-16\n"), std::string::npos);
-    EXPECT_NE(delays.find("cdbp y_playback vpwr 1.4e-15\n"), std::string::npos);
+    for (const std::string edge : {"fall", "rise"}) {
+        EXPECT_EQ(count("x" + edge + R"(_n\d y_)" + edge + " a vgnd vnb jetrim_nfet_01v8"), 2) << edge;
+        EXPECT_EQ(count("x" + edge + R"(_p\d y_)" + edge + " a vpwr vpb jetrim_pfet_01v8_hvt"), 3) << edge;
+    }
+    EXPECT_NE(delays.find("cmiller_fall a y_fall 8e-16\n"), std::string::npos);
+    EXPECT_NE(delays.find("cdbn_fall y_fall vgnd 4.5e-16\n"), std::string::npos);
+    EXPECT_NE(delays.find("cdbp_fall y_fall vpwr 1.45e-15\n"), std::string::npos);
+    EXPECT_NE(delays.find("cmiller_rise a y_rise 7e-16\n"), std::string::npos);
+
+    // Push the rest of each edge's injection, of either sign, through a mirrored capacitor current
+    EXPECT_NE(delays.find("cinject_fall a inject_fall 1.1e-15\n"), std::string::npos);
+    EXPECT_NE(delays.find("finject_fall 0 y_fall vinject_fall 1\n"), std::string::npos);
+    EXPECT_NE(delays.find("cinject_rise a inject_rise 1e-16\n"), std::string::npos);
+    EXPECT_NE(delays.find("finject_rise 0 y_rise vinject_rise -1\n"), std::string::npos);
     EXPECT_NE(delays.find("xtransistor a vgnd vnb vpb vpwr y_transistor sky130_fd_sc_hd__clkinv_2\n"), std::string::npos);
     EXPECT_NE(capacitance_deck.find("xdut a vgnd vnb vpb vpwr y sky130_fd_sc_hd__clkinv_2\n"), std::string::npos);
     EXPECT_NE(capacitance_deck.find("let nlevel = 121\n"), std::string::npos);
-    std::cout << "two nfet_01v8 and three pfet_01v8_hvt fingers, C_M, C_DBn and C_DBp in place\n";
+    std::cout << "two nfet_01v8 and three pfet_01v8_hvt fingers, C_M, C_DBn, C_DBp and the injection of each edge in place\n";
 }
 
 TEST(PlaybackNetlists, FlavourInvertersParse) {
