@@ -196,14 +196,62 @@ Playback
 --------
 
 The playback inverter puts the fitted devices of one flavour between the
-corner's rails as their subcircuits. The hd flavour pairs nfet_01v8 with
-pfet_01v8_hvt in two NMOS and three PMOS fingers, as in clkinv_2. The svt
-flavour pairs nfet_01v8 with pfet_01v8, and the lvt flavour nfet_01v8_lvt
-with pfet_01v8_lvt. Three capacitors complete it: C_M from input to output,
-C_DBn from output to ground and C_DBp from output to supply, each measured on
-the transistor inverter as charge over swing. The playback and transistor
-inverters run under the same input ramps and loads, and the figure
-fit.FLAVOUR_playback_ratio compares their delays.
+corner's rails as their subcircuits:
+
+======  ===========================  ====================================  ==================
+flavour NMOS                         PMOS                                  transistor netlist
+======  ===========================  ====================================  ==================
+hd      2 fingers of nfet_01v8       3 fingers of pfet_01v8_hvt            clkinv_2, extracted
+svt     7 fingers of nfet_01v8       6 fingers of pfet_01v8                cells/jetrim_inverter_svt.spice
+lvt     1 finger of nfet_01v8_lvt    2 fingers of pfet_01v8_lvt            cells/jetrim_inverter_lvt.spice
+======  ===========================  ====================================  ==================
+
+Each finger has the size at which its device is fitted, so the svt inverter
+is 2.94 um of NMOS to 6 um of PMOS, near the plan's 1:2. Capacitors measured
+on the transistor inverter complete the playback inverter: C_M from input to
+output, C_DBn from output to ground and C_DBp from output to supply. The
+transistor and playback inverters run the same straight input ramps and
+loads in one transient, and fit.FLAVOUR_playback_ratio is the worst delay
+error as a share of the larger of 5% and 2 ps. The loads are 1, 4 and 16
+times the inverter's own output capacitance, and the slews a quarter, one
+and four times its output transition at the middle load under a 10 ps input.
+The fit sees DC sweeps only, so none of these points enters it.
+
+The capacitances are measured for each output edge, and each edge has a
+playback inverter of its own in the deck. In run PB1 of the results one set
+of three capacitors, each the charge over the whole swing averaged over
+both input rails, made the falling output up to 17% fast on fast inputs,
+with worst ratios of 1.46 to 2.62. There are two reasons:
+
+* The charge that the input's edge pushes into the output is not the charge
+  that the output's swing draws from the input. BSIM's charges are not
+  reciprocal, and the channel's charge goes partly to the drain. For the lvt
+  inverter at tt_025C_1v80 the input pushes 2.61 fF into a high output and
+  1.78 fF into a low one, against the 0.81 fF of C_M seen from the input
+  in PB1.
+* The delay threshold lies halfway through the output's swing, and the
+  capacitance changes over the swing, most of all for the long
+  pfet_01v8_lvt.
+
+So for each edge jetrim measures, by low-frequency AC at 10 mV steps:
+
+================  ========================================================
+figure            measurement
+================  ========================================================
+C_M, C_DBn,       the output stepped from its starting rail to V_DD/2 with
+C_DBp             the input at the rail it ends at, the AC current of the
+                  input source, of the ground and p-well sources and of the
+                  supply and n-well sources, as charge over that half swing
+injection         the input stepped across the supply with the output held
+                  at the rail it starts from, the AC current of the output
+                  source, as charge over the swing
+================  ========================================================
+
+The playback inverter of that edge carries C_M as a capacitor, and pushes
+the rest of the injection, the injection less C_M, into the output through
+a capacitor from the input whose current a current-controlled source
+mirrors. The capacitances are measured with the same model header as the
+transistor inverter runs.
 
 Derivation
 ----------

@@ -8,7 +8,7 @@ to S25 from the review of its tests, a trial with bad input and a seeded draw
 of planted faults). S26 and S27 were found while the other four cells and the
 mapping check were built, S28 to S30 while the measured driver waveform was
 built, S31 and S32 while the five other corners were built, and S33 to
-S35 while the device fit was built. Each row gives the failing case, the
+S36 while the device fit was built. Each row gives the failing case, the
 severity, the fix and the test or run that covers it. The six cells are
 built at all seven corners since CI16 and the five devices are fitted there
 since CI19, and a row whose part is not built names that part and the row in
@@ -795,6 +795,24 @@ signoff/pending that stands for it.
      - ctest ``FitListing.*``, of which
        ``FitListing.BenchRowsLeaveOutExactlyTheListedCorners`` holds each
        row's corners to the list.
+   * - S36
+     - not rated
+     - With one C_M, C_DBn and C_DBp per inverter, each the charge over the
+       whole swing averaged over both input rails, the playback inverter
+       switched the falling output up to 17% fast on fast inputs, and every
+       flavour missed its bound at every corner tried (worst ratios 1.46 to
+       2.62 in run PB1). The input's edge pushes more charge into the output
+       than C_M carries, since BSIM's charges are not reciprocal, and the
+       capacitance up to the delay threshold differs from that over the
+       whole swing.
+     - Each output edge has its own capacitances: C_M, C_DBn and C_DBp over
+       the half swing up to the delay threshold with the input at its final
+       rail, and the input's injection into the output held at its starting
+       rail, the rest of which a mirrored capacitor current carries. The
+       user guide "Alpha-power device model" describes the measurement.
+     - The playback rows at every corner where both devices are written, in
+       CI19 of the results, and ctest ``PlaybackInjection.*``,
+       ``ChargeToMiddle.*`` and ``PlaybackDecks.RenderWithTheWellBias``.
 
 Results
 -------

@@ -567,6 +567,15 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
                                label, sat_pct, worst.v_gs, worst.v_ds, record.sat_pct,
                                sat_pct <= sat_limit_pct ? "within" : "beyond", sat_limit_pct));
         figures += fmt::format("{}_sat_pct = {:.4f}\n", device.name, sat_pct);
+
+        // Report the triode and reverse errors, which no row gates
+        double triode_pct = worst_error_pct(record.model, points.below_knee_held);
+        double reverse_pct = worst_error_pct(record.model, points.reverse_held);
+        print_note(fmt::format("{}: worst held-out triode point {:.2f}% and reverse point {:.2f}%, reported and not "
+                               "gated, because the model does not claim those regions",
+                               label, triode_pct, reverse_pct));
+        figures += fmt::format("{}_triode_pct = {:.4f}\n{}_reverse_pct = {:.4f}\n", device.name, triode_pct,
+                               device.name, reverse_pct);
     }
 
     // Play back each flavour whose two devices are written
