@@ -519,6 +519,12 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
     std::string root = signoff_folder && *signoff_folder ? signoff_folder : ".";
     auto keys = read_pending_keys(pending_path);
 
+    // Check the given netlist of the hd inverter at every corner, also where it is not played back
+    if (!netlist_option.empty())
+        for (const auto& flavour : flavours())
+            if (flavour.library_cell)
+                check_inverter_ports(netlist_option, flavour.cell);
+
     // Read each device's written record of this corner
     std::map<std::string, FitRecord> records;
     std::map<std::string, bool> written;
