@@ -85,6 +85,13 @@ std::string results_text(const RunFolder& folder, const std::string& deck_path) 
     return read_text(path);
 }
 
+// Check that a point of a capacitance sweep holds a node where the sweep puts it
+void check_sweep_point(const std::string& deck_path, int point, const std::string& node, double level,
+                       double expected) {
+    if (std::fabs(level - expected) > 1e-6)
+        throw Error(fmt::format("{}: point {} holds the {} at {} V, not {} V", deck_path, point, node, level, expected));
+}
+
 }  // namespace
 
 std::string unsettled_message(const std::string& text, const std::string& deck_path, const std::vector<DelayPlan>& plans) {
@@ -207,12 +214,8 @@ PlaybackCapacitance read_capacitance(const std::string& text, const std::string&
         for (int k = 0; k < levels; ++k) {
             const auto& values = lines[static_cast<std::size_t>(rail * levels + k)].values;
             int point = rail * levels + k;
-            if (std::fabs(values.at("input") - input) > 1e-6)
-                throw Error(fmt::format("{}: point {} holds the input at {} V, not {} V", deck_path, point,
-                                        values.at("input"), input));
-            if (std::fabs(values.at("level") - k * playback_step) > 1e-6)
-                throw Error(fmt::format("{}: point {} holds the output at {} V, not {} V", deck_path, point,
-                                        values.at("level"), k * playback_step));
+            check_sweep_point(deck_path, point, "input", values.at("input"), input);
+            check_sweep_point(deck_path, point, "output", values.at("level"), k * playback_step);
             x.push_back(k * playback_step);
             miller.push_back(values.at("c_m"));
             drain_n.push_back(values.at("c_vgnd") + values.at("c_vnb"));
@@ -264,12 +267,8 @@ void read_injection(const std::string& text, const std::string& deck_path, doubl
         for (int k = 0; k < levels; ++k) {
             int point = rail * levels + k;
             const auto& values = lines[static_cast<std::size_t>(rail * levels + k)].values;
-            if (std::fabs(values.at("level") - output) > 1e-6)
-                throw Error(fmt::format("{}: point {} holds the output at {} V, not {} V", deck_path, point,
-                                        values.at("level"), output));
-            if (std::fabs(values.at("input") - k * playback_step) > 1e-6)
-                throw Error(fmt::format("{}: point {} holds the input at {} V, not {} V", deck_path, point,
-                                        values.at("input"), k * playback_step));
+            check_sweep_point(deck_path, point, "output", values.at("level"), output);
+            check_sweep_point(deck_path, point, "input", values.at("input"), k * playback_step);
             x.push_back(k * playback_step);
             injection.push_back(values.at("c_inject"));
         }

@@ -2,6 +2,8 @@
 
 #include "fit/model.hpp"
 
+#include "known_model.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -12,21 +14,8 @@ using namespace jetrim;
 
 namespace {
 
-// An NMOS-like model with every extension switched on
-AlphaPower known_model() {
-    AlphaPower model;
-    model.vdd = 1.8;
-    model.thermal = thermal_voltage(25);
-    model.v_t = 0.45;
-    model.alpha = 1.3;
-    model.k_s = 1.4e-4;
-    model.v_d0 = 0.6;
-    model.lambda = 0.3;
-    model.grading = 0.8;
-    model.slope = 1.4;
-    model.k_r = 1.1e-4;
-    return model;
-}
+// The model of these tests
+AlphaPower known_model() { return jetrim::known_model(0.3); }
 
 double relative(double value, double reference) { return std::fabs(value / reference - 1); }
 

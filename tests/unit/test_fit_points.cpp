@@ -7,6 +7,8 @@
 
 #include "expect_error.hpp"
 
+#include "known_model.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -17,21 +19,8 @@ using namespace jetrim;
 
 namespace {
 
-// The model the synthetic sweeps come from, near nfet_01v8 at 1.8 V
-AlphaPower known_model() {
-    AlphaPower model;
-    model.vdd = 1.8;
-    model.thermal = thermal_voltage(25);
-    model.v_t = 0.45;
-    model.alpha = 1.3;
-    model.k_s = 1.4e-4;
-    model.v_d0 = 0.6;
-    model.lambda = 0.2;
-    model.grading = 0.8;
-    model.slope = 1.4;
-    model.k_r = 1.1e-4;
-    return model;
-}
+// The model of these tests
+AlphaPower known_model() { return jetrim::known_model(0.2); }
 
 int index_of(double voltage) { return static_cast<int>(std::lround(voltage / sweep_step)); }
 
