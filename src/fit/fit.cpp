@@ -347,7 +347,7 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     // first on squares from several starts and then on the eighth-power norm
     // from the best of them
     base.v_d0 = sweeps.vdd / 2;
-    Vector best;
+    Vector best = Vector::Zero();
     for (int round = 0; round < joint_rounds; ++round) {
         // Take V_D0 from the below-knee points once a fit exists
         if (round > 0)
@@ -382,6 +382,8 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
                 round_best = fitted;
             }
         }
+        if (!std::isfinite(best_cost))
+            throw Error(fmt::format("{}: no start of the joint fit gives a finite error", device.name));
         best = round_best;
     }
 
