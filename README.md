@@ -180,7 +180,7 @@ One ngspice session per device and corner runs the transfer, output, diode and r
 
 A device whose fit lies outside the model or misses the 5% gate on its held-out saturation points is not written at that corner. Its row keeps the measured errors and no constants, and it stands in signoff/pending as fit:DEVICE/CORNER.
 
-`jetrim playback --corner NAME` is the fit bench. It reads the corner's fit files from build/fit/NAME (or `--fits DIR`), sweeps each written device again and prints DEVICE_sat_pct, the worst held-out saturation error of the written constants. It then plays back the hd, svt and lvt inverters against their transistor netlists and prints FLAVOUR_playback_ratio. It stops before any simulation when signoff/pending disagrees with what is written.
+`jetrim playback --corner NAME` is the fit bench. It reads the corner's fit files from build/fit/NAME (or `--fits DIR`), sweeps each written device again and prints DEVICE_sat_pct, the worst held-out saturation error of the written constants. It then plays back the hd, svt and lvt inverters against their transistor netlists and prints FLAVOUR_playback_ratio, the worst delay error as a share of the larger of 5% and 2 ps. The hd inverter is clkinv_2 on its extracted netlist, and the svt and lvt inverters are the project's netlists in cells/. Each output edge is played back with its own capacitances measured on the transistor inverter, as the user guide describes. The command also prints each written device's held-out triode and reverse errors, which no row gates. It stops before any simulation when signoff/pending disagrees with what is written.
 
 ## How the tables are made
 
