@@ -37,6 +37,10 @@ const double hold_transitions = 5;
 // Steps per expected output transition
 const double steps_per_transition = 50;
 
+// Runs again with a finer step, and the share of the finest allowed step it takes
+const int step_retries = 2;
+const double step_margin = 0.9;
+
 // Write a list for compose with one unused 0 at its end. Compose makes a
 // single value a scalar, which the control script cannot index.
 std::string number_list(const std::vector<double>& values) {
@@ -378,7 +382,7 @@ std::map<std::string, std::string> delay_values(const Corner& corner, const Flav
 }
 
 std::vector<DelayMeasure> read_delays(const std::string& text, const std::string& deck_path,
-                                      const std::vector<DelayPlan>& plans) {
+                                      const std::vector<DelayPlan>& plans, bool check_steps) {
     auto lines = parse_results(text, deck_path,
                                {"transistor_fall", "transistor_rise", "playback_fall", "playback_rise",
                                 "transistor_fall_transition", "transistor_rise_transition", "playback_fall_transition",
@@ -400,7 +404,7 @@ std::vector<DelayMeasure> read_delays(const std::string& text, const std::string
         // Check the step against every measured transition
         for (double transition : {measure.transistor_rise_transition, measure.transistor_fall_transition,
                                   measure.playback_rise_transition, measure.playback_fall_transition})
-            if (!(plans[k].step * steps_per_transition <= transition))
+            if (check_steps && !(plans[k].step * steps_per_transition <= transition))
                 throw Error(fmt::format("{}: {}: the step of {:.4g} ps exceeds a fiftieth of the {:.4g} ps output "
                                         "transition",
                                         deck_path, point_name(static_cast<int>(k), plans[k]), plans[k].step * 1e12,
@@ -408,6 +412,24 @@ std::vector<DelayMeasure> read_delays(const std::string& text, const std::string
         measures.push_back(measure);
     }
     return measures;
+}
+
+bool refine_steps(const std::vector<DelayMeasure>& measures, std::vector<DelayPlan>& plans) {
+    if (measures.size() != plans.size())
+        throw Error(fmt::format("playback: {} measured points for {} planned", measures.size(), plans.size()));
+    bool changed = false;
+    for (std::size_t k = 0; k < plans.size(); ++k) {
+        const DelayMeasure& m = measures[k];
+        double fastest = std::min({m.transistor_rise_transition, m.transistor_fall_transition,
+                                   m.playback_rise_transition, m.playback_fall_transition});
+        if (!(fastest > 0))
+            throw Error(fmt::format("playback: point {} measured an output transition of {} s", k, fastest));
+        if (plans[k].step * steps_per_transition <= fastest)
+            continue;
+        plans[k].step = step_margin * fastest / steps_per_transition;
+        changed = true;
+    }
+    return changed;
 }
 
 PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour& flavour,
@@ -458,13 +480,26 @@ PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour&
     std::vector<DelayPlan> reference_plan = {plan_point(capacitance, reference_slew, middle_load, corner.vdd)};
     std::string nmos_path = absolute(nmos_subcircuit);
     std::string pmos_path = absolute(pmos_subcircuit);
-    RunFolder reference(tree + "/w1");
-    std::string reference_deck = reference.write_deck(
-        "reference.sp", render_deck("playback_delay.sp", delay_values(corner, flavour, netlist, header, nmos_path,
-                                                                      pmos_path, capacitance, reference_plan)));
-    result.seconds += run_ngspice(reference, "reference.sp");
-    check_settled(reference, reference_deck, reference_plan);
-    DelayMeasure measure = read_delays(results_text(reference, reference_deck), reference_deck, reference_plan).front();
+    // Run a delay deck, and again with a finer step at a point whose measured
+    // transition is faster than its plan expected, at most twice. A playback
+    // inverter can switch faster than the transistor's drive implies.
+    auto run_delays = [&](const std::string& worker, const std::string& name, std::vector<DelayPlan>& deck_plans) {
+        RunFolder folder(tree + "/" + worker);
+        for (int attempt = 0;; ++attempt) {
+            std::string deck = folder.write_deck(
+                name, render_deck("playback_delay.sp", delay_values(corner, flavour, netlist, header, nmos_path,
+                                                                    pmos_path, capacitance, deck_plans)));
+            result.seconds += run_ngspice(folder, name);
+            check_settled(folder, deck, deck_plans);
+            std::string text = results_text(folder, deck);
+            if (attempt == step_retries || !refine_steps(read_delays(text, deck, deck_plans, false), deck_plans))
+                return read_delays(text, deck, deck_plans, true);
+            print_line(fmt::format("{}: {} measured a transition faster than its step allows, so it runs again with "
+                                   "a finer step",
+                                   label, deck));
+        }
+    };
+    DelayMeasure measure = run_delays("w1", "reference.sp", reference_plan).front();
     result.reference_transition = (measure.transistor_rise_transition + measure.transistor_fall_transition) / 2;
     print_line(fmt::format("{}: reference transition {:.4g} ps (rise {:.4g} ps, fall {:.4g} ps) at {:.4g} fF", label,
                            result.reference_transition * 1e12, measure.transistor_rise_transition * 1e12,
@@ -476,13 +511,7 @@ PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour&
         for (double load_factor : load_factors)
             plans.push_back(plan_point(capacitance, slew_factor * result.reference_transition, load_factor * c_out,
                                        corner.vdd));
-    RunFolder delays(tree + "/w2");
-    std::string delay_deck = delays.write_deck(
-        "delay.sp", render_deck("playback_delay.sp",
-                                delay_values(corner, flavour, netlist, header, nmos_path, pmos_path, capacitance, plans)));
-    result.seconds += run_ngspice(delays, "delay.sp");
-    check_settled(delays, delay_deck, plans);
-    auto measures = read_delays(results_text(delays, delay_deck), delay_deck, plans);
+    auto measures = run_delays("w2", "delay.sp", plans);
 
     // Rate each edge of each point
     for (std::size_t k = 0; k < plans.size(); ++k) {

@@ -166,7 +166,11 @@ struct DelayMeasure {
 // garbled line and on a point whose step exceeds a fiftieth of any of its
 // measured transitions.
 std::vector<DelayMeasure> read_delays(const std::string& text, const std::string& deck_path,
-                                      const std::vector<DelayPlan>& plans);
+                                      const std::vector<DelayPlan>& plans, bool check_steps = true);
+
+// Give each point whose step exceeds a fiftieth of its fastest measured
+// transition a step nine tenths of that, and say whether any point changed.
+bool refine_steps(const std::vector<DelayMeasure>& measures, std::vector<DelayPlan>& plans);
 
 // The error of a delay deck's unsettled.txt, naming the point's slew and
 // load and the outputs at the end of each edge. Fails on a garbled file.

@@ -347,6 +347,33 @@ TEST(PlaybackPlan, StepFromTheStrongerDriveInBothOrders) {
     std::cout << "the step is a fiftieth of 54 ps and the hold five times 108 ps whichever rail drives harder\n";
 }
 
+TEST(PlaybackPlan, FinerStepOnlyWhereAMeasuredTransitionIsFaster) {
+    std::vector<DelayPlan> plans(2);
+    plans[0].step = 1e-12;
+    plans[1].step = 1e-12;
+    DelayMeasure slow{10e-12, 10e-12, 10e-12, 10e-12, 60e-12, 60e-12, 60e-12, 60e-12};
+    DelayMeasure fast = slow;
+    fast.playback_fall_transition = 40e-12;
+
+    // Keep a step of a fiftieth or less, and refine one past it in either order
+    EXPECT_FALSE(refine_steps({slow, slow}, plans));
+    EXPECT_DOUBLE_EQ(plans[0].step, 1e-12);
+    EXPECT_TRUE(refine_steps({slow, fast}, plans));
+    EXPECT_DOUBLE_EQ(plans[0].step, 1e-12);
+    EXPECT_NEAR(plans[1].step, 0.9 * 40e-12 / 50, 1e-24);
+    plans[1].step = 1e-12;
+    EXPECT_TRUE(refine_steps({fast, slow}, plans));
+    EXPECT_NEAR(plans[0].step, 0.9 * 40e-12 / 50, 1e-24);
+    EXPECT_DOUBLE_EQ(plans[1].step, 1e-12);
+
+    // Fail on a count that disagrees or a transition of nothing
+    expect_error([&] { refine_steps({slow}, plans); }, {"1 measured points for 2 planned"});
+    DelayMeasure empty = slow;
+    empty.transistor_rise_transition = 0;
+    expect_error([&] { refine_steps({slow, empty}, plans); }, {"point 1"});
+    std::cout << "steps refined where a transition came out faster\n";
+}
+
 TEST(PlaybackPlan, NoLoadOrSlewFails) {
     PlaybackCapacitance capacitance;
     capacitance.c_m = 1e-15;
