@@ -464,7 +464,6 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
 
     // Fit each corner of the sweep in its own ngspice session
     std::vector<FitRecord> records;
-    std::vector<std::string> subcircuits;
     for (const auto& corner : corners) {
         check_interrupt();
         std::string label = fmt::format("{} {}", device.name, corner.name);
