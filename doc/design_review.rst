@@ -11,7 +11,7 @@ built, S31 and S32 while the five other corners were built, and S33 to
 S36 while the device fit was built. Each row gives the failing case, the
 severity, the fix and the test or run that covers it. The six cells are
 built at all seven corners since CI16 and the five devices are fitted there
-since CI19, and a row whose part is not built names that part and the row in
+since CI21, and a row whose part is not built names that part and the row in
 signoff/pending that stands for it.
 
 .. list-table::
@@ -36,7 +36,7 @@ signoff/pending that stands for it.
        output points, and the hand check moves to the window's lower edge.
      - The fit bench's rows fit_DEVICE (fit.DEVICE_sat_pct, on held-out
        transfer and output points of fresh sweeps) and playback_FLAVOUR at
-       every corner where the device is written, CI19 of the results. ctest
+       every corner where the device is written, CI21 of the results. ctest
        ``FitHandCheck.*`` evaluates the written constants by hand at the
        window's lower edge against the swept current, and
        ``FitSelect.WindowStartsAtTheFirstPointAtItsShare`` holds the window.
@@ -91,7 +91,7 @@ signoff/pending that stands for it.
        written and is listed with its error. The ring stop time no longer
        comes from the closed form.
      - ctest ``FitLimits.EachLimitJustInsideAndJustPast`` and
-       ``FitJoint.DataOutsideTheModelAreFlagged``. At tt_025C_0v90 in CI19
+       ``FitJoint.DataOutsideTheModelAreFlagged``. At tt_025C_0v90 in CI21
        pfet_01v8 is left out with alpha 3.43 and stands as
        ``fit:pfet_01v8/tt_025C_0v90``, and the fit rows hold for the devices
        written there.
@@ -330,7 +330,7 @@ signoff/pending that stands for it.
      - The smooth overdrive n V_t ln(1 + exp((V_GS - V_T)/(n V_t))) in the fit
        and the playback subcircuit, with ctest ``FitModel.*`` and
        ``FitPlayback.*``. pfet_01v8_hvt at tt_025C_0v90 still misses with it
-       (12.55% in CI19) and stands as ``fit:pfet_01v8_hvt/tt_025C_0v90``. The
+       (12.55% in CI21) and stands as ``fit:pfet_01v8_hvt/tt_025C_0v90``. The
        numeric solver that must use the same term comes with jitter.
    * - R9
      - medium
@@ -350,7 +350,7 @@ signoff/pending that stands for it.
      - lambda graded by overdrive, a joint fit on relative error, a V_T search
        centred on the constant-current threshold, and saturation points taken
        from the data.
-     - The fit rows at every corner, CI19 of the results: every device under
+     - The fit rows at every corner, CI21 of the results: every device under
        5% at tt_025C_1v80 and tt_150C_1v80. ctest
        ``FitModel.GradingBelowAlphaKeepsTheOffCurrentFalling``,
        ``FitModel.GradingAboveAlphaMakesTheOffCurrentRise`` and
@@ -374,7 +374,7 @@ signoff/pending that stands for it.
      - The planted patch lands in the writer after the fit, and the in-fit
        attempt is listed.
      - The [[fault]] lvt_threshold_for_svt of signoff/benches.toml, caught by
-       the row fit_nfet_01v8 in CI19. Run F2 tried the in-fit attempt first:
+       the row fit_nfet_01v8 in CI21. Run F2 tried the in-fit attempt first:
        with V_T of nfet_01v8 held at the lvt value and the other constants
        fitted again, the held-out saturation error was 6.17%, 5.50%, 2.96%,
        3.78%, 1.87%, 3.17% and 2.96% at tt_025C_1v80, tt_025C_1v50,
@@ -389,7 +389,7 @@ signoff/pending that stands for it.
      - V_D0 from the output points below the knee, held in the joint fit, and
        a fit with V_D0 at a bound is outside the model.
      - ctest ``FitLimits.EachLimitJustInsideAndJustPast`` (V_D0 at 0.02 V and
-       at V_DD), and the triode error of every device and corner in CI19 of
+       at V_DD), and the triode error of every device and corner in CI21 of
        the results, reported and not gated. No written fit has V_D0 on a
        bound.
    * - R14
@@ -770,7 +770,7 @@ signoff/pending that stands for it.
        eighth-power norm of the relative errors from the best of them. This
        was chosen after both norms' held-out errors had been seen, and the
        user guide says so.
-     - The fit rows in CI19 of the results (3.37% and 3.42% at
+     - The fit rows in CI21 of the results (3.37% and 3.42% at
        tt_025C_1v80).
    * - S34
      - not rated
@@ -781,7 +781,7 @@ signoff/pending that stands for it.
        from -0.4 V up to 0.4 V above the window's lower edge, starting from
        that edge.
      - ctest ``FitSelect.KneeFromZeroWithoutAThreshold``, and the row
-       fit_pfet_01v8_lvt at tt_150C_1v80 in CI19.
+       fit_pfet_01v8_lvt at tt_150C_1v80 in CI21.
    * - S35
      - not rated
      - signoff judges a [[spec]] row as one item over every corner, so a
@@ -811,7 +811,7 @@ signoff/pending that stands for it.
        rail, the rest of which a mirrored capacitor current carries. The
        user guide "Alpha-power device model" describes the measurement.
      - The playback rows at every corner where both devices are written, in
-       CI19 of the results, and ctest ``PlaybackInjection.*``,
+       CI21 of the results, and ctest ``PlaybackInjection.*``,
        ``ChargeToMiddle.*`` and ``PlaybackDecks.RenderWithTheWellBias``.
 
 Results

@@ -76,12 +76,21 @@ CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& ce
     // Write the model header once for the cell's runs
     std::string folder =
         header_folder.empty() ? fmt::format("build/runs/{}/{}/{}", command, corner.name, cell) : header_folder;
-    fs::create_directories(folder);
-    std::string header_text = header_file.empty() ? kit.model_header(corner) : read_text(header_file);
-    std::string header_path = folder + "/header.spice";
-    std::ofstream(header_path) << header_text;
-    setup.header = fs::absolute(header_path).lexically_normal().string();
+    setup.header = write_model_header(kit, corner, header_file, folder);
     return setup;
+}
+
+std::string write_model_header(const Kit& kit, const Corner& corner, const std::string& header_file,
+                               const std::string& folder) {
+    fs::create_directories(folder);
+    std::string text = header_file.empty() ? kit.model_header(corner) : read_text(header_file);
+    std::string path = folder + "/header.spice";
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file)
+        throw Error(fmt::format("cannot write {}", path));
+    return fs::absolute(path).lexically_normal().string();
 }
 
 std::string pin_node(const std::string& pin) { return lower(pin); }

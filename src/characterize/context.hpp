@@ -41,6 +41,11 @@ CellSetup make_setup(const Kit& kit, const Corner& corner, const std::string& ce
                      const std::string& header_file, const std::string& command, int jobs,
                      const std::string& header_folder = "");
 
+// Write the corner's model header (the kit's section, or a copy of a given
+// file) as folder/header.spice and return its absolute path.
+std::string write_model_header(const Kit& kit, const Corner& corner, const std::string& header_file,
+                               const std::string& folder);
+
 // The node a pin of the cell under test sits on.
 std::string pin_node(const std::string& pin);
 

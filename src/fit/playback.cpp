@@ -5,6 +5,8 @@
 #include "characterize/arc.hpp"
 #include "characterize/capacitance.hpp"
 #include "characterize/context.hpp"
+#include "characterize/thresholds.hpp"
+#include "characterize/waveform.hpp"
 #include "fit/run.hpp"
 #include "fit/writer.hpp"
 #include "kit/error.hpp"
@@ -33,6 +35,9 @@ const double lead_time = 10e-12;
 
 // Hold after each edge, in expected output transitions
 const double hold_transitions = 5;
+
+// Straight ramps from 20% to 80%, delays at 50%, as the kit's library measures them
+const Thresholds playback_thresholds{};
 
 // Steps per expected output transition
 const double steps_per_transition = 50;
@@ -288,7 +293,8 @@ void read_injection(const std::string& text, const std::string& deck_path, doubl
 }
 
 double expected_transition(const PlaybackCapacitance& capacitance, double load, double vdd, double drive) {
-    return (load + capacitance.c_out()) * ramp_share * vdd / drive;
+    double swing = (playback_thresholds.slew_upper_rise - playback_thresholds.slew_lower_rise) / 100;
+    return (load + capacitance.c_out()) * swing * vdd / drive;
 }
 
 DelayPlan plan_point(const PlaybackCapacitance& capacitance, double slew, double load, double vdd) {
@@ -312,7 +318,7 @@ DelayPlan plan_point(const PlaybackCapacitance& capacitance, double slew, double
     DelayPlan plan;
     plan.slew = slew;
     plan.load = load;
-    plan.span = slew / ramp_share;
+    plan.span = ramp_edge(true, slew, playback_thresholds).span();
     plan.step = fast / steps_per_transition;
     plan.half = hold_transitions * slow;
     return plan;
@@ -374,9 +380,9 @@ std::map<std::string, std::string> delay_values(const Corner& corner, const Flav
     values["points"] = std::to_string(plans.size());
     values["lead"] = spice_number(lead_time);
     values["vdd"] = spice_number(vdd);
-    values["middle"] = spice_number(vdd / 2);
-    values["lower"] = spice_number(0.2 * vdd);
-    values["upper"] = spice_number(0.8 * vdd);
+    values["middle"] = spice_number(playback_thresholds.output_rise / 100 * vdd);
+    values["lower"] = spice_number(playback_thresholds.slew_lower_rise / 100 * vdd);
+    values["upper"] = spice_number(playback_thresholds.slew_upper_rise / 100 * vdd);
     values["settle_band"] = spice_number(settle_fraction * vdd);
     return values;
 }
@@ -443,7 +449,7 @@ PlaybackResult run_playback(const Kit& kit, const Corner& corner, const Flavour&
     check_device_subcircuit(pmos_subcircuit, flavour.pmos);
     check_inverter_ports(transistor_netlist, flavour.cell);
     std::string tree = fmt::format("{}/build/runs/playback/{}/{}", root, corner.name, flavour.name);
-    std::string header = write_device_header(kit, corner, header_file, tree);
+    std::string header = write_model_header(kit, corner, header_file, tree);
     std::string netlist = absolute(transistor_netlist);
     PlaybackResult result;
 

@@ -22,11 +22,9 @@ constexpr double playback_frequency = 1e6;
 // The output source's own capacitance must equal the sum of the three within this share.
 constexpr double capacitance_sum_share = 0.01;
 
-// The input slew of the reference run (s), the slew share of a straight
-// ramp (20% to 80%), and the multiples of the reference transition and of
-// C_out that the delay points run at.
+// The input slew of the reference run (s), and the multiples of the
+// reference transition and of C_out that the delay points run at.
 constexpr double reference_slew = 10e-12;
-constexpr double ramp_share = 0.6;
 const std::vector<double>& playback_slew_factors();
 const std::vector<double>& playback_load_factors();
 

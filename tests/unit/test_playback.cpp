@@ -105,7 +105,7 @@ DelayPlan one_plan(double step) {
     DelayPlan plan;
     plan.slew = 20e-12;
     plan.load = 8e-15;
-    plan.span = plan.slew / ramp_share;
+    plan.span = plan.slew / 0.6;
     plan.step = step;
     plan.half = 500e-12;
     return plan;
