@@ -1,4 +1,4 @@
-* jetrim_inverter_lvt: the lvt flavour inverter of jetrim, a hand-written netlist
+* jetrim_inverter_lvt: the lvt flavour inverter of jetrim, a project netlist written for the playback and jitter benches
 * One nfet_01v8_lvt finger of 1/0.15 um against two pfet_01v8_lvt fingers of 1/0.35 um, 1 to 2 um of width.
 * Each finger has its own contact, so ad = as = 0.265 W and pd = ps = 2 (W + 0.265).
 .subckt jetrim_inverter_lvt A VGND VNB VPB VPWR Y

@@ -1,4 +1,4 @@
-* jetrim_inverter_svt: the svt flavour inverter of jetrim, a hand-written netlist
+* jetrim_inverter_svt: the svt flavour inverter of jetrim, a project netlist written for the playback and jitter benches
 * Seven nfet_01v8 fingers of 0.42/0.15 um against six pfet_01v8 fingers of 1/0.15 um, 2.94 to 6 um of width.
 * Each finger has its own contact, so ad = as = 0.265 W and pd = ps = 2 (W + 0.265).
 .subckt jetrim_inverter_svt A VGND VNB VPB VPWR Y
