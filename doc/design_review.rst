@@ -120,7 +120,7 @@ signoff/pending that stands for it.
      - ctest ``Corner.*`` and ``Templates.EveryDeckTakesTheWellBias`` (every
        template rendered at tt_025C_1v20_vpb1v50 holds VPB at 1.5 V), and
        the fault vpb_tied_to_vdd of signoff/jetrim.toml, which the arcs check
-       catches at tt_025C_1v20_vpb1v50 (CI16 of the Liberty results). Not
+       catches at tt_025C_1v20_vpb1v50 (CI16 of the results). Not
        built yet: ``jetrim ring`` (``benches:spec:ring_sta``).
    * - L4
      - high
@@ -282,7 +282,7 @@ signoff/pending that stands for it.
        ``Tables.PlanPointSettlesANegativeDelayFromZero``,
        ``Tables.CalibrationPlansLargeLoadsFromSmallOnes`` and
        ``Simulation.UnsettledPointFailsWithItsOwnMessage``. Run T1 of the
-       Liberty results settled all six cells at tt_025C_0v90.
+       results settled all six cells at tt_025C_0v90.
    * - R5
      - high
      - A four-stage clkinv_2 and clkinv_8 path at 1.8 V came out 8.7% long in
@@ -294,7 +294,7 @@ signoff/pending that stands for it.
        ctest ``PathsFigures.*``, ``PathsHandCheck.*`` and
        ``PathsSta.*``, and the spec row pins_drive with ctest
        ``Simulation.DriveCheckCatchesAFactorOfTwoAndReportsASwap``. CI14 of
-       the Liberty results gives both before and after the change at the
+       the results gives both before and after the change at the
        first two corners, and CI16 the path error at all seven.
    * - R6
      - medium
@@ -319,7 +319,7 @@ signoff/pending that stands for it.
        ``Pending.WrittenCellWithCellRowFails``,
        ``Pending.LeftOutCellWithArcRowFails`` and
        ``LibertyWriter.RefusesOutputWithoutArcWhateverItsLoadLimit``. inv_6
-       itself passes since S26, and in CI10 of the Liberty results it is
+       itself passes since S26, and in CI10 of the results it is
        written at both built corners.
    * - R8
      - high
@@ -341,7 +341,7 @@ signoff/pending that stands for it.
        list.
      - ``jetrim waveform``, run by ``make`` for each corner, with ctest
        ``WaveformSimulation.ShortSlewListAtTt1v80``, ``LoadSearch.*`` and
-       ``SlewList.*``. CI14 of the Liberty results gives the fastest slews and
+       ``SlewList.*``. CI14 of the results gives the fastest slews and
        the rows that take the fastest shape at both built corners.
    * - R10
      - high
@@ -364,7 +364,7 @@ signoff/pending that stands for it.
        together, with the paths bench and the opened-ring case.
      - ctest ``RingCase.*`` (``make cases``), which also prints the split of
        one stage's error, and the spec rows paths and pins_drive, all at the
-       seven corners. CI14 of the Liberty results gives the ring and path
+       seven corners. CI14 of the results gives the ring and path
        errors per edge at tt_025C_1v80 and tt_025C_1v20 before and after, and
        CI16 at all seven corners.
    * - R12
@@ -380,8 +380,8 @@ signoff/pending that stands for it.
        3.78%, 1.87%, 3.17% and 2.96% at tt_025C_1v80, tt_025C_1v50,
        tt_025C_1v20, tt_025C_0v90, ss_100C_1v20, tt_150C_1v80 and
        tt_025C_1v20_vpb1v50, past 5% at two corners only. The patch
-       therefore writes the lvt V_T after the fit. On one fit at
-       tt_025C_0v90 it gave 74.5% against 2.28%.
+       therefore writes the lvt V_T after the fit, which moved the figure
+       to 74.5% to 199.7% at the seven corners in CI21.
    * - R13
      - medium
      - V_D0 stayed on its 0.02 V bound at 1.2 V and 0.9 V, and the model
@@ -509,7 +509,7 @@ signoff/pending that stands for it.
        message for an output that never settles.
      - ctest ``EdgeCapacitance.OutputJustPastOnePercentFails`` and
        ``Simulation.IntegratedAcCapacitanceMatchesCharge``. In run T1 of the
-       Liberty results, clkdlybuf4s25_1 at tt_025C_0v90 wrote its
+       results, clkdlybuf4s25_1 at tt_025C_0v90 wrote its
        capacitance.
    * - S9
      - not rated
@@ -683,7 +683,7 @@ signoff/pending that stands for it.
        ``Tables.CentreMissSplitsTheAxisThatCarriesItInBothOrders``,
        ``Tables.CentreMissOnAFullAxisRespacesIt``,
        ``Tables.RefinementRespacesAFullAxisBeforeTheCentres`` and
-       ``Tables.RespacingStopsAtItsLimit``. Run T2 of the Liberty results
+       ``Tables.RespacingStopsAtItsLimit``. Run T2 of the results
        refined inv_6 to 11 by 12 points, and in CI10 its worst centre is 0.55.
    * - S27
      - not rated
@@ -711,7 +711,7 @@ signoff/pending that stands for it.
        driven by the node's own edge at thirteen shares gave 127.80 ps, 0.24%
        slow.
      - ctest ``StageEdge.SlowTailMeetsItsExponential`` and the ring case of
-       CI14 in the Liberty results.
+       CI14 in the results.
    * - S29
      - not rated
      - The waveform stage's load was a clkinv_2 whose own output drove
@@ -723,7 +723,7 @@ signoff/pending that stands for it.
        gave +7.74% and +7.55% at tt_025C_1v20, of which the driver waveform's
        share was +6.40% on the rising edge.
      - decks/waveform.sp loads the load inverter with one more clkinv_2.
-     - The ring case of CI14 in the Liberty results, whose driver waveform
+     - The ring case of CI14 in the results, whose driver waveform
        share is given there.
    * - S30
      - not rated
@@ -758,7 +758,7 @@ signoff/pending that stands for it.
        instance, had not settled after 16 ns.
      - The first hold is the longer of 2 ns and the cell's slowest written
        delay plus four transitions at the smallest load.
-     - The pins_drive row at tt_025C_0v90 in CI16 of the Liberty results.
+     - The pins_drive row at tt_025C_0v90 in CI16 of the results.
    * - S33
      - not rated
      - Fitted on the sum of squared relative errors, pfet_01v8 missed its
@@ -819,4 +819,4 @@ Results
 
 The measured transients, ngspice seconds, centre shares and simulator shares
 of each cell and corner are in the report of each ``jetrim lib`` run and in
-the Liberty results, which name the run behind each figure.
+the results, which name the run behind each figure.

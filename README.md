@@ -38,10 +38,13 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from five runs given in the Liberty results, sections Timing along paths, Seven corners, Characterisation and Budget. CI14 and CI16 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from six runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits and Budget. CI14, CI16 and CI21 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
+| CI21 | `.ci/run` on six cells and five devices at seven corners, with the build, the unit tests, the driver waveforms, the fits, the ring case, the mapping check, sign-off with the fit bench, and the VPB and lvt faults | 51 min on two cores |
+| CI21 | `make fit`, five devices at seven corners | 55 s on two cores |
+| CI21 | the fit bench, each written device swept again and three playback inverters, at seven corners, with the paths and pins benches | 474 s on two cores |
 | CI16 | `.ci/run` on six cells at seven corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check, sign-off and the VPB fault | 34 min on two cores |
 | CI16 | the Liberty stage, seven waveforms and 42 cell and corner pairs | 750 s on two cores |
 | CI14 | the driver waveform of one corner | 14.7 s and 17.3 s in ngspice |
@@ -159,7 +162,7 @@ The library must hold all six cells, and the load must lie inside the last cell'
 
 ## Fitting a device
 
-`jetrim fit` fits the modified alpha-power law, with a lambda graded by overdrive and a smooth near-threshold overdrive, to DC sweeps of one device at each corner. The user guide "Alpha-power device model" (doc/alpha_power.rst) gives the model, its derivation, the method and the corrections of the printed paper. A run at tt_025C_1v20 prints this:
+`jetrim fit` fits the modified alpha-power law, with a lambda graded by overdrive and a smooth near-threshold overdrive, to DC sweeps of one device at each corner. The user guide "Alpha-power device model" gives the model, its derivation, the method and the corrections of the printed paper. A run at tt_025C_1v20 prints this:
 
 ```
 $ jetrim fit --device nfet_01v8 --corner tt_025C_1v20
@@ -204,7 +207,7 @@ Refinement is costly, so its result is committed in index/. A run on a committed
 
 Pin capacitance is delay-effective. rise_capacitance and fall_capacitance are the charge drawn from the input source up to the input's delay threshold (input_threshold_pct_rise or input_threshold_pct_fall) divided by the swing to it, with a second instance of the cell loading the output, and capacitance is their mean. Each input edge comes from the library's driver waveform at a 100 ps slew, or a straight ramp while there is none. The same run measures the charge over each whole edge divided by the supply, and the cell's report gives it under whole_edge_capacitance_pf beside capacitance_pf. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
-A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. In CI14 of the Liberty results clkinv_8 drew 15.78 fF up to 50% at tt_025C_1v80 against 22.11 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
+A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. In CI14 of the results clkinv_8 drew 15.78 fF up to 50% at tt_025C_1v80 against 22.11 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
 
 ## Drive check
 
@@ -247,7 +250,7 @@ signoff's faults check applies each patch of tests/faults to a copy of the proje
 | vpb_tied_to_vdd | the kit layer's supply set gives VPB the swept VDD instead of VDD plus the corner's rbb, so every deck and the voltage_map lose the n-well bias | a fresh build of the binary, then clkinv_2 at tt_025C_1v20_vpb1v50 and that corner's library | arcs, at tt_025C_1v20_vpb1v50 |
 | lvt_threshold_for_svt | the V_T fitted for nfet_01v8_lvt at the same corner is written for nfet_01v8 after its fit | a fresh build of the binary, then the fits of nfet_01v8 at every corner (`make fit DEVICES=nfet_01v8`) | the fit bench's row fit_nfet_01v8 |
 
-The build names its targets, because a rebuilt binary makes every library and fit out of date. A V_T pinned at the lvt value inside the fit, with the other constants fitted again, moved fit.nfet_01v8_sat_pct past 5% only at tt_025C_1v80 and tt_025C_1v50, so the lvt fault is planted where the fit is written. The design review findings (doc/design_review.rst) give the figures. It starts from an empty build/cmake, because the copied one holds the project's own path.
+The build names its targets, because a rebuilt binary makes every library and fit out of date. A V_T pinned at the lvt value inside the fit, with the other constants fitted again, moved fit.nfet_01v8_sat_pct past 5% only at tt_025C_1v80 and tt_025C_1v50, so the lvt fault is planted where the fit is written. The design review findings give the figures. It starts from an empty build/cmake, because the copied one holds the project's own path.
 
 ## Tests
 
