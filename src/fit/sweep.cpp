@@ -4,6 +4,7 @@
 
 #include "kit/error.hpp"
 #include "kit/text.hpp"
+#include "math/sweep.hpp"
 #include "spice/runner.hpp"
 #include "spice/template.hpp"
 
@@ -22,15 +23,7 @@ std::string number(double value) { return fmt::format("{:.10g}", value); }
 
 // Parse a number of a results file, naming the file and line on failure
 double parse_value(const std::string& text, const std::string& path, int line) {
-    try {
-        std::size_t used = 0;
-        double value = std::stod(text, &used);
-        if (used != text.size() || !std::isfinite(value))
-            throw std::invalid_argument(text);
-        return value;
-    } catch (const std::exception&) {
-        throw Error(fmt::format("{}:{}: '{}' is not a number", path, line, text));
-    }
+    return parse_number(text, fmt::format("{}:{}", path, line));
 }
 
 // Check that a curve runs from 0 in steps of the sweep

@@ -4,6 +4,7 @@
 
 #include "kit/error.hpp"
 #include "kit/text.hpp"
+#include "math/sweep.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -156,16 +157,7 @@ std::vector<FitRecord> read_fit_file(const std::string& path) {
             row[header[k]] = fields[k];
 
         auto value = [&](const std::string& column) {
-            const std::string& text = row[column];
-            try {
-                std::size_t used = 0;
-                double result = std::stod(text, &used);
-                if (used != text.size() || !std::isfinite(result))
-                    throw std::invalid_argument(text);
-                return result;
-            } catch (const std::exception&) {
-                throw Error(fmt::format("{}:{}: column {}: '{}' is not a number", path, line_number, column, text));
-            }
+            return parse_number(row[column], fmt::format("{}:{}: column {}", path, line_number, column));
         };
 
         FitRecord record;
