@@ -87,8 +87,10 @@ while k lt npoint
   * Measure both output edges and write the output
   meas tran fall_slew trig v(stage_out) val=@fall_from@ fall=1 targ v(stage_out) val=@fall_to@ fall=1
   meas tran rise_slew trig v(stage_out) val=@rise_from@ rise=1 targ v(stage_out) val=@rise_to@ rise=1
+  meas tran fall_delay trig v(stage_in) val=@input_rise@ rise=1 targ v(stage_out) val=@output_fall@ fall=1
+  meas tran rise_delay trig v(stage_in) val=@input_fall@ fall=1 targ v(stage_out) val=@output_rise@ rise=1
   wrdata point_{$&k}.txt v(stage_out)
-  echo "point $&k load=$&load t2=$&t2 tstop=$&tstop step=$&step fall_slew=$&fall_slew rise_slew=$&rise_slew tries=$&tries" >> results.txt
+  echo "point $&k load=$&load t2=$&t2 tstop=$&tstop step=$&step fall_slew=$&fall_slew rise_slew=$&rise_slew fall_delay=$&fall_delay rise_delay=$&rise_delay tries=$&tries" >> results.txt
 
   * Keep what plans the next point
   let last_load = load

@@ -7,6 +7,7 @@
 #include "characterize/waveform.hpp"
 #include "characterize/waveform_measure.hpp"
 #include "characterize/pins.hpp"
+#include "characterize/ranges.hpp"
 #include "fit/device.hpp"
 #include "fit/fit.hpp"
 #include "fit/listing.hpp"
@@ -18,6 +19,7 @@
 #include "kit/interrupt.hpp"
 #include "kit/kit.hpp"
 #include "kit/progress.hpp"
+#include "liberty/closure.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/style.hpp"
@@ -117,11 +119,75 @@ int run_corners(const CornerOptions& options) {
     return 0;
 }
 
+// Read a corner's range from its committed index files, else measure it
+//
+// The committed range is never measured again, so that a build that slows
+// a cell keeps its corner's grid.
+CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds& thresholds,
+                         double kit_max_transition, const std::string& index_folder,
+                         const std::string& netlist_option, const std::string& header) {
+    std::string cell = kit.full_cell_name(waveform_stage_cell);
+    std::string label = fmt::format("{} range", corner.name);
+
+    // Take the range of the committed files, which must agree
+    std::optional<CornerRange> committed;
+    std::string first_path;
+    if (fs::is_directory(index_folder)) {
+        std::vector<std::string> paths;
+        for (const auto& entry : fs::directory_iterator(index_folder)) {
+            std::string path = (entry.path() / (corner.name + ".idx")).string();
+            if (entry.is_directory() && fs::exists(path))
+                paths.push_back(path);
+        }
+        std::sort(paths.begin(), paths.end());
+        for (const auto& path : paths) {
+            CornerRange range = read_index_file(path).range;
+            if (!committed) {
+                committed = range;
+                first_path = path;
+            } else if (range.max_transition != committed->max_transition ||
+                       range.stage_delay != committed->stage_delay ||
+                       range.reference_stage_delay != committed->reference_stage_delay) {
+                throw Error(fmt::format("{} and {} disagree on the range of {}", first_path, path, corner.name));
+            }
+        }
+    }
+    if (committed) {
+        print_line(fmt::format("{}: max_transition {:.4g} ns, read from the committed index files", label,
+                               committed->max_transition));
+        return *committed;
+    }
+
+    // Measure the clkinv_2 stage here and at the reference corner
+    std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
+    CornerRange range;
+    range.stage_delay = measure_stage_delay(make_setup(kit, corner, cell, netlist, header, "range", 1), thresholds);
+    bool reference = corner.name == range_reference_corner;
+    if (reference) {
+        range.reference_stage_delay = range.stage_delay;
+    } else {
+        std::vector<Corner> table = read_corner_table(corner_table_path);
+        auto found = std::find_if(table.begin(), table.end(),
+                                  [](const Corner& entry) { return entry.name == range_reference_corner; });
+        if (found == table.end())
+            throw Error(fmt::format("{}: {} lacks the reference corner {}", label, corner_table_path,
+                                    range_reference_corner));
+        range.reference_stage_delay =
+            measure_stage_delay(make_setup(kit, *found, cell, netlist, "", "range", 1), thresholds);
+    }
+    range.max_transition =
+        corner_max_transition(kit_max_transition, range.reference_stage_delay, range.stage_delay, reference);
+    print_line(fmt::format("{}: a {} stage takes {:.4g} ps against {:.4g} ps at {}, so max_transition is {:.4g} ns",
+                           label, cell, range.stage_delay * 1e12, range.reference_stage_delay * 1e12,
+                           range_reference_corner, range.max_transition));
+    return range;
+}
+
 // Measure a corner's driver waveform, with comments that say how each row was made
 DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library, const Corner& corner,
                                const Thresholds& thresholds, const std::string& index_folder,
                                const std::string& netlist_option, const std::string& header,
-                               const std::string& command_line) {
+                               const std::string& command_line, double max_transition) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
     std::string label = fmt::format("{} {} driver waveform", cell, corner.name);
@@ -136,9 +202,9 @@ DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library
                                slews.slews.size(), slews.slews.front() * 1e9, slews.slews.back() * 1e9, slews.files,
                                index_folder));
     } else {
-        slews = kit_slews(index_folder, kit_library);
+        slews = kit_slews(index_folder, kit_library, max_transition);
         print_line(fmt::format("{}: no index of {} is committed, so the rows take the {} slews from {:.4g} to {:.4g} ns "
-                               "of the kit's index of the {} cells of {}; measure again once the refined indices are "
+                               "of the kit's index of the {} cells of {}, moved onto the corner's range; measure again once the refined indices are "
                                "committed",
                                label, corner.name, slews.slews.size(), slews.slews.front() * 1e9,
                                slews.slews.back() * 1e9, slews.files, index_folder));
@@ -217,6 +283,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
 
         // Take the given waveform of this corner
         std::shared_ptr<const DriverWaveform> waveform = given;
+        std::optional<CornerRange> range;
         if (waveform && !waveform->corner.empty() && waveform->corner != corner.name)
             throw Error(fmt::format("--waveform: {} was measured at {}, not at {}", waveform_option, waveform->corner,
                                     corner.name));
@@ -234,10 +301,14 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
             CellSetup setup = make_setup(kit, corner, cell, netlist, options.header, "lib", jobs);
 
-            // Measure the corner's waveform once its first cell is set up, so that bad input stops first
+            // Take the corner's range and waveform once its first cell is set up, so that bad input stops first
+            if (!range)
+                range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder, "",
+                                     options.header);
             if (!waveform)
-                waveform = std::make_shared<const DriverWaveform>(
-                    corner_waveform(kit, kit_library, corner, thresholds, index_folder, "", options.header, command_line));
+                waveform = std::make_shared<const DriverWaveform>(corner_waveform(
+                    kit, kit_library, corner, thresholds, index_folder, "", options.header, command_line,
+                    range->max_transition));
             setup.waveform = waveform;
 
             // Remove the old report once the inputs are read, so that only a run that succeeds leaves one
@@ -253,6 +324,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             IndexStart start;
             start.committed = committed ? &*committed : nullptr;
             start.kit = kit_index(kit_library, cell);
+            start.range = committed ? committed->range : *range;
+            start.reference = corner.name == range_reference_corner;
 
             CellResult result = characterize_cell(setup, thresholds, start, command_line);
             if (result.index_changed || !committed) {
@@ -271,8 +344,9 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 unlisted.push_back(problem);
 
             // Build the Liberty cell from the written measurements
+            double max_transition = result.index.range.max_transition;
             liberty::Cell liberty_cell =
-                liberty_cell_of(setup, kit.cell_area(cell), result, outcome.written, style.default_max_transition);
+                liberty_cell_of(setup, kit.cell_area(cell), result, outcome.written, max_transition);
 
             nlohmann::json report;
             report["cell"] = cell;
@@ -318,7 +392,10 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                 point.comments.push_back(fmt::format("netlist: {}", fs::path(netlist).filename().string()));
                 if (waveform)
                     point.comments.push_back(fmt::format("driver waveform: {}, measured at this corner", waveform->name));
-                std::string library = liberty::write_library("jetrim_" + corner.name, style, point, {liberty_cell}, waveform.get());
+                liberty::HeaderStyle corner_style = style;
+                corner_style.default_max_transition = max_transition;
+                std::string library =
+                    liberty::write_library("jetrim_" + corner.name, corner_style, point, {liberty_cell}, waveform.get());
                 liberty::write_file(library_path, library);
                 print_line(fmt::format("{}: wrote {} ({} transients, {:.1f} s in ngspice)", label, library_path,
                                        result.transients, result.seconds));
@@ -358,17 +435,36 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
     std::string reference = kit.shipped_liberty(shipped_reference);
     if (!fs::exists(reference))
         throw Error(fmt::format("kit: {} not found", reference));
-    Thresholds thresholds = thresholds_of(liberty::read_style(liberty::read_header(reference)));
+    liberty::HeaderStyle style = liberty::read_style(liberty::read_header(reference));
+    Thresholds thresholds = thresholds_of(style);
     liberty::Group kit_library = liberty::read_file(reference);
 
     for (const auto& corner : corners) {
         check_interrupt();
         std::string out = out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
+        CornerRange range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder,
+                                         netlist_option, options.header);
         DriverWaveform waveform = corner_waveform(kit, kit_library, corner, thresholds, index_folder, netlist_option,
-                                                  options.header, command_line);
+                                                  options.header, command_line, range.max_transition);
         write_waveform_file(out, waveform);
         print_line(fmt::format("{} {} driver waveform: wrote {}", kit.full_cell_name(waveform_stage_cell), corner.name, out));
     }
+    return 0;
+}
+
+int run_closure(const std::vector<std::string>& files) {
+    int failed = 0;
+    for (const auto& file : files) {
+        auto misses = check_closure(liberty::read_file(file), file);
+        for (const auto& miss : misses)
+            std::cerr << "jetrim: closure: " << miss << "\n";
+        if (misses.empty())
+            std::cout << fmt::format("closure: {} is closed\n", file);
+        else
+            ++failed;
+    }
+    if (failed > 0)
+        throw Error(fmt::format("closure: {} of {} libraries are not closed", failed, files.size()));
     return 0;
 }
 
@@ -654,6 +750,11 @@ int main(int argc, char** argv) {
     merge->add_option("files", merge_files, "Liberty files of one corner")->required();
     merge->add_option("-o,--output", merge_output, "merged library")->required();
 
+    std::vector<std::string> closure_files;
+    auto* closure = app.add_subcommand("closure", "check that no output transition passes max_transition inside "
+                                                  "max_transition and max_capacitance");
+    closure->add_option("files", closure_files, "Liberty libraries")->required();
+
     CornerOptions waveform_options;
     std::string waveform_index = "index", waveform_out, waveform_netlist;
     auto* waveform = app.add_subcommand("waveform", "measure the driver waveform of a clkinv_2 stage at a corner");
@@ -715,6 +816,8 @@ int main(int argc, char** argv) {
             status = run_lib(lib_options, cells, netlist, out, index_folder, waveform_file, jobs, command_line);
         else if (*merge)
             status = run_merge(merge_files, merge_output);
+        else if (*closure)
+            status = run_closure(closure_files);
         else if (*waveform)
             status = run_waveform(waveform_options, waveform_index, waveform_out, waveform_netlist, command_line);
         else if (*paths)

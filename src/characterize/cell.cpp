@@ -23,11 +23,29 @@ std::vector<ArcSpec> cell_arcs(const std::string& cell, const TruthTable& truth)
     return specs;
 }
 
+ArcIndex ranged_index(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& kit, double max_transition) {
+    std::string label = fmt::format("{} {} to {}", simulator.setup().label(), spec.input, spec.output);
+    ArcIndex index = kit;
+
+    // End the slew axis at max_transition
+    index.index_1 = stretch_axis(kit.index_1, max_transition);
+
+    // End the load axis where the output reaches max_transition
+    index.range = measure_range_row(simulator, spec, index.index_1.front(), max_transition, kit.index_2);
+    double end = load_axis_end(index.range, max_transition, kit.index_2.back(), label);
+    index.index_2 = stretch_axis(kit.index_2, end);
+    print_line(fmt::format("{}: slew axis {:.4g} to {:.4g} ns, load axis {:.4g} to {:.4g} pF (the kit's ends at {:.4g} pF)",
+                           label, index.index_1.front(), index.index_1.back(), index.index_2.front(),
+                           index.index_2.back(), kit.index_2.back()));
+    return index;
+}
+
 CellResult characterize_cell(const CellSetup& setup, const Thresholds& thresholds, const IndexStart& start,
                              const std::string& command_line) {
     CellResult result;
     result.cell = setup.cell;
     result.index.command = command_line;
+    result.index.range = start.committed ? start.committed->range : start.range;
 
     // Find the function and arcs from the DC truth table
     result.truth = simulate_truth_table(setup);
@@ -55,6 +73,8 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
             index = found->second;
         }
         ArcSimulator simulator(setup, spec, thresholds);
+        if (refine && !start.reference)
+            index = ranged_index(simulator, spec, index, start.range.max_transition);
         ArcResult arc = characterize_arc(simulator, spec, index, refine);
         print_line(fmt::format("{} {} to {}: {} sense, index {}x{}, step the slew over {}, {} points, {} transients in "
                                "{:.1f} s ({:.1f} s in references), worst centre {:.2f}, simulator {:.2f}{}",
@@ -63,6 +83,7 @@ CellResult characterize_cell(const CellSetup& setup, const Thresholds& threshold
                                arc.seconds, arc.reference_seconds, arc.worst_centre.value, arc.worst_simulator.value,
                                arc.left_out ? ", left out: " + arc.miss : ""));
         result.index.arcs[key] = arc.index;
+        result.index.arcs[key].range = index.range;
         result.index_changed = result.index_changed || arc.index_changed;
         result.transients += arc.transients;
         result.seconds += arc.seconds;

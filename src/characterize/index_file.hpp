@@ -1,6 +1,8 @@
 // Committed index files
 #pragma once
 
+#include "characterize/ranges.hpp"
+
 #include <map>
 #include <string>
 #include <vector>
@@ -13,11 +15,13 @@ constexpr int first_step_divisor = 20;
 constexpr int last_step_divisor = 80;
 
 // The refined index of one arc, slew in ns and load in pF as Liberty writes
-// them, with the arc's step divisor.
+// them, with the arc's step divisor. Away from the reference corner, range
+// holds the row that chose the last load.
 struct ArcIndex {
     std::vector<double> index_1;
     std::vector<double> index_2;
     int step_divisor = first_step_divisor;
+    RangeRow range;
 };
 
 // Say whether a step divisor is one the doubling can reach.
@@ -26,11 +30,13 @@ bool valid_step_divisor(int divisor);
 // An index file: one entry per arc, keyed "INPUT OUTPUT".
 struct IndexFile {
     std::string command;
+    CornerRange range;
     std::map<std::string, ArcIndex> arcs;
 };
 
 // Read an index file, failing on a garbled line, an index that does not
-// increase or an axis of more than max_axis_points.
+// increase, an axis of more than max_axis_points, or a missing or garbled
+// range.
 IndexFile read_index_file(const std::string& path);
 
 // Write an index file under a temporary name and rename it.

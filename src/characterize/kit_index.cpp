@@ -36,7 +36,9 @@ std::map<std::string, ArcIndex> kit_index(const liberty::Group& library, const s
                 if (!index_1 || !index_2)
                     throw Error(fmt::format("kit Liberty: {} pin {} has a cell_rise without its index", cell, pin->names.front()));
                 std::string where = fmt::format("kit Liberty {} pin {}", cell, pin->names.front());
-                arcs[related->values.front() + " " + pin->names.front()] = {numbers(*index_1, where), numbers(*index_2, where)};
+                ArcIndex& arc = arcs[related->values.front() + " " + pin->names.front()];
+                arc.index_1 = numbers(*index_1, where);
+                arc.index_2 = numbers(*index_2, where);
             }
         return arcs;
     }

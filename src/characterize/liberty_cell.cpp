@@ -3,6 +3,7 @@
 #include "characterize/liberty_cell.hpp"
 
 #include "kit/error.hpp"
+#include "liberty/closure.hpp"
 
 #include <algorithm>
 #include <fmt/format.h>
@@ -51,7 +52,7 @@ liberty::Cell liberty_cell_of(const CellSetup& setup, double area, const CellRes
         pin.name = output;
         pin.function = function->second;
         pin.max_transition = max_transition;
-        bool first = true;
+        std::vector<Table> transitions;
         for (std::size_t k = 0; k < result.arcs.size(); ++k) {
             const ArcResult& arc = result.arcs[k];
             if (arc.spec.output != output || !written[k])
@@ -64,14 +65,14 @@ liberty::Cell liberty_cell_of(const CellSetup& setup, double area, const CellRes
             liberty_arc.rise_transition = liberty_table(arc.tables.rise_transition);
             liberty_arc.fall_transition = liberty_table(arc.tables.fall_transition);
             pin.arcs.push_back(liberty_arc);
-
-            // Keep the least last load, in pF
-            if (arc.index.index_2.empty())
-                throw Error(fmt::format("{}: arc {} to {} has no load index", setup.cell, arc.spec.input, output));
-            double last_load = arc.index.index_2.back();
-            pin.max_capacitance = first ? last_load : std::min(pin.max_capacitance, last_load);
-            first = false;
+            transitions.push_back(liberty_arc.rise_transition);
+            transitions.push_back(liberty_arc.fall_transition);
         }
+
+        // Close the output at the largest load its tables keep within max_transition
+        if (!transitions.empty())
+            pin.max_capacitance = closed_max_capacitance(transitions, max_transition, max_transition,
+                                                         fmt::format("{} pin {}", setup.cell, output));
         cell.outputs.push_back(pin);
     }
     return cell;

@@ -260,6 +260,35 @@ nlohmann::json arc_report(const ArcResult& arc) {
     return item;
 }
 
+RangeRow measure_range_row(ArcSimulator& simulator, const ArcSpec& spec, double first_slew, double max_transition,
+                           const std::vector<double>& loads) {
+    if (loads.size() < 2)
+        throw Error(fmt::format("{} to {}: the range row needs two loads", spec.input, spec.output));
+    std::string heading = fmt::format("{} {} to {}", simulator.setup().label(), spec.input, spec.output);
+    DeckProgress progress(simulator, heading);
+
+    // Plan the row from the four corners
+    std::vector<double> ends_1{first_slew * 1e-9, max_transition * 1e-9};
+    std::vector<double> ends_2{loads.front() * 1e-12, loads.back() * 1e-12};
+    ArcTables estimate = calibrate(simulator, ends_1, ends_2, progress);
+
+    // Simulate every load with the input at max_transition
+    PointStore store(simulator, first_step_divisor);
+    std::vector<Key> keys;
+    for (double load : loads)
+        keys.push_back({max_transition * 1e-9, load * 1e-12});
+    progress.step = "range points";
+    store.measure(keys, estimate);
+
+    RangeRow row;
+    for (const auto& key : keys) {
+        row.loads.push_back(key.second * 1e12);
+        row.rise.push_back(store.at(key).rise_transition * 1e9);
+        row.fall.push_back(store.at(key).fall_transition * 1e9);
+    }
+    return row;
+}
+
 ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& start, bool refine) {
     ArcResult result;
     result.spec = spec;
@@ -462,7 +491,9 @@ ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const A
     }
 
     result.tables = tables;
-    result.index = {to_unit(index_1, 1e9), to_unit(index_2, 1e12), divisor};
+    result.index.index_1 = to_unit(index_1, 1e9);
+    result.index.index_2 = to_unit(index_2, 1e12);
+    result.index.step_divisor = divisor;
     result.index_changed = !same_index(result.index, start);
     result.points += static_cast<int>(ends_1.size() * ends_2.size());
     result.transients = simulator.transients();

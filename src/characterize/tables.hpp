@@ -43,6 +43,12 @@ struct ArcResult {
 // and an arc that still misses at the last step divisor is left out.
 ArcResult characterize_arc(ArcSimulator& simulator, const ArcSpec& spec, const ArcIndex& start, bool refine);
 
+// Measure the output transitions of an arc with its input at max_transition
+// over loads, in ns and pF. first_slew is the axis's first slew, which only
+// plans the steps.
+RangeRow measure_range_row(ArcSimulator& simulator, const ArcSpec& spec, double first_slew, double max_transition,
+                           const std::vector<double>& loads);
+
 // The figures of one arc for the cell's report.
 nlohmann::json arc_report(const ArcResult& arc);
 

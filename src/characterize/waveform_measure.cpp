@@ -2,6 +2,8 @@
 
 #include "characterize/waveform_measure.hpp"
 
+#include "characterize/ranges.hpp"
+
 #include "characterize/kit_index.hpp"
 
 #include "characterize/arc.hpp"
@@ -218,6 +220,19 @@ std::vector<double> merge_slews(std::vector<double> slews) {
     return merged;
 }
 
+std::vector<double> fill_slews(std::vector<double> slews) {
+    if (slews.empty())
+        throw Error("no slew to fill between");
+    auto [least, most] = std::minmax_element(slews.begin(), slews.end());
+    if (!(*least > 0))
+        throw Error(fmt::format("a slew of {:.4g} ps is not positive", *least * 1e12));
+    double first = *least, last = *most;
+    int steps = static_cast<int>(std::ceil(fill_rows_per_decade * std::log10(last / first)));
+    for (int k = 1; k < steps; ++k)
+        slews.push_back(first * std::pow(last / first, static_cast<double>(k) / steps));
+    return merge_slews(slews);
+}
+
 SlewList corner_slews(const std::string& index_folder, const std::string& corner) {
     if (!fs::is_directory(index_folder))
         throw Error(fmt::format("index folder {} not found", index_folder));
@@ -242,7 +257,7 @@ SlewList corner_slews(const std::string& index_folder, const std::string& corner
                 slews.push_back(slew * 1e-9);
         ++list.files;
     }
-    list.slews = merge_slews(slews);
+    list.slews = fill_slews(slews);
     return list;
 }
 
@@ -256,7 +271,7 @@ int corner_index_files(const std::string& index_folder, const std::string& corne
     return files;
 }
 
-SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library) {
+SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library, double max_transition) {
     if (!fs::is_directory(index_folder))
         throw Error(fmt::format("index folder {} not found", index_folder));
 
@@ -274,21 +289,12 @@ SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_li
     std::vector<double> slews;
     for (const auto& cell : cells) {
         for (const auto& [arc, axes] : kit_index(kit_library, cell))
-            for (double slew : axes.index_1)
+            for (double slew : stretch_axis(axes.index_1, max_transition))
                 slews.push_back(slew * 1e-9);
         ++list.files;
     }
 
-    // Fill the span with rows a twentieth of a decade apart. Refinement adds
-    // slews between the kit's, and each takes the nearest row's shape until
-    // the refined index is committed, so sparse rows would put a step into
-    // the delay halfway between two of them that no index point can follow.
-    auto [least, most] = std::minmax_element(slews.begin(), slews.end());
-    int steps = static_cast<int>(std::ceil(bootstrap_rows_per_decade * std::log10(*most / *least)));
-    double first = *least, last = *most;
-    for (int k = 1; k < steps; ++k)
-        slews.push_back(first * std::pow(last / first, static_cast<double>(k) / steps));
-    list.slews = merge_slews(slews);
+    list.slews = fill_slews(slews);
     return list;
 }
 
@@ -377,6 +383,12 @@ std::map<std::string, std::string> waveform_deck_values(const CellSetup& setup, 
     values["fall_to"] = spice_number(thresholds.slew_lower_fall / 100 * vdd);
     values["rise_from"] = spice_number(thresholds.slew_lower_rise / 100 * vdd);
     values["rise_to"] = spice_number(thresholds.slew_upper_rise / 100 * vdd);
+
+    // Time the stage between its delay thresholds
+    values["input_rise"] = spice_number(thresholds.input_rise / 100 * vdd);
+    values["input_fall"] = spice_number(thresholds.input_fall / 100 * vdd);
+    values["output_rise"] = spice_number(thresholds.output_rise / 100 * vdd);
+    values["output_fall"] = spice_number(thresholds.output_fall / 100 * vdd);
     return values;
 }
 
@@ -402,7 +414,7 @@ std::vector<StagePoint> StageDeckRunner::run(const std::vector<StagePlan>& plans
     if (ran < 1)
         throw Error(fmt::format("{}: no point has results", deck));
     auto lines = parse_results(read_text(folder.file("results.txt")), deck,
-                               {"load", "t2", "tstop", "fall_slew", "rise_slew", "tries"}, ran);
+                               {"load", "t2", "tstop", "fall_slew", "rise_slew", "fall_delay", "rise_delay", "tries"}, ran);
 
     std::vector<StagePoint> points;
     double vdd = setup_.corner.vdd;
@@ -413,6 +425,8 @@ std::vector<StagePoint> StageDeckRunner::run(const std::vector<StagePlan>& plans
         double t2 = line.values.at("t2");
         StagePoint point;
         point.load = plans[static_cast<std::size_t>(line.point)].load;
+        point.fall_delay = line.values.at("fall_delay");
+        point.rise_delay = line.values.at("rise_delay");
         point.fall = measure_stage_edge(samples, 0, t2, false, vdd, thresholds_, samples_path + ", falling edge");
         point.rise = measure_stage_edge(samples, t2, line.values.at("tstop"), true, vdd, thresholds_,
                                         samples_path + ", rising edge");
@@ -551,6 +565,18 @@ WaveformMeasurement measure_waveform(const CellSetup& setup, const Thresholds& t
     measurement.transients = runner.transients();
     measurement.seconds = runner.seconds();
     return measurement;
+}
+
+double measure_stage_delay(const CellSetup& setup, const Thresholds& thresholds) {
+    StageDeckRunner runner(setup, thresholds);
+    auto points = runner.run({{0, driver_ramp_slew, driver_ramp_slew * first_slow_factor}}, 0);
+    if (points.size() != 1)
+        throw Error(fmt::format("{}: the stage delay run gave {} points, not one", setup.label(), points.size()));
+    const StagePoint& point = points.front();
+    if (!(point.fall_delay > 0) || !(point.rise_delay > 0))
+        throw Error(fmt::format("{}: the stage delays {:.4g} ps falling and {:.4g} ps rising are not both positive",
+                                setup.label(), point.fall_delay * 1e12, point.rise_delay * 1e12));
+    return (point.fall_delay + point.rise_delay) / 2;
 }
 
 }  // namespace jetrim

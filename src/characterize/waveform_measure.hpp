@@ -64,8 +64,17 @@ std::vector<double> edge_row(const StageEdge& edge, bool rising, double slew, co
 // Sort slews and keep one of each group equal to 1e-9 relative.
 std::vector<double> merge_slews(std::vector<double> slews);
 
+// Rows a decade of every waveform. A slew between rows takes the nearest
+// row's shape, so sparse rows would put a step into the delay halfway
+// between two of them that no index point can follow.
+constexpr double fill_rows_per_decade = 20;
+
+// Add slews spaced fill_rows_per_decade a decade between the least and the
+// greatest, then sort and merge them.
+std::vector<double> fill_slews(std::vector<double> slews);
+
 // The slew list of a corner (s): every index_1 value of every arc in every
-// index file CELL/CORNER.idx under the index folder.
+// index file CELL/CORNER.idx under the index folder, filled.
 struct SlewList {
     std::vector<double> slews;
     int files = 0;
@@ -75,14 +84,11 @@ SlewList corner_slews(const std::string& index_folder, const std::string& corner
 // How many cells hold an index file CELL/CORNER.idx under the index folder.
 int corner_index_files(const std::string& index_folder, const std::string& corner);
 
-// Rows a decade of a corner that has no committed index yet.
-constexpr double bootstrap_rows_per_decade = 20;
-
 // The slew list of a corner that has no committed index yet (s): every
 // index_1 value of the kit's own index of each cell that has a folder under
-// the index folder, and slews spaced bootstrap_rows_per_decade a decade
-// between the least and the greatest. files counts those cells.
-SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library);
+// the index folder, stretched to end at the corner's max_transition (ns),
+// filled. files counts those cells.
+SlewList kit_slews(const std::string& index_folder, const liberty::Group& kit_library, double max_transition);
 
 // A load (F) and the slew (s) it gave one edge.
 struct LoadSlew {
@@ -124,6 +130,8 @@ struct StagePoint {
     double load = 0;
     StageEdge fall;
     StageEdge rise;
+    double fall_delay = 0;
+    double rise_delay = 0;
 };
 
 // What simulates the plans of one deck and measures each point that ran. A
@@ -176,5 +184,9 @@ WaveformMeasurement search_waveform(const std::vector<double>& slews, const Thre
 // slew for each edge, with decks/waveform.sp.
 WaveformMeasurement measure_waveform(const CellSetup& setup, const Thresholds& thresholds,
                                      const std::vector<double>& slews);
+
+// The delay of a clkinv_2 stage with no capacitor at a setup's corner, the
+// mean of its two edges from input to output at the delay thresholds (s).
+double measure_stage_delay(const CellSetup& setup, const Thresholds& thresholds);
 
 }  // namespace jetrim

@@ -594,4 +594,16 @@ std::vector<double> number_list(const std::string& list, const std::string& wher
     return values;
 }
 
+std::vector<double> table_index(const Group& library, const Group& table, const std::string& name,
+                                const std::string& where) {
+    const Attribute* index = table.find(name);
+    if (index == nullptr && !table.names.empty())
+        for (const Group* pattern : library.children("lu_table_template"))
+            if (!pattern->names.empty() && pattern->names.front() == table.names.front())
+                index = pattern->find(name);
+    if (index == nullptr || index->values.size() != 1)
+        throw Error(fmt::format("{}: no {}", where, name));
+    return number_list(index->values.front(), fmt::format("{}: {}", where, name));
+}
+
 }  // namespace jetrim::liberty

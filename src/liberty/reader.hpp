@@ -62,6 +62,11 @@ std::string leading_comment(const std::string& text);
 // where the list came from.
 std::vector<double> number_list(const std::string& list, const std::string& where);
 
+// An index of a table group (index_1, index_2), from the table or else
+// from the template it names. The error names where the table came from.
+std::vector<double> table_index(const Group& library, const Group& table, const std::string& name,
+                                const std::string& where);
+
 // Read one number, failing unless the whole text is a number.
 double number_value(const std::string& text, const std::string& where);
 

@@ -27,19 +27,6 @@ std::string simple_value(const liberty::Group& group, const std::string& name, c
     return attribute->values.front();
 }
 
-// An index of a table, from the table or else from its template
-std::vector<double> table_index(const liberty::Group& library, const liberty::Group& table, const std::string& name,
-                                const std::string& where) {
-    const liberty::Attribute* index = table.find(name);
-    if (index == nullptr && !table.names.empty())
-        for (const liberty::Group* pattern : library.children("lu_table_template"))
-            if (!pattern->names.empty() && pattern->names.front() == table.names.front())
-                index = pattern->find(name);
-    if (index == nullptr || index->values.size() != 1)
-        throw Error(fmt::format("{}: no {}", where, name));
-    return liberty::number_list(index->values.front(), fmt::format("{}: {}", where, name));
-}
-
 // Read one edge's normalized_driver_waveform
 WaveformEdge read_edge(const liberty::Group& library, const std::string& name, double time_unit,
                        const std::string& source) {
@@ -56,9 +43,9 @@ WaveformEdge read_edge(const liberty::Group& library, const std::string& name, d
         throw Error(fmt::format("{}: no normalized_driver_waveform named {}", source, name));
 
     WaveformEdge edge;
-    for (double slew : table_index(library, *table, "index_1", where))
+    for (double slew : liberty::table_index(library, *table, "index_1", where))
         edge.slews.push_back(slew * time_unit);
-    edge.shares = table_index(library, *table, "index_2", where);
+    edge.shares = liberty::table_index(library, *table, "index_2", where);
 
     // Read one row of times for each slew
     const liberty::Attribute* values = table->find("values");

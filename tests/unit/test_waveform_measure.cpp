@@ -271,7 +271,7 @@ TEST(SlewList, KitSlewsWhereTheCornerHasNoIndex) {
     liberty::Group library = liberty::read_file(kit.shipped_liberty("tt_025C_1v80"));
     EXPECT_EQ(corner_index_files(cases + "kit_cells", "tt_025C_1v80"), 2);
     EXPECT_EQ(corner_index_files(cases + "kit_cells", "tt_025C_1v50"), 0);
-    SlewList list = kit_slews(cases + "kit_cells", library);
+    SlewList list = kit_slews(cases + "kit_cells", library, 1.5);
     std::cout << "kit slews of " << list.files << " cells:";
     for (double slew : list.slews)
         std::cout << " " << slew / ps;
@@ -290,8 +290,8 @@ TEST(SlewList, KitSlewsWhereTheCornerHasNoIndex) {
     EXPECT_EQ(list.slews.size(), 7u + 43u);
 
     // Fail on a missing folder and on a cell the kit does not ship
-    expect_error([&] { kit_slews(cases + "no_index", library); }, {"index folder tests/cases/waveform/no_index not found"});
-    expect_error([&] { kit_slews(cases + "index", library); }, {"no cell cell_a"});
+    expect_error([&] { kit_slews(cases + "no_index", library, 1.5); }, {"index folder tests/cases/waveform/no_index not found"});
+    expect_error([&] { kit_slews(cases + "index", library, 1.5); }, {"no cell cell_a"});
 }
 
 TEST(LoadSearch, LogLogBetweenBracketingLoads) {
