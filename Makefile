@@ -20,7 +20,7 @@ CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 FIT_DECKS := decks/fit_sweep.sp
 FIT_OUTPUTS := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/fit/$(corner)/$(device).csv))
 
-.PHONY: all binary packages extract libs fit plots map check unit cases signoff clean
+.PHONY: all binary packages extract libs closure fit plots map check unit cases signoff clean
 .SECONDEXPANSION:
 
 all: libs fit
@@ -97,6 +97,10 @@ fit: $(FIT_OUTPUTS)
 plots: $(FIT_OUTPUTS)
 	plots/fit.sh build/fit build/plots
 
+# Check that no output of a corner's library passes max_transition inside its limits
+closure: $(CORNER_LIBS)
+	$(JETRIM) closure $(CORNER_LIBS)
+
 # Map the comparator onto each corner's library and prove it equal to its RTL
 map: $(CORNER_LIBS)
 	@for corner in $(CORNERS); do \
@@ -120,7 +124,7 @@ signoff: libs fit
 
 # Run every stage and report how long each took, for the CI budget
 check: binary extract
-	@for stage in unit libs fit cases map signoff; do \
+	@for stage in unit libs closure fit cases map signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) $$stage || exit 1; \
 		echo "== stage $$stage took $$(( $$(date +%s) - start )) s"; \

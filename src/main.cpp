@@ -125,7 +125,7 @@ int run_corners(const CornerOptions& options) {
 // a cell keeps its corner's grid.
 CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds& thresholds,
                          double kit_max_transition, const std::string& index_folder,
-                         const std::string& netlist_option, const std::string& header) {
+                         const std::string& netlist_option, const std::string& header, const std::string& requester) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string label = fmt::format("{} range", corner.name);
 
@@ -159,9 +159,14 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
     }
 
     // Measure the clkinv_2 stage here and at the reference corner
+    //
+    // Each corner and requesting command has its own run folders, because
+    // make runs the cells of a corner and other corners at once, and each of
+    // them may measure the reference corner.
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
+    std::string folder = fmt::format("range/{}/{}", corner.name, requester);
     CornerRange range;
-    range.stage_delay = measure_stage_delay(make_setup(kit, corner, cell, netlist, header, "range", 1), thresholds);
+    range.stage_delay = measure_stage_delay(make_setup(kit, corner, cell, netlist, header, folder, 1), thresholds);
     bool reference = corner.name == range_reference_corner;
     if (reference) {
         range.reference_stage_delay = range.stage_delay;
@@ -173,7 +178,7 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
             throw Error(fmt::format("{}: {} lacks the reference corner {}", label, corner_table_path,
                                     range_reference_corner));
         range.reference_stage_delay =
-            measure_stage_delay(make_setup(kit, *found, cell, netlist, "", "range", 1), thresholds);
+            measure_stage_delay(make_setup(kit, *found, cell, netlist, "", folder, 1), thresholds);
     }
     range.max_transition =
         corner_max_transition(kit_max_transition, range.reference_stage_delay, range.stage_delay, reference);
@@ -304,7 +309,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             // Take the corner's range and waveform once its first cell is set up, so that bad input stops first
             if (!range)
                 range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder, "",
-                                     options.header);
+                                     options.header, cell);
             if (!waveform)
                 waveform = std::make_shared<const DriverWaveform>(corner_waveform(
                     kit, kit_library, corner, thresholds, index_folder, "", options.header, command_line,
@@ -443,7 +448,7 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
         check_interrupt();
         std::string out = out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
         CornerRange range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder,
-                                         netlist_option, options.header);
+                                         netlist_option, options.header, "waveform");
         DriverWaveform waveform = corner_waveform(kit, kit_library, corner, thresholds, index_folder, netlist_option,
                                                   options.header, command_line, range.max_transition);
         write_waveform_file(out, waveform);
