@@ -164,7 +164,7 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
     // make runs the cells of a corner and other corners at once, and each of
     // them may measure the reference corner.
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
-    std::string folder = fmt::format("range/{}/{}", corner.name, requester);
+    std::string folder = fmt::format("range_{}_for_{}", corner.name, requester);
     CornerRange range;
     range.stage_delay = measure_stage_delay(make_setup(kit, corner, cell, netlist, header, folder, 1), thresholds);
     bool reference = corner.name == range_reference_corner;
