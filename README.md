@@ -146,7 +146,7 @@ sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edg
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
 ```
 
-The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. A corner with no committed index yet takes the slews of the kit's own index of every cell folder under index/, and between them rows a twentieth of a decade apart, so that a slew that refinement adds between two kit slews finds a row of nearly its own shape. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
+The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. Between them come rows a twentieth of a decade apart, so that a slew between two index values, such as a centre point, finds a row of nearly its own shape. A corner with no committed index yet takes the slews of the kit's own index of every cell folder under index/, moved onto the corner's range (see Corner ranges and closure), with the same rows between. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
 
 Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and the fourth clkinv_2 drives a fifth, as a load inverter does in a real circuit. One transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
 
@@ -208,6 +208,24 @@ Refinement is costly, so its result is committed in index/. A run on a committed
 Pin capacitance is delay-effective. rise_capacitance and fall_capacitance are the charge drawn from the input source up to the input's delay threshold (input_threshold_pct_rise or input_threshold_pct_fall) divided by the swing to it, with a second instance of the cell loading the output, and capacitance is their mean. Each input edge comes from the library's driver waveform at a 100 ps slew, or a straight ramp while there is none. The same run measures the charge over each whole edge divided by the supply, and the cell's report gives it under whole_edge_capacitance_pf beside capacitance_pf. Each input is measured in its own first arc, with the other inputs at that arc's sensitising levels, so nand2_4 has a capacitance for A and for B. The hold after each edge starts from the arc's tables at that slew and the smallest load, and doubles at most three times until the output settles within 1%.
 
 A falling input reaches 50% before the cell's switching point, so it draws less charge up to its threshold than over its whole edge. In CI14 of the results clkinv_8 drew 15.78 fF up to 50% at tt_025C_1v80 against 22.11 fF over the whole edge, a factor of 1.40, so signoff's comparison of charge over the whole swing within a factor of 1.35 does not apply to the written value, and the drive check below stands in for it.
+
+## Corner ranges and closure
+
+Each corner has its own ranges, so that its library is closed: no output transition inside max_transition and the pin's max_capacitance passes max_transition. The kit's 1.8 V ranges do not serve a slower corner, where its tables would reach tens of nanoseconds of output transition against a max_transition of 1.5 ns.
+
+The ranges are chosen once, when a corner's first index is refined, and stored in every index file of the corner:
+
+| line | holds |
+|---|---|
+| `max_transition` | the corner's max_transition in ns |
+| `stage_delay` | the delay of a clkinv_2 stage with no capacitor (the driver waveform's stage), at tt_025C_1v80 and at the corner, in s |
+| `range_loads`, `range_rise`, `range_fall` | for each arc away from tt_025C_1v80, the output transitions in ns at the kit's loads in pF with the input at max_transition |
+
+max_transition is the kit's 1.5 ns scaled by the ratio of the two stage delays and rounded up to two significant digits. Each arc's slew axis runs from the kit's first slew to max_transition, and its load axis from the kit's first load to the load at which the range row first reaches max_transition, linear between the row's loads and rounded up to two significant digits, never past the kit's last load. The points between keep their share of the kit's axis on a log scale before refinement moves them. At tt_025C_1v80 the axes and max_transition stay the kit's. A run on a committed index reads the ranges and never measures them again, so a build that slows a cell keeps its corner's grid. A corner without a committed index takes the ranges of the corner's other index files when there are some, else it measures the two stage delays first.
+
+`jetrim lib` writes max_transition as default_max_transition and on every pin. Each output's max_capacitance is the largest load at which all its written transition tables, interpolated as OpenSTA does, stay at or below max_transition for every input transition up to max_transition, rounded down to six significant digits. The kit's own max_capacitance is not used even at tt_025C_1v80, because the kit set it where its own, slightly faster, tables meet 1.5 ns.
+
+`jetrim closure LIBRARY...` checks written libraries. For every output pin and every timing arc it reads both transition tables at every index point inside the related input's max_transition and the pin's max_capacitance, and at those limits themselves. A bilinear table is greatest at the corners of its cells, so these points bound it. A table past max_transition prints one line naming the cell, the pin, the related pin, the table and the point, and the command ends with status 1. A missing max_capacitance, max_transition or transition table, or a limit that lies past the table's index, where OpenSTA would extrapolate, stops it as well. `make closure` runs it on every corner's library, and `make check` runs that stage after the libraries.
 
 ## Drive check
 
