@@ -21,6 +21,7 @@
 #include <functional>
 #include <iostream>
 #include <string>
+#include <tuple>
 
 namespace fs = std::filesystem;
 using namespace jetrim;
@@ -62,12 +63,23 @@ StageEdge straight_edge(double slew) {
     return edge;
 }
 
-// A stage whose edges follow laws of the load, simulated as decks/waveform.sp would be
+// A straight edge whose share 1 comes a given number of slews after its start
+StageEdge tailed_edge(double slew, double tail) {
+    StageEdge edge = straight_edge(slew);
+    if (tail > 0)
+        edge.times.back() = tail * slew;
+    return edge;
+}
+
+// A stage whose edges follow laws of the load, simulated as decks/waveform.sp
+// would be. A tail of 0 keeps the straight edge's share 1.
 struct StageModel {
     std::function<double(double)> fall;
     std::function<double(double)> rise;
     int decks = 0;
     int points = 0;
+    double fall_tail = 0;
+    double rise_tail = 0;
 
     StageSimulator simulator() {
         return [this](const std::vector<StagePlan>& plans, double stop_slew) {
@@ -75,7 +87,8 @@ struct StageModel {
             std::vector<StagePoint> result;
             for (const auto& plan : plans) {
                 ++points;
-                StagePoint point{plan.load, straight_edge(fall(plan.load)), straight_edge(rise(plan.load))};
+                StagePoint point{plan.load, tailed_edge(fall(plan.load), fall_tail),
+                                 tailed_edge(rise(plan.load), rise_tail)};
                 result.push_back(point);
                 if (stop_slew > 0 && point.fall.slew > stop_slew && point.rise.slew > stop_slew)
                     break;
@@ -398,6 +411,55 @@ TEST(WaveformSearch, RowInAGapFailsAfterTheLastCorrection) {
     EXPECT_EQ(model.decks, 2 + load_corrections);
 }
 
+TEST(WaveformSearch, EachEdgeFilesItsOwnRows) {
+    // The edges differ threefold in slew and in their tails, slower rising, then slower falling
+    struct Order {
+        const char* name;
+        double rise_factor;
+        double fall_factor;
+        double rise_tail;
+        double fall_tail;
+    };
+    std::vector<double> slews{20 * ps, 60 * ps, 300 * ps};
+    for (const Order& order : {Order{"rising slower", 3, 1, 3.0, 2.0}, Order{"falling slower", 1, 3, 2.0, 3.0}}) {
+        auto rise = linear_law(30 * ps * order.rise_factor, 3 * ps * order.rise_factor);
+        auto fall = linear_law(30 * ps * order.fall_factor, 3 * ps * order.fall_factor);
+        StageModel model{fall, rise};
+        model.rise_tail = order.rise_tail;
+        model.fall_tail = order.fall_tail;
+        WaveformMeasurement measurement = search_waveform(slews, Thresholds{}, model.simulator(), order.name);
+        expect_rows_within_tolerance(measurement, slews);
+
+        // Each table's share 1 comes its own edge's tail of slews after the start
+        for (const auto& [word, table, tail] : {std::tuple{"rise", &measurement.waveform.rise, order.rise_tail},
+                                                std::tuple{"fall", &measurement.waveform.fall, order.fall_tail}}) {
+            ASSERT_EQ(table->times.size(), slews.size()) << order.name << ", " << word;
+            for (std::size_t k = 0; k < slews.size(); ++k) {
+                EXPECT_EQ(table->slews[k], slews[k]) << order.name << ", " << word;
+                EXPECT_NEAR(table->times[k].back(), tail * slews[k], 1e-9 * slews[k])
+                    << order.name << ", " << word << " row " << slews[k] / ps << " ps";
+            }
+        }
+
+        // Each row's load gives its own edge the achieved slew
+        for (const auto& [word, rows, law] : {std::tuple{"rise", &measurement.rise_rows, rise},
+                                              std::tuple{"fall", &measurement.fall_rows, fall}}) {
+            for (const MeasuredRow& row : *rows) {
+                EXPECT_NEAR(row.achieved, law(row.load), 1e-9 * row.achieved)
+                    << order.name << ", " << word << " row " << row.slew / ps << " ps";
+            }
+        }
+
+        // The 60 ps row is faster than the slower edge's bare stage only
+        bool rising_slower = order.rise_factor > order.fall_factor;
+        EXPECT_EQ(measurement.rise_rows[1].fastest, rising_slower) << order.name;
+        EXPECT_EQ(measurement.fall_rows[1].fastest, !rising_slower) << order.name;
+        std::cout << order.name << ": share 1 of the 300 ps row at " << measurement.waveform.rise.times[2].back() / ps
+                  << " ps rising and " << measurement.waveform.fall.times[2].back() / ps << " ps falling, loads "
+                  << measurement.rise_rows[2].load / fF << " fF and " << measurement.fall_rows[2].load / fF << " fF\n";
+    }
+}
+
 TEST(WaveformSearch, SweepShortOfTheSlowestRowFails) {
     auto saturating = [](double load) { return 30 * ps + 900 * ps * load / (load + 100 * fF); };
     StageModel model{saturating, saturating};
@@ -465,4 +527,50 @@ TEST(WaveformSimulation, UnsettledPointFailsWithItsOwnMessage) {
     expect_error([&] { runner.run({{1000 * fF, 5 * ps, 5 * ps}}, 0); },
                  {"waveform.sp: point 0 (load 1000 fF) did not settle within 0.1% of its rails after three extensions"});
     std::cout << "1 pF held 480 ps at most fails as unsettled\n";
+}
+
+TEST(WaveformSimulation, EachEdgeFilesItsOwnRowsAtTt0v90) {
+    // At 0.9 V the bare stage output rises more than twice as slowly as it falls
+    Kit kit(Kit::default_root());
+    CornerRequest request;
+    request.name = "tt_025C_0v90";
+    Corner corner = resolve_corner(request, read_corner_table("signoff/jetrim.limits.toml"), {});
+    const std::string netlist = "build/extracted/sky130_fd_sc_hd__clkinv_2.spice";
+    CellSetup setup = make_setup(kit, corner, waveform_stage_cell, netlist, "", "test_waveform_edges", 1);
+
+    // Measure one row, faster than both bare edges
+    double slew = 200 * ps;
+    WaveformMeasurement measurement = measure_waveform(setup, Thresholds{}, {slew});
+    ASSERT_EQ(measurement.rise_rows.size(), 1u);
+    ASSERT_EQ(measurement.fall_rows.size(), 1u);
+    EXPECT_TRUE(measurement.rise_rows[0].fastest);
+    EXPECT_TRUE(measurement.fall_rows[0].fastest);
+
+    // Simulate the bare stage apart, with the sweep's own first plan of 50 ps and four times that
+    CellSetup bare_setup = make_setup(kit, corner, waveform_stage_cell, netlist, "", "test_waveform_bare", 1);
+    StageDeckRunner runner(bare_setup, Thresholds{});
+    std::vector<StagePoint> bare = runner.run({{0, driver_ramp_slew, 4 * driver_ramp_slew}}, 0);
+    ASSERT_EQ(bare.size(), 1u);
+    std::cout << "bare stage at tt_025C_0v90: rises in " << bare[0].rise.slew / ps << " ps and falls in "
+              << bare[0].fall.slew / ps << " ps\n";
+    EXPECT_GT(bare[0].rise.slew, 2 * bare[0].fall.slew);
+
+    // Each edge's row and record come from its own bare edge
+    EXPECT_NEAR(measurement.rise_rows[0].achieved, bare[0].rise.slew, 1e-3 * bare[0].rise.slew);
+    EXPECT_NEAR(measurement.fall_rows[0].achieved, bare[0].fall.slew, 1e-3 * bare[0].fall.slew);
+    std::vector<double> rise_row = edge_row(bare[0].rise, true, slew, Thresholds{});
+    std::vector<double> fall_row = edge_row(bare[0].fall, false, slew, Thresholds{});
+    const std::vector<double>& rise_table = measurement.waveform.rise.times.at(0);
+    const std::vector<double>& fall_table = measurement.waveform.fall.times.at(0);
+    ASSERT_EQ(rise_table.size(), rise_row.size());
+    ASSERT_EQ(fall_table.size(), fall_row.size());
+    for (std::size_t k = 0; k < rise_row.size(); ++k) {
+        EXPECT_NEAR(rise_table[k], rise_row[k], 1e-3 * slew) << "rising share " << row_shares()[k];
+        EXPECT_NEAR(fall_table[k], fall_row[k], 1e-3 * slew) << "falling share " << row_shares()[k];
+    }
+
+    // The two shapes must differ well beyond that agreement, or the test could not tell them apart
+    std::cout << "share 1 of the " << slew / ps << " ps row at " << rise_table.back() / ps << " ps rising and "
+              << fall_table.back() / ps << " ps falling, " << measurement.transients << " transients\n";
+    EXPECT_GT(std::fabs(rise_row.back() - fall_row.back()), 2e-2 * slew);
 }
