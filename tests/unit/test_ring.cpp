@@ -446,6 +446,30 @@ TEST(OpenedRing, OpenStaStopsAtTheBound) {
               << " ps, falling start " << ring.falling_start * 1e12 << " ps\n";
 }
 
+TEST(OpenedRing, EachInputEdgeTakesItsOwnEdgeOfTheLastStage) {
+    // Each fixture's last stage has one edge three times as slow as the other, in both orders
+    struct Order {
+        const char* library;
+        double rise;
+        double fall;
+    };
+    int worker = 0;
+    for (const Order& order : {Order{"tests/cases/ring/rise_slower.lib", 0.09e-9, 0.03e-9},
+                               Order{"tests/cases/ring/fall_slower.lib", 0.03e-9, 0.09e-9}}) {
+        RunFolder folder("test_ring_edges", "tt_025C_1v80", "nokit__inv_1", worker++);
+        OpenedRing ring = time_opened_ring(folder, order.library, "nokit__inv_1", "A", "Y", three_stages(20));
+        std::cout << order.library << ": input transition " << ring.input_transition.rise * 1e12 << " ps rising and "
+                  << ring.input_transition.fall * 1e12 << " ps falling after " << ring.iterations << " iterations\n";
+        EXPECT_NEAR(ring.input_transition.rise, order.rise, 1e-5 * order.rise) << order.library;
+        EXPECT_NEAR(ring.input_transition.fall, order.fall, 1e-5 * order.fall) << order.library;
+
+        // The first iteration starts from 0.1 ns and the second meets the flat tables
+        EXPECT_EQ(ring.iterations, 2) << order.library;
+        EXPECT_NEAR(ring.mismatch_pct.rise, 0, 1e-3) << order.library;
+        EXPECT_NEAR(ring.mismatch_pct.fall, 0, 1e-3) << order.library;
+    }
+}
+
 TEST(OpenedRing, MissingLibraryFails) {
     RunFolder folder("test_ring", "tt_025C_1v80", "nokit__inv_1", 0);
     expect_error([&] { time_opened_ring(folder, "tests/cases/ring/none.lib", "nokit__inv_1", "A", "Y", three_stages(20)); },
