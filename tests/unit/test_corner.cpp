@@ -328,6 +328,63 @@ std::vector<std::string> lines_of(const std::string& text) {
     return lines;
 }
 
+// The statements of one .lib section of a combined library, as the file
+// writes them, without blank or comment lines. An empty list means no section.
+std::vector<std::string> section_statements(const std::string& combined, const std::string& process) {
+    std::ifstream input(combined);
+    EXPECT_TRUE(input.good()) << "cannot read " << combined;
+    std::vector<std::string> statements;
+    std::string line;
+    bool inside = false;
+    while (std::getline(input, line)) {
+        std::istringstream words(line);
+        std::string first, second;
+        words >> first >> second;
+        if (!inside) {
+            inside = first == ".lib" && second == process;
+            continue;
+        }
+        if (first == ".endl")
+            break;
+        if (first.empty() || first[0] == '*')
+            continue;
+        statements.push_back(line);
+    }
+    return statements;
+}
+
+// What a header holds for a section statement: an include by its absolute path
+std::string header_line(const std::string& combined, const std::string& statement) {
+    std::istringstream words(statement);
+    std::string first, path;
+    words >> first >> path;
+    if (first != ".include")
+        return statement;
+    return ".include " + (std::filesystem::path(combined).parent_path() / path).lexically_normal().string();
+}
+
+// The header lines between its title and the corner's two lines
+std::vector<std::string> header_body(const std::string& header) {
+    std::vector<std::string> lines = lines_of(header);
+    EXPECT_GE(lines.size(), 3u) << header;
+    if (lines.size() < 3)
+        return {};
+    return std::vector<std::string>(lines.begin() + 1, lines.end() - 2);
+}
+
+// The statements of one section that another lacks
+std::vector<std::string> only_in(const std::vector<std::string>& section, const std::vector<std::string>& other) {
+    std::vector<std::string> lines;
+    for (const auto& line : section)
+        if (std::find(other.begin(), other.end(), line) == other.end())
+            lines.push_back(line);
+    return lines;
+}
+
+bool holds(const std::vector<std::string>& lines, const std::string& line) {
+    return std::find(lines.begin(), lines.end(), line) != lines.end();
+}
+
 }  // namespace
 
 TEST_F(KitTest, ShortNameMapsToFullName) {
@@ -392,6 +449,40 @@ TEST_F(KitTest, ModelHeaderBelowZero) {
     EXPECT_NE(header.find("\n.param vdd=1.28 "), std::string::npos);
 }
 
+TEST_F(KitTest, ModelHeaderHoldsItsOwnProcessSection) {
+    // Read the tt and ss sections of the combined library
+    std::string combined = kit->combined_library();
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    std::map<std::string, std::vector<std::string>> sections;
+    std::map<std::string, std::vector<std::string>> bodies;
+    for (const std::string corner_name : {"tt_025C_1v20", "ss_100C_1v20"}) {
+        Corner corner = resolve_corner(named(corner_name), table, {});
+        sections[corner.process] = section_statements(combined, corner.process);
+        bodies[corner.process] = header_body(kit->model_header(corner));
+        ASSERT_FALSE(sections[corner.process].empty()) << combined << " has no .lib " << corner.process;
+
+        // Hold the section's statements in the file's order and nothing else
+        std::vector<std::string> expected;
+        for (const auto& statement : sections[corner.process])
+            expected.push_back(header_line(combined, statement));
+        EXPECT_EQ(bodies[corner.process], expected) << corner_name;
+        std::cout << corner_name << ": " << expected.size() << " statements of .lib " << corner.process << "\n";
+    }
+
+    // Each header holds the lines its section has and the other's lacks, in both orders
+    for (const auto& [process, other] : {std::pair{"tt", "ss"}, std::pair{"ss", "tt"}}) {
+        std::vector<std::string> own = only_in(sections[process], sections[other]);
+        ASSERT_FALSE(own.empty()) << ".lib " << process << " and .lib " << other << " hold the same lines";
+        for (const auto& statement : own) {
+            std::string line = header_line(combined, statement);
+            EXPECT_TRUE(holds(bodies[process], line)) << process << " header lacks " << line;
+            EXPECT_FALSE(holds(bodies[other], line)) << other << " header holds " << line;
+        }
+        std::cout << own.size() << " lines of .lib " << process << " are not in .lib " << other << ", such as "
+                  << own.front() << "\n";
+    }
+}
+
 TEST_F(KitTest, MissingProcessSectionFails) {
     Corner corner = make_corner("nokit_025C_1v20", "nokit", 1.2, 25, 0);
     expect_error([&] { kit->model_header(corner); }, {".lib nokit"});
@@ -435,6 +526,11 @@ public:
             << "        voltage : " << voltage << ";\n        process : 1.0;\n        temperature : 25.0;\n    }\n}\n";
     }
 
+    // Replace the combined models with a text
+    void models(const std::string& text) const {
+        std::ofstream(root_ / "libs.tech/combined/sky130.lib.spice") << text;
+    }
+
     std::string root() const { return root_.string(); }
 
 private:
@@ -464,4 +560,29 @@ TEST(KitCorners, FilesDisagreeingOnACornerFail) {
     expect_error([&] { Kit(fake.root()).shipped_corners(); },
                  {"sky130_fd_sc_hd__nokit_025C_1v20.lib", "sky130_fd_sc_hd__nokit_025C_1v20_ccsnoise.lib",
                   "corner nokit_025C_1v20", "different operating conditions"});
+}
+
+TEST(KitHeader, EachProcessTakesItsOwnSectionOfAFakeKit) {
+    // Put a section whose name begins with ss between tt and ss
+    FakeKit fake;
+    fake.models("* Fake combined models\n"
+                ".lib tt\n.param corner_factor=1\n* tt models\n.include corners/tt.spice\n.endl tt\n\n"
+                ".lib ss_mm\n.param corner_factor=3\n.include corners/ss_mm.spice\n.endl ss_mm\n\n"
+                ".lib ss\n.param corner_factor=2\n.include corners/ss.spice\n.endl ss\n");
+    Kit kit(fake.root());
+    std::string folder = std::filesystem::path(kit.combined_library()).parent_path().string();
+    for (const auto& [process, factor] : {std::pair{"tt", "1"}, std::pair{"ss", "2"}, std::pair{"ss_mm", "3"}}) {
+        std::vector<std::string> body = header_body(kit.model_header(make_corner("nokit", process, 1.2, 25, 0)));
+        std::vector<std::string> expected{std::string(".param corner_factor=") + factor,
+                                          ".include " + folder + "/corners/" + process + ".spice"};
+        EXPECT_EQ(body, expected) << process;
+    }
+
+    // A process without a section fails, whichever section comes first
+    expect_error([&] { kit.model_header(make_corner("nokit", "ff", 1.2, 25, 0)); },
+                 {kit.combined_library(), "has no .lib ff section"});
+    fake.models(".lib ss\n.param corner_factor=2\n.endl ss\n.lib tt\n.param corner_factor=1\n.endl tt\n");
+    expect_error([&] { Kit(fake.root()).model_header(make_corner("nokit", "ff", 1.2, 25, 0)); },
+                 {"has no .lib ff section"});
+    std::cout << "tt, ss and ss_mm each take their own section, and ff fails\n";
 }
