@@ -455,8 +455,8 @@ TEST_F(KitTest, ModelHeaderHoldsItsOwnProcessSection) {
     std::vector<Corner> table = read_corner_table(locked_table_path());
     std::map<std::string, std::vector<std::string>> sections;
     std::map<std::string, std::vector<std::string>> bodies;
-    for (const std::string corner_name : {"tt_025C_1v20", "ss_100C_1v20"}) {
-        Corner corner = resolve_corner(named(corner_name), table, {});
+    for (const std::string name : {"tt_025C_1v20", "ss_100C_1v20"}) {
+        Corner corner = resolve_corner(named(name), table, {});
         sections[corner.process] = section_statements(combined, corner.process);
         bodies[corner.process] = header_body(kit->model_header(corner));
         ASSERT_FALSE(sections[corner.process].empty()) << combined << " has no .lib " << corner.process;
@@ -465,8 +465,8 @@ TEST_F(KitTest, ModelHeaderHoldsItsOwnProcessSection) {
         std::vector<std::string> expected;
         for (const auto& statement : sections[corner.process])
             expected.push_back(header_line(combined, statement));
-        EXPECT_EQ(bodies[corner.process], expected) << corner_name;
-        std::cout << corner_name << ": " << expected.size() << " statements of .lib " << corner.process << "\n";
+        EXPECT_EQ(bodies[corner.process], expected) << name;
+        std::cout << name << ": " << expected.size() << " statements of .lib " << corner.process << "\n";
     }
 
     // Each header holds the lines its section has and the other's lacks, in both orders
