@@ -2,9 +2,9 @@
 .include "@header@"
 .include "@netlist@"
 
-* Driver stage, then the timed chain into its fixed load
+* Driver stage, then the timed path, its side loads and its fixed loads
 @instances@
-cload @last_node@ 0 @load@
+@loads@
 
 vvpwr vpwr 0 @vpwr@
 vvgnd vgnd 0 @vgnd@
@@ -43,13 +43,13 @@ while tries le 3
   destroy all
 end
 
-* Stop on a chain that never settled
+* Stop on a path that never settled
 if settled eq 0
   echo "point 0 tries=$&tries @end_values@" >> unsettled.txt
   quit
 end
 
-* Measure each stage, the path and the driver output's slew on both edges
+* Measure each stage, the path and each node's slew on both edges
 @measures@
 echo "point 0 tries=$&tries half=$&half @end_values@ @measured_values@" >> results.txt
 quit

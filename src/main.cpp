@@ -665,7 +665,7 @@ int main(int argc, char** argv) {
     CornerOptions paths_options;
     std::string paths_library, paths_netlist;
     double paths_step = default_step;
-    auto* paths = app.add_subcommand("paths", "time the six-cell chain in ngspice and in OpenSTA and print the errors");
+    auto* paths = app.add_subcommand("paths", "time the chain, fanout and small-into-large paths in ngspice and in OpenSTA and print the errors");
     paths_options.add(paths);
     paths->add_option("--lib", paths_library, "the corner's Liberty library")->required();
     paths->add_option("--netlist", paths_netlist, "one netlist with all six cells (default build/extracted)");

@@ -5,6 +5,7 @@
 #include "characterize/thresholds.hpp"
 #include "kit/corner.hpp"
 #include "kit/kit.hpp"
+#include "paths/chain.hpp"
 
 #include <map>
 #include <string>
@@ -29,18 +30,32 @@ struct PathsOptions {
 // The driver input's 20% to 80% slew, a straight ramp.
 constexpr double driver_input_slew = 50e-12;
 
-// The load on the last output. It lies inside every table's load range
-// (0.5 fF to at least 0.15 pF for all six cells), so no stage's delay is
-// read beyond its table, and the bench checks it against the last cell's.
-constexpr double chain_load = 20e-15;
+// The values of decks/paths.sp for one path: the driver, the path and its
+// side loads between their nodes, the corner's rails, the measures, the
+// ramp, the fixed loads and the step. setups holds each cell by its full
+// name.
+std::map<std::string, std::string> paths_deck_values(const TimedPath& path,
+                                                     const std::map<std::string, CellSetup>& setups,
+                                                     const Corner& corner, const Thresholds& thresholds, double step);
 
-// The values of decks/paths.sp: the driver and the chain between their
-// nodes, the corner's rails, the measures, the ramp, the load and the step.
-// setups holds each chain cell by its full name.
-std::map<std::string, std::string> paths_deck_values(const std::map<std::string, CellSetup>& setups, const Corner& corner,
-                                                     const Thresholds& thresholds, double step);
+// The files and units that sta/paths.tcl takes besides a path's timing.
+struct StaInputs {
+    std::string liberty;  // absolute path
+    std::string verilog;  // absolute path
+    std::string module;
+    std::vector<std::string> cells;
+    double time_unit = 0;  // s
+    double load_unit = 0;  // F
+};
 
-// Simulate the chain in ngspice, time it in OpenSTA and return the figure
+// The Tcl variables of sta/paths.tcl for one path. Each edge's input
+// transition is the slew ngspice measured at the driver output on that
+// edge, and each fixed load sits on its output port. Fails on a slew or
+// unit that is not positive.
+std::map<std::string, std::string> paths_sta_variables(const TimedPath& path, const PathTiming& ngspice,
+                                                       const StaInputs& inputs);
+
+// Simulate each path in ngspice, time it in OpenSTA and return the figure
 // lines for signoff. Progress goes to standard error.
 std::vector<std::string> run_paths_bench(const Kit& kit, const Corner& corner, const PathsOptions& options);
 
