@@ -154,11 +154,31 @@ Each edge is read from the samples that ngspice writes with wrdata. It starts at
 
 ## Timing a path
 
-`jetrim paths --corner CORNER --lib LIBRARY` checks a written library on a timed path. It chains six cells on their extracted netlists (clkbuf_4, clkinv_2, clkinv_8, nand2_4 with B held at the supply, inv_6 and clkdlybuf4s25_1) into a 20 fF load, behind a clkinv_2 driver stage that a straight ramp with a 50 ps slew drives. ngspice simulates both edges in one transient with gear integration and a maximum step of 1 ps, and measures the 50% delay of each stage and of the whole path from the driver stage's output, and that output's 20% to 80% slew. sta/paths.tcl then times the same chain without the driver in OpenSTA, with that slew as the input transition of each edge and the same load. Both tools start at the driver stage's output, so the first timed cell sees a real cell's waveform in each.
+`jetrim paths --corner CORNER --lib LIBRARY` checks a written library on three timed paths, each on the extracted netlists of its cells and behind a clkinv_2 driver stage that a straight ramp with a 50 ps slew drives.
 
-The command prints its figures alone on standard output, one `name = number` line each, and its progress on standard error. worst_error_pct is the larger magnitude of rise_error_pct and fall_error_pct, the signed error of OpenSTA against ngspice for a rising and a falling edge at the driver output. Each stage has its own signed error, such as stage2_clkinv_2_rise_error_pct, where rise names the edge at the driver output. As a hand check, the stage delays that ngspice measured must add up to its path delay within 0.1%.
+| path | stages behind the driver | side loads | fixed loads |
+|---|---|---|---|
+| chain | clkbuf_4, clkinv_2, clkinv_8, nand2_4 with B held at the supply, inv_6, clkdlybuf4s25_1 | none | 20 fF on the last output |
+| fanout | clkbuf_4, clkinv_2 | three more clkinv_2 on the clkbuf_4 output | 5 fF on each clkinv_2 output |
+| small_large | clkinv_2, clkinv_8 | none | 5 fF on the clkinv_8 output |
 
-The library must hold all six cells, and the load must lie inside the last cell's load index. A failed measure, a node that has not settled within 1% of its rail after three doublings of its window, an OpenSTA line that starts with Error or Warning, and a figure line that cannot be read each stop the command with one line. `--netlist FILE` takes one netlist with all six cells in place of build/extracted, `--header FILE` a model header in place of the kit's, and `--step` another maximum step. Under signoff the run folders lie in signoff's own folder, under build/runs/paths/CORNER.
+The fanout path gives clkbuf_4 a fanout of four, with the three side loads loaded as the timed clkinv_2 is. The small_large path has a clkinv_2 drive a lightly loaded clkinv_8, whose output switches while its input is still moving. ngspice simulates both edges of each path in one transient with gear integration and a maximum step of 1 ps. It measures the 50% delay of each stage and of the whole path from the driver stage's output, and the 20% to 80% slew of every node along the path. sta/paths.tcl then times the same path without the driver in OpenSTA, with the driver output's slew of each edge as that edge's input transition and the same loads. Both tools start at the driver stage's output, so the first timed cell sees a real cell's waveform in each.
+
+The command prints its figures alone on standard output, one `name = number` line each, and its progress on standard error. Each figure of a path begins with the path's name, and rise or fall names the edge at the driver output.
+
+| figure | meaning |
+|---|---|
+| worst_error_pct | the largest magnitude of any path's whole-path error, on either edge |
+| worst_stage_error_pct | the largest magnitude of any stage's delay error |
+| worst_slew_error_pct | the largest magnitude of any node's slew error |
+| chain_rise_error_pct | the signed error of OpenSTA against ngspice for the whole path |
+| chain_rise_ngspice_ps, chain_rise_sta_ps | the whole path's delay in each tool |
+| fanout_stage1_clkbuf_4_fall_error_pct | the signed error of one stage's delay |
+| fanout_stage1_clkbuf_4_fall_slew_error_pct | the signed error of OpenSTA's slew at that stage's output against ngspice's slew divided by the library's derate |
+
+signoff holds worst_error_pct to 10%. The stage and slew errors are reported and not gated, because one pin capacitance for each edge cannot carry the charge that a receiver pulls back through its gate-drain capacitance while its output switches, so they are large where such a receiver sits. As a hand check, the stage delays that ngspice measured along each path must add up to its path delay within 0.1%. On the fanout path the check follows the timed clkinv_2.
+
+The library must hold all six cells with their pins. The load of every net (the capacitances of the input pins on it and its fixed load) must lie inside the load index of every table of the pin that drives it and at or below that pin's max_capacitance, otherwise the command stops with one line that names the net, the path and the limit. A failed measure, a node that has not settled within 1% of its rail after three doublings of its window, an OpenSTA line that starts with Error or Warning, and a figure line that cannot be read each stop the command with one line. `--netlist FILE` takes one netlist with all six cells in place of build/extracted, `--header FILE` a model header in place of the kit's, and `--step` another maximum step. Under signoff the run folders lie in signoff's own folder, under build/runs/paths/CORNER, one for each path and tool.
 
 ## Fitting a device
 
