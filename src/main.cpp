@@ -127,7 +127,7 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
                          double kit_max_transition, const std::string& index_folder,
                          const std::string& netlist_option, const std::string& header, const std::string& requester) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
-    std::string label = fmt::format("{} range", corner.name);
+    std::string label = fmt::format("{} {} range", cell, corner.name);
 
     // Take the range of the committed files, which must agree
     std::optional<CornerRange> committed;
@@ -182,8 +182,8 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
     }
     range.max_transition =
         corner_max_transition(kit_max_transition, range.reference_stage_delay, range.stage_delay, reference);
-    print_line(fmt::format("{}: a {} stage takes {:.4g} ps against {:.4g} ps at {}, so max_transition is {:.4g} ns",
-                           label, cell, range.stage_delay * 1e12, range.reference_stage_delay * 1e12,
+    print_line(fmt::format("{}: the stage takes {:.4g} ps against {:.4g} ps at {}, so max_transition is {:.4g} ns",
+                           label, range.stage_delay * 1e12, range.reference_stage_delay * 1e12,
                            range_reference_corner, range.max_transition));
     return range;
 }
