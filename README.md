@@ -19,6 +19,8 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 
 The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++, Eigen and GoogleTest, and `make plots` uses gnuplot. .ci/packages lists every Debian package that the build and CI need, one a line. Each time you run `make`, it asks dpkg-query whether they are installed, and when one is missing it runs .ci/install_packages before it builds. The script installs the missing packages with apt-get, directly when you are root and through sudo otherwise. Without either it stops with one line that names the missing packages. You can also run `.ci/install_packages` yourself, and `.ci/install_packages --check` reports a missing package without installing it. .ci/run installs from the same list.
 
+The build compiles through ccache, and keeps its cache in build/ccache. ccache hashes the paths under the project's root relative to it, so a copy of the project made with its build folder, such as a planted fault's, compiles only the files that differ from the original. When ccache is missing, `make` installs it with the other packages or stops as above. A plain `cmake` configure without ccache says so in one line and compiles every file. `make clean` removes the cache with the rest of build/.
+
 These commands cover normal use:
 
 | command | what it does |
@@ -250,7 +252,7 @@ signoff's faults check applies each patch of tests/faults to a copy of the proje
 | vpb_tied_to_vdd | the kit layer's supply set gives VPB the swept VDD instead of VDD plus the corner's rbb, so every deck and the voltage_map lose the n-well bias | a fresh build of the binary, then clkinv_2 at tt_025C_1v20_vpb1v50 and that corner's library | arcs, at tt_025C_1v20_vpb1v50 |
 | lvt_threshold_for_svt | the V_T fitted for nfet_01v8_lvt at the same corner is written for nfet_01v8 after its fit | a fresh build of the binary, then the fits of nfet_01v8 at every corner (`make fit DEVICES=nfet_01v8`) | the fit bench's row fit_nfet_01v8 |
 
-The build names its targets, because a rebuilt binary makes every library and fit out of date. A V_T pinned at the lvt value inside the fit, with the other constants fitted again, moved fit.nfet_01v8_sat_pct past 5% only at tt_025C_1v80 and tt_025C_1v50, so the lvt fault is planted where the fit is written. The design review findings give the figures. It starts from an empty build/cmake, because the copied one holds the project's own path.
+The build names its targets, because a rebuilt binary makes every library and fit out of date. A V_T pinned at the lvt value inside the fit, with the other constants fitted again, moved fit.nfet_01v8_sat_pct past 5% only at tt_025C_1v80 and tt_025C_1v50, so the lvt fault is planted where the fit is written. The design review findings give the figures. It starts from an empty build/cmake, because the copied one holds the project's own path. The copy's build/ccache still holds the objects of the project's own build, so the fresh build compiles only the patched file and links the binary.
 
 ## Tests
 
