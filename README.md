@@ -19,7 +19,7 @@ The process kit is read from `$PDK_ROOT/sky130A`.
 
 The build uses CMake and Debian's packages of CLI11, fmt, nlohmann-json, toml++, Eigen and GoogleTest, and `make plots` uses gnuplot. .ci/packages lists every Debian package that the build and CI need, one a line. Each time you run `make`, it asks dpkg-query whether they are installed, and when one is missing it runs .ci/install_packages before it builds. The script installs the missing packages with apt-get, directly when you are root and through sudo otherwise. Without either it stops with one line that names the missing packages. You can also run `.ci/install_packages` yourself, and `.ci/install_packages --check` reports a missing package without installing it. .ci/run installs from the same list.
 
-The build compiles through ccache, and keeps its cache in build/ccache. ccache hashes the paths under the project's root relative to it, so a copy of the project made with its build folder, such as a planted fault's, compiles only the files that differ from the original. When ccache is missing, `make` installs it with the other packages or stops as above. A plain `cmake` configure without ccache says so in one line and compiles every file. `make clean` removes the cache with the rest of build/.
+The build compiles through ccache, and keeps its cache in build/ccache. ccache hashes the paths under the project's root relative to it, so a copy of the project made with its build folder, such as a planted fault's, compiles only the files that differ from the original. When ccache is missing, `make` installs it with the other packages or stops as above. A plain `cmake` configure without ccache says so in one line and compiles every file. `make clean` removes the cache with the rest of build/. The unit test Build.CopyHitsCache compiles one file in a scratch copy of the sources, copies that folder to another path, and requires a cache hit there and a miss once the file changes.
 
 These commands cover normal use:
 
