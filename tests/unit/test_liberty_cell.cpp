@@ -22,14 +22,16 @@ namespace {
 const char* cell_name = "nokit__nand2_1";
 
 // An arc over slews in ns and loads in pF, with tables in seconds and farads
-// as characterize_arc leaves them. Each table is a plane of its own scale.
+// as characterize_arc leaves them. Each table is a plane of its own scale,
+// 0.02 + 0.3 slew + slope load ns times 1 (cell_rise), 1.1 (cell_fall), 1.2
+// (rise_transition) or 1.3 (fall_transition).
 ArcResult arc_of(const std::string& input, const std::string& output, const std::vector<double>& slews,
-                 const std::vector<double>& loads) {
+                 const std::vector<double>& loads, double slope = 4.0) {
     ArcResult arc;
     arc.spec.input = input;
     arc.spec.output = output;
     arc.spec.timing_sense = "negative_unate";
-    arc.index = {slews, loads, first_step_divisor};
+    arc.index = {slews, loads, first_step_divisor, {}};
     for (double slew : slews)
         arc.tables.index_1.push_back(slew * 1e-9);
     for (double load : loads)
@@ -42,7 +44,7 @@ ArcResult arc_of(const std::string& input, const std::string& output, const std:
         for (double slew : slews) {
             std::vector<double> row;
             for (double load : loads)
-                row.push_back(scale * (0.02 + 0.3 * slew + 4.0 * load) * 1e-9);
+                row.push_back(scale * (0.02 + 0.3 * slew + slope * load) * 1e-9);
             table->values.push_back(row);
         }
         scale += 0.1;
@@ -120,6 +122,9 @@ std::vector<std::string> related_pins(const liberty::Group& pin) {
 
 const std::vector<double> slews{0.01, 0.1, 1.5};
 
+// The load at which a fall_transition of arc_of reaches 1.5 ns with the input at 1.5 ns
+double closing_load(double slope) { return (1.5 / 1.3 - 0.02 - 0.3 * 1.5) / slope; }
+
 }  // namespace
 
 TEST(LibertyCell, CapacitanceIsTheMeanOfRiseAndFallInBothOrders) {
@@ -148,7 +153,8 @@ TEST(LibertyCell, CapacitanceIsTheMeanOfRiseAndFallInBothOrders) {
 }
 
 TEST(LibertyCell, MaxCapacitanceIsTheLeastLastLoadInBothOrders) {
-    // The arcs end at 0.2 pF and 0.15 pF, first in one order, then the other
+    // The arcs end at 0.2 pF and 0.15 pF, first in one order, then the other.
+    // The tables of the first pass 1.5 ns at 0.171 pF, so the second's last load stays the least.
     for (bool larger_first : {true, false}) {
         Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
         ArcResult larger = arc_of("A", "Y", slews, {0.0005, 0.01, 0.2});
@@ -168,8 +174,28 @@ TEST(LibertyCell, MaxCapacitanceIsTheLeastLastLoadInBothOrders) {
     }
 }
 
-TEST(LibertyCell, MaxCapacitanceIsTheLastLoadNotTheLastSlew) {
-    // The last slew is 1.5 ns and the last load 0.2 pF
+TEST(LibertyCell, MaxCapacitanceIsWhereTheOutputReachesMaxTransitionInBothOrders) {
+    // Both arcs end at 0.2 pF, and their fall_transition reaches 1.5 ns at 0.171 pF and 0.137 pF
+    for (bool steeper_first : {true, false}) {
+        Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
+        ArcResult gentle = arc_of("A", "Y", slews, {0.0005, 0.01, 0.2}, 4.0);
+        ArcResult steeper = arc_of("B", "Y", slews, {0.0005, 0.01, 0.2}, 5.0);
+        add_arc(measured, steeper_first ? steeper : gentle, true);
+        add_arc(measured, steeper_first ? gentle : steeper, true);
+        liberty::Cell cell = liberty_cell_of(measured.setup, 3.75, measured.result, measured.written, 1.5);
+        liberty::Group group = written_cell(cell, steeper_first ? "closed_steeper_first.lib" : "closed_gentle_first.lib");
+
+        double max_capacitance = number_of(*pin_of(group, "Y"), "max_capacitance");
+        std::cout << (steeper_first ? "steeper arc first" : "gentler arc first") << ": max_capacitance "
+                  << max_capacitance << " pF, the steeper arc reaches 1.5 ns at " << closing_load(5.0) << " pF\n";
+        EXPECT_NEAR(max_capacitance, 0.136769, 1e-12);
+        EXPECT_LE(max_capacitance, closing_load(5.0));
+        EXPECT_GT(max_capacitance + 1e-6, closing_load(5.0));
+    }
+}
+
+TEST(LibertyCell, MaxCapacitanceIsALoadWhereTheOutputReachesMaxTransition) {
+    // The last slew is 1.5 ns and the last load 0.2 pF, and fall_transition reaches 1.5 ns at 0.171 pF
     Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
     add_arc(measured, arc_of("A", "Y", slews, {0.0005, 0.01, 0.2}), true);
     add_arc(measured, arc_of("B", "Y", slews, {0.0005, 0.01, 0.2}), true);
@@ -179,8 +205,14 @@ TEST(LibertyCell, MaxCapacitanceIsTheLastLoadNotTheLastSlew) {
     const liberty::Group* pin = pin_of(group, "Y");
     ASSERT_NE(pin, nullptr);
     double max_capacitance = number_of(*pin, "max_capacitance");
-    std::cout << "last slew 1.5 ns, last load 0.2 pF: max_capacitance " << max_capacitance << " pF in the file\n";
-    EXPECT_NEAR(max_capacitance, 0.2, 1e-12);
+    std::cout << "last slew 1.5 ns, last load 0.2 pF: max_capacitance " << max_capacitance
+              << " pF in the file, fall_transition reaches 1.5 ns at " << closing_load(4.0) << " pF\n";
+    EXPECT_NEAR(max_capacitance, 0.170961, 1e-12);
+
+    // Check that the written max_capacitance is closed and a millionth of a pF more is not
+    auto fall_transition = [](double load) { return 1.3 * (0.02 + 0.3 * 1.5 + 4.0 * load); };
+    EXPECT_LE(fall_transition(max_capacitance), 1.5);
+    EXPECT_GT(fall_transition(max_capacitance + 1e-6), 1.5);
 
     // Check that the written tables are in ns and pF
     const liberty::Group* table = pin->children("timing").front()->children("cell_rise").front();
@@ -195,11 +227,11 @@ TEST(LibertyCell, MaxCapacitanceIsTheLastLoadNotTheLastSlew) {
 }
 
 TEST(LibertyCell, LeftOutArcDoesNotCountInEitherOrder) {
-    // The left-out arc ends at 0.1 pF, below the written arc's 0.2 pF
+    // The left-out arc ends at 0.1 pF, below the written arc's 0.15 pF, and both stay within 1.5 ns
     for (bool left_out_first : {true, false}) {
         Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
         ArcResult left_out = arc_of("A", "Y", slews, {0.0005, 0.01, 0.1});
-        ArcResult kept = arc_of("B", "Y", slews, {0.0005, 0.01, 0.2});
+        ArcResult kept = arc_of("B", "Y", slews, {0.0005, 0.01, 0.15});
         if (left_out_first) {
             add_arc(measured, left_out, false);
             add_arc(measured, kept, true);
@@ -216,27 +248,28 @@ TEST(LibertyCell, LeftOutArcDoesNotCountInEitherOrder) {
         auto related = related_pins(*pin);
         std::cout << (left_out_first ? "left-out arc first" : "left-out arc last") << ": max_capacitance "
                   << max_capacitance << " pF, " << related.size() << " timing group(s)\n";
-        EXPECT_NEAR(max_capacitance, 0.2, 1e-12);
+        EXPECT_NEAR(max_capacitance, 0.15, 1e-12);
         EXPECT_EQ(related, std::vector<std::string>{"B"});
     }
 }
 
 TEST(LibertyCell, EachOutputTakesOnlyItsOwnArcs) {
-    // Give X an arc ending at 0.1 pF, and Y arcs ending at 0.3 pF and 0.25 pF
+    // Give X an arc ending at 0.1 pF, within 1.5 ns, and Y arcs ending at 0.3 pF and 0.25 pF, whose
+    // fall_transition reaches 1.5 ns at 0.171 pF and 0.152 pF
     Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
     measured.setup.outputs = {"X", "Y"};
     measured.result.functions["X"] = "(A)";
     add_arc(measured, arc_of("A", "X", slews, {0.0005, 0.01, 0.1}), true);
     add_arc(measured, arc_of("A", "Y", slews, {0.0005, 0.01, 0.3}), true);
-    add_arc(measured, arc_of("B", "Y", slews, {0.0005, 0.01, 0.25}), true);
+    add_arc(measured, arc_of("B", "Y", slews, {0.0005, 0.01, 0.25}, 4.5), true);
     liberty::Cell cell = liberty_cell_of(measured.setup, 3.75, measured.result, measured.written, 1.5);
     liberty::Group group = written_cell(cell, "two_outputs.lib");
 
     double x = number_of(*pin_of(group, "X"), "max_capacitance");
     double y = number_of(*pin_of(group, "Y"), "max_capacitance");
-    std::cout << "max_capacitance of X " << x << " pF (expected 0.1), of Y " << y << " pF (expected 0.25)\n";
+    std::cout << "max_capacitance of X " << x << " pF (expected 0.1), of Y " << y << " pF (expected 0.151965)\n";
     EXPECT_NEAR(x, 0.1, 1e-12);
-    EXPECT_NEAR(y, 0.25, 1e-12);
+    EXPECT_NEAR(y, 0.151965, 1e-12);
     EXPECT_EQ(related_pins(*pin_of(group, "X")), std::vector<std::string>{"A"});
     EXPECT_EQ(related_pins(*pin_of(group, "Y")), (std::vector<std::string>{"A", "B"}));
 }
@@ -266,10 +299,19 @@ TEST(LibertyCell, WrittenListOfAnotherLengthFails) {
 }
 
 TEST(LibertyCell, ArcWithoutLoadIndexFails) {
+    // The written tables carry the load index that max_capacitance is read from
     Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
     ArcResult arc = arc_of("A", "Y", slews, {0.0005, 0.01, 0.2});
-    arc.index.index_2.clear();
+    arc.tables.rise_transition.index_2.clear();
     add_arc(measured, arc, true);
     expect_error([&] { liberty_cell_of(measured.setup, 3.75, measured.result, measured.written, 1.5); },
-                 {"nokit__nand2_1", "arc A to Y", "no load index"});
+                 {"nokit__nand2_1", "pin Y", "index_2"});
+}
+
+TEST(LibertyCell, MaxTransitionPastTheSlewIndexFails) {
+    // The tables end at 1.5 ns, so a max_transition of 1.6 ns would be read by extrapolation
+    Measured measured = two_inputs(2.0, 2.0, 2.0, 2.0);
+    add_arc(measured, arc_of("A", "Y", slews, {0.0005, 0.01, 0.2}), true);
+    expect_error([&] { liberty_cell_of(measured.setup, 3.75, measured.result, measured.written, 1.6); },
+                 {"nokit__nand2_1 pin Y", "index_1 ends at 1.5, short of the max_transition of 1.6"});
 }

@@ -238,7 +238,7 @@ TEST(Tables, CentreMissSplitsTheAxisThatCarriesItInBothOrders) {
     for (bool slew_first : {true, false}) {
         double larger = height_for_share(0.33), smaller = height_for_share(0.31);
         SurfaceSimulator simulator(slew_first ? larger : smaller, slew_first ? smaller : larger);
-        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+        ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
         ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
 
         std::cout << (slew_first ? "slew" : "load") << " carries 0.33: index " << result.index.index_1.size() << "x"
@@ -254,7 +254,7 @@ TEST(Tables, CentreMissOnAFullAxisRespacesIt) {
     // Twelve loads crowded at the small end leave 40 fF between the last two,
     // where the centres miss by 4.8. The full load axis is re-spaced evenly.
     QuadraticSimulator simulator;
-    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}};
+    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}, first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
 
     std::cout << "loads:";
@@ -276,7 +276,7 @@ TEST(Tables, RefinementRespacesAFullAxisBeforeTheCentres) {
     // The same crowded axis, refined: no midpoint can join a full axis, so
     // the axis is re-spaced at once and the centres never miss
     QuadraticSimulator simulator;
-    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}};
+    ArcIndex start{even_index(0.1, 0.1, 4), {0, 0.005, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.07, 0.11}, first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
     std::cout << result.respaces << " re-spacing, index " << result.index.index_1.size() << "x"
@@ -293,7 +293,7 @@ TEST(Tables, RespacingStopsAtItsLimit) {
     // Noise misses everywhere, so each axis is re-spaced as often as it may
     // be and the arc is then left out
     NoiseSimulator simulator;
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
     std::cout << result.respaces << " re-spacings, index " << result.index.index_1.size() << "x"
@@ -307,7 +307,7 @@ TEST(Tables, RespacingStopsAtItsLimit) {
 TEST(Tables, CentreMissBelowMidpointRuleStillCaughtWithoutRefinement) {
     // A committed index runs no midpoint passes, so only the centres can catch the miss
     SurfaceSimulator simulator(height_for_centre(0.8));
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out) << result.miss;
     EXPECT_TRUE(result.index_changed);
@@ -316,7 +316,7 @@ TEST(Tables, CentreMissBelowMidpointRuleStillCaughtWithoutRefinement) {
 TEST(Tables, CentreMissAtCapLeavesArcOut) {
     // Start at the 12-point cap in both axes, so no cell can be split
     SurfaceSimulator simulator(height_for_centre(0.9));
-    ArcIndex start{even_index(0.1, 0.1, 12), even_index(0.01, 0.01, 12)};
+    ArcIndex start{even_index(0.1, 0.1, 12), even_index(0.01, 0.01, 12), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
 
     std::cout << "left out: " << result.miss << "\n";
@@ -329,7 +329,7 @@ TEST(Tables, CentreMissAtCapLeavesArcOut) {
 TEST(Tables, CentreJustUnderLimitPasses) {
     // Centres at 0.58 of the bound pass with the grid unchanged
     SurfaceSimulator simulator(height_for_centre(0.58));
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out);
     EXPECT_FALSE(result.index_changed);
@@ -339,7 +339,7 @@ TEST(Tables, CentreJustUnderLimitPasses) {
 TEST(Tables, CentreJustPastLimitSplits) {
     // Centres at 0.62 of the bound split their cells
     SurfaceSimulator simulator(height_for_centre(0.62));
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     EXPECT_FALSE(result.left_out);
     EXPECT_TRUE(result.index_changed);
@@ -422,7 +422,7 @@ TEST(Tables, ScaleToLoadScalesAllFourValues) {
 TEST(Tables, CalibrationPlansLargeLoadsFromSmallOnes) {
     // The large loads run second, planned from the small loads scaled by 100
     LoadSimulator simulator;
-    ArcIndex start{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}};
+    ArcIndex start{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}, first_step_divisor, {}};
     characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_GE(simulator.planned.size(), 4u);
     for (int k : {0, 1})
@@ -444,7 +444,7 @@ TEST(Tables, CalibrationPlansLargeLoadsFromSmallOnes) {
 TEST(Tables, SimulatorShareJustUnderLimitKeepsTheStep) {
     // Values grow with the step so that a tenth of it moves them by 0.19 of the bound
     StepSimulator simulator(0.2045, 1);
-    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     std::cout << "simulator share " << result.worst_simulator.value << " at " << result.worst_simulator.label << "\n";
     EXPECT_NEAR(result.worst_simulator.value, 0.19, 0.004);
@@ -458,7 +458,7 @@ TEST(Tables, SimulatorShareJustUnderLimitKeepsTheStep) {
 TEST(Tables, SimulatorShareJustPastLimitHalvesTheStep) {
     // At 0.21 of the bound the step halves, and the share then halves too
     StepSimulator simulator(0.2252, 1);
-    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_EQ(result.coarser.size(), 1u);
     std::cout << "simulator share " << result.coarser.front().value << " at a twentieth, " << result.worst_simulator.value
@@ -473,7 +473,7 @@ TEST(Tables, SimulatorShareJustPastLimitHalvesTheStep) {
 TEST(Tables, SimulatorShareMissingAtLastDivisorLeavesArcOut) {
     // A share that falls only by the fourth root of the step stays past 0.2
     StepSimulator simulator(21.5, 0.25);
-    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     std::cout << "left out: " << result.miss << "\n";
     EXPECT_TRUE(result.left_out);
@@ -484,7 +484,7 @@ TEST(Tables, SimulatorShareMissingAtLastDivisorLeavesArcOut) {
 
 TEST(Tables, ReferenceRunsAtAllFourGridCorners) {
     StepSimulator simulator(0.1, 1);
-    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
     ASSERT_EQ(result.references.size(), 4u);
     std::vector<std::string> corners{"slew 100 ps, load 10 fF", "slew 100 ps, load 40 fF", "slew 300 ps, load 10 fF",
@@ -508,7 +508,7 @@ TEST(Tables, ReferenceRunsAtAllFourGridCorners) {
 TEST(Tables, MidpointJustUnderRefineLimitAddsNoPoint) {
     // Only the slew axis bumps, so midpoints and centres both miss by 0.48
     SurfaceSimulator simulator(height_for_share(0.48), 0);
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << ", worst centre "
               << result.worst_centre.value << "\n";
@@ -518,7 +518,7 @@ TEST(Tables, MidpointJustUnderRefineLimitAddsNoPoint) {
 
 TEST(Tables, MidpointJustPastRefineLimitJoinsTheIndex) {
     SurfaceSimulator simulator(height_for_share(0.52), 0);
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     std::cout << "index " << result.index.index_1.size() << "x" << result.index.index_2.size() << "\n";
     EXPECT_TRUE(result.index_changed);
@@ -535,7 +535,7 @@ TEST(Tables, MidpointJustPastRefineLimitJoinsTheIndex) {
 
 TEST(Tables, LoadMidpointJustPastRefineLimitJoinsTheLoadIndex) {
     SurfaceSimulator simulator(0, height_for_share(0.52));
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
     EXPECT_EQ(result.index.index_1.size(), 4u);
     EXPECT_GT(result.index.index_2.size(), 4u);
@@ -575,7 +575,7 @@ ArcResult run_with_centre_shares(const std::array<double, 4>& shares) {
     for (std::size_t k = 0; k < 4; ++k)
         heights[k] = height_for_centre(shares[k]);
     FourSurfaceSimulator simulator(heights);
-    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+    ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
     return characterize_arc(simulator, inverter_arc(), start, false);
 }
 
@@ -611,7 +611,7 @@ TEST(Tables, CentreSplitsOnTheWorstOfTheFourValues) {
 TEST(Tables, ReferenceReportsTheWorstOfTheFourValues) {
     for (std::size_t position = 0; position < 4; ++position) {
         FourStepSimulator simulator(with_worst_at(position, 0.2045, {0.05, 0.15, 0.1}));
-        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3), first_step_divisor, {}};
         ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
         std::cout << "worst gain in " << value_names[position] << ": simulator share " << result.worst_simulator.value
                   << ", expected near 0.19\n";
@@ -629,7 +629,7 @@ TEST(Tables, ReferenceReportsTheWorstOfTheFourValues) {
 TEST(Tables, ReferenceHalvesTheStepOnTheWorstOfTheFourValues) {
     for (std::size_t position = 0; position < 4; ++position) {
         FourStepSimulator simulator(with_worst_at(position, 0.2252, {0.1, 0.05, 0.15}));
-        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3)};
+        ArcIndex start{even_index(0.1, 0.1, 3), even_index(0.01, 0.01, 3), first_step_divisor, {}};
         ArcResult result = characterize_arc(simulator, inverter_arc(), start, false);
         ASSERT_EQ(result.coarser.size(), 1u) << value_names[position];
         std::cout << "worst gain in " << value_names[position] << ": " << result.coarser.front().value
@@ -678,7 +678,7 @@ TEST(Tables, ArcMidpointMissingOnOneLineOnlyJoins) {
     for (bool slew_axis : {true, false})
         for (double line : {1.0, 3.0, 4.0}) {
             LineSimulator simulator(slew_axis, {{2.5, line, height_for_share(0.6)}});
-            ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4)};
+            ArcIndex start{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 4), first_step_divisor, {}};
             ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
             const auto& along = slew_axis ? result.index.index_1 : result.index.index_2;
             const auto& across = slew_axis ? result.index.index_2 : result.index.index_1;
@@ -710,8 +710,8 @@ TEST(Tables, ArcMidpointRanksByItsWorstLineInBothOrders) {
                                                 {1.5, 3, height_for_share(order.last_15)},
                                                 {2.5, 1, height_for_share(order.first_25)},
                                                 {2.5, 3, height_for_share(order.last_25)}});
-            ArcIndex start = slew_axis ? ArcIndex{even_index(0.1, 0.1, 11), even_index(0.01, 0.01, 4)}
-                                       : ArcIndex{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 11)};
+            ArcIndex start = slew_axis ? ArcIndex{even_index(0.1, 0.1, 11), even_index(0.01, 0.01, 4), first_step_divisor, {}}
+                                       : ArcIndex{even_index(0.1, 0.1, 4), even_index(0.01, 0.01, 11), first_step_divisor, {}};
             ArcResult result = characterize_arc(simulator, inverter_arc(), start, true);
             const auto& along = slew_axis ? result.index.index_1 : result.index.index_2;
             std::cout << (slew_axis ? "slew" : "load") << " axis, " << order.name << ": index "

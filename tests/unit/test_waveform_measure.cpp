@@ -1,6 +1,8 @@
 // Measured driver waveform
 
 #include "characterize/context.hpp"
+#include "characterize/kit_index.hpp"
+#include "characterize/ranges.hpp"
 #include "characterize/waveform.hpp"
 #include "characterize/waveform_measure.hpp"
 #include "kit/corner.hpp"
@@ -230,18 +232,68 @@ TEST(StageEdge, RowCrossesItsThresholdsSlewTimesDerateApart) {
     }
 }
 
+// Count the slews of a list within 1e-9 relative of a value
+std::size_t count_near(const std::vector<double>& slews, double value) {
+    return static_cast<std::size_t>(std::count_if(slews.begin(), slews.end(), [&](double slew) {
+        return std::fabs(slew - value) <= 1e-9 * value;
+    }));
+}
+
+// Expect a sorted list with no gap wider than a twentieth of a decade
+void expect_filled(const std::vector<double>& slews) {
+    for (std::size_t k = 1; k < slews.size(); ++k) {
+        EXPECT_GT(slews[k], slews[k - 1]) << k;
+        EXPECT_LE(slews[k] / slews[k - 1], std::pow(10.0, 1.0 / fill_rows_per_decade) * (1 + 1e-9)) << k;
+    }
+}
+
 TEST(SlewList, UnionOfEveryArcOfEveryCell) {
+    // Hold each index slew once, the two 1e-9 relative apart as one, and fill between them
     SlewList list = corner_slews(cases + "index", "tt_025C_1v80");
     std::vector<double> expected{0.01e-9, 0.05e-9, 0.050000000101e-9, 0.2e-9, 0.3e-9, 0.7e-9, 1.5e-9};
     std::cout << list.slews.size() << " slews from " << list.files << " files\n";
     EXPECT_EQ(list.files, 2);
-    ASSERT_EQ(list.slews.size(), expected.size());
-    for (std::size_t k = 0; k < expected.size(); ++k)
-        EXPECT_NEAR(list.slews[k], expected[k], 1e-12 * expected[k]) << k;
+    for (double slew : expected)
+        EXPECT_EQ(count_near(list.slews, slew), 1u) << slew / ps << " ps";
+    EXPECT_EQ(count_near(list.slews, 0.0500000000249e-9), 1u);
+    EXPECT_NEAR(list.slews.front(), 10 * ps, 1e-9 * ps);
+    EXPECT_NEAR(list.slews.back(), 1500 * ps, 1e-9 * ps);
+    expect_filled(list.slews);
 
+    // 10 ps to 1.5 ns spans 2.18 decades, so 43 rows fill it
+    EXPECT_EQ(list.slews.size(), expected.size() + 43u);
+
+    // Take the other corner's file alone: 20 ps to 2.9 ns spans 2.16 decades
     SlewList other = corner_slews(cases + "index", "tt_025C_1v20");
     EXPECT_EQ(other.files, 1);
-    EXPECT_EQ(other.slews.size(), 3u);
+    for (double slew : {0.02e-9, 0.4e-9, 2.9e-9})
+        EXPECT_EQ(count_near(other.slews, slew), 1u) << slew / ps << " ps";
+    EXPECT_EQ(other.slews.size(), 3u + 43u);
+    expect_filled(other.slews);
+}
+
+TEST(SlewList, FillSpacesRowsATwentiethOfADecade) {
+    // Give the same slews in both orders, a decade apart, and one slew alone
+    for (const auto& slews : {std::vector<double>{10 * ps, 100 * ps}, std::vector<double>{100 * ps, 10 * ps}}) {
+        std::vector<double> filled = fill_slews(slews);
+        ASSERT_EQ(filled.size(), 21u);
+        EXPECT_DOUBLE_EQ(filled.front(), 10 * ps);
+        EXPECT_DOUBLE_EQ(filled.back(), 100 * ps);
+        EXPECT_NEAR(filled[10], std::sqrt(10.0) * 10 * ps, 1e-9 * ps);
+        expect_filled(filled);
+    }
+    EXPECT_EQ(fill_slews({50 * ps}), std::vector<double>{50 * ps});
+
+    // Just past a twentieth of a decade takes a second step, exactly one takes none
+    double step = std::pow(10.0, 1.0 / 20);
+    EXPECT_EQ(fill_slews({10 * ps, 10 * ps * step * (1 + 1e-6)}).size(), 3u);
+    EXPECT_EQ(fill_slews({10 * ps, 10 * ps * step}).size(), 2u);
+}
+
+TEST(SlewList, FillOfNoSlewOrANonPositiveSlewFails) {
+    expect_error([] { fill_slews({}); }, {"no slew to fill between"});
+    expect_error([] { fill_slews({0, 100 * ps}); }, {"a slew of 0 ps is not positive"});
+    expect_error([] { fill_slews({100 * ps, -5 * ps}); }, {"a slew of -5 ps is not positive"});
 }
 
 TEST(SlewList, EqualTo1e9RelativeIsOneSlew) {
@@ -262,7 +314,7 @@ TEST(SlewList, MissingFolderOrCornerFails) {
     expect_error([&] { corner_slews(cases + "index", "tt_025C_1v50"); },
                  {"index folder tests/cases/waveform/index holds no index file CELL/tt_025C_1v50.idx"});
     expect_error([&] { corner_slews(cases + "garbled_index", "tt_025C_1v80"); },
-                 {"garbled_index/cell_a/tt_025C_1v80.idx:4", "index_1 does not increase"});
+                 {"garbled_index/cell_a/tt_025C_1v80.idx:6", "index_1 does not increase"});
 }
 
 TEST(SlewList, KitSlewsWhereTheCornerHasNoIndex) {
@@ -288,6 +340,20 @@ TEST(SlewList, KitSlewsWhereTheCornerHasNoIndex) {
     for (std::size_t k = 1; k < list.slews.size(); ++k)
         EXPECT_LE(list.slews[k] / list.slews[k - 1], std::pow(10.0, 1.0 / 20) * (1 + 1e-9)) << k;
     EXPECT_EQ(list.slews.size(), 7u + 43u);
+
+    // Move the kit's axes onto a corner whose max_transition is 3.1 ns
+    SlewList moved = kit_slews(cases + "kit_cells", library, 3.1);
+    std::cout << "kit slews moved to 3.1 ns: " << moved.slews.size() << " from " << moved.slews.front() / ps
+              << " to " << moved.slews.back() / ps << " ps\n";
+    EXPECT_EQ(moved.files, 2);
+    EXPECT_NEAR(moved.slews.front(), 10 * ps, 1e-6 * ps);
+    EXPECT_NEAR(moved.slews.back(), 3100 * ps, 1e-6 * ps);
+    for (const char* cell : {"sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__nand2_4"})
+        for (const auto& [arc, axes] : kit_index(library, cell))
+            for (double slew : stretch_axis(axes.index_1, 3.1))
+                EXPECT_EQ(count_near(moved.slews, slew * 1e-9), 1u) << cell << " " << arc << " " << slew << " ns";
+    expect_filled(moved.slews);
+    EXPECT_EQ(count_near(moved.slews, 1500 * ps), 0u);
 
     // Fail on a missing folder and on a cell the kit does not ship
     expect_error([&] { kit_slews(cases + "no_index", library, 1.5); }, {"index folder tests/cases/waveform/no_index not found"});
