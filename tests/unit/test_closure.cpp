@@ -172,6 +172,15 @@ TEST(ClosureMiss, LimitPastTheIndexFails) {
                  {"uneven: max_capacitance 0 is not positive"});
 }
 
+TEST(ClosureMiss, LoadLimitBelowTheLoadIndexFails) {
+    // A max_capacitance below the first load is read by extrapolation, as a
+    // max_transition below the first slew would be
+    expect_error([] { closure_miss(uneven_table(), 0.05, 0.12, 1.0, "uneven"); },
+                 {"uneven: the max_transition of 0.05 lies below index_1's first point 0.1"});
+    expect_error([] { closure_miss(uneven_table(), 1.4, 0.005, 1.0, "uneven"); },
+                 {"uneven", "max_capacitance of 0.005", "index_2's first point 0.01"});
+}
+
 TEST(ClosedMaxCapacitance, LeastOfTheTablesInBothOrdersRoundedDown) {
     // The tables close at 0.1766667 pF and 0.26 pF, and six digits down give 0.176666
     Table early = straight_table(3.5);
