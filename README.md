@@ -26,7 +26,7 @@ These commands cover normal use:
 | `make` | builds jetrim, extracts the cells with `signoff extract`, measures each built corner's driver waveform, characterises the six cells at the built corners and merges one library per corner |
 | `make extract` | extracts the six cells of the library into build/extracted |
 | `make unit` | builds and runs the unit tests |
-| `make cases` | runs the ring case on each corner's library |
+| `make cases` | runs the ring case and the range row case on each corner's library |
 | `make fit` | fits the five 1.8 V devices at every corner into build/fit/CORNER |
 | `make plots` | draws each fit's points, model and held-out error with gnuplot into build/plots/fit (not run in CI) |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
@@ -271,6 +271,7 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | Simulation.UnsettledPointFailsWithItsOwnMessage | a point whose window cannot settle, which must stop the run with a message naming it |
 | WaveformSimulation.ShortSlewListAtTt1v80 | a driver waveform of three slews at tt_025C_1v80, whose rows must lie within 2% of their slews, the fastest row taking the shape with no capacitor |
 | WaveformSimulation.UnsettledPointFailsWithItsOwnMessage | a waveform point held too short to settle, which must stop the run with a message naming it |
+| RangeSimulation.StageDelayAgreesWithTheRingAtTt1v80 | the clkinv_2 stage delay that scales each corner's max_transition, at tt_025C_1v80, against the period of an 11-stage clkinv_2 ring over twice its stages, within 15% |
 | FitPlayback.NmosSubcircuitCarriesTheModelsCurrent, FitPlayback.PmosSubcircuitCarriesTheModelsCurrent | the written playback subcircuit of each polarity swept in ngspice, reverse and below-threshold points included, against the model's current in jetrim, each to 1e-6 relative |
 | Command.FitSweepDeckFails | a fit whose header has no device models, which must stop with one line naming the sweep deck |
 
@@ -279,6 +280,7 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | test | what it compares |
 |---|---|
 | RingCase.OpenedRingWithinTenPercentAt_CORNER, one test for each of the seven corners | an 11-stage clkinv_2 ring on the extracted netlist in ngspice against its opened ring timed by OpenSTA with build/lib/jetrim_CORNER.lib, within 10% at both start edges |
+| RangeRowCase.RowAgreesWithTheLibraryAt_CORNER, one test for each corner but tt_025C_1v80 | the output transitions of clkinv_2's committed range row, at each of its loads strictly inside the arc's load axis, against build/lib/jetrim_CORNER.lib's rise_transition and fall_transition interpolated at max_transition and that load, within 5% |
 | FitHandCheck.*, one test for each of the five devices | the current at the window's lower edge worked out in the test itself from the constants written in build/fit/tt_025C_1v80/DEVICE.csv, against the swept current there, within 10%, and K_t against K_s, V_D0 and the overdrive at V_DD to 1e-6 |
 
 The ring starts from alternating node voltages. Its period and half-periods are measured at the first stage's input over cycles 3 to 8, together with each stage's delays and slews. A first slice of 2 ns counts the cycles and sets the stop time and a step of a fortieth of a stage delay, and a run is extended at most three times until the cycles have passed. sta/ring_case.tcl times the 11 stages with one more clkinv_2 as the last stage's load, and iterates the input transition of each edge, at most 20 times, until it lies within 1% of the last stage's output transition of the same edge. The path from a rising start is compared with the simulated half-period that begins with a rising edge at the first node, and likewise for falling.
