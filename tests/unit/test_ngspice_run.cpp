@@ -76,6 +76,14 @@ bool gone(pid_t pid) {
     return false;
 }
 
+// A small index file that the reader would take
+IndexFile small_index() {
+    IndexFile file;
+    file.range = {1.5, 3.9e-11, 3.9e-11};
+    file.arcs["A Y"] = {{0.01, 0.1, 1.5}, {0.0005, 0.01, 0.395518}, first_step_divisor, {}};
+    return file;
+}
+
 }  // namespace
 
 TEST(NgspiceStatus, ExitCodeIsNamed) {
@@ -195,7 +203,7 @@ TEST(Interruption, NoOutputIsRenamedAfterASignal) {
                     findings.require(true, std::string("write_file: ") + interrupted.what());
                 }
                 try {
-                    write_index_file(index, IndexFile{}, "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v80");
+                    write_index_file(index, small_index(), "sky130_fd_sc_hd__clkinv_2", "tt_025C_1v80");
                     findings.require(false, "index written after the signal");
                 } catch (const Interrupted& interrupted) {
                     findings.require(true, std::string("write_index_file: ") + interrupted.what());

@@ -166,8 +166,8 @@ TEST(StretchAxis, PointsThatMeetAtFourDigitsFail) {
 
 TEST(StretchAxis, AxisThatDoesNotIncreaseFails) {
     // A garbled axis must not come back as a good one, whether its last value moves or not
-    expect_error([] { stretch_axis({0.01, 0.3, 0.2, 1.5}, 1.5); }, {"0.3"});
-    expect_error([] { stretch_axis({0.01, 0.005}, 1.5); }, {"0.005"});
+    expect_error([] { stretch_axis({0.01, 0.3, 0.2, 1.5}, 1.5); }, {"axis", "0.2"});
+    expect_error([] { stretch_axis({0.01, 0.005}, 1.5); }, {"axis", "0.005"});
 }
 
 TEST(RangeRow, GoodRowPasses) {
