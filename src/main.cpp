@@ -130,9 +130,11 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
     std::string label = fmt::format("{} {} range", cell, corner.name);
 
     // Take the range of the committed files, which must agree
+    if (!fs::is_directory(index_folder))
+        throw Error(fmt::format("index folder {} not found", index_folder));
     std::optional<CornerRange> committed;
     std::string first_path;
-    if (fs::is_directory(index_folder)) {
+    {
         std::vector<std::string> paths;
         for (const auto& entry : fs::directory_iterator(index_folder)) {
             std::string path = (entry.path() / (corner.name + ".idx")).string();

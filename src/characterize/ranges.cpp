@@ -53,6 +53,9 @@ std::vector<double> stretch_axis(const std::vector<double>& axis, double last) {
     double first = axis.front();
     if (!(first > 0) || !(last > first))
         throw Error(fmt::format("cannot stretch an axis from {} to {}", first, last));
+    for (std::size_t k = 1; k < axis.size(); ++k)
+        if (!(axis[k] > axis[k - 1]))
+            throw Error(fmt::format("the axis to stretch does not increase at {}", axis[k]));
     if (last == axis.back())
         return axis;
 

@@ -28,8 +28,17 @@ std::vector<double> points_within(const std::vector<double>& index, double limit
     return points;
 }
 
+// Check a table, naming where it came from
+void check_named_table(const Table& table, const std::string& where) {
+    try {
+        check_table(table);
+    } catch (const std::exception& error) {
+        throw Error(fmt::format("{}: {}", where, error.what()));
+    }
+}
+
 void check_limits(const Table& table, double input_limit, const std::string& where) {
-    check_table(table);
+    check_named_table(table, where);
     if (!(input_limit > 0))
         throw Error(fmt::format("{}: the input limit {} is not positive", where, input_limit));
     if (past(input_limit, table.index_1.back()))
@@ -90,6 +99,9 @@ std::optional<ClosurePoint> closure_miss(const Table& table, double input_limit,
         throw Error(fmt::format("{}: index_2 ends at {:.6g}, short of the max_capacitance of {:.6g}, so OpenSTA "
                                 "would extrapolate",
                                 where, table.index_2.back(), load_limit));
+    if (load_limit < table.index_2.front())
+        throw Error(fmt::format("{}: the max_capacitance of {:.6g} lies below index_2's first point {:.6g}", where,
+                                load_limit, table.index_2.front()));
 
     // Keep the greatest value past the limit
     std::optional<ClosurePoint> worst;
@@ -129,7 +141,7 @@ Table read_table(const liberty::Group& library, const liberty::Group& group, con
         throw Error(fmt::format("{}: no values", where));
     for (std::size_t k = 0; k < values->values.size(); ++k)
         table.values.push_back(liberty::number_list(values->values[k], fmt::format("{}: values row {}", where, k + 1)));
-    check_table(table);
+    check_named_table(table, where);
     return table;
 }
 
