@@ -8,7 +8,8 @@ to S25 from the review of its tests, a trial with bad input and a seeded draw
 of planted faults). S26 and S27 were found while the other four cells and the
 mapping check were built, S28 to S30 while the measured driver waveform was
 built, S31 and S32 while the five other corners were built, and S33 to
-S36 while the device fit was built. Each row gives the failing case, the
+S36 while the device fit was built. R15 to R24 come from the third review,
+and S37 to S39 were found while the corner ranges were built. Each row gives the failing case, the
 severity, the fix and the test or run that covers it. The six cells are
 built at all seven corners since CI16 and the five devices are fitted there
 since CI21, and a row whose part is not built names that part and the row in
@@ -407,6 +408,91 @@ signoff/pending that stands for it.
        ``Waveform.NearestRowInBothOrders`` and
        ``Waveform.NearestRowOnATieFollowsTheWrittenSlews``. The arcs check of
        CI14 drove every point with the library's driver waveform.
+   * - R15
+     - high
+     - Below 1.5 V the libraries were not closed. With the kit's 1.8 V
+       max_transition and max_capacitance at every corner, clkinv_2's
+       rise_transition reached 47 ns at tt_025C_0v90 inside its
+       max_capacitance against a max_transition of 1.5 ns, and a held-back
+       path at 0.9 V had seven nodes at 1.77 to 4.28 ns.
+     - Each corner has its own max_transition, scaled from the kit's by the
+       clkinv_2 stage delay, its own slew axis and load axes, and per-pin
+       max_capacitance, all chosen when the index is refined and stored in
+       it. ``jetrim closure`` checks every written library.
+     - The closure stage of ``make check`` at all seven corners in CI24 of
+       the results, ctest ``ClosedLoad.*``, ``ClosureMiss.*``,
+       ``ClosedMaxCapacitance.*``, ``CheckClosure.*``, ``Command.Closure*``,
+       ``RoundSignificant.*``, ``CornerMaxTransition.*``,
+       ``StretchAxis.*``, ``RangeRow.*``, ``CrossingLoad.*``,
+       ``LoadAxisEnd.*``, ``RangeSimulation.*``, ``CommittedRanges.*`` and
+       the library case ``RangeRowCase.*``.
+   * - R16
+     - medium
+     - One capacitance per edge cannot carry a receiver's Miller charge.
+       Held-back paths with fanout and with a clkinv_2 driving a lightly
+       loaded clkinv_8 had stages up to -12.4% and node slews more than 10%
+       short at 55 of 126 nodes.
+     - The paths bench has its own fanout path (clkbuf_4 into four
+       clkinv_2) and small-into-large path (clkinv_2 into a clkinv_8 with
+       5 fF), and reports every stage's delay and slew error. The path gate
+       stays at 10%, and CCS receiver models stand in signoff/pending as
+       plan:liberty:ccs_timing.
+     - The spec row paths at every corner and the stage and slew errors of
+       CI24 in the results. ctest ``PathsSta.*`` and ``PathsLibrary.*``.
+   * - R17
+     - high
+     - A corner of the user's own could not be built the way the mission
+       says.
+     - Not built yet.
+     - The row plan:commands:user_corners of signoff/pending.
+   * - R18
+     - medium
+     - Two conditions could share a name and replace each other's library.
+     - Not built yet.
+     - The row plan:commands:user_corners of signoff/pending.
+   * - R19
+     - medium
+     - A stalled simulator was silent, and absurd inputs reached it.
+     - The supply and temperature checks are built. The stall line and the
+       duplicate and output folder checks are not.
+     - The row plan:errors:stalls_and_duplicates of signoff/pending.
+   * - R20
+     - high
+     - The kit's own max_capacitance is not closed at tt_025C_1v80. With a
+       1.5 ns input there, jetrim's tables gave 1.548 ns (clkinv_2) to
+       1.612 ns (clkdlybuf4s25_1). A range measured on every run would let
+       the VPB fault re-range its corner and exit 1.
+     - At every corner each output's max_capacitance is the largest load at
+       which its written tables stay within max_transition, and
+       ``jetrim lib`` reads the ranges from the committed index and never
+       measures them again.
+     - The closure stage at tt_025C_1v80 in CI24 (clkinv_2 0.3783 pF against
+       the kit's 0.3955 pF) and the VPB fault's catch by arcs in CI24.
+   * - R21
+     - high
+     - The SDF read-back would fail by rounding at three digits.
+     - Not built yet.
+     - The row plan:gate:sdf_readback of signoff/pending.
+   * - R22
+     - high
+     - The ring bench would fail for want of the fit's records.
+     - make builds every fit before the benches since CI21. The ring bench
+       is not built yet.
+     - The row benches:spec:ring_sta of signoff/pending.
+   * - R23
+     - medium-high
+     - A transition that never switches would break the replay deck.
+     - Not built yet.
+     - The row benches:spec:jitter_replay of signoff/pending.
+   * - R24
+     - high
+     - CI would pass 60 minutes once the jitter faults land. The VPB fault
+       alone took 250 s, most of it a fresh build of the binary.
+     - Every build compiles through ccache with its cache in build/ccache
+       and its base folder at the project's root, so a fault's copy compiles
+       only its patched file.
+     - ctest ``Build.CopyHitsCache`` and the budget table of CI24 in the
+       results, with one line per stage and per fault.
    * - S1
      - not rated
      - The driver waveform stage always drives one clkinv_2 input, so only its
@@ -813,6 +899,40 @@ signoff/pending that stands for it.
      - The playback rows at every corner where both devices are written, in
        CI21 of the results, and ctest ``PlaybackInjection.*``,
        ``ChargeToMiddle.*`` and ``PlaybackDecks.RenderWithTheWellBias``.
+   * - S37
+     - not rated
+     - With the slew axis at 0.9 V running to 34 ns, a waveform with rows
+       at the index slews only left gaps of up to a third of a decade. In a
+       trial of clkinv_2 alone the centre at 758 ps, halfway between two
+       rows, missed by 1.15 of the allowed error after the refined index was
+       committed, though refinement had passed with 0.55.
+     - Every waveform adds rows a twentieth of a decade apart between the
+       index slews, as the first waveform of a corner did already.
+     - ctest ``SlewList.*``, and the worst centres of CI24 in the results.
+   * - S38
+     - not rated
+     - Several ``jetrim lib`` runs of one corner, and runs of other corners,
+       measured the reference corner's stage delay in one run folder at once
+       and read each other's results.
+     - Each corner and requesting command has its own range run folder.
+     - The parallel refinement of all 42 indices, and every ``make -j 2``
+       of CI24.
+   * - S39
+     - not rated
+     - A seeded draw left three faults that pick one of two unequal values
+       standing: the measured waveform filing each edge's rows under the
+       other edge, the paths bench giving OpenSTA the falling slew as the
+       rising input transition, and sta/ring_case.tcl feeding the rising
+       input transition from the falling output. A fourth, the model header
+       taking the first section of the combined library whatever the
+       process, was caught only by chance.
+     - Tests with unequal values in both orders, on hand-written cases.
+     - ctest ``WaveformSearch.EachEdgeFilesItsOwnRows``,
+       ``WaveformSimulation.EachEdgeFilesItsOwnRowsAtTt0v90``,
+       ``PathsSta.*``, ``OpenedRing.EachInputEdgeTakesItsOwnEdgeOfTheLastStage``,
+       ``KitTest.ModelHeaderHoldsItsOwnProcessSection`` and
+       ``KitHeader.EachProcessTakesItsOwnSectionOfAFakeKit``. Each failed on
+       its fault applied by hand to a copy and passed without it.
 
 Results
 -------
