@@ -40,10 +40,13 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from six runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits and Budget. CI14, CI16 and CI21 ran .ci/run on two cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
+| CI24 | `.ci/run` on six cells and five devices at seven corners, with the build, the unit tests, the driver waveforms, the closure check, the fits, the library cases, the mapping check, sign-off with the fit, paths and pins benches, and both faults through ccache | 40 min on two cores |
+| CI24 | the Liberty stage, seven waveforms and 42 cell and corner pairs on their own ranges | 731 s on two cores |
+| RR1 | refining all 42 cell and corner pairs on their own ranges, waveforms included | 17 min with five jobs, once |
 | CI21 | `.ci/run` on six cells and five devices at seven corners, with the build, the unit tests, the driver waveforms, the fits, the ring case, the mapping check, sign-off with the fit bench, and the VPB and lvt faults | 51 min on two cores |
 | CI21 | `make fit`, five devices at seven corners | 55 s on two cores |
 | CI21 | the fit bench, each written device swept again and three playback inverters, at seven corners, with the paths and pins benches | 474 s on two cores |
