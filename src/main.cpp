@@ -18,6 +18,7 @@
 #include "kit/error.hpp"
 #include "kit/interrupt.hpp"
 #include "kit/kit.hpp"
+#include "kit/output.hpp"
 #include "kit/progress.hpp"
 #include "liberty/closure.hpp"
 #include "liberty/merge.hpp"
@@ -249,6 +250,13 @@ DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library
     return waveform;
 }
 
+// Give each corner of a sweep its own folder under --out
+std::string lib_folder(const std::string& out_option, const Corner& corner, std::size_t corners) {
+    if (out_option.empty())
+        return "build/lib/" + corner.name;
+    return corners > 1 ? out_option + "/" + corner.name : out_option;
+}
+
 int run_lib(const CornerOptions& options, const std::string& cells_text, const std::string& netlist_option,
             const std::string& out_option, const std::string& index_folder, const std::string& waveform_option, int jobs,
             const std::string& command_line) {
@@ -259,8 +267,19 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
         throw Error("--cells: no cell given");
     if (!netlist_option.empty() && cells.size() > 1)
         throw Error("--netlist: give one cell with a netlist of its own");
+    std::vector<std::string> written_names = cells;
     for (auto& cell : cells)
         cell = kit.full_cell_name(cell);
+    check_distinct_cells(written_names, cells);
+
+    // Check every folder the run writes before any simulation
+    check_output_folder("run folders", "build/runs");
+    for (const auto& corner : corners) {
+        check_output_folder("--out", lib_folder(out_option, corner, corners.size()));
+        for (const auto& cell : cells)
+            if (!fs::exists(fmt::format("{}/{}/{}.idx", index_folder, cell, corner.name)))
+                check_output_folder("--index", fmt::format("{}/{}", index_folder, cell));
+    }
 
     // Read the kit's header style and its own index for each arc
     std::string reference = kit.shipped_liberty(shipped_reference);
@@ -283,10 +302,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     std::vector<std::string> unlisted;
     auto pending_keys = read_pending_keys(pending_path);
     for (const auto& corner : corners) {
-        // Give each corner of a sweep its own folder under --out
-        std::string out = out_option.empty() ? "build/lib/" + corner.name
-                          : corners.size() > 1 ? out_option + "/" + corner.name
-                                               : out_option;
+        std::string out = lib_folder(out_option, corner, corners.size());
 
         // Take the given waveform of this corner
         std::shared_ptr<const DriverWaveform> waveform = given;
@@ -446,9 +462,17 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
     Thresholds thresholds = thresholds_of(style);
     liberty::Group kit_library = liberty::read_file(reference);
 
+    // Check every folder the run writes before any simulation
+    auto out_of = [&](const Corner& corner) {
+        return out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
+    };
+    check_output_folder("run folders", "build/runs");
+    for (const auto& corner : corners)
+        check_output_file("--out", out_of(corner));
+
     for (const auto& corner : corners) {
         check_interrupt();
-        std::string out = out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
+        std::string out = out_of(corner);
         CornerRange range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder,
                                          netlist_option, options.header, "waveform");
         DriverWaveform waveform = corner_waveform(kit, kit_library, corner, thresholds, index_folder, netlist_option,
@@ -478,6 +502,7 @@ int run_closure(const std::vector<std::string>& files) {
 int run_merge(const std::vector<std::string>& files, const std::string& output) {
     if (files.empty())
         throw Error("merge: no Liberty file given");
+    check_output_file("-o", output);
     std::string merged = liberty::merge_libraries(files);
     liberty::write_file(output, merged);
     std::cout << fmt::format("merged {} files into {}\n", files.size(), output);
@@ -502,6 +527,7 @@ int run_paths(const CornerOptions& options, const std::string& library, const st
     paths.step = step;
     const char* signoff_folder = std::getenv("SIGNOFF_DIR");
     paths.root = signoff_folder && *signoff_folder ? signoff_folder : ".";
+    check_output_folder("run folders", paths.root + "/build/runs");
 
     // Print the figures alone on standard output
     std::string figures;
@@ -517,6 +543,7 @@ int run_pins(const CornerOptions& options, const std::string& library_path, cons
     if (corners.size() != 1)
         throw Error("--vdd: pins checks one corner, not a sweep");
     const Corner& corner = corners.front();
+    check_output_folder("run folders", "build/runs");
 
     // Read the written library and check that it is the corner's
     if (!fs::exists(library_path))
@@ -564,6 +591,8 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
     auto corners = options.resolve();
     Kit kit(options.kit_root());
     std::string out = out_option.empty() ? "build/fit" : out_option;
+    check_output_folder("run folders", "build/runs");
+    check_output_folder("--out", out);
 
     // Fit each corner of the sweep in its own ngspice session
     std::vector<FitRecord> records;
@@ -619,6 +648,7 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
     std::string fits = fits_option.empty() ? "build/fit/" + corner.name : fits_option;
     const char* signoff_folder = std::getenv("SIGNOFF_DIR");
     std::string root = signoff_folder && *signoff_folder ? signoff_folder : ".";
+    check_output_folder("run folders", root + "/build/runs");
     auto keys = read_pending_keys(pending_path);
 
     // Check the given netlist of the hd inverter at every corner, also where it is not played back
@@ -802,6 +832,22 @@ int main(int argc, char** argv) {
     playback->add_option("--fits", playback_fits, "folder of the corner's fit files (default build/fit/CORNER)");
     playback->add_option("--netlist", playback_netlist,
                          "netlist of clkinv_2, the hd inverter (default build/extracted/CELL.spice)");
+
+    // Name a missing or unknown command, which CLI11 would only call missing
+    std::string names;
+    bool known = false;
+    for (const CLI::App* command : app.get_subcommands([](const CLI::App*) { return true; })) {
+        names += (names.empty() ? "" : ", ") + command->get_name();
+        known = known || (argc > 1 && command->get_name() == argv[1]);
+    }
+    if (argc < 2) {
+        std::cerr << fmt::format("jetrim: no command given; commands are {}\n", names);
+        return 1;
+    }
+    if (!known && argv[1][0] != '-') {
+        std::cerr << fmt::format("jetrim: unknown command '{}'; commands are {}\n", argv[1], names);
+        return 1;
+    }
 
     try {
         app.parse(argc, argv);

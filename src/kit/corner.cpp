@@ -82,6 +82,34 @@ Value required(const toml::table& entry, const std::string& key, const std::stri
     return *value;
 }
 
+// Refuse values of the command line that no model takes, before they make a name
+void check_requested_values(const CornerRequest& request) {
+    double vdd = *request.vdd;
+    double temp = *request.temp;
+    if (!(vdd > 0))
+        throw Error(fmt::format("--vdd: supply {} V is not above zero", vdd));
+    if (vdd > highest_supply + 1e-9)
+        throw Error(fmt::format("--vdd: supply {} V is above the kit's highest of {} V for the 1.8 V devices", vdd,
+                                highest_supply));
+    if (!std::isfinite(temp))
+        throw Error(fmt::format("--temp: {} is not a finite temperature", temp));
+    if (!(temp > absolute_zero))
+        throw Error(fmt::format("--temp: temperature {} C is not above absolute zero, {} C", temp, absolute_zero));
+    if (!request.rbb)
+        return;
+    double rbb = *request.rbb;
+    if (!std::isfinite(rbb))
+        throw Error(fmt::format("--rbb: {} is not a finite n-well bias", rbb));
+    double vpb = vdd + rbb;
+    if (vpb < -1e-9)
+        throw Error(fmt::format("--rbb: n-well bias {} V puts VPB at {:.4g} V with the supply of {} V, below 0 V", rbb,
+                                vpb, vdd));
+    if (vpb > highest_supply + 1e-9)
+        throw Error(fmt::format("--rbb: n-well bias {} V puts VPB at {:.4g} V with the supply of {} V, above the "
+                                "kit's highest of {} V",
+                                rbb, vpb, vdd, highest_supply));
+}
+
 double environment_number(const std::map<std::string, std::string>& environment, const std::string& key) {
     return parse_number(environment.at(key), key);
 }
@@ -165,6 +193,7 @@ Corner resolve_corner(const CornerRequest& request, const std::vector<Corner>& t
     } else {
         if (!request.vdd || !request.temp)
             throw Error("no corner: give --corner NAME, or --vdd and --temp");
+        check_requested_values(request);
         corner.vdd = *request.vdd;
         corner.temp = *request.temp;
         corner.process = request.process.value_or("tt");
@@ -182,6 +211,10 @@ Corner resolve_corner(const CornerRequest& request, const std::vector<Corner>& t
                                 corner.name, corner.vdd, highest_supply));
     if (!(corner.temp > absolute_zero))
         throw Error(fmt::format("corner {}: temperature {} C is not above absolute zero", corner.name, corner.temp));
+    double vpb = corner.vdd + corner.rbb;
+    if (!(vpb > -1e-9) || vpb > highest_supply + 1e-9)
+        throw Error(fmt::format("corner {}: the n-well bias puts VPB at {} V, outside 0 to {} V", corner.name, vpb,
+                                highest_supply));
 
     // Hold the record to what signoff set
     if (environment.count("SIGNOFF_VDD") && !same_value(environment_number(environment, "SIGNOFF_VDD"), corner.vdd))

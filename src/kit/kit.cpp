@@ -158,6 +158,22 @@ const Kit::Macro& Kit::macro(const std::string& full_name) const {
     return found->second;
 }
 
+void check_distinct_cells(const std::vector<std::string>& given, const std::vector<std::string>& full) {
+    for (std::size_t k = 0; k < full.size(); ++k) {
+        std::vector<std::string> names;
+        for (std::size_t n = 0; n < full.size(); ++n)
+            if (full[n] == full[k])
+                names.push_back(given.at(n));
+        if (names.size() < 2)
+            continue;
+        std::string listed;
+        for (std::size_t n = 0; n < names.size(); ++n)
+            listed += (n == 0 ? "" : n + 1 == names.size() ? " and " : ", ") + names[n];
+        std::string times = names.size() == 2 ? "twice" : fmt::format("{} times", names.size());
+        throw Error(fmt::format("--cells: {} is named {} ({}); give each cell once", full[k], times, listed));
+    }
+}
+
 std::string Kit::full_cell_name(const std::string& name) const {
     read_lef();
     std::string full = name.rfind(library_prefix, 0) == 0 ? name : library_prefix + name;

@@ -31,6 +31,10 @@ struct ShippedCorner {
     double temperature = 0;
 };
 
+// Refuse a cell named more than once, short and full names counting as one.
+// given holds the names as written and full the kit's names in the same order.
+void check_distinct_cells(const std::vector<std::string>& given, const std::vector<std::string>& full);
+
 class Kit {
 public:
     // Open the kit at root (sky130A), failing when it lacks the combined models.

@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -185,6 +186,83 @@ TEST(Corner, NegativeSupplyFails) {
 
 TEST(Corner, SmallPositiveSupplyPasses) {
     EXPECT_EQ(resolve_corner(by_value(0.01, 25), {}, no_signoff).name, "tt_025C_0v01");
+}
+
+TEST(Corner, SupplyAtTheKitsHighestPasses) {
+    EXPECT_EQ(resolve_corner(by_value(1.95, 25), {}, no_signoff).name, "tt_025C_1v95");
+}
+
+TEST(Corner, SupplyJustAboveTheKitsHighestFails) {
+    expect_error([] { resolve_corner(by_value(1.96, 25), {}, no_signoff); },
+                 {"--vdd: supply 1.96 V is above the kit's highest of 1.95 V"});
+}
+
+TEST(Corner, FarTooHighSupplyFails) {
+    expect_error([] { resolve_corner(by_value(100, 25), {}, no_signoff); }, {"--vdd: supply 100 V is above"});
+}
+
+TEST(Corner, TemperatureJustAboveAbsoluteZeroPasses) {
+    EXPECT_EQ(resolve_corner(by_value(1.8, -273), {}, no_signoff).name, "tt_n273C_1v80");
+}
+
+TEST(Corner, TemperatureAtAbsoluteZeroFails) {
+    expect_error([] { resolve_corner(by_value(1.8, -273.15), {}, no_signoff); },
+                 {"--temp: temperature -273.15 C is not above absolute zero"});
+}
+
+TEST(Corner, TemperatureBelowAbsoluteZeroFails) {
+    expect_error([] { resolve_corner(by_value(1.8, -300), {}, no_signoff); },
+                 {"--temp: temperature -300 C is not above absolute zero"});
+}
+
+TEST(Corner, TemperatureNotFiniteFails) {
+    for (double temp : {std::nan(""), HUGE_VAL, -HUGE_VAL}) {
+        std::cout << "temperature " << temp << "\n";
+        expect_error([&] { resolve_corner(by_value(1.8, temp), {}, no_signoff); }, {"--temp:", "is not a finite temperature"});
+    }
+}
+
+TEST(Corner, BiasPuttingTheWellAtTheSupplyLimitsPasses) {
+    for (double rbb : {-1.8, 0.15}) {
+        CornerRequest request = by_value(1.8, 25);
+        request.rbb = rbb;
+        Corner corner = resolve_corner(request, {}, no_signoff);
+        std::cout << "rbb " << rbb << " V: " << corner.name << "\n";
+        EXPECT_DOUBLE_EQ(corner.rbb, rbb);
+    }
+}
+
+TEST(Corner, BiasPuttingTheWellJustBelowZeroFails) {
+    CornerRequest request = by_value(1.8, 25);
+    request.rbb = -1.81;
+    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--rbb: n-well bias -1.81 V puts VPB at -0.01 V", "below 0 V"});
+}
+
+TEST(Corner, BiasPuttingTheWellFarBelowZeroFails) {
+    CornerRequest request = by_value(1.8, 25);
+    request.rbb = -5;
+    expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--rbb: n-well bias -5 V puts VPB at -3.2 V", "below 0 V"});
+}
+
+TEST(Corner, BiasPuttingTheWellJustAboveTheKitsHighestFails) {
+    CornerRequest request = by_value(1.8, 25);
+    request.rbb = 0.16;
+    expect_error([&] { resolve_corner(request, {}, no_signoff); },
+                 {"--rbb: n-well bias 0.16 V puts VPB at 1.96 V", "above the kit's highest of 1.95 V"});
+}
+
+TEST(Corner, BiasNotFiniteFails) {
+    for (double rbb : {std::nan(""), HUGE_VAL}) {
+        CornerRequest request = by_value(1.8, 25);
+        request.rbb = rbb;
+        expect_error([&] { resolve_corner(request, {}, no_signoff); }, {"--rbb:", "is not a finite n-well bias"});
+    }
+}
+
+TEST(Corner, TableCornerWithTheWellAboveTheKitsHighestFails) {
+    std::vector<Corner> table{make_corner("tt_025C_1v80_vpb2v00", "tt", 1.8, 25, 0.2)};
+    expect_error([&] { resolve_corner(named("tt_025C_1v80_vpb2v00"), table, no_signoff); },
+                 {"corner tt_025C_1v80_vpb2v00: the n-well bias puts VPB at 2 V, outside 0 to 1.95 V"});
 }
 
 TEST(Corner, ExtrapolatedOutsideKitTemperatures) {
@@ -390,6 +468,28 @@ bool holds(const std::vector<std::string>& lines, const std::string& line) {
 TEST_F(KitTest, ShortNameMapsToFullName) {
     EXPECT_EQ(kit->full_cell_name("clkinv_2"), "sky130_fd_sc_hd__clkinv_2");
     EXPECT_EQ(kit->full_cell_name("sky130_fd_sc_hd__clkinv_2"), "sky130_fd_sc_hd__clkinv_2");
+}
+
+TEST(CellList, DistinctCellsPass) {
+    check_distinct_cells({"clkinv_2", "sky130_fd_sc_hd__clkinv_8"},
+                         {"sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_8"});
+}
+
+TEST(CellList, CellNamedThreeTimesFails) {
+    expect_error(
+        [] {
+            check_distinct_cells({"clkinv_2", "clkinv_2", "sky130_fd_sc_hd__clkinv_2"},
+                                 {"sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_2"});
+        },
+        {"--cells: sky130_fd_sc_hd__clkinv_2 is named 3 times (clkinv_2, clkinv_2 and sky130_fd_sc_hd__clkinv_2)"});
+}
+
+TEST(CellList, ShortAndFullNameCountAsOneInEitherOrder) {
+    std::vector<std::string> full{"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkinv_2"};
+    expect_error([&] { check_distinct_cells({"clkinv_8", "sky130_fd_sc_hd__clkinv_2", "clkinv_2"}, full); },
+                 {"sky130_fd_sc_hd__clkinv_2 is named twice (sky130_fd_sc_hd__clkinv_2 and clkinv_2)"});
+    expect_error([&] { check_distinct_cells({"clkinv_8", "clkinv_2", "sky130_fd_sc_hd__clkinv_2"}, full); },
+                 {"sky130_fd_sc_hd__clkinv_2 is named twice (clkinv_2 and sky130_fd_sc_hd__clkinv_2)"});
 }
 
 TEST_F(KitTest, UnknownCellFails) {
