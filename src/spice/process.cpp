@@ -63,13 +63,15 @@ pid_t start_in_group(const std::string& program, std::vector<std::string> words,
 
 // Wait for a child to end and return its wait status. The child is untracked
 // before it is reaped, so that the handler never kills a reused process group.
-// With a watch, poll every 50 ms and pass on the growth of the watched file.
+// With a watch, poll every 50 ms, call its tick and pass on the growth of the
+// watched file.
 int wait_for_child(pid_t pid, const std::string& watched_file, const RunWatch& watch) {
     auto last = std::chrono::steady_clock::now();
     int reported = 0;
     for (;;) {
         siginfo_t info{};
-        int flags = WEXITED | WNOWAIT | (watch.report ? WNOHANG : 0);
+        bool polling = watch.report || watch.tick;
+        int flags = WEXITED | WNOWAIT | (polling ? WNOHANG : 0);
         if (waitid(P_PID, static_cast<id_t>(pid), &info, flags) != 0) {
             if (errno == EINTR)
                 continue;
@@ -80,6 +82,10 @@ int wait_for_child(pid_t pid, const std::string& watched_file, const RunWatch& w
 
         // Report the lines written since the last report
         std::this_thread::sleep_for(std::chrono::milliseconds(50));
+        if (watch.tick)
+            watch.tick();
+        if (!watch.report)
+            continue;
         auto now = std::chrono::steady_clock::now();
         if (std::chrono::duration<double>(now - last).count() < watch.interval)
             continue;

@@ -14,6 +14,9 @@ namespace jetrim {
 struct RunWatch {
     std::function<void(int lines)> report;
     double interval = 15;
+
+    // Called at each poll while the tool runs, every 50 ms
+    std::function<void()> tick;
 };
 
 // Find a program on PATH, or return an empty string.

@@ -4,6 +4,7 @@
 
 #include "kit/error.hpp"
 #include "kit/interrupt.hpp"
+#include "kit/progress.hpp"
 #include "kit/text.hpp"
 #include "spice/process.hpp"
 
@@ -112,6 +113,72 @@ std::string ngspice_failure(int status, const std::string& deck_path, const std:
     return fmt::format("ngspice {} on {}, see {}", describe_wait_status(status), deck_path, log_path);
 }
 
+StallWatch::StallWatch(std::string deck, std::string log, std::string results, Clock::time_point start)
+    : deck_(std::move(deck)), log_(std::move(log)), results_(std::move(results)), last_point_(start),
+      last_read_(start) {}
+
+void StallWatch::read_progress() {
+    results_lines_ = count_result_lines(results_);
+
+    // Read the log from where the last look ended
+    std::error_code error;
+    std::uintmax_t size = fs::file_size(log_, error);
+    if (error || size <= log_offset_)
+        return;
+    std::ifstream input(log_, std::ios::binary);
+    input.seekg(static_cast<std::streamoff>(log_offset_));
+    std::string text(static_cast<std::size_t>(size - log_offset_), '\0');
+    input.read(text.data(), static_cast<std::streamsize>(text.size()));
+    text.resize(static_cast<std::size_t>(input.gcount()));
+    log_offset_ += text.size();
+
+    // Take the last marker among the whole lines
+    partial_line_ += text;
+    std::size_t end = partial_line_.rfind('\n');
+    if (end == std::string::npos)
+        return;
+    static const std::regex marker(R"(jetrim point (.*\S))");
+    std::istringstream lines(partial_line_.substr(0, end));
+    partial_line_.erase(0, end + 1);
+    std::string line;
+    std::smatch match;
+    while (std::getline(lines, line)) {
+        if (std::regex_search(line, match, marker)) {
+            ++markers_;
+            point_ = "point " + match[1].str();
+        }
+    }
+}
+
+std::optional<std::string> StallWatch::check(Clock::time_point now) {
+    // Restart the span when a point finished
+    if (now - last_read_ >= std::chrono::seconds(1)) {
+        last_read_ = now;
+        int results_lines = results_lines_, markers = markers_;
+        try {
+            read_progress();
+        } catch (const std::exception&) {
+        }
+        if (results_lines_ != results_lines || markers_ != markers) {
+            last_point_ = now;
+            lines_given_ = 0;
+            return std::nullopt;
+        }
+    }
+
+    // Give a line once each span has passed
+    double waited = std::chrono::duration<double>(now - last_point_).count();
+    if (waited < stall_seconds * (lines_given_ + 1))
+        return std::nullopt;
+    ++lines_given_;
+    std::string point = !point_.empty() ? point_
+                        : results_lines_ > 0 ? fmt::format("point {}", results_lines_)
+                                             : "its set-up";
+    return fmt::format("{}: no point has finished for {:.0f} s, still waiting on {} (interrupt the run if ngspice "
+                       "has stalled)",
+                       deck_, std::floor(waited), point);
+}
+
 double run_ngspice(const RunFolder& folder, const std::string& deck_name, const RunWatch& watch) {
     std::string program = find_on_path("ngspice");
     if (program.empty())
@@ -121,10 +188,16 @@ double run_ngspice(const RunFolder& folder, const std::string& deck_name, const 
     std::string log = deck.substr(0, deck.rfind('.')) + ".log";
     fs::remove(folder.file("results.txt"));
 
-    // Run ngspice in its own process group
+    // Run ngspice in its own process group, reporting a deck that stalls
     double seconds = 0;
-    int status = run_in_group(program, {"ngspice", "-b", deck_name}, folder.path(), log, folder.file("results.txt"), watch,
-                              seconds);
+    StallWatch stall(deck, log, folder.file("results.txt"), StallWatch::Clock::now());
+    RunWatch watched = watch;
+    watched.tick = [&] {
+        if (auto line = stall.check(StallWatch::Clock::now()))
+            print_note(*line);
+    };
+    int status = run_in_group(program, {"ngspice", "-b", deck_name}, folder.path(), log, folder.file("results.txt"),
+                              watched, seconds);
 
     std::string log_text = fs::exists(log) ? read_text(log) : "";
     check_log(log_text, deck);

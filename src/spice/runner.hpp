@@ -3,7 +3,10 @@
 
 #include "spice/process.hpp"
 
+#include <chrono>
+#include <cstdint>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -43,9 +46,41 @@ void check_run_folder_path(const std::string& path);
 // The .spiceinit that every run folder holds.
 std::string spiceinit_text();
 
+// Seconds without a finished point after which a running deck is reported,
+// and again after each further such span. Nothing is stopped for time.
+constexpr double stall_seconds = 30;
+
+// Watches a running deck for finished points: a new line of results.txt or
+// a new "jetrim point" marker in its log. Gives a line naming the deck and
+// the point it waits on once no point has finished for stall_seconds, and
+// again after each further stall_seconds. The files are read at most once a
+// second, so a point is seen up to a second late, and a file that cannot be
+// read counts as unchanged.
+class StallWatch {
+public:
+    using Clock = std::chrono::steady_clock;
+    StallWatch(std::string deck, std::string log, std::string results, Clock::time_point start);
+
+    // The line due at now, if any
+    std::optional<std::string> check(Clock::time_point now);
+
+private:
+    void read_progress();
+
+    std::string deck_, log_, results_;
+    Clock::time_point last_point_, last_read_;
+    int results_lines_ = 0;
+    int markers_ = 0;
+    std::string point_;
+    std::uintmax_t log_offset_ = 0;
+    std::string partial_line_;
+    int lines_given_ = 0;
+};
+
 // Run ngspice in batch mode on a deck in its folder, with its output in the
 // deck's log, failing on a missing ngspice, an interruption, an error in its
-// log or a failed exit. Returns the seconds it took.
+// log or a failed exit. Returns the seconds it took. A deck with no finished
+// point for stall_seconds is reported on standard error.
 double run_ngspice(const RunFolder& folder, const std::string& deck_name, const RunWatch& watch = {});
 
 // How a child ended, from its wait status: "exited with status 1" or "was

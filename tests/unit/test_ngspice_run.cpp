@@ -16,6 +16,8 @@
 #include <fstream>
 #include <future>
 #include <iostream>
+#include <memory>
+#include <optional>
 #include <string>
 #include <sys/prctl.h>
 #include <sys/wait.h>
@@ -300,7 +302,7 @@ TEST(NgspiceWatch, LongDeckReportsItsPointsAsTheyGrow) {
     RunFolder folder = fake_run_folder();
     folder.write_deck("deck.sp", "* deck\n");
     std::vector<int> reports;
-    RunWatch watch{[&](int lines) { reports.push_back(lines); }, 0.2};
+    RunWatch watch{[&](int lines) { reports.push_back(lines); }, 0.2, {}};
     run_ngspice(folder, "deck.sp", watch);
 
     std::cout << "reports:";
@@ -321,7 +323,108 @@ TEST(NgspiceWatch, ShortDeckReportsNothing) {
     RunFolder folder = fake_run_folder();
     folder.write_deck("deck.sp", "* deck\n");
     int reports = 0;
-    run_ngspice(folder, "deck.sp", RunWatch{[&](int) { ++reports; }, 15});
+    run_ngspice(folder, "deck.sp", RunWatch{[&](int) { ++reports; }, 15, {}});
     std::cout << "reports from a deck shorter than the interval: " << reports << "\n";
     EXPECT_EQ(reports, 0);
+}
+
+namespace {
+
+// A stall watch on a fresh run folder, with times given in seconds from its start
+struct StallCase {
+    RunFolder folder{"test_stall_watch", "tt_025C_1v80", ::testing::UnitTest::GetInstance()->current_test_info()->name(), 0};
+    StallWatch::Clock::time_point start = StallWatch::Clock::now();
+    std::string deck, log, results;
+    std::unique_ptr<StallWatch> watch;
+
+    StallCase() {
+        folder.empty();
+        deck = folder.file("deck.sp");
+        log = folder.file("deck.log");
+        results = folder.file("results.txt");
+        watch = std::make_unique<StallWatch>(deck, log, results, start);
+    }
+
+    std::optional<std::string> at(double seconds) {
+        auto now = start + std::chrono::duration_cast<StallWatch::Clock::duration>(std::chrono::duration<double>(seconds));
+        auto line = watch->check(now);
+        std::cout << seconds << " s: " << (line ? *line : "no line") << "\n";
+        return line;
+    }
+
+    void append(const std::string& path, const std::string& text) { std::ofstream(path, std::ios::app) << text; }
+};
+
+}  // namespace
+
+TEST(NgspiceStall, NoLineBeforeThirtySeconds) {
+    StallCase stall;
+    EXPECT_FALSE(stall.at(1));
+    EXPECT_FALSE(stall.at(29.9));
+    auto line = stall.at(30);
+    ASSERT_TRUE(line);
+    EXPECT_EQ(*line, stall.deck + ": no point has finished for 30 s, still waiting on its set-up (interrupt the run "
+                                  "if ngspice has stalled)");
+}
+
+TEST(NgspiceStall, LineRepeatsEveryThirtySeconds) {
+    StallCase stall;
+    EXPECT_TRUE(stall.at(30));
+    EXPECT_FALSE(stall.at(31));
+    EXPECT_FALSE(stall.at(59.9));
+    auto line = stall.at(60);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("no point has finished for 60 s"), std::string::npos);
+    EXPECT_FALSE(stall.at(61));
+    EXPECT_TRUE(stall.at(90.5));
+}
+
+TEST(NgspiceStall, ResultLineRestartsTheSpanAndNamesTheNextPoint) {
+    StallCase stall;
+    stall.append(stall.results, "point 0 a=1\n");
+    EXPECT_FALSE(stall.at(20));
+    EXPECT_FALSE(stall.at(49.9));
+    auto line = stall.at(50);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("no point has finished for 30 s, still waiting on point 1"), std::string::npos);
+}
+
+TEST(NgspiceStall, MarkerRestartsTheSpanAndNamesItsPoint) {
+    StallCase stall;
+    stall.append(stall.log, "Circuit: * deck\njetrim point 0\n");
+    EXPECT_FALSE(stall.at(5));
+    stall.append(stall.log, "jetrim point output 3\n");
+    EXPECT_FALSE(stall.at(10));
+    EXPECT_FALSE(stall.at(39.9));
+    auto line = stall.at(40);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("still waiting on point output 3 "), std::string::npos);
+}
+
+TEST(NgspiceStall, PartialMarkerWaitsForItsLine) {
+    StallCase stall;
+    stall.append(stall.log, "jetrim point 0\njetrim poi");
+    EXPECT_FALSE(stall.at(1));
+    auto line = stall.at(31);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("still waiting on point 0 "), std::string::npos);
+
+    // Finish the line, which restarts the span
+    stall.append(stall.log, "nt 1\n");
+    EXPECT_FALSE(stall.at(32));
+    line = stall.at(62);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("for 30 s, still waiting on point 1 "), std::string::npos);
+}
+
+TEST(NgspiceStall, FilesAreReadAtMostOnceASecond) {
+    StallCase stall;
+    EXPECT_FALSE(stall.at(29.5));
+    stall.append(stall.results, "point 0 a=1\n");
+
+    // The result line is not seen within a second of the last look
+    EXPECT_TRUE(stall.at(30.2));
+    EXPECT_FALSE(stall.at(30.6));
+    EXPECT_FALSE(stall.at(60.5));
+    EXPECT_TRUE(stall.at(60.6));
 }
