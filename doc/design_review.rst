@@ -453,9 +453,16 @@ signoff/pending that stands for it.
    * - R19
      - medium
      - A stalled simulator was silent, and absurd inputs reached it.
-     - The supply and temperature checks are built. The stall line and the
-       duplicate and output folder checks are not.
-     - The row plan:errors:stalls_and_duplicates of signoff/pending.
+     - A deck with no finished point for 30 s prints a line naming the deck
+       and the point, again after each further 30 s, and stops nothing.
+       Before any simulation jetrim refuses a cell named twice, a supply
+       above the kit's highest, a temperature at or below absolute zero or
+       not finite, an n-well bias that puts VPB outside the supply range,
+       an output folder it cannot write and an unknown command.
+     - ctest ``StalledNgspice.*``, ``NgspiceStall.*``, ``CellList.*``,
+       ``OutputFolder.*``, ``OutputFile.*``, ``OutputReason.*``, the
+       supply, temperature and bias cases of ``Corner.*``, and the
+       ``Command.*`` cases of each refused input.
    * - R20
      - high
      - The kit's own max_capacitance is not closed at tt_025C_1v80. With a

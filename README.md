@@ -125,7 +125,31 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 
 ### Interrupting a run
 
-Ctrl-C (SIGINT) or SIGTERM, sent to jetrim alone or to its process group, stops jetrim and kills every ngspice it started, each of which runs in a process group of its own. No library, report or index is renamed into place after the signal, so make and signoff never take a half-made file as built. jetrim prints one line saying that it was interrupted and ends with the signal, which a shell shows as status 130.
+Ctrl-C (SIGINT) or SIGTERM, sent to jetrim alone or to its process group, stops jetrim and kills every ngspice it started, each of which runs in a process group of its own. No library, report or index is renamed into place after the signal, so make and signoff never take a half-made file as built. jetrim prints one line saying that it was interrupted and ends with the signal itself. A shell shows this as status 130 after SIGINT and 143 after SIGTERM, 128 plus the signal's number.
+
+### Refused input
+
+jetrim checks its input before it starts any simulation, and stops with one line that names the input and what is wrong. It refuses:
+
+- a cell that `--cells` names more than once, where a short and a full name count as one (`clkinv_2,sky130_fd_sc_hd__clkinv_2`)
+- a supply of zero or less, or above 1.95 V, the kit's highest for its 1.8 V devices, also as one value of a sweep
+- a temperature at or below absolute zero (-273.15 C), or one that is not a finite number (`nan`, `inf`)
+- an n-well bias `--rbb` that puts VPB, the supply plus the bias, below 0 V or above that highest supply
+- a sweep with a value that is not a finite number
+- an output that cannot be written
+- an unknown command, which the line names together with the commands there are
+
+The outputs checked are the `--out` folder of `lib` and `fit`, the `--out` file of `waveform`, the `-o` file of `merge`, the index folder of each cell that has no index yet at the corner, and the run folders under build/runs. jetrim creates each folder and writes and removes a temporary file in it, and a failure names the path and the reason in plain words, such as a file standing in the way or no permission to write there.
+
+### A slow or stalled deck
+
+When no point of a running deck has finished for 30 s, jetrim prints a line on standard error that names the deck, the point it waits on and the time it has waited, and prints it again after each further 30 s:
+
+```
+DECK: no point has finished for SECONDS s, still waiting on point N (interrupt the run if ngspice has stalled)
+```
+
+A point counts as finished when the deck writes its results line or starts its next point. The line only informs you, since every limit of a run is a count and nothing is stopped for time. A long point, such as a one-point deck at 0.9 V, may print a few such lines and still finish. If the lines keep naming the same point long past what its neighbours took, stop the run as described above.
 
 ### Special cases
 
@@ -305,6 +329,8 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | Simulation.StraightWaveformDrivesLikeTheRamp | two points of clkinv_2 at tt_025C_1v80 driven by a waveform whose rows are straight on unevenly spaced shares, against the straight ramp, each value to 0.1% |
 | Simulation.TwoWorkersAgreeWithOne | five points of clkinv_2 run with one worker and with two, each value to 0.1% |
 | Interrupt.group, Interrupt.process | SIGINT to a running `jetrim lib` and its process group, or to jetrim alone, which must leave no ngspice running and no file changed |
+| StalledNgspice.stall | `jetrim waveform` with a fake ngspice that starts point 0 and then sleeps, which must print the line naming the deck and point 0 after 30 s and no sooner, keep running, and end with status 143 on SIGTERM. It takes over 30 s and carries the ctest label `slow` |
+| StalledNgspice.sigterm, StalledNgspice.sigint | the same run stopped as soon as the fake starts, which must end with status 143 after SIGTERM and 130 after SIGINT and leave no process in its session |
 | Progress.LinesNameCellAndCorner | the progress lines of a piped run with two workers, each of which must name the cell and the corner |
 | Simulation.TruthTablesMatchHandWrittenOnes | the simulated truth tables of the six cells against the hand-written ones in tests/cases/truth, whose rows must come in the simulator's vector order |
 | Simulation.ReferenceStepAgreesWithAMuchFinerOne | the production step, a tenth of it and a hundredth of it at the grid corner where the step errs most, at 1.8 V and 0.9 V |
