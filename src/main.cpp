@@ -514,8 +514,8 @@ int run_paths(const CornerOptions& options, const std::string& library, const st
     auto corners = options.resolve();
     if (corners.size() != 1)
         throw Error("--vdd: the paths bench takes one supply, not a sweep");
-    if (!(step > 0))
-        throw Error(fmt::format("--step {} is not positive", step));
+    if (!(step > 0) || !std::isfinite(step))
+        throw Error(fmt::format("--step {} is not a finite time above zero", step));
     if (!netlist.empty() && !fs::exists(netlist))
         throw Error(fmt::format("netlist {} not found", netlist));
 

@@ -82,7 +82,7 @@ Value required(const toml::table& entry, const std::string& key, const std::stri
     return *value;
 }
 
-// Refuse values of the command line that no model takes, before they make a name
+// Refuse given values that no model takes
 void check_requested_values(const CornerRequest& request) {
     double vdd = *request.vdd;
     double temp = *request.temp;

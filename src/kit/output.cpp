@@ -32,8 +32,8 @@ std::string file_in_the_way(const std::string& path) {
     return "";
 }
 
-// Create a folder and write a temporary file in it, naming the input and
-// the folder in each failure
+// Create a folder and write a temporary file in it, naming the input in
+// each failure
 void check_folder_of(const std::string& label, const std::string& folder, const std::string& noun) {
     // Create the folder
     std::string file = file_in_the_way(folder);
