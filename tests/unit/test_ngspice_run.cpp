@@ -31,12 +31,18 @@ namespace {
 
 const std::string fake_folder = "build/runs/test_fake_ngspice";
 
+// The running test's name, so that tests run at once keep apart
+std::string test_name() { return ::testing::UnitTest::GetInstance()->current_test_info()->name(); }
+
+// A folder of the running test's own files
+std::string test_folder() { return fake_folder + "/files/" + test_name(); }
+
 // Put a fake ngspice, a shell script with the given body, first on PATH for
 // the life of the object
 class FakeNgspice {
 public:
     explicit FakeNgspice(const std::string& body) : old_path_(std::getenv("PATH") ? std::getenv("PATH") : "") {
-        std::string bin = fs::absolute(fake_folder + "/bin").string();
+        std::string bin = fs::absolute(test_folder() + "/bin").string();
         fs::create_directories(bin);
         std::ofstream(bin + "/ngspice") << "#!/bin/sh\n" << body << "\n";
         fs::permissions(bin + "/ngspice", fs::perms::owner_all | fs::perms::group_read | fs::perms::group_exec);
@@ -49,7 +55,7 @@ private:
     std::string old_path_;
 };
 
-RunFolder fake_run_folder() { return RunFolder("test_fake_ngspice", "tt_025C_1v80", "sky130_fd_sc_hd__clkinv_2", 0); }
+RunFolder fake_run_folder() { return RunFolder("test_fake_ngspice", "tt_025C_1v80", test_name(), 0); }
 
 // Collect what a death test's child finds wrong, and end the child with it
 struct Findings {
@@ -147,7 +153,7 @@ TEST(NgspiceStatus, KilledNgspiceNamesSignal) {
 
 TEST(NgspiceStatus, MissingNgspiceFails) {
     std::string old_path = std::getenv("PATH") ? std::getenv("PATH") : "";
-    std::string empty = fs::absolute(fake_folder + "/empty").string();
+    std::string empty = fs::absolute(test_folder() + "/empty").string();
     fs::create_directories(empty);
     setenv("PATH", empty.c_str(), 1);
     RunFolder folder = fake_run_folder();
@@ -158,8 +164,8 @@ TEST(NgspiceStatus, MissingNgspiceFails) {
 }
 
 TEST(Interruption, RenameBeforeAnySignalPasses) {
-    fs::create_directories(fake_folder);
-    std::string target = fake_folder + "/renamed.txt";
+    fs::create_directories(test_folder());
+    std::string target = test_folder() + "/renamed.txt";
     std::ofstream(target) << "before\n";
     std::ofstream(target + ".tmp") << "after\n";
     std::error_code error;
@@ -179,10 +185,12 @@ TEST(Interruption, NoOutputIsRenamedAfterASignal) {
             {
                 Findings findings;
                 catch_interrupts();
-                fs::create_directories(fake_folder);
-                std::string library = fake_folder + "/planted.lib";
-                std::string index = fake_folder + "/planted.idx";
-                std::string report = fake_folder + "/planted.json";
+                std::string files = test_folder();
+                fs::remove_all(files);
+                fs::create_directories(files);
+                std::string library = files + "/planted.lib";
+                std::string index = files + "/planted.idx";
+                std::string report = files + "/planted.json";
                 for (const auto& path : {library, index, report})
                     std::ofstream(path) << "planted\n";
                 std::ofstream(report + ".tmp") << "new report\n";
@@ -214,7 +222,7 @@ TEST(Interruption, NoOutputIsRenamedAfterASignal) {
                 // Check that the targets are as planted and no temporary file is left
                 for (const auto& path : {library, index, report})
                     findings.require(read_text(path) == "planted\n", path + " unchanged");
-                for (const auto& entry : fs::directory_iterator(fake_folder))
+                for (const auto& entry : fs::directory_iterator(files))
                     findings.require(entry.path().string().find(".tmp") == std::string::npos,
                                      "no temporary file " + entry.path().string());
 
@@ -332,7 +340,7 @@ namespace {
 
 // A stall watch on a fresh run folder, with times given in seconds from its start
 struct StallCase {
-    RunFolder folder{"test_stall_watch", "tt_025C_1v80", ::testing::UnitTest::GetInstance()->current_test_info()->name(), 0};
+    RunFolder folder{"test_stall_watch", "tt_025C_1v80", test_name(), 0};
     StallWatch::Clock::time_point start = StallWatch::Clock::now();
     std::string deck, log, results;
     std::unique_ptr<StallWatch> watch;
