@@ -16,6 +16,8 @@
 #include <fstream>
 #include <future>
 #include <iostream>
+#include <memory>
+#include <optional>
 #include <string>
 #include <sys/prctl.h>
 #include <sys/wait.h>
@@ -29,12 +31,18 @@ namespace {
 
 const std::string fake_folder = "build/runs/test_fake_ngspice";
 
+// The running test's name, so that tests run at once keep apart
+std::string test_name() { return ::testing::UnitTest::GetInstance()->current_test_info()->name(); }
+
+// A folder of the running test's own files
+std::string test_folder() { return fake_folder + "/files/" + test_name(); }
+
 // Put a fake ngspice, a shell script with the given body, first on PATH for
 // the life of the object
 class FakeNgspice {
 public:
     explicit FakeNgspice(const std::string& body) : old_path_(std::getenv("PATH") ? std::getenv("PATH") : "") {
-        std::string bin = fs::absolute(fake_folder + "/bin").string();
+        std::string bin = fs::absolute(test_folder() + "/bin").string();
         fs::create_directories(bin);
         std::ofstream(bin + "/ngspice") << "#!/bin/sh\n" << body << "\n";
         fs::permissions(bin + "/ngspice", fs::perms::owner_all | fs::perms::group_read | fs::perms::group_exec);
@@ -47,7 +55,7 @@ private:
     std::string old_path_;
 };
 
-RunFolder fake_run_folder() { return RunFolder("test_fake_ngspice", "tt_025C_1v80", "sky130_fd_sc_hd__clkinv_2", 0); }
+RunFolder fake_run_folder() { return RunFolder("test_fake_ngspice", "tt_025C_1v80", test_name(), 0); }
 
 // Collect what a death test's child finds wrong, and end the child with it
 struct Findings {
@@ -145,7 +153,7 @@ TEST(NgspiceStatus, KilledNgspiceNamesSignal) {
 
 TEST(NgspiceStatus, MissingNgspiceFails) {
     std::string old_path = std::getenv("PATH") ? std::getenv("PATH") : "";
-    std::string empty = fs::absolute(fake_folder + "/empty").string();
+    std::string empty = fs::absolute(test_folder() + "/empty").string();
     fs::create_directories(empty);
     setenv("PATH", empty.c_str(), 1);
     RunFolder folder = fake_run_folder();
@@ -156,8 +164,8 @@ TEST(NgspiceStatus, MissingNgspiceFails) {
 }
 
 TEST(Interruption, RenameBeforeAnySignalPasses) {
-    fs::create_directories(fake_folder);
-    std::string target = fake_folder + "/renamed.txt";
+    fs::create_directories(test_folder());
+    std::string target = test_folder() + "/renamed.txt";
     std::ofstream(target) << "before\n";
     std::ofstream(target + ".tmp") << "after\n";
     std::error_code error;
@@ -177,10 +185,12 @@ TEST(Interruption, NoOutputIsRenamedAfterASignal) {
             {
                 Findings findings;
                 catch_interrupts();
-                fs::create_directories(fake_folder);
-                std::string library = fake_folder + "/planted.lib";
-                std::string index = fake_folder + "/planted.idx";
-                std::string report = fake_folder + "/planted.json";
+                std::string files = test_folder();
+                fs::remove_all(files);
+                fs::create_directories(files);
+                std::string library = files + "/planted.lib";
+                std::string index = files + "/planted.idx";
+                std::string report = files + "/planted.json";
                 for (const auto& path : {library, index, report})
                     std::ofstream(path) << "planted\n";
                 std::ofstream(report + ".tmp") << "new report\n";
@@ -212,7 +222,7 @@ TEST(Interruption, NoOutputIsRenamedAfterASignal) {
                 // Check that the targets are as planted and no temporary file is left
                 for (const auto& path : {library, index, report})
                     findings.require(read_text(path) == "planted\n", path + " unchanged");
-                for (const auto& entry : fs::directory_iterator(fake_folder))
+                for (const auto& entry : fs::directory_iterator(files))
                     findings.require(entry.path().string().find(".tmp") == std::string::npos,
                                      "no temporary file " + entry.path().string());
 
@@ -300,7 +310,7 @@ TEST(NgspiceWatch, LongDeckReportsItsPointsAsTheyGrow) {
     RunFolder folder = fake_run_folder();
     folder.write_deck("deck.sp", "* deck\n");
     std::vector<int> reports;
-    RunWatch watch{[&](int lines) { reports.push_back(lines); }, 0.2};
+    RunWatch watch{[&](int lines) { reports.push_back(lines); }, 0.2, {}};
     run_ngspice(folder, "deck.sp", watch);
 
     std::cout << "reports:";
@@ -321,7 +331,108 @@ TEST(NgspiceWatch, ShortDeckReportsNothing) {
     RunFolder folder = fake_run_folder();
     folder.write_deck("deck.sp", "* deck\n");
     int reports = 0;
-    run_ngspice(folder, "deck.sp", RunWatch{[&](int) { ++reports; }, 15});
+    run_ngspice(folder, "deck.sp", RunWatch{[&](int) { ++reports; }, 15, {}});
     std::cout << "reports from a deck shorter than the interval: " << reports << "\n";
     EXPECT_EQ(reports, 0);
+}
+
+namespace {
+
+// A stall watch on a fresh run folder, with times given in seconds from its start
+struct StallCase {
+    RunFolder folder{"test_stall_watch", "tt_025C_1v80", test_name(), 0};
+    StallWatch::Clock::time_point start = StallWatch::Clock::now();
+    std::string deck, log, results;
+    std::unique_ptr<StallWatch> watch;
+
+    StallCase() {
+        folder.empty();
+        deck = folder.file("deck.sp");
+        log = folder.file("deck.log");
+        results = folder.file("results.txt");
+        watch = std::make_unique<StallWatch>(deck, log, results, start);
+    }
+
+    std::optional<std::string> at(double seconds) {
+        auto now = start + std::chrono::duration_cast<StallWatch::Clock::duration>(std::chrono::duration<double>(seconds));
+        auto line = watch->check(now);
+        std::cout << seconds << " s: " << (line ? *line : "no line") << "\n";
+        return line;
+    }
+
+    void append(const std::string& path, const std::string& text) { std::ofstream(path, std::ios::app) << text; }
+};
+
+}  // namespace
+
+TEST(NgspiceStall, NoLineBeforeThirtySeconds) {
+    StallCase stall;
+    EXPECT_FALSE(stall.at(1));
+    EXPECT_FALSE(stall.at(29.9));
+    auto line = stall.at(30);
+    ASSERT_TRUE(line);
+    EXPECT_EQ(*line, stall.deck + ": no point has finished for 30 s, still waiting on its set-up (interrupt the run "
+                                  "if ngspice has stalled)");
+}
+
+TEST(NgspiceStall, LineRepeatsEveryThirtySeconds) {
+    StallCase stall;
+    EXPECT_TRUE(stall.at(30));
+    EXPECT_FALSE(stall.at(31));
+    EXPECT_FALSE(stall.at(59.9));
+    auto line = stall.at(60);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("no point has finished for 60 s"), std::string::npos);
+    EXPECT_FALSE(stall.at(61));
+    EXPECT_TRUE(stall.at(90.5));
+}
+
+TEST(NgspiceStall, ResultLineRestartsTheSpanAndNamesTheNextPoint) {
+    StallCase stall;
+    stall.append(stall.results, "point 0 a=1\n");
+    EXPECT_FALSE(stall.at(20));
+    EXPECT_FALSE(stall.at(49.9));
+    auto line = stall.at(50);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("no point has finished for 30 s, still waiting on point 1"), std::string::npos);
+}
+
+TEST(NgspiceStall, MarkerRestartsTheSpanAndNamesItsPoint) {
+    StallCase stall;
+    stall.append(stall.log, "Circuit: * deck\njetrim point 0\n");
+    EXPECT_FALSE(stall.at(5));
+    stall.append(stall.log, "jetrim point output 3\n");
+    EXPECT_FALSE(stall.at(10));
+    EXPECT_FALSE(stall.at(39.9));
+    auto line = stall.at(40);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("still waiting on point output 3 "), std::string::npos);
+}
+
+TEST(NgspiceStall, PartialMarkerWaitsForItsLine) {
+    StallCase stall;
+    stall.append(stall.log, "jetrim point 0\njetrim poi");
+    EXPECT_FALSE(stall.at(1));
+    auto line = stall.at(31);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("still waiting on point 0 "), std::string::npos);
+
+    // Finish the line, which restarts the span
+    stall.append(stall.log, "nt 1\n");
+    EXPECT_FALSE(stall.at(32));
+    line = stall.at(62);
+    ASSERT_TRUE(line);
+    EXPECT_NE(line->find("for 30 s, still waiting on point 1 "), std::string::npos);
+}
+
+TEST(NgspiceStall, FilesAreReadAtMostOnceASecond) {
+    StallCase stall;
+    EXPECT_FALSE(stall.at(29.5));
+    stall.append(stall.results, "point 0 a=1\n");
+
+    // The result line is not seen within a second of the last look
+    EXPECT_TRUE(stall.at(30.2));
+    EXPECT_FALSE(stall.at(30.6));
+    EXPECT_FALSE(stall.at(60.5));
+    EXPECT_TRUE(stall.at(60.6));
 }
