@@ -17,10 +17,11 @@ using namespace jetrim;
 
 namespace {
 
-const std::string scratch = "build/output_check_test";
-
-// A fresh scratch folder holding a plain file
+// A fresh scratch folder holding a plain file, one for each test, since
+// ctest runs the tests at once
 std::string fresh_scratch() {
+    std::string scratch = std::string("build/output_check_test/") +
+                          ::testing::UnitTest::GetInstance()->current_test_info()->name();
     fs::remove_all(scratch);
     fs::create_directories(scratch);
     std::ofstream(scratch + "/plain.txt") << "a file\n";
