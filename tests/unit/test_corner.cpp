@@ -3,9 +3,11 @@
 #include "kit/corner.hpp"
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
+#include "math/sweep.hpp"
 
 #include "expect_error.hpp"
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -100,7 +102,213 @@ TEST(Corner, NameDisagreeingWithBiasFails) {
 }
 
 TEST(Corner, UnknownCornerFails) {
-    expect_error([] { resolve_corner(named("tt_025C_1v33"), small_table(), no_signoff); }, {"tt_025C_1v33"});
+    expect_error([] { resolve_corner(named("nokit_025C_1v33"), small_table(), no_signoff); },
+                 {"unknown corner nokit_025C_1v33", "not in the corner table, nor a name in the kit's form"});
+}
+
+TEST(Corner, NameNotWrittenInTheKitsFormFails) {
+    expect_error([] { resolve_corner(named("tt_25C_1v33"), small_table(), no_signoff); },
+                 {"unknown corner tt_25C_1v33", "the kit's form writes its conditions tt_025C_1v33"});
+    expect_error([] { resolve_corner(named("tt_n5C_1v20"), small_table(), no_signoff); },
+                 {"the kit's form writes its conditions tt_n05C_1v20"});
+    expect_error([] { resolve_corner(named("tt_025C_1v20_vpb1v20"), small_table(), no_signoff); },
+                 {"the kit's form writes its conditions tt_025C_1v20"});
+    std::cout << "tt_25C_1v33, tt_n5C_1v20 and tt_025C_1v20_vpb1v20 fail with the name the kit's form gives\n";
+}
+
+// Corners of the user's own
+
+TEST(Corner, NameInTheKitsFormReadsItsRecord) {
+    struct Case {
+        std::string name;
+        std::string process;
+        const char* vdd;
+        double temp;
+        const char* rbb;
+    };
+    for (const Case& test : {Case{"tt_060C_1v35", "tt", "1.35", 60, "0"}, Case{"ss_n40C_1v28_vpb1v58", "ss", "1.28", -40, "0.3"},
+                             Case{"ff_000C_1v95", "ff", "1.95", 0, "0"}, Case{"fs_n05C_0v90", "fs", "0.9", -5, "0"},
+                             Case{"sf_125C_1v20_vpb1v00", "sf", "1.2", 125, "-0.2"}}) {
+        auto corner = corner_of_name(test.name);
+        ASSERT_TRUE(corner) << test.name;
+        std::cout << test.name << ": " << corner->process << ", " << corner->vdd << " V, " << corner->temp << " C, rbb "
+                  << corner->rbb << " V\n";
+        EXPECT_EQ(corner->name, test.name);
+        EXPECT_EQ(corner->process, test.process);
+
+        // Take the same values as the text of each number
+        EXPECT_EQ(corner->vdd, std::stod(test.vdd)) << test.name;
+        EXPECT_EQ(corner->temp, test.temp) << test.name;
+        EXPECT_EQ(corner->rbb, std::stod(test.rbb)) << test.name;
+    }
+}
+
+TEST(Corner, NameOutsideTheKitsFormReadsNoRecord) {
+    for (const std::string name : {"tt_25C_1v20", "tt_n5C_1v20", "tt_n00C_1v20", "tt_025C_1v20_vpb1v20", "tt_025c_1v20",
+                                   "tt_025C_1v2", "nokit_025C_1v20", "tt_025C_1v20_", "tt_025C_1v20_vpb1v5", ""}) {
+        EXPECT_FALSE(corner_of_name(name)) << name;
+    }
+}
+
+TEST(Corner, UserNameAloneTakesItsValues) {
+    Corner corner = resolve_corner(named("tt_060C_1v35"), small_table(), no_signoff);
+    EXPECT_EQ(corner.name, "tt_060C_1v35");
+    EXPECT_EQ(corner.process, "tt");
+    EXPECT_EQ(corner.vdd, 1.35);
+    EXPECT_EQ(corner.temp, 60);
+    EXPECT_EQ(corner.rbb, 0);
+    EXPECT_FALSE(in_corner_table(corner.name, small_table()));
+    EXPECT_TRUE(in_corner_table("tt_025C_1v20", small_table()));
+}
+
+TEST(Corner, UserNameWithAgreeingValuesPasses) {
+    CornerRequest request = named("ss_n40C_1v28_vpb1v58");
+    request.vdd = std::stod("1.28");
+    request.temp = -40;
+    request.process = "ss";
+    request.rbb = std::stod("0.3");
+    Corner corner = resolve_corner(request, small_table(), no_signoff);
+    EXPECT_EQ(corner.name, "ss_n40C_1v28_vpb1v58");
+    EXPECT_EQ(corner.vdd, 1.28);
+    EXPECT_EQ(corner.rbb, 0.3);
+}
+
+TEST(Corner, UserNameWithDisagreeingValuesFails) {
+    struct Case {
+        CornerRequest request;
+        std::vector<std::string> parts;
+    };
+    CornerRequest vdd_high = named("tt_060C_1v35"), vdd_low = named("tt_060C_1v35"), temp_high = named("tt_060C_1v35"),
+                  temp_low = named("tt_060C_1v35"), process = named("tt_060C_1v35"), rbb = named("tt_060C_1v35");
+    vdd_high.vdd = 1.36;
+    vdd_low.vdd = 1.34;
+    temp_high.temp = 61;
+    temp_low.temp = 59;
+    process.process = "ss";
+    rbb.rbb = 0.3;
+    for (const Case& test : {Case{vdd_high, {"corner tt_060C_1v35 has VDD 1.35 V, --vdd gives 1.36 V"}},
+                             Case{vdd_low, {"corner tt_060C_1v35 has VDD 1.35 V, --vdd gives 1.34 V"}},
+                             Case{temp_high, {"corner tt_060C_1v35 is at 60 C, --temp gives 61 C"}},
+                             Case{temp_low, {"corner tt_060C_1v35 is at 60 C, --temp gives 59 C"}},
+                             Case{process, {"corner tt_060C_1v35 is process tt, --process gives ss"}},
+                             Case{rbb, {"corner tt_060C_1v35 has rbb 0 V, --rbb gives 0.3 V"}}}) {
+        expect_error([&] { resolve_corner(test.request, small_table(), no_signoff); }, test.parts);
+    }
+}
+
+TEST(Corner, UserNameKeepsTheKitsLimits) {
+    expect_error([] { resolve_corner(named("tt_025C_1v96"), small_table(), no_signoff); },
+                 {"corner tt_025C_1v96", "above the kit's highest of 1.95 V"});
+    expect_error([] { resolve_corner(named("tt_025C_0v00"), small_table(), no_signoff); },
+                 {"corner tt_025C_0v00", "not above zero"});
+}
+
+TEST(Corner, SupplyOnTheStepPasses) {
+    // 1.35 read from its text, a sum that misses it by rounding and a value 1e-12 off
+    for (double vdd : {std::stod("1.35"), 1.0 + 0.35, 1.35 + 1e-12, 1.35 - 1e-12}) {
+        Corner corner = resolve_corner(by_value(vdd, 60), small_table(), no_signoff);
+        EXPECT_EQ(corner.name, "tt_060C_1v35");
+        EXPECT_EQ(corner.vdd, 1.35) << "the record takes the name's value";
+    }
+    std::cout << "1.35 V passes as read, as a sum and 1e-12 V either side, and holds 1.35 V\n";
+}
+
+TEST(Corner, SupplyBetweenTheStepsFails) {
+    for (double vdd : {1.354, 1.3549, 1.3451, 1.346, 1.355, 1.35 + 1e-6, 1.35 - 1e-6}) {
+        std::string value = fmt::format("--vdd {} V lies between the 10 mV steps of a corner name", vdd);
+        expect_error([&] { resolve_corner(by_value(vdd, 60), small_table(), no_signoff); }, {value, "whole 10 mV"});
+    }
+    expect_error([] { resolve_corner(by_value(1.354, 60), small_table(), no_signoff); },
+                 {"would share the name tt_060C_1v35 with 1.35 V"});
+    expect_error([] { resolve_corner(by_value(1.346, 60), small_table(), no_signoff); },
+                 {"would share the name tt_060C_1v35 with 1.35 V"});
+    std::cout << "1.354, 1.3549, 1.3451, 1.346, 1.355 and 1.35 V +- 1 uV fail\n";
+}
+
+TEST(Corner, TemperatureOnTheStepPasses) {
+    for (double temp : {60.0, std::stod("60"), 60 + 1e-12, 60 - 1e-12}) {
+        Corner corner = resolve_corner(by_value(1.35, temp), small_table(), no_signoff);
+        EXPECT_EQ(corner.name, "tt_060C_1v35");
+        EXPECT_EQ(corner.temp, 60);
+    }
+    Corner cold = resolve_corner(by_value(1.35, -40), small_table(), no_signoff);
+    EXPECT_EQ(cold.name, "tt_n40C_1v35");
+}
+
+TEST(Corner, TemperatureBetweenTheStepsFails) {
+    for (double temp : {60.4, 60.49, 60.5, 59.6, 59.5, 60 + 1e-6, -40.5, -39.6}) {
+        std::string value = fmt::format("--temp {} C lies between the 1 C steps of a corner name", temp);
+        expect_error([&] { resolve_corner(by_value(1.35, temp), small_table(), no_signoff); },
+                     {value, "whole degrees"});
+    }
+    expect_error([] { resolve_corner(by_value(1.35, 60.4), small_table(), no_signoff); },
+                 {"would share the name tt_060C_1v35 with 60 C"});
+    std::cout << "60.4, 60.49, 60.5, 59.6, 59.5, 60 C + 1 uC, -40.5 and -39.6 C fail\n";
+}
+
+TEST(Corner, BiasBetweenTheStepsFails) {
+    CornerRequest request = by_value(1.2, 25);
+    request.rbb = 0.305;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); },
+                 {"--rbb 0.305 V puts VPB at 1.505 V, between the 10 mV steps", "whole 10 mV"});
+    request.rbb = std::stod("0.3");
+    EXPECT_EQ(resolve_corner(request, small_table(), no_signoff).name, "tt_025C_1v20_vpb1v50");
+}
+
+TEST(Corner, SupplyAndTemperatureBetweenTheStepsFailOnTheSupply) {
+    expect_error([] { resolve_corner(by_value(1.354, 60.4), small_table(), no_signoff); },
+                 {"--vdd 1.354 V", "10 mV", "tt_060C_1v35"});
+}
+
+TEST(Corner, NamedCornerWithValuesBetweenTheStepsFails) {
+    CornerRequest request = named("tt_060C_1v35");
+    request.vdd = 1.354;
+    request.temp = 60.4;
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); },
+                 {"--vdd 1.354 V lies between the 10 mV steps", "tt_060C_1v35"});
+    request.vdd = std::stod("1.35");
+    expect_error([&] { resolve_corner(request, small_table(), no_signoff); },
+                 {"--temp 60.4 C lies between the 1 C steps", "tt_060C_1v35"});
+    request.temp = 60;
+    EXPECT_EQ(resolve_corner(request, small_table(), no_signoff).name, "tt_060C_1v35");
+}
+
+TEST(Corner, BuiltNameOfALockedCornerTakesItsRecord) {
+    std::vector<Corner> table = read_corner_table(locked_table_path());
+    CornerRequest request = by_value(1.2, 25);
+    request.rbb = 0.3;
+    Corner corner = resolve_corner(request, table, no_signoff);
+    EXPECT_EQ(corner.name, "tt_025C_1v20_vpb1v50");
+    EXPECT_TRUE(in_corner_table(corner.name, table));
+    EXPECT_EQ(corner.rbb, 0.3);
+}
+
+TEST(Corner, SweepOnTheStepsGivesExactValues) {
+    std::vector<std::string> names;
+    for (double vdd : parse_sweep("0.9:1.8:0.3", "--vdd")) {
+        Corner corner = resolve_corner(by_value(vdd, 25), {}, no_signoff);
+        names.push_back(corner.name);
+        EXPECT_EQ(corner.vdd, std::stod(fmt::format("{:.2f}", vdd))) << corner.name;
+    }
+    EXPECT_EQ(names, (std::vector<std::string>{"tt_025C_0v90", "tt_025C_1v20", "tt_025C_1v50", "tt_025C_1v80"}));
+    std::vector<double> off_steps = parse_sweep("0.9:1.0:0.025", "--vdd");
+    expect_error([&] { resolve_corner(by_value(off_steps[1], 25), {}, no_signoff); }, {"--vdd 0.92", "10 mV"});
+}
+
+TEST(Corner, RecordHoldingItsNameExactlyPasses) {
+    check_name_holds(make_corner("tt_060C_1v35", "tt", std::stod("1.35"), 60, 0), "test");
+    check_name_holds(make_corner("ss_n40C_1v28_vpb1v58", "ss", 1.28, -40, std::stod("0.3")), "test");
+}
+
+TEST(Corner, RecordNotHoldingItsNameFails) {
+    expect_error([] { check_name_holds(make_corner("tt_060C_1v35", "tt", 1.354, 60, 0), "test"); },
+                 {"test: corner tt_060C_1v35 stands for tt, 1.35 V, 60 C and rbb 0 V, not tt, 1.354 V"});
+    expect_error([] { check_name_holds(make_corner("tt_060C_1v35", "tt", 1.346, 60, 0), "test"); }, {"1.346 V"});
+    expect_error([] { check_name_holds(make_corner("tt_060C_1v35", "tt", 1.35, 60.4, 0), "test"); }, {"60.4 C"});
+    expect_error([] { check_name_holds(make_corner("tt_060C_1v35", "ss", 1.35, 60, 0), "test"); }, {"not ss"});
+    expect_error([] { check_name_holds(make_corner("tt_060C_1v35", "tt", 1.35, 60, 0.3), "test"); }, {"rbb 0.3 V"});
+    expect_error([] { check_name_holds(make_corner("nocorner", "tt", 1.35, 60, 0), "test"); },
+                 {"test: corner nocorner is not a name in the kit's form"});
 }
 
 TEST(Corner, NoNameAndNoSupplyFails) {
