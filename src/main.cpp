@@ -44,6 +44,8 @@ namespace {
 using namespace jetrim;
 
 const char* corner_table_path = "signoff/jetrim.limits.toml";
+const char* committed_index_folder = "index";
+const char* user_index_folder = "build/index";
 const char* shipped_reference = "tt_025C_1v80";
 const char* pending_path = "signoff/pending";
 
@@ -58,7 +60,7 @@ struct CornerOptions {
     std::string header;
 
     void add(CLI::App* command) {
-        command->add_option("--corner", corner, "corner name from the corner table");
+        command->add_option("--corner", corner, "corner name, from the corner table or in the kit's form");
         command->add_option("--vdd", vdd, "supply in V, or a sweep lo:hi:step");
         command->add_option("--temp", temp, "temperature in C");
         command->add_option("--process", process, "process section of the kit (default tt)");
@@ -92,6 +94,26 @@ struct CornerOptions {
 
     std::string kit_root() const { return kit.empty() ? Kit::default_root() : kit; }
 };
+
+// Choose the folder of a corner's index files
+//
+// A corner of the locked table keeps its refined index in the committed
+// folder. A corner of the user's own keeps it under build/, so that its run
+// never writes into the source tree, and the folder is made when missing.
+std::string corner_index_folder(const Corner& corner, bool locked, const std::string& index_option) {
+    if (locked)
+        return index_option.empty() ? committed_index_folder : index_option;
+    std::string folder = index_option.empty() ? user_index_folder : index_option;
+    std::error_code error;
+    if (fs::weakly_canonical(folder, error) == fs::weakly_canonical(committed_index_folder, error))
+        throw Error(fmt::format("--index {}: corner {} is not in the corner table, so its refined index goes under {} "
+                                "and never into the committed folder {}",
+                                folder, corner.name, user_index_folder, committed_index_folder));
+    fs::create_directories(folder, error);
+    if (error)
+        throw Error(fmt::format("--index {}: cannot make the folder: {}", folder, error.message()));
+    return folder;
+}
 
 std::vector<std::string> split_list(const std::string& text) {
     std::vector<std::string> items;
@@ -129,7 +151,7 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string label = fmt::format("{} {} range", cell, corner.name);
 
-    // Take the range of the committed files, which must agree
+    // Take the range of the corner's index files, which must agree
     if (!fs::is_directory(index_folder))
         throw Error(fmt::format("index folder {} not found", index_folder));
     std::optional<CornerRange> committed;
@@ -155,8 +177,8 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
         }
     }
     if (committed) {
-        print_line(fmt::format("{}: max_transition {:.4g} ns, read from the committed index files", label,
-                               committed->max_transition));
+        print_line(fmt::format("{}: max_transition {:.4g} ns, read from the index files in {}", label,
+                               committed->max_transition, index_folder));
         return *committed;
     }
 
@@ -191,10 +213,13 @@ CornerRange corner_range(const Kit& kit, const Corner& corner, const Thresholds&
 }
 
 // Measure a corner's driver waveform, with comments that say how each row was made
+//
+// A corner with no index yet takes the kit's slews of the cells with a folder
+// in cells_folder.
 DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library, const Corner& corner,
                                const Thresholds& thresholds, const std::string& index_folder,
-                               const std::string& netlist_option, const std::string& header,
-                               const std::string& command_line, double max_transition) {
+                               const std::string& cells_folder, const std::string& netlist_option,
+                               const std::string& header, const std::string& command_line, double max_transition) {
     std::string cell = kit.full_cell_name(waveform_stage_cell);
     std::string netlist = netlist_option.empty() ? "build/extracted/" + cell + ".spice" : netlist_option;
     std::string label = fmt::format("{} {} driver waveform", cell, corner.name);
@@ -209,12 +234,12 @@ DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library
                                slews.slews.size(), slews.slews.front() * 1e9, slews.slews.back() * 1e9, slews.files,
                                index_folder));
     } else {
-        slews = kit_slews(index_folder, kit_library, max_transition);
-        print_line(fmt::format("{}: no index of {} is committed, so the rows take the {} slews from {:.4g} to {:.4g} ns "
+        slews = kit_slews(cells_folder, kit_library, max_transition);
+        print_line(fmt::format("{}: no index of {} lies in {}, so the rows take the {} slews from {:.4g} to {:.4g} ns "
                                "of the kit's index of the {} cells of {}, moved onto the corner's range; measure again once the refined indices are "
-                               "committed",
-                               label, corner.name, slews.slews.size(), slews.slews.front() * 1e9,
-                               slews.slews.back() * 1e9, slews.files, index_folder));
+                               "written",
+                               label, corner.name, index_folder, slews.slews.size(), slews.slews.front() * 1e9,
+                               slews.slews.back() * 1e9, slews.files, cells_folder));
     }
 
     CellSetup setup = make_setup(kit, corner, cell, netlist, header, "waveform", 1);
@@ -222,7 +247,7 @@ DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library
 
     // Say how each row was made
     DriverWaveform waveform = measurement.waveform;
-    waveform.corner = corner.name;
+    waveform.corner = corner;
     waveform.comments.push_back(fmt::format("Driver waveform {} at {}, generated by jetrim.", waveform.name, corner.name));
     waveform.comments.push_back("command: " + command_line);
     waveform.comments.push_back(fmt::format("models: .lib {} of libs.tech/combined/sky130.lib.spice in kit {}{}",
@@ -250,10 +275,19 @@ DriverWaveform corner_waveform(const Kit& kit, const liberty::Group& kit_library
 }
 
 int run_lib(const CornerOptions& options, const std::string& cells_text, const std::string& netlist_option,
-            const std::string& out_option, const std::string& index_folder, const std::string& waveform_option, int jobs,
+            const std::string& out_option, const std::string& index_option, const std::string& waveform_option, int jobs,
             const std::string& command_line) {
     Kit kit(options.kit_root());
     auto corners = options.resolve();
+
+    // Choose each corner's index folder before any simulation
+    std::vector<Corner> table = read_corner_table(corner_table_path);
+    std::vector<bool> locked;
+    std::vector<std::string> index_folders;
+    for (const auto& corner : corners) {
+        locked.push_back(in_corner_table(corner.name, table));
+        index_folders.push_back(corner_index_folder(corner, locked.back(), index_option));
+    }
     auto cells = split_list(cells_text);
     if (cells.empty())
         throw Error("--cells: no cell given");
@@ -282,7 +316,10 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     bool stale = false;
     std::vector<std::string> unlisted;
     auto pending_keys = read_pending_keys(pending_path);
-    for (const auto& corner : corners) {
+    for (std::size_t c = 0; c < corners.size(); ++c) {
+        const Corner& corner = corners[c];
+        const std::string& index_folder = index_folders[c];
+
         // Give each corner of a sweep its own folder under --out
         std::string out = out_option.empty() ? "build/lib/" + corner.name
                           : corners.size() > 1 ? out_option + "/" + corner.name
@@ -291,9 +328,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
         // Take the given waveform of this corner
         std::shared_ptr<const DriverWaveform> waveform = given;
         std::optional<CornerRange> range;
-        if (waveform && !waveform->corner.empty() && waveform->corner != corner.name)
-            throw Error(fmt::format("--waveform: {} was measured at {}, not at {}", waveform_option, waveform->corner,
-                                    corner.name));
+        if (waveform)
+            check_waveform_corner(*waveform, corner, waveform_option);
 
         for (const auto& cell : cells) {
             check_interrupt();
@@ -314,7 +350,8 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
                                      options.header, cell);
             if (!waveform)
                 waveform = std::make_shared<const DriverWaveform>(corner_waveform(
-                    kit, kit_library, corner, thresholds, index_folder, "", options.header, command_line,
+                    kit, kit_library, corner, thresholds, index_folder,
+                    locked[c] ? index_folder : committed_index_folder, "", options.header, command_line,
                     range->max_transition));
             setup.waveform = waveform;
 
@@ -323,7 +360,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             std::string report_path = fmt::format("{}/{}.json", out, cell);
             fs::remove(report_path);
 
-            // Start from the committed index, else from the kit's
+            // Start from the corner's index, else from the kit's
             std::string index_path = fmt::format("{}/{}/{}.idx", index_folder, cell, corner.name);
             std::optional<IndexFile> committed;
             if (fs::exists(index_path))
@@ -334,12 +371,18 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             start.range = committed ? committed->range : *range;
             start.reference = corner.name == range_reference_corner;
 
+            // Write a changed index, and go on to the library only at a corner of the user's own
             CellResult result = characterize_cell(setup, thresholds, start, command_line);
             if (result.index_changed || !committed) {
                 write_index_file(index_path, result.index, cell, corner.name);
-                print_line(fmt::format("{}: wrote the refined index {}; commit it and run again", label, index_path));
-                stale = true;
-                continue;
+                if (locked[c]) {
+                    print_line(fmt::format("{}: wrote the refined index {}; commit it and run again", label, index_path));
+                    stale = true;
+                    continue;
+                }
+                print_line(fmt::format("{}: wrote the refined index {}, and writes the library in this run, because "
+                                       "the corner is not in the corner table",
+                                       label, index_path));
             }
 
             // Decide what is written and hold it to the pending list
@@ -347,6 +390,11 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
             for (const auto& arc : result.arcs)
                 outcomes.push_back({arc.spec.input, arc.spec.output, arc.left_out, arc.miss});
             CellOutcome outcome = decide_cell(cell, corner.name, setup.outputs, outcomes, pending_keys);
+
+            // Report a left-out arc or cell of a corner of the user's own without a row, since
+            // signoff/pending lists the locked corners only
+            if (!locked[c])
+                outcome.problems.clear();
             for (const auto& problem : outcome.problems)
                 unlisted.push_back(problem);
 
@@ -431,12 +479,21 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     return 0;
 }
 
-int run_waveform(const CornerOptions& options, const std::string& index_folder, const std::string& out_option,
+int run_waveform(const CornerOptions& options, const std::string& index_option, const std::string& out_option,
                  const std::string& netlist_option, const std::string& command_line) {
     Kit kit(options.kit_root());
     auto corners = options.resolve();
     if (!out_option.empty() && corners.size() > 1)
         throw Error(fmt::format("--out: {} corners cannot share one waveform file", corners.size()));
+
+    // Choose each corner's index folder before any simulation
+    std::vector<Corner> table = read_corner_table(corner_table_path);
+    std::vector<bool> locked;
+    std::vector<std::string> index_folders;
+    for (const auto& corner : corners) {
+        locked.push_back(in_corner_table(corner.name, table));
+        index_folders.push_back(corner_index_folder(corner, locked.back(), index_option));
+    }
 
     // Read the kit's thresholds
     std::string reference = kit.shipped_liberty(shipped_reference);
@@ -446,13 +503,17 @@ int run_waveform(const CornerOptions& options, const std::string& index_folder, 
     Thresholds thresholds = thresholds_of(style);
     liberty::Group kit_library = liberty::read_file(reference);
 
-    for (const auto& corner : corners) {
+    for (std::size_t c = 0; c < corners.size(); ++c) {
         check_interrupt();
+        const Corner& corner = corners[c];
+        const std::string& index_folder = index_folders[c];
         std::string out = out_option.empty() ? "build/waveform/" + corner.name + ".txt" : out_option;
         CornerRange range = corner_range(kit, corner, thresholds, style.default_max_transition, index_folder,
                                          netlist_option, options.header, "waveform");
-        DriverWaveform waveform = corner_waveform(kit, kit_library, corner, thresholds, index_folder, netlist_option,
-                                                  options.header, command_line, range.max_transition);
+        DriverWaveform waveform =
+            corner_waveform(kit, kit_library, corner, thresholds, index_folder,
+                            locked[c] ? index_folder : committed_index_folder, netlist_option, options.header,
+                            command_line, range.max_transition);
         write_waveform_file(out, waveform);
         print_line(fmt::format("{} {} driver waveform: wrote {}", kit.full_cell_name(waveform_stage_cell), corner.name, out));
     }
@@ -740,14 +801,15 @@ int main(int argc, char** argv) {
     corners->add_option("--kit", corner_options.kit, "kit root (default $PDK_ROOT/sky130A)");
 
     CornerOptions lib_options;
-    std::string cells, netlist, out, waveform_file, index_folder = "index";
+    std::string cells, netlist, out, waveform_file, index_folder;
     int jobs = 1;
     auto* lib = app.add_subcommand("lib", "characterise cells at a corner and write one Liberty file per cell");
     lib->add_option("--cells", cells, "cells, short or full names, comma separated")->required();
     lib_options.add(lib);
     lib->add_option("--netlist", netlist, "netlist of the one cell given (default build/extracted/CELL.spice)");
     lib->add_option("--out", out, "output folder (default build/lib/CORNER)");
-    lib->add_option("--index", index_folder, "folder of committed index files (default index)");
+    lib->add_option("--index", index_folder,
+                    "folder of index files (default index, and build/index for a corner outside the corner table)");
     lib->add_option("--waveform", waveform_file, "driver waveform file of the corner, from jetrim waveform");
     lib->add_option("--jobs", jobs, "ngspice processes per arc (default 1)")->check(CLI::Range(1, 64));
 
@@ -763,10 +825,12 @@ int main(int argc, char** argv) {
     closure->add_option("files", closure_files, "Liberty libraries")->required();
 
     CornerOptions waveform_options;
-    std::string waveform_index = "index", waveform_out, waveform_netlist;
+    std::string waveform_index, waveform_out, waveform_netlist;
     auto* waveform = app.add_subcommand("waveform", "measure the driver waveform of a clkinv_2 stage at a corner");
     waveform_options.add(waveform);
-    waveform->add_option("--index", waveform_index, "folder of committed index files whose slews make the rows (default index)");
+    waveform->add_option("--index", waveform_index,
+                         "folder of index files whose slews make the rows (default index, and build/index for a "
+                         "corner outside the corner table)");
     waveform->add_option("--out", waveform_out, "waveform file (default build/waveform/CORNER.txt)");
     waveform->add_option("--netlist", waveform_netlist, "netlist of clkinv_2 (default build/extracted/CELL.spice)");
 

@@ -132,13 +132,16 @@ void write_waveform_file(const std::string& path, const DriverWaveform& waveform
             throw Error(fmt::format("{}: comment {} holds a line break", path, k + 1));
 
     // Write the comments, then each edge's shares and rows
+    check_name_holds(waveform.corner, path);
     std::string text;
     for (const auto& comment : waveform.comments)
         text += "# " + comment + "\n";
-    text += "# Each row gives a slew in s, then the time in s at which the edge reaches each share.\n";
+    text += "# The conditions are the process section, VDD in V, the temperature in C and the n-well bias above "
+            "VDD in V. Each row gives a slew in s, then the time in s at which the edge reaches each share.\n";
     text += "name " + waveform.name + "\n";
-    if (!waveform.corner.empty())
-        text += "corner " + waveform.corner + "\n";
+    text += "corner " + waveform.corner.name + "\n";
+    text += fmt::format("conditions process {} vdd {:.12g} temp {:.12g} rbb {:.12g}\n", waveform.corner.process,
+                        waveform.corner.vdd, waveform.corner.temp, waveform.corner.rbb);
     for (const auto& [word, edge] : {std::pair<const char*, const WaveformEdge*>{"rise", &waveform.rise},
                                      std::pair<const char*, const WaveformEdge*>{"fall", &waveform.fall}}) {
         text += fmt::format("edge {}\n", word);
@@ -172,6 +175,7 @@ DriverWaveform read_waveform_file(const std::string& path) {
         throw Error(fmt::format("waveform file {} not found", path));
     DriverWaveform waveform;
     WaveformEdge* edge = nullptr;
+    bool conditions = false;
     std::string line;
     int number = 0;
     while (std::getline(input, line)) {
@@ -199,9 +203,20 @@ DriverWaveform read_waveform_file(const std::string& path) {
                 throw Error(fmt::format("{}: expected one name line of one word", where));
             waveform.name = words.front();
         } else if (key == "corner") {
-            if (words.size() != 1 || !waveform.corner.empty())
+            if (words.size() != 1 || !waveform.corner.name.empty())
                 throw Error(fmt::format("{}: expected one corner line of one word", where));
-            waveform.corner = words.front();
+            waveform.corner.name = words.front();
+        } else if (key == "conditions") {
+            if (conditions)
+                throw Error(fmt::format("{}: a second conditions line", where));
+            if (words.size() != 8 || words[0] != "process" || words[2] != "vdd" || words[4] != "temp" ||
+                words[6] != "rbb")
+                throw Error(fmt::format("{}: expected 'conditions process P vdd V temp T rbb B', not '{}'", where, line));
+            waveform.corner.process = words[1];
+            waveform.corner.vdd = parse_number(words[3], where + " vdd");
+            waveform.corner.temp = parse_number(words[5], where + " temp");
+            waveform.corner.rbb = parse_number(words[7], where + " rbb");
+            conditions = true;
         } else if (key == "edge") {
             if (words.size() != 1 || (words.front() != "rise" && words.front() != "fall"))
                 throw Error(fmt::format("{}: an edge is rise or fall", where));
@@ -230,8 +245,27 @@ DriverWaveform read_waveform_file(const std::string& path) {
     }
     if (input.bad())
         throw Error(fmt::format("cannot read {}", path));
+
+    // Require the corner and its conditions, which files before them lack
+    if (waveform.corner.name.empty() || !conditions)
+        throw Error(fmt::format("{}: no {} line, so the conditions it was measured at are unknown; measure it again "
+                                "with jetrim waveform",
+                                path, waveform.corner.name.empty() ? "corner" : "conditions"));
+    check_name_holds(waveform.corner, path);
     check_waveform(waveform, path);
     return waveform;
+}
+
+void check_waveform_corner(const DriverWaveform& waveform, const Corner& corner, const std::string& path) {
+    const Corner& measured = waveform.corner;
+    auto same = [](double a, double b) { return std::fabs(a - b) < 1e-9; };
+    if (measured.name == corner.name && measured.process == corner.process && same(measured.vdd, corner.vdd) &&
+        same(measured.temp, corner.temp) && same(measured.rbb, corner.rbb))
+        return;
+    throw Error(fmt::format("--waveform: {} was measured at {} ({}, {} V, {} C, rbb {} V), not at the corner's {} ({}, "
+                            "{} V, {} C, rbb {} V)",
+                            path, measured.name, measured.process, measured.vdd, measured.temp, measured.rbb,
+                            corner.name, corner.process, corner.vdd, corner.temp, corner.rbb));
 }
 
 }  // namespace jetrim

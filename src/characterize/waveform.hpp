@@ -2,6 +2,7 @@
 #pragma once
 
 #include "characterize/thresholds.hpp"
+#include "kit/corner.hpp"
 
 #include <string>
 #include <vector>
@@ -19,10 +20,12 @@ struct WaveformEdge {
 };
 
 // A library's driver waveform, one table per input edge. The edges are
-// written as NAME_rise and NAME_fall.
+// written as NAME_rise and NAME_fall. The corner holds the conditions the
+// waveform was measured at, and its name is empty for a waveform read from a
+// library.
 struct DriverWaveform {
     std::string name;
-    std::string corner;
+    Corner corner;
     WaveformEdge rise;
     WaveformEdge fall;
     std::vector<std::string> comments;
@@ -64,8 +67,14 @@ double share_time(const InputEdge& edge, double share);
 // from 0 to 1 and each row's times rise strictly from 0.
 void check_waveform(const DriverWaveform& waveform, const std::string& where);
 
-// Read and write a waveform file. Times and slews are in seconds.
+// Read and write a waveform file. Times and slews are in seconds. A file
+// carries its corner's name and conditions, and one without them, or whose
+// name does not state its conditions exactly, fails.
 void write_waveform_file(const std::string& path, const DriverWaveform& waveform);
 DriverWaveform read_waveform_file(const std::string& path);
+
+// Fail unless a waveform was measured at the corner: its name, process,
+// supply, temperature and bias. path names the waveform's file.
+void check_waveform_corner(const DriverWaveform& waveform, const Corner& corner, const std::string& path);
 
 }  // namespace jetrim

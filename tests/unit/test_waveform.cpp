@@ -65,6 +65,7 @@ int row_taken(const InputEdge& edge) {
 DriverWaveform small_waveform() {
     DriverWaveform waveform;
     waveform.name = "test_stage";
+    waveform.corner = {"tt_060C_1v35", "tt", 1.35, 60, 0};
     waveform.comments = {"command: jetrim waveform --corner tt_025C_1v80", "rise 0.01 ns: load 1.5 fF"};
     waveform.rise.slews = {1e-10, 1.0000000015e-10, 1.5e-9};
     waveform.rise.shares = {0, 0.1, 0.5, 0.9, 1};
@@ -199,6 +200,11 @@ TEST(Waveform, FileRoundTrip) {
               << " fall rows, " << read.comments.size() << " comments\n";
     EXPECT_EQ(read.name, written.name);
     EXPECT_EQ(read.comments, written.comments);
+    EXPECT_EQ(read.corner.name, "tt_060C_1v35");
+    EXPECT_EQ(read.corner.process, "tt");
+    EXPECT_EQ(read.corner.vdd, 1.35);
+    EXPECT_EQ(read.corner.temp, 60);
+    EXPECT_EQ(read.corner.rbb, 0);
     for (const auto& [mine, theirs] : {std::pair{&written.rise, &read.rise}, std::pair{&written.fall, &read.fall}}) {
         ASSERT_EQ(theirs->slews.size(), mine->slews.size());
         EXPECT_EQ(theirs->shares, mine->shares);
@@ -227,7 +233,7 @@ TEST(Waveform, GarbledFilesFailWithOneLine) {
         std::vector<std::string> parts;
     };
     for (const Case& test : {
-             Case{"unknown_line.txt", {"unknown_line.txt:8", "unknown line 'slope fall'"}},
+             Case{"unknown_line.txt", {"unknown_line.txt:10", "unknown line 'slope fall'"}},
              Case{"missing_time.txt", {"missing_time.txt", "falling edge", "row 1 holds 4 times for 5 shares"}},
              Case{"shares_not_to_one.txt", {"shares_not_to_one.txt", "rising edge", "shares must run from 0 to 1"}},
              Case{"shares_not_from_zero.txt", {"shares_not_from_zero.txt", "rising edge", "shares must run from 0 to 1"}},
@@ -242,6 +248,83 @@ TEST(Waveform, GarbledFilesFailWithOneLine) {
     DriverWaveform good = read_waveform_file(cases + "good.txt");
     EXPECT_EQ(good.name, "test_stage");
     EXPECT_EQ(good.fall.slews.size(), 2u);
+}
+
+TEST(Waveform, FileCarriesItsConditions) {
+    // Read 1.35 from its text to the same value as the name's 1v35
+    DriverWaveform good = read_waveform_file(cases + "good.txt");
+    std::cout << "good.txt: corner " << good.corner.name << ", process " << good.corner.process << ", "
+              << good.corner.vdd << " V, " << good.corner.temp << " C, rbb " << good.corner.rbb << " V\n";
+    EXPECT_EQ(good.corner.name, "tt_060C_1v35");
+    EXPECT_EQ(good.corner.process, "tt");
+    EXPECT_EQ(good.corner.vdd, std::stod("1.35"));
+    EXPECT_EQ(good.corner.temp, 60);
+    EXPECT_EQ(good.corner.rbb, 0);
+}
+
+TEST(Waveform, FileWithoutOrWithGarbledConditionsFails) {
+    struct Case {
+        std::string file;
+        std::vector<std::string> parts;
+    };
+    for (const Case& test : {
+             Case{"no_corner.txt", {"no_corner.txt", "no corner line", "measure it again with jetrim waveform"}},
+             Case{"no_conditions.txt", {"no_conditions.txt", "no conditions line", "measure it again"}},
+             Case{"conditions_not_number.txt", {"conditions_not_number.txt:5 vdd", "'1.35V' is not a number"}},
+             Case{"conditions_without_bias.txt",
+                  {"conditions_without_bias.txt:5", "expected 'conditions process P vdd V temp T rbb B'"}},
+             Case{"conditions_twice.txt", {"conditions_twice.txt:6", "a second conditions line"}},
+             Case{"name_rounds_supply.txt", {"name_rounds_supply.txt", "tt_060C_1v35 stands for tt, 1.35 V", "1.354 V"}},
+             Case{"name_rounds_temperature.txt", {"name_rounds_temperature.txt", "tt_060C_1v35", "60.4 C"}},
+             Case{"name_of_other_process.txt", {"name_of_other_process.txt", "stands for tt", "not ss"}},
+             Case{"name_lacks_bias.txt", {"name_lacks_bias.txt", "rbb 0 V, not", "rbb 0.3 V"}},
+             Case{"name_not_in_kit_form.txt", {"name_not_in_kit_form.txt", "test_corner is not a name in the kit's form"}},
+         }) {
+        std::cout << "reading " << test.file << "\n";
+        expect_error([&] { read_waveform_file(cases + test.file); }, test.parts);
+    }
+}
+
+TEST(Waveform, WriterRefusesAWaveformWithoutItsConditions) {
+    DriverWaveform waveform = small_waveform();
+    waveform.corner = Corner{};
+    expect_error([&] { write_waveform_file("build/test_waveform/no_corner.txt", waveform); },
+                 {"build/test_waveform/no_corner.txt", "is not a name in the kit's form"});
+    waveform.corner = {"tt_060C_1v35", "tt", 1.354, 60, 0};
+    expect_error([&] { write_waveform_file("build/test_waveform/rounded.txt", waveform); },
+                 {"build/test_waveform/rounded.txt", "tt_060C_1v35 stands for tt, 1.35 V"});
+}
+
+TEST(Waveform, CornerCheckComparesEveryCondition) {
+    DriverWaveform waveform = small_waveform();
+    Corner corner{"tt_060C_1v35", "tt", std::stod("1.35"), 60, 0};
+    check_waveform_corner(waveform, corner, "w.txt");
+    std::cout << "the waveform's own corner passes\n";
+
+    // Change one condition at a time, keeping the name, in both directions
+    struct Case {
+        const char* what;
+        Corner corner;
+        std::string part;
+    };
+    for (const Case& test : {
+             Case{"another name", {"tt_060C_1v36", "tt", 1.35, 60, 0}, "not at the corner's tt_060C_1v36"},
+             Case{"another process", {"tt_060C_1v35", "ss", 1.35, 60, 0}, "(ss, 1.35 V"},
+             Case{"a higher supply", {"tt_060C_1v35", "tt", 1.354, 60, 0}, "1.354 V"},
+             Case{"a lower supply", {"tt_060C_1v35", "tt", 1.346, 60, 0}, "1.346 V"},
+             Case{"a higher temperature", {"tt_060C_1v35", "tt", 1.35, 60.4, 0}, "60.4 C"},
+             Case{"a lower temperature", {"tt_060C_1v35", "tt", 1.35, 59.6, 0}, "59.6 C"},
+             Case{"a bias", {"tt_060C_1v35", "tt", 1.35, 60, 0.3}, "rbb 0.3 V"},
+         }) {
+        std::cout << "a corner with " << test.what << " fails\n";
+        expect_error([&] { check_waveform_corner(waveform, test.corner, "w.txt"); },
+                     {"--waveform: w.txt was measured at tt_060C_1v35 (tt, 1.35 V, 60 C, rbb 0 V)", test.part});
+    }
+
+    // A waveform of another supply against the corner's
+    waveform.corner = {"tt_060C_1v36", "tt", 1.36, 60, 0};
+    expect_error([&] { check_waveform_corner(waveform, corner, "w.txt"); },
+                 {"measured at tt_060C_1v36 (tt, 1.36 V", "not at the corner's tt_060C_1v35 (tt, 1.35 V"});
 }
 
 TEST(Waveform, EdgeMarksCountAFallingEdgeFromTheSupplyDown) {
