@@ -10,6 +10,23 @@ LIBRARY_CELLS := clkinv_2 clkinv_8 clkbuf_4 clkdlybuf4s25_1 inv_6 nand2_4
 CELLS ?= $(LIBRARY_CELLS)
 CORNERS ?= tt_025C_1v80 tt_025C_1v50 tt_025C_1v20 tt_025C_0v90 ss_100C_1v20 tt_150C_1v80 tt_025C_1v20_vpb1v50
 
+# Take CELLS and CORNERS separated by commas or spaces
+comma := ,
+override CELLS := $(subst $(comma), ,$(CELLS))
+override CORNERS := $(subst $(comma), ,$(CORNERS))
+
+# Read the locked corners' names from the corner table
+#
+# A corner outside it is the user's own. Its name in the kit's form gives
+# its conditions, and its refined index lies under build/index instead of
+# the committed index/.
+LOCKED_CORNERS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } \
+	corner && $$1 == "name" && $$2 == "=" { gsub(/"/, "", $$3); print $$3 }' signoff/jetrim.limits.toml)
+ifeq ($(strip $(LOCKED_CORNERS)),)
+$(error no [[corner]] name could be read from signoff/jetrim.limits.toml)
+endif
+index_folder = $(if $(filter $(1),$(LOCKED_CORNERS)),index,build/index)
+
 # The fitted 1.8 V devices
 DEVICES ?= nfet_01v8 pfet_01v8_hvt pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt
 
@@ -59,9 +76,11 @@ $(NETLISTS) &: signoff/jetrim.toml signoff/jetrim.limits.toml
 
 # Measure one corner's driver waveform
 #
-# Its rows are the slews of every committed index at the corner, so a new
-# index remakes the waveform and with it every cell of the corner.
-build/waveform/%.txt: $(JETRIM) $(WAVEFORM_DECKS) build/extracted/$(PREFIX)clkinv_2.spice $$(wildcard index/*/$$*.idx)
+# Its rows are the slews of every index at the corner, committed or under
+# build/index, so a new index remakes the waveform and with it every cell of
+# the corner.
+build/waveform/%.txt: $(JETRIM) $(WAVEFORM_DECKS) build/extracted/$(PREFIX)clkinv_2.spice \
+		$$(wildcard $$(call index_folder,$$*)/*/$$*.idx)
 	$(LAUNCH) $(JETRIM) waveform --corner $* --out $@
 
 # Characterise one cell at one corner
@@ -70,8 +89,8 @@ build/waveform/%.txt: $(JETRIM) $(WAVEFORM_DECKS) build/extracted/$(PREFIX)clkin
 # the run succeeds. A cell left out of the library has a report and no .lib.
 # Recipes that run ngspice go through $(LAUNCH), so that a cluster launcher
 # can spread them while make keeps the order.
-build/lib/%.json: $(JETRIM) $(LIB_DECKS) build/extracted/$$(*F).spice $$(wildcard index/$$(*F)/$$(*D).idx) \
-		build/waveform/$$(*D).txt
+build/lib/%.json: $(JETRIM) $(LIB_DECKS) build/extracted/$$(*F).spice \
+		$$(wildcard $$(call index_folder,$$(*D))/$$(*F)/$$(*D).idx) build/waveform/$$(*D).txt
 	$(LAUNCH) $(JETRIM) lib --cells $(*F) --corner $(*D) --waveform build/waveform/$(*D).txt --jobs $(JOBS)
 
 # Merge one corner's written cells into its library
