@@ -37,7 +37,7 @@ CORNER_LIBS := $(foreach corner,$(CORNERS),build/lib/jetrim_$(corner).lib)
 FIT_DECKS := decks/fit_sweep.sp
 FIT_OUTPUTS := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/fit/$(corner)/$(device).csv))
 
-.PHONY: all binary packages extract libs closure fit plots map check unit cases signoff clean
+.PHONY: all binary packages extract libs closure fit plots map check unit cases signoff bench-user-corner clean
 .SECONDEXPANSION:
 
 all: libs fit
@@ -148,6 +148,11 @@ check: binary extract
 		$(MAKE) $$stage || exit 1; \
 		echo "== stage $$stage took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Time the six cells at a corner of the user's own, 1.65 V and 85 C, from
+# scratch in a copy of the project, a benchmark and not a test
+bench-user-corner: binary extract
+	tests/bench/user_corner.sh $(JETRIM)
 
 clean:
 	rm -rf build
