@@ -443,13 +443,40 @@ signoff/pending that stands for it.
      - high
      - A corner of the user's own could not be built the way the mission
        says.
-     - Not built yet.
-     - The row plan:commands:user_corners of signoff/pending.
+     - ``--corner`` takes a name in the kit's form outside the table, alone
+       or with values that agree with it, and make builds it from
+       ``CORNERS=NAME``. Such a corner refines into build/index and writes
+       its library in the same run, and ``--index index`` is refused for it.
+       The locked corners keep the committed-index rule.
+     - ctest ``Make.UserCornerInOneRun``, which builds clkinv_2 at
+       tt_060C_1v35 through make in a scratch copy with one ``jetrim lib``
+       run, status 0 and index/ unchanged, ``Corner.UserName*``,
+       ``Corner.NameInTheKitsFormReadsItsRecord``,
+       ``Corner.NameOutsideTheKitsFormReadsNoRecord``,
+       ``Command.UnknownCorner``, ``Command.CornerNameOutsideTheKitsForm``,
+       ``Command.UserCornerDisagreesWith*`` and
+       ``Command.UserCornerIndexInTheCommittedFolder*``. Run UC1 of the
+       results times six cells at tt_085C_1v65 from scratch.
    * - R18
      - medium
      - Two conditions could share a name and replace each other's library.
-     - Not built yet.
-     - The row plan:commands:user_corners of signoff/pending.
+     - A supply, VPB or temperature between a name's steps of 10 mV and
+       1 C is refused, with or without ``--corner``, and a waveform file
+       carries its corner and conditions, which ``jetrim lib --waveform``
+       compares with the corner's.
+     - ctest ``Corner.SupplyOnTheStepPasses``,
+       ``Corner.SupplyBetweenTheStepsFails`` (1.354, 1.3549, 1.3451, 1.346
+       and 1.355 V), ``Corner.TemperatureOnTheStepPasses``,
+       ``Corner.TemperatureBetweenTheStepsFails`` (60.4, 60.49, 59.6 C and
+       others), ``Corner.BiasBetweenTheStepsFails``,
+       ``Corner.NamedCornerWithValuesBetweenTheStepsFails``,
+       ``Corner.SweepOnTheStepsGivesExactValues``,
+       ``Waveform.FileCarriesItsConditions``,
+       ``Waveform.FileWithoutOrWithGarbledConditionsFails``,
+       ``Waveform.CornerCheckComparesEveryCondition``,
+       ``Command.*BetweenTheNamesSteps``, ``Command.WaveformOfAnotherCorner``,
+       ``Command.WaveformWithoutConditions`` and
+       ``Command.WaveformOfARoundedSupply``.
    * - R19
      - medium
      - A stalled simulator was silent, and absurd inputs reached it.

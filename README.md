@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths`, the drive check `jetrim pins`, the device fit `jetrim fit` and its bench `jetrim playback` so far. It characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table, and fits the modified alpha-power law of five 1.8 V devices (nfet_01v8, pfet_01v8_hvt, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt) at the same corners. The ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met, and every device that the fit leaves out at a corner.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths`, the drive check `jetrim pins`, the device fit `jetrim fit` and its bench `jetrim playback` so far. It characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table and at corners of your own, and fits the modified alpha-power law of five 1.8 V devices (nfet_01v8, pfet_01v8_hvt, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt) at the same corners. The ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met, and every device that the fit leaves out at a corner.
 
 ## Set-up
 
@@ -33,6 +33,7 @@ These commands cover normal use:
 | `make plots` | draws each fit's points, model and held-out error with gnuplot into build/plots/fit (not run in CI) |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
 | `make check` | runs the unit tests, `make`, the fits, the ring case and the fit hand check, the mapping check and both signoff configurations |
+| `make bench-user-corner` | times the six cells at a corner of your own, 1.65 V and 85 C, from scratch in a copy of the project (not run in CI) |
 
 `make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
 
@@ -95,24 +96,56 @@ Every line names the cell and the corner, and goes out whole and at once, so lin
 
 By default jetrim reads each cell's netlist from build/extracted, which `make extract` writes. Run `make extract` (or `make`) once before you run `jetrim lib` yourself, because a missing netlist stops the command.
 
-Every deck drives the cell's inputs with the corner's measured driver waveform. `make` measures it first with `jetrim waveform` and passes it as `--waveform build/waveform/CORNER.txt`. Without `--waveform`, `jetrim lib` measures the waveform itself at each corner before its cells, from the committed index files of that corner, and a waveform file of another corner stops the command.
+Every deck drives the cell's inputs with the corner's measured driver waveform. `make` measures it first with `jetrim waveform` and passes it as `--waveform build/waveform/CORNER.txt`. Without `--waveform`, `jetrim lib` measures the waveform itself at each corner before its cells, from the index files of that corner. A waveform file measured at another corner, or at other conditions under the same name, stops the command (see Measuring the driver waveform).
 
-The first run of a cell at a corner that has no index in index/ refines the kit's index, writes index/CELL/CORNER.idx and writes no library. It goes on with the other cells and corners and then exits with status 1. Commit the index file and run the same command again, which then writes the library.
+You name the corner in one of two ways. `--corner NAME` takes a corner of signoff/jetrim.limits.toml, the locked corner table, or a name in the kit's form, such as tt_060C_1v35. Otherwise `--vdd`, `--temp`, `--process` (default tt) and `--rbb` (default 0) build the corner and its name in the kit's form, such as tt_025C_1v20, with _vpb1v50 added when the n-well sits 0.3 V above the supply. A name that disagrees with `--vdd`, `--temp`, `--process` or `--rbb` stops the command.
 
-You name the corner in one of two ways. `--corner NAME` looks the name up in signoff/jetrim.limits.toml, the locked corner table. Otherwise `--vdd`, `--temp`, `--process` (default tt) and `--rbb` (default 0) build the corner and its name in the kit's form, such as tt_025C_1v20, with _vpb1v50 added when the n-well sits 0.3 V above the supply. A name that disagrees with `--vdd` or `--temp` stops the command.
+A name in the kit's form holds its conditions exactly. Its supply and VPB are whole steps of 10 mV, its temperature a whole number of degrees C, written as n40C below zero. A value between these steps is refused before any simulation, with or without `--corner`, so that two conditions never share a name, an index or a library:
+
+```
+$ jetrim lib --cells clkinv_2 --vdd 1.354 --temp 60.4
+jetrim: --vdd 1.354 V lies between the 10 mV steps of a corner name and would share the name tt_060C_1v35 with 1.35 V, so give the supply in whole 10 mV
+```
+
+A name that is neither in the table nor in the kit's form stops the command with one line, which gives the name in the kit's form when the conditions can be read from it (tt_060C_1v35 for tt_60C_1v35).
+
+### The committed index and a corner of your own
+
+The first run of a cell at a corner of the locked table that has no index in index/ refines the kit's index, writes index/CELL/CORNER.idx and writes no library. It goes on with the other cells and corners and then exits with status 1. Commit the index file and run the same command again, which then writes the library. This way every CI run of a commit uses the same grid.
+
+A corner outside the table is your own. Its first run refines the kit's index, writes it to build/index/CELL/CORNER.idx and writes the library in the same run, with status 0. It never writes into index/, and `--index index` for such a corner is refused. A later run reads the index from build/index, and writes it again, together with the library, when a centre point misses. A cell that misses at a corner of your own is left out of the library and named on the terminal and in its report, since signoff/pending lists the locked corners only.
+
+To build clkinv_2 and nand2_4 at 1.35 V and 60 C, give the name alone:
+
+```
+$ jetrim lib --cells clkinv_2,nand2_4 --corner tt_060C_1v35
+```
+
+`--corner tt_060C_1v35 --vdd 1.35 --temp 60` and `--vdd 1.35 --temp 60` build the same corner.
+
+### Building a subset with make
+
+`make` builds the cells in CELLS at the corners in CORNERS, by default the library's six cells at the seven corners of the table. Give either list with commas or with spaces in quotes, and name a corner of your own in the kit's form:
+
+```
+$ make CORNERS=tt_060C_1v35 CELLS=clkinv_2,nand2_4
+$ make CORNERS="tt_025C_1v20 tt_025C_0v90" CELLS=clkinv_2 libs
+```
+
+The first measures the driver waveform of tt_060C_1v35, characterises both cells in one run each and merges build/lib/jetrim_tt_060C_1v35.lib, then fits the devices there (the target `libs` leaves the fits out). make reads the table's names from signoff/jetrim.limits.toml, and takes the index files of a corner of your own from build/index. The waveform depends on the corner's index files, so a second `make` measures it again on the refined slews and runs the corner's cells again on their indices in build/index.
 
 `--vdd lo:hi:step` sweeps the supply, with both ends included, and gives one corner per supply. `jetrim lib --cells clkinv_2 --vdd 0.9:1.8:0.3 --temp 25` characterises clkinv_2 at tt_025C_0v90, tt_025C_1v20, tt_025C_1v50 and tt_025C_1v80. When hi is not a whole number of steps above lo, the last corner sits at hi itself. Each corner of a sweep writes into its own folder, build/lib/CORNER by default, or DIR/CORNER under `--out DIR`. A sweep takes `--temp` and no `--corner`.
 
 | option | meaning |
 |---|---|
 | `--cells` | short or full cell names, comma separated |
-| `--corner` | a corner of the locked table |
+| `--corner` | a corner of the locked table, or a name in the kit's form |
 | `--vdd`, `--temp`, `--process`, `--rbb` | the corner's supply (one value or a sweep lo:hi:step), temperature, process section and n-well bias |
 | `--kit` | kit root, default `$PDK_ROOT/sky130A` |
 | `--header` | a model header to include instead of the kit's `.lib` section |
 | `--netlist` | the netlist of the one cell given, default build/extracted/CELL.spice |
 | `--out` | output folder, default build/lib/CORNER, with one folder per corner under it for a sweep |
-| `--index` | folder of committed index files, default index |
+| `--index` | folder of index files, default index, and build/index for a corner of your own |
 | `--waveform` | the corner's driver waveform file from `jetrim waveform`, measured in the run when not given |
 | `--jobs` | ngspice processes per arc, default 1 |
 
@@ -120,7 +153,8 @@ You name the corner in one of two ways. `--corner NAME` looks the name up in sig
 |---|---|
 | build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
 | build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc or cell, written last and only when the cell's run succeeds |
-| index/CELL/CORNER.idx | the refined index of each arc, committed, with the command that made it |
+| index/CELL/CORNER.idx | the refined index of each arc at a corner of the table, committed, with the command that made it |
+| build/index/CELL/CORNER.idx | the refined index of each arc at a corner of your own, in the same form |
 | build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
 ### Interrupting a run
@@ -137,7 +171,7 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 ## Measuring the driver waveform
 
-`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, thirteen times at the shares 0, 0.1, ..., 0.9, 0.95, 0.98 and 1 of the swing. A run at tt_025C_1v80 prints this:
+`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The file names its corner and gives the conditions it was measured at in one line, such as `conditions process tt vdd 1.35 temp 60 rbb 0`. `jetrim lib --waveform FILE` compares the name and each condition with the corner's and stops on any difference. A file without the line, as written before it existed, a garbled line and a name that does not state the line's values exactly stop it too, so measure an older file again. The waveform is named clkinv_2_stage and has one row per input slew for each edge, thirteen times at the shares 0, 0.1, ..., 0.9, 0.95, 0.98 and 1 of the swing. A run at tt_025C_1v80 prints this:
 
 ```
 $ jetrim waveform --corner tt_025C_1v80
@@ -148,7 +182,7 @@ sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edg
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
 ```
 
-The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. Between them come rows a twentieth of a decade apart, so that a slew between two index values, such as a centre point, finds a row of nearly its own shape. A corner with no committed index yet takes the slews of the kit's own index of every cell folder under index/, moved onto the corner's range (see Corner ranges and closure), with the same rows between. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
+The slews are every index_1 value of every arc in the index files of the corner (index/CELL/CORNER.idx, build/index/CELL/CORNER.idx for a corner of your own, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. Between them come rows a twentieth of a decade apart, so that a slew between two index values, such as a centre point, finds a row of nearly its own shape. A corner with no index yet takes the slews of the kit's own index of every cell folder under index/ (under `--index DIR` for a corner of the table), moved onto the corner's range (see Corner ranges and closure), with the same rows between. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
 
 Each row is the output of a clkinv_2 stage. A 50 ps ramp drives one clkinv_2, which drives a second, whose output drives the stage. The stage output carries the input of a fourth clkinv_2 and a capacitor, and the fourth clkinv_2 drives a fifth, as a load inverter does in a real circuit. One transient gives both output edges. The capacitor sets the output's 20% to 80% time (the slew thresholds of the kit's library, divided by its derate) to the row's slew. A sweep of loads, from no capacitor up in four steps a decade until both edges are slower than the slowest row, gives a first estimate of each row's load by interpolation in log-log. A row is accepted when its achieved slew lies within 2% of its slew, and its load is corrected at most four times, otherwise the command stops with the row. A slew faster than the stage makes with no capacitor takes that fastest shape.
 
@@ -243,7 +277,7 @@ The ranges are chosen once, when a corner's first index is refined, and stored i
 | `stage_delay` | the delay of a clkinv_2 stage with no capacitor (the driver waveform's stage), at tt_025C_1v80 and at the corner, in s |
 | `range_loads`, `range_rise`, `range_fall` | for each arc away from tt_025C_1v80, the output transitions in ns at the kit's loads in pF with the input at max_transition |
 
-max_transition is the kit's 1.5 ns scaled by the ratio of the two stage delays and rounded up to two significant digits. Each arc's slew axis runs from the kit's first slew to max_transition, and its load axis from the kit's first load to the load at which the range row first reaches max_transition, linear between the row's loads and rounded up to two significant digits, never past the kit's last load. The points between keep their share of the kit's axis on a log scale before refinement moves them. At tt_025C_1v80 the axes and max_transition stay the kit's. A run on a committed index reads the ranges and never measures them again, so a build that slows a cell keeps its corner's grid. A corner without a committed index takes the ranges of the corner's other index files when there are some, else it measures the two stage delays first.
+max_transition is the kit's 1.5 ns scaled by the ratio of the two stage delays and rounded up to two significant digits. Each arc's slew axis runs from the kit's first slew to max_transition, and its load axis from the kit's first load to the load at which the range row first reaches max_transition, linear between the row's loads and rounded up to two significant digits, never past the kit's last load. The points between keep their share of the kit's axis on a log scale before refinement moves them. At tt_025C_1v80 the axes and max_transition stay the kit's. A run on a committed index reads the ranges and never measures them again, so a build that slows a cell keeps its corner's grid. A corner without a committed index takes the ranges of the corner's other index files when there are some, else it measures the two stage delays first. A corner of your own reads and measures its ranges the same way, from its index files in build/index.
 
 `jetrim lib` writes max_transition as default_max_transition and on every pin. Each output's max_capacitance is the largest load at which all its written transition tables, interpolated as OpenSTA does, stay at or below max_transition for every input transition up to max_transition, rounded down to six significant digits. The kit's own max_capacitance is not used even at tt_025C_1v80, because the kit set it where its own, slightly faster, tables meet 1.5 ns.
 
@@ -314,6 +348,7 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | RangeSimulation.StageDelayAgreesWithTheRingAtTt1v80 | the clkinv_2 stage delay that scales each corner's max_transition, at tt_025C_1v80, against the period of an 11-stage clkinv_2 ring over twice its stages, within 15% |
 | FitPlayback.NmosSubcircuitCarriesTheModelsCurrent, FitPlayback.PmosSubcircuitCarriesTheModelsCurrent | the written playback subcircuit of each polarity swept in ngspice, reverse and below-threshold points included, against the model's current in jetrim, each to 1e-6 relative |
 | Command.FitSweepDeckFails | a fit whose header has no device models, which must stop with one line naming the sweep deck |
+| Make.UserCornerInOneRun | `make CORNERS=tt_060C_1v35 CELLS=clkinv_2 libs` in a scratch copy under build/user_corner_test, which must run `jetrim lib` once, write the index under build/index and the library with status 0, leave index/ unchanged and write the corner's conditions into the library's header and the waveform file. It also checks that the cell and the waveform depend on build/index and that CELLS and CORNERS take commas. It carries the ctest label `make`, runs in `make unit` and so in CI, and took 41 s alone in ctest and 62 s beside the other unit tests under `ctest -j 2`, one ngspice at a time |
 
 `make cases` runs the test cases that read a built library or fit, after `make libs` and `make fit`. They carry the ctest label `library`, build as library_tests, and `make unit` leaves them out. A missing library or fit file fails them:
 
