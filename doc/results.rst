@@ -10,6 +10,13 @@ the device fits. These runs made them:
    * - run
      - what ran
      - where
+   * - UC1
+     - ``make bench-user-corner`` of commit 2db409e, which copies the project
+       and builds the six cells at tt_085C_1v65 from scratch with
+       ``make -j 8 JOBS=2``
+     - pinned to cores 2 to 7 with ``taskset -c 2-7`` on the same machine,
+       while CI ran on cores 0 and 1 and other work came and went on cores
+       4 to 7
    * - CI21
      - ``.ci/run`` on a clean clone of commit aae360c with an empty HOME,
        which also fits the five 1.8 V devices at all seven corners, runs the
@@ -2254,6 +2261,80 @@ corners. Run F2 tried the fault inside the fit first, and the design review
 findings give its figures.
 
 
+A corner of your own
+--------------------
+
+UC1 built the six cells at 1.65 V and 85 C, a corner outside the corner
+table, from its name alone. make measured the driver waveform first, then
+ran the six cells at once, each refining the kit's index into build/index
+and writing its library in the same run. The whole build took 166 s of wall
+time, against an aim of 2 minutes. The corner's max_transition is 1.8 ns
+(a clkinv_2 stage of 45.83 ps against 39.29 ps at tt_025C_1v80).
+
+.. list-table:: UC1, one row per run of make's launcher
+   :header-rows: 1
+
+   * - run
+     - wall time (s)
+     - transients
+     - ngspice seconds
+     - index
+   * - waveform
+     - 20.1
+     - 85
+     - 16.7
+     - 52 rows per edge
+   * - clkinv_2
+     - 58.8
+     - 471
+     - 99.6
+     - 10 x 11
+   * - clkbuf_4
+     - 76.6
+     - 269
+     - 126.0
+     - 8 x 7
+   * - inv_6
+     - 94.4
+     - 471
+     - 169.3
+     - 10 x 11
+   * - clkinv_8
+     - 95.3
+     - 399
+     - 166.0
+     - 9 x 10
+   * - clkdlybuf4s25_1
+     - 107.2
+     - 292
+     - 171.5
+     - 7 x 7, step the slew over 40
+   * - nand2_4
+     - 145.7
+     - 869
+     - 261.4
+     - A 10 x 11, B 10 x 9
+
+The ngspice seconds add the seconds of both workers of each arc. Every arc
+passed its centre sample (worst 0.56 of the allowed error, inv_6) and its
+references (worst 0.12, clkdlybuf4s25_1, whose first step missed and was
+halved), so no cell was left out.
+
+The time goes to the waveform, which every cell waits for, and to nand2_4,
+whose two arcs refine one after the other. Its first arc took 170.3 ngspice
+seconds and its second 91.1, so nand2_4 ran alone for the last 38 s. With
+two workers for each of six cells, twelve ngspice processes shared six cores
+until the first cells ended, and clkinv_2 took 99.6 ngspice seconds against
+40.8 when the same script built clkinv_2 alone with the same binary, on cores 4 to 7 beside other work. These changes
+would cut the time without touching a limit, and none of them was run:
+
+- Refine the arcs of a cell with more than one arc at once, so that nand2_4
+  takes about as long as its first arc.
+- Share the cores by the cells' work instead of two workers for every
+  cell, so that a long cell gets more workers while the short ones keep
+  one.
+- Measure the waveform with two workers, since every cell waits for it.
+
 Budget
 ------
 
@@ -2301,6 +2382,12 @@ same stage a commit earlier, so the figures are upper bounds.
      - 34
      - 51.2
      -
+
+The make test of a corner of your own, ``Make.UserCornerInOneRun``, came
+after CI21 and runs with the unit tests. It builds clkinv_2 at
+tt_060C_1v35 from scratch, one ngspice at a time, and took 41 s alone and
+62 s among the other unit tests under ``ctest -j 2`` on cores 4 to 7. It
+adds about 1 minute to the line of the unit tests.
 
 The fit stage, the fit bench and the lvt fault added about 12 minutes to
 CI16's run, against the plan's 2 minutes for the fit bench and 2 for one more
