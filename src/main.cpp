@@ -105,7 +105,11 @@ std::string corner_index_folder(const Corner& corner, bool locked, const std::st
         return index_option.empty() ? committed_index_folder : index_option;
     std::string folder = index_option.empty() ? user_index_folder : index_option;
     std::error_code error;
-    if (fs::weakly_canonical(folder, error) == fs::weakly_canonical(committed_index_folder, error))
+    fs::path given = fs::weakly_canonical(folder, error);
+    fs::path committed = fs::weakly_canonical(committed_index_folder, error);
+    if (error)
+        throw Error(fmt::format("--index {}: cannot resolve the folder: {}", folder, error.message()));
+    if (given == committed)
         throw Error(fmt::format("--index {}: corner {} is not in the corner table, so its refined index goes under {} "
                                 "and never into the committed folder {}",
                                 folder, corner.name, user_index_folder, committed_index_folder));
