@@ -110,6 +110,29 @@ jetrim: --vdd 1.354 V lies between the 10 mV steps of a corner name and would sh
 
 A name that is neither in the table nor in the kit's form stops the command with one line, which gives the name in the kit's form when the conditions can be read from it (tt_060C_1v35 for tt_60C_1v35).
 
+`--vdd lo:hi:step` sweeps the supply, with both ends included, and gives one corner per supply. `jetrim lib --cells clkinv_2 --vdd 0.9:1.8:0.3 --temp 25` characterises clkinv_2 at tt_025C_0v90, tt_025C_1v20, tt_025C_1v50 and tt_025C_1v80. When hi is not a whole number of steps above lo, the last corner sits at hi itself. Each corner of a sweep writes into its own folder, build/lib/CORNER by default, or DIR/CORNER under `--out DIR`. A sweep takes `--temp` and no `--corner`. Every supply of a sweep must lie on a 10 mV step, so a step such as 0.025 V is refused before any simulation.
+
+| option | meaning |
+|---|---|
+| `--cells` | short or full cell names, comma separated |
+| `--corner` | a corner of the locked table, or a name in the kit's form |
+| `--vdd`, `--temp`, `--process`, `--rbb` | the corner's supply (one value or a sweep lo:hi:step), temperature, process section and n-well bias |
+| `--kit` | kit root, default `$PDK_ROOT/sky130A` |
+| `--header` | a model header to include instead of the kit's `.lib` section |
+| `--netlist` | the netlist of the one cell given, default build/extracted/CELL.spice |
+| `--out` | output folder, default build/lib/CORNER, with one folder per corner under it for a sweep |
+| `--index` | folder of index files, default index, and build/index for a corner of your own |
+| `--waveform` | the corner's driver waveform file from `jetrim waveform`, measured in the run when not given |
+| `--jobs` | ngspice processes per arc, default 1 |
+
+| output | holds |
+|---|---|
+| build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
+| build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc or cell, written last and only when the cell's run succeeds |
+| index/CELL/CORNER.idx | the refined index of each arc at a corner of the table, committed, with the command that made it |
+| build/index/CELL/CORNER.idx | the refined index of each arc at a corner of your own, in the same form |
+| build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
+
 ### The committed index and a corner of your own
 
 The first run of a cell at a corner of the locked table that has no index in index/ refines the kit's index, writes index/CELL/CORNER.idx and writes no library. It goes on with the other cells and corners and then exits with status 1. Commit the index file and run the same command again, which then writes the library. This way every CI run of a commit uses the same grid.
@@ -134,29 +157,6 @@ $ make CORNERS="tt_025C_1v20 tt_025C_0v90" CELLS=clkinv_2 libs
 ```
 
 The first measures the driver waveform of tt_060C_1v35, characterises both cells in one run each and merges build/lib/jetrim_tt_060C_1v35.lib, then fits the devices there (the target `libs` leaves the fits out). make reads the table's names from signoff/jetrim.limits.toml, and takes the index files of a corner of your own from build/index. The waveform depends on the corner's index files, so a second `make` measures it again on the refined slews and runs the corner's cells again on their indices in build/index.
-
-`--vdd lo:hi:step` sweeps the supply, with both ends included, and gives one corner per supply. `jetrim lib --cells clkinv_2 --vdd 0.9:1.8:0.3 --temp 25` characterises clkinv_2 at tt_025C_0v90, tt_025C_1v20, tt_025C_1v50 and tt_025C_1v80. When hi is not a whole number of steps above lo, the last corner sits at hi itself. Each corner of a sweep writes into its own folder, build/lib/CORNER by default, or DIR/CORNER under `--out DIR`. A sweep takes `--temp` and no `--corner`.
-
-| option | meaning |
-|---|---|
-| `--cells` | short or full cell names, comma separated |
-| `--corner` | a corner of the locked table, or a name in the kit's form |
-| `--vdd`, `--temp`, `--process`, `--rbb` | the corner's supply (one value or a sweep lo:hi:step), temperature, process section and n-well bias |
-| `--kit` | kit root, default `$PDK_ROOT/sky130A` |
-| `--header` | a model header to include instead of the kit's `.lib` section |
-| `--netlist` | the netlist of the one cell given, default build/extracted/CELL.spice |
-| `--out` | output folder, default build/lib/CORNER, with one folder per corner under it for a sweep |
-| `--index` | folder of index files, default index, and build/index for a corner of your own |
-| `--waveform` | the corner's driver waveform file from `jetrim waveform`, measured in the run when not given |
-| `--jobs` | ngspice processes per arc, default 1 |
-
-| output | holds |
-|---|---|
-| build/lib/CORNER/CELL.lib | one complete library with the cell, written under a temporary name and renamed |
-| build/lib/CORNER/CELL.json | transients and ngspice seconds (with the calibration and the references apart), the step divisor, the worst centre share, the simulator's share at each grid corner and any left-out arc or cell, written last and only when the cell's run succeeds |
-| index/CELL/CORNER.idx | the refined index of each arc at a corner of the table, committed, with the command that made it |
-| build/index/CELL/CORNER.idx | the refined index of each arc at a corner of your own, in the same form |
-| build/runs/lib/CORNER/CELL/wN | each ngspice process's deck, .spiceinit, log and results |
 
 ### Interrupting a run
 
