@@ -132,19 +132,6 @@ std::optional<double> number_of(const liberty::Group& group, const std::string& 
     return liberty::number_value(attribute->values.front(), fmt::format("{}: {}", where, name));
 }
 
-Table read_table(const liberty::Group& library, const liberty::Group& group, const std::string& where) {
-    Table table;
-    table.index_1 = liberty::table_index(library, group, "index_1", where);
-    table.index_2 = liberty::table_index(library, group, "index_2", where);
-    const liberty::Attribute* values = group.find("values");
-    if (values == nullptr || values->values.empty())
-        throw Error(fmt::format("{}: no values", where));
-    for (std::size_t k = 0; k < values->values.size(); ++k)
-        table.values.push_back(liberty::number_list(values->values[k], fmt::format("{}: values row {}", where, k + 1)));
-    check_named_table(table, where);
-    return table;
-}
-
 }  // namespace
 
 std::vector<std::string> check_closure(const liberty::Group& library, const std::string& source) {
@@ -198,7 +185,7 @@ std::vector<std::string> check_closure(const liberty::Group& library, const std:
                     std::string table_where = fmt::format("{} {}", arc_where, name);
                     if (groups.size() != 1)
                         throw Error(fmt::format("{}: {} tables, not one", table_where, groups.size()));
-                    Table table = read_table(library, *groups.front(), table_where);
+                    Table table = liberty::read_table(library, *groups.front(), table_where);
                     auto miss = closure_miss(table, *input_limit, *load_limit, *output_limit, table_where);
                     if (miss)
                         misses.push_back(fmt::format("{}: {:.6g} at input transition {:.6g} and load {:.6g}, past "

@@ -606,4 +606,21 @@ std::vector<double> table_index(const Group& library, const Group& table, const 
     return number_list(index->values.front(), fmt::format("{}: {}", where, name));
 }
 
+Table read_table(const Group& library, const Group& group, const std::string& where) {
+    Table table;
+    table.index_1 = table_index(library, group, "index_1", where);
+    table.index_2 = table_index(library, group, "index_2", where);
+    const Attribute* values = group.find("values");
+    if (values == nullptr || values->values.empty())
+        throw Error(fmt::format("{}: no values", where));
+    for (std::size_t k = 0; k < values->values.size(); ++k)
+        table.values.push_back(number_list(values->values[k], fmt::format("{}: values row {}", where, k + 1)));
+    try {
+        check_table(table);
+    } catch (const std::exception& error) {
+        throw Error(fmt::format("{}: {}", where, error.what()));
+    }
+    return table;
+}
+
 }  // namespace jetrim::liberty

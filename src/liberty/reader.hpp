@@ -2,6 +2,7 @@
 #pragma once
 
 #include "kit/text.hpp"
+#include "math/table.hpp"
 
 #include <string>
 #include <vector>
@@ -66,6 +67,10 @@ std::vector<double> number_list(const std::string& list, const std::string& wher
 // from the template it names. The error names where the table came from.
 std::vector<double> table_index(const Group& library, const Group& table, const std::string& name,
                                 const std::string& where);
+
+// Read a two-index table group with its index from the group or its
+// template, checked as check_table does. The error names where it came from.
+Table read_table(const Group& library, const Group& group, const std::string& where);
 
 // Read one number, failing unless the whole text is a number.
 double number_value(const std::string& text, const std::string& where);
