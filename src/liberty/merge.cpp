@@ -3,6 +3,7 @@
 #include "liberty/merge.hpp"
 
 #include "kit/error.hpp"
+#include "kit/version.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 
@@ -145,29 +146,59 @@ std::vector<std::string> comment_lines(const std::string& comment) {
     return lines;
 }
 
-// Keep the comment lines that every merged file holds, so that lines about
-// one cell alone drop out, and name the merged files
-std::string merged_comment(const std::vector<Source>& sources) {
-    std::vector<std::string> kept;
-    for (const auto& line : comment_lines(sources.front().comment)) {
-        bool shared = true;
-        for (std::size_t k = 1; k < sources.size() && shared; ++k) {
-            auto others = comment_lines(sources[k].comment);
-            shared = std::find(others.begin(), others.end(), line) != others.end();
-        }
-        if (shared)
-            kept.push_back(line);
+// The text of a comment line without its leading mark
+std::string comment_text(const std::string& line) {
+    std::size_t first = line.find_first_not_of(" \t");
+    if (first == std::string::npos)
+        return "";
+    if (line[first] == '*') {
+        ++first;
+        if (first < line.size() && line[first] == ' ')
+            ++first;
     }
+    return line.substr(first);
+}
+
+// Keep the comment lines that every merged file holds at the top, then each
+// file's own lines, such as its command, under the names of its cells
+std::string merged_comment(const std::vector<Source>& sources) {
+    std::vector<std::vector<std::string>> lines;
+    for (const auto& source : sources)
+        lines.push_back(comment_lines(source.comment));
+    auto shared = [&](const std::string& line) {
+        for (const auto& other : lines)
+            if (std::find(other.begin(), other.end(), line) == other.end())
+                return false;
+        return true;
+    };
 
     std::string names;
     for (std::size_t k = 0; k < sources.size(); ++k)
         names += (k > 0 ? ", " : "") + std::filesystem::path(sources[k].path).filename().string();
     std::string text = "/*\n";
-    for (const auto& line : kept)
-        text += line + "\n";
-    if (sources.size() > 1)
-        text += " * Lines that differ between the merged files, such as each cell's command, stand in each file.\n";
-    return text + fmt::format(" * Merged from {}\n */\n", names);
+    for (const auto& line : lines.front())
+        if (shared(line))
+            text += line + "\n";
+    text += fmt::format(" * Merged by jetrim version {} from {}\n", version(), names);
+
+    // Give each file's own lines under its cells
+    for (std::size_t k = 0; k < sources.size(); ++k) {
+        std::vector<std::string> own;
+        for (const auto& line : lines[k])
+            if (!shared(line))
+                own.push_back(comment_text(line));
+        if (own.empty())
+            continue;
+        std::string label;
+        for (const Group* cell : sources[k].library.children("cell"))
+            label += (label.empty() ? "" : ", ") + (cell->names.empty() ? std::string("?") : cell->names.front());
+        if (label.empty())
+            label = std::filesystem::path(sources[k].path).filename().string();
+        text += fmt::format(" * {}:\n", label);
+        for (const auto& line : own)
+            text += fmt::format(" *   {}\n", line);
+    }
+    return text + " */\n";
 }
 
 }  // namespace
