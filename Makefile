@@ -93,9 +93,13 @@ build/fit/%.csv: $(JETRIM) $(FIT_DECKS)
 
 fit: $(FIT_OUTPUTS)
 
-# Draw each fit's points, model and held-out error, with gnuplot
-plots: $(FIT_OUTPUTS)
+# Draw each fit's points, model and held-out error, and each cell's delay
+# and transition against load at each corner, with gnuplot. At the corners of
+# PLOT_SHIPPED that are built, the kit's own tables stand beside.
+PLOT_SHIPPED ?= tt_025C_1v80
+plots: $(FIT_OUTPUTS) $(CORNER_LIBS)
 	plots/fit.sh build/fit build/plots
+	plots/liberty.sh $(JETRIM) build/lib build/plots "$(CORNERS)" "$(CELLS)" "$(filter $(PLOT_SHIPPED),$(CORNERS))"
 
 # Check that no output of a corner's library passes max_transition inside its limits
 closure: $(CORNER_LIBS)

@@ -19,7 +19,9 @@
 #include "kit/interrupt.hpp"
 #include "kit/kit.hpp"
 #include "kit/progress.hpp"
+#include "kit/version.hpp"
 #include "liberty/closure.hpp"
+#include "liberty/curves.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/style.hpp"
@@ -484,6 +486,77 @@ int run_merge(const std::vector<std::string>& files, const std::string& output) 
     return 0;
 }
 
+// Read a list of positive numbers, or none from an empty option
+std::vector<double> positive_list(const std::string& text, const std::string& option) {
+    std::vector<double> values;
+    for (const auto& item : split_list(text)) {
+        double value = liberty::number_value(item, option);
+        if (!(value > 0))
+            throw Error(fmt::format("{}: {} is not above zero", option, item));
+        values.push_back(value);
+    }
+    return values;
+}
+
+// Loads a curve takes between two of a table's loads
+constexpr int loads_between = 7;
+
+int run_curves(const std::string& library_path, const std::string& cell_name, const std::string& out,
+               const std::string& slews_text, const std::string& loads_text, const std::string& shipped,
+               const std::string& kit_option) {
+    std::vector<double> slews = positive_list(slews_text, "--slews");
+    std::vector<double> loads = positive_list(loads_text, "--loads");
+
+    // Read the cell's arcs
+    if (!fs::exists(library_path))
+        throw Error(fmt::format("--lib {} not found", library_path));
+    liberty::Group library = liberty::read_file(library_path);
+    const liberty::Group& cell = liberty::find_cell(library, cell_name, library_path);
+    auto arcs = liberty::timing_arcs(library, cell, library_path);
+    std::string full_name = cell.names.front();
+
+    // Read the kit's library of the same corner for the comparison
+    std::string kit_path;
+    std::vector<liberty::TimingArc> kit_arcs;
+    if (!shipped.empty()) {
+        Kit kit(kit_option.empty() ? Kit::default_root() : kit_option);
+        kit_path = kit.shipped_liberty(shipped);
+        if (!fs::exists(kit_path))
+            throw Error(fmt::format("--shipped: the kit ships no corner {}, {} not found", shipped, kit_path));
+        liberty::Group kit_library = liberty::read_file(kit_path);
+        liberty::check_same_conditions(library, library_path, kit_library, kit_path);
+        kit_arcs = liberty::timing_arcs(kit_library, liberty::find_cell(kit_library, full_name, kit_path), kit_path);
+    }
+
+    // Sample every arc before writing, so that a fault writes no file
+    std::vector<std::pair<std::string, std::string>> files;
+    for (const auto& arc : arcs) {
+        std::string label = fmt::format("{} {}", full_name, liberty::arc_label(arc));
+        std::vector<double> arc_slews = slews.empty() ? liberty::default_slews(arc) : slews;
+        liberty::Curves curves = liberty::sample_curves(arc, arc_slews, loads.empty() ? liberty::arc_loads(arc, loads_between) : loads,
+                                                        fmt::format("{}: {}", library_path, label));
+        std::string path = fmt::format("{}/{}.dat", out, liberty::arc_file_name(arc));
+        files.push_back({path, liberty::curves_text(curves, {fmt::format("Curves of {} from {}", label, library_path)})});
+        if (kit_path.empty())
+            continue;
+
+        // Sample the kit's arc at the same slews along its own loads
+        const liberty::TimingArc& kit_arc = liberty::matching_arc(kit_arcs, arc, kit_path);
+        liberty::Curves kit_curves =
+            liberty::sample_curves(kit_arc, arc_slews, loads.empty() ? liberty::arc_loads(kit_arc, loads_between) : loads,
+                                   fmt::format("{}: {}", kit_path, label));
+        files.push_back({fmt::format("{}/{}_shipped.dat", out, liberty::arc_file_name(arc)),
+                         liberty::curves_text(kit_curves, {fmt::format("Curves of {} from the kit's {}, at the slews "
+                                                                       "of {}",
+                                                                       label, kit_path, library_path)})});
+    }
+    for (const auto& [path, text] : files) {
+        liberty::write_file(path, text);
+        print_line(fmt::format("{}: wrote {}", full_name, path));
+    }
+    return 0;
+}
+
 int run_paths(const CornerOptions& options, const std::string& library, const std::string& netlist, double step) {
     Kit kit(options.kit_root());
     auto corners = options.resolve();
@@ -730,6 +803,7 @@ int main(int argc, char** argv) {
     catch_interrupts();
     CLI::App app{"jetrim: characterises sky130 clock cells with ngspice and writes NLDM Liberty"};
     app.require_subcommand(1);
+    app.set_version_flag("--version", std::string(version()));
 
     std::string command_line = "jetrim";
     for (int k = 1; k < argc; ++k)
@@ -761,6 +835,19 @@ int main(int argc, char** argv) {
     auto* closure = app.add_subcommand("closure", "check that no output transition passes max_transition inside "
                                                   "max_transition and max_capacitance");
     closure->add_option("files", closure_files, "Liberty libraries")->required();
+
+    std::string curves_library, curves_cell, curves_out, curves_slews, curves_loads, curves_shipped, curves_kit;
+    auto* curves = app.add_subcommand("curves", "write each timing arc's delay and transition against load at a few "
+                                                "slews as gnuplot data, beside the kit's own tables when asked");
+    curves->add_option("--lib", curves_library, "Liberty library")->required();
+    curves->add_option("--cell", curves_cell, "cell, short or full name")->required();
+    curves->add_option("--out", curves_out, "output folder")->required();
+    curves->add_option("--slews", curves_slews,
+                       "input slews in ns, comma separated (default the first, middle and last of each arc's axis)");
+    curves->add_option("--loads", curves_loads, "loads in pF, comma separated (default each arc's own loads and seven between each two)");
+    curves->add_option("--shipped", curves_shipped,
+                       "a corner the kit ships, whose library is sampled at the same slews beside");
+    curves->add_option("--kit", curves_kit, "kit root (default $PDK_ROOT/sky130A)");
 
     CornerOptions waveform_options;
     std::string waveform_index = "index", waveform_out, waveform_netlist;
@@ -809,6 +896,8 @@ int main(int argc, char** argv) {
         return app.exit(help);
     } catch (const CLI::CallForAllHelp& help) {
         return app.exit(help);
+    } catch (const CLI::CallForVersion& version) {
+        return app.exit(version);
     } catch (const CLI::ParseError& error) {
         std::cerr << "jetrim: " << error.what() << "\n";
         return error.get_exit_code();
@@ -825,6 +914,9 @@ int main(int argc, char** argv) {
             status = run_merge(merge_files, merge_output);
         else if (*closure)
             status = run_closure(closure_files);
+        else if (*curves)
+            status = run_curves(curves_library, curves_cell, curves_out, curves_slews, curves_loads, curves_shipped,
+                                curves_kit);
         else if (*waveform)
             status = run_waveform(waveform_options, waveform_index, waveform_out, waveform_netlist, command_line);
         else if (*paths)
