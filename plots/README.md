@@ -24,7 +24,7 @@ plots/liberty.sh draws one PNG for each cell of CELLS at each corner of CORNERS 
 plots/liberty.sh build/cmake/jetrim build/lib build/plots "CORNERS" "CELLS" "SHIPPED"
 ```
 
-where SHIPPED holds the corners of PLOT_SHIPPED (default tt_025C_1v80) that CORNERS builds. Each plot has four panels, cell_rise, cell_fall, rise_transition and fall_transition, against load on a log scale. Each timing arc draws one line for each of three input slews, the first, the middle and the last point of its slew axis, with one colour per slew and one dash per arc (nand2_4 has A and B). At a corner of SHIPPED, the kit's own tables of the same cell from its shipped Liberty, sky130_fd_sc_hd__CORNER.lib under the kit, stand beside as dotted lines at the same slews, with a mark at each load of the kit's index. The kit's file is read when the plot is drawn, and nothing of it is copied into the project or into build/.
+where SHIPPED holds the corners of PLOT_SHIPPED (default tt_025C_1v80) that CORNERS builds. Each plot has four panels, cell_rise, cell_fall, rise_transition and fall_transition, against load on a log scale. Each timing arc draws one line for each of three input slews, the first, the middle and the last point of its slew axis, with one colour per slew and one dash per arc (nand2_4 has A and B). At a corner of SHIPPED, the kit's own tables of the same cell from its shipped Liberty, sky130_fd_sc_hd__CORNER.lib under the kit, stand beside as dotted lines at the same slews, with a mark at each load of the kit's index. The kit's file is read when the plot is drawn, and nothing of it is copied into the repository. Only the data files under build/plots hold its values at the plotted points.
 
 The curves come from `jetrim curves`, which writes each arc's tables as gnuplot data:
 
