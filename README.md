@@ -2,7 +2,7 @@
 
 jetrim characterises sky130_fd_sc_hd clock cells at supply and temperature points where the kit ships no Liberty corner. It writes SPICE decks from templates, runs ngspice in batch mode with control scripts that loop over all points of a run inside one session, measures the results and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the extracted cell netlists.
 
-jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, the paths bench `jetrim paths`, the drive check `jetrim pins`, the device fit `jetrim fit` and its bench `jetrim playback` so far. It characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table, and fits the modified alpha-power law of five 1.8 V devices (nfet_01v8, pfet_01v8_hvt, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt) at the same corners. The ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met, and every device that the fit leaves out at a corner.
+jetrim builds `jetrim corners`, `jetrim lib`, `jetrim merge`, `jetrim waveform`, `jetrim curves` for the plots, the paths bench `jetrim paths`, the drive check `jetrim pins`, the device fit `jetrim fit` and its bench `jetrim playback` so far. It characterises the library's six cells (clkinv_2, clkinv_8, clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4) at the seven corners of the locked corner table, and fits the modified alpha-power law of five 1.8 V devices (nfet_01v8, pfet_01v8_hvt, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt) at the same corners. The ring oscillator and the jitter commands are not built yet. signoff/pending lists every part of the library and every bench that is not built or not met, and every device that the fit leaves out at a corner.
 
 ## Set-up
 
@@ -30,11 +30,25 @@ These commands cover normal use:
 | `make unit` | builds and runs the unit tests |
 | `make cases` | runs the ring case and the range row case on each corner's library |
 | `make fit` | fits the five 1.8 V devices at every corner into build/fit/CORNER |
-| `make plots` | draws each fit's points, model and held-out error with gnuplot into build/plots/fit (not run in CI) |
+| `make plots` | draws each fit's points, model and held-out error, and each cell's delay and transition against load at each corner, with gnuplot into build/plots (not run in CI) |
 | `make map` | maps a small design onto each corner's library and proves it equal to its RTL |
 | `make check` | runs the unit tests, `make`, the fits, the ring case and the fit hand check, the mapping check and both signoff configurations |
 
 `make` builds the binary at build/cmake/jetrim. The examples below call it `jetrim`, as if build/cmake were on your PATH. `make` rebuilds the binary when a file under src/ or CMakeLists.txt changes, and then characterises every cell again, because each library depends on the binary. A second `make` with nothing changed does nothing, and `.ci/check_make_idle` checks this on a built tree. It passes only when `make -q all` finds nothing to do, and otherwise lists the commands that make would still run. CI runs it after `make check`.
+
+### Building a subset
+
+`CELLS` and `CORNERS` choose what `make` builds. Both take short cell names and corner names of the locked table, separated by spaces:
+
+```
+$ make CELLS="clkinv_2 nand2_4" CORNERS=tt_025C_1v20
+```
+
+This builds the binary, extracts the six cells, measures the driver waveform of tt_025C_1v20, characterises clkinv_2 and nand2_4 there and merges build/lib/jetrim_tt_025C_1v20.lib from them alone. It also fits the five devices at tt_025C_1v20, because `make` builds the fits of CORNERS too. `make libs` leaves the fits out, and `DEVICES` chooses the devices of `make fit`. `make plots` and `make closure` take the same variables. A corner's library built from a subset holds only those cells, until a later `make` with more cells builds them and merges it again.
+
+### Version
+
+Every library that `jetrim lib` or `jetrim merge` writes gives jetrim's version in its header comment, and `jetrim --version` prints it. The version is the short hash of the commit that jetrim was built from, such as 53045d4, followed by `-modified` when the work tree held changes that git reports (untracked files included). cmake reads it with git when it configures the build, which `make` does whenever a file under src/ or CMakeLists.txt changes, and writes it into one generated source, build/cmake/generated/version.cpp. A new version therefore recompiles that file alone, and a planted fault's copy compiles its patched file and the version file and takes every other object from the cache. When git is missing, cannot run or finds no repository whose root is the source folder (a copy of the sources without .git, for example), the version is `unknown` and the build goes on. A commit made after the last build leaves the binary's version unchanged until a source changes. The unit tests Build.VersionNamesTheCommit and Build.VersionRecompilesAlone check both rules on scratch copies of the sources.
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and the library is not signed off.
 
@@ -56,6 +70,8 @@ These figures come from six runs given in the results page "Results", sections T
 | T1 | refining the 38 cell and corner pairs that had no committed index, by halving intervals only | 1555 s, once |
 | T2 | refining the eight pairs of the four newer cells, with re-spacing | 525 s, once |
 
+Two more figures come from runs outside the results page. In the new-user trial of the third review, `make` built all seven libraries on a fresh clone of commit 9a5fa41 in 27 min 49 s on one core. One run of `make -j 2 unit` on commit 53045d4, pinned with `taskset -c 4-5` to two cores of an 8-core machine that other builds shared, took 8 min 25 s. It started after `make binary` with an empty compiler cache, so it compiled the unit and library tests in 4 min 48 s and then ran the unit tests one at a time in 3 min 37 s.
+
 ## Listing the kit's corners
 
 Run `jetrim corners` before you choose a corner. It reads the operating_conditions of every shipped Liberty file of sky130_fd_sc_hd:
@@ -74,21 +90,27 @@ The kit ships ff_n40C_1v95 and ss_n40C_1v60 a second time as _ccsnoise files. Ea
 
 ## Characterising a cell
 
-`jetrim lib` writes one Liberty file per cell and corner. A run on the committed index at tt_025C_1v20 prints this:
+`jetrim lib` writes one Liberty file per cell and corner. A run on the committed index at tt_025C_1v20, without `--waveform`, measures the corner's driver waveform first and prints this:
 
 ```
 $ jetrim lib --cells clkinv_2 --corner tt_025C_1v20
 sky130_fd_sc_hd__clkinv_2 at tt_025C_1v20
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 range: max_transition 4.5 ns, read from the committed index files
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: 100 slews from 0.01 to 4.5 ns in 6 index files of index
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: swept 14 loads up to 1000 fF, and with no capacitor the stage output falls in 58.18 ps and rises in 85.74 ps
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: first estimate of 129 rows, 129 within 2% of their slew
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: measured 100 rows per edge (143 transients, 25.8 s in ngspice, loads up to 630.3 fF)
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v20: Y = (!A)
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 0 done, 2 of 2 calibration points at the smallest load
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 1 done, 2 of 2 calibration points at the largest load
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: calibrated at the four corners, 4 transients in 1.2 s
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 2 done, 120 of 120 grid points
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: grid 12x10 simulated at a step of the slew over 20
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 3 done, 35 of 35 centre points
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: calibrated at the four corners, 4 transients in 1.0 s
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 2 done, 56 of 56 grid points
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: grid 8x7 simulated at a step of the slew over 20
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 3 done, 22 of 22 centre points
 sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: deck 4 done, 4 of 4 reference points
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: negative_unate sense, index 12x10, step the slew over 20, 163 points, 163 transients in 8.2 s (1.5 s in references), worst centre 0.41, simulator 0.06
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v20: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (163 transients, 8.2 s in ngspice)
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A to Y: negative_unate sense, index 8x7, step the slew over 20, 86 points, 86 transients in 7.4 s (1.6 s in references), worst centre 0.54, simulator 0.03
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 A: delay-effective capacitance rise 4.455 fF, fall 3.619 fF; whole edge rise 4.924 fF, fall 4.916 fF
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20: wrote build/lib/tt_025C_1v20/sky130_fd_sc_hd__clkinv_2.lib (86 transients, 7.4 s in ngspice)
 ```
 
 Every line names the cell and the corner, and goes out whole and at once, so lines from several runs under `make -j` never mix within a line. A line follows each finished deck with the points done of the step's total. A deck that runs longer than 15 s also reports its points so far, about every 15 s, as `deck 2 running, 57 of 120 grid points`. With `--jobs 2` or more, each deck line names its worker folder (`deck 2 in w1 done`).
@@ -135,17 +157,43 @@ At a shipped corner the command says that the kit ships it, because such a libra
 
 `jetrim merge build/lib/CORNER/*.lib -o build/lib/jetrim_CORNER.lib` joins the cell files of one corner. The headers must agree apart from the table templates, two templates of one name must agree, and the cells are sorted by name. Every table must fill its index. A missing row, a row with too few or too many values, an empty value (`,,`) or a value that is not a number stops the merge with one line naming the file, the line and the cell.
 
-## Measuring the driver waveform
-
-`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, thirteen times at the shares 0, 0.1, ..., 0.9, 0.95, 0.98 and 1 of the swing. A run at tt_025C_1v80 prints this:
+The merged header comment keeps the lines that every file holds, names the merged files and the version of the jetrim that merged them, and then gives each file's own lines under its cell. Each cell's command therefore stands in the merged library. Two cells written at tt_025C_1v20 with one waveform file, each by its own `jetrim lib --out build/merge_example`, and merged with `jetrim merge build/merge_example/sky130_fd_sc_hd__clkinv_2.lib build/merge_example/sky130_fd_sc_hd__nand2_4.lib -o build/merge_example/jetrim_tt_025C_1v20.lib` give this header:
 
 ```
-$ jetrim waveform --corner tt_025C_1v80
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: 47 slews from 0.01 to 1.5 ns in 6 index files of index
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: swept 13 loads up to 562.3 fF, and with no capacitor the stage output falls in 28.22 ps and rises in 30.11 ps
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: first estimate of 79 rows, 79 within 2% of their slew
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: measured 47 rows per edge (92 transients, 14.7 s in ngspice, loads up to 433.9 fF)
-sky130_fd_sc_hd__clkinv_2 tt_025C_1v80 driver waveform: wrote build/waveform/tt_025C_1v80.txt
+/*
+ * Library jetrim_tt_025C_1v20 generated by jetrim
+ * jetrim version: 53045d4
+ * Operating point tt_025C_1v20: process tt (1), 1.2 V, 25 C, VPB 1.2 V
+ * models: .lib tt of libs.tech/combined/sky130.lib.spice in kit sky130A
+ * driver waveform: clkinv_2_stage, measured at this corner
+ * Merged by jetrim version 53045d4 from sky130_fd_sc_hd__clkinv_2.lib, sky130_fd_sc_hd__nand2_4.lib
+ * sky130_fd_sc_hd__clkinv_2:
+ *   command: jetrim lib --cells clkinv_2 --corner tt_025C_1v20 --waveform build/merge_example/waveform.txt --out build/merge_example
+ *   netlist: sky130_fd_sc_hd__clkinv_2.spice
+ * sky130_fd_sc_hd__nand2_4:
+ *   command: jetrim lib --cells nand2_4 --corner tt_025C_1v20 --waveform build/merge_example/waveform.txt --out build/merge_example
+ *   netlist: sky130_fd_sc_hd__nand2_4.spice
+ */
+```
+
+A cell file written by another version keeps its version line under its cell in the same way.
+
+## Plotting the tables
+
+`make plots` draws, for each cell of CELLS at each corner of CORNERS, its cell_rise, cell_fall, rise_transition and fall_transition against load at three input slews, the first, the middle and the last point of each arc's slew axis. The plots are build/plots/liberty/CELL_CORNER.png. At tt_025C_1v80 the kit's own tables, read from its shipped sky130_fd_sc_hd__tt_025C_1v80.lib when the plot is drawn, stand beside at the same slews, so that you can compare the two without any copy of the kit's tables in the repository. `PLOT_SHIPPED` names other corners the kit ships for the same comparison.
+
+The data come from `jetrim curves --lib LIBRARY --cell CELL --out DIR`, which writes each timing arc's four tables at those slews as gnuplot data and, with `--shipped CORNER`, the kit's library of that corner beside. A missing library or cell stops the command and the plot with one line. The guide "Plots" in the plots folder gives the options, the data files and the faults that stop them. The tests Curves.*, Command.Curves* and Plots.* run the command and the plot on hand-written libraries in tests/cases and on the kit's shipped library.
+
+## Measuring the driver waveform
+
+`jetrim waveform --corner NAME` measures the driver waveform of a corner and writes it to build/waveform/CORNER.txt (`--out FILE` chooses another). The waveform is named clkinv_2_stage and has one row per input slew for each edge, thirteen times at the shares 0, 0.1, ..., 0.9, 0.95, 0.98 and 1 of the swing. `jetrim waveform --corner tt_025C_1v20` prints the range line and the driver waveform lines of the `jetrim lib` run above, and then one line naming the file it wrote:
+
+```
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 range: max_transition 4.5 ns, read from the committed index files
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: 100 slews from 0.01 to 4.5 ns in 6 index files of index
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: swept 14 loads up to 1000 fF, and with no capacitor the stage output falls in 58.18 ps and rises in 85.74 ps
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: first estimate of 129 rows, 129 within 2% of their slew
+sky130_fd_sc_hd__clkinv_2 tt_025C_1v20 driver waveform: measured 100 rows per edge (143 transients, 25.8 s in ngspice, loads up to 630.3 fF)
 ```
 
 The slews are every index_1 value of every arc in the committed index files of the corner (index/CELL/CORNER.idx, or under `--index DIR`), with values equal to 1e-9 relative taken as one, so that every slew of every table has its own row. Between them come rows a twentieth of a decade apart, so that a slew between two index values, such as a centre point, finds a row of nearly its own shape. A corner with no committed index yet takes the slews of the kit's own index of every cell folder under index/, moved onto the corner's range (see Corner ranges and closure), with the same rows between. Commit the refined indices that `jetrim lib` then writes, and `make` measures the waveform again on their slews.
