@@ -24,6 +24,11 @@ the device fits. These runs made them:
        pairs from the kit's index on it and wrote the indices that CI24 ran
        on
      - five jobs at a time on the same machine, beside three helpers
+   * - UC2
+     - ``make bench-user-corner`` of commit 40db5ed, which copies the project
+       and builds the six cells at tt_085C_1v65 from scratch with
+       ``make -j 8 JOBS=2``
+     - the whole machine of eight cores, with no other work running
    * - UC1
      - ``make bench-user-corner`` of commit 2db409e, which copies the project
        and builds the six cells at tt_085C_1v65 from scratch with
@@ -2742,76 +2747,68 @@ findings give its figures.
 A corner of your own
 --------------------
 
-UC1 built the six cells at 1.65 V and 85 C, a corner outside the corner
-table, from its name alone. make measured the driver waveform first, then
-ran the six cells at once, each refining the kit's index into build/index
-and writing its library in the same run. The whole build took 166 s of wall
-time, against an aim of 2 minutes. The corner's max_transition is 1.8 ns
-(a clkinv_2 stage of 45.83 ps against 39.29 ps at tt_025C_1v80).
+UC2 built the six cells at 1.65 V and 85 C, a corner outside the corner
+table, from its name alone, in 111.8 s of wall time on the machine's eight
+cores, within the aim of 2 minutes. make measured the driver waveform first,
+then ran the six cells at once, each refining the kit's index into
+build/index and writing its library in the same run. The corner's
+max_transition is 1.8 ns (a clkinv_2 stage of 45.83 ps against 39.29 ps at
+tt_025C_1v80).
 
-.. list-table:: UC1, one row per run of make's launcher
+.. list-table:: UC2, one row per run of make's launcher, each ending at its wall time from the start of make
    :header-rows: 1
 
    * - run
-     - wall time (s)
+     - ends at (s)
      - transients
      - ngspice seconds
      - index
    * - waveform
-     - 20.1
+     - 18.2
      - 85
-     - 16.7
+     - 14.0
      - 52 rows per edge
    * - clkinv_2
-     - 58.8
+     - 37.1
      - 471
-     - 99.6
+     - 57.2
      - 10 x 11
    * - clkbuf_4
-     - 76.6
+     - 44.4
      - 269
-     - 126.0
+     - 70.4
      - 8 x 7
    * - inv_6
-     - 94.4
+     - 53.6
      - 471
-     - 169.3
+     - 90.0
      - 10 x 11
    * - clkinv_8
-     - 95.3
+     - 55.2
      - 399
-     - 166.0
+     - 94.8
      - 9 x 10
    * - clkdlybuf4s25_1
-     - 107.2
+     - 68.3
      - 292
-     - 171.5
-     - 7 x 7, step the slew over 40
+     - 99.7
+     - 7 x 7
    * - nand2_4
-     - 145.7
+     - 93.5
      - 869
-     - 261.4
+     - 164.9
      - A 10 x 11, B 10 x 9
 
-The ngspice seconds add the seconds of both workers of each arc. Every arc
-passed its centre sample (worst 0.56 of the allowed error, inv_6) and its
-references (worst 0.12, clkdlybuf4s25_1, whose first step missed and was
-halved), so no cell was left out.
+The ngspice seconds add the seconds of both workers of each arc
+(``JOBS=2``). The runs' times count from the start of their own command, and
+the rest of the 111.8 s is make, the copy of the project and the merge. No
+cell was left out.
 
-The time goes to the waveform, which every cell waits for, and to nand2_4,
-whose two arcs refine one after the other. Its first arc took 170.3 ngspice
-seconds and its second 91.1, so nand2_4 ran alone for the last 38 s. With
-two workers for each of six cells, twelve ngspice processes shared six cores
-until the first cells ended, and clkinv_2 took 99.6 ngspice seconds against
-40.8 when the same script built clkinv_2 alone with the same binary, on cores 4 to 7 beside other work. These changes
-would cut the time without touching a limit, and none of them was run:
-
-- Refine the arcs of a cell with more than one arc at once, so that nand2_4
-  takes about as long as its first arc.
-- Share the cores by the cells' work instead of two workers for every
-  cell, so that a long cell gets more workers while the short ones keep
-  one.
-- Measure the waveform with two workers, since every cell waits for it.
+UC1 ran the same benchmark earlier on six cores while CI and other work ran
+beside it, and took 166 s. There twelve ngspice processes shared six cores,
+and nand2_4, whose two arcs refine one after the other, ran alone for its
+last 38 s. Refining the arcs of a cell at once would shorten nand2_4 further,
+and was not tried.
 
 Budget
 ------

@@ -55,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. UC1 ran `make bench-user-corner` on six cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. UC2 ran `make bench-user-corner` on eight cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
@@ -69,7 +69,7 @@ These figures come from runs given in the results page "Results", sections Timin
 | CI16 | the Liberty stage, seven waveforms and 42 cell and corner pairs | 750 s on two cores |
 | CI14 | the driver waveform of one corner | 14.7 s and 17.3 s in ngspice |
 | CI14 | one cell at one corner on its committed index | 11.5 to 56.5 s in ngspice |
-| UC1 | `make bench-user-corner`, six cells at tt_085C_1v65 from scratch, refined and written in one run each | 166 s on six cores |
+| UC2 | `make bench-user-corner`, six cells at tt_085C_1v65 from scratch, refined and written in one run each | 112 s on eight cores |
 | T1 | the longest single run, nand2_4 at tt_025C_0v90 | 99 s in ngspice |
 | T1 | six cells at seven corners on committed indices, projected | about 19 core minutes |
 | T1 | refining the 38 cell and corner pairs that had no committed index, by halving intervals only | 1555 s, once |
