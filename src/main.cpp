@@ -122,6 +122,19 @@ std::string corner_index_folder(const Corner& corner, bool locked, const std::st
     return folder;
 }
 
+// Whether each corner is in the locked table, and its index folder
+std::pair<std::vector<bool>, std::vector<std::string>> corner_index_folders(const std::vector<Corner>& corners,
+                                                                           const std::string& index_option) {
+    std::vector<Corner> table = read_corner_table(corner_table_path);
+    std::vector<bool> locked;
+    std::vector<std::string> folders;
+    for (const auto& corner : corners) {
+        locked.push_back(in_corner_table(corner.name, table));
+        folders.push_back(corner_index_folder(corner, locked.back(), index_option));
+    }
+    return {locked, folders};
+}
+
 std::vector<std::string> split_list(const std::string& text) {
     std::vector<std::string> items;
     std::string item;
@@ -295,13 +308,7 @@ int run_lib(const CornerOptions& options, const std::string& cells_text, const s
     auto corners = options.resolve();
 
     // Choose each corner's index folder before any simulation
-    std::vector<Corner> table = read_corner_table(corner_table_path);
-    std::vector<bool> locked;
-    std::vector<std::string> index_folders;
-    for (const auto& corner : corners) {
-        locked.push_back(in_corner_table(corner.name, table));
-        index_folders.push_back(corner_index_folder(corner, locked.back(), index_option));
-    }
+    auto [locked, index_folders] = corner_index_folders(corners, index_option);
     auto cells = split_list(cells_text);
     if (cells.empty())
         throw Error("--cells: no cell given");
@@ -508,13 +515,7 @@ int run_waveform(const CornerOptions& options, const std::string& index_option, 
         throw Error(fmt::format("--out: {} corners cannot share one waveform file", corners.size()));
 
     // Choose each corner's index folder before any simulation
-    std::vector<Corner> table = read_corner_table(corner_table_path);
-    std::vector<bool> locked;
-    std::vector<std::string> index_folders;
-    for (const auto& corner : corners) {
-        locked.push_back(in_corner_table(corner.name, table));
-        index_folders.push_back(corner_index_folder(corner, locked.back(), index_option));
-    }
+    auto [locked, index_folders] = corner_index_folders(corners, index_option);
 
     // Read the kit's thresholds
     std::string reference = kit.shipped_liberty(shipped_reference);
