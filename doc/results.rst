@@ -10,6 +10,17 @@ the device fits. These runs made them:
    * - run
      - what ran
      - where
+   * - CI25
+     - ``.ci/run`` on a clean clone of commit 9f20bdd with an empty HOME,
+       which adds the user corner's make test, the stalled-ngspice test, the
+       version tests and the refused inputs to the unit stage
+     - pinned to two cores with ``taskset -c 0,1`` on an 8-core machine, with
+       the other cores idle
+   * - FB1
+     - ``farm-bench`` pairing ``jetrim lib`` for clkinv_2 at tt_025C_1v20 on
+       its committed index at commit 9f20bdd against the same run at commit
+       5eed648, four pairs after one warm-up, pinned to one core
+     - the same machine, with nothing else running
    * - CI24
      - ``.ci/run`` on a clean clone of commit 5eed648 with an empty HOME,
        which builds the six cells at all seven corners on indices refined on
@@ -110,7 +121,8 @@ build/signoff/benches/report.json after ``make check``. CI10 drove every
 input with a straight ramp and wrote whole-edge pin capacitance, and its
 figures stand in the sections Characterisation and Sign-off. CI14's stand in
 Timing along paths, CI16's in Seven corners, CI21's in Device fits, and
-CI24's in Corner ranges, Paths of other shapes and at the head of Budget.
+CI24's in Corner ranges and Paths of other shapes, and CI25's at the head of
+Budget.
 
 Characterisation
 ----------------
@@ -2812,6 +2824,87 @@ and was not tried.
 
 Budget
 ------
+
+CI25 ran the whole ``.ci/run`` in 52 min 14 s on two cores, against the
+limit of 60 minutes, with the machine's other cores idle, and ``make check``
+took 3134 s. It ran 139 unit tests more than CI24, among them
+``Make.UserCornerInOneRun`` (49.2 s), which builds clkinv_2 at a corner of the
+user's own through make, ``StalledNgspice.stall`` (31.9 s) and
+``Build.VersionRecompilesAlone`` (19.8 s).
+
+.. list-table:: CI25 against the plan's budget, minutes on two cores
+   :header-rows: 1
+
+   * - stage or fault
+     - plan
+     - CI25
+     - what ran
+   * - binary and extraction
+     - 3 with the unit tests
+     - 4.0
+     - the binary through ccache with an empty cache, and six extracted cells
+   * - unit tests
+     - see above
+     - 11.5
+     - the unit tests' build and 852 tests, the user corner's make test
+       among them
+   * - user corner through make
+     - not listed
+     - 0.8
+     - ``Make.UserCornerInOneRun``, within the unit tests
+   * - Liberty
+     - 12
+     - 14.8
+     - seven waveforms and 42 cell and corner pairs on committed indices
+   * - closure
+     - not listed
+     - 0.0
+     - ``jetrim closure`` on the seven libraries
+   * - fit
+     - not listed
+     - 0.8
+     - ``make fit``, five devices at seven corners
+   * - cases
+     - 2 for the ring bench
+     - 2.0
+     - the ring case, ``FitHandCheck.*`` and ``RangeRowCase.*``
+   * - mapping
+     - not listed
+     - 0.2
+     - ``make map`` at seven corners
+   * - signoff checks
+     - 2
+     - 1.6
+     - lock, logic, liberty, arcs, reference and rebuilt of
+       signoff/jetrim.toml
+   * - fit, paths and pins benches
+     - 2 and 1
+     - 12.6
+     - the spec rows of signoff/benches.toml at seven corners
+   * - fault vpb_tied_to_vdd
+     - 2 (a quarter of 8)
+     - 1.7
+     - the patched copy's binary and clkinv_2 at tt_025C_1v20_vpb1v50
+   * - fault lvt_threshold_for_svt
+     - 2 (a quarter of 8)
+     - 4.0
+     - the patched copy's binary and ``make fit DEVICES=nfet_01v8``
+   * - total
+     - 34
+     - 52.2
+     - the stages of ``make check`` with the Debian packages and the
+       second, idle ``make``
+
+Each stage that CI24 also ran took 20 to 35% longer in CI25. FB1 found no
+such change in the command itself: paired on one core, ``jetrim lib`` at the
+commit of CI25 took 0.97 of the time of the same run at the commit of CI24
+(median of four pairs, 0.89 to 1.11). The difference between the two CI runs
+is therefore the machine's, which is shared, and the margin to 60 minutes is
+about 8 minutes on a slow day. The ring and jitter benches and their two
+faults need more than that, so the next feature must first take time out of
+the unit stage or the benches. A fault's copy now recompiles two files, its
+patched file and the version file, because the copy's tree differs from its
+commit.
 
 CI24 ran the whole ``.ci/run`` in 39 min 54 s on two cores, against the
 limit of 60 minutes, and ``make check`` took 2394 s. Three helpers built and
