@@ -2895,7 +2895,9 @@ user's own through make, ``StalledNgspice.stall`` (31.9 s) and
      - the stages of ``make check`` with the Debian packages and the
        second, idle ``make``
 
-Each stage that CI24 also ran took 20 to 35% longer in CI25. FB1 found no
+The user corner's line lies within the unit tests' line, and the signoff
+stage took 1138 s, less than the sum of its checks, since some of them run at
+once. Each stage that CI24 also ran took 20 to 35% longer in CI25. FB1 found no
 such change in the command itself: paired on one core, ``jetrim lib`` at the
 commit of CI25 took 0.97 of the time of the same run at the commit of CI24
 (median of four pairs, 0.89 to 1.11). The difference between the two CI runs
