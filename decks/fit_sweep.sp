@@ -20,12 +20,12 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 * Keep every loop vector in the constant plot, made before any analysis
-let levels = vector(@levels@)
 let level = 0
 let magnitude = 0
 let j = 0
+let k = 0
+let last = 0
 let full = 0
-let lower = 0
 let forward = 0
 let stop = 0
 
@@ -36,27 +36,24 @@ dc vgs 0 @vdd_signed@ @step_signed@
 let current = -@polarity@ * i(vds)
 wrdata transfer.txt current
 
-* Place the output levels from the window's lower edge to the supply
+* Find the window's lower edge as a step of the gate sweep
 let full = current[length(current) - 1]
-let lower = (length(current) - mean(current ge @window_share@ * full) * length(current)) * @step@
-while j lt @levels@
-  let levels[j] = floor((lower + j * (@vdd@ - lower) / (@levels@ - 1)) / @step@ + 0.5) * @step@
-  let j = j + 1
-end
+let last = length(current) - 1
+let j = floor(length(current) - mean(current ge @window_share@ * full) * length(current) + 0.5)
 
-* Sweep the drain at each level
-let j = 0
-while j lt @levels@
-  echo "jetrim point output $&j"
-  let magnitude = levels[j]
+* Sweep the drain at every gate step from the window's lower edge to the supply
+while j le last
+  echo "jetrim point output $&k"
+  let magnitude = j * @step@
   let level = @polarity@ * magnitude
-  echo "level $&j $&magnitude" >> levels.txt
+  echo "level $&k $&magnitude" >> levels.txt
   alter vgs dc = $&level
   dc vds 0 @vdd_signed@ @step_signed@
   let current = -@polarity@ * i(vds)
   wrdata output.txt current
   destroy all
   let j = j + 1
+  let k = k + 1
 end
 
 * Forward-bias the drain junction with the channel off

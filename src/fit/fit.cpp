@@ -184,6 +184,19 @@ std::optional<double> constant_current_threshold(const Curve& transfer, double t
     return std::nullopt;
 }
 
+std::vector<bool> fitted_level_flags(std::size_t level_count) {
+    std::size_t gaps = fitted_levels - 1;
+    if (level_count < 2 * gaps + 1)
+        throw Error(fmt::format("{} output levels are too few to hold one out between each pair of the {} fitted "
+                                "levels",
+                                level_count, fitted_levels));
+    std::vector<bool> fitted(level_count, false);
+    std::size_t steps = level_count - 1;
+    for (std::size_t j = 0; j <= gaps; ++j)
+        fitted[(2 * j * steps + gaps) / (2 * gaps)] = true;
+    return fitted;
+}
+
 FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double thermal) {
     FitPoints points;
     const Curve& transfer = sweeps.transfer;
@@ -222,7 +235,17 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
         (even(k) ? points.transfer : points.transfer_held).push_back(point);
     }
 
-    // Split each output curve at the knee the data give
+    // Choose the fitted levels
+    if (sweeps.output.size() != sweeps.levels.size())
+        throw Error(fmt::format("{}: {} output sweeps for {} levels", device.name, sweeps.output.size(),
+                                sweeps.levels.size()));
+    if (sweeps.levels.size() < 2 * (fitted_levels - 1) + 1)
+        throw Error(fmt::format("{}: the window from {} V holds {} gate levels, too few to hold one out between each "
+                                "pair of the {} fitted levels",
+                                device.name, points.window_vgs, sweeps.levels.size(), fitted_levels));
+    std::vector<bool> fitted_level = fitted_level_flags(sweeps.levels.size());
+
+    // Split each output curve at the knee the data give, holding out the levels between whole
     for (std::size_t level = 0; level < sweeps.output.size(); ++level) {
         const Curve& curve = sweeps.output[level];
         double v_gs = sweeps.levels[level];
@@ -233,10 +256,11 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
                 throw Error(fmt::format("{}: output current {} A at V_GS = {} V, V_DS = {} V is not positive",
                                         device.name, point.current, v_gs, point.v_ds));
             bool saturated = point.v_ds >= knee - 1e-9;
+            bool fitted = fitted_level[level] && even(k);
             if (saturated)
-                (even(k) ? points.saturation : points.saturation_held).push_back(point);
+                (fitted ? points.saturation : points.saturation_held).push_back(point);
             else
-                (even(k) ? points.below_knee : points.below_knee_held).push_back(point);
+                (fitted ? points.below_knee : points.below_knee_held).push_back(point);
         }
     }
 

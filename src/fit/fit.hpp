@@ -19,7 +19,8 @@ struct FitPoint {
 };
 
 // The points of one device and corner, split into those the fit sees (even
-// sweep indices) and those held out (odd ones).
+// sweep indices of the transfer sweep and of the fitted output levels) and
+// those held out (odd indices, and every point of the levels between).
 struct FitPoints {
     double i_d0 = 0;
     std::optional<double> v_t_cc;   // constant-current threshold, if the device has one
@@ -39,6 +40,11 @@ inline const double alpha_high = 2.5;
 inline const double v_d0_low = 0.02;
 inline const double sat_limit_pct = 5;
 inline const double threshold_current_per_square = 100e-9;
+
+// Mark the output levels that the fit sees: fitted_levels of them, spread
+// evenly over level_count gate steps from the first to the last, rounding
+// half up. Fails unless every pair of neighbours has a held-out level between.
+std::vector<bool> fitted_level_flags(std::size_t level_count);
 
 // Split a device's sweeps into fitted and held-out points, failing on sweeps
 // the method cannot use (no current, a window the deck placed otherwise, a

@@ -53,13 +53,11 @@ std::string sweep_deck(const Device& device, const Corner& corner, const std::st
     values["source"] = number(polarity > 0 ? supplies.vgnd : supplies.vpwr);
     values["bulk"] = number(polarity > 0 ? supplies.vnb : supplies.vpb);
     values["polarity"] = number(polarity);
-    values["vdd"] = number(corner.vdd);
     values["vdd_signed"] = number(polarity * corner.vdd);
     values["step"] = number(sweep_step);
     values["step_signed"] = number(polarity * sweep_step);
     values["reverse_step_signed"] = number(-polarity * sweep_step);
     values["diode_stop_signed"] = number(-polarity * diode_stop);
-    values["levels"] = std::to_string(output_levels);
     values["window_share"] = number(window_share);
     values["diode_share"] = number(diode_share);
     return render_deck("fit_sweep.sp", values);
@@ -113,12 +111,9 @@ DeviceSweeps read_sweeps(const std::string& folder, const Device& device, double
         return curves;
     };
 
-    // Read the transfer and output sweeps
+    // Read the transfer sweep
     sweeps.transfer = read_curves("transfer.txt", 1).front();
     check_curve(sweeps.transfer, vdd, "transfer", folder + "/transfer.txt");
-    sweeps.output = read_curves("output.txt", output_levels);
-    for (const auto& curve : sweeps.output)
-        check_curve(curve, vdd, "output", folder + "/output.txt");
 
     // Read the levels and the deck's forward voltage
     std::string levels_path = folder + "/levels.txt";
@@ -139,7 +134,11 @@ DeviceSweeps read_sweeps(const std::string& folder, const Device& device, double
             fields >> index >> value;
             if (index != static_cast<int>(sweeps.levels.size()))
                 throw Error(fmt::format("{}:{}: level {} out of order", levels_path, number_of_line, index));
-            sweeps.levels.push_back(parse_value(value, levels_path, number_of_line));
+            double level = parse_value(value, levels_path, number_of_line);
+            if (!sweeps.levels.empty() && std::fabs(level - sweeps.levels.back() - sweep_step) > 1e-6)
+                throw Error(fmt::format("{}:{}: level {} lies at {} V, not one step of {} V above the last", levels_path,
+                                        number_of_line, index, level, sweep_step));
+            sweeps.levels.push_back(level);
         } else if (word == "forward") {
             std::string value;
             fields >> value;
@@ -149,8 +148,16 @@ DeviceSweeps read_sweeps(const std::string& folder, const Device& device, double
             throw Error(fmt::format("{}:{}: unexpected line '{}'", levels_path, number_of_line, trim(line)));
         }
     }
-    if (static_cast<int>(sweeps.levels.size()) != output_levels || !forward_seen)
-        throw Error(fmt::format("{}: expected {} levels and the forward voltage", levels_path, output_levels));
+    if (sweeps.levels.empty() || !forward_seen)
+        throw Error(fmt::format("{}: expected the levels and the forward voltage", levels_path));
+    if (std::fabs(sweeps.levels.back() - vdd) > 1e-6)
+        throw Error(fmt::format("{}: the last level lies at {} V, not at the supply of {} V", levels_path,
+                                sweeps.levels.back(), vdd));
+
+    // Read one output sweep per level
+    sweeps.output = read_curves("output.txt", sweeps.levels.size());
+    for (const auto& curve : sweeps.output)
+        check_curve(curve, vdd, "output", folder + "/output.txt");
 
     // Read the diode and reverse sweeps, whose voltages run the other way
     sweeps.diode = read_curves("diode.txt", 1).front();

@@ -22,7 +22,7 @@ struct DeviceSweeps {
     double vdd = 0;
     double step = 0;
     Curve transfer;                 // V_GS swept at V_DS = V_DD
-    std::vector<double> levels;     // V_GS of each output curve
+    std::vector<double> levels;     // V_GS of each output curve, every step of the window
     std::vector<Curve> output;      // V_DS swept at each level
     Curve diode;                    // drain junction forward bias, channel off
     double forward = 0;             // the deck's V_Dr
@@ -34,7 +34,12 @@ inline const double sweep_step = 0.01;
 inline const double window_share = 0.1;
 inline const double diode_share = 0.01;
 inline const double diode_stop = 1.2;
-inline const int output_levels = 5;
+
+// Output levels fitted, evenly spaced from the window's lower edge to the
+// supply. The deck sweeps the drain at every gate step of the window, and
+// every level between the fitted ones is held out whole, because the model
+// errs most between the gate levels it was fitted on.
+inline const int fitted_levels = 5;
 
 // Render the sweep deck of a device at a corner.
 std::string sweep_deck(const Device& device, const Corner& corner, const std::string& header, const std::string& title);

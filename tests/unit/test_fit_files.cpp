@@ -114,9 +114,12 @@ TEST(FitSweepFiles, ReadsAGoodFolder) {
     EXPECT_NEAR(sweeps.transfer.voltage[3], 0.03, 1e-12);
     EXPECT_DOUBLE_EQ(sweeps.transfer.current[3], 1.8e-5);
     EXPECT_DOUBLE_EQ(sweeps.transfer.current.back(), 2e-4);
-    ASSERT_EQ(sweeps.output.size(), 5u);
+    ASSERT_EQ(sweeps.output.size(), 9u);
     EXPECT_DOUBLE_EQ(sweeps.output[2].current[4], 1.2e-5);
-    EXPECT_EQ(sweeps.levels, (std::vector<double>{0.05, 0.06, 0.08, 0.09, 0.1}));
+    EXPECT_DOUBLE_EQ(sweeps.output[8].current[10], 9e-5);
+    ASSERT_EQ(sweeps.levels.size(), 9u);
+    for (std::size_t k = 0; k < sweeps.levels.size(); ++k)
+        EXPECT_NEAR(sweeps.levels[k], 0.02 + 0.01 * k, 1e-12) << "level " << k;
     EXPECT_DOUBLE_EQ(sweeps.forward, 0.05);
     ASSERT_EQ(sweeps.diode.voltage.size(), 121u);
     EXPECT_NEAR(sweeps.diode.voltage.back(), 1.2, 1e-12);
@@ -124,11 +127,12 @@ TEST(FitSweepFiles, ReadsAGoodFolder) {
     ASSERT_EQ(sweeps.reverse.voltage.size(), 6u);
     EXPECT_NEAR(sweeps.reverse.voltage.back(), 0.05, 1e-12);
     EXPECT_DOUBLE_EQ(sweeps.reverse.current.back(), -5e-6);
-    std::cout << "sweeps_good: 11 transfer points, 5 output curves, 121 diode and 6 reverse points\n";
+    std::cout << "sweeps_good: 11 transfer points, 9 output curves, 121 diode and 6 reverse points\n";
 }
 
 TEST(FitSweepFiles, BrokenFoldersFail) {
-    SCOPED_TRACE("a missing file, a short sweep, a level out of order and a wrong polarity each fail");
+    SCOPED_TRACE("a missing file, a short sweep, a level out of order, off its step or short of the supply, a "
+                 "missing output sweep and a wrong polarity each fail");
     expect_error([&] { read_sweeps(cases + "/sweeps_missing_reverse", nfet(), 0.1); },
                  {"sweeps_missing_reverse/reverse.txt", "wrote no such file"});
     expect_error([&] { read_sweeps(cases + "/sweeps_none", nfet(), 0.1); },
@@ -139,14 +143,20 @@ TEST(FitSweepFiles, BrokenFoldersFail) {
                  {"sweeps_short_reverse/reverse.txt", "the reverse sweep holds 5 points, not 6"});
     expect_error([&] { read_sweeps(cases + "/sweeps_level_order", nfet(), 0.1); },
                  {"sweeps_level_order/levels.txt:2:", "level 2 out of order"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_level_gap", nfet(), 0.1); },
+                 {"sweeps_level_gap/levels.txt:4:", "level 3 lies at 0.05 V, not one step of 0.01 V above the last"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_level_short", nfet(), 0.1); },
+                 {"sweeps_level_short/levels.txt", "the last level lies at 0.09 V, not at the supply of 0.1 V"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_output_short", nfet(), 0.1); },
+                 {"sweeps_output_short/output.txt", "holds 8 sweeps, not 9"});
 
     // Read at another supply, or as a PMOS whose voltages then run negative
     expect_error([&] { read_sweeps(cases + "/sweeps_good", nfet(), 0.2); },
                  {"sweeps_good/transfer.txt", "holds 11 points, not 21"});
     expect_error([&] { read_sweeps(cases + "/sweeps_good", find_device("pfet_01v8"), 0.1); },
                  {"sweeps_good/transfer.txt", "point 1 of the transfer sweep lies at -0.01 V"});
-    std::cout << "missing file, missing folder, short transfer and reverse, levels out of order, wrong supply "
-                 "and wrong polarity fail\n";
+    std::cout << "missing file, missing folder, short transfer and reverse, levels out of order, off their step "
+                 "and short of the supply, a missing output sweep, wrong supply and wrong polarity fail\n";
 }
 
 TEST(FitFile, RoundTrip) {

@@ -14,6 +14,7 @@
 #include <cmath>
 #include <iostream>
 #include <optional>
+#include <set>
 
 using namespace jetrim;
 
@@ -42,15 +43,13 @@ DeviceSweeps complete_sweeps(const AlphaPower& model, const Curve& transfer, dou
     sweeps.step = sweep_step;
     sweeps.transfer = transfer;
 
-    // Place the levels from the window's lower edge to the supply
+    // Place a level at every step from the window's lower edge to the supply
     double full = transfer.current.back();
     int below = 0;
     for (double current : transfer.current)
         below += current >= window_share * full ? 0 : 1;
-    double lower = below * sweep_step;
-    for (int j = 0; j < output_levels; ++j)
-        sweeps.levels.push_back(
-            std::floor((lower + j * (model.vdd - lower) / (output_levels - 1)) / sweep_step + 0.5) * sweep_step);
+    for (int k = below; k <= index_of(model.vdd); ++k)
+        sweeps.levels.push_back(k * sweep_step);
 
     // Sweep the drain at each level
     for (double level : sweeps.levels) {
@@ -179,8 +178,9 @@ TEST(FitSelect, WindowStartsAtTheFirstPointAtItsShare) {
     std::cout << "point just below the share: window from " << points.window_vgs << " V\n";
 }
 
-TEST(FitSelect, OddPointsAreHeldOut) {
-    SCOPED_TRACE("even sweep indices go to the fit, odd ones to the held-out lists");
+TEST(FitSelect, OddPointsAndTheLevelsBetweenAreHeldOut) {
+    SCOPED_TRACE("even sweep indices of the fitted levels go to the fit, odd ones and every level between to the "
+                 "held-out lists");
     AlphaPower model = known_model();
     DeviceSweeps sweeps = synthetic_sweeps(model);
     FitPoints points = select_points(sweeps, nfet(), model.thermal);
@@ -193,16 +193,32 @@ TEST(FitSelect, OddPointsAreHeldOut) {
     int window_points = index_of(model.vdd) + 1 - window_index(sweeps.transfer);
     EXPECT_EQ(static_cast<int>(points.transfer.size() + points.transfer_held.size()), window_points);
 
-    // Check the output points by their drain voltage
+    // Check the output points by their level and drain voltage
+    std::vector<bool> fitted_level = fitted_level_flags(sweeps.levels.size());
+    std::set<int> fitted_gates;
+    for (std::size_t level = 0; level < sweeps.levels.size(); ++level)
+        if (fitted_level[level])
+            fitted_gates.insert(index_of(sweeps.levels[level]));
+    ASSERT_EQ(fitted_gates.size(), static_cast<std::size_t>(fitted_levels));
+    std::set<int> fitted_seen, held_seen;
     for (const auto* list : {&points.saturation, &points.below_knee})
-        for (const auto& point : *list)
+        for (const auto& point : *list) {
             EXPECT_EQ(index_of(point.v_ds) % 2, 0) << "V_DS " << point.v_ds;
+            EXPECT_EQ(fitted_gates.count(index_of(point.v_gs)), 1u) << "V_GS " << point.v_gs;
+            fitted_seen.insert(index_of(point.v_gs));
+        }
     for (const auto* list : {&points.saturation_held, &points.below_knee_held})
-        for (const auto& point : *list)
-            EXPECT_EQ(index_of(point.v_ds) % 2, 1) << "V_DS " << point.v_ds;
+        for (const auto& point : *list) {
+            bool on_fitted_level = fitted_gates.count(index_of(point.v_gs)) == 1;
+            EXPECT_TRUE(!on_fitted_level || index_of(point.v_ds) % 2 == 1)
+                << "V_GS " << point.v_gs << ", V_DS " << point.v_ds;
+            held_seen.insert(index_of(point.v_gs));
+        }
+    EXPECT_EQ(fitted_seen, fitted_gates);
+    EXPECT_EQ(held_seen.size(), sweeps.levels.size());
     std::size_t output_points = points.saturation.size() + points.saturation_held.size() + points.below_knee.size() +
                                 points.below_knee_held.size();
-    EXPECT_EQ(output_points, static_cast<std::size_t>(output_levels * index_of(model.vdd)));
+    EXPECT_EQ(output_points, sweeps.levels.size() * static_cast<std::size_t>(index_of(model.vdd)));
 
     // Check the reverse points, all held out, at V_GD = V_DD
     ASSERT_FALSE(points.reverse_held.empty());
@@ -214,8 +230,32 @@ TEST(FitSelect, OddPointsAreHeldOut) {
     EXPECT_NEAR(points.v_dr, sweeps.forward, 1e-12);
     EXPECT_DOUBLE_EQ(points.i_dr, -sweeps.reverse.current.back());
     std::cout << points.transfer.size() << " transfer points fitted, " << points.transfer_held.size() << " held out; "
-              << points.saturation.size() << " in saturation fitted, " << points.saturation_held.size()
-              << " held out; " << points.reverse_held.size() << " reverse held out, V_Dr " << points.v_dr << " V\n";
+              << points.saturation.size() << " in saturation fitted on " << fitted_gates.size() << " of "
+              << sweeps.levels.size() << " levels, " << points.saturation_held.size() << " held out; "
+              << points.reverse_held.size() << " reverse held out, V_Dr " << points.v_dr << " V\n";
+}
+
+TEST(FitSelect, WindowTooNarrowForTheLevelsBetweenFails) {
+    SCOPED_TRACE("a window of one level fewer than a held-out level between each fitted pair needs fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    std::size_t needed = 2 * (fitted_levels - 1) + 1;
+    ASSERT_GT(sweeps.levels.size(), needed);
+
+    // Keep the first levels only, as a narrow window would give
+    sweeps.levels.resize(needed);
+    sweeps.output.resize(needed);
+    EXPECT_NO_THROW(select_points(sweeps, nfet(), model.thermal));
+    sweeps.levels.resize(needed - 1);
+    sweeps.output.resize(needed - 1);
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); },
+                 {"nfet_01v8", std::to_string(needed - 1) + " gate levels", "too few"});
+
+    // Output sweeps that disagree with the levels fail too
+    sweeps.output.resize(needed);
+    expect_error([&] { select_points(sweeps, nfet(), model.thermal); },
+                 {"nfet_01v8", std::to_string(needed) + " output sweeps for " + std::to_string(needed - 1)});
+    std::cout << needed << " levels pass, " << needed - 1 << " fail\n";
 }
 
 TEST(FitSelect, KneeFromTheConstantCurrentThreshold) {

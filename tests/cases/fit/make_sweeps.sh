@@ -3,8 +3,8 @@
 #
 # Writes the sweeps_* folders beside this script: small wrdata files in the
 # form the fit's sweep deck writes for an NMOS, at a supply of 0.1 V so that
-# each transfer and output sweep holds 11 points. The currents follow simple
-# made-up laws and are no device's. sweeps_good reads cleanly, and each other
+# each transfer and output sweep holds 11 points, with nine output levels.
+# The currents follow simple made-up laws and are no device's. sweeps_good reads cleanly, and each other
 # folder breaks it in one way. You can run it from any folder, and it rewrites
 # every case.
 set -e
@@ -26,6 +26,19 @@ block() {
     }'
 }
 
+# Write levels.txt with the given levels and V_Dr of 0.05 V
+write_levels() {
+    folder=$1
+    shift
+    : > "$folder/levels.txt"
+    index=0
+    for level in "$@"; do
+        printf 'level %d %s\n' "$index" "$level" >> "$folder/levels.txt"
+        index=$((index + 1))
+    done
+    printf 'forward 0.05\n' >> "$folder/levels.txt"
+}
+
 # Write a whole folder, with the transfer sweep's last point and the reverse
 # sweep's given
 write_folder() {
@@ -34,10 +47,10 @@ write_folder() {
     mkdir -p "$folder"
     block "$2" 1 square 2e-6 > "$folder/transfer.txt"
     : > "$folder/output.txt"
-    for level in 1 2 3 4 5; do
+    for level in 1 2 3 4 5 6 7 8 9; do
         block 10 1 line "${level}e-6" >> "$folder/output.txt"
     done
-    printf 'level 0 0.05\nlevel 1 0.06\nlevel 2 0.08\nlevel 3 0.09\nlevel 4 0.1\nforward 0.05\n' > "$folder/levels.txt"
+    write_levels "$folder" 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1
     block 120 -1 diode 1e-22 > "$folder/diode.txt"
     block "$3" -1 reverse 1e-6 > "$folder/reverse.txt"
 }
@@ -56,6 +69,19 @@ write_folder sweeps_short_reverse 10 4
 
 # Swap two levels
 write_folder sweeps_level_order 10 5
-printf 'level 0 0.05\nlevel 2 0.08\nlevel 1 0.06\nlevel 3 0.09\nlevel 4 0.1\nforward 0.05\n' \
-    > "$here/sweeps_level_order/levels.txt"
+sed -i -e 's/^level 1 /level X /' -e 's/^level 2 /level 1 /' -e 's/^level X /level 2 /' \
+    "$here/sweeps_level_order/levels.txt"
+
+# Skip one gate step between two levels
+write_folder sweeps_level_gap 10 5
+write_levels "$here/sweeps_level_gap" 0.01 0.02 0.03 0.05 0.06 0.07 0.08 0.09 0.1
+
+# End the levels one step short of the supply
+write_folder sweeps_level_short 10 5
+write_levels "$here/sweeps_level_short" 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09
+
+# Leave out the output sweep of the last level
+write_folder sweeps_output_short 10 5
+head -n $((12 * 8)) "$here/sweeps_output_short/output.txt" > "$here/sweeps_output_short/output.cut"
+mv "$here/sweeps_output_short/output.cut" "$here/sweeps_output_short/output.txt"
 echo "wrote the sweeps_* cases in $here"

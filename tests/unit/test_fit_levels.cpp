@@ -1,0 +1,155 @@
+// Fitted and held-out output levels
+
+#include "fit/device.hpp"
+#include "fit/fit.hpp"
+#include "fit/run.hpp"
+#include "fit/sweep.hpp"
+#include "fit/writer.hpp"
+#include "kit/kit.hpp"
+
+#include "expect_error.hpp"
+#include "table_corner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fmt/format.h>
+#include <iostream>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace jetrim;
+
+namespace {
+
+const std::size_t gaps = fitted_levels - 1;
+
+std::vector<std::size_t> fitted_indices(const std::vector<bool>& flags) {
+    std::vector<std::size_t> indices;
+    for (std::size_t k = 0; k < flags.size(); ++k)
+        if (flags[k])
+            indices.push_back(k);
+    return indices;
+}
+
+// The levels of the old five-level layout over a window of some steps, half up
+std::set<long> five_level_gates(long first, long steps) {
+    std::set<long> gates;
+    for (long j = 0; j <= 4; ++j)
+        gates.insert(first + (2 * j * steps + 4) / 8);
+    return gates;
+}
+
+long gate_index(double v_gs) { return std::lround(v_gs / sweep_step); }
+
+}  // namespace
+
+TEST(FitLevels, SpreadEvenlyFromTheFirstLevelToTheLast) {
+    SCOPED_TRACE("the fitted levels take both ends and lie evenly between, with a held-out level in every gap");
+    for (std::size_t count : {2 * gaps + 1, 3 * gaps + 2, 68ul, 131ul}) {
+        std::vector<bool> flags = fitted_level_flags(count);
+        ASSERT_EQ(flags.size(), count);
+        std::vector<std::size_t> indices = fitted_indices(flags);
+        ASSERT_EQ(indices.size(), static_cast<std::size_t>(fitted_levels)) << count << " levels";
+        EXPECT_EQ(indices.front(), 0u);
+        EXPECT_EQ(indices.back(), count - 1);
+        for (std::size_t j = 0; j < indices.size(); ++j) {
+            double ideal = static_cast<double>(j) * (count - 1) / gaps;
+            EXPECT_LE(std::fabs(indices[j] - ideal), 0.5) << count << " levels, fitted level " << j;
+            if (j > 0) {
+                EXPECT_GE(indices[j] - indices[j - 1], 2u) << count << " levels, gap " << j;
+            }
+        }
+        std::cout << count << " levels: fitted at";
+        for (std::size_t index : indices)
+            std::cout << " " << index;
+        std::cout << "\n";
+    }
+}
+
+TEST(FitLevels, HalfStepRoundsUp) {
+    SCOPED_TRACE("a fitted level that falls midway between two steps takes the upper one");
+    std::size_t steps = 2 * gaps + gaps / 2;
+    ASSERT_EQ(gaps % 2, 0u);
+    std::vector<std::size_t> indices = fitted_indices(fitted_level_flags(steps + 1));
+    ASSERT_EQ(indices.size(), static_cast<std::size_t>(fitted_levels));
+    EXPECT_EQ(indices[1], 3u) << "the first inner level lies at 2.5 steps";
+    std::cout << steps << " steps: the first inner level at 2.5 steps goes to step " << indices[1] << "\n";
+}
+
+TEST(FitLevels, OneLevelTooFewFails) {
+    SCOPED_TRACE("a held-out level between each fitted pair needs twice the gaps plus one levels");
+    std::vector<bool> flags = fitted_level_flags(2 * gaps + 1);
+    for (std::size_t k = 0; k < flags.size(); ++k)
+        EXPECT_EQ(flags[k], k % 2 == 0) << "level " << k;
+    expect_error([] { fitted_level_flags(2 * gaps); }, {std::to_string(2 * gaps) + " output levels", "too few"});
+    expect_error([] { fitted_level_flags(0); }, {"0 output levels", "too few"});
+    std::cout << 2 * gaps + 1 << " levels alternate, " << 2 * gaps << " fail\n";
+}
+
+// The constants in the case were written by the five-level fit, which saw the
+// output curves at five gate levels only. Swept at every gate step, they miss
+// between those levels while every held-out point on them passes.
+TEST(Simulation, FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    std::string path = "tests/cases/fit/five_levels/pfet_01v8.csv";
+    FitRecord record = find_record(read_fit_file(path), corner.name, path);
+    ASSERT_TRUE(record.written);
+    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the five-level fit wrote its own figure within the bound";
+
+    // Sweep the device and judge the constants as the fit bench does
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/five");
+    FitPoints points = select_points(sweeps, device, record.model.thermal);
+    FitPoint worst;
+    double sat_pct = held_out_sat_pct(record.model, points, &worst);
+
+    // Split the held-out saturation points by the five levels they were fitted on
+    long first = gate_index(sweeps.levels.front());
+    std::set<long> five = five_level_gates(first, gate_index(sweeps.levels.back()) - first);
+    std::vector<FitPoint> on_levels = points.transfer_held, between;
+    for (const auto& point : points.saturation_held)
+        (five.count(gate_index(point.v_gs)) ? on_levels : between).push_back(point);
+    double on_levels_pct = worst_error_pct(record.model, on_levels);
+    double between_pct = worst_error_pct(record.model, between);
+    std::cout << fmt::format("pfet_01v8 at tt_025C_1v50, five-level constants: {:.2f}% on their levels, {:.2f}% "
+                             "between them, worst at V_GS {:.2f} V, V_DS {:.2f} V (the fit wrote {:.2f}%)\n",
+                             on_levels_pct, between_pct, worst.v_gs, worst.v_ds, record.sat_pct);
+
+    EXPECT_LE(on_levels_pct, sat_limit_pct);
+    EXPECT_GT(between_pct, sat_limit_pct);
+    EXPECT_GT(sat_pct, sat_limit_pct);
+    EXPECT_EQ(five.count(gate_index(worst.v_gs)), 0u) << "worst at V_GS " << worst.v_gs << " V";
+}
+
+// Fit pfet_01v8 at tt_025C_1v50 and judge it at every gate level it never saw
+TEST(Simulation, Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/fit");
+    FitResult result = fit_device(sweeps, device, corner.temp);
+
+    // Take the worst over the levels between the fitted ones alone
+    std::vector<bool> fitted = fitted_level_flags(sweeps.levels.size());
+    std::set<long> fitted_gates;
+    for (std::size_t level = 0; level < sweeps.levels.size(); ++level)
+        if (fitted[level])
+            fitted_gates.insert(gate_index(sweeps.levels[level]));
+    std::vector<FitPoint> between;
+    for (const auto& point : result.points.saturation_held)
+        if (!fitted_gates.count(gate_index(point.v_gs)))
+            between.push_back(point);
+    ASSERT_FALSE(between.empty());
+    double between_pct = worst_error_pct(result.model, between);
+    std::cout << fmt::format("pfet_01v8 at tt_025C_1v50: held-out saturation {:.2f}% (worst at V_GS {:.2f} V, V_DS "
+                             "{:.2f} V), {:.2f}% over the {} points between the {} fitted levels\n",
+                             result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds, between_pct,
+                             between.size(), fitted_gates.size());
+
+    EXPECT_TRUE(result.written) << result.reason;
+    EXPECT_LE(result.sat_pct, sat_limit_pct);
+    EXPECT_LE(between_pct, sat_limit_pct);
+}
