@@ -65,10 +65,19 @@ Eigen::VectorXd residuals(const Vector& p, const AlphaPower& base, const FitPoin
     double saturation_weight = 1 / std::sqrt(static_cast<double>(points.saturation.size()));
     Eigen::Index row = 0;
     auto shape = [worst_first](double error) { return worst_first ? error * error * error * error : error; };
+
+    // Reuse the gate's terms along each output curve, since the fitted points are all forward
+    GateTerms gate;
+    gate.v_gs = std::numeric_limits<double>::quiet_NaN();
+    auto error_of = [&](const FitPoint& point) {
+        if (!(point.v_gs == gate.v_gs))
+            gate = model.gate_terms(point.v_gs);
+        return AlphaPower::forward_current(gate, point.v_ds) / point.current - 1;
+    };
     for (const auto& point : points.transfer)
-        r[row++] = transfer_weight * shape(model.current(point.v_gs, point.v_ds) / point.current - 1);
+        r[row++] = transfer_weight * shape(error_of(point));
     for (const auto& point : points.saturation)
-        r[row++] = saturation_weight * shape(model.current(point.v_gs, point.v_ds) / point.current - 1);
+        r[row++] = saturation_weight * shape(error_of(point));
     return r;
 }
 
@@ -368,39 +377,42 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     bounds.high << result.search_high, search_alpha_high, 10, lambda_high, grading_high, slope_high;
 
     // Start V_D0 at half the supply, then alternate the joint fit and V_D0,
-    // first on squares from several starts and then on the eighth-power norm
-    // from the best of them
+    // first on squares and then on the eighth-power norm. Each squares round
+    // starts from the grid of V_T and alpha as well as from the last best,
+    // because the first round's V_D0 can lead it into a minimum that the
+    // refitted V_D0 no longer favours.
     base.v_d0 = sweeps.vdd / 2;
+    auto grid_start = [&](double v_t, double alpha) {
+        AlphaPower guess = base;
+        guess.v_t = v_t;
+        guess.alpha = alpha;
+        guess.slope = 1.5;
+        double gain = points.i_d0 / std::pow(guess.overdrive(sweeps.vdd), alpha);
+        Vector p;
+        p << v_t, alpha, std::log(gain), 0.1, 0.5, 1.5;
+        return p;
+    };
     Vector best = Vector::Zero();
     for (int round = 0; round < joint_rounds; ++round) {
         // Take V_D0 from the below-knee points once a fit exists
         if (round > 0)
             base.v_d0 = fit_knee(model_of(best, base), points.below_knee);
 
-        double best_cost = std::numeric_limits<double>::infinity();
-        std::vector<std::array<double, 2>> starts;
-        if (round == 0) {
+        // Gather the starts
+        std::vector<Vector> starts;
+        if (round > 0)
+            starts.push_back(best);
+        if (round < squares_rounds)
             for (double offset : {-0.1, 0.05, 0.2, 0.35})
                 for (double alpha : {1.2, 1.7})
-                    starts.push_back({points.centre + offset, alpha});
-        } else {
-            starts.push_back({best[threshold], best[exponent]});
-        }
+                    starts.push_back(grid_start(points.centre + offset, alpha));
+
+        // Keep the start that ends lowest
+        double best_cost = std::numeric_limits<double>::infinity();
         Vector round_best = best;
         for (const auto& start : starts) {
-            Vector p;
-            if (round == 0) {
-                AlphaPower guess = base;
-                guess.v_t = start[0];
-                guess.alpha = start[1];
-                guess.slope = 1.5;
-                double gain = points.i_d0 / std::pow(guess.overdrive(sweeps.vdd), start[1]);
-                p << start[0], start[1], std::log(gain), 0.1, 0.5, 1.5;
-            } else {
-                p = best;
-            }
             double cost = 0;
-            Vector fitted = least_squares(p, base, points, bounds, round >= squares_rounds, cost);
+            Vector fitted = least_squares(start, base, points, bounds, round >= squares_rounds, cost);
             if (cost < best_cost) {
                 best_cost = cost;
                 round_best = fitted;

@@ -35,19 +35,31 @@ double AlphaPower::graded_lambda(double v_gs) const {
     return lambda * std::pow(overdrive(vdd) / overdrive(v_gs), grading);
 }
 
+GateTerms AlphaPower::gate_terms(double v_gs) const {
+    double overdrive_gs = overdrive(v_gs);
+    GateTerms gate;
+    gate.v_gs = v_gs;
+    gate.knee = knee(v_gs);
+    gate.triode = k_t() * std::pow(overdrive_gs, alpha / 2);
+    gate.saturation = k_s * std::pow(overdrive_gs, alpha);
+    gate.lambda = graded_lambda(v_gs);
+    return gate;
+}
+
+double AlphaPower::forward_current(const GateTerms& gate, double v_ds) {
+    // Triode below the knee, saturation above it
+    if (v_ds < gate.knee)
+        return gate.triode * v_ds;
+    return gate.saturation * (1 + gate.lambda * (v_ds - gate.knee));
+}
+
 double AlphaPower::current(double v_gs, double v_ds) const {
     // Reverse triode, controlled from the drain side
     if (v_ds < 0) {
         double v_gd = v_gs - v_ds;
         return k_r * std::pow(overdrive(v_gd), alpha / 2) * v_ds;
     }
-
-    // Triode below the knee, saturation above it
-    double overdrive_gs = overdrive(v_gs);
-    double knee_voltage = knee(v_gs);
-    if (v_ds < knee_voltage)
-        return k_t() * std::pow(overdrive_gs, alpha / 2) * v_ds;
-    return k_s * std::pow(overdrive_gs, alpha) * (1 + graded_lambda(v_gs) * (v_ds - knee_voltage));
+    return forward_current(gate_terms(v_gs), v_ds);
 }
 
 double AlphaPower::reverse_gain(double reverse_current, double forward_voltage) const {

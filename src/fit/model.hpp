@@ -11,6 +11,16 @@ double thermal_voltage(double temp);
 // ln(1 + exp(x)) without overflow above or underflow below.
 double softplus(double x);
 
+// The terms of the forward current that depend on V_GS alone, which every
+// point of one output curve shares
+struct GateTerms {
+    double v_gs = 0;
+    double knee = 0;          // V_D0'
+    double triode = 0;        // K_t V_ov^(alpha/2)
+    double saturation = 0;    // K_s V_ov^alpha
+    double lambda = 0;        // graded lambda
+};
+
 // The modified alpha-power law with graded lambda and the smooth overdrive,
 // in the device's own sense (V_GS, V_DS and the drain-to-source current of an
 // NMOS; V_SG, V_SD and the source-to-drain current of a PMOS).
@@ -37,6 +47,12 @@ struct AlphaPower {
 
     // lambda_0 (V_ov(V_DD) / V_ov)^g
     double graded_lambda(double v_gs) const;
+
+    // The forward current's terms at one gate voltage
+    GateTerms gate_terms(double v_gs) const;
+
+    // Forward current (V_DS >= 0) from the terms of its gate voltage
+    static double forward_current(const GateTerms& gate, double v_ds);
 
     // Drain current in every region
     double current(double v_gs, double v_ds) const;

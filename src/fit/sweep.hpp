@@ -39,7 +39,7 @@ inline const double diode_stop = 1.2;
 // supply. The deck sweeps the drain at every gate step of the window, and
 // every level between the fitted ones is held out whole, because the model
 // errs most between the gate levels it was fitted on.
-inline const int fitted_levels = 5;
+inline const int fitted_levels = 9;
 
 // Render the sweep deck of a device at a corner.
 std::string sweep_deck(const Device& device, const Corner& corner, const std::string& header, const std::string& title);
