@@ -107,19 +107,29 @@ std::string fit_file_text(const std::vector<FitRecord>& records, const std::vect
             number(record.corner.rbb), record.device, number(record.width), number(record.length),
             record.written ? "yes" : "no", quote(record.reason)};
 
-        // Write the constants only for a written device
+        // Refuse a value that is not a number, naming its column
+        auto finite = [&](double value) {
+            if (!std::isfinite(value))
+                throw Error(fmt::format("{} at {}: column {} would be written as {}", record.device,
+                                        record.corner.name, fit_columns()[fields.size()], value));
+            return number(value);
+        };
+
+        // Write the constants only for a written device. The paper's K_s has
+        // no value when V_T lies at or above V_DD, where its form carries no
+        // current, so that field is left empty.
         if (record.written) {
-            for (double value : {m.k_t(), m.k_s, m.k_r, m.alpha, m.v_t, m.v_d0, m.lambda, m.grading, m.slope,
-                                 paper_k_s(record.i_d0, m.vdd, m.v_t, m.alpha)})
-                fields.push_back(number(value));
+            for (double value : {m.k_t(), m.k_s, m.k_r, m.alpha, m.v_t, m.v_d0, m.lambda, m.grading, m.slope})
+                fields.push_back(finite(value));
+            fields.push_back(m.vdd > m.v_t ? finite(paper_k_s(record.i_d0, m.vdd, m.v_t, m.alpha)) : "");
         } else {
             fields.insert(fields.end(), 10, "");
         }
-        fields.push_back(number(record.i_d0));
-        fields.push_back(record.v_t_cc ? number(*record.v_t_cc) : "");
+        fields.push_back(finite(record.i_d0));
+        fields.push_back(record.v_t_cc ? finite(*record.v_t_cc) : "");
         for (double value : {record.window_vgs, record.window_current, record.v_dr, record.i_dr, record.sat_pct,
                              record.triode_pct, record.reverse_pct})
-            fields.push_back(number(value));
+            fields.push_back(finite(value));
 
         std::string row;
         for (std::size_t k = 0; k < fields.size(); ++k)
@@ -190,7 +200,8 @@ std::vector<FitRecord> read_fit_file(const std::string& path) {
             m.grading = value("grading");
             m.slope = value("slope");
             value("k_t");
-            value("paper_k_s");
+            if (m.vdd > m.v_t || !row["paper_k_s"].empty())
+                value("paper_k_s");
         }
         record.i_d0 = value("i_d0");
         if (!row["v_t_cc"].empty())

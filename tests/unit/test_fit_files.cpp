@@ -204,6 +204,73 @@ TEST(FitFile, RoundTrip) {
     std::cout << "round trip: 2 rows, reason '" << read[1].reason << "'\n";
 }
 
+// The paper_k_s field of the row that fit_file_text writes for a record
+std::string paper_gain_field(const FitRecord& record) {
+    std::string text = fit_file_text({record}, {"a test case"});
+    std::string row = text.substr(text.rfind('\n', text.size() - 2) + 1);
+    std::vector<std::string> fields;
+    std::string field;
+    for (char c : row) {
+        if (c == ',' || c == '\n') {
+            fields.push_back(field);
+            field.clear();
+        } else {
+            field += c;
+        }
+    }
+    return fields.at(19);
+}
+
+TEST(FitFile, PaperGainLeftEmptyWithTheThresholdAtOrAboveTheSupply) {
+    SCOPED_TRACE("paper_k_s is written just below V_T = V_DD and left empty at and above it, and reads back");
+    FitRecord record = two_records()[0];
+    ASSERT_EQ(fit_columns()[19], "paper_k_s");
+
+    // Write V_T just below, at and above the supply
+    record.model.v_t = record.model.vdd - 1e-6;
+    std::string below = paper_gain_field(record);
+    EXPECT_FALSE(below.empty());
+    record.model.v_t = record.model.vdd;
+    EXPECT_EQ(paper_gain_field(record), "");
+    record.model.v_t = record.model.vdd + 0.03;
+    EXPECT_EQ(paper_gain_field(record), "");
+
+    // Read the row above the supply back
+    fs::create_directories(scratch);
+    std::string path = scratch + "/above_supply.csv";
+    std::ofstream(path) << fit_file_text({record}, {"a test case"});
+    std::vector<FitRecord> read = read_fit_file(path);
+    ASSERT_EQ(read.size(), 1u);
+    EXPECT_TRUE(read[0].written);
+    EXPECT_NEAR(read[0].model.v_t, record.model.vdd + 0.03, 1e-9);
+    std::cout << "V_T 1 uV below V_DD writes paper_k_s " << below << ", at and above V_DD it stays empty\n";
+}
+
+TEST(FitFile, EmptyPaperGainBelowTheSupplyFails) {
+    SCOPED_TRACE("an empty paper_k_s with V_T below V_DD is garbled");
+    FitRecord record = two_records()[0];
+    std::string text = fit_file_text({record}, {"a test case"});
+    std::string field = paper_gain_field(record);
+    std::size_t at = text.find("," + field + ",");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, field.size() + 2, ",,");
+    fs::create_directories(scratch);
+    std::string path = scratch + "/empty_paper_gain.csv";
+    std::ofstream(path) << text;
+    expect_error([&] { read_fit_file(path); }, {path, "column paper_k_s"});
+}
+
+TEST(FitFile, ValueThatIsNotANumberIsNotWritten) {
+    SCOPED_TRACE("a constant or error that is not finite stops the writer, naming its column");
+    FitRecord record = two_records()[0];
+    record.model.k_r = std::nan("");
+    expect_error([&] { fit_file_text({record}, {"a test case"}); }, {"nfet_01v8 at tt_025C_1v80", "column k_r"});
+    record = two_records()[0];
+    record.sat_pct = INFINITY;
+    expect_error([&] { fit_file_text({record}, {"a test case"}); }, {"column sat_pct", "inf"});
+    std::cout << "K_r not a number and an infinite sat_pct are refused\n";
+}
+
 TEST(FitFile, ReadsTheGoodCase) {
     SCOPED_TRACE("fit_good.csv gives each constant from its own column");
     std::vector<FitRecord> read = read_fit_file(cases + "/fit_good.csv");
