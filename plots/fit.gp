@@ -1,14 +1,18 @@
 # Fit plot
 
 # Called by plots/fit.sh as
-#   gnuplot -c plots/fit.gp WORK IMAGE TITLE VDD LEVELS
-# WORK holds transfer.dat (v_gs current model held) and output.dat
-# (v_gs v_ds current model held saturated, one block per V_GS level).
+#   gnuplot -c plots/fit.gp WORK IMAGE TITLE VDD LEVELS BETWEEN
+# WORK holds transfer.dat (v_gs current model held), output.dat
+# (v_gs v_ds current model held saturated, one block per fitted V_GS level)
+# and between.dat (the same for the held-out levels between them, with
+# BETWEEN points).
 
 transfer = ARG1 . "/transfer.dat"
 output = ARG1 . "/output.dat"
+between = ARG1 . "/between.dat"
 vdd = real(ARG4)
 levels = ARG5
+between_points = int(ARG6)
 
 # Keep the bound equal to the fit's limit on sat_pct
 bound = 5
@@ -57,7 +61,12 @@ set xlabel "V_DS of the output curves, V_GS of the transfer curve (V)"
 set ylabel "|model / ngspice - 1| (%)"
 set logscale y
 set key top right
-plot for [level = 1:words(levels)] output index level - 1 \
+# Leave the levels between out of the plot command when there are none,
+# since gnuplot stops on a data file with no valid point
+between_plot = between_points > 0 ? \
+    sprintf("'%s' using 2:($6 == 1 ? error($4, $3) : NaN) with points pt 7 ps 0.3 lc 'gray70' " . \
+            "title 'output between the fitted levels, saturation (gated)', ", between) : ""
+plot @between_plot for [level = 1:words(levels)] output index level - 1 \
          using 2:($5 == 1 && $6 == 1 ? error($4, $3) : NaN) with points pt 7 ps 0.6 lc rgb colour(level) notitle, \
      for [level = 1:words(levels)] output index level - 1 \
          using 2:($5 == 1 && $6 == 0 ? error($4, $3) : NaN) with points pt 6 ps 0.6 lc rgb colour(level) notitle, \

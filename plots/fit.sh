@@ -122,12 +122,22 @@ for points in "$fit_folder"/*/*_points.csv; do
             }
         }' "$points" || fail "cannot read $points"
 
-    # Sort by V_GS, then V_DS, and split the output curves into one block per level
+    # Sort by V_GS, then V_DS, and split the output curves into one block per
+    # level, the fitted levels apart from the held-out levels between them
     sort -g -k1,1 "$work/transfer.raw" >"$work/transfer.dat"
+    awk '$5 == 0 { print $1 }' "$work/output.raw" | sort -gu >"$work/fitted.levels"
     sort -g -k1,1 -k2,2 "$work/output.raw" |
-        awk 'NR > 1 && $1 != level { print ""; print "" } { level = $1; print }' >"$work/output.dat"
-    levels=$(awk '{ print $1 }' "$work/output.raw" | sort -gu | tr '\n' ' ')
-    rm -f "$work/transfer.raw" "$work/output.raw"
+        awk -v work="$work" 'FNR == NR { fitted[$1] = 1; next }
+            {
+                file = ($1 in fitted) ? work "/output.dat" : work "/between.dat"
+                if (file in level && $1 != level[file]) { print "" > file; print "" > file }
+                level[file] = $1
+                print > file
+            }' "$work/fitted.levels" -
+    touch "$work/between.dat"
+    levels=$(tr '\n' ' ' <"$work/fitted.levels")
+    between=$(awk 'NF { count++ } END { print count + 0 }' "$work/between.dat")
+    rm -f "$work/transfer.raw" "$work/output.raw" "$work/fitted.levels"
 
     # Draw the plot
     if [ "$written" = yes ]; then
@@ -137,7 +147,7 @@ for points in "$fit_folder"/*/*_points.csv; do
     fi
     image=$plot_folder/${device}_$corner.png
     rm -f "$image"
-    gnuplot -c "$script" "$work" "$image" "$title" "$vdd" "$levels" || fail "gnuplot failed on $points"
+    gnuplot -c "$script" "$work" "$image" "$title" "$vdd" "$levels" "$between" || fail "gnuplot failed on $points"
     [ -s "$image" ] || fail "gnuplot wrote no $image"
     echo "plots: $title: $image"
     count=$((count + 1))
