@@ -3,17 +3,18 @@ Design review findings
 
 The table below holds each finding of the design review of the plan "jetrim
 architecture", the findings of its second round (R1 to R14), and each case of
-the reviews of the first slice that were filed as issues (S1 to S8, and S9
-to S25 from the review of its tests, a trial with bad input and a seeded draw
-of planted faults). S26 and S27 were found while the other four cells and the
+the reviews of the first slice that were filed as issues (S1 to S8, and S9 to
+S25 from the review of its tests, a trial with bad input and a seeded draw of
+planted faults). S26 and S27 were found while the other four cells and the
 mapping check were built, S28 to S30 while the measured driver waveform was
-built, S31 and S32 while the five other corners were built, and S33 to
-S36 while the device fit was built. R15 to R24 come from the third review,
-and S37 to S39 were found while the corner ranges were built. Each row gives the failing case, the
-severity, the fix and the test or run that covers it. The six cells are
-built at all seven corners since CI16 and the five devices are fitted there
-since CI21, and a row whose part is not built names that part and the row in
-signoff/pending that stands for it.
+built, S31 and S32 while the five other corners were built, and S33 to S36
+while the device fit was built. R15 to R24 come from the third review, S37 to
+S39 were found while the corner ranges were built, and S40 was filed against
+the fit. Each row gives the failing case, the severity, the fix and the test
+or run that covers it. The six cells are built at all seven corners since
+CI16 and the five devices are fitted there since CI21, and a row whose part
+is not built names that part and the row in signoff/pending that stands for
+it.
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +331,9 @@ signoff/pending that stands for it.
        to the same bounds.
      - The smooth overdrive n V_t ln(1 + exp((V_GS - V_T)/(n V_t))) in the fit
        and the playback subcircuit, with ctest ``FitModel.*`` and
-       ``FitPlayback.*``. pfet_01v8_hvt at tt_025C_0v90 still misses with it
-       (12.55% in CI21) and stands as ``fit:pfet_01v8_hvt/tt_025C_0v90``. The
-       numeric solver that must use the same term comes with jitter.
+       ``FitPlayback.*``. pfet_01v8_hvt at tt_025C_0v90 passes with it
+       (3.34% in HL4) and is written. The numeric solver that must use the
+       same term comes with jitter.
    * - R9
      - medium
      - A clkinv_2 into one clkinv_2 input makes no output slew faster than
@@ -561,9 +562,8 @@ signoff/pending that stands for it.
        playback subcircuit and the numeric solver all use. It must be built
        with ``jetrim fit`` and held to the same bounds as the other fit rows.
      - The smooth overdrive of R8 in the fit and the playback subcircuit.
-       pfet_01v8_hvt at tt_025C_0v90 still misses with it and stands as
-       ``fit:pfet_01v8_hvt/tt_025C_0v90``. Not built yet: the numeric solver,
-       standing as ``benches:spec:jitter_solver``.
+       pfet_01v8_hvt at tt_025C_0v90 passes with it and is written. Not built
+       yet: the numeric solver, standing as ``benches:spec:jitter_solver``.
    * - S3
      - not rated
      - Slew and load midpoint misses of 0.4 each with the same sign add to
@@ -967,6 +967,13 @@ signoff/pending that stands for it.
        ``KitTest.ModelHeaderHoldsItsOwnProcessSection`` and
        ``KitHeader.EachProcessTakesItsOwnSectionOfAFakeKit``. Each failed on
        its fault applied by hand to a copy and passed without it.
+   * - S40
+     - high
+     - Held-out points lay only on the five fitted gate levels, so pfet_01v8
+       at tt_025C_1v50 passed at 4.95% and missed 5.77% between them.
+     - Every other gate step held out, nine levels fitted, squares rounds
+       restarted.
+     - ctest ``Simulation.*Tt1v50``, fit bench.
 
 Results
 -------

@@ -55,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. UC2 ran `make bench-user-corner` on eight cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. HL4 ran `make fit` on two cores. UC2 ran `make bench-user-corner` on eight cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
@@ -63,7 +63,7 @@ These figures come from runs given in the results page "Results", sections Timin
 | CI24 | the Liberty stage, seven waveforms and 42 cell and corner pairs on their own ranges | 731 s on two cores |
 | RR1 | refining all 42 cell and corner pairs on their own ranges, waveforms included | 17 min with five jobs, once |
 | CI21 | `.ci/run` on six cells and five devices at seven corners, with the build, the unit tests, the driver waveforms, the fits, the ring case, the mapping check, sign-off with the fit bench, and the VPB and lvt faults | 51 min on two cores |
-| CI21 | `make fit`, five devices at seven corners | 55 s on two cores |
+| HL4 | `make fit`, five devices at seven corners, each swept at every gate step of its window | 26 s on two cores |
 | CI21 | the fit bench, each written device swept again and three playback inverters, at seven corners, with the paths and pins benches | 474 s on two cores |
 | CI16 | `.ci/run` on six cells at seven corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check, sign-off and the VPB fault | 34 min on two cores |
 | CI16 | the Liberty stage, seven waveforms and 42 cell and corner pairs | 750 s on two cores |
@@ -299,16 +299,16 @@ The library must hold all six cells with their pins. The load of every net (the 
 ```
 $ jetrim fit --device nfet_01v8 --corner tt_025C_1v20
 nfet_01v8 tt_025C_1v20: W/L 0.42/0.15 um, I_D0 61.37 uA, window from 0.81 V, V_T,cc 0.624 V
-nfet_01v8 tt_025C_1v20: V_T 0.8098 V, alpha 1.3433, K_s 0.0001631, V_D0 0.2428 V, lambda 0.3550/V, g 0.644, n 2.347, K_r 0.0002529
-nfet_01v8 tt_025C_1v20: held-out saturation 1.22% (worst at V_GS 0.91 V, V_DS 0.29 V); triode 33.82% and reverse 46.31%, reported and not gated
+nfet_01v8 tt_025C_1v20: V_T 0.8040 V, alpha 1.3715, K_s 0.0001641, V_D0 0.2418 V, lambda 0.3563/V, g 0.658, n 2.323, K_r 0.0002537
+nfet_01v8 tt_025C_1v20: held-out saturation 1.30% (worst at V_GS 0.90 V, V_DS 0.28 V); triode 34.10% and reverse 46.31%, reported and not gated
 nfet_01v8: wrote build/fit/nfet_01v8.csv with 1 corners
 ```
 
-One ngspice session per device and corner runs the transfer, output, diode and reverse sweeps. You name the corner as for `jetrim lib`, with `--corner NAME` or with `--vdd` (one value or a sweep lo:hi:step) and `--temp`, and `--process`, `--rbb`, `--kit` and `--header` work the same way. `--out DIR` replaces build/fit.
+One ngspice session per device and corner runs the transfer, output, diode and reverse sweeps. The output sweeps cover every 10 mV gate step of the fit window. The fit sees nine of those levels, and every level between them is held out. You name the corner as for `jetrim lib`, with `--corner NAME` or with `--vdd` (one value or a sweep lo:hi:step) and `--temp`, and `--process`, `--rbb`, `--kit` and `--header` work the same way. `--out DIR` replaces build/fit.
 
 | output | holds |
 |---|---|
-| DIR/DEVICE.csv | one row per corner: the corner, W and L, whether the device is written and why not, K_t, K_s, K_r, alpha, V_T, V_D0, lambda, its grading exponent, the slope factor n, the paper's K_s, and the held-out saturation, triode and reverse errors |
+| DIR/DEVICE.csv | one row per corner: the corner, W and L, whether the device is written and why not, K_t, K_s, K_r, alpha, V_T, V_D0, lambda, its grading exponent, the slope factor n, the paper's K_s (empty when V_T is at or above V_DD), and the held-out saturation, triode and reverse errors |
 | DIR/DEVICE_CORNER.sp | for each written corner, the playback subcircuit jetrim_DEVICE (ports d g s b) with one B-source |
 | DIR/DEVICE_CORNER_points.csv | every point of the fit and the held-out points with the model's current beside each, for `make plots` |
 | build/runs/fit/CORNER/DEVICE/w0 | the sweep deck, its .spiceinit, log and wrdata files |
@@ -425,6 +425,8 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | WaveformSimulation.UnsettledPointFailsWithItsOwnMessage | a waveform point held too short to settle, which must stop the run with a message naming it |
 | RangeSimulation.StageDelayAgreesWithTheRingAtTt1v80 | the clkinv_2 stage delay that scales each corner's max_transition, at tt_025C_1v80, against the period of an 11-stage clkinv_2 ring over twice its stages, within 15% |
 | FitPlayback.NmosSubcircuitCarriesTheModelsCurrent, FitPlayback.PmosSubcircuitCarriesTheModelsCurrent | the written playback subcircuit of each polarity swept in ngspice, reverse and below-threshold points included, against the model's current in jetrim, each to 1e-6 relative |
+| Simulation.FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50 | the constants of pfet_01v8 at tt_025C_1v50 that the five-level fit wrote (tests/cases/fit/five_levels) on a fresh sweep, which must stay within 5% on the held-out points of their own five levels and miss 5% at a level between them |
+| Simulation.Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50 | pfet_01v8 fitted at tt_025C_1v50, which must be written with its held-out saturation points within 5%, those of the levels between the fitted ones included |
 | Command.FitSweepDeckFails | a fit whose header has no device models, which must stop with one line naming the sweep deck |
 | Make.UserCornerInOneRun | `make CORNERS=tt_060C_1v35 CELLS=clkinv_2 libs` in a scratch copy under build/user_corner_test, which must run `jetrim lib` once, write the index under build/index and the library with status 0, leave index/ unchanged and write the corner's conditions into the library's header and the waveform file. It also checks that the cell and the waveform depend on build/index and that CELLS and CORNERS take commas. It carries the ctest label `make`, runs in `make unit` and so in CI, and took 41 s alone in ctest and 62 s beside the other unit tests under `ctest -j 2`, one ngspice at a time |
 
