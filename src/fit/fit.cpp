@@ -6,7 +6,6 @@
 
 #include <Eigen/Dense>
 #include <algorithm>
-#include <array>
 #include <cmath>
 #include <fmt/format.h>
 #include <limits>
@@ -195,7 +194,7 @@ std::optional<double> constant_current_threshold(const Curve& transfer, double t
 
 std::vector<bool> fitted_level_flags(std::size_t level_count) {
     std::size_t gaps = fitted_levels - 1;
-    if (level_count < 2 * gaps + 1)
+    if (level_count < fewest_output_levels)
         throw Error(fmt::format("{} output levels are too few to hold one out between each pair of the {} fitted "
                                 "levels",
                                 level_count, fitted_levels));
@@ -248,7 +247,7 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
     if (sweeps.output.size() != sweeps.levels.size())
         throw Error(fmt::format("{}: {} output sweeps for {} levels", device.name, sweeps.output.size(),
                                 sweeps.levels.size()));
-    if (sweeps.levels.size() < 2 * (fitted_levels - 1) + 1)
+    if (sweeps.levels.size() < fewest_output_levels)
         throw Error(fmt::format("{}: the window from {} V holds {} gate levels, too few to hold one out between each "
                                 "pair of the {} fitted levels",
                                 device.name, points.window_vgs, sweeps.levels.size(), fitted_levels));

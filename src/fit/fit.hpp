@@ -41,9 +41,13 @@ inline const double v_d0_low = 0.02;
 inline const double sat_limit_pct = 5;
 inline const double threshold_current_per_square = 100e-9;
 
+// The fewest output levels that leave a held-out level between each pair of
+// fitted ones
+inline const std::size_t fewest_output_levels = 2 * (fitted_levels - 1) + 1;
+
 // Mark the output levels that the fit sees: fitted_levels of them, spread
 // evenly over level_count gate steps from the first to the last, rounding
-// half up. Fails unless every pair of neighbours has a held-out level between.
+// half up. Fails below fewest_output_levels.
 std::vector<bool> fitted_level_flags(std::size_t level_count);
 
 // Split a device's sweeps into fitted and held-out points, failing on sweeps
