@@ -98,7 +98,7 @@ for points in "$fit_folder"/*/*_points.csv; do
         NR == 2 { if ($0 != "group,held_out,v_gs,v_ds,current,model") bad("the header is not group,held_out,v_gs,v_ds,current,model"); next }
         {
             if (NF != 6) bad(NF " fields, not 6")
-            if ($1 !~ /^(transfer|saturation|below_knee|reverse)$/) bad("unknown group \"" $1 "\"")
+            if ($1 !~ /^(transfer|saturation|below_knee|knee|reverse)$/) bad("unknown group \"" $1 "\"")
             if ($2 != "yes" && $2 != "no") bad("held_out is \"" $2 "\", neither yes nor no")
             for (k = 3; k <= 6; k++)
                 if ($k !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) bad("field " k " \"" $k "\" is not a number")
@@ -110,7 +110,7 @@ for points in "$fit_folder"/*/*_points.csv; do
                 print $3, $5, $6, held > (work "/transfer.raw")
                 transfer[held]++
             } else {
-                print $3, $4, $5, $6, held, $1 == "saturation" > (work "/output.raw")
+                print $3, $4, $5, $6, held, $1 != "below_knee" > (work "/output.raw")
                 output[held]++
             }
         }

@@ -748,7 +748,7 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
         print_line(fmt::format("{}: V_T {:.4f} V, alpha {:.4f}, K_s {:.4g}, V_D0 {:.4f} V, lambda {:.4f}/V, g {:.3f}, "
                                "n {:.3f}, K_r {:.4g}",
                                label, m.v_t, m.alpha, m.k_s, m.v_d0, m.lambda, m.grading, m.slope, m.k_r));
-        print_line(fmt::format("{}: held-out saturation {:.2f}% (worst at V_GS {:.2f} V, V_DS {:.2f} V); triode "
+        print_line(fmt::format("{}: held-out saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS {:.4f} V); triode "
                                "{:.2f}% and reverse {:.2f}%, reported and not gated",
                                label, result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds,
                                result.triode_pct, result.reverse_pct));
@@ -838,7 +838,7 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
         FitPoints points = select_points(sweeps, device, record.model.thermal);
         FitPoint worst;
         double sat_pct = held_out_sat_pct(record.model, points, &worst);
-        print_note(fmt::format("{}: worst held-out saturation point {:.2f}% at V_GS {:.2f} V, V_DS {:.2f} V (the fit "
+        print_note(fmt::format("{}: worst held-out saturation point {:.2f}% at V_GS {:.3f} V, V_DS {:.4f} V (the fit "
                                "wrote {:.2f}%), {} the {}% bound",
                                label, sat_pct, worst.v_gs, worst.v_ds, record.sat_pct,
                                sat_pct <= sat_limit_pct ? "within" : "beyond", sat_limit_pct));

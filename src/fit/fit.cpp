@@ -236,6 +236,7 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
     // Place the data's knee from V_T,cc, or from V_GS = 0 for a device that
     // already conducts the target current there
     double knee_threshold = points.v_t_cc ? *points.v_t_cc : 0.0;
+    auto data_knee = [&](double v_gs) { return std::max(v_gs - knee_threshold, knee_floor_thermals * thermal); };
 
     // Take the transfer points in the window
     for (std::size_t k = lower; k < transfer.current.size(); ++k) {
@@ -257,7 +258,7 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
     for (std::size_t level = 0; level < sweeps.output.size(); ++level) {
         const Curve& curve = sweeps.output[level];
         double v_gs = sweeps.levels[level];
-        double knee = std::max(v_gs - knee_threshold, 4 * thermal);
+        double knee = data_knee(v_gs);
         for (std::size_t k = 1; k < curve.current.size(); ++k) {
             FitPoint point{v_gs, curve.voltage[k], curve.current[k]};
             if (!(point.current > 0))
@@ -269,6 +270,32 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
                 (fitted ? points.saturation : points.saturation_held).push_back(point);
             else
                 (fitted ? points.below_knee : points.below_knee_held).push_back(point);
+        }
+    }
+
+    // Check that each knee sweep starts at the data's knee, and hold it out
+    if (sweeps.knee_output.size() != sweeps.knee_levels.size() || sweeps.knees.size() != sweeps.knee_levels.size())
+        throw Error(fmt::format("{}: {} knee sweeps and {} knees for {} knee levels", device.name,
+                                sweeps.knee_output.size(), sweeps.knees.size(), sweeps.knee_levels.size()));
+    for (std::size_t level = 0; level < sweeps.knee_levels.size(); ++level) {
+        double v_gs = sweeps.knee_levels[level];
+        double knee = data_knee(v_gs);
+        double start = sweeps.knees[level];
+        if (start < std::min(knee, sweeps.vdd) - 1e-8 || start > knee + knee_resolution + 1e-8)
+            throw Error(fmt::format("{}: the deck started the knee sweep at V_GS = {} V from {} V, but the data's knee "
+                                    "lies at {:.6f} V",
+                                    device.name, v_gs, start, knee));
+
+        // Skip a level whose knee lies above the supply, where the deck sweeps V_DD alone
+        if (knee > sweeps.vdd)
+            continue;
+        const Curve& curve = sweeps.knee_output[level];
+        for (std::size_t k = 0; k < curve.current.size(); ++k) {
+            FitPoint point{v_gs, curve.voltage[k], curve.current[k]};
+            if (!(point.current > 0) || point.v_ds < start - 1e-6)
+                throw Error(fmt::format("{}: knee sweep point at V_GS = {} V, V_DS = {} V carries {} A", device.name,
+                                        v_gs, point.v_ds, point.current));
+            points.knee_held.push_back(point);
         }
     }
 
@@ -304,7 +331,7 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
 
     if (points.transfer.empty() || points.saturation.empty() || points.below_knee.empty() ||
         points.transfer_held.empty() || points.saturation_held.empty() || points.below_knee_held.empty() ||
-        points.reverse_held.empty())
+        points.reverse_held.empty() || points.knee_held.empty())
         throw Error(fmt::format("{}: the window holds too few points to fit ({} transfer, {} in saturation, {} below "
                                 "the knee)",
                                 device.name, points.transfer.size() + points.transfer_held.size(),
@@ -337,6 +364,7 @@ double worst_error_pct(const AlphaPower& model, const std::vector<FitPoint>& poi
 double held_out_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst) {
     std::vector<FitPoint> held = points.transfer_held;
     held.insert(held.end(), points.saturation_held.begin(), points.saturation_held.end());
+    held.insert(held.end(), points.knee_held.begin(), points.knee_held.end());
     return worst_error_pct(model, held, worst);
 }
 

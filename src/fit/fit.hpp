@@ -20,7 +20,8 @@ struct FitPoint {
 
 // The points of one device and corner, split into those the fit sees (even
 // sweep indices of the transfer sweep and of the fitted output levels) and
-// those held out (odd indices, and every point of the levels between).
+// those held out (odd indices, every point of the levels between, and every
+// point of the knee sweeps).
 struct FitPoints {
     double i_d0 = 0;
     std::optional<double> v_t_cc;   // constant-current threshold, if the device has one
@@ -31,6 +32,7 @@ struct FitPoints {
     double i_dr = 0;
     std::vector<FitPoint> transfer, saturation, below_knee;
     std::vector<FitPoint> transfer_held, saturation_held, below_knee_held, reverse_held;
+    std::vector<FitPoint> knee_held;  // the knee sweeps, all in saturation
 };
 
 // Fixed limits of the method
@@ -39,7 +41,6 @@ inline const double alpha_low = 0.8;
 inline const double alpha_high = 2.5;
 inline const double v_d0_low = 0.02;
 inline const double sat_limit_pct = 5;
-inline const double threshold_current_per_square = 100e-9;
 
 // The fewest output levels that leave a held-out level between each pair of
 // fitted ones
@@ -83,8 +84,8 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
 // Say why a fit lies outside the model or misses, or nothing when it may be written.
 std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct);
 
-// The held-out saturation error: held-out transfer points in the window and
-// held-out output points in saturation.
+// The held-out saturation error: held-out transfer points in the window,
+// held-out output points in saturation and the knee sweeps.
 double held_out_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
 
 }  // namespace jetrim

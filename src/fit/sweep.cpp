@@ -2,6 +2,7 @@
 
 #include "fit/sweep.hpp"
 
+#include "fit/model.hpp"
 #include "kit/error.hpp"
 #include "kit/text.hpp"
 #include "math/sweep.hpp"
@@ -37,6 +38,18 @@ void check_curve(const Curve& curve, double stop, const std::string& what, const
                                     curve.voltage[k], k * sweep_step));
 }
 
+// Check that a knee sweep runs from its knee in half steps to within a half step of the supply
+void check_knee_curve(const Curve& curve, double knee, double vdd, std::size_t index, const std::string& path) {
+    int expected = static_cast<int>(std::floor((vdd - knee) / knee_step + 1e-6)) + 1;
+    if (static_cast<int>(curve.voltage.size()) != expected)
+        throw Error(fmt::format("{}: knee sweep {} from {} V holds {} points, not {}", path, index, knee,
+                                curve.voltage.size(), expected));
+    for (std::size_t k = 0; k < curve.voltage.size(); ++k)
+        if (std::fabs(curve.voltage[k] - (knee + k * knee_step)) > 1e-6)
+            throw Error(fmt::format("{}: point {} of knee sweep {} lies at {} V, not {} V", path, k, index,
+                                    curve.voltage[k], knee + k * knee_step));
+}
+
 }  // namespace
 
 std::string sweep_deck(const Device& device, const Corner& corner, const std::string& header, const std::string& title) {
@@ -60,6 +73,12 @@ std::string sweep_deck(const Device& device, const Corner& corner, const std::st
     values["diode_stop_signed"] = number(-polarity * diode_stop);
     values["window_share"] = number(window_share);
     values["diode_share"] = number(diode_share);
+    values["vdd"] = number(corner.vdd);
+    values["threshold_current"] = number(threshold_current_per_square * device.width / device.length);
+    values["half_step"] = number(knee_step);
+    values["half_step_signed"] = number(polarity * knee_step);
+    values["knee_floor"] = number(knee_floor_thermals * thermal_voltage(corner.temp));
+    values["knee_resolution"] = number(knee_resolution);
     return render_deck("fit_sweep.sp", values);
 }
 
@@ -139,6 +158,22 @@ DeviceSweeps read_sweeps(const std::string& folder, const Device& device, double
                 throw Error(fmt::format("{}:{}: level {} lies at {} V, not one step of {} V above the last", levels_path,
                                         number_of_line, index, level, sweep_step));
             sweeps.levels.push_back(level);
+        } else if (word == "knee") {
+            int index = -1;
+            std::string level_text, knee_text;
+            fields >> index >> level_text >> knee_text;
+            if (index != static_cast<int>(sweeps.knee_levels.size()))
+                throw Error(fmt::format("{}:{}: knee sweep {} out of order", levels_path, number_of_line, index));
+            double level = parse_value(level_text, levels_path, number_of_line);
+            double knee = parse_value(knee_text, levels_path, number_of_line);
+            if (!sweeps.knee_levels.empty() && std::fabs(level - sweeps.knee_levels.back() - knee_step) > 1e-6)
+                throw Error(fmt::format("{}:{}: knee sweep {} lies at {} V, not one half step of {} V above the last",
+                                        levels_path, number_of_line, index, level, knee_step));
+            if (!(knee > 0 && knee <= vdd + 1e-9))
+                throw Error(fmt::format("{}:{}: knee sweep {} starts at {} V, outside 0 to the supply of {} V",
+                                        levels_path, number_of_line, index, knee, vdd));
+            sweeps.knee_levels.push_back(level);
+            sweeps.knees.push_back(knee);
         } else if (word == "forward") {
             std::string value;
             fields >> value;
@@ -158,6 +193,16 @@ DeviceSweeps read_sweeps(const std::string& folder, const Device& device, double
     sweeps.output = read_curves("output.txt", sweeps.levels.size());
     for (const auto& curve : sweeps.output)
         check_curve(curve, vdd, "output", folder + "/output.txt");
+
+    // Read one knee sweep per half step from the first level to the supply
+    std::size_t knee_count = 2 * sweeps.levels.size() - 1;
+    if (sweeps.knee_levels.size() != knee_count || std::fabs(sweeps.knee_levels.front() - sweeps.levels.front()) > 1e-6)
+        throw Error(fmt::format("{}: expected {} knee sweeps from {} V, found {}{}", levels_path, knee_count,
+                                sweeps.levels.front(), sweeps.knee_levels.size(),
+                                sweeps.knee_levels.empty() ? "" : fmt::format(" from {} V", sweeps.knee_levels.front())));
+    sweeps.knee_output = read_curves("knee.txt", knee_count);
+    for (std::size_t level = 0; level < knee_count; ++level)
+        check_knee_curve(sweeps.knee_output[level], sweeps.knees[level], vdd, level, folder + "/knee.txt");
 
     // Read the diode and reverse sweeps, whose voltages run the other way
     sweeps.diode = read_curves("diode.txt", 1).front();

@@ -24,6 +24,9 @@ struct DeviceSweeps {
     Curve transfer;                 // V_GS swept at V_DS = V_DD
     std::vector<double> levels;     // V_GS of each output curve, every step of the window
     std::vector<Curve> output;      // V_DS swept at each level
+    std::vector<double> knee_levels;  // V_GS of each knee sweep, every half step of the window
+    std::vector<double> knees;        // where the deck started each knee sweep
+    std::vector<Curve> knee_output;   // V_DS swept from the knee in half steps
     Curve diode;                    // drain junction forward bias, channel off
     double forward = 0;             // the deck's V_Dr
     Curve reverse;                  // V_SD swept at V_GD = V_DD, current negative
@@ -34,6 +37,17 @@ inline const double sweep_step = 0.01;
 inline const double window_share = 0.1;
 inline const double diode_share = 0.01;
 inline const double diode_stop = 1.2;
+
+// The data's knee lies at V_GS - V_T,cc and at least four thermal voltages
+// above the source. V_T,cc is the gate voltage at 100 nA times W/L.
+inline const double knee_floor_thermals = 4;
+inline const double threshold_current_per_square = 100e-9;
+
+// The knee sweeps step the gate and the drain by half the sweep step, so
+// that the held-out points fall between the output sweeps' steps. Each
+// starts at its knee rounded up to 0.1 mV.
+inline const double knee_step = sweep_step / 2;
+inline const double knee_resolution = 1e-4;
 
 // Output levels fitted, evenly spaced from the window's lower edge to the
 // supply. The deck sweeps the drain at every gate step of the window, and

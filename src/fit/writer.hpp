@@ -52,8 +52,8 @@ FitRecord find_record(const std::vector<FitRecord>& records, const std::string& 
 std::string playback_subcircuit(const FitRecord& record, int polarity);
 
 // The points of a fit with the model's current at each, for plots: one row
-// per point with its group (transfer, saturation, below_knee, reverse) and
-// whether it was held out.
+// per point with its group (transfer, saturation, below_knee, knee, reverse)
+// and whether it was held out.
 std::string points_file_text(const FitResult& result, const std::string& device, const std::string& corner);
 std::string points_file(const std::string& folder, const std::string& device, const std::string& corner);
 

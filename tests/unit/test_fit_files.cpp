@@ -127,12 +127,19 @@ TEST(FitSweepFiles, ReadsAGoodFolder) {
     ASSERT_EQ(sweeps.reverse.voltage.size(), 6u);
     EXPECT_NEAR(sweeps.reverse.voltage.back(), 0.05, 1e-12);
     EXPECT_DOUBLE_EQ(sweeps.reverse.current.back(), -5e-6);
-    std::cout << "sweeps_good: 11 transfer points, 9 output curves, 121 diode and 6 reverse points\n";
+    ASSERT_EQ(sweeps.knee_levels.size(), 17u);
+    ASSERT_EQ(sweeps.knee_output.size(), 17u);
+    EXPECT_NEAR(sweeps.knee_levels[3], 0.035, 1e-12);
+    EXPECT_DOUBLE_EQ(sweeps.knees[3], 0.0523);
+    EXPECT_EQ(sweeps.knee_output[3].voltage.size(), 10u);
+    EXPECT_NEAR(sweeps.knee_output[3].voltage.back(), 0.0973, 1e-12);
+    std::cout << "sweeps_good: 11 transfer points, 9 output curves, 17 knee sweeps, 121 diode and 6 reverse points\n";
 }
 
 TEST(FitSweepFiles, BrokenFoldersFail) {
     SCOPED_TRACE("a missing file, a short sweep, a level out of order, off its step or short of the supply, a "
-                 "missing output sweep and a wrong polarity each fail");
+                 "missing output or knee sweep, a knee sweep off its step, off its knee or past the supply and a wrong "
+                 "polarity each fail");
     expect_error([&] { read_sweeps(cases + "/sweeps_missing_reverse", nfet(), 0.1); },
                  {"sweeps_missing_reverse/reverse.txt", "wrote no such file"});
     expect_error([&] { read_sweeps(cases + "/sweeps_none", nfet(), 0.1); },
@@ -149,6 +156,14 @@ TEST(FitSweepFiles, BrokenFoldersFail) {
                  {"sweeps_level_short/levels.txt", "the last level lies at 0.09 V, not at the supply of 0.1 V"});
     expect_error([&] { read_sweeps(cases + "/sweeps_output_short", nfet(), 0.1); },
                  {"sweeps_output_short/output.txt", "holds 8 sweeps, not 9"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_short", nfet(), 0.1); },
+                 {"sweeps_knee_short/knee.txt", "holds 16 sweeps, not 17"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_gap", nfet(), 0.1); },
+                 {"sweeps_knee_gap/levels.txt:13:", "knee sweep 3 lies at 0.04 V, not one half step of 0.005 V"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_start", nfet(), 0.1); },
+                 {"sweeps_knee_start/knee.txt", "point 0 of knee sweep 3 lies at 0.0533 V, not 0.0523 V"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_past_supply", nfet(), 0.1); },
+                 {"sweeps_knee_past_supply/levels.txt:11:", "knee sweep 1 starts at 0.1001 V, outside 0 to the supply"});
 
     // Read at another supply, or as a PMOS whose voltages then run negative
     expect_error([&] { read_sweeps(cases + "/sweeps_good", nfet(), 0.2); },
@@ -156,7 +171,8 @@ TEST(FitSweepFiles, BrokenFoldersFail) {
     expect_error([&] { read_sweeps(cases + "/sweeps_good", find_device("pfet_01v8"), 0.1); },
                  {"sweeps_good/transfer.txt", "point 1 of the transfer sweep lies at -0.01 V"});
     std::cout << "missing file, missing folder, short transfer and reverse, levels out of order, off their step "
-                 "and short of the supply, a missing output sweep, wrong supply and wrong polarity fail\n";
+                 "and short of the supply, a missing output or knee sweep, knee sweeps off their step, off their knee "
+                 "and past the supply, wrong supply and wrong polarity fail\n";
 }
 
 TEST(FitFile, RoundTrip) {

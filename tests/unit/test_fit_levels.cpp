@@ -5,7 +5,10 @@
 #include "fit/run.hpp"
 #include "fit/sweep.hpp"
 #include "fit/writer.hpp"
+#include "characterize/context.hpp"
 #include "kit/kit.hpp"
+#include "kit/text.hpp"
+#include "spice/runner.hpp"
 
 #include "expect_error.hpp"
 #include "table_corner.hpp"
@@ -42,6 +45,54 @@ std::set<long> five_level_gates(long first, long steps) {
 }
 
 long gate_index(double v_gs) { return std::lround(v_gs / sweep_step); }
+
+// The held-out points on the sweep's 10 mV steps, without the knee sweeps
+std::vector<FitPoint> grid_points(const FitPoints& points) {
+    std::vector<FitPoint> grid = points.transfer_held;
+    grid.insert(grid.end(), points.saturation_held.begin(), points.saturation_held.end());
+    return grid;
+}
+
+// The transistor's current at one operating point, from a deck of its own
+double transistor_current(const Kit& kit, const Corner& corner, const Device& device, double v_gs, double v_ds,
+                          const std::string& root) {
+    std::string tree = fmt::format("{}/build/runs/test_fit_levels/{}/{}", root, corner.name, device.name);
+    std::string header = write_model_header(kit, corner, "", tree);
+    Supplies supplies = supply_set(corner);
+    int polarity = device.polarity;
+    std::string deck = fmt::format(
+        "* {} at V_GS {} V, V_DS {} V\n"
+        ".include \"{}\"\n"
+        "xdevice d g s b {} w={} l={} ad={} as={} pd={} ps={}\n"
+        "vsource s 0 {}\n"
+        "vbulk b 0 {}\n"
+        "vgs g s {}\n"
+        "vds d s 0\n"
+        ".control\n"
+        "set wr_singlescale\n"
+        "set wr_vecnames\n"
+        "dc vds {} {} 0.01\n"
+        "let current = {} * i(vds)\n"
+        "wrdata point.txt current\n"
+        "quit\n"
+        ".endc\n"
+        ".end\n",
+        device.name, v_gs, v_ds, header, device.model, device.width, device.length, junction_area(device),
+        junction_area(device), junction_perimeter(device), junction_perimeter(device),
+        polarity > 0 ? supplies.vgnd : supplies.vpwr, polarity > 0 ? supplies.vnb : supplies.vpb, polarity * v_gs,
+        polarity * v_ds, polarity * v_ds, -polarity);
+    RunFolder folder(tree + "/w0");
+    folder.write_deck("point.sp", deck);
+    run_ngspice(folder, "point.sp");
+    auto curves = parse_wrdata(read_text(folder.file("point.txt")), folder.file("point.txt"), polarity);
+    if (curves.size() != 1 || curves.front().current.size() != 1)
+        throw Error(fmt::format("{}: expected one point", folder.file("point.txt")));
+    return curves.front().current.front();
+}
+
+// The point just past the knee of the lowest level at tt_025C_1v50
+const double knee_test_v_gs = 0.83;
+const double knee_test_v_ds = 0.275;
 
 }  // namespace
 
@@ -100,11 +151,11 @@ TEST(Simulation, FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50) {
     ASSERT_TRUE(record.written);
     ASSERT_LE(record.sat_pct, sat_limit_pct) << "the five-level fit wrote its own figure within the bound";
 
-    // Sweep the device and judge the constants as the fit bench does
+    // Sweep the device and judge the constants on the 10 mV steps, as the fit bench did then
     DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/five");
     FitPoints points = select_points(sweeps, device, record.model.thermal);
     FitPoint worst;
-    double sat_pct = held_out_sat_pct(record.model, points, &worst);
+    double sat_pct = worst_error_pct(record.model, grid_points(points), &worst);
 
     // Split the held-out saturation points by the five levels they were fitted on
     long first = gate_index(sweeps.levels.front());
@@ -152,4 +203,60 @@ TEST(Simulation, Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50) {
     EXPECT_TRUE(result.written) << result.reason;
     EXPECT_LE(result.sat_pct, sat_limit_pct);
     EXPECT_LE(between_pct, sat_limit_pct);
+}
+
+// The constants in the case were written by the nine-level fit, which saw the
+// output curves on 10 mV drain steps only. They hold on those steps and miss
+// just past the knee of the window's lowest level.
+TEST(Simulation, NineLevelConstantsOfPfet01v8MissAtTheKneeAtTt1v50) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    std::string path = "tests/cases/fit/nine_levels/pfet_01v8.csv";
+    FitRecord record = find_record(read_fit_file(path), corner.name, path);
+    ASSERT_TRUE(record.written);
+    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the nine-level fit wrote its own figure within the bound";
+
+    // Judge the constants on the 10 mV steps and on the knee sweeps
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/nine");
+    FitPoints points = select_points(sweeps, device, record.model.thermal);
+    double grid_pct = worst_error_pct(record.model, grid_points(points));
+    FitPoint worst;
+    double knee_pct = worst_error_pct(record.model, points.knee_held, &worst);
+
+    // Simulate the point on its own
+    double current = transistor_current(kit, corner, device, knee_test_v_gs, knee_test_v_ds, "build/test_fit_levels/nine");
+    double point_pct = std::fabs(record.model.current(knee_test_v_gs, knee_test_v_ds) / current - 1) * 100;
+    std::cout << fmt::format("pfet_01v8 at tt_025C_1v50, nine-level constants: {:.2f}% on the 10 mV steps, {:.2f}% "
+                             "on the knee sweeps (worst at V_GS {:.3f} V, V_DS {:.4f} V), {:.2f}% at V_GS {} V, V_DS "
+                             "{} V (the fit wrote {:.2f}%)\n",
+                             grid_pct, knee_pct, worst.v_gs, worst.v_ds, point_pct, knee_test_v_gs, knee_test_v_ds,
+                             record.sat_pct);
+
+    EXPECT_LE(grid_pct, sat_limit_pct);
+    EXPECT_GT(knee_pct, sat_limit_pct);
+    EXPECT_GT(point_pct, sat_limit_pct);
+    EXPECT_NEAR(worst.v_gs, points.window_vgs, 1e-9) << "worst on the window's lowest level";
+    EXPECT_LT(worst.v_ds, knee_test_v_ds) << "worst at the knee";
+}
+
+// Fit pfet_01v8 at tt_025C_1v50 and judge it just past the knee of its lowest level
+TEST(Simulation, Pfet01v8HoldsAtTheKneeOfItsLowestLevelAtTt1v50) {
+    Kit kit(Kit::default_root());
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/knee");
+    FitResult result = fit_device(sweeps, device, corner.temp);
+    double knee_pct = worst_error_pct(result.model, result.points.knee_held);
+    double current = transistor_current(kit, corner, device, knee_test_v_gs, knee_test_v_ds, "build/test_fit_levels/knee");
+    double point_pct = std::fabs(result.model.current(knee_test_v_gs, knee_test_v_ds) / current - 1) * 100;
+    std::cout << fmt::format("pfet_01v8 at tt_025C_1v50: held-out saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS "
+                             "{:.4f} V), {:.2f}% on the knee sweeps, {:.2f}% at V_GS {} V, V_DS {} V\n",
+                             result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds, knee_pct,
+                             point_pct, knee_test_v_gs, knee_test_v_ds);
+
+    EXPECT_TRUE(result.written) << result.reason;
+    EXPECT_LE(result.sat_pct, sat_limit_pct);
+    EXPECT_LE(knee_pct, sat_limit_pct);
+    EXPECT_LE(point_pct, sat_limit_pct);
 }

@@ -20,6 +20,8 @@ using namespace jetrim;
 
 namespace {
 
+const Device& nfet() { return find_device("nfet_01v8"); }
+
 // The model of these tests
 AlphaPower known_model() { return jetrim::known_model(0.2); }
 
@@ -61,6 +63,23 @@ DeviceSweeps complete_sweeps(const AlphaPower& model, const Curve& transfer, dou
         sweeps.output.push_back(curve);
     }
 
+    // Sweep the drain from the knee, rounded up to its resolution, at every half step
+    double target = threshold_current_per_square * nfet().width / nfet().length;
+    double threshold = constant_current_threshold(transfer, target).value_or(0.0);
+    for (int j = 2 * below; j <= 2 * index_of(model.vdd); ++j) {
+        double level = j * knee_step;
+        double knee = std::max(level - threshold, knee_floor_thermals * model.thermal);
+        knee = std::min(std::ceil(knee / knee_resolution - 1e-5) * knee_resolution, model.vdd);
+        Curve curve;
+        for (double v_ds = knee; v_ds <= model.vdd + 1e-9; v_ds += knee_step) {
+            curve.voltage.push_back(v_ds);
+            curve.current.push_back(model.current(level, v_ds));
+        }
+        sweeps.knee_levels.push_back(level);
+        sweeps.knees.push_back(knee);
+        sweeps.knee_output.push_back(curve);
+    }
+
     // Forward-bias the junction and find where it conducts its share
     int forward = -1;
     for (int k = 0; k <= index_of(diode_stop); ++k) {
@@ -91,16 +110,14 @@ int window_index(const Curve& transfer) {
     return -1;
 }
 
-const Device& nfet() { return find_device("nfet_01v8"); }
-
 // The knee the data give at a level
 double data_knee(double v_gs, const FitPoints& points, double thermal) {
     double threshold = points.v_t_cc ? *points.v_t_cc : 0.0;
-    return std::max(v_gs - threshold, 4 * thermal);
+    return std::max(v_gs - threshold, knee_floor_thermals * thermal);
 }
 
 void expect_split_at_knee(const FitPoints& points, double thermal) {
-    for (const auto* list : {&points.saturation, &points.saturation_held})
+    for (const auto* list : {&points.saturation, &points.saturation_held, &points.knee_held})
         for (const auto& point : *list)
             EXPECT_GE(point.v_ds, data_knee(point.v_gs, points, thermal) - 1e-9)
                 << "saturation point at V_GS " << point.v_gs << ", V_DS " << point.v_ds;
@@ -287,6 +304,75 @@ TEST(FitSelect, KneeFromZeroWithoutAThreshold) {
     expect_split_at_knee(points, model.thermal);
     std::cout << "off current " << model.current(0, model.vdd) << " A above " << target
               << " A: no V_T,cc, centre at the window's edge " << points.centre << " V\n";
+}
+
+TEST(FitSelect, KneeSweepsAreHeldOutWholeFromTheDataKnee) {
+    SCOPED_TRACE("every knee sweep starts within 0.1 mV above the data's knee, and all its points are held out");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    FitPoints points = select_points(sweeps, nfet(), model.thermal);
+    ASSERT_EQ(sweeps.knee_levels.size(), 2 * sweeps.levels.size() - 1);
+    std::size_t knee_points = 0;
+    for (std::size_t level = 0; level < sweeps.knee_levels.size(); ++level) {
+        double knee = data_knee(sweeps.knee_levels[level], points, model.thermal);
+        EXPECT_GE(sweeps.knees[level], knee - 1e-9) << "knee sweep " << level;
+        EXPECT_LE(sweeps.knees[level], knee + knee_resolution) << "knee sweep " << level;
+        knee_points += sweeps.knee_output[level].voltage.size();
+    }
+    EXPECT_EQ(points.knee_held.size(), knee_points);
+    expect_split_at_knee(points, model.thermal);
+    std::cout << sweeps.knee_levels.size() << " knee sweeps, " << knee_points << " points held out\n";
+}
+
+TEST(FitSelect, HeldOutFigureTakesTheKneePoints) {
+    SCOPED_TRACE("a knee point that misses by 10% sets the held-out figure, the grid points alone do not");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    Curve& lowest = sweeps.knee_output.front();
+    lowest.current.front() /= 1.1;
+    FitPoints points = select_points(sweeps, nfet(), model.thermal);
+    FitPoint worst;
+    double sat_pct = held_out_sat_pct(model, points, &worst);
+    EXPECT_NEAR(sat_pct, 10, 1e-6);
+    EXPECT_DOUBLE_EQ(worst.v_gs, sweeps.knee_levels.front());
+    EXPECT_DOUBLE_EQ(worst.v_ds, lowest.voltage.front());
+
+    // Judge the points of the grid alone
+    std::vector<FitPoint> grid = points.transfer_held;
+    grid.insert(grid.end(), points.saturation_held.begin(), points.saturation_held.end());
+    EXPECT_LT(worst_error_pct(model, grid), 1e-6);
+    std::cout << "knee point at V_GS " << worst.v_gs << " V, V_DS " << worst.v_ds << " V: held-out figure " << sat_pct
+              << "%\n";
+}
+
+TEST(FitSelect, KneeSweepOffTheDataKneeFails) {
+    SCOPED_TRACE("a knee sweep that starts just below the data's knee or just past its rounding fails");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    FitPoints points = select_points(sweeps, nfet(), model.thermal);
+    std::size_t level = sweeps.knee_levels.size() / 2;
+    double knee = data_knee(sweeps.knee_levels[level], points, model.thermal);
+    auto with_start = [&](double start) {
+        DeviceSweeps moved = sweeps;
+        for (double& v_ds : moved.knee_output[level].voltage)
+            v_ds += start - moved.knees[level];
+        moved.knees[level] = start;
+        return moved;
+    };
+
+    // Start inside the limits, then just past each
+    EXPECT_NO_THROW(select_points(with_start(knee - 0.5e-8), nfet(), model.thermal));
+    EXPECT_NO_THROW(select_points(with_start(knee + knee_resolution), nfet(), model.thermal));
+    expect_error([&] { select_points(with_start(knee - 2e-8), nfet(), model.thermal); },
+                 {"nfet_01v8", "started the knee sweep at V_GS", "data's knee"});
+    expect_error([&] { select_points(with_start(knee + knee_resolution + 2e-8), nfet(), model.thermal); },
+                 {"nfet_01v8", "started the knee sweep at V_GS", "data's knee"});
+
+    // A knee sweep missing fails too
+    DeviceSweeps short_sweeps = sweeps;
+    short_sweeps.knee_output.pop_back();
+    expect_error([&] { select_points(short_sweeps, nfet(), model.thermal); }, {"nfet_01v8", "knee sweeps and"});
+    std::cout << "knee at " << knee << " V: starts 5 nV below and 0.1 mV above pass, 20 nV past either fail\n";
 }
 
 TEST(FitSelect, LevelThatDisagreesWithTheWindowFails) {
