@@ -748,10 +748,12 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
         print_line(fmt::format("{}: V_T {:.4f} V, alpha {:.4f}, K_s {:.4g}, V_D0 {:.4f} V, lambda {:.4f}/V, g {:.3f}, "
                                "n {:.3f}, K_r {:.4g}",
                                label, m.v_t, m.alpha, m.k_s, m.v_d0, m.lambda, m.grading, m.slope, m.k_r));
-        print_line(fmt::format("{}: held-out saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS {:.4f} V); triode "
-                               "{:.2f}% and reverse {:.2f}%, reported and not gated",
+        print_line(fmt::format("{}: held-out saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS {:.4f} V), fitted "
+                               "{:.2f}% (V_GS {:.3f} V, V_DS {:.4f} V); triode {:.2f}% and reverse {:.2f}%, reported "
+                               "and not gated",
                                label, result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds,
-                               result.triode_pct, result.reverse_pct));
+                               result.fitted_pct, result.worst_fitted.v_gs, result.worst_fitted.v_ds, result.triode_pct,
+                               result.reverse_pct));
         if (!result.written)
             print_line(fmt::format("{}: not written, because {}", label, result.reason));
         records.push_back(record_of(result, corner, device));

@@ -53,17 +53,25 @@ void clamp(Vector& p, const Bounds& bounds) {
     p[grading_exponent] = std::clamp(p[grading_exponent], 0.0, std::min(grading_high, p[exponent] - grading_margin));
 }
 
-// Relative errors, the two groups weighted equally. With worst_first they are
-// raised to the fourth power, so that their squares sum to the eighth-power
-// norm, which comes near the worst point that the gate judges. Plain squares
-// let a few points near the knee of the lowest output level carry the miss.
+// Relative errors, the transfer points and the saturation points (the knee
+// points among them) weighted equally as two groups. With worst_first they
+// are raised to the eighth power, so that their squares sum to the
+// sixteenth-power norm, which comes near the worst point that the gate
+// judges. A lower power leaves the knee of the window's lowest level beyond
+// the bound while the points around it hold.
 Eigen::VectorXd residuals(const Vector& p, const AlphaPower& base, const FitPoints& points, bool worst_first) {
     AlphaPower model = model_of(p, base);
-    Eigen::VectorXd r(points.transfer.size() + points.saturation.size());
+    Eigen::VectorXd r(points.transfer.size() + points.saturation.size() + points.knee.size());
     double transfer_weight = 1 / std::sqrt(static_cast<double>(points.transfer.size()));
-    double saturation_weight = 1 / std::sqrt(static_cast<double>(points.saturation.size()));
+    double saturation_weight = 1 / std::sqrt(static_cast<double>(points.saturation.size() + points.knee.size()));
     Eigen::Index row = 0;
-    auto shape = [worst_first](double error) { return worst_first ? error * error * error * error : error; };
+    auto shape = [worst_first](double error) {
+        if (!worst_first)
+            return error;
+        double square = error * error;
+        double fourth = square * square;
+        return fourth * fourth;
+    };
 
     // Reuse the gate's terms along each output curve, since the fitted points are all forward
     GateTerms gate;
@@ -76,6 +84,8 @@ Eigen::VectorXd residuals(const Vector& p, const AlphaPower& base, const FitPoin
     for (const auto& point : points.transfer)
         r[row++] = transfer_weight * shape(error_of(point));
     for (const auto& point : points.saturation)
+        r[row++] = saturation_weight * shape(error_of(point));
+    for (const auto& point : points.knee)
         r[row++] = saturation_weight * shape(error_of(point));
     return r;
 }
@@ -290,12 +300,13 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
         if (knee > sweeps.vdd)
             continue;
         const Curve& curve = sweeps.knee_output[level];
+        bool fitted = even(level) && level / 2 < fitted_level.size() && fitted_level[level / 2];
         for (std::size_t k = 0; k < curve.current.size(); ++k) {
             FitPoint point{v_gs, curve.voltage[k], curve.current[k]};
             if (!(point.current > 0) || point.v_ds < start - 1e-6)
                 throw Error(fmt::format("{}: knee sweep point at V_GS = {} V, V_DS = {} V carries {} A", device.name,
                                         v_gs, point.v_ds, point.current));
-            points.knee_held.push_back(point);
+            (fitted && k == 0 ? points.knee : points.knee_held).push_back(point);
         }
     }
 
@@ -368,7 +379,15 @@ double held_out_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoi
     return worst_error_pct(model, held, worst);
 }
 
-std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct) {
+double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst) {
+    std::vector<FitPoint> fitted = points.transfer;
+    fitted.insert(fitted.end(), points.saturation.begin(), points.saturation.end());
+    fitted.insert(fitted.end(), points.knee.begin(), points.knee.end());
+    return worst_error_pct(model, fitted, worst);
+}
+
+std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct,
+                          double fitted_pct) {
     if (!(model.v_t > 0))
         return fmt::format("V_T of {:.4f} V is not above zero, so the fit lies outside the model", model.v_t);
     if (model.v_t - search_low < bound_tolerance || search_high - model.v_t < bound_tolerance)
@@ -384,6 +403,10 @@ std::string outside_model(const AlphaPower& model, double search_low, double sea
                            model.v_d0, v_d0_low);
     if (!(sat_pct <= sat_limit_pct))
         return fmt::format("the worst held-out saturation point misses by {:.2f}%, beyond {}%", sat_pct, sat_limit_pct);
+    if (!(fitted_pct <= sat_limit_pct))
+        return fmt::format("the worst fitted saturation point misses by {:.2f}%, beyond {}%, so the points beside it "
+                           "that the fit never saw miss too",
+                           fitted_pct, sat_limit_pct);
     return "";
 }
 
@@ -404,7 +427,7 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     bounds.high << result.search_high, search_alpha_high, 10, lambda_high, grading_high, slope_high;
 
     // Start V_D0 at half the supply, then alternate the joint fit and V_D0,
-    // first on squares and then on the eighth-power norm. Each squares round
+    // first on squares and then on the sixteenth-power norm. Each squares round
     // starts from the grid of V_T and alpha as well as from the last best,
     // because the first round's V_D0 can lead it into a minimum that the
     // refitted V_D0 no longer favours.
@@ -456,9 +479,11 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
 
     // Judge the held-out points
     result.sat_pct = held_out_sat_pct(result.model, points, &result.worst_saturation);
+    result.fitted_pct = fitted_sat_pct(result.model, points, &result.worst_fitted);
     result.triode_pct = worst_error_pct(result.model, points.below_knee_held);
     result.reverse_pct = worst_error_pct(result.model, points.reverse_held);
-    result.reason = outside_model(result.model, result.search_low, result.search_high, result.sat_pct);
+    result.reason =
+        outside_model(result.model, result.search_low, result.search_high, result.sat_pct, result.fitted_pct);
     result.written = result.reason.empty();
     return result;
 }

@@ -32,7 +32,8 @@ struct FitPoints {
     double i_dr = 0;
     std::vector<FitPoint> transfer, saturation, below_knee;
     std::vector<FitPoint> transfer_held, saturation_held, below_knee_held, reverse_held;
-    std::vector<FitPoint> knee_held;  // the knee sweeps, all in saturation
+    std::vector<FitPoint> knee;       // the first point of each fitted level's knee sweep
+    std::vector<FitPoint> knee_held;  // the other points of the knee sweeps, all in saturation
 };
 
 // Fixed limits of the method
@@ -71,9 +72,11 @@ struct FitResult {
     double search_low = 0;
     double search_high = 0;
     double sat_pct = 0;
+    double fitted_pct = 0;   // the same over the fitted points
     double triode_pct = 0;
     double reverse_pct = 0;
     FitPoint worst_saturation;
+    FitPoint worst_fitted;
     bool written = false;
     std::string reason;      // why the device is not written at this corner
 };
@@ -81,11 +84,18 @@ struct FitResult {
 // Fit the constants jointly and judge them on the held-out points.
 FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double temp);
 
-// Say why a fit lies outside the model or misses, or nothing when it may be written.
-std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct);
+// Say why a fit lies outside the model or misses, or nothing when it may be
+// written. A fit that misses the bound at its own fitted points misses it at
+// the points beside them, which it never saw.
+std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct,
+                          double fitted_pct);
 
 // The held-out saturation error: held-out transfer points in the window,
 // held-out output points in saturation and the knee sweeps.
 double held_out_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
+
+// The saturation error over the fitted points: transfer points in the window,
+// output points in saturation and the knee points.
+double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
 
 }  // namespace jetrim

@@ -235,7 +235,8 @@ std::string points_file_text(const FitResult& result, const std::string& device,
         {"transfer", false, &points.transfer},         {"transfer", true, &points.transfer_held},
         {"saturation", false, &points.saturation},     {"saturation", true, &points.saturation_held},
         {"below_knee", false, &points.below_knee},     {"below_knee", true, &points.below_knee_held},
-        {"knee", true, &points.knee_held},            {"reverse", true, &points.reverse_held},
+        {"knee", false, &points.knee},                {"knee", true, &points.knee_held},
+        {"reverse", true, &points.reverse_held},
     };
     for (const auto& [group, held_out, list] : groups)
         for (const auto& point : *list)

@@ -217,12 +217,14 @@ TEST(Simulation, NineLevelConstantsOfPfet01v8MissAtTheKneeAtTt1v50) {
     ASSERT_TRUE(record.written);
     ASSERT_LE(record.sat_pct, sat_limit_pct) << "the nine-level fit wrote its own figure within the bound";
 
-    // Judge the constants on the 10 mV steps and on the knee sweeps
+    // Judge the constants on the 10 mV steps and on every point of the knee sweeps, none of which they saw
     DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/nine");
     FitPoints points = select_points(sweeps, device, record.model.thermal);
     double grid_pct = worst_error_pct(record.model, grid_points(points));
+    std::vector<FitPoint> knee_sweeps = points.knee;
+    knee_sweeps.insert(knee_sweeps.end(), points.knee_held.begin(), points.knee_held.end());
     FitPoint worst;
-    double knee_pct = worst_error_pct(record.model, points.knee_held, &worst);
+    double knee_pct = worst_error_pct(record.model, knee_sweeps, &worst);
 
     // Simulate the point on its own
     double current = transistor_current(kit, corner, device, knee_test_v_gs, knee_test_v_ds, "build/test_fit_levels/nine");

@@ -306,36 +306,56 @@ TEST(FitSelect, KneeFromZeroWithoutAThreshold) {
               << " A: no V_T,cc, centre at the window's edge " << points.centre << " V\n";
 }
 
-TEST(FitSelect, KneeSweepsAreHeldOutWholeFromTheDataKnee) {
-    SCOPED_TRACE("every knee sweep starts within 0.1 mV above the data's knee, and all its points are held out");
+TEST(FitSelect, KneePointsOfTheFittedLevelsAreFittedAndTheRestHeldOut) {
+    SCOPED_TRACE("every knee sweep starts within 0.1 mV above the data's knee, the fit sees the first point of each "
+                 "fitted level's knee sweep, and every other point is held out");
     AlphaPower model = known_model();
     DeviceSweeps sweeps = synthetic_sweeps(model);
     FitPoints points = select_points(sweeps, nfet(), model.thermal);
     ASSERT_EQ(sweeps.knee_levels.size(), 2 * sweeps.levels.size() - 1);
+
+    // Collect the first point of each knee sweep at a fitted level
+    std::vector<bool> fitted_level = fitted_level_flags(sweeps.levels.size());
+    std::set<std::pair<long, long>> expected_fitted;
     std::size_t knee_points = 0;
     for (std::size_t level = 0; level < sweeps.knee_levels.size(); ++level) {
         double knee = data_knee(sweeps.knee_levels[level], points, model.thermal);
         EXPECT_GE(sweeps.knees[level], knee - 1e-9) << "knee sweep " << level;
         EXPECT_LE(sweeps.knees[level], knee + knee_resolution) << "knee sweep " << level;
         knee_points += sweeps.knee_output[level].voltage.size();
+        if (level % 2 == 0 && fitted_level[level / 2])
+            expected_fitted.insert({std::lround(sweeps.knee_levels[level] / 1e-6),
+                                    std::lround(sweeps.knee_output[level].voltage.front() / 1e-6)});
     }
-    EXPECT_EQ(points.knee_held.size(), knee_points);
+    ASSERT_EQ(expected_fitted.size(), static_cast<std::size_t>(fitted_levels));
+
+    // Check the split
+    std::set<std::pair<long, long>> fitted_seen;
+    for (const auto& point : points.knee)
+        fitted_seen.insert({std::lround(point.v_gs / 1e-6), std::lround(point.v_ds / 1e-6)});
+    EXPECT_EQ(fitted_seen, expected_fitted);
+    for (const auto& point : points.knee_held)
+        EXPECT_EQ(expected_fitted.count({std::lround(point.v_gs / 1e-6), std::lround(point.v_ds / 1e-6)}), 0u)
+            << "V_GS " << point.v_gs << ", V_DS " << point.v_ds;
+    EXPECT_EQ(points.knee.size() + points.knee_held.size(), knee_points);
     expect_split_at_knee(points, model.thermal);
-    std::cout << sweeps.knee_levels.size() << " knee sweeps, " << knee_points << " points held out\n";
+    std::cout << sweeps.knee_levels.size() << " knee sweeps, " << points.knee.size() << " knee points fitted, "
+              << points.knee_held.size() << " held out\n";
 }
 
 TEST(FitSelect, HeldOutFigureTakesTheKneePoints) {
-    SCOPED_TRACE("a knee point that misses by 10% sets the held-out figure, the grid points alone do not");
+    SCOPED_TRACE("a held-out knee point that misses by 10% sets the held-out figure, the grid points alone do not");
     AlphaPower model = known_model();
     DeviceSweeps sweeps = synthetic_sweeps(model);
-    Curve& lowest = sweeps.knee_output.front();
-    lowest.current.front() /= 1.1;
+    Curve& between = sweeps.knee_output[1];
+    between.current.front() /= 1.1;
     FitPoints points = select_points(sweeps, nfet(), model.thermal);
     FitPoint worst;
     double sat_pct = held_out_sat_pct(model, points, &worst);
     EXPECT_NEAR(sat_pct, 10, 1e-6);
-    EXPECT_DOUBLE_EQ(worst.v_gs, sweeps.knee_levels.front());
-    EXPECT_DOUBLE_EQ(worst.v_ds, lowest.voltage.front());
+    EXPECT_DOUBLE_EQ(worst.v_gs, sweeps.knee_levels[1]);
+    EXPECT_DOUBLE_EQ(worst.v_ds, between.voltage.front());
+    EXPECT_LT(fitted_sat_pct(model, points), 1e-6);
 
     // Judge the points of the grid alone
     std::vector<FitPoint> grid = points.transfer_held;
@@ -448,17 +468,18 @@ TEST(FitJoint, DataOutsideTheModelAreFlagged) {
 }
 
 TEST(FitLimits, EachLimitJustInsideAndJustPast) {
-    SCOPED_TRACE("V_T, alpha, V_D0 and the saturation error each pass just inside and fail just past");
+    SCOPED_TRACE("V_T, alpha, V_D0 and the held-out and fitted saturation errors each pass just inside and fail "
+                 "just past");
     AlphaPower model = known_model();
     const double low = -0.2, high = 0.8;
-    auto judge = [&](double v_t, double alpha, double v_d0, double sat_pct) {
+    auto judge = [&](double v_t, double alpha, double v_d0, double sat_pct, double fitted_pct = 1) {
         AlphaPower trial = model;
         trial.v_t = v_t;
         trial.alpha = alpha;
         trial.v_d0 = v_d0;
-        std::string reason = outside_model(trial, low, high, sat_pct);
-        std::cout << "V_T " << v_t << ", alpha " << alpha << ", V_D0 " << v_d0 << ", sat " << sat_pct << "%: "
-                  << (reason.empty() ? "written" : reason) << "\n";
+        std::string reason = outside_model(trial, low, high, sat_pct, fitted_pct);
+        std::cout << "V_T " << v_t << ", alpha " << alpha << ", V_D0 " << v_d0 << ", sat " << sat_pct << "%, fitted "
+                  << fitted_pct << "%: " << (reason.empty() ? "written" : reason) << "\n";
         return reason;
     };
     EXPECT_EQ(judge(0.45, 1.3, 0.6, 1), "");
@@ -470,9 +491,9 @@ TEST(FitLimits, EachLimitJustInsideAndJustPast) {
     // Keep V_T off the bounds of its search
     AlphaPower positive = model;
     positive.v_t = 0.05;
-    EXPECT_NE(outside_model(positive, 0.05, 0.85, 1).find("bound of its search"), std::string::npos);
+    EXPECT_NE(outside_model(positive, 0.05, 0.85, 1, 1).find("bound of its search"), std::string::npos);
     positive.v_t = 0.051;
-    EXPECT_EQ(outside_model(positive, 0.05, 0.85, 1), "");
+    EXPECT_EQ(outside_model(positive, 0.05, 0.85, 1, 1), "");
     EXPECT_NE(judge(high, 1.3, 0.6, 1).find("bound of its search"), std::string::npos);
     EXPECT_EQ(judge(high - 0.001, 1.3, 0.6, 1), "");
 
@@ -491,6 +512,32 @@ TEST(FitLimits, EachLimitJustInsideAndJustPast) {
     // Hold the held-out saturation error to 5%
     EXPECT_EQ(judge(0.45, 1.3, 0.6, 5), "");
     EXPECT_NE(judge(0.45, 1.3, 0.6, 5.0001).find("misses by 5.00%"), std::string::npos);
+
+    // Hold the fitted saturation error to 5% too
+    EXPECT_EQ(judge(0.45, 1.3, 0.6, 1, 5), "");
+    EXPECT_NE(judge(0.45, 1.3, 0.6, 1, 5.0001).find("worst fitted saturation point misses by 5.00%"),
+              std::string::npos);
+}
+
+TEST(FitLimits, FittedFigureTakesTheKneePoints) {
+    SCOPED_TRACE("the fitted figure is the worst over the fitted transfer, saturation and knee points");
+    AlphaPower model = known_model();
+    DeviceSweeps sweeps = synthetic_sweeps(model);
+    FitPoints points = select_points(sweeps, nfet(), model.thermal);
+    ASSERT_EQ(points.knee.size(), static_cast<std::size_t>(fitted_levels));
+    EXPECT_LT(fitted_sat_pct(model, points), 1e-6);
+
+    // Move the lowest knee point, then a fitted transfer point
+    FitPoints moved = points;
+    moved.knee.front().current /= 1.06;
+    FitPoint worst;
+    EXPECT_NEAR(fitted_sat_pct(model, moved, &worst), 6, 1e-6);
+    EXPECT_DOUBLE_EQ(worst.v_ds, points.knee.front().v_ds);
+    moved.transfer.back().current /= 0.93;
+    EXPECT_NEAR(fitted_sat_pct(model, moved, &worst), 7, 1e-6);
+    EXPECT_DOUBLE_EQ(worst.v_gs, points.transfer.back().v_gs);
+    EXPECT_LT(held_out_sat_pct(model, moved), 1e-6) << "no held-out point moved";
+    std::cout << "knee point 6% and transfer point 7% off: fitted figure " << fitted_sat_pct(model, moved) << "%\n";
 }
 
 TEST(FitLimits, WorstErrorTakesTheLargerInEitherOrder) {
