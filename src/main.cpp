@@ -748,12 +748,10 @@ int run_fit(const CornerOptions& options, const std::string& device_name, const 
         print_line(fmt::format("{}: V_T {:.4f} V, alpha {:.4f}, K_s {:.4g}, V_D0 {:.4f} V, lambda {:.4f}/V, g {:.3f}, "
                                "n {:.3f}, K_r {:.4g}",
                                label, m.v_t, m.alpha, m.k_s, m.v_d0, m.lambda, m.grading, m.slope, m.k_r));
-        print_line(fmt::format("{}: held-out saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS {:.4f} V), fitted "
-                               "{:.2f}% (V_GS {:.3f} V, V_DS {:.4f} V); triode {:.2f}% and reverse {:.2f}%, reported "
-                               "and not gated",
+        print_line(fmt::format("{}: saturation {:.2f}% (worst at V_GS {:.3f} V, V_DS {:.4f} V), {:.2f}% on the "
+                               "held-out points alone; triode {:.2f}% and reverse {:.2f}%, reported and not gated",
                                label, result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds,
-                               result.fitted_pct, result.worst_fitted.v_gs, result.worst_fitted.v_ds, result.triode_pct,
-                               result.reverse_pct));
+                               result.held_out_pct, result.triode_pct, result.reverse_pct));
         if (!result.written)
             print_line(fmt::format("{}: not written, because {}", label, result.reason));
         records.push_back(record_of(result, corner, device));
@@ -839,8 +837,8 @@ int run_playback_bench(const CornerOptions& options, const std::string& fits_opt
         DeviceSweeps sweeps = sweep_device(kit, corner, device, options.header, "playback", root);
         FitPoints points = select_points(sweeps, device, record.model.thermal);
         FitPoint worst;
-        double sat_pct = held_out_sat_pct(record.model, points, &worst);
-        print_note(fmt::format("{}: worst held-out saturation point {:.2f}% at V_GS {:.3f} V, V_DS {:.4f} V (the fit "
+        double sat_pct = saturation_pct(record.model, points, &worst);
+        print_note(fmt::format("{}: worst saturation point {:.2f}% at V_GS {:.3f} V, V_DS {:.4f} V (the fit "
                                "wrote {:.2f}%), {} the {}% bound",
                                label, sat_pct, worst.v_gs, worst.v_ds, record.sat_pct,
                                sat_pct <= sat_limit_pct ? "within" : "beyond", sat_limit_pct));

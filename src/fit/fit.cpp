@@ -55,23 +55,18 @@ void clamp(Vector& p, const Bounds& bounds) {
 
 // Relative errors, the transfer points and the saturation points (the knee
 // points among them) weighted equally as two groups. With worst_first they
-// are raised to the eighth power, so that their squares sum to the
-// sixteenth-power norm, which comes near the worst point that the gate
-// judges. A lower power leaves the knee of the window's lowest level beyond
-// the bound while the points around it hold.
+// are raised to the fourth power, so that their squares sum to the
+// eighth-power norm, which comes near the worst point that the gate judges.
+// Plain squares let a few points near the knee of the lowest output level
+// carry the miss. Higher powers stop at the iteration cap in other minima,
+// which moved one playback inverter and one alpha past their bounds.
 Eigen::VectorXd residuals(const Vector& p, const AlphaPower& base, const FitPoints& points, bool worst_first) {
     AlphaPower model = model_of(p, base);
     Eigen::VectorXd r(points.transfer.size() + points.saturation.size() + points.knee.size());
     double transfer_weight = 1 / std::sqrt(static_cast<double>(points.transfer.size()));
     double saturation_weight = 1 / std::sqrt(static_cast<double>(points.saturation.size() + points.knee.size()));
     Eigen::Index row = 0;
-    auto shape = [worst_first](double error) {
-        if (!worst_first)
-            return error;
-        double square = error * error;
-        double fourth = square * square;
-        return fourth * fourth;
-    };
+    auto shape = [worst_first](double error) { return worst_first ? error * error * error * error : error; };
 
     // Reuse the gate's terms along each output curve, since the fitted points are all forward
     GateTerms gate;
@@ -386,8 +381,16 @@ double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint
     return worst_error_pct(model, fitted, worst);
 }
 
-std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct,
-                          double fitted_pct) {
+double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst) {
+    FitPoint held_worst, fitted_worst;
+    double held = held_out_sat_pct(model, points, &held_worst);
+    double fitted = fitted_sat_pct(model, points, &fitted_worst);
+    if (worst)
+        *worst = fitted > held ? fitted_worst : held_worst;
+    return std::max(held, fitted);
+}
+
+std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct) {
     if (!(model.v_t > 0))
         return fmt::format("V_T of {:.4f} V is not above zero, so the fit lies outside the model", model.v_t);
     if (model.v_t - search_low < bound_tolerance || search_high - model.v_t < bound_tolerance)
@@ -402,11 +405,7 @@ std::string outside_model(const AlphaPower& model, double search_low, double sea
                            "the model",
                            model.v_d0, v_d0_low);
     if (!(sat_pct <= sat_limit_pct))
-        return fmt::format("the worst held-out saturation point misses by {:.2f}%, beyond {}%", sat_pct, sat_limit_pct);
-    if (!(fitted_pct <= sat_limit_pct))
-        return fmt::format("the worst fitted saturation point misses by {:.2f}%, beyond {}%, so the points beside it "
-                           "that the fit never saw miss too",
-                           fitted_pct, sat_limit_pct);
+        return fmt::format("the worst saturation point misses by {:.2f}%, beyond {}%", sat_pct, sat_limit_pct);
     return "";
 }
 
@@ -427,7 +426,7 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     bounds.high << result.search_high, search_alpha_high, 10, lambda_high, grading_high, slope_high;
 
     // Start V_D0 at half the supply, then alternate the joint fit and V_D0,
-    // first on squares and then on the sixteenth-power norm. Each squares round
+    // first on squares and then on the eighth-power norm. Each squares round
     // starts from the grid of V_T and alpha as well as from the last best,
     // because the first round's V_D0 can lead it into a minimum that the
     // refitted V_D0 no longer favours.
@@ -478,12 +477,11 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     result.model.k_r = result.model.reverse_gain(points.i_dr, points.v_dr);
 
     // Judge the held-out points
-    result.sat_pct = held_out_sat_pct(result.model, points, &result.worst_saturation);
-    result.fitted_pct = fitted_sat_pct(result.model, points, &result.worst_fitted);
+    result.sat_pct = saturation_pct(result.model, points, &result.worst_saturation);
+    result.held_out_pct = held_out_sat_pct(result.model, points);
     result.triode_pct = worst_error_pct(result.model, points.below_knee_held);
     result.reverse_pct = worst_error_pct(result.model, points.reverse_held);
-    result.reason =
-        outside_model(result.model, result.search_low, result.search_high, result.sat_pct, result.fitted_pct);
+    result.reason = outside_model(result.model, result.search_low, result.search_high, result.sat_pct);
     result.written = result.reason.empty();
     return result;
 }

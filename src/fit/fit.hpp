@@ -71,12 +71,11 @@ struct FitResult {
     FitPoints points;
     double search_low = 0;
     double search_high = 0;
-    double sat_pct = 0;
-    double fitted_pct = 0;   // the same over the fitted points
+    double sat_pct = 0;      // over the held-out and the fitted points
+    double held_out_pct = 0; // over the held-out points alone
     double triode_pct = 0;
     double reverse_pct = 0;
     FitPoint worst_saturation;
-    FitPoint worst_fitted;
     bool written = false;
     std::string reason;      // why the device is not written at this corner
 };
@@ -84,11 +83,8 @@ struct FitResult {
 // Fit the constants jointly and judge them on the held-out points.
 FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double temp);
 
-// Say why a fit lies outside the model or misses, or nothing when it may be
-// written. A fit that misses the bound at its own fitted points misses it at
-// the points beside them, which it never saw.
-std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct,
-                          double fitted_pct);
+// Say why a fit lies outside the model or misses, or nothing when it may be written.
+std::string outside_model(const AlphaPower& model, double search_low, double search_high, double sat_pct);
 
 // The held-out saturation error: held-out transfer points in the window,
 // held-out output points in saturation and the knee sweeps.
@@ -97,5 +93,10 @@ double held_out_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoi
 // The saturation error over the fitted points: transfer points in the window,
 // output points in saturation and the knee points.
 double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
+
+// The gated saturation error: the worst over the held-out and the fitted
+// points, because the points beside a fitted point are points that the fit
+// never saw.
+double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
 
 }  // namespace jetrim

@@ -468,18 +468,17 @@ TEST(FitJoint, DataOutsideTheModelAreFlagged) {
 }
 
 TEST(FitLimits, EachLimitJustInsideAndJustPast) {
-    SCOPED_TRACE("V_T, alpha, V_D0 and the held-out and fitted saturation errors each pass just inside and fail "
-                 "just past");
+    SCOPED_TRACE("V_T, alpha, V_D0 and the saturation error each pass just inside and fail just past");
     AlphaPower model = known_model();
     const double low = -0.2, high = 0.8;
-    auto judge = [&](double v_t, double alpha, double v_d0, double sat_pct, double fitted_pct = 1) {
+    auto judge = [&](double v_t, double alpha, double v_d0, double sat_pct) {
         AlphaPower trial = model;
         trial.v_t = v_t;
         trial.alpha = alpha;
         trial.v_d0 = v_d0;
-        std::string reason = outside_model(trial, low, high, sat_pct, fitted_pct);
-        std::cout << "V_T " << v_t << ", alpha " << alpha << ", V_D0 " << v_d0 << ", sat " << sat_pct << "%, fitted "
-                  << fitted_pct << "%: " << (reason.empty() ? "written" : reason) << "\n";
+        std::string reason = outside_model(trial, low, high, sat_pct);
+        std::cout << "V_T " << v_t << ", alpha " << alpha << ", V_D0 " << v_d0 << ", sat " << sat_pct << "%: "
+                  << (reason.empty() ? "written" : reason) << "\n";
         return reason;
     };
     EXPECT_EQ(judge(0.45, 1.3, 0.6, 1), "");
@@ -491,9 +490,9 @@ TEST(FitLimits, EachLimitJustInsideAndJustPast) {
     // Keep V_T off the bounds of its search
     AlphaPower positive = model;
     positive.v_t = 0.05;
-    EXPECT_NE(outside_model(positive, 0.05, 0.85, 1, 1).find("bound of its search"), std::string::npos);
+    EXPECT_NE(outside_model(positive, 0.05, 0.85, 1).find("bound of its search"), std::string::npos);
     positive.v_t = 0.051;
-    EXPECT_EQ(outside_model(positive, 0.05, 0.85, 1, 1), "");
+    EXPECT_EQ(outside_model(positive, 0.05, 0.85, 1), "");
     EXPECT_NE(judge(high, 1.3, 0.6, 1).find("bound of its search"), std::string::npos);
     EXPECT_EQ(judge(high - 0.001, 1.3, 0.6, 1), "");
 
@@ -509,35 +508,44 @@ TEST(FitLimits, EachLimitJustInsideAndJustPast) {
     EXPECT_NE(judge(0.45, 1.3, model.vdd, 1).find("V_D0 of 1.8000"), std::string::npos);
     EXPECT_EQ(judge(0.45, 1.3, model.vdd - 0.001, 1), "");
 
-    // Hold the held-out saturation error to 5%
+    // Hold the saturation error to 5%
     EXPECT_EQ(judge(0.45, 1.3, 0.6, 5), "");
     EXPECT_NE(judge(0.45, 1.3, 0.6, 5.0001).find("misses by 5.00%"), std::string::npos);
-
-    // Hold the fitted saturation error to 5% too
-    EXPECT_EQ(judge(0.45, 1.3, 0.6, 1, 5), "");
-    EXPECT_NE(judge(0.45, 1.3, 0.6, 1, 5.0001).find("worst fitted saturation point misses by 5.00%"),
-              std::string::npos);
 }
 
-TEST(FitLimits, FittedFigureTakesTheKneePoints) {
-    SCOPED_TRACE("the fitted figure is the worst over the fitted transfer, saturation and knee points");
+TEST(FitLimits, SaturationFigureTakesTheWorseOfHeldOutAndFittedPoints) {
+    SCOPED_TRACE("the gated figure is the worst over the held-out and the fitted points, the knee points among them, "
+                 "whichever group holds it");
     AlphaPower model = known_model();
     DeviceSweeps sweeps = synthetic_sweeps(model);
     FitPoints points = select_points(sweeps, nfet(), model.thermal);
     ASSERT_EQ(points.knee.size(), static_cast<std::size_t>(fitted_levels));
-    EXPECT_LT(fitted_sat_pct(model, points), 1e-6);
+    EXPECT_LT(saturation_pct(model, points), 1e-6);
 
-    // Move the lowest knee point, then a fitted transfer point
+    // Move a fitted knee point by 6% and a held-out knee point by 3%
     FitPoints moved = points;
     moved.knee.front().current /= 1.06;
+    moved.knee_held.back().current /= 1.03;
     FitPoint worst;
-    EXPECT_NEAR(fitted_sat_pct(model, moved, &worst), 6, 1e-6);
+    EXPECT_NEAR(fitted_sat_pct(model, moved), 6, 1e-6);
+    EXPECT_NEAR(held_out_sat_pct(model, moved), 3, 1e-6);
+    EXPECT_NEAR(saturation_pct(model, moved, &worst), 6, 1e-6);
     EXPECT_DOUBLE_EQ(worst.v_ds, points.knee.front().v_ds);
+
+    // Swap the sizes, so that the held-out point is the worse
+    moved = points;
+    moved.knee.front().current /= 1.03;
+    moved.knee_held.back().current /= 1.06;
+    EXPECT_NEAR(saturation_pct(model, moved, &worst), 6, 1e-6);
+    EXPECT_DOUBLE_EQ(worst.v_ds, points.knee_held.back().v_ds);
+
+    // Move a fitted transfer point alone
+    moved = points;
     moved.transfer.back().current /= 0.93;
-    EXPECT_NEAR(fitted_sat_pct(model, moved, &worst), 7, 1e-6);
+    EXPECT_NEAR(saturation_pct(model, moved, &worst), 7, 1e-6);
     EXPECT_DOUBLE_EQ(worst.v_gs, points.transfer.back().v_gs);
     EXPECT_LT(held_out_sat_pct(model, moved), 1e-6) << "no held-out point moved";
-    std::cout << "knee point 6% and transfer point 7% off: fitted figure " << fitted_sat_pct(model, moved) << "%\n";
+    std::cout << "fitted knee 6% and held-out knee 3% give 6% either way round, a fitted transfer point 7% gives 7%\n";
 }
 
 TEST(FitLimits, WorstErrorTakesTheLargerInEitherOrder) {
