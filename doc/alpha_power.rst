@@ -78,18 +78,22 @@ pfet_01v8_lvt at 1.0/0.35 um, its smallest length.
 Fit
 ---
 
-One ngspice session per device and corner runs four DC sweeps with 10 mV
-steps. Source and bulk sit at the corner's rails and well bias.
+One ngspice session per device and corner runs five DC sweeps. Source and
+bulk sit at the corner's rails and well bias.
 
 ========  ===========================================  ===========================
 sweep     fixed                                        swept
 ========  ===========================================  ===========================
-transfer  V_DS = V_DD                                  V_GS from 0 to V_DD
-output    V_GS at each 10 mV step from the window's    V_DS from 0 to V_DD
-          lower edge to V_DD
+transfer  V_DS = V_DD                                  V_GS from 0 to V_DD in
+                                                       10 mV steps
+output    V_GS at each 10 mV step from the window's    V_DS from 0 to V_DD in
+          lower edge to V_DD                           10 mV steps
+knee      V_GS at each 5 mV step from the window's     V_DS from the data's knee
+          lower edge to V_DD                           to V_DD in 5 mV steps
 diode     gate at the drain's potential (channel off)  drain-bulk forward bias
-                                                       up to 1.2 V
-reverse   V_GD = V_DD                                  V_SD from 0 to V_Dr
+                                                       up to 1.2 V in 10 mV steps
+reverse   V_GD = V_DD                                  V_SD from 0 to V_Dr in
+                                                       10 mV steps
 ========  ===========================================  ===========================
 
 The fit window holds the transfer points whose current is at least 10% of
@@ -104,13 +108,16 @@ for V_T,cc in the saturation test below.
 
 An output point is in saturation when V_DS >= V_GS - V_T,cc and V_DS >= 4 V_t.
 This test reads the data, not the model's knee, because the knee moves with the
-fit. V_D0 comes from the output points below the knee and is then held while
-V_T, alpha, K_s, lambda_0, g and n are fitted jointly on relative error by
-Levenberg-Marquardt (Eigen). The joint fit uses the even-numbered window points
-of the transfer sweep and the even-numbered saturation points of nine output
-levels, spread evenly from the window's lower edge to V_DD, and weights the
-two groups equally. V_D0 stays out of the joint fit because saturation points
-barely constrain it, and there it drifts to its bound.
+fit. The deck works out V_T,cc by the same rule and starts each knee sweep at
+that knee, rounded up to 0.1 mV, and the fit fails when a knee sweep starts
+anywhere else. V_D0 comes from the output points below the knee and is then
+held while V_T, alpha, K_s, lambda_0, g and n are fitted jointly on relative
+error by Levenberg-Marquardt (Eigen). The joint fit uses the even-numbered
+window points of the transfer sweep as one group. The other group holds the
+even-numbered saturation points of nine output levels, spread evenly from the
+window's lower edge to V_DD, and the first point of each of those levels' knee
+sweeps. The two groups weigh equally. V_D0 stays out of the joint fit because
+saturation points barely constrain it, and there it drifts to its bound.
 
 The fit runs five rounds. Each round after the first begins by taking V_D0
 from the below-knee points with the constants so far. The first three rounds
@@ -122,18 +129,26 @@ a minimum that the refitted V_D0 no longer favours. The last two rounds start
 from where the last round ended and minimise the sum of the eighth powers,
 which comes close to the worst point that the gate judges. With squares alone
 a few points near the knee of the lowest output level carry the whole miss,
-and pfet_01v8 and pfet_01v8_hvt then missed 5% at tt_025C_1v80. The eighth
-powers, the nine levels and the restarts were each chosen after the held-out
-errors had been seen, so those errors are not a blind test of them.
+and pfet_01v8 and pfet_01v8_hvt then missed 5% at tt_025C_1v80. Higher powers
+end at the iteration cap of Levenberg-Marquardt in other minima, which moved
+the lvt playback inverter and one alpha past their bounds. The eighth powers,
+the knee points, the nine levels and the restarts were each chosen after the
+held-out errors had been seen, so those errors are not a blind test of them.
 
-The odd-numbered points of every sweep, and every output level between the
-nine fitted ones, are held out and never enter the fit. The levels between
-matter most, because the model errs most between the gate levels it was
-fitted on. The saturation error is the worst relative error over the held-out
-transfer points in the window and output points in saturation. The fit bench
-gates it at 5% as fit.DEVICE_sat_pct. The held-out triode error (output points
-below the knee) and reverse error are reported and not gated, because the
-model does not claim to hold there.
+The odd-numbered points of every sweep, every output level between the nine
+fitted ones and every point of the knee sweeps but the nine fitted knee
+points are held out and never enter the fit. The held-out points thus lie at
+every gate step of the window, between the 10 mV steps in both gate and drain
+voltage, and at the knee of every 5 mV gate step, where the error changes
+fastest. The saturation error is the worst relative error over the transfer
+points in the window, the output points in saturation and the knee sweep
+points, held out and fitted alike. The fitted points count because the
+points beside each of them are points the fit never saw, and the error
+changes little over a millivolt. The fit bench gates the saturation error at
+5% as fit.DEVICE_sat_pct, and jetrim fit also prints it over the held-out
+points alone. The held-out triode error (output points below the knee) and
+reverse error are reported and not gated, because the model does not claim
+to hold there.
 
 A fit is outside the model when V_T is at or below zero or ends on a bound of
 its search, when alpha lies outside 0.8 to 2.5, when V_D0 ends on a bound of
@@ -165,8 +180,8 @@ i_d0, v_t_cc                I_D0 (A), V_T,cc (V)
 window_vgs, window_current  gate voltage (V) and transfer current (A) at the
                             window's lower edge
 v_dr, i_dr                  V_Dr (V), I_Dr (A)
-sat_pct, triode_pct,        held-out saturation, triode and reverse errors (%)
-reverse_pct
+sat_pct, triode_pct,        saturation error over the held-out and fitted
+reverse_pct                 points, and held-out triode and reverse errors (%)
 ==========================  ====================================================
 
 The column paper_k_s is the lambda = 0 form. It differs from k_s, which the fit
@@ -188,11 +203,11 @@ corner, in build/fit/NAME unless ``--fits DIR`` names another folder. The fit
 bench of signoff/benches.toml runs it at every corner with the model header
 and clkinv_2 netlist that signoff supplies. For each written device it runs
 the sweeps again, evaluates the constants read back from the CSV file at the
-held-out points, and prints DEVICE_sat_pct. It stops before any simulation
-when a left-out device or flavour has no row in signoff/pending, or a written
-one still has a row. It then plays back each flavour whose two devices are
-written and prints FLAVOUR_playback_ratio. Progress goes to standard error
-and the figures alone to standard output.
+held-out and fitted points, and prints DEVICE_sat_pct. It stops before any
+simulation when a left-out device or flavour has no row in signoff/pending, or
+a written one still has a row. It then plays back each flavour whose two
+devices are written and prints FLAVOUR_playback_ratio. Progress goes to
+standard error and the figures alone to standard output.
 
 ``make fit`` fits the five devices at every corner into build/fit/CORNER/,
 and ``make plots`` draws each fit's points, model and held-out error with

@@ -9,8 +9,8 @@ planted faults). S26 and S27 were found while the other four cells and the
 mapping check were built, S28 to S30 while the measured driver waveform was
 built, S31 and S32 while the five other corners were built, and S33 to S36
 while the device fit was built. R15 to R24 come from the third review, S37 to
-S39 were found while the corner ranges were built, and S40 was filed against
-the fit. Each row gives the failing case, the severity, the fix and the test
+S39 were found while the corner ranges were built, and S40 and S41 were filed
+against the fit. Each row gives the failing case, the severity, the fix and the test
 or run that covers it. The six cells are built at all seven corners since
 CI16 and the five devices are fitted there since CI21, and a row whose part
 is not built names that part and the row in signoff/pending that stands for
@@ -332,7 +332,7 @@ it.
      - The smooth overdrive n V_t ln(1 + exp((V_GS - V_T)/(n V_t))) in the fit
        and the playback subcircuit, with ctest ``FitModel.*`` and
        ``FitPlayback.*``. pfet_01v8_hvt at tt_025C_0v90 passes with it
-       (3.34% in HL4) and is written. The numeric solver that must use the
+       (2.72% in KN5) and is written. The numeric solver that must use the
        same term comes with jitter.
    * - R9
      - medium
@@ -974,6 +974,13 @@ it.
      - Every other gate step held out, nine levels fitted, squares rounds
        restarted.
      - ctest ``Simulation.*Tt1v50``, fit bench.
+   * - S41
+     - high
+     - Held-out drain points lay on 10 mV steps, so pfet_01v8 at tt_025C_1v50
+       wrote 4.85% and missed 5.53% (KN2) past its lowest knee.
+     - Knee sweeps, knee points fitted, fitted points gated. That pair is
+       left out.
+     - ctest ``Simulation.*Knee*``, fit bench.
 
 Results
 -------

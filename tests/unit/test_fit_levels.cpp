@@ -92,6 +92,22 @@ double transistor_current(const Kit& kit, const Corner& corner, const Device& de
     return curves.front().current.front();
 }
 
+// Constants of pfet_01v8 at tt_025C_1v50 from a case file, and a fresh sweep to judge them on
+struct CaseOnFreshSweep {
+    FitRecord record;
+    FitPoints points;
+};
+
+CaseOnFreshSweep pfet_1v50_case(const Kit& kit, const std::string& path, const std::string& root) {
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    CaseOnFreshSweep result;
+    result.record = find_record(read_fit_file(path), corner.name, path);
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", root);
+    result.points = select_points(sweeps, device, result.record.model.thermal);
+    return result;
+}
+
 // The point just past the knee of the lowest level at tt_025C_1v50
 const double knee_test_v_gs = 0.83;
 const double knee_test_v_ds = 0.275;
@@ -104,6 +120,18 @@ const std::string pfet_1v50_key = "fit:pfet_01v8/tt_025C_1v50";
 bool listed_in_pending(const std::string& key) {
     auto keys = read_pending_keys("signoff/pending");
     return std::find(keys.begin(), keys.end(), key) != keys.end();
+}
+
+// Check the fit's verdict against the row, and say whether the row stands
+bool check_pfet_1v50_verdict(const FitResult& result) {
+    if (listed_in_pending(pfet_1v50_key)) {
+        std::cout << "listed miss " << pfet_1v50_key << ": " << result.reason << "\n";
+        EXPECT_FALSE(result.written) << pfet_1v50_key << " stands in signoff/pending, but the fit is written";
+        return true;
+    }
+    EXPECT_TRUE(result.written) << result.reason;
+    EXPECT_LE(result.sat_pct, sat_limit_pct);
+    return false;
 }
 
 }  // namespace
@@ -156,22 +184,18 @@ TEST(FitLevels, OneLevelTooFewFails) {
 // between those levels while every held-out point on them passes.
 TEST(Simulation, FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50) {
     Kit kit(Kit::default_root());
-    Corner corner = table_corner("tt_025C_1v50");
-    const Device& device = find_device("pfet_01v8");
-    std::string path = "tests/cases/fit/five_levels/pfet_01v8.csv";
-    FitRecord record = find_record(read_fit_file(path), corner.name, path);
-    ASSERT_TRUE(record.written);
-    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the five-level fit wrote its own figure within the bound";
 
     // Sweep the device and judge the constants on the 10 mV steps, as the fit bench did then
-    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/five");
-    FitPoints points = select_points(sweeps, device, record.model.thermal);
+    auto [record, points] =
+        pfet_1v50_case(kit, "tests/cases/fit/five_levels/pfet_01v8.csv", "build/test_fit_levels/five");
+    ASSERT_TRUE(record.written);
+    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the five-level fit wrote its own figure within the bound";
     FitPoint worst;
     double sat_pct = worst_error_pct(record.model, grid_points(points), &worst);
 
     // Split the held-out saturation points by the five levels they were fitted on
-    long first = gate_index(sweeps.levels.front());
-    std::set<long> five = five_level_gates(first, gate_index(sweeps.levels.back()) - first);
+    long first = gate_index(points.window_vgs);
+    std::set<long> five = five_level_gates(first, gate_index(record.corner.vdd) - first);
     std::vector<FitPoint> on_levels = points.transfer_held, between;
     for (const auto& point : points.saturation_held)
         (five.count(gate_index(point.v_gs)) ? on_levels : between).push_back(point);
@@ -213,13 +237,7 @@ TEST(Simulation, Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50) {
                              between.size(), fitted_gates.size());
 
     EXPECT_LE(between_pct, sat_limit_pct);
-    if (listed_in_pending(pfet_1v50_key)) {
-        std::cout << "listed miss " << pfet_1v50_key << ": " << result.reason << "\n";
-        EXPECT_FALSE(result.written) << pfet_1v50_key << " stands in signoff/pending, but the fit is written";
-        return;
-    }
-    EXPECT_TRUE(result.written) << result.reason;
-    EXPECT_LE(result.sat_pct, sat_limit_pct);
+    check_pfet_1v50_verdict(result);
 }
 
 // The constants in the case were written by the nine-level fit, which saw the
@@ -229,14 +247,12 @@ TEST(Simulation, NineLevelConstantsOfPfet01v8MissAtTheKneeAtTt1v50) {
     Kit kit(Kit::default_root());
     Corner corner = table_corner("tt_025C_1v50");
     const Device& device = find_device("pfet_01v8");
-    std::string path = "tests/cases/fit/nine_levels/pfet_01v8.csv";
-    FitRecord record = find_record(read_fit_file(path), corner.name, path);
-    ASSERT_TRUE(record.written);
-    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the nine-level fit wrote its own figure within the bound";
 
     // Judge the constants on the 10 mV steps and on every point of the knee sweeps, none of which they saw
-    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/nine");
-    FitPoints points = select_points(sweeps, device, record.model.thermal);
+    auto [record, points] =
+        pfet_1v50_case(kit, "tests/cases/fit/nine_levels/pfet_01v8.csv", "build/test_fit_levels/nine");
+    ASSERT_TRUE(record.written);
+    ASSERT_LE(record.sat_pct, sat_limit_pct) << "the nine-level fit wrote its own figure within the bound";
     double grid_pct = worst_error_pct(record.model, grid_points(points));
     std::vector<FitPoint> knee_sweeps = points.knee;
     knee_sweeps.insert(knee_sweeps.end(), points.knee_held.begin(), points.knee_held.end());
@@ -274,14 +290,8 @@ TEST(Simulation, Pfet01v8HoldsAtTheKneeOfItsLowestLevelAtTt1v50) {
                              "V_GS {} V, V_DS {} V\n",
                              result.sat_pct, result.worst_saturation.v_gs, result.worst_saturation.v_ds,
                              result.held_out_pct, knee_pct, point_pct, knee_test_v_gs, knee_test_v_ds);
-    if (listed_in_pending(pfet_1v50_key)) {
-        std::cout << "listed miss " << pfet_1v50_key << ": " << result.reason << "\n";
-        EXPECT_FALSE(result.written) << pfet_1v50_key << " stands in signoff/pending, but the fit is written";
+    if (check_pfet_1v50_verdict(result))
         return;
-    }
-
-    EXPECT_TRUE(result.written) << result.reason;
-    EXPECT_LE(result.sat_pct, sat_limit_pct);
     EXPECT_LE(knee_pct, sat_limit_pct);
     EXPECT_LE(point_pct, sat_limit_pct);
 }

@@ -55,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ### Run times
 
-These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. HL4 ran `make fit` on two cores. UC2 ran `make bench-user-corner` on eight cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
+These figures come from runs given in the results page "Results", sections Timing along paths, Seven corners, Characterisation, Device fits, Corner ranges, A corner of your own and Budget. CI14, CI16, CI21 and CI24 ran .ci/run on two cores. RR1 refined all 42 indices on each corner's own range with five jobs. KN5 ran `make fit` on two cores. UC2 ran `make bench-user-corner` on eight cores. T2 refined the indices of clkbuf_4, clkdlybuf4s25_1, inv_6 and nand2_4 at both built corners. T1 ran `jetrim lib` for all six cells at all seven corners, four runs at a time beside other work, before the measured driver waveform.
 
 | run | work | time |
 |---|---|---|
@@ -63,7 +63,7 @@ These figures come from runs given in the results page "Results", sections Timin
 | CI24 | the Liberty stage, seven waveforms and 42 cell and corner pairs on their own ranges | 731 s on two cores |
 | RR1 | refining all 42 cell and corner pairs on their own ranges, waveforms included | 17 min with five jobs, once |
 | CI21 | `.ci/run` on six cells and five devices at seven corners, with the build, the unit tests, the driver waveforms, the fits, the ring case, the mapping check, sign-off with the fit bench, and the VPB and lvt faults | 51 min on two cores |
-| HL4 | `make fit`, five devices at seven corners, each swept at every gate step of its window | 26 s on two cores |
+| KN5 | `make fit`, five devices at seven corners, each swept at every gate step of its window and from the knee at every half step | 36.9 s on two cores |
 | CI21 | the fit bench, each written device swept again and three playback inverters, at seven corners, with the paths and pins benches | 474 s on two cores |
 | CI16 | `.ci/run` on six cells at seven corners, with the build, the unit tests, the driver waveforms, the ring case, the mapping check, sign-off and the VPB fault | 34 min on two cores |
 | CI16 | the Liberty stage, seven waveforms and 42 cell and corner pairs | 750 s on two cores |
@@ -299,23 +299,23 @@ The library must hold all six cells with their pins. The load of every net (the 
 ```
 $ jetrim fit --device nfet_01v8 --corner tt_025C_1v20
 nfet_01v8 tt_025C_1v20: W/L 0.42/0.15 um, I_D0 61.37 uA, window from 0.81 V, V_T,cc 0.624 V
-nfet_01v8 tt_025C_1v20: V_T 0.8040 V, alpha 1.3715, K_s 0.0001641, V_D0 0.2418 V, lambda 0.3563/V, g 0.658, n 2.323, K_r 0.0002537
-nfet_01v8 tt_025C_1v20: held-out saturation 1.30% (worst at V_GS 0.90 V, V_DS 0.28 V); triode 34.10% and reverse 46.31%, reported and not gated
+nfet_01v8 tt_025C_1v20: V_T 0.8044 V, alpha 1.3710, K_s 0.000164, V_D0 0.2407 V, lambda 0.3586/V, g 0.656, n 2.329, K_r 0.0002538
+nfet_01v8 tt_025C_1v20: saturation 1.23% (worst at V_GS 0.905 V, V_DS 0.2813 V), 1.23% on the held-out points alone; triode 34.48% and reverse 46.31%, reported and not gated
 nfet_01v8: wrote build/fit/nfet_01v8.csv with 1 corners
 ```
 
-One ngspice session per device and corner runs the transfer, output, diode and reverse sweeps. The output sweeps cover every 10 mV gate step of the fit window. The fit sees nine of those levels, and every level between them is held out. You name the corner as for `jetrim lib`, with `--corner NAME` or with `--vdd` (one value or a sweep lo:hi:step) and `--temp`, and `--process`, `--rbb`, `--kit` and `--header` work the same way. `--out DIR` replaces build/fit.
+One ngspice session per device and corner runs the transfer, output, knee, diode and reverse sweeps. The output sweeps cover every 10 mV gate step of the fit window in 10 mV drain steps. The fit sees nine of those levels, and every level between them is held out. The knee sweeps cover every 5 mV gate step of the window and run the drain from the data's knee in 5 mV steps. The fit sees the knee point of each of its nine levels, and every other point of the knee sweeps is held out. The third line gives the gated saturation error, the worst over the held-out and the fitted points with the point where it lies, and then the same over the held-out points alone. You name the corner as for `jetrim lib`, with `--corner NAME` or with `--vdd` (one value or a sweep lo:hi:step) and `--temp`, and `--process`, `--rbb`, `--kit` and `--header` work the same way. `--out DIR` replaces build/fit.
 
 | output | holds |
 |---|---|
-| DIR/DEVICE.csv | one row per corner: the corner, W and L, whether the device is written and why not, K_t, K_s, K_r, alpha, V_T, V_D0, lambda, its grading exponent, the slope factor n, the paper's K_s (empty when V_T is at or above V_DD), and the held-out saturation, triode and reverse errors |
+| DIR/DEVICE.csv | one row per corner: the corner, W and L, whether the device is written and why not, K_t, K_s, K_r, alpha, V_T, V_D0, lambda, its grading exponent, the slope factor n, the paper's K_s (empty when V_T is at or above V_DD), the saturation error over the held-out and fitted points, and the held-out triode and reverse errors |
 | DIR/DEVICE_CORNER.sp | for each written corner, the playback subcircuit jetrim_DEVICE (ports d g s b) with one B-source |
-| DIR/DEVICE_CORNER_points.csv | every point of the fit and the held-out points with the model's current beside each, for `make plots` |
+| DIR/DEVICE_CORNER_points.csv | every point of the fit and the held-out points, the knee sweeps among them, with the model's current beside each, for `make plots` |
 | build/runs/fit/CORNER/DEVICE/w0 | the sweep deck, its .spiceinit, log and wrdata files |
 
-A device whose fit lies outside the model or misses the 5% gate on its held-out saturation points is not written at that corner. Its row keeps the measured errors and no constants, and it stands in signoff/pending as fit:DEVICE/CORNER.
+A device whose fit lies outside the model or misses the 5% gate on its saturation points is not written at that corner. The gate takes the fitted points as well as the held-out ones, because the points beside a fitted point are points the fit never saw. Its row keeps the measured errors and no constants, and it stands in signoff/pending as fit:DEVICE/CORNER.
 
-`jetrim playback --corner NAME` is the fit bench. It reads the corner's fit files from build/fit/NAME (or `--fits DIR`), sweeps each written device again and prints DEVICE_sat_pct, the worst held-out saturation error of the written constants. It then plays back the hd, svt and lvt inverters against their transistor netlists and prints FLAVOUR_playback_ratio, the worst delay error as a share of the larger of 5% and 2 ps. The hd inverter is clkinv_2 on its extracted netlist, and the svt and lvt inverters are the project's netlists in cells/. Each output edge is played back with its own capacitances measured on the transistor inverter, as the user guide describes. The command also prints each written device's held-out triode and reverse errors, which no row gates. It stops before any simulation when signoff/pending disagrees with what is written.
+`jetrim playback --corner NAME` is the fit bench. It reads the corner's fit files from build/fit/NAME (or `--fits DIR`), sweeps each written device again and prints DEVICE_sat_pct, the worst saturation error of the written constants over the held-out and fitted points. It then plays back the hd, svt and lvt inverters against their transistor netlists and prints FLAVOUR_playback_ratio, the worst delay error as a share of the larger of 5% and 2 ps. The hd inverter is clkinv_2 on its extracted netlist, and the svt and lvt inverters are the project's netlists in cells/. Each output edge is played back with its own capacitances measured on the transistor inverter, as the user guide describes. The command also prints each written device's held-out triode and reverse errors, which no row gates. It stops before any simulation when signoff/pending disagrees with what is written.
 
 ## How the tables are made
 
@@ -426,7 +426,9 @@ The build names its targets, because a rebuilt binary makes every library and fi
 | RangeSimulation.StageDelayAgreesWithTheRingAtTt1v80 | the clkinv_2 stage delay that scales each corner's max_transition, at tt_025C_1v80, against the period of an 11-stage clkinv_2 ring over twice its stages, within 15% |
 | FitPlayback.NmosSubcircuitCarriesTheModelsCurrent, FitPlayback.PmosSubcircuitCarriesTheModelsCurrent | the written playback subcircuit of each polarity swept in ngspice, reverse and below-threshold points included, against the model's current in jetrim, each to 1e-6 relative |
 | Simulation.FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50 | the constants of pfet_01v8 at tt_025C_1v50 that the five-level fit wrote (tests/cases/fit/five_levels) on a fresh sweep, which must stay within 5% on the held-out points of their own five levels and miss 5% at a level between them |
-| Simulation.Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50 | pfet_01v8 fitted at tt_025C_1v50, which must be written with its held-out saturation points within 5%, those of the levels between the fitted ones included |
+| Simulation.Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50 | pfet_01v8 fitted at tt_025C_1v50, whose held-out points on the levels between the fitted ones must lie within 5%. It must also be written with its saturation error within 5%, except while fit:pfet_01v8/tt_025C_1v50 stands in signoff/pending, when it must be left out and the test prints the miss |
+| Simulation.NineLevelConstantsOfPfet01v8MissAtTheKneeAtTt1v50 | the constants of pfet_01v8 at tt_025C_1v50 that the fit on 10 mV drain steps wrote (tests/cases/fit/nine_levels) on a fresh sweep, which must stay within 5% on those steps and miss 5% on the knee sweeps and at V_GS 0.83 V, V_DS 0.275 V in a deck of its own |
+| Simulation.Pfet01v8HoldsAtTheKneeOfItsLowestLevelAtTt1v50 | pfet_01v8 fitted at tt_025C_1v50, which must be written with its saturation error and knee sweeps within 5%, and within 5% at V_GS 0.83 V, V_DS 0.275 V in a deck of its own. While fit:pfet_01v8/tt_025C_1v50 stands in signoff/pending it must be left out instead, and the test prints the miss |
 | Command.FitSweepDeckFails | a fit whose header has no device models, which must stop with one line naming the sweep deck |
 | Make.UserCornerInOneRun | `make CORNERS=tt_060C_1v35 CELLS=clkinv_2 libs` in a scratch copy under build/user_corner_test, which must run `jetrim lib` once, write the index under build/index and the library with status 0, leave index/ unchanged and write the corner's conditions into the library's header and the waveform file. It also checks that the cell and the waveform depend on build/index and that CELLS and CORNERS take commas. It carries the ctest label `make`, runs in `make unit` and so in CI, and took 41 s alone in ctest and 62 s beside the other unit tests under `ctest -j 2`, one ngspice at a time |
 
