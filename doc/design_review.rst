@@ -36,8 +36,8 @@ it.
        bounded by a constant-current extraction, and a saturation slope lambda
        is added as a documented extension. The gate uses held-out transfer and
        output points, and the hand check moves to the window's lower edge.
-     - The fit bench's rows fit_DEVICE (fit.DEVICE_sat_pct, on held-out
-       transfer and output points of fresh sweeps) and playback_FLAVOUR at
+     - The fit bench's rows fit_DEVICE (fit.DEVICE_sat_pct, on the held-out
+       and fitted points of fresh sweeps) and playback_FLAVOUR at
        every corner where the device is written, CI21 of the results. ctest
        ``FitHandCheck.*`` evaluates the written constants by hand at the
        window's lower edge against the swept current, and

@@ -278,7 +278,7 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
         }
     }
 
-    // Check that each knee sweep starts at the data's knee, and hold it out
+    // Check that each knee sweep starts at the data's knee, and split it
     if (sweeps.knee_output.size() != sweeps.knee_levels.size() || sweeps.knees.size() != sweeps.knee_levels.size())
         throw Error(fmt::format("{}: {} knee sweeps and {} knees for {} knee levels", device.name,
                                 sweeps.knee_output.size(), sweeps.knees.size(), sweeps.knee_levels.size()));
@@ -476,7 +476,7 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     result.model = model_of(best, base);
     result.model.k_r = result.model.reverse_gain(points.i_dr, points.v_dr);
 
-    // Judge the held-out points
+    // Judge the saturation points, held out and fitted
     result.sat_pct = saturation_pct(result.model, points, &result.worst_saturation);
     result.held_out_pct = held_out_sat_pct(result.model, points);
     result.triode_pct = worst_error_pct(result.model, points.below_knee_held);

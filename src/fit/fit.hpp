@@ -19,9 +19,9 @@ struct FitPoint {
 };
 
 // The points of one device and corner, split into those the fit sees (even
-// sweep indices of the transfer sweep and of the fitted output levels) and
-// those held out (odd indices, every point of the levels between, and every
-// point of the knee sweeps).
+// sweep indices of the transfer sweep and of the fitted output levels, and
+// the knee point of each fitted level) and those held out (odd indices, every
+// point of the levels between, and the rest of the knee sweeps).
 struct FitPoints {
     double i_d0 = 0;
     std::optional<double> v_t_cc;   // constant-current threshold, if the device has one
