@@ -138,8 +138,8 @@ TEST(FitSweepFiles, ReadsAGoodFolder) {
 
 TEST(FitSweepFiles, BrokenFoldersFail) {
     SCOPED_TRACE("a missing file, a short sweep, a level out of order, off its step or short of the supply, a "
-                 "missing output or knee sweep, a knee sweep off its step, off its knee or past the supply and a wrong "
-                 "polarity each fail");
+                 "missing output or knee sweep, a knee sweep off its step, off its knee or past the supply, a missing "
+                 "knee file, a garbled knee and a wrong polarity each fail");
     expect_error([&] { read_sweeps(cases + "/sweeps_missing_reverse", nfet(), 0.1); },
                  {"sweeps_missing_reverse/reverse.txt", "wrote no such file"});
     expect_error([&] { read_sweeps(cases + "/sweeps_none", nfet(), 0.1); },
@@ -164,6 +164,10 @@ TEST(FitSweepFiles, BrokenFoldersFail) {
                  {"sweeps_knee_start/knee.txt", "point 0 of knee sweep 3 lies at 0.0533 V, not 0.0523 V"});
     expect_error([&] { read_sweeps(cases + "/sweeps_knee_past_supply", nfet(), 0.1); },
                  {"sweeps_knee_past_supply/levels.txt:11:", "knee sweep 1 starts at 0.1001 V, outside 0 to the supply"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_missing", nfet(), 0.1); },
+                 {"sweeps_knee_missing/knee.txt", "wrote no such file"});
+    expect_error([&] { read_sweeps(cases + "/sweeps_knee_garbled", nfet(), 0.1); },
+                 {"sweeps_knee_garbled/levels.txt:14", "0.05x3"});
 
     // Read at another supply, or as a PMOS whose voltages then run negative
     expect_error([&] { read_sweeps(cases + "/sweeps_good", nfet(), 0.2); },
@@ -172,7 +176,7 @@ TEST(FitSweepFiles, BrokenFoldersFail) {
                  {"sweeps_good/transfer.txt", "point 1 of the transfer sweep lies at -0.01 V"});
     std::cout << "missing file, missing folder, short transfer and reverse, levels out of order, off their step "
                  "and short of the supply, a missing output or knee sweep, knee sweeps off their step, off their knee "
-                 "and past the supply, wrong supply and wrong polarity fail\n";
+                 "and past the supply, a missing knee file, a garbled knee, wrong supply and wrong polarity fail\n";
 }
 
 TEST(FitFile, RoundTrip) {

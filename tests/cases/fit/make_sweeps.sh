@@ -130,4 +130,12 @@ mv "$here/sweeps_knee_start/knee.cut" "$here/sweeps_knee_start/knee.txt"
 # Give the second knee sweep a knee above the supply
 write_folder sweeps_knee_past_supply 10 5
 sed -i -e 's/^knee 1 0.025 0.0523$/knee 1 0.025 0.1001/' "$here/sweeps_knee_past_supply/levels.txt"
+
+# Leave out the knee sweeps
+write_folder sweeps_knee_missing 10 5
+rm "$here/sweeps_knee_missing/knee.txt"
+
+# Garble the knee of knee sweep 4
+write_folder sweeps_knee_garbled 10 5
+sed -i -e 's/^knee 4 0.04 0.0523$/knee 4 0.04 0.05x3/' "$here/sweeps_knee_garbled/levels.txt"
 echo "wrote the sweeps_* cases in $here"

@@ -16,6 +16,8 @@ These are the inputs that the fit's file tests read. The values in them are made
 | sweeps_knee_gap | levels.txt with one half step missing between knee sweeps 2 and 3 |
 | sweeps_knee_start | knee.txt with knee sweep 3 starting 1 mV above the knee that levels.txt gives |
 | sweeps_knee_past_supply | levels.txt with the knee of knee sweep 1 above the supply |
+| sweeps_knee_missing | the folder without knee.txt |
+| sweeps_knee_garbled | levels.txt with the knee of knee sweep 4 garbled |
 | five_levels/pfet_01v8.csv | the constants of pfet_01v8 at tt_025C_1v50 from the fit that saw the output curves at five gate levels only, which miss 5% between those levels |
 | nine_levels/pfet_01v8.csv | the constants of pfet_01v8 at tt_025C_1v50 from the fit that saw nine gate levels on 10 mV drain steps only, which miss 5% just past the knee of the lowest level |
 | fit_good.csv | a written row and a left-out row whose reason holds a comma |
