@@ -139,8 +139,8 @@ The odd-numbered points of every sweep, every output level between the nine
 fitted ones and every point of the knee sweeps but the nine fitted knee
 points are held out and never enter the fit. The held-out points thus lie at
 every gate step of the window, between the 10 mV steps in both gate and drain
-voltage, and at the knee of every 5 mV gate step, where the error changes
-fastest. The saturation error is the worst relative error over the transfer
+voltage, and at the knee of every 5 mV gate step but the nine fitted levels,
+where the error changes fastest. The saturation error is the worst relative error over the transfer
 points in the window, the output points in saturation and the knee sweep
 points, held out and fitted alike. The fitted points count because the
 points beside each of them are points the fit never saw, and the error
