@@ -295,7 +295,12 @@ FitPoints select_points(const DeviceSweeps& sweeps, const Device& device, double
         if (knee > sweeps.vdd)
             continue;
         const Curve& curve = sweeps.knee_output[level];
-        bool fitted = even(level) && level / 2 < fitted_level.size() && fitted_level[level / 2];
+
+        // Find the output level at the same gate voltage, if the knee sweep has one
+        long output_level = std::lround((v_gs - sweeps.levels.front()) / sweeps.step);
+        bool on_output_level = output_level >= 0 && output_level < static_cast<long>(sweeps.levels.size()) &&
+                               std::fabs(sweeps.levels[output_level] - v_gs) < 1e-6;
+        bool fitted = on_output_level && fitted_level[output_level];
         for (std::size_t k = 0; k < curve.current.size(); ++k) {
             FitPoint point{v_gs, curve.voltage[k], curve.current[k]};
             if (!(point.current > 0) || point.v_ds < start - 1e-6)
@@ -381,12 +386,14 @@ double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint
     return worst_error_pct(model, fitted, worst);
 }
 
-double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst) {
+double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst, double* held_out_pct) {
     FitPoint held_worst, fitted_worst;
     double held = held_out_sat_pct(model, points, &held_worst);
     double fitted = fitted_sat_pct(model, points, &fitted_worst);
     if (worst)
         *worst = fitted > held ? fitted_worst : held_worst;
+    if (held_out_pct)
+        *held_out_pct = held;
     return std::max(held, fitted);
 }
 
@@ -477,8 +484,7 @@ FitResult fit_device(const DeviceSweeps& sweeps, const Device& device, double te
     result.model.k_r = result.model.reverse_gain(points.i_dr, points.v_dr);
 
     // Judge the saturation points, held out and fitted
-    result.sat_pct = saturation_pct(result.model, points, &result.worst_saturation);
-    result.held_out_pct = held_out_sat_pct(result.model, points);
+    result.sat_pct = saturation_pct(result.model, points, &result.worst_saturation, &result.held_out_pct);
     result.triode_pct = worst_error_pct(result.model, points.below_knee_held);
     result.reverse_pct = worst_error_pct(result.model, points.reverse_held);
     result.reason = outside_model(result.model, result.search_low, result.search_high, result.sat_pct);

@@ -96,7 +96,8 @@ double fitted_sat_pct(const AlphaPower& model, const FitPoints& points, FitPoint
 
 // The gated saturation error: the worst over the held-out and the fitted
 // points, because the points beside a fitted point are points that the fit
-// never saw.
-double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr);
+// never saw. held_out_pct takes the same over the held-out points alone.
+double saturation_pct(const AlphaPower& model, const FitPoints& points, FitPoint* worst = nullptr,
+                      double* held_out_pct = nullptr);
 
 }  // namespace jetrim

@@ -2,6 +2,7 @@
 
 #include "fit/device.hpp"
 #include "fit/fit.hpp"
+#include "fit/listing.hpp"
 #include "fit/run.hpp"
 #include "fit/sweep.hpp"
 #include "fit/writer.hpp"
@@ -115,11 +116,19 @@ const double knee_test_v_ds = 0.275;
 // pfet_01v8 at tt_025C_1v50 stands in signoff/pending while its fit misses.
 // The tests of its fit then print the miss and require the fit to leave it
 // out, and once the row goes they require every figure within the bound.
-const std::string pfet_1v50_key = "fit:pfet_01v8/tt_025C_1v50";
+const std::string pfet_1v50_key = fit_key("pfet_01v8", "tt_025C_1v50");
 
 bool listed_in_pending(const std::string& key) {
     auto keys = read_pending_keys("signoff/pending");
     return std::find(keys.begin(), keys.end(), key) != keys.end();
+}
+
+// Fit pfet_01v8 at tt_025C_1v50 on a fresh sweep in a folder of its own
+FitResult fit_pfet_1v50(const Kit& kit, const std::string& root) {
+    Corner corner = table_corner("tt_025C_1v50");
+    const Device& device = find_device("pfet_01v8");
+    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", root);
+    return fit_device(sweeps, device, corner.temp);
 }
 
 // Check the fit's verdict against the row, and say whether the row stands
@@ -214,17 +223,12 @@ TEST(Simulation, FiveLevelConstantsOfPfet01v8MissBetweenTheirLevelsAtTt1v50) {
 // Fit pfet_01v8 at tt_025C_1v50 and judge it at every gate level it never saw
 TEST(Simulation, Pfet01v8HoldsBetweenItsFittedLevelsAtTt1v50) {
     Kit kit(Kit::default_root());
-    Corner corner = table_corner("tt_025C_1v50");
-    const Device& device = find_device("pfet_01v8");
-    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/fit");
-    FitResult result = fit_device(sweeps, device, corner.temp);
+    FitResult result = fit_pfet_1v50(kit, "build/test_fit_levels/fit");
 
     // Take the worst over the levels between the fitted ones alone
-    std::vector<bool> fitted = fitted_level_flags(sweeps.levels.size());
     std::set<long> fitted_gates;
-    for (std::size_t level = 0; level < sweeps.levels.size(); ++level)
-        if (fitted[level])
-            fitted_gates.insert(gate_index(sweeps.levels[level]));
+    for (const auto& point : result.points.saturation)
+        fitted_gates.insert(gate_index(point.v_gs));
     std::vector<FitPoint> between;
     for (const auto& point : result.points.saturation_held)
         if (!fitted_gates.count(gate_index(point.v_gs)))
@@ -280,8 +284,7 @@ TEST(Simulation, Pfet01v8HoldsAtTheKneeOfItsLowestLevelAtTt1v50) {
     Kit kit(Kit::default_root());
     Corner corner = table_corner("tt_025C_1v50");
     const Device& device = find_device("pfet_01v8");
-    DeviceSweeps sweeps = sweep_device(kit, corner, device, "", "test_fit_levels", "build/test_fit_levels/knee");
-    FitResult result = fit_device(sweeps, device, corner.temp);
+    FitResult result = fit_pfet_1v50(kit, "build/test_fit_levels/knee");
     double knee_pct = worst_error_pct(result.model, result.points.knee_held);
     double current = transistor_current(kit, corner, device, knee_test_v_gs, knee_test_v_ds, "build/test_fit_levels/knee");
     double point_pct = std::fabs(result.model.current(knee_test_v_gs, knee_test_v_ds) / current - 1) * 100;
